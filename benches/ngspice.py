@@ -1,0 +1,127 @@
+"""Runs the project's ngspice decks at the corner that signoff hands to a command bench.
+
+A command bench (see signoff/illoc.toml) is started by `signoff run` or `signoff sim` with
+SIGNOFF_HEADER (the kit's models for the corner, .temp, .param vdd), SIGNOFF_NETLIST (the cells
+of the bench) and SIGNOFF_DIR (its own run folder). Every deck written here includes both files,
+runs in that folder, one ngspice process at a time with one thread, and any ngspice error, a
+time step too small or a failed measure raises SimulationFailed, so that the bench exits non-zero.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines of an ngspice log that make a run worthless.
+_BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses: .*|"
+                  r"no such (command|vector)|could not find|unable to open|too (few|many) parameters|"
+                  r"^\s*\S+\s*=?\s*failed\s*$|measure .* failed", re.I | re.M)
+
+
+class SimulationFailed(RuntimeError):
+    """An ngspice run did not finish, or a figure it was asked for could not be measured."""
+
+
+def _need(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationFailed(f"{name} is not set: run this bench through 'signoff sim signoff/illoc.toml BENCH'")
+    return value
+
+
+def folder():
+    path = Path(_need("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def vdd():
+    return float(_need("SIGNOFF_VDD"))
+
+
+def corner():
+    return _need("SIGNOFF_CORNER")
+
+
+def temp():
+    return float(_need("SIGNOFF_TEMP"))
+
+
+def run(name, body, include_netlist=True, extra_includes=()):
+    """Write and run the deck NAME.sp in the run folder; return the log's text.
+
+    body holds the circuit around the cells and a .control block that writes its results with
+    wrdata or print. The cells come from SIGNOFF_NETLIST unless include_netlist is False
+    (behavioural decks include their own views through extra_includes).
+    """
+    here = folder()
+    lines = [f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
+             f'.include "{_need("SIGNOFF_HEADER")}"']
+    if include_netlist:
+        lines.append(f'.include "{_need("SIGNOFF_NETLIST")}"')
+    lines += [f'.include "{path}"' for path in extra_includes]
+    lines += [body, ".end", ""]
+    deck = here / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=here, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (here / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if _BAD.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): "
+                               + "; ".join(bad[:3]) + f" -- see {here / (name + '.log')}")
+    return log
+
+
+def measures(log, names):
+    """The values of the named .meas/print results in a log; a missing or failed one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?mi)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationFailed(f"the measure {name} is not in the log")
+        found[name] = float(match[1])
+    return found
+
+
+def wrdata(path):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames: {name: array}."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationFailed(f"no waveform file {path}")
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = np.loadtxt(stream, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationFailed(f"{path} holds no usable waveform ({data.shape} for {names})")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def control(*lines):
+    """A .control block that sets the output style wrdata expects, then runs the given lines."""
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=10", *lines, "quit", ".endc"])
+
+
+def figure(name, value, unit=""):
+    """Print one figure as signoff reads it: 'name = number'."""
+    if value is None or not np.isfinite(value):
+        raise SimulationFailed(f"{name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(function):
+    """Run a bench's function; a failed simulation exits 1 with its reason on stderr."""
+    import sys
+
+    from measure import MeasureError
+
+    try:
+        function()
+    except (SimulationFailed, MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
