@@ -10,8 +10,8 @@ Run by signoff at each corner with every block in `cell`. It
 3. runs the whole transistor deck (spice/illoc_top.sp) from that vctrl, with the reference's
    first edge an initial phase error ahead of fb's, settles, applies a 300 ps reference phase
    step, and runs on;
-4. prints, from the last 20 reference cycles, hold_ps, ratio, spe_ps, spur_dbc and power_mw,
-   and the step response's figures.
+4. prints, from the last 20 reference cycles (the end of the 1.5 us after the step), hold_ps,
+   ratio, spe_ps, spur_dbc and power_mw, and the step response's figures.
 The transient is bounded by its stop time and a largest step of 1/50 of the output period,
 with trap integration. A failed simulation or a missing waveform exits non-zero.
 
@@ -34,12 +34,13 @@ FREF = 50e6
 TREF = 1 / FREF
 TARGET = N * FREF
 STEP_PS = 300.0          # reference phase step
-T_STEP = 2.0e-6          # the step, after settling from the preset
+T_STEP = 0.8e-6          # the step, after settling from the preset
 T_AFTER = 1.5e-6         # the response compared with the model (agree_pct, later issue)
-WINDOW = 20              # reference cycles of the held figures
-T_STOP = T_STEP + T_AFTER + (WINDOW + 1) * TREF
-PHASE0 = 200e-12         # initial phase error: ref leads fb by this much
-CAL_UNTIL = 0.5e-9       # cal held at the start, so the PFD starts cleared
+WINDOW = 20              # reference cycles of the held figures: the last 20 of the run
+T_STOP = T_STEP + T_AFTER + 0.5 * TREF
+PHASE0 = 100e-12         # initial phase error: ref leads fb by this much
+PD_UNTIL = 0.5e-9        # pd held at the start: every block starts from power-down
+CAL_UNTIL = PD_UNTIL     # cal with it, so the PFD starts cleared (the pump's buffer is unbiased in pd)
 STEPS_PER_CYCLE = 50
 DEFAULTS = {"band": 1, "k": 2, "rt": 1}
 
@@ -61,12 +62,15 @@ def bits(value, names):
 def controls(vdd, band, k, rt, s, cs, cal_until=0.0):
     """Control levels from a 0/vdd source through 1 kOhm each, as the logic's outputs.
 
-    cal is held at 1 until cal_until (seconds), then released with a 100 ps edge: calibration's
-    hand-over, which also clears the PFD (its rst is cal) so the run starts from a known state.
+    pd is held at 1 until PD_UNTIL; cal is held at 1 until cal_until (seconds), then released with
+    a 100 ps edge: calibration's hand-over, which also clears the PFD (its rst is cal).
     """
     levels = bits(band, ["b0", "b1"]) | bits(k, ["ic0", "ic1", "ic2"]) | bits(rt, ["rt0", "rt1"])
-    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": 0}
+    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"])
     lines = [f"v_{name} d_{name} 0 {vdd * level:g}\nr_{name} d_{name} {name} 1k" for name, level in levels.items()]
+    # pd is held until PD_UNTIL, so the run starts from the power-down state (the ring stopped in
+    # its fixed state, the divider reset, the bias off) and every block starts as in the product.
+    lines.append(f"v_pd d_pd 0 pwl(0 {vdd} {PD_UNTIL:.4e} {vdd} {PD_UNTIL + 100e-12:.4e} 0)\nr_pd d_pd pd 1k")
     cal = f"pwl(0 {vdd} {cal_until:.4e} {vdd} {cal_until + 100e-12:.4e} 0)" if cal_until > 0 else "0"
     lines.append(f"v_cal d_cal 0 {cal}\nr_cal d_cal cal 1k")
     return "\n".join(lines)
@@ -96,29 +100,30 @@ xvco vdd 0 vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
 xobuf vdd 0 ckb out illoc_obuf
 cload out 0 200f
+.option klu
 .tran 10p {stop:.4g} 0 {tmax:.4g}
 """ + ng.control("run", "wrdata tune.txt v(out) v(fb)")
 
 
 def tune(vdd, band, vctrl):
-    """Output frequency at this band and vctrl, from the last 30 ns of a 50 ns run."""
-    ng.run("tune", tune_deck(vdd, band, vctrl, 50e-9), extra_includes=views())
+    """Output frequency at this band and vctrl (from the last 25 ns of a 40 ns run), and fb's edges."""
+    ng.run("tune", tune_deck(vdd, band, vctrl, 40e-9), extra_includes=views())
     wave = ng.wrdata(ng.folder() / "tune.txt")
     out = m.edges(wave["time"], wave["v(out)"], vdd / 2)
-    out = out[out > 20e-9]
+    out = out[out > 15e-9]
     if len(out) < 5:
         raise ng.SimulationFailed(f"the ring gave {len(out)} output edges at band {band}, vctrl {vctrl:.3f} V")
-    return m.frequency(out)
+    return m.frequency(out), m.edges(wave["time"], wave["v(fb)"], vdd / 2)
 
 
 def choose_band(vdd, corner):
     """The default band at typical; elsewhere the band nearest the target at 0.5 vdd, moved on if out of reach."""
     if corner == "tt":
         return DEFAULTS["band"]
-    mid = {band: tune(vdd, band, 0.5 * vdd) for band in range(4)}
+    mid = {band: tune(vdd, band, 0.5 * vdd)[0] for band in range(4)}
     band = min(mid, key=lambda b: abs(mid[b] - TARGET))
     for _ in range(3):
-        low, high = tune(vdd, band, 0.25 * vdd), tune(vdd, band, 0.75 * vdd)
+        low, high = tune(vdd, band, 0.25 * vdd)[0], tune(vdd, band, 0.75 * vdd)[0]
         if TARGET > high and band < 3:
             band += 1
         elif TARGET < low and band > 0:
@@ -129,18 +134,22 @@ def choose_band(vdd, corner):
 
 
 def preset_vctrl(vdd, band):
-    """vctrl for the target at this band, by a quadratic through three points of its curve."""
-    points = np.array([0.40, 0.55, 0.70]) * vdd
-    freqs = np.array([tune(vdd, band, v) for v in points])
-    if not (freqs[0] < TARGET < freqs[-1]):
-        raise ng.SimulationFailed(f"band {band} spans {freqs[0]/1e6:.0f} to {freqs[-1]/1e6:.0f} MHz over 0.40-0.70 vdd: "
-                                  f"{TARGET/1e6:.0f} MHz is outside")
+    """vctrl for the target at this band: a quadratic through three points of its curve, then one
+    Newton step on the local slope. Returns (vctrl, local Kvco, fb edges of the run at vctrl)."""
+    points = np.array([0.30, 0.50, 0.70]) * vdd
+    freqs = np.array([tune(vdd, band, v)[0] for v in points])
     fit = np.polyfit(points, freqs - TARGET, 2)
-    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and points[0] <= r.real <= points[-1]]
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and 0.25 * vdd <= r.real <= 0.75 * vdd]
     if not roots:
-        raise ng.SimulationFailed("no vctrl for the target along the fitted curve")
-    kvco = np.polyval(np.polyder(np.polyfit(points, freqs, 2)), roots[0])
-    return float(roots[0]), float(kvco)
+        raise ng.SimulationFailed(f"band {band} spans {freqs[0]/1e6:.0f} to {freqs[-1]/1e6:.0f} MHz over 0.30-0.70 vdd: "
+                                  f"no vctrl in the window gives {TARGET/1e6:.0f} MHz")
+    vctrl = roots[0]
+    kvco = float(np.polyval(np.polyder(np.polyfit(points, freqs, 2)), vctrl))
+    freq, _ = tune(vdd, band, vctrl)
+    vctrl -= (freq - TARGET) / kvco
+    freq, fb = tune(vdd, band, vctrl)
+    ng.figure("preset_error_ppm", (freq / TARGET - 1) * 1e6)
+    return float(vctrl), kvco, fb
 
 
 def ref_edges(first):
@@ -169,29 +178,19 @@ xrd rs ref vddx 0 refdrv
 xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
 cload out 0 200f
 .ic v(vctrl)={vctrl:.5f}
+.option klu
 .tran 10p {T_STOP:.6e} 0 {tmax:.4g}
 """ + ng.control("run", "wrdata loop.txt v(ref) v(fb) v(out) v(vctrl) i(vdda)")
-
-
-def first_fb(vdd, band, vctrl):
-    """fb's first rising edges with vctrl held at the preset, from the ring and divider alone."""
-    ng.run("tune", tune_deck(vdd, band, vctrl, 60e-9), extra_includes=views())
-    wave = ng.wrdata(ng.folder() / "tune.txt")
-    fb = m.edges(wave["time"], wave["v(fb)"], vdd / 2)
-    if len(fb) < 2:
-        raise ng.SimulationFailed("the divider gave fewer than two fb edges in 60 ns")
-    return fb
 
 
 def bench():
     vdd, corner = ng.vdd(), ng.corner()
     band = choose_band(vdd, corner)
     k, rt = DEFAULTS["k"], DEFAULTS["rt"]
-    vctrl, kvco = preset_vctrl(vdd, band)
-    fb = first_fb(vdd, band, vctrl)
+    vctrl, kvco, fb = preset_vctrl(vdd, band)
     # The first reference edge comes PHASE0 ahead of fb's first edge after the PFD is released
     # (the driver's own delay of some 40 ps comes on top).
-    after = fb[fb > CAL_UNTIL + 1e-9]
+    after = fb[fb > CAL_UNTIL + PHASE0 + 0.3e-9]
     if not len(after):
         raise ng.SimulationFailed("no fb edge after the release of cal")
     first = after[0] - PHASE0
@@ -204,7 +203,7 @@ def bench():
     out = m.edges(time, wave["v(out)"], vdd / 2)
     if len(ref) < 2 * WINDOW or len(fbe) < 2 * WINDOW:
         raise ng.SimulationFailed(f"the loop run has {len(ref)} ref and {len(fbe)} fb edges")
-    window = m.last_cycles(ref[:-1], WINDOW)
+    window = m.last_cycles(ref, WINDOW, end=T_STOP - 0.25 * TREF)
     _, skew = m.skews(window, fbe, strict=False)
     ng.figure("hold_ps", m.hold(skew) * 1e12)
     ng.figure("ratio", m.ratio(out, window))

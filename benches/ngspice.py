@@ -61,9 +61,10 @@ def run(name, body, include_netlist=True, extra_includes=()):
     here = folder()
     lines = [f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
              f'.include "{_need("SIGNOFF_HEADER")}"']
+    # ngspice keeps a subcircuit's first definition, so views given here come ahead of the cells.
+    lines += [f'.include "{path}"' for path in extra_includes]
     if include_netlist:
         lines.append(f'.include "{_need("SIGNOFF_NETLIST")}"')
-    lines += [f'.include "{path}"' for path in extra_includes]
     lines += [body, ".end", ""]
     deck = here / f"{name}.sp"
     deck.write_text("\n".join(lines))

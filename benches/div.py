@@ -1,0 +1,160 @@
+"""Bench div: the divider's moduli, N = 8 + S for S = 0..4, clocked by the ring at its top.
+
+The ring (illoc_vco) runs at the top of its highest band: b1 b0 = 1 1 and vctrl = 0.75 vdd
+through a resistor. Its divider tap ckd clocks illoc_div; fb is loaded as in the loop: the PFD's
+input inverter (1 um / 2 um at L = 0.13 um) and the 30 fF wire estimate of spice/illoc_top.sp.
+ckb is loaded by an inverter of the size of the output buffer's first stage (0.75 um / 1.5 um).
+
+Edges are crossings of vdd/2 (benches/measure.py). A short first run measures the ring's
+frequency, which sets the time step (60 steps a ck period) and the length of the five runs, one
+for each S. In each run the divider leaves power-down once the ring runs; the first fb period (from reset) is skipped and the ck rising
+edges between each pair of later successive fb rising edges are counted, over at least
+MIN_PERIODS fb periods.
+
+Prints (all from the schematic, at the corner signoff hands over):
+  ratio_n<N>    mean ck rising edges per fb period, N = 8..12
+  fck_mhz       the ring's frequency over the counted windows, mean of the five runs
+  wrong_moduli  how many N of 8..12 had a count other than N in any counted period
+Exits non-zero when a run fails, the ring does not oscillate, or fb gives too few edges to
+count (that N is counted as wrong first).
+"""
+
+import sys
+
+import numpy as np
+
+import measure
+import ngspice
+
+MIN_PERIODS = 6          # fb periods counted after start-up, at least 6
+SKIP_PERIODS = 1         # fb periods after power-down release that are not counted
+STEPS_PER_CK = 60        # time steps a ck period (house rule: at least 50)
+T_RING_ON = 0.2e-9       # the ring's pd falls here
+T_DIV_ON = 5.0e-9        # the divider's pd falls here, with the ring running
+PRE_STOP = 20e-9         # length of the frequency run
+PRE_SETTLE = 5e-9        # its edges before this are start-up, not counted
+PRE_STEP = 5e-12         # its time step: 60 steps a period up to about 3.3 GHz
+R_CTRL = 10e3            # source resistance of vctrl (ohm)
+R_LOGIC = 1e3            # source resistance of every 0/vdd control (ohm)
+T_EDGE = 50e-12          # edge time of the control sources
+
+
+def circuit(s, pd_div_fall):
+    """The ring and the divider with their loads; S = s; pd of the divider falls at pd_div_fall."""
+    v = ngspice.vdd()
+    bits = [(s >> k) & 1 for k in range(3)]
+    ring_on, ring_edge = T_RING_ON, T_RING_ON + T_EDGE
+    div_on, div_edge = pd_div_fall, pd_div_fall + T_EDGE
+    return f"""
+vsup vdd 0 {v}
+vgnd vss 0 0
+* vctrl at the top of the control window, 0.75 vdd, through a resistor
+vctl vctls 0 {0.75 * v}
+rctl vctls vctrl {R_CTRL}
+* band 3 (b1 b0 = 1 1), from the logic through its source resistance
+vb0 b0s 0 {v}
+rb0 b0s b0 {R_LOGIC}
+vb1 b1s 0 {v}
+rb1 b1s b1 {R_LOGIC}
+* the ring leaves power-down first, then the divider
+vpdv pdvs 0 pwl(0 {v} {ring_on} {v} {ring_edge} 0)
+rpdv pdvs pdv {R_LOGIC}
+vpdd pdds 0 pwl(0 {v} {div_on} {v} {div_edge} 0)
+rpdd pdds pdd {R_LOGIC}
+* S = {s} (s2 s1 s0 = {bits[2]} {bits[1]} {bits[0]})
+vs0 s0s 0 {bits[0] * v}
+rs0 s0s s0 {R_LOGIC}
+vs1 s1s 0 {bits[1] * v}
+rs1 s1s s1 {R_LOGIC}
+vs2 s2s 0 {bits[2] * v}
+rs2 s2s s2 {R_LOGIC}
+xvco vdd vss vctrl b0 b1 pdv ckd ckb illoc_vco
+xdiv vdd vss ckd s0 s1 s2 pdd fb illoc_div
+* fb's load in the loop: the PFD's input inverter and the wire estimate of spice/illoc_top.sp
+xlfn fbl fb vss vss sg13_lv_nmos w=1u l=0.13u
+xlfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
+cw_fb fb vss 30f
+* ckb's load: an inverter of the output buffer's first-stage size (spice/illoc_obuf.sp)
+xlbn ckbl ckb vss vss sg13_lv_nmos w=0.75u l=0.13u
+xlbp ckbl ckb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+"""
+
+
+def counts_per_period(ck_edges, fb_edges):
+    """ck rising edges in each fb period (a, b]: one count for each pair of successive fb edges."""
+    ck_edges, fb_edges = np.asarray(ck_edges, float), np.asarray(fb_edges, float)
+    return [int(np.count_nonzero((ck_edges > a) & (ck_edges <= b)))
+            for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+
+
+def transient(name, s, step, stop, pd_div_fall):
+    """Run one deck; return (ck rising edge times, fb rising edge times)."""
+    here = ngspice.folder()
+    body = circuit(s, pd_div_fall) + ngspice.control(
+        "save v(ckd) v(fb)",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"wrdata {name}.txt v(ckd) v(fb)",
+    )
+    ngspice.run(name, "\n".join([".options method=trap", body]))
+    wave = ngspice.wrdata(here / f"{name}.txt")
+    half = 0.5 * ngspice.vdd()
+    return (measure.edges(wave["time"], wave["v(ckd)"], half),
+            measure.edges(wave["time"], wave["v(fb)"], half))
+
+
+def ring_frequency():
+    """A short run of the ring with the divider in power-down: the ck frequency (Hz)."""
+    ck, _ = transient("div_fck", 0, PRE_STEP, PRE_STOP, PRE_STOP)
+    late = ck[ck > PRE_SETTLE]
+    if len(late) < 5:
+        raise ngspice.SimulationFailed(
+            f"the ring gave {len(ck)} ck edges in {PRE_STOP * 1e9:.0f} ns: it does not oscillate")
+    return measure.frequency(late)
+
+
+def bench():
+    try:
+        measured()
+    except measure.MeasureError as error:
+        raise ngspice.SimulationFailed(str(error)) from error
+
+
+def measured():
+    f0 = ring_frequency()
+    step = 1.0 / (f0 * STEPS_PER_CK)
+    wrong, short, fcks = 0, [], []
+    for s in range(5):
+        n = 8 + s
+        # reset to the first fb edge takes two or three prescaler cycles; then the skipped and
+        # the counted periods, and one more of margin for a ring slower here than in the first run
+        cycles = 6 + (SKIP_PERIODS + MIN_PERIODS + 1) * n
+        stop = T_DIV_ON + cycles / f0
+        ck, fb = transient(f"div_n{n}", s, step, stop, T_DIV_ON)
+        fb = fb[fb > T_DIV_ON]
+        usable = fb[SKIP_PERIODS:]
+        periods = len(usable) - 1
+        if len(ck) < 10:
+            raise ngspice.SimulationFailed(f"modulus {n}: the ring gave only {len(ck)} ck edges")
+        if periods < MIN_PERIODS:
+            wrong += 1
+            short.append((n, len(fb)))
+            continue
+        counts = counts_per_period(ck, usable)
+        if any(c != n for c in counts):
+            wrong += 1
+            print(f"modulus {n}: ck edges per fb period: {' '.join(map(str, counts))}", file=sys.stderr)
+        window = ck[(ck > usable[0]) & (ck <= usable[-1])]
+        fcks.append(measure.frequency(window))
+        ngspice.figure(f"ratio_n{n}", float(np.mean(counts)))
+    if fcks:
+        ngspice.figure("fck_mhz", float(np.mean(fcks)) / 1e6)
+    ngspice.figure("wrong_moduli", wrong)
+    if short:
+        raise ngspice.SimulationFailed(
+            "fb gave too few edges to count: "
+            + ", ".join(f"modulus {n} gave {k} fb edges" for n, k in short)
+            + f" (need {SKIP_PERIODS + MIN_PERIODS + 1})")
+
+
+if __name__ == "__main__":
+    ngspice.main(bench)

@@ -1,0 +1,354 @@
+"""Pump bench: the PFD, the charge pump with its buffer, the bias and the filter (schematic).
+
+Run by signoff (`signoff sim signoff/illoc.toml pump --corner tt`) with the corner's header and
+the cells illoc_bias, illoc_pfd, illoc_cp and illoc_lf. Every block is driven as the loop drives
+it: ref and fb come from PWL sources with 50 ps edges through two kit inverters each (a real
+source impedance); digital controls (pd, cs, ic, rt, cal, rst) come from static or stepped
+sources through two kit inverters; the bias feeds ib_cp, ib_buf and vcal; the pump drives the
+filter. Each cell has its own supply source so that its power can be read.
+
+Runs (one deck each, in the run folder):
+  lock    cal = 1 (rst = 1) forces vctrl to vcal = 0.5 vdd; cal falls; then one ref cycle a
+          fb skew: 0 0 0 +-1 +-2 +-5 +-20 +-50 ps. The charge into the filter over
+          each cycle, the PFD's outputs at zero skew, and each cell's supply current.
+  dc      the pump's switch inputs static (up only, then dn only, then idle) at every code k,
+          vctrl forced by a source over the window 0.25-0.75 vdd: Icp up and dn, and the
+          buffer's output against vctrl while idle.
+  cal     cal = 1, rst = 1, vcal stepped by 0.15 V (cs 4 -> 5): vctrl's settling into the
+          filter (R shorted by cal, C1 + C2); then ref and fb run 5 ns apart for 20 cycles
+          (pump charge with the PFD in rst, DR-10).
+  rfilt   the filter alone (rt = 1, cal = 0), AC: R = 1 / Re(Y(vctrl)) at 20 MHz, where
+          omega R C1 > 50 (error below 0.05%).
+
+Figures (stdout, `name = number`; all from the schematic at this corner):
+  reset_ps        width (50% of vdd) of the up and dn pulses at zero input skew: the time both
+                  pump switches are on (the larger of up and dn);
+  updn_skew_ps    largest |t(up) - t(dn)| over the rising and falling 50% crossings at zero skew,
+                  and |t(up) - t(upb)|, |t(dn) - t(dnb)| of the complementary pairs;
+  path_skew_ps    |(ref to up rising) - (fb to dn rising)| at zero skew, from the ref and fb pins;
+  dead_zone_ps    least tested input skew |s| from which every tested skew gives a net charge
+                  of the right sign and at least half of Icp * s (Icp the mid-window k = 2 mean
+                  of up and dn, the charge taken against the zero-skew cycles' mean);
+  pfd_gain_max, pfd_gain_min   largest and least of (net charge) / (Icp * s) over the tested
+                  skews: the detector-pump gain near lock against the ideal 1;
+  icp_up_ua_k<k>, icp_dn_ua_k<k>   pump current at vctrl = 0.5 vdd, k = 0..7;
+  mismatch_pct    worst |Iup - Idn| / mean over the window and all codes;
+  offset_mv       worst buffer offset: |vbuf - vctrl| idle over the window (cal = 0), and
+                  |vctrl - vcal| at the end of the cal run;
+  cal_settle_ns   from the cs step (50%) until vctrl stays within 1 mV of its final value (the
+                  bias's ladder and switches are in the path, as in the product);
+  cal_overshoot_mv  largest excursion of vctrl beyond its final value after the step;
+  cal_charge_mv   largest |vctrl - vctrl at the clocks' start| while ref and fb run 5 ns apart,
+                  cal = 1 and the PFD in rst;
+  icpr_over_vdd   Icp(k = 2, mid-window) x R(rt = 1) / vdd, for DR-2;
+  pfd_power_mw, cp_power_mw   mean supply power of each cell over the locked cycles (k = 2);
+  bias_power_mw   the bias's, for reference.
+"""
+
+import sys
+
+import numpy as np
+
+import ngspice
+from measure import edges
+
+FREF = 50e6
+TREF = 1.0 / FREF
+SKEWS_PS = [0, 0, 0, 1, -1, 2, -2, 5, -5, 20, -20, 50, -50]
+T_CAL_OFF = 40e-9       # cal falls here in the lock run
+T_FIRST = 60e-9         # first ref cycle of the lock run
+EDGE = 50e-12           # source edge time
+
+
+def drivers(vdd):
+    """A two-inverter kit driver (digital or clock) as a subcircuit: in -> out."""
+    return "\n".join([
+        ".subckt pump_drv vdd vss a y",
+        "xp1 m a vdd vdd sg13_lv_pmos w=2u l=0.13u",
+        "xn1 m a vss vss sg13_lv_nmos w=1u l=0.13u",
+        "xp2 y m vdd vdd sg13_lv_pmos w=4u l=0.13u",
+        "xn2 y m vss vss sg13_lv_nmos w=2u l=0.13u",
+        ".ends pump_drv",
+        f"vsup vdd 0 {vdd}",
+        f"vsupp vddp 0 {vdd}",
+        f"vsupc vddc 0 {vdd}",
+        f"vsupb vddb 0 {vdd}",
+        f"vsupl vddl 0 {vdd}",
+    ])
+
+
+def level(name, value, vdd):
+    """A static digital control through a kit driver."""
+    return f"v{name}_s {name}_s 0 {vdd if value else 0}\nxd{name} vdd 0 {name}_s {name} pump_drv"
+
+
+def pwl_line(name, points):
+    text = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return f"v{name} {name} 0 pwl({text})"
+
+
+def clock_points(starts, vdd, high=TREF / 2):
+    """Rising edges at the given times, high for half a reference period, 50 ps edges."""
+    pts = [(0.0, 0.0)]
+    for t in starts:
+        pts += [(t, 0.0), (t + EDGE, vdd), (t + high, vdd), (t + high + EDGE, 0.0)]
+    return pts
+
+
+def step_points(t, vdd, rising=True):
+    a, b = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(0.0, a), (t, a), (t + EDGE, b)]
+
+
+def cells(vdd, k=2, rt=1):
+    """The four cells wired as in the loop, ports as agreed (architecture, Blocks and ports)."""
+    lines = [
+        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+        "xpfd vddp 0 ref fb rst up upb dn dnb illoc_pfd",
+        "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vcp illoc_cp",
+        "vm vcp vctrl 0",
+        "xlf vddl 0 vctrl cal rt0 rt1 illoc_lf",
+    ]
+    for bit in range(3):
+        lines.append(level(f"ic{bit}", (k >> bit) & 1, vdd))
+    lines.append(level("rt0", rt & 1, vdd))
+    lines.append(level("rt1", (rt >> 1) & 1, vdd))
+    lines.append(level("pd", 0, vdd))
+    return "\n".join(lines)
+
+
+def run_lock(vdd):
+    starts_ref = [T_FIRST + i * TREF + 2e-9 for i in range(len(SKEWS_PS))]
+    starts_fb = [t + s * 1e-12 for t, s in zip(starts_ref, SKEWS_PS)]
+    stop = T_FIRST + len(SKEWS_PS) * TREF
+    body = "\n".join([
+        drivers(vdd), cells(vdd),
+        level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd),
+        pwl_line("cal_s", step_points(T_CAL_OFF, vdd, rising=False)),
+        "xdcal vdd 0 cal_s cal pump_drv",
+        "xdrst vdd 0 cal_s rst pump_drv",
+        pwl_line("ref_s", clock_points(starts_ref, vdd)), "xdref vdd 0 ref_s ref pump_drv",
+        pwl_line("fb_s", clock_points(starts_fb, vdd)), "xdfb vdd 0 fb_s fb pump_drv",
+        ngspice.control(
+            f"tran 10p {stop:.6e} 0 10p",
+            "wrdata lock.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl) i(vm) "
+            "i(vsupp) i(vsupc) i(vsupb)"),
+    ])
+    ngspice.run("lock", body)
+    return ngspice.wrdata(ngspice.folder() / "lock.txt"), starts_ref, starts_fb
+
+
+def run_dc(vdd):
+    """Icp against vctrl for every code, up only, dn only and idle: one deck a code."""
+    lo, hi = 0.25 * vdd, 0.75 * vdd
+    results = {}
+    for k in range(8):
+        lines = [drivers(vdd)]
+        lines += [
+            "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+            "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp",
+            level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd), level("pd", 0, vdd),
+            level("cal", 0, vdd),
+        ]
+        for bit in range(3):
+            lines.append(level(f"ic{bit}", (k >> bit) & 1, vdd))
+        # pump switch inputs from kit drivers; the sources' values are altered between sweeps
+        for name in ("up", "upb", "dn", "dnb"):
+            lines.append(f"v{name}_s {name}_s 0 0\nxd{name} vdd 0 {name}_s {name} pump_drv")
+        lines.append(f"vc vctrl 0 {0.5 * vdd}")
+        step = (hi - lo) / 20
+        sweep = f"dc vc {lo:.6g} {hi + step / 2:.6g} {step:.6g}"
+        lines.append(ngspice.control(
+            f"alter vup_s dc = {vdd}", "alter vupb_s dc = 0", "alter vdn_s dc = 0", f"alter vdnb_s dc = {vdd}",
+            sweep, f"wrdata dc_up_{k}.txt i(vc)",
+            "alter vup_s dc = 0", f"alter vupb_s dc = {vdd}", f"alter vdn_s dc = {vdd}", "alter vdnb_s dc = 0",
+            sweep, f"wrdata dc_dn_{k}.txt i(vc)",
+            "alter vup_s dc = 0", f"alter vupb_s dc = {vdd}", "alter vdn_s dc = 0", f"alter vdnb_s dc = {vdd}",
+            sweep, f"wrdata dc_idle_{k}.txt v(xcp.vbuf)"))
+        ngspice.run(f"dc_k{k}", "\n".join(lines))
+        here = ngspice.folder()
+        up = ngspice.wrdata(here / f"dc_up_{k}.txt")
+        dn = ngspice.wrdata(here / f"dc_dn_{k}.txt")
+        idle = ngspice.wrdata(here / f"dc_idle_{k}.txt")
+        # i(vc) is the current from the circuit into the source's + node (vctrl): the pump's
+        # sourced current while up, minus its sunk current while dn.
+        results[k] = {"v": up["v-sweep"], "up": up["i(vc)"], "dn": -dn["i(vc)"],
+                      "vbuf": idle["v(xcp.vbuf)"], "vdn": dn["v-sweep"], "vidle": idle["v-sweep"]}
+    return results
+
+
+def run_cal(vdd):
+    t_step = 100e-9
+    t_clk = 1.0e-6
+    n_clk = 10
+    stop = t_clk + (n_clk + 1) * TREF
+    starts_ref = [t_clk + i * TREF + 2e-9 for i in range(n_clk)]
+    starts_fb = [t + 5e-9 for t in starts_ref]
+    body = "\n".join([
+        drivers(vdd), cells(vdd),
+        pwl_line("cs0_s", step_points(t_step, vdd)), "xdcs0 vdd 0 cs0_s cs0 pump_drv",
+        level("cs1", 0, vdd), level("cs2", 1, vdd),
+        level("cal", 1, vdd), level("rst", 1, vdd),
+        pwl_line("ref_s", clock_points(starts_ref, vdd)), "xdref vdd 0 ref_s ref pump_drv",
+        pwl_line("fb_s", clock_points(starts_fb, vdd)), "xdfb vdd 0 fb_s fb pump_drv",
+        ngspice.control(
+            f"tran 50p {stop:.6e} 0 50p",
+            "wrdata cal.txt v(cs0) v(vctrl) v(vcal) v(xcp.vbuf)"),
+    ])
+    ngspice.run("cal", body)
+    return ngspice.wrdata(ngspice.folder() / "cal.txt"), t_step, t_clk
+
+
+def run_rfilt(vdd):
+    body = "\n".join([
+        drivers(vdd),
+        "xlf vddl 0 vctrl cal rt0 rt1 illoc_lf",
+        level("rt0", 1, vdd), level("rt1", 0, vdd), level("cal", 0, vdd),
+        f"vb vb 0 {0.5 * vdd} ac 1",
+        "vi vb vctrl 0",
+        ngspice.control("ac lin 1 20meg 20meg", "let yre = real(i(vi))", "print yre"),
+    ])
+    log = ngspice.run("rfilt", body)
+    yre = ngspice.measures(log, ["yre"])["yre"]
+    # i(vi) flows from vb through vi into vctrl: the admittance of the filter.
+    if yre <= 0:
+        raise ngspice.SimulationFailed(f"filter admittance has no positive real part ({yre})")
+    return 1.0 / yre
+
+
+def cycle_charge(d, start):
+    t, i = d["time"], d["i(vm)"]
+    sel = (t >= start - 1e-9) & (t <= start + 14e-9)
+    if sel.sum() < 10:
+        raise ngspice.SimulationFailed("too few samples in a cycle of the lock run")
+    return float(np.trapezoid(i[sel], t[sel]))
+
+
+def first_after(times, t0, t1):
+    sel = times[(times >= t0) & (times < t1)]
+    if len(sel) == 0:
+        raise ngspice.SimulationFailed(f"no edge between {t0:.4e} and {t1:.4e} s")
+    return float(sel[0])
+
+
+def bench():
+    vdd = ngspice.vdd()
+    half = 0.5 * vdd
+
+    # ---- DC: Icp, mismatch, buffer offset
+    dc = run_dc(vdd)
+    worst = 0.0
+    icp_mid = {}
+    offset_idle = 0.0
+    for k, r in dc.items():
+        v = r["v"]
+        if not (np.allclose(v, r["vdn"]) and np.allclose(v, r["vidle"])):
+            raise ngspice.SimulationFailed("the dc sweeps do not share their points")
+        up, dn = r["up"], r["dn"]
+        if np.any(up <= 0) or np.any(dn <= 0):
+            raise ngspice.SimulationFailed(f"pump current of the wrong sign at k = {k}")
+        mis = np.abs(up - dn) / (0.5 * (up + dn)) * 100
+        worst = max(worst, float(mis.max()))
+        iu = float(np.interp(half, v, up))
+        idn = float(np.interp(half, v, dn))
+        icp_mid[k] = (iu, idn)
+        offset_idle = max(offset_idle, float(np.max(np.abs(r["vbuf"] - v))))
+
+    # ---- lock: PFD pulses, dead zone, power
+    d, starts_ref, starts_fb = run_lock(vdd)
+    t = d["time"]
+    th = half
+    up_r, up_f = edges(t, d["v(up)"], th), edges(t, d["v(up)"], th, False)
+    dn_r, dn_f = edges(t, d["v(dn)"], th), edges(t, d["v(dn)"], th, False)
+    upb_f, upb_r = edges(t, d["v(upb)"], th, False), edges(t, d["v(upb)"], th)
+    dnb_f, dnb_r = edges(t, d["v(dnb)"], th, False), edges(t, d["v(dnb)"], th)
+    ref_r, fb_r = edges(t, d["v(ref)"], th), edges(t, d["v(fb)"], th)
+    c0 = starts_ref[2]                # the third zero-skew cycle
+    win = (c0 - 1e-9, c0 + 5e-9)
+    tu_r = first_after(up_r, *win); tu_f = first_after(up_f, tu_r, win[1])
+    td_r = first_after(dn_r, *win); td_f = first_after(dn_f, td_r, win[1])
+    tub_f = first_after(upb_f, *win); tub_r = first_after(upb_r, tub_f, win[1])
+    tdb_f = first_after(dnb_f, *win); tdb_r = first_after(dnb_r, tdb_f, win[1])
+    t_ref = first_after(ref_r, *win); t_fb = first_after(fb_r, *win)
+    reset = max(tu_f - tu_r, td_f - td_r)
+    skew = max(abs(tu_r - td_r), abs(tu_f - td_f), abs(tu_r - tub_f), abs(tu_f - tub_r),
+               abs(td_r - tdb_f), abs(td_f - tdb_r))
+    path = abs((tu_r - t_ref) - (td_r - t_fb))
+
+    icp = 0.5 * (icp_mid[2][0] + icp_mid[2][1])
+    charges = [cycle_charge(d, s) for s in starts_ref]
+    q0 = float(np.mean([q for q, s in zip(charges, SKEWS_PS) if s == 0]))
+    ok = {}
+    gains = []
+    for q, s in zip(charges, SKEWS_PS):
+        if s == 0:
+            continue
+        ratio = (q - q0) / (icp * s * 1e-12)
+        ok.setdefault(abs(s), []).append(ratio >= 0.5)
+        gains.append(ratio)
+        print(f"skew {s:+6.1f} ps: charge {(q - q0) * 1e15:+.4f} fC, ratio to Icp*s {ratio:.3f}",
+              file=sys.stderr)
+    dead = None
+    for s in sorted(ok, reverse=True):
+        if all(ok[s]):
+            dead = s
+        else:
+            break
+    if dead is None:
+        raise ngspice.SimulationFailed("no tested skew gives a proportional charge (dead zone above 50 ps)")
+
+    sel = t >= T_FIRST
+    def power(col):
+        return float(-np.trapezoid(d[col][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd * 1e3)
+    p_pfd, p_cp, p_bias = power("i(vsupp)"), power("i(vsupc)"), power("i(vsupb)")
+
+    # ---- cal: settling, overshoot, charge with the PFD in rst
+    c, t_step, t_clk = run_cal(vdd)
+    tc, vc, vcal = c["time"], c["v(vctrl)"], c["v(vcal)"]
+    t50 = edges(tc, c["v(cs0)"], half)
+    if len(t50) == 0:
+        raise ngspice.SimulationFailed("the cs step is not in the cal run")
+    t50 = float(t50[0])
+    fin_sel = (tc > t_clk - 100e-9) & (tc < t_clk)
+    v_final = float(np.mean(vc[fin_sel]))
+    offset_cal = abs(v_final - float(np.mean(vcal[fin_sel])))
+    after = (tc >= t50) & (tc < t_clk)
+    outside = np.abs(vc[after] - v_final) > 1e-3
+    if not outside.any():
+        raise ngspice.SimulationFailed("vctrl never left the 1 mV band: the vcal step did not arrive")
+    last_out = tc[after][np.nonzero(outside)[0][-1]]
+    if last_out > t_clk - 150e-9:
+        raise ngspice.SimulationFailed("vctrl does not settle to 1 mV before the end of the cal run")
+    v_before = float(np.mean(vc[(tc > t_step - 30e-9) & (tc < t_step)]))
+    direction = np.sign(v_final - v_before)
+    overshoot = max(0.0, float(np.max((vc[after] - v_final) * direction)))
+    clk_sel = tc >= t_clk
+    v_clk0 = float(np.interp(t_clk, tc, vc))
+    charge_mv = float(np.max(np.abs(vc[clk_sel] - v_clk0))) * 1e3
+
+    # ---- filter R and the DR-2 figure
+    r_filter = run_rfilt(vdd)
+
+    ngspice.figure("reset_ps", reset * 1e12)
+    ngspice.figure("updn_skew_ps", skew * 1e12)
+    ngspice.figure("path_skew_ps", path * 1e12)
+    ngspice.figure("dead_zone_ps", dead)
+    ngspice.figure("pfd_gain_max", max(gains))
+    ngspice.figure("pfd_gain_min", min(gains))
+    for k in range(8):
+        ngspice.figure(f"icp_up_ua_k{k}", icp_mid[k][0] * 1e6)
+        ngspice.figure(f"icp_dn_ua_k{k}", icp_mid[k][1] * 1e6)
+    ngspice.figure("mismatch_pct", worst)
+    ngspice.figure("offset_mv", max(offset_idle, offset_cal) * 1e3)
+    ngspice.figure("cal_settle_ns", (last_out - t50) * 1e9)
+    ngspice.figure("cal_overshoot_mv", overshoot * 1e3)
+    ngspice.figure("cal_charge_mv", charge_mv)
+    ngspice.figure("r_filter_ohm", r_filter)
+    ngspice.figure("icpr_over_vdd", icp * r_filter / vdd)
+    ngspice.figure("pfd_power_mw", p_pfd)
+    ngspice.figure("cp_power_mw", p_cp)
+    ngspice.figure("bias_power_mw", p_bias)
+
+
+if __name__ == "__main__":
+    ngspice.main(bench)
