@@ -40,7 +40,6 @@ WINDOW = 20              # reference cycles of the held figures: the last 20 of 
 T_STOP = T_STEP + T_AFTER + 0.5 * TREF
 PHASE0 = 100e-12         # initial phase error: ref leads fb by this much
 PD_UNTIL = 0.5e-9        # pd held at the start: every block starts from power-down
-CAL_UNTIL = PD_UNTIL     # cal with it, so the PFD starts cleared (the pump's buffer is unbiased in pd)
 STEPS_PER_CYCLE = 50
 DEFAULTS = {"band": 1, "k": 2, "rt": 1}
 
@@ -105,9 +104,9 @@ cload out 0 200f
 """ + ng.control("run", "wrdata tune.txt v(out) v(fb)")
 
 
-def tune(vdd, band, vctrl):
-    """Output frequency at this band and vctrl (from the last 25 ns of a 40 ns run), and fb's edges."""
-    ng.run("tune", tune_deck(vdd, band, vctrl, 40e-9), extra_includes=views())
+def tune(vdd, band, vctrl, stop=40e-9):
+    """Output frequency at this band and vctrl (from 15 ns on), and fb's edges."""
+    ng.run("tune", tune_deck(vdd, band, vctrl, stop), extra_includes=views())
     wave = ng.wrdata(ng.folder() / "tune.txt")
     out = m.edges(wave["time"], wave["v(out)"], vdd / 2)
     out = out[out > 15e-9]
@@ -147,7 +146,7 @@ def preset_vctrl(vdd, band):
     kvco = float(np.polyval(np.polyder(np.polyfit(points, freqs, 2)), vctrl))
     freq, _ = tune(vdd, band, vctrl)
     vctrl -= (freq - TARGET) / kvco
-    freq, fb = tune(vdd, band, vctrl)
+    freq, fb = tune(vdd, band, vctrl, 70e-9)
     ng.figure("preset_error_ppm", (freq / TARGET - 1) * 1e6)
     return float(vctrl), kvco, fb
 
@@ -166,7 +165,7 @@ def ref_pwl(vdd, rising):
     return " ".join(words)
 
 
-def loop_deck(vdd, band, k, rt, vctrl, first, cs):
+def loop_deck(vdd, band, k, rt, vctrl, first, cs, cal_until):
     tmax = 1 / (TARGET * STEPS_PER_CYCLE)
     return DRIVER + f"""
 .include "{ng.ROOT / 'spice' / 'illoc_top.sp'}"
@@ -174,7 +173,7 @@ vdda vdda 0 {vdd}
 vddx vddx 0 {vdd}
 vrs rs 0 pwl({ref_pwl(vdd, ref_edges(first))})
 xrd rs ref vddx 0 refdrv
-{controls(vdd, band, k, rt, N - 8, cs, CAL_UNTIL)}
+{controls(vdd, band, k, rt, N - 8, cs, cal_until)}
 xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
 cload out 0 200f
 .ic v(vctrl)={vctrl:.5f}
@@ -188,14 +187,17 @@ def bench():
     band = choose_band(vdd, corner)
     k, rt = DEFAULTS["k"], DEFAULTS["rt"]
     vctrl, kvco, fb = preset_vctrl(vdd, band)
-    # The first reference edge comes PHASE0 ahead of fb's first edge after the PFD is released
-    # (the driver's own delay of some 40 ps comes on top).
-    after = fb[fb > CAL_UNTIL + PHASE0 + 0.3e-9]
-    if not len(after):
-        raise ng.SimulationFailed("no fb edge after the release of cal")
-    first = after[0] - PHASE0
+    # The divider's first period after pd is short (the swallow counter loads S at its first
+    # terminal count), so the reference's first edge comes PHASE0 ahead of fb's second edge, the
+    # first of whole periods, and cal holds the PFD cleared until 1 ns before it (the driver's own
+    # delay of some 40 ps comes on top). The pump's buffer is not yet biased by then.
+    after = fb[fb > PD_UNTIL + 0.3e-9]
+    if len(after) < 2:
+        raise ng.SimulationFailed(f"{len(after)} fb edges in the 70 ns after pd: the divider does not run")
+    first = after[1] - PHASE0
+    cal_until = first - 1e-9
     cs = int(np.clip(round(8 * vctrl / vdd), 2, 6))   # the ladder tap nearest the preset
-    ng.run("loop", loop_deck(vdd, band, k, rt, vctrl, first, cs), extra_includes=views())
+    ng.run("loop", loop_deck(vdd, band, k, rt, vctrl, first, cs, cal_until), extra_includes=views())
     wave = ng.wrdata(ng.folder() / "loop.txt")
     time = wave["time"]
     ref = m.edges(time, wave["v(ref)"], vdd / 2)

@@ -26,6 +26,7 @@ xprc ib_cp vcp pr  vdd sg13_lv_pmos w=6u l=0.5u    ; cascode of the reference, s
 * PMOS cascode bias vcp: 8 uA from an NMOS unit into a narrow PMOS diode.
 xpcb vcp vcp vdd vdd sg13_lv_pmos w=1.3u l=1u      ; W/L 1/4.6 of the unit: vcp sits about one Vdsat below the unit's gate
 xncb vcp nb  vss vss sg13_lv_nmos w=2u l=1u        ; NMOS unit current into the vcp diode
+xsuv vcp vdd vss vss sg13_lv_nmos w=0.15u l=20u    ; start-up: a weak sink holds vcp low while no current flows, so the cascoded diode conducts from pd (doc/notes/cp-start-deadlock.md)
 * NMOS reference: a PMOS output leg (mirror + cascode) into the wide-swing NMOS diode.
 xpn  pn  ib_cp vdd vdd sg13_lv_pmos w=6u l=1u      ; copy of the pump's source leg
 xpnc nb  vcp  pn  vdd sg13_lv_pmos w=6u l=0.5u
