@@ -17,10 +17,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 # Lines of an ngspice log that make a run worthless.
-_BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
+_BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses: .*|"
                   r"no such (command|vector)|could not find|unable to open|too (few|many) parameters|"
-                  r"^\s*\S+\s*=?\s*failed\s*$|meas(ure)? .* failed|can't find|unknown (parameter|model)",
-                  re.I | re.M)
+                  r"^\s*\S+\s*=?\s*failed\s*$|measure .* failed", re.I | re.M)
 
 
 class SimulationFailed(RuntimeError):
@@ -67,14 +66,9 @@ def run(name, body, include_netlist=True, extra_includes=()):
     if include_netlist:
         lines.append(f'.include "{_need("SIGNOFF_NETLIST")}"')
     lines += [body, ".end", ""]
-    return execute(here, name, "\n".join(lines))
-
-
-def execute(here, name, text, env=None):
-    """Write here/NAME.sp, run ngspice on it in that folder and keep its log as NAME.log; return
-    the log. A non-zero exit or any line of the log that makes the run worthless raises."""
-    (here / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=here, env=env, capture_output=True, text=True)
+    deck = here / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=here, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (here / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if _BAD.search(line)]

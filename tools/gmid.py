@@ -21,14 +21,12 @@ import csv
 import math
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import ngspice  # noqa: E402  (the benches' ngspice runner and its log checks)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tables"
@@ -46,6 +44,11 @@ WORKERS = 2                        # ngspice runs at once, one thread each
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# Log lines that make a run worthless.
+BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
+                 r"no such (command|vector)|could not find|unable to open|too (few|many) parameters|"
+                 r"^\s*\S+\s*=?\s*failed\s*$|meas(ure)? .* failed|can't find|unknown (parameter|model)",
+                 re.I | re.M)
 
 
 class TableFailed(RuntimeError):
@@ -135,10 +138,17 @@ def write_spiceinit():
 
 def run(name, deck):
     """Write build/tables/NAME.sp, run it in that folder, check its log; return the log."""
-    try:
-        return ngspice.execute(OUT, name, deck, env=dict(os.environ, SPICE_USERINIT_DIR=str(OUT)))
-    except ngspice.SimulationFailed as error:
-        raise TableFailed(str(error)) from None
+    (OUT / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(OUT))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=OUT, env=env,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (OUT / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if BAD.search(line)]
+    if done.returncode != 0 or bad:
+        raise TableFailed(f"ngspice run {name} failed (exit {done.returncode}): "
+                          + "; ".join(bad[:3]) + f" -- see {OUT / (name + '.log')}")
+    return log
 
 
 def header(corner):
@@ -177,14 +187,15 @@ def sweep_deck(corner):
 
 
 def read_columns(path, count):
-    """The columns of a wrdata file (ngspice.wrdata), with at least `count` rows."""
-    try:
-        data = ngspice.wrdata(path)
-    except ngspice.SimulationFailed as error:
-        raise TableFailed(str(error)) from None
-    if len(next(iter(data.values()))) < count:
-        raise TableFailed(f"{path} holds fewer than {count} rows")
-    return data
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise TableFailed(f"no result file {path}")
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = np.loadtxt(stream, ndmin=2)
+    if data.shape[0] < count or data.shape[1] != len(names):
+        raise TableFailed(f"{path} holds {data.shape} for {len(names)} names, expected {count} rows")
+    return {name.lower(): data[:, i] for i, name in enumerate(names)}
 
 
 def sweep(corner):
