@@ -1,0 +1,162 @@
+"""cocotb: the calibration logic closed around the loop model, one case a run."""
+
+import json
+import math
+import os
+import sys
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.params import load  # noqa: E402
+from model.timedomain import Loop  # noqa: E402
+
+TREF_NS = 20.0
+PULSE_NS = 1.0
+RESET_CYCLES = 4
+
+
+def controls(dut):
+    return {"pd": int(dut.pd.value), "cal": int(dut.cal.value), "cs": int(dut.cs.value),
+            "band": int(dut.band.value), "k": int(dut.ic.value), "rt": int(dut.rt.value),
+            "s": int(dut.s.value)}
+
+
+def edit(params, edits):
+    """Case edits on a loaded parameter set: scaled or replaced ring curves, a slow bias."""
+    data = json.loads(Path(params).read_text())
+    for band, scale in edits.get("band_scale", {}).items():
+        data["vco"]["freq_hz"][int(band)] = [f * scale for f in data["vco"]["freq_hz"][int(band)]]
+    for band, curve in edits.get("band_curve", {}).items():
+        data["vco"]["freq_hz"][int(band)] = curve
+    if "freq_scale" in edits:
+        data["vco"]["freq_hz"] = [[f * edits["freq_scale"] for f in row] for row in data["vco"]["freq_hz"]]
+    if "bias_start_s" in edits:
+        data["bias"]["start_s"] = edits["bias_start_s"]
+        data["cal"]["settle_pd_s"] += edits["bias_start_s"]
+    path = Path(os.environ["ILLOC_OUT"]).with_suffix(".params.json")
+    path.write_text(json.dumps(data))
+    return load(path)
+
+
+class Bench:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.loop = Loop(edit(case["params"], case.get("edits", {})))
+        self.dead = case.get("dead_ring", False)
+        self.edges = deque()
+        self.cycle = 0
+        self.trace = {"lock_up": [], "lock_down": [], "cal_fail_up": None, "restarts": 0}
+        self.reads = {}
+
+    async def fb_driver(self):
+        dut = self.dut
+        while True:
+            while not self.edges:
+                await Timer(TREF_NS / 4, unit="ns")
+            when = self.edges.popleft()
+            now = cocotb.utils.get_sim_time(unit="ns")
+            if when > now:
+                await Timer(round(when - now, 3), unit="ns")
+            dut.fb.value = 1
+            gap = (self.edges[0] - when) if self.edges else 2 * PULSE_NS
+            await Timer(round(min(PULSE_NS, gap / 2), 3), unit="ns")
+            dut.fb.value = 0
+
+    async def write(self, addr, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.addr.value, dut.wdata.value, dut.we.value = addr, data, 1
+        await FallingEdge(dut.clk_ref)
+        dut.we.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.addr.value = addr
+        await ReadOnly()
+        value = int(dut.rdata.value)
+        await FallingEdge(dut.clk_ref)
+        return value
+
+    def act(self, event):
+        """Disturbances applied to the model at a reference edge."""
+        if event["do"] == "kick":
+            self.loop.vctrl += event["volts"]
+            self.loop.vc1 += event["volts"]
+
+    async def run(self):
+        dut, case = self.dut, self.case
+        cocotb.start_soon(Clock(dut.clk_ref, TREF_NS, unit="ns").start())
+        dut.rst_n.value, dut.fb.value, dut.we.value = 0, 0, 0
+        dut.addr.value, dut.wdata.value = 0, 0
+        for _ in range(RESET_CYCLES):
+            await RisingEdge(dut.clk_ref)
+        dut.rst_n.value = 1
+        released = cocotb.utils.get_sim_time(unit="ns")
+        cocotb.start_soon(self.fb_driver())
+        cocotb.start_soon(self.stepper(released))
+        for addr, data in case.get("writes", []):
+            await self.write(addr, data)
+        script = sorted(case.get("script", []), key=lambda e: e["cycle"])
+        last_lock, last_fail = 0, 0
+        while self.cycle < case["cycles"]:
+            await RisingEdge(dut.clk_ref)
+            await ReadOnly()
+            lock, fail = int(dut.lock.value), int(dut.cal_fail.value)
+            now = (cocotb.utils.get_sim_time(unit="ns") - released) / 1e3
+            if lock and not last_lock:
+                self.trace["lock_up"].append(now)
+            if last_lock and not lock:
+                self.trace["lock_down"].append(now)
+            if fail and not last_fail and self.trace["cal_fail_up"] is None:
+                self.trace["cal_fail_up"] = now
+            last_lock, last_fail = lock, fail
+            while script and script[0]["cycle"] <= self.cycle:
+                event = script.pop(0)
+                if event["do"] == "write":
+                    await Timer(1, unit="ns")
+                    await self.write(event["addr"], event["data"])
+                elif event["do"] == "read":
+                    await Timer(1, unit="ns")
+                    self.reads.setdefault(str(event["addr"]), []).append(await self.read(event["addr"]))
+                else:
+                    self.act(event)
+            if case.get("stop_at_lock") and self.trace["lock_up"]:
+                break
+            if case.get("stop_at_fail") and self.trace["cal_fail_up"] is not None:
+                break
+        await Timer(1, unit="ns")
+        for addr in case.get("read_at_end", []):
+            self.reads.setdefault(str(addr), []).append(await self.read(addr))
+        await ReadOnly()
+        return {
+            "lock": int(dut.lock.value), "lol": int(dut.lol.value), "cal_fail": int(dut.cal_fail.value),
+            "final": controls(dut), "cycles": self.cycle, "trace": self.trace, "reads": self.reads,
+            "vctrl": self.loop.vctrl, "skew_ps": self.loop.skew * 1e12 if math.isfinite(self.loop.skew) else None,
+        }
+
+    async def stepper(self, released):
+        """At each reference edge: the logic's controls for this cycle drive one model period."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_ref)
+            start = cocotb.utils.get_sim_time(unit="ns")
+            await ReadOnly()
+            now = controls(dut)
+            edges = self.loop.advance(**now)
+            self.cycle += 1
+            if not self.dead:
+                self.edges.extend(start + t * 1e9 for t in edges)
+
+
+@cocotb.test()
+async def case(dut):
+    spec = json.loads(os.environ["ILLOC_CASE"])
+    result = await Bench(dut, spec).run()
+    Path(os.environ["ILLOC_OUT"]).write_text(json.dumps(result))
