@@ -16,6 +16,10 @@ loop: venv
 tables: venv
 	$(PY) tools/gmid.py
 
+.PHONY: trim
+trim: venv
+	$(PY) -m model.trim rtl/illoc_trim_table.svh
+
 test: venv
 	$(PY) -m pytest -q tests
 	$(SIGNOFF) run signoff/illoc.toml

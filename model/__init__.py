@@ -1,0 +1,1 @@
+"""Illoc loop model: params, smallsignal, timedomain, network and trim."""

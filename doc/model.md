@@ -1,0 +1,209 @@
+# Loop model
+
+The model in `model/` is the loop written as its equations in numpy and scipy. It never runs
+ngspice. It reads one parameter set for each corner, fitted by the block benches on transistors, and
+shows the same loop in two ways. The small-signal view is the loop sampled once a reference cycle,
+which gives the design figures (fc, f3db, phase margin, peaking, step response). The time-domain
+view advances the loop one reference cycle at a time, from reset, under the controls that the
+calibration logic drives. The logic's gain trim table is generated from the small-signal code, on
+the design values and never on a corner's fits.
+
+| Module | Contents |
+|---|---|
+| `model/params.py` | `load`, `validate`, `Parameters` (the fitted curves, lock level, local Kvco, Icp) |
+| `model/smallsignal.py` | `SampledLoop` from plain numbers, `loop_at` from a parameter set, `figures_batch` |
+| `model/network.py` | the exact solution of the R-C1-C2 filter under a constant current |
+| `model/timedomain.py` | `Loop`, the cycle-by-cycle loop |
+| `model/trim.py` | the trim table generator, `read` and `apply` for the benches |
+
+## Parameter set
+
+One JSON file for each corner, with `"format": "illoc-params-1"`. Every key below is required.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| `corner`, `vdd`, `temp`, `source`, `run` | -, V, C | the corner, and the run that made the set (`source` says schematic or extracted) |
+| `fref_hz` | Hz | reference frequency |
+| `vco.vctrl_v`, `vco.freq_hz` | V, Hz | four rows, band 0 to 3: ring (and output) frequency against vctrl, rising |
+| `cp.vctrl_v`, `cp.up_a`, `cp.dn_a` | V, A | eight rows each, code k = 0 to 7: source and sink currents, both positive |
+| `lf.r_ohm` | ohm | R for rt = 0 to 3, the trim switches included |
+| `lf.c1_f`, `lf.c2_f` | F | C1 and C2 |
+| `pfd.gain` | - | net charge over Icp x skew near lock |
+| `pfd.reset_s` | s | width of both pulses at zero skew |
+| `pfd.dead_zone_s` | s | least skew that still gives its charge |
+| `div.delay_s` | s | divider ck to fb delay |
+| `bias.start_s` | s | bias start after pd falls |
+| `cal.vcal_v` | V | forced level at taps 0 to 7 |
+| `cal.settle_pd_s` | s | from pd falling (vctrl at 0 V, cs = 4, cal = 1) until vctrl is within 1 mV of tap 4 |
+| `cal.settle_step_s` | s | settling to 1 mV after a tap step of vdd/8 |
+
+`load` raises `ParameterError`, naming the key, for a missing or unknown key, a list of the wrong
+length, anything that is not a finite number, a value that must be positive and is not (frequencies,
+currents, R, C, the PFD gain, the reset width, the settling times), a grid or tuning curve that does
+not rise, a tap above vdd, a reset width or divider delay that is not short against the reference
+period, a `settle_pd_s` that ends before the bias starts, or another format. Nothing is defaulted.
+The dead zone, the divider delay and the bias start may be zero.
+
+Each curve is a PCHIP fit through its points. Past the measured vctrl the ring's curve continues
+along its end slope (never below 0 Hz), and the pump's currents hold their end values.
+
+## Small signal
+
+The pump puts a charge q = gain x Icp x e into the filter each reference cycle, where e = t_fb - t_ref
+is the phase error in seconds. The filter's impedance is
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+and fb's edge moves by Kvco / (N fref) times the integral of vctrl. A charge at reference edge 0
+therefore moves fb's edge m by K g(mT - d), with K = gain Icp Kvco / (N fref), T = 1 / fref, d the
+divider delay and
+
+    g(t) = (t + (tz - tp) (1 - exp(-t / tp))) / (C1 + C2),   tz = R C1,   tp = R C1 C2 / (C1 + C2).
+
+The open loop is the impulse-invariant sum L(z) = K sum over m >= 1 of g(mT - d) z^-m, which in closed
+form, with a = exp(-T / tp), is
+
+    L(z) = K / (C1 + C2) [ T z^-1 / (1 - z^-1)^2 - d z^-1 / (1 - z^-1)
+                           + (tz - tp) (z^-1 / (1 - z^-1) - exp(d / tp) a z^-1 / (1 - a z^-1)) ]
+
+The sampling convention at t = 0+ needs no choice here. vctrl jumps by q / C2 at t = 0+, but its
+integral g is continuous with g(0) = 0, so impulse invariance has no half-sample term. The edge at
+which a charge is delivered is taken as unmoved (the m = 0 term is zero), because its ring crossing
+happened d earlier. The closed loop is T(z) = L / (1 + L), the transfer from the reference's edge
+times to fb's.
+
+| Figure | Definition |
+|---|---|
+| fc | first frequency where \|L(e^jwT)\| = 1 |
+| f3db | first frequency where \|T(e^jwT)\| = 1/sqrt(2) (the bandwidth row) |
+| PM | 180 deg + arg L at fc |
+| peaking | largest \|T\| in dB |
+| stable | every pole of T inside the unit circle |
+| step response | fb's time deviation at each reference edge for a unit step of the reference edges; the skew is this minus one |
+
+`SampledLoop(icp, r, c1, c2, kvco, n, fref, gain=1, delay=0)` takes plain numbers (SI units, Kvco in
+Hz/V) and `loop_at(params, band, k, rt, n)` takes a corner's fits. There, the lock level is the vctrl
+where the band's curve gives N fref, Kvco is the curve's slope there, and Icp is the mean of the
+code's source and sink currents at that level. The design point of the architecture's "Loop design
+point" section gives the figures below (model, `python -m model.smallsignal 24e-6 8e3 60e-12 3.75e-12
+46e6 1 50e6`; the continuous column is the same command with fref = 50 GHz, where sampling vanishes).
+
+| Figure | Sampled at 50 MHz | Continuous | Architecture |
+|---|---|---|---|
+| fc | 1.333 MHz | 1.327 MHz | 1.32 MHz |
+| f3db | 2.053 MHz | 2.016 MHz | 2.0 MHz |
+| PM | 62.2 deg | 62.7 deg | 62.7 deg |
+| peaking | 1.56 dB | 1.55 dB | 1.6 dB |
+
+The architecture's figures are those of the continuous loop. Sampling costs about 0.5 deg of margin
+at fc and raises f3db by 2%.
+
+## Time domain
+
+`Loop(params)` starts as from power-up, with pd = 1, cal = 1 and vctrl and C1 at 0 V. Each call to
+`advance(pd, cal, cs, band, k, rt, s, ref_delay=0)` runs one reference period with that cycle's
+controls and returns fb's rising edges in it, in seconds from the period's nominal start. `vctrl`,
+`vc1` (C1's voltage), `skew` (t_fb - t_ref of the fb edge nearest this cycle's reference edge, NaN
+when there is none) and `time` can be read after each call. `ref_delay` (0 to one period) delays
+this cycle's reference edge, so a phase step is a delay held on every cycle from the step on.
+`lock(band, k, rt, s)` places the loop in lock, with vctrl and C1 at the lock level and fb's next
+edge on the next reference edge, so that a step response starts settled.
+
+Within a period the model goes from event to event (reference edge, fb edges, the PFD's reset, the
+end of the dead zone, the bias start), with these blocks:
+
+- The PFD is a tri-state detector whose state is kept across cycles. A reference edge sets up and an
+  fb edge sets dn, and both clear reset_s after the later one. While both are on, the pump gives
+  Iup - Idn. While one is on alone, it gives gain times that current, so the net charge of a cycle is
+  gain x Icp x skew. A single pulse shorter than the dead zone gives nothing, and a longer one gives
+  its whole charge (the charge of its first dead_zone_s is added once it has lasted that long).
+- The pump's currents come from the tables at the present vctrl, read again at least every T/8
+  while a pulse runs. vctrl is held between the rails, and charge beyond them is lost.
+- The filter is solved exactly over each interval of constant current (`model/network.py`).
+- The ring's phase is the integral of f(vctrl(t), band) over 16 trapezoid steps a period, so the
+  frequency follows vctrl within the period. Every N ring cycles the divider reaches its terminal
+  count, and fb rises delay_s later. N = 8 + s is taken at each terminal count and holds for the
+  next fb period.
+- cal = 1 holds the PFD reset and shorts R: C1 and C2 share their charge at once and then follow
+  vcal_v[cs] as a first-order system. After a tap step (or cal rising) the time constant is
+  settle_step_s / ln((vdd/8) / 1 mV). After pd falls, vctrl holds until the bias starts, start_s
+  later, and then the time constant is (settle_pd_s - start_s) / ln(vcal_v[4] / 1 mV) until cs first
+  changes.
+- pd = 1 stops the ring and resets the divider (no fb edges), holds the PFD reset and turns the bias,
+  and so the pump and its buffer, off. vctrl holds its level, because nothing drives it (with
+  cal = 0, C1 and C2 still share their charge through R).
+
+A locked period costs 0.1 to 0.2 ms, so a few thousand cycles take well under a second (3000 locked
+cycles of the synthetic set took 0.35 to 0.6 s on this machine, timed in a Python session). A
+testbench around the logic uses it like this:
+
+```python
+from model.params import load
+from model.timedomain import Loop
+
+loop = Loop(load("params_tt.json"))
+edges = loop.advance(pd=0, cal=1, cs=4, band=1, k=2, rt=1, s=0)   # one reference cycle
+```
+
+and a phase step from lock looks like this:
+
+```python
+loop.lock(band=1, k=2, rt=1, s=4)
+skews = []
+for cycle in range(200):
+    loop.advance(0, 0, 4, 1, 2, 1, 4, ref_delay=300e-12 if cycle >= 20 else 0.0)
+    skews.append(loop.skew)
+```
+
+## Trim table
+
+The logic counts fb over 256 reference cycles at N = 8 at two taps vdd/8 apart, so the count
+difference is dc = 4 Kvco vdd / fref. It indexes the table by x = dc 8 / N = 32 Kvco vdd / (N fref).
+With Icp = (k + 1) (vdd/8) / Rb, the loop gain is
+
+    Icp R Kvco / N = (k + 1) (R / Rb) x fref / 256
+
+so x and the codes alone set the loop, at every vdd. `make trim` writes `rtl/illoc_trim_table.svh`
+from the design values: Rb = 47 rppd units of 400 ohm, R = 8.0 kohm x (0.85, 1, 1.15, 1.3),
+C1 = 60 pF, C2 = 3.75 pF, PFD gain 1, no divider delay. For each quarter step of x it takes the
+(k, rt) whose f3db is nearest 2.0 MHz with PM >= 60 deg, and merges equal neighbours into bins.
+Bin i holds TRIM_EDGE = 4 x its least x, and the logic takes the highest bin with
+32 dc >= TRIM_EDGE_i N. `model.trim.read(path)` and `model.trim.apply(table, dc, n)` do the same for
+the benches (`apply` returns None where the logic raises cal_fail).
+
+The least edge is the dead-ring threshold, at TRIM_EDGE_0 = 37 (x = 9.25, Kvco/N = 12.0 MHz/V at
+1.2 V). It is the bottom of the loop's designed gain range, since the ring's least local slope
+(150 MHz/V) at the largest N (12) gives 12.5 MHz/V. There, the strongest codes (k = 7, rt = 3) still
+give f3db = 1.85 MHz and PM 62.2 deg. Below it f3db falls in proportion to the gain with no stronger
+code left (1.5 MHz, the bandwidth row's floor, is reached near 9.8 MHz/V), so a gain this low means a
+ring that barely tunes or a count taken between the wrong taps. The logic then raises cal_fail
+instead of closing a loop that could miss the row. At this edge dc is only 10 counts at N = 8 (14
+at N = 12), so one count moves x by up to 10%.
+
+The generator prints the bins and the predicted figures. The present table has 33 bins, and over
+x = 9.25 to 130.75 (Kvco/N 12 to 170 MHz/V) it gives the figures below (model, `make trim`).
+
+| Figure | Least | Greatest |
+|---|---|---|
+| f3db | 1.720 MHz | 2.278 MHz |
+| PM | 61.3 deg | 62.4 deg |
+
+The widest step is near x = 69 (Kvco/N = 90 MHz/V), where the choice moves from k = 1, rt = 0
+(2.28 MHz) to k = 0, rt = 3 (1.72 MHz). Going from k = 0 to k = 1 doubles Icp, while the R trim spans
+only 1.53 times, so no code lies between them. The table therefore holds f3db within +-14% rather
+than the +-9% that the architecture's "Loop design point" section gives, and still within the
+bandwidth row's +-25%.
+
+## Tests
+
+`.venv/bin/python -m pytest -q tests` runs them. The synthetic parameter set in `tests/cases/` was
+made for these tests (straight tuning curves, exact pump currents, design values), and says so in
+its `run` field.
+
+| File | Known answer |
+|---|---|
+| `tests/test_model_smallsignal.py` | with C2 -> 0 and fref at 5 GHz, fc, f3db and PM of the continuous type-II loop; step overshoot exp(-2 zeta acos(zeta) / sqrt(1 - zeta^2)); the first step sample K g(T - d); the design point |
+| `tests/test_model_network.py` | vctrl = I t / Ct + I R (C1/Ct)^2 (1 - exp(-t / tp)) from rest; relaxation of an unbalanced state |
+| `tests/test_model_timedomain.py` | one late edge sinks gain Icp skew; the dead zone; a 20 ps phase step against the sampled loop's step response; a 2.8% frequency error pulled in; start-up and tap settling times; fb counts at a tap; N taken at the terminal count |
+| `tests/test_model_params.py` | the synthetic set loads; missing, garbled and wrong-shaped sets and the two fault case files fail, naming the key |
+| `tests/test_model_trim.py` | the committed table equals what `make trim` writes; the design point gets k = 2, rt = 1; the dead-ring edge at exact counts |
