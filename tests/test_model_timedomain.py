@@ -177,3 +177,17 @@ def test_controls_out_of_range_fail(params):
         loop.advance(pd=0, cal=1, cs=4, band=1, k=2, rt=1, s=5)
     with pytest.raises(ValueError, match="ref_delay"):
         loop.advance(pd=0, cal=1, cs=4, band=1, k=2, rt=1, s=0, ref_delay=-1e-12)
+
+
+def test_cal_shorts_r_so_c1_leaves_cal_at_the_tap(params):
+    loop = Loop(params)
+    loop.lock(BAND, K, RT, S)
+    loop.vctrl, loop.vc1 = 0.70, 0.50
+    run(loop, 1, cal=1, cs=3)
+    # C1 and C2 share their charge at once, then both follow the tap.
+    shared = (60e-12 * 0.50 + 3.75e-12 * 0.70) / 63.75e-12
+    tau = params.settle_tau_step()
+    assert loop.vctrl == pytest.approx(0.45 + (shared - 0.45) * math.exp(-PERIOD / tau), rel=1e-9)
+    assert loop.vc1 == loop.vctrl
+    run(loop, 120, cal=1, cs=3)
+    assert loop.vc1 == pytest.approx(0.45, abs=1e-12)

@@ -204,6 +204,6 @@ its `run` field.
 |---|---|
 | `tests/test_model_smallsignal.py` | with C2 -> 0 and fref at 5 GHz, fc, f3db and PM of the continuous type-II loop; step overshoot exp(-2 zeta acos(zeta) / sqrt(1 - zeta^2)); the first step sample K g(T - d); the design point |
 | `tests/test_model_network.py` | vctrl = I t / Ct + I R (C1/Ct)^2 (1 - exp(-t / tp)) from rest; relaxation of an unbalanced state |
-| `tests/test_model_timedomain.py` | one late edge sinks gain Icp skew; the dead zone; a 20 ps phase step against the sampled loop's step response; a 2.8% frequency error pulled in; start-up and tap settling times; fb counts at a tap; N taken at the terminal count |
+| `tests/test_model_timedomain.py` | one late edge sinks gain Icp skew; the dead zone; a 20 ps phase step against the sampled loop's step response; a 2.8% frequency error pulled in; start-up and tap settling times; C1 and C2 sharing their charge when cal shorts R; fb counts at a tap; N taken at the terminal count |
 | `tests/test_model_params.py` | the synthetic set loads; missing, garbled and wrong-shaped sets and the two fault case files fail, naming the key |
 | `tests/test_model_trim.py` | the committed table equals what `make trim` writes; the design point gets k = 2, rt = 1; the dead-ring edge at exact counts |
