@@ -164,7 +164,7 @@ class Parameters:
     settle_step: float
 
     def __post_init__(self):
-        # Fits are made once here; the time-domain model calls them every interval.
+        # Fits are made once here, because the time-domain model calls them every interval.
         rings = tuple(Curve(self.vco_vctrl, self.vco_freq[b]) for b in range(BANDS))
         ups = tuple(Curve(self.cp_vctrl, self.cp_up[k], flat_ends=True) for k in range(CODES))
         downs = tuple(Curve(self.cp_vctrl, self.cp_dn[k], flat_ends=True) for k in range(CODES))

@@ -80,7 +80,7 @@ def open_loop_coefficients(icp, r, c1, c2, kvco, n, fref, gain=1.0, delay=0.0):
     tz = r * c1
     tp = r * c1 * c2 / ct
     a = math.exp(-period / tp)
-    # b a = exp((delay - T) / tp), formed at once: b alone overflows when C2 is tiny.
+    # Form b a = exp((delay - T) / tp) in one exponent, because b alone overflows when C2 is tiny.
     ba = math.exp((delay - period) / tp)
     scale = gain * icp * kvco / (n * fref * ct)
 
@@ -147,7 +147,7 @@ def figures_batch(num, den, fref):
     fc = _crossing(num, den, fref, grid, np.abs(loop), 1.0, closed=False)
     f3db = _crossing(num, den, fref, grid, closed, 1 / math.sqrt(2), closed=True)
 
-    # The phase lies in (-360, 0] for these loops; np.angle folds it into (-180, 180].
+    # The phase lies in (-360, 0] for these loops, and np.angle folds it into (-180, 180].
     phase = np.angle(_evaluate(num, den, np.nan_to_num(fc, nan=grid[0]), fref), deg=True)
     phase = np.where(phase > 0, phase - 360, phase)
     pm = np.where(np.isnan(fc), np.nan, 180 + phase)

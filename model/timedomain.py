@@ -88,7 +88,7 @@ class Loop:
         start = self.time
         self._change_controls(controls, start)
         end = start + self.period
-        # Events closer than this are simultaneous; it grows with the time's own rounding.
+        # Events closer than this are simultaneous. It grows with the rounding of the time itself.
         self._epsilon = max(EPSILON, 8 * math.ulp(end))
         t_ref = start + ref_delay
         ref_done = False
@@ -126,7 +126,7 @@ class Loop:
         elif new["cal"] and (not old["cal"] or new["cs"] != old["cs"]):
             self._tau = p.settle_tau_step()
 
-        # cal shorts R: C1 and C2 share their charge at once
+        # R shorted by cal
         if new["cal"] and not old["cal"]:
             shared = (p.c1 * self.vc1 + p.c2 * self.vctrl) / (p.c1 + p.c2)
             self.vctrl = self.vc1 = shared
