@@ -1,42 +1,4 @@
-"""Bias bench: start-up, pump reference, vcal ladder and power of illoc_bias (schematic).
-
-Run by signoff (`signoff sim signoff/illoc.toml bias --corner tt`) with the corner's header and
-the cell illoc_bias. The cell is loaded as the pump loads it: ib_cp and ib_buf each into a
-diode-connected PMOS to vdd with the gates of the pump's mirrors on it and an estimated wire load;
-vcal into a MOS gate. pd and cs come from ideal sources through two kit inverters powered by the
-bench's supply (real edges and a real source impedance).
-
-Runs (each deck in the run folder):
-  start   supply settled; pd falls at 0.2 us (case a), and a pd pulse mid-operation from 4.2 to
-          5.2 us (case c).
-  ramp    the supply ramps from 0 V to vdd in 1 us with pd low (case b).
-  vcal    supply settled, pd low, cs stepped through j = 2..6.
-  hold    DC: ib_cp swept from 0.5 V to vdd - 0.3 V by a source (output resistance of the
-          reference); ib_buf over the same range.
-At the ss corner, start and ramp run again at -40 C (design review DR-8: 1.14 V, -40 C).
-
-Figures (stdout, `name = number`):
-  start_pd_ns      from pd falling (50%) until ib_cp and ib_buf both stay within 10% of their
-                   settled values (settled = mean over the last 0.4 us of the case);
-  start_ramp_ns    the same from the end of the supply ramp (0 if both already hold there);
-  start_ns         the later of the two (the locked row bias_start);
-  restart_ns       the same from pd falling after the pulse (case c);
-  start_cold_ns    (ss only) the later of the two cases at -40 C;
-  pd_off_na        supply current (cell and its loads), mean over the last 40 ns of the pd pulse;
-  ib_cp_ua, ib_buf_ua   settled currents sunk from the two ports (case a);
-  ib_cp_hold_pct, ib_buf_hold_pct   largest change of the current over the hold sweep, in % of
-                   the current at the loaded operating point;
-  vcal_j<j>_mv     vcal for j = 2..6, and vcal_err_mv the largest |vcal - j/8 vdd|;
-  r_unit_ohm       the rppd unit (shared with the loop filter) as built at this corner: Rb's
-                   construction (illoc_bias_r47, one device) over 47;
-  ib_cp_rb_over_vdd  ib_cp x Rb / vdd, and ib_cp_rb_err_pct its departure from 1/8 (the pump
-                   reference is (vdd/8)/Rb); the filter's side of DR-2, Icp x R / vdd, is printed
-                   by the pump bench, which holds the filter;
-  power_uw         vdd x (the cell's supply current + ib_cp + ib_buf): the bias's own power and
-                   the currents it sinks.
-A run that does not start (a settled ib_cp away from (vdd/8)/Rb, or ib_buf below 5 uA) fails the
-bench rather than give a start time. Every figure comes from the schematic.
-"""
+"""Bench bias: start-up, pump reference, vcal ladder and power of illoc_bias."""
 
 import sys
 from pathlib import Path
@@ -152,6 +114,7 @@ def start_deck(vdd, temp, suffix=""):
 
 
 def ramp_deck(vdd, temp, suffix=""):
+    """The supply ramps from 0 V in 1 us with pd low."""
     body = "\n".join([temp_line(temp), supply(vdd, ramp=True),
                       driven("pd", "DC 0"), codes(vdd, 4), loads(), cell()])
     return tran("ramp" + suffix, body, T_RAMP_END, VECTORS)
@@ -227,6 +190,7 @@ def r_unit(data):
 
 
 def check_started(ib_cp, ib_buf, vdd, r_u, what):
+    """A bias that settles away from (vdd/8)/Rb or below 5 uA of ib_buf fails rather than give a time."""
     expected = vdd / (8 * UNITS_RB * r_u)
     if not (abs(ib_cp / expected - 1) <= 0.10):
         raise ng.SimulationFailed(f"{what}: did not start (ib_cp {ib_cp * 1e6:.3g} uA against "
@@ -236,7 +200,7 @@ def check_started(ib_cp, ib_buf, vdd, r_u, what):
 
 
 def start_cases(vdd, temp, suffix):
-    """Cases a, c (one deck) and b; returns a dict of results."""
+    """Start after pd falls (t_a), after a pd pulse (t_c, same deck) and after a supply ramp (t_b)."""
     _, data = start_deck(vdd, temp, suffix)
     time = data["time"]
     r_u = r_unit(data)
@@ -257,6 +221,7 @@ def start_cases(vdd, temp, suffix):
 
 
 def vcal_run(vdd):
+    """vcal for each code j, stepped once a microsecond with pd low."""
     cs_waves = {}
     for bit in range(3):
         points = [(0, vdd * ((CODES[0] >> bit) & 1))]
@@ -305,6 +270,9 @@ def hold_run(vdd, icp_op, ibuf_op):
 
 
 def bench():
+    """Start after pd falls and after a supply ramp (the later is start_ns), restart after a pd
+    pulse, and at ss both again at -40 C. Then the settled and held currents, the vcal taps, the
+    rppd unit with ib_cp Rb / vdd, and the power including the two sunk currents."""
     vdd = ng.vdd()
     res = start_cases(vdd, None, "")
     start_pd = res["t_a"] * 1e9

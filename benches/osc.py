@@ -1,25 +1,4 @@
-"""Bench osc: the interpolating ring's four bands over the control window.
-
-The ring (illoc_vco) drives the divider (illoc_div, S = 4 so that it toggles) from ckd and the
-output buffer (illoc_obuf, into 200 fF) from ckb. One run a band: pd falls through a resistor with
-a real edge, then vctrl steps through 10 kOhm from the bench source over POINTS (fractions of
-vdd); at each step the bias settles for SETTLE and the frequency is taken from the rising edges of
-out (vdd/2 crossings) over the next WINDOW, by a least-squares line through the edge times
-(benches/measure.py). The controls reach the cells through resistors.
-
-Prints (all from the schematic, at the corner that signoff hands over):
-  f_b<b>_lo_mhz, f_b<b>_hi_mhz  band b (b1 b0 = b) at vctrl = 0.25 and 0.75 vdd
-  kvco_b<b>_mhz_per_v           local gain at mid-window: (f(0.55) - f(0.45)) / (0.1 vdd)
-  p_vco_b1_mw                   the ring's own supply power, band 1 at mid-window
-  fmin_mhz                      lowest band at 0.25 vdd
-  fmax_mhz                      highest band at 0.75 vdd
-  overlap_pct                   least over the three adjacent pairs of (top of the lower band -
-                                bottom of the upper band) / the narrower band's width * 100,
-                                each band's bottom and top taken as its least and greatest point
-Exits non-zero when a run fails or a window holds too few edges (the ring does not oscillate).
-With ILLOC_PLOT set to a folder, also writes that folder's osc_<corner>.json and redraws
-tuning.png from every corner found there.
-"""
+"""Bench osc: the ring's four bands over the control window."""
 
 import json
 import os
@@ -36,15 +15,15 @@ WINDOW = 20e-9           # frequency window: 4.4 periods at 220 MHz (ss, band 0)
 T_PD = 0.5e-9            # pd falls here (the ring starts)
 T_START = 2e-9           # first step begins; the ring has run 1.5 ns before its settling time
 T_EDGE = 50e-12          # edge time of the control sources
-MAX_STEP = 15e-12        # at least 51 steps a period up to 1.3 GHz (house rule: 50)
+MAX_STEP = 15e-12        # at least 51 steps a period up to 1.3 GHz
 R_CTRL = 10e3            # source resistance of vctrl
 R_LOGIC = 1e3            # source resistance of each 0/vdd control
 MIN_EDGES = 4            # rising edges a window must hold (3 periods)
-C_OUT = 200e-15          # output load (specification)
+C_OUT = 200e-15          # output load
 
 
 def deck(band, v):
-    """The circuit and control block for one band."""
+    """The deck of one band: pd falls, then vctrl steps through POINTS, SETTLE and WINDOW each."""
     b0, b1 = band & 1, (band >> 1) & 1
     pwl = [(0.0, POINTS[0] * v)]
     for i, frac in enumerate(POINTS):
@@ -87,6 +66,7 @@ cw_fb fb 0 30f
 
 
 def sweep(band, v):
+    """Frequency and ring power at each point, from a least-squares line through out's rising edges."""
     text, _ = deck(band, v)
     ngspice.run(f"osc_b{band}", text)
     data = ngspice.wrdata(ngspice.folder() / f"osc_b{band}.txt")
@@ -108,6 +88,7 @@ def sweep(band, v):
 
 
 def plot(folder, corner, v, curves):
+    """Keep this corner's curves in folder and redraw tuning.png from every corner found there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"osc_{corner}.json").write_text(json.dumps(
@@ -134,6 +115,7 @@ def plot(folder, corner, v, curves):
 
 
 def bench():
+    """Print each band's ends and mid-window gain, the ring's power in band 1 and the coverage."""
     v = ngspice.vdd()
     curves, power = {}, None
     for band in range(4):
@@ -151,6 +133,7 @@ def bench():
     ngspice.figure("p_vco_b1_mw", power * 1e3)
     ngspice.figure("fmin_mhz", curves[0][lo_i] / 1e6)
     ngspice.figure("fmax_mhz", curves[3][hi_i] / 1e6)
+    # each pair's overlap as a share of the narrower band, the least of the three pairs
     overlaps = []
     for band in range(3):
         low, high = curves[band], curves[band + 1]

@@ -1,4 +1,4 @@
-"""The pure-Python parts of tools/gmid.py: branch choice, interpolation at gm/ID, units."""
+"""Pure-Python parts of the sizing-table script."""
 
 import importlib.util
 import math

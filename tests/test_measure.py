@@ -1,4 +1,4 @@
-"""The loop's measurements on synthetic edges of known period, skew, sign and phase modulation."""
+"""Loop measurements on synthetic edges."""
 
 import sys
 from pathlib import Path
@@ -108,7 +108,7 @@ def test_average_trapezoid():
 
 
 def test_agreement_ignores_static_offset():
-    """DR-7: the model's response plus 15 ps of offset reads 0% once each is taken from its own skew before the step."""
+    """A static offset of 15 ps reads 0%, because each run is taken from its own skew before the step."""
     cycles = np.arange(95)
     before = 20
     model = np.where(cycles < before, 0.0, 300e-12 * np.exp(-(cycles - before) / 8.0) * np.cos((cycles - before) / 5.0))

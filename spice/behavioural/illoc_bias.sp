@@ -1,5 +1,4 @@
-* illoc_bias, behavioural view: vcal = j/8 vdd for j = cs, and the two reference currents sunk.
-* Kept for the first loop and the fallback.
+* illoc_bias, behavioural view
 .subckt illoc_bias vdd vss pd cs0 cs1 cs2 vcal ib_cp ib_buf
 bcal vcal vss v=v(vdd,vss)*((v(cs0,vss)>0.5*v(vdd,vss))+2*(v(cs1,vss)>0.5*v(vdd,vss))+4*(v(cs2,vss)>0.5*v(vdd,vss)))/8
 bcp ib_cp vss i=8u*(1-(v(pd,vss)>0.5*v(vdd,vss)))

@@ -1,7 +1,7 @@
-* illoc_div, behavioural view: XSPICE dividers by 8 to 12, one chosen by s (N = 8 + S).
-* Kept for the specification's two-run fallback and for the first loop. Its delay is the
-* bridges' 30 ps; the transistor divider's own delay is fitted on top by the loop bench.
+* illoc_div, behavioural view
 .subckt illoc_div vdd vss ck s0 s1 s2 pd fb
+* Only the bridges' 30 ps of delay here. The loop bench fits the transistor divider's own
+* delay on top.
 .model div_adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
 .model div_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p)
 aadc [ck] [dck] div_adc

@@ -1,5 +1,4 @@
-* illoc_lf, behavioural view: R = R0 x (0.85, 1, 1.15, 1.3) by rt, C1, C2; cal shorts R.
-* Kept for the first loop and the fallback.
+* illoc_lf, behavioural view
 .subckt illoc_lf vdd vss vctrl cal rt0 rt1
 br vctrl nc1 i=v(vctrl,nc1)/((v(cal,vss)>0.5*v(vdd,vss))*10+(v(cal,vss)<=0.5*v(vdd,vss))*8k*(0.85+0.15*((v(rt0,vss)>0.5*v(vdd,vss))+2*(v(rt1,vss)>0.5*v(vdd,vss)))))
 cc1 nc1 vss 60p

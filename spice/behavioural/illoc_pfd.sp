@@ -1,5 +1,4 @@
-* illoc_pfd, behavioural view: two XSPICE D flip-flops (D = 1) cleared through an AND with a
-* 180 ps delay, and held clear by rst. Kept for the first loop and the fallback.
+* illoc_pfd, behavioural view
 .subckt illoc_pfd vdd vss ref fb rst up upb dn dnb
 .model pfd_adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p)
 .model pfd_dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p)
