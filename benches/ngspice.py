@@ -1,11 +1,4 @@
-"""Runs the project's ngspice decks at the corner that signoff hands to a command bench.
-
-A command bench (see signoff/illoc.toml) is started by `signoff run` or `signoff sim` with
-SIGNOFF_HEADER (the kit's models for the corner, .temp, .param vdd), SIGNOFF_NETLIST (the cells
-of the bench) and SIGNOFF_DIR (its own run folder). Every deck written here includes both files,
-runs in that folder, one ngspice process at a time with one thread, and any ngspice error, a
-time step too small or a failed measure raises SimulationFailed, so that the bench exits non-zero.
-"""
+"""ngspice runner for the benches and the sizing tables."""
 
 import os
 import re
@@ -16,10 +9,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Lines of an ngspice log that make a run worthless.
-_BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses: .*|"
+# log lines that make a run worthless
+_BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
                   r"no such (command|vector)|could not find|unable to open|too (few|many) parameters|"
-                  r"^\s*\S+\s*=?\s*failed\s*$|measure .* failed", re.I | re.M)
+                  r"^\s*\S+\s*=?\s*failed\s*$|meas(ure)? .* failed|can't find|unknown (parameter|model)",
+                  re.I | re.M)
 
 
 class SimulationFailed(RuntimeError):
@@ -51,24 +45,19 @@ def temp():
     return float(_need("SIGNOFF_TEMP"))
 
 
-def run(name, body, include_netlist=True, extra_includes=()):
-    """Write and run the deck NAME.sp in the run folder; return the log's text.
+def simulate(here, name, body, includes=(), title=None, env=None):
+    """Write NAME.sp in the folder here, run ngspice on it there and return the checked log.
 
-    body holds the circuit around the cells and a .control block that writes its results with
-    wrdata or print. The cells come from SIGNOFF_NETLIST unless include_netlist is False
-    (behavioural decks include their own views through extra_includes).
+    The deck is the title line, one .include a file of includes, then body. Any ngspice error,
+    a time step too small or a failed measure raises SimulationFailed.
     """
-    here = folder()
-    lines = [f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
-             f'.include "{_need("SIGNOFF_HEADER")}"']
-    # ngspice keeps a subcircuit's first definition, so views given here come ahead of the cells.
-    lines += [f'.include "{path}"' for path in extra_includes]
-    if include_netlist:
-        lines.append(f'.include "{_need("SIGNOFF_NETLIST")}"')
+    here = Path(here)
+    lines = [title or f"* {name}"]
+    lines += [f'.include "{path}"' for path in includes]
     lines += [body, ".end", ""]
     deck = here / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=here, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=here, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (here / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if _BAD.search(line)]
@@ -76,6 +65,21 @@ def run(name, body, include_netlist=True, extra_includes=()):
         raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): "
                                + "; ".join(bad[:3]) + f" -- see {here / (name + '.log')}")
     return log
+
+
+def run(name, body, include_netlist=True, extra_includes=()):
+    """Run the deck NAME.sp in the run folder at signoff's corner; return the log's text.
+
+    The cells come from SIGNOFF_NETLIST unless include_netlist is False (behavioural decks bring
+    their own views through extra_includes).
+    """
+    includes = [_need("SIGNOFF_HEADER")]
+    # ngspice keeps the first definition of a subcircuit, so these views go ahead of the cells
+    includes += list(extra_includes)
+    if include_netlist:
+        includes.append(_need("SIGNOFF_NETLIST"))
+    title = f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}"
+    return simulate(folder(), name, body, includes, title)
 
 
 def measures(log, names):
@@ -89,15 +93,18 @@ def measures(log, names):
     return found
 
 
-def wrdata(path):
-    """Columns written by wrdata with wr_singlescale and wr_vecnames: {name: array}."""
+def wrdata(path, rows=2):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames: {name: array}.
+
+    A file with fewer than rows lines of data, or with a row that does not match the names, raises.
+    """
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise SimulationFailed(f"no waveform file {path}")
     with open(path) as stream:
         names = stream.readline().split()
         data = np.loadtxt(stream, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
+    if data.shape[0] < max(rows, 2) or data.shape[1] != len(names):
         raise SimulationFailed(f"{path} holds no usable waveform ({data.shape} for {names})")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
