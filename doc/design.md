@@ -1,0 +1,251 @@
+# Illoc design
+
+Illoc is an integer-N charge-pump PLL that makes a 400 to 600 MHz clock from a 50 MHz reference,
+with N from 8 to 12. It is built in IHP SG13G2 on the sg13_lv devices, for a supply of 1.14 to
+1.26 V and a temperature range of -40 to 125 C. The oscillator is a current-steering
+interpolating ring. Each analog block is a hand-written SPICE subcircuit in `spice/`, one block a
+file, sized from the gm/ID and FO4 tables that `make tables` writes to `build/tables/`.
+
+## The loop
+
+The PFD compares ref with the divider's output fb and drives up or dn pulses into the charge
+pump. The pump sources or sinks Icp = 8(k+1) uA into the loop filter for the length of each pulse,
+where k is the 3-bit code on ic2 ic1 ic0. The filter's voltage vctrl sets the ring's frequency,
+the ring drives the divider from one tap (ckd) and the output buffer from another (ckb), and the
+divider closes the loop at N = 8 + S.
+
+We designed the loop for a closed-loop -3 dB bandwidth of 2.0 MHz at the middle of the gain range
+(Kvco/N = 46 MHz/V). That takes Icp = 24 uA (k = 2), R0 = 8.0 kOhm, C1 = 60 pF and C2 = 3.75 pF,
+which put the open-loop crossover near 1.32 MHz with the zero and the pole a factor of 4.1 either
+side of it. The ring's gain moves about three-fold along one tuning curve and more across corners,
+so calibration measures Kvco where the loop will lock and trims k and the filter's rt code to
+match.
+
+One trim table serves all corners because Icp R is a resistor ratio times vdd. The pump's
+reference is (vdd/8)/Rb, where Rb is made of the same rppd units as the filter's R, so
+Icp R = (k+1) (vdd/8) (R/Rb). Calibration's count difference is proportional to Kvco vdd/8 as well,
+and vdd cancels.
+
+`spice/illoc_top.sp` wires the seven cells with estimated wire loads between them (10 fF on a
+short local route, 30 fF on fb across to the PFD, 20 fF on vctrl). Decks include it, and it is
+never listed as a cell. The PFD's rst is tied to cal, and the logic holds cal high whenever pd is
+high, so the PFD stays reset through power-down and calibration alike.
+
+## Ports and controls
+
+Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB first.
+
+| Cell | Ports, in order | Function |
+|---|---|---|
+| `illoc_bias` | `vdd vss pd cs0 cs1 cs2 vcal ib_cp ib_buf` | beta multiplier, pump reference, vcal ladder |
+| `illoc_pfd` | `vdd vss ref fb rst up upb dn dnb` | phase-frequency detector |
+| `illoc_cp` | `vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl` | charge pump with its unity-gain buffer |
+| `illoc_lf` | `vdd vss vctrl cal rt0 rt1` | second-order loop filter with trim |
+| `illoc_vco` | `vdd vss vctrl b0 b1 pd ckd ckb` | interpolating ring oscillator |
+| `illoc_div` | `vdd vss ck s0 s1 s2 pd fb` | divider by 8 to 12 |
+| `illoc_obuf` | `vdd vss in out` | output buffer into 200 fF |
+
+| Control | Cells | Meaning |
+|---|---|---|
+| `pd` | bias, ring, divider | 1 turns the currents off and holds the ring and divider in a fixed state |
+| `cal` | pump, filter, PFD (rst) | 1 makes the pump's buffer force vctrl to vcal, shorts R and holds the PFD reset |
+| `ic2 ic1 ic0` | pump | k, for Icp = 8(k+1) uA |
+| `rt1 rt0` | filter | R = R0 x (0.85, 1, 1.15, 1.3) for rt = 0 to 3 |
+| `b1 b0` | ring | band 0 to 3, higher is faster |
+| `s2 s1 s0` | divider | S = 0 to 4, N = 8 + S |
+| `cs2 cs1 cs0` | bias | vcal = j/8 vdd for j = cs, used for j = 2 to 6 |
+
+The bias sinks ib_cp (about 8 uA) and ib_buf (about 10 uA) from diode-connected PMOS devices in
+the pump. vcal drives only a MOS gate, so the ladder carries no DC load.
+
+## Control window
+
+vctrl is used from 0.25 to 0.75 vdd, which is 0.285 to 0.855 V at the slow corner. The pump meets
+its matching over this window, the ladder's taps 2 to 6 span it, and the oscillator's tuning
+curves are measured over it. A lock level outside the window is treated as out of range by
+calibration, which then moves to the adjacent band.
+
+## Bias
+
+The bias is a beta multiplier referenced to NMOS, with K = 8 and its rppd resistor on the wide
+device's source. It runs at about 2.5 uA a branch at typical (1.8 to 2.8 uA over the corners) and
+feeds the pump reference's amplifier and the ib_buf output. The start-up uses a weak, long PMOS
+that pulls a node high while no current flows. That node turns on a small NMOS into the PMOS diode
+and starts the loop, and once the bias runs, a copy of one branch pulls the node low again. pd
+holds the start-up off and pulls both mirror gates to their rails.
+
+The pump reference is ib_cp = (vdd/8)/Rb. A two-stage amplifier forces the ladder's first tap t1
+onto the top of Rb through a reference NMOS whose drain is the ib_cp port itself. The current is
+then Rb's current whatever the pump does to V(ib_cp), with no mirror in the path. The amplifier has
+a PMOS input pair on an NMOS mirror, then an NMOS common-source stage at the mirror's current
+density, so the first stage's output sits at the mirror's gate and the systematic offset is nil. It
+is compensated by a Miller capacitor with a nulling resistor.
+
+The ladder has eight steps of 47 rppd units from vdd down to a pd switch, with taps t0 to t7. Rb is
+47 units too and ends in an equal pd switch at the same current, so Rb carries the ladder's current
+exactly, vdd/(8 Rb + Ron). A tree of transmission gates (cs0, then cs1, then cs2) picks tap j as
+vcal. Long devices in the gates keep the off-leakage small at 125 C.
+
+The resistors of the bias and the filter are built from one rppd unit of w = 2 um and 3.096 um of
+body length, 400 Ohm at typical and 27 C (129.2 Ohm/um of body plus 35 Ohm of heads a device). A
+resistor of n units is one straight device of n units' body length with one pair of heads. The
+first cut used chains of unit devices, but each rppd is an r3_cmc instance and 449 of them slowed
+the loop transient by about 20 minutes (doc/notes/lf-bias-resistor-count.md). With one device a resistor,
+R0/Rb = 20/47 is a ratio of lengths of one layer, so ib_cp R0 / vdd = 20/(8 x 47) = 0.0532 and the
+pump's code multiplies it by k+1. The heads' own temperature coefficient moves the ratio by about
+0.14% at the slow and fast corners, worked out from single-device DC runs in the same note.
+
+## PFD
+
+The PFD is being redesigned, so only its structure is given here. Matched two-inverter buffers
+take ref and fb into two pulsed TSPC flip-flops with D = vdd. When both outputs are high, a
+symmetric NOR drives an rppd and cap_cmim delay into the reset, which sets a reset pulse of 150 to
+250 ps against dead zone. rst holds both flip-flops reset. Each side splits into up and upb (or dn
+and dnb) with matched delay, one path through three inverters and the other through an inverter,
+an always-on transmission gate and an inverter.
+
+## Charge pump
+
+The pump is also being redesigned. Its source and sink are wide-swing cascoded mirrors of the 8 uA
+reference, with one unit always on and 1, 2 and 4 units switched at their gates by ic0 to ic2. The
+sink's reference leg copies the source's output leg, so up and dn match by construction. The
+steering switches always carry the current, into vctrl while up or dn is high and otherwise into
+vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the opposite phase cancel the
+switches' channel charge on vctrl.
+
+The buffer is a PMOS-input and an NMOS-input five-transistor OTA in parallel, because the window
+reaches beyond either pair alone. With cal = 1 its input switches from vctrl to vcal, its tail
+current rises 31-fold, and its output is switched onto vctrl, so it settles C1 and C2 quickly.
+
+## Loop filter
+
+The filter is a series branch of R and C1 from vctrl to vss with C2 across it. R0 is 20 rppd units
+(8.0 kOhm), C1 is eight cap_cmim of 7.50 pF, and C2 is 3.75 pF. The branch is built as
+vctrl, C1, n1, R, vss rather than the usual order. It has the same impedance at vctrl, but it puts
+R's nodes near vss, where only the ripple of C1's current crosses them. The trim and cal switches
+are then NMOS devices with the full vdd on their gates, and their Ron holds over the corners and
+the whole window. A transmission gate at vctrl = 0.5 vdd and 1.14 V would be nearly off. C1's bottom
+plate carries the larger substrate parasitic, so it is placed on vctrl, where the parasitic only
+adds to C2.
+
+R is a chain of 17, 3 and 6 units from n1 to vss. Switch s0 shorts the 3-unit step while rt0 is
+0, and s1 shorts the 6-unit step while rt1 is 0. The switches' Ron (30 to 50 Ohm) is part of R and
+is counted in R by the benches that measure it.
+
+| rt1 rt0 | R | Value |
+|---|---|---|
+| 0 0 | 17 units + Ron(s0) + Ron(s1) | 0.85 R0 |
+| 0 1 | 20 units + Ron(s1) | R0 |
+| 1 0 | 23 units + Ron(s0) | 1.15 R0 |
+| 1 1 | 26 units | 1.3 R0 |
+
+With cal = 1 a third switch shorts n1 to vss, so the pump's buffer charges C1 directly. When
+calibration ends, the loop therefore starts with C1 at the forced level instead of charging it
+through R.
+
+## Ring oscillator
+
+The ring follows the interpolating ring of "A 1V 18GHz Clock Generator in a 65nm PD-SOI
+Technology" (ISSCC, paper 17.6, Fig. 17.6.1). It has five inverting stages, and node n_k of stage
+k is driven by four current-starved inverters. A_k and B_k take the slow phase n_(k-1), as in a
+plain ring. AA_k and BB_k take the fast phase n_(k-3), which in a five-stage ring has the right
+polarity and leads n_(k-1) by two stage delays. Moving current from the slow pair to the fast pair
+moves the node's phase towards the fast input, and that is how vctrl tunes the ring.
+
+Each inverter is a header PMOS and a footer NMOS at L = 0.26 um, which set the current, around a
+switch pair at L = 0.13 um. Four mirrored bias lines feed the legs.
+
+| Leg | Input | Current | Header / footer (um) |
+|---|---|---|---|
+| A | slow | fixed, Iref = (vdd - VGS)/R, scaled by the band | 12 / 4 |
+| B | slow | In = (vctrl - VGS)/Rn from an NMOS V-to-I, rising in the upper half of the window | 4 / 1.2 |
+| AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window | 4 / 1.2 |
+| BB | fast | the B line at half width | 2 / 0.6 |
+
+At the bottom of the window in band 0, A drives alone. As vctrl rises, the PMOS V-to-I takes less
+current Ip = (vdd - vctrl - |VGS|)/Rp out of the AA sink, so AA gains weight and the phase
+interpolates towards the fast input. We used a PMOS there because an NMOS V-to-I is still below
+threshold at the bottom of the window at the fast, cold corner. In the upper half, where Ip has run
+out, the NMOS V-to-I blends B into A and BB adds fast drive alongside.
+
+The band bits add current to A's reference and to the AA sink together (b0 one unit, b1 two
+units), so a band raises the slow drive and the fast weight at once. The fast side must stay below
+about 0.6 of the slow side (AA + BB against A + B) in each band over the whole window. When the two come close, the fast
+inputs alone form a second ring and the oscillator falls into that ring's mode, with the phases
+running backwards at about 40% of the frequency (doc/notes/vco-wrong-mode.md).
+
+Each stage node carries a 20 fF wire estimate and each tap 30 fF, until the layout gives real
+figures. Each node drives one two-inverter buffer. Node n1 feeds ckd to the divider, n4 feeds ckb
+to the output buffer, and n2, n3 and n5 drive identical dummies with open outputs. Each stage
+thus sees the same load. With pd high, switches open the resistor branches, clamps pull the NMOS bias
+lines to vss and the PMOS lines to vdd, and the nodes are held with n1, n3, n5 low and n2, n4 high.
+The ring then restarts the same way each time pd falls.
+
+## Divider
+
+The divider is being redesigned, and as it stands it works as follows. ck is gated by pd in a
+NAND2 and buffered into cki, the only fast clock. A 2/3 prescaler of two TSPC flip-flops divides
+cki by 2, or by 3 while its modulus control mc is high. Its output clocks static flip-flops for a
+program counter of four prescaler cycles and a swallow counter. The swallow counter is loaded with
+S at the program counter's terminal count only, then counts down to 0 and holds, and mc is high
+while it is not 0. The prescaler therefore divides by 3 in S of every four cycles and by 2 in the
+rest, which gives N = 8 + S. The program counter's top bit is retimed by a TSPC flip-flop on cki to
+make fb, so fb follows a ck edge by a fixed delay.
+
+All devices are at L = 0.13 um. The FO4 table shows the delay nearly flat in width at that length,
+so widths are set by the load each node drives. pd holds the flip-flops reset with fb low and
+gates ck off. Because S is taken only at the terminal count, a change of S never reaches the
+counters mid-count.
+
+## Output buffer
+
+Three inverters with a taper of about 3 take ckb into the 200 fF load, so the output is inverted
+from the tap. Wp = 2 Wn in each stage puts the trip points near vdd/2, so the chain adds little
+duty error to what the tap delivers. The chain restores no duty, and the ring's
+tap is not at 50% in all bands (doc/notes/vco-duty.md).
+
+## Calibration and start-up
+
+The calibration logic runs at the reference rate (cycles of 20 ns) and sets the codes with this
+sequence. The divider stays at N = 8 through calibration, and counts are compared with targets
+scaled by 8/N.
+
+| Step | Action | Cycles |
+|---|---|---|
+| 1 | Reset with pd = 1 and cal = 1. Codes go to band 1, k = 2, rt = 1, cs = 4. | - |
+| 2 | pd = 0. The bias starts and the pump's buffer forces vctrl to 0.5 vdd with R shorted. | at least 120 |
+| 3 | Band search. fb is counted over 24 cycles in each band at 0.5 vdd, and the band whose count is nearest the target is taken. | 4 x 28 |
+| 4 | Locate. Counts at the middle tap (3 or 5) and the outer tap (2 or 6) on the target's side find the two adjacent taps that bracket the target. A target beyond the window moves the search to the adjacent band. | about 120 |
+| 5 | Local gain. The two bracketing taps are counted for 256 cycles each, and their difference dc is proportional to Kvco vdd/8 at the lock level. | 2 x 272 |
+| 6 | Trim. (k, rt) comes from the table indexed by dc x 8/N for the target N. | 1 |
+| 7 | N takes the target and cal falls, with vctrl at the lower bracketing tap, and the loop acquires. | up to 250 |
+| 8 | Lock. The slip between free-running fb and ref counters, the fb count sampled on ref's falling edge, stays within one count either way for 128 cycles. | 128 |
+
+Step 2 must cover the bias's start (its row allows 2 us) and the buffer's settling of C1 and C2.
+cal_fail is raised when no band holds the target, when dc is below the table's least entry (a
+dead ring), or when the loop has not locked 500 cycles after step 7.
+
+Loss of lock is a slip that reaches two counts either way after lock. The sticky `lol` bit is status for software only. With
+`relock` set, the sequencer restarts at step 2 on each unlatched loss-of-lock event, so a second
+loss restarts it even though lol is still high. After three restarts without a lock held for 1024
+cycles it sets cal_fail. The lock detector is disarmed during calibration. The fb counter runs in
+the fb domain and crosses to the reference domain in Gray code through a two-flop synchroniser.
+The S register holds 0 to 4 and refuses 5 to 7.
+
+The loop model takes its parameters from transistor runs of the blocks at each corner. Besides the
+tuning curves, pump currents, R, C, the PFD's reset width and the divider's delay, it takes vcal at
+each tap, the buffer's settling of C1 and C2 with cal = 1 after start-up and after a tap step, and
+the bias's start time. Its bench trims at each N from 8 to 12 and reports the worst bandwidth and
+phase margin.
+
+## Behavioural views
+
+`spice/behavioural/` holds a behavioural view of each cell with the same ports. The first loop was
+closed on them, and they remain for the two-run settling fallback. Note that the behavioural output
+buffer does not invert, and the behavioural ring ignores the band bits.
+
+## Results
+
+The README's results table holds the figures of the latest sign-off run, with the bench and source
+of each. Open items and unmet budgets stand in `signoff/pending`, and the design failures met so far
+are described in `doc/notes/`.
