@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv
+.PHONY: all loop tables test venv lint reset-test
 all: loop
 
 venv: .venv/bin/python
@@ -19,3 +19,31 @@ tables: venv
 test: venv
 	$(PY) -m pytest -q tests
 	$(SIGNOFF) run signoff/illoc.toml
+
+# Logic lint, synthesis and reset test
+RTL := rtl/illoc_ctrl.sv rtl/illoc_fb_counter.sv rtl/illoc_count_window.sv \
+       rtl/illoc_lock_detect.sv rtl/illoc_trim.sv
+RTL_INCLUDE := -Irtl -Ibuild/rtl
+LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$sr t:$$_SR_*
+
+# The model's generator writes rtl/illoc_trim_table.svh. Until it has, a stand-in under build/rtl
+# serves local builds. The one in rtl/ is always taken first.
+TRIM_TABLE_CHECK = @if [ -f rtl/illoc_trim_table.svh ]; then :; \
+	elif [ -f build/rtl/illoc_trim_table.svh ]; then \
+	    echo "note: rtl/illoc_trim_table.svh is missing, using the stand-in build/rtl/illoc_trim_table.svh"; \
+	else echo "error: rtl/illoc_trim_table.svh is missing (the model's generator writes it)"; exit 1; fi
+
+lint:
+	$(TRIM_TABLE_CHECK)
+	verilator --lint-only -Wall $(RTL_INCLUDE) --top-module illoc_ctrl $(RTL)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -e '.' -l build/rtl/synth.log \
+	    -p 'read_slang $(RTL_INCLUDE) --top illoc_ctrl $(RTL); synth -top illoc_ctrl; check -assert; select -assert-none $(LATCHES)'
+	@echo "lint: clean, no latches"
+
+reset-test:
+	$(TRIM_TABLE_CHECK)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale $(RTL_INCLUDE) -s illoc_reset_tb \
+	    -o build/rtl/illoc_reset_tb.vvp tests/rtl/illoc_reset_tb.sv $(RTL)
+	vvp -n build/rtl/illoc_reset_tb.vvp

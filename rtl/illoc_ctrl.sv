@@ -1,0 +1,511 @@
+// Calibration sequencer, lock detection and register block of the Illoc PLL.
+// After reset the sequencer powers the loop up with the pump's buffer holding vctrl at a vcal tap,
+// picks a band and the two taps that bracket the target by counting divider edges against the
+// reference, and measures the local oscillator gain across those taps to choose the pump code and
+// filter trim. It then closes the loop from the lower tap and watches the slip between fb and the
+// reference to declare lock, and to restart when lock is lost.
+module illoc_ctrl #(
+    parameter int unsigned STEP2           = 128,
+    parameter int unsigned BAND_SETTLE     = 4,
+    parameter int unsigned BAND_COUNT      = 24,
+    parameter int unsigned LOCATE_SETTLE   = 16,
+    parameter int unsigned LOCATE_COUNT    = 32,
+    parameter int unsigned GAIN_SETTLE     = 16,
+    parameter int unsigned GAIN_COUNT      = 256,
+    parameter int unsigned ACQUIRE_TIMEOUT = 500,
+    parameter int unsigned LOCK_COUNT      = 128,
+    parameter int unsigned LOCK_SLIP       = 1,
+    parameter int unsigned LOSS_SLIP       = 2,
+    parameter int unsigned RETRY_HOLD      = 1024,
+    parameter int unsigned RETRY_LIMIT     = 3
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       fb,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+    output logic       pd,
+    output logic [1:0] band,
+    output logic [2:0] ic,
+    output logic [1:0] rt,
+    output logic [2:0] s,
+    output logic       cal,
+    output logic [2:0] cs,
+    output logic       lock,
+    output logic       lol,
+    output logic       cal_fail
+);
+
+    // Widths
+    localparam int unsigned WINDOW_MAX =
+        (GAIN_COUNT >= LOCATE_COUNT && GAIN_COUNT >= BAND_COUNT) ? GAIN_COUNT :
+        (LOCATE_COUNT >= BAND_COUNT) ? LOCATE_COUNT : BAND_COUNT;
+    localparam int unsigned SETTLE_MAX =
+        (GAIN_SETTLE >= LOCATE_SETTLE && GAIN_SETTLE >= BAND_SETTLE) ? GAIN_SETTLE :
+        (LOCATE_SETTLE >= BAND_SETTLE) ? LOCATE_SETTLE : BAND_SETTLE;
+    localparam int WINDOW_BITS = $clog2((WINDOW_MAX >= SETTLE_MAX ? WINDOW_MAX : SETTLE_MAX) + 1);
+
+    localparam int unsigned TIMER_MAX =
+        (RETRY_HOLD >= ACQUIRE_TIMEOUT && RETRY_HOLD >= STEP2) ? RETRY_HOLD :
+        (ACQUIRE_TIMEOUT >= STEP2) ? ACQUIRE_TIMEOUT : STEP2;
+    localparam int TIMER_BITS = $clog2(TIMER_MAX + 1);
+    localparam int RETRY_BITS = RETRY_LIMIT > 1 ? $clog2(RETRY_LIMIT + 1) : 1;
+
+    // Register map
+    localparam logic [3:0] ADDR_CONTROL    = 4'd0;
+    localparam logic [3:0] ADDR_DIVIDE     = 4'd1;
+    localparam logic [3:0] ADDR_STATUS     = 4'd2;
+    localparam logic [3:0] ADDR_CODES      = 4'd3;
+    localparam logic [3:0] ADDR_OVERRIDE   = 4'd4;
+    localparam logic [3:0] ADDR_COUNT_LOW  = 4'd5;
+    localparam logic [3:0] ADDR_COUNT_HIGH = 4'd6;
+    localparam logic [3:0] ADDR_DC         = 4'd7;
+
+    // Codes out of reset
+    localparam logic [1:0] DEFAULT_BAND = 2'd1;
+    localparam logic [2:0] DEFAULT_K    = 3'd2;
+    localparam logic [1:0] DEFAULT_RT   = 2'd1;
+    localparam logic [2:0] MIDDLE_TAP   = 3'd4;
+
+    typedef enum logic [3:0] {
+        IDLE        = 4'd0,
+        START       = 4'd1,
+        BAND_SEARCH = 4'd2,
+        LOCATE      = 4'd3,
+        GAIN        = 4'd4,
+        TRIM        = 4'd5,
+        ACQUIRE     = 4'd6,
+        LOCKED      = 4'd7,
+        UNLOCKED    = 4'd8,
+        FAILED      = 4'd9
+    } state_t;
+
+    typedef enum logic [1:0] {
+        DECIDE = 2'd0,
+        MIDDLE = 2'd1,
+        OUTER  = 2'd2
+    } locate_step_t;
+
+    // Registers
+    logic       enable;
+    logic       relock;
+    logic       override_enable;
+    logic [2:0] divide_s;
+    logic [1:0] override_band;
+    logic [2:0] override_k;
+    logic [1:0] override_rt;
+    logic       restart;
+    logic       lol_clear;
+    logic       unused_wdata;
+
+    // Sequencer
+    state_t                 state;
+    logic [TIMER_BITS-1:0]  timer;
+    logic [1:0]             cal_band;
+    logic [2:0]             cal_k;
+    logic [1:0]             cal_rt;
+    logic [2:0]             tap;
+    logic [2:0]             target_s;
+    logic [3:0]             target_n;
+    logic [3:0][11:0]       band_count;
+    logic [1:0]             best_band;
+    logic [15:0]            best_error;
+    locate_step_t           locate_step;
+    logic                   locate_up;
+    logic                   moved_up;
+    logic                   moved_down;
+    logic [2:0]             low_tap;
+    logic                   gain_high;
+    logic [11:0]            count_low;
+    logic signed [12:0]     dc;
+    logic [RETRY_BITS-1:0]  retries;
+    logic                   cal_done;
+
+    // Measurement
+    logic [11:0]            fb_count;
+    logic                   window_run;
+    logic                   window_start;
+    logic [WINDOW_BITS-1:0] window_settle;
+    logic [WINDOW_BITS-1:0] window_length;
+    logic                   window_done;
+    logic [11:0]            window_count;
+    logic [15:0]            band_target;
+    logic [15:0]            locate_target;
+    logic [15:0]            window_scaled;
+    logic [15:0]            band_error;
+    logic                   band_closer;
+    logic                   target_above;
+    logic                   target_reached;
+    logic                   trim_dead;
+    logic [2:0]             trim_k;
+    logic [1:0]             trim_rt;
+    logic                   lock_found;
+    logic                   lock_lost;
+    logic [7:0]             dc_reading;
+    logic [7:0]             count_low_byte;
+    logic [7:0]             count_high_byte;
+
+    // Divider edge count
+    illoc_fb_counter fb_counter (
+        .fb      (fb),
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .count   (fb_count)
+    );
+
+    // Count windows
+    assign window_run = state == BAND_SEARCH || state == LOCATE || state == GAIN;
+
+    always_comb begin
+        case (state)
+            BAND_SEARCH: begin
+                window_settle = WINDOW_BITS'(BAND_SETTLE);
+                window_length = WINDOW_BITS'(BAND_COUNT);
+            end
+            LOCATE: begin
+                window_settle = WINDOW_BITS'(LOCATE_SETTLE);
+                window_length = WINDOW_BITS'(LOCATE_COUNT);
+            end
+            default: begin
+                window_settle = WINDOW_BITS'(GAIN_SETTLE);
+                window_length = WINDOW_BITS'(GAIN_COUNT);
+            end
+        endcase
+    end
+
+    illoc_count_window #(
+        .TIMER_BITS (WINDOW_BITS)
+    ) window (
+        .clk_ref       (clk_ref),
+        .rst_n         (rst_n),
+        .run           (window_run),
+        .start         (window_start),
+        .settle_cycles (window_settle),
+        .count_cycles  (window_length),
+        .fb_count      (fb_count),
+        .done          (window_done),
+        .count         (window_count)
+    );
+
+    // Counts against the target
+    // A window of W reference cycles at N = 8 + S expects W N / 8 edges, so we compare
+    // 8 x count with W N and keep every target exact whatever the window lengths.
+    assign target_n      = 4'd8 + {1'b0, target_s};
+    assign band_target   = 16'(BAND_COUNT) * 16'(target_n);
+    assign locate_target = 16'(LOCATE_COUNT) * 16'(target_n);
+    assign window_scaled = {1'b0, window_count, 3'b000};
+
+    assign band_error  = window_scaled >= band_target ? window_scaled - band_target
+                                                      : band_target - window_scaled;
+    assign band_closer = cal_band == 2'd0 || band_error < best_error;
+
+    assign target_above   = {1'b0, band_count[cal_band], 3'b000} < band_target;
+    assign target_reached = locate_up ? window_scaled >= locate_target
+                                      : window_scaled <= locate_target;
+
+    // Trim lookup
+    illoc_trim trim (
+        .dc       (dc),
+        .divide_n (target_n),
+        .dead     (trim_dead),
+        .k        (trim_k),
+        .rt       (trim_rt)
+    );
+
+    // Lock detector
+    illoc_lock_detect #(
+        .LOCK_COUNT (LOCK_COUNT),
+        .LOCK_SLIP  (LOCK_SLIP),
+        .LOSS_SLIP  (LOSS_SLIP)
+    ) lock_detect (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .armed    (state == ACQUIRE),
+        .locked   (state == LOCKED),
+        .fb_count (fb_count),
+        .found    (lock_found),
+        .lost     (lock_lost)
+    );
+
+    // Register writes
+    assign restart      = we && addr == ADDR_CONTROL && wdata[1];
+    assign lol_clear    = we && addr == ADDR_STATUS && wdata[1];
+    assign unused_wdata = wdata[7];
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            enable          <= 1'b1;
+            relock          <= 1'b1;
+            override_enable <= 1'b0;
+            divide_s        <= 3'd4;
+            override_band   <= DEFAULT_BAND;
+            override_k      <= DEFAULT_K;
+            override_rt     <= DEFAULT_RT;
+            lol             <= 1'b0;
+        end else begin
+            if (we && addr == ADDR_CONTROL) begin
+                enable          <= wdata[0];
+                relock          <= wdata[2];
+                override_enable <= wdata[3];
+            end
+
+            // S of 5 to 7 would ask the divider for N = 13 to 15, which it cannot make
+            if (we && addr == ADDR_DIVIDE && wdata[2:0] <= 3'd4) divide_s <= wdata[2:0];
+
+            if (we && addr == ADDR_OVERRIDE) begin
+                override_band <= wdata[1:0];
+                override_k    <= wdata[4:2];
+                override_rt   <= wdata[6:5];
+            end
+
+            // A loss in the same cycle as the clear wins, so no event goes unseen
+            if (lock_lost)      lol <= 1'b1;
+            else if (lol_clear) lol <= 1'b0;
+        end
+    end
+
+    // Register reads
+    assign dc_reading = dc < 0         ? 8'd0 :
+                        dc > 13'sd255  ? 8'd255 : 8'(dc);
+    assign count_low_byte  = window_count[7:0];
+    assign count_high_byte = {4'b0000, window_count[11:8]};
+
+    always_comb begin
+        case (addr)
+            ADDR_CONTROL:    rdata = {4'b0000, override_enable, relock, 1'b0, enable};
+            ADDR_DIVIDE:     rdata = {5'b00000, divide_s};
+            ADDR_STATUS:     rdata = {state, cal_done, cal_fail, lol, lock};
+            ADDR_CODES:      rdata = {1'b0, rt, ic, band};
+            ADDR_OVERRIDE:   rdata = {1'b0, override_rt, override_k, override_band};
+            ADDR_COUNT_LOW:  rdata = count_low_byte;
+            ADDR_COUNT_HIGH: rdata = count_high_byte;
+            ADDR_DC:         rdata = dc_reading;
+            default:         rdata = 8'd0;
+        endcase
+    end
+
+    // Sequencer
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            timer        <= '0;
+            cal_band     <= DEFAULT_BAND;
+            cal_k        <= DEFAULT_K;
+            cal_rt       <= DEFAULT_RT;
+            tap          <= MIDDLE_TAP;
+            target_s     <= '0;
+            band_count   <= '0;
+            best_band    <= '0;
+            best_error   <= '0;
+            locate_step  <= DECIDE;
+            locate_up    <= 1'b0;
+            moved_up     <= 1'b0;
+            moved_down   <= 1'b0;
+            low_tap      <= MIDDLE_TAP;
+            gain_high    <= 1'b0;
+            count_low    <= '0;
+            dc           <= '0;
+            retries      <= '0;
+            cal_done     <= 1'b0;
+            window_start <= 1'b0;
+        end else begin
+            window_start <= 1'b0;
+
+            if (restart || !enable) begin
+                state    <= IDLE;
+                cal_band <= DEFAULT_BAND;
+                cal_k    <= DEFAULT_K;
+                cal_rt   <= DEFAULT_RT;
+                tap      <= MIDDLE_TAP;
+                retries  <= '0;
+                cal_done <= 1'b0;
+            end else begin
+                case (state)
+                    // Power-down
+                    IDLE: begin
+                        state <= START;
+                        timer <= TIMER_BITS'(STEP2 - 1);
+                    end
+
+                    // Bias start and vctrl settling
+                    START:
+                        if (timer == 0) begin
+                            state        <= BAND_SEARCH;
+                            target_s     <= divide_s;
+                            cal_band     <= 2'd0;
+                            window_start <= 1'b1;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+
+                    // Nearest band at the middle tap
+                    BAND_SEARCH:
+                        if (window_done) begin
+                            band_count[cal_band] <= window_count;
+                            if (band_closer) begin
+                                best_band  <= cal_band;
+                                best_error <= band_error;
+                            end
+
+                            if (cal_band == 2'd3) begin
+                                state       <= LOCATE;
+                                locate_step <= DECIDE;
+                                cal_band    <= band_closer ? 2'd3 : best_band;
+                                moved_up    <= 1'b0;
+                                moved_down  <= 1'b0;
+                            end else begin
+                                cal_band     <= cal_band + 2'd1;
+                                window_start <= 1'b1;
+                            end
+                        end
+
+                    // Taps that bracket the target
+                    LOCATE:
+                        case (locate_step)
+                            DECIDE: begin
+                                locate_up    <= target_above;
+                                tap          <= target_above ? 3'd5 : 3'd3;
+                                locate_step  <= MIDDLE;
+                                window_start <= 1'b1;
+                            end
+
+                            MIDDLE:
+                                if (window_done) begin
+                                    if (target_reached) begin
+                                        state        <= GAIN;
+                                        low_tap      <= locate_up ? 3'd4 : 3'd3;
+                                        tap          <= locate_up ? 3'd4 : 3'd3;
+                                        gain_high    <= 1'b0;
+                                        window_start <= 1'b1;
+                                    end else begin
+                                        tap          <= locate_up ? 3'd6 : 3'd2;
+                                        locate_step  <= OUTER;
+                                        window_start <= 1'b1;
+                                    end
+                                end
+
+                            OUTER:
+                                if (window_done) begin
+                                    if (target_reached) begin
+                                        state        <= GAIN;
+                                        low_tap      <= locate_up ? 3'd5 : 3'd2;
+                                        tap          <= locate_up ? 3'd5 : 3'd2;
+                                        gain_high    <= 1'b0;
+                                        window_start <= 1'b1;
+
+                                    // Bands are only ever left one way, so a search
+                                    // cannot swing between two neighbours.
+                                    end else if (locate_up && cal_band != 2'd3 && !moved_down) begin
+                                        cal_band    <= cal_band + 2'd1;
+                                        moved_up    <= 1'b1;
+                                        locate_step <= DECIDE;
+                                    end else if (!locate_up && cal_band != 2'd0 && !moved_up) begin
+                                        cal_band    <= cal_band - 2'd1;
+                                        moved_down  <= 1'b1;
+                                        locate_step <= DECIDE;
+                                    end else begin
+                                        state <= FAILED;
+                                    end
+                                end
+
+                            default: state <= FAILED;
+                        endcase
+
+                    // Local gain across the bracketing taps
+                    GAIN:
+                        if (window_done) begin
+                            if (!gain_high) begin
+                                count_low    <= window_count;
+                                tap          <= low_tap + 3'd1;
+                                gain_high    <= 1'b1;
+                                window_start <= 1'b1;
+                            end else begin
+                                state <= TRIM;
+                                dc    <= $signed({1'b0, window_count}) - $signed({1'b0, count_low});
+                            end
+                        end
+
+                    // Trim
+                    TRIM:
+                        if (trim_dead) begin
+                            state <= FAILED;
+                        end else begin
+                            state  <= ACQUIRE;
+                            cal_k  <= trim_k;
+                            cal_rt <= trim_rt;
+                            tap    <= low_tap;
+                            timer  <= TIMER_BITS'(ACQUIRE_TIMEOUT - 1);
+                        end
+
+                    // Loop closed from the lower tap
+                    ACQUIRE:
+                        if (lock_found) begin
+                            state    <= LOCKED;
+                            cal_done <= 1'b1;
+                            timer    <= TIMER_BITS'(RETRY_HOLD - 1);
+                        end else if (timer == 0) begin
+                            state <= FAILED;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+
+                    LOCKED:
+                        if (lock_lost) begin
+                            if (!relock) begin
+                                state <= UNLOCKED;
+                            end else if (retries == RETRY_BITS'(RETRY_LIMIT)) begin
+                                state    <= FAILED;
+                                cal_done <= 1'b0;
+                            end else begin
+                                state    <= START;
+                                timer    <= TIMER_BITS'(STEP2 - 1);
+                                tap      <= MIDDLE_TAP;
+                                retries  <= retries + 1'b1;
+                                cal_done <= 1'b0;
+                            end
+                        end else if (timer != 0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            retries <= '0;
+                        end
+
+                    // UNLOCKED and FAILED wait for a restart
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Outputs
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            pd       <= 1'b1;
+            cal      <= 1'b1;
+            band     <= DEFAULT_BAND;
+            ic       <= DEFAULT_K;
+            rt       <= DEFAULT_RT;
+            cs       <= MIDDLE_TAP;
+            s        <= 3'd0;
+            lock     <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            pd       <= state == IDLE || state == FAILED;
+            cal      <= !(state == ACQUIRE || state == LOCKED || state == UNLOCKED);
+            band     <= override_enable ? override_band : cal_band;
+            ic       <= override_enable ? override_k : cal_k;
+            rt       <= override_enable ? override_rt : cal_rt;
+            cs       <= tap;
+            lock     <= state == LOCKED;
+            cal_fail <= state == FAILED;
+
+            case (state)
+                ACQUIRE:          s <= target_s;
+                LOCKED, UNLOCKED: s <= divide_s;
+                default:          s <= 3'd0;
+            endcase
+        end
+    end
+
+endmodule

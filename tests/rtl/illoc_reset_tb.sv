@@ -1,0 +1,97 @@
+// Reset test for unknown outputs
+`timescale 1ns / 1ps
+
+module illoc_reset_tb;
+
+    localparam int RESET_CYCLES = 10;
+    localparam int RUN_CYCLES   = 600;
+
+    logic       clk_ref = 1'b0;
+    logic       rst_n   = 1'b1;
+    logic       fb      = 1'b0;
+    logic [3:0] addr    = 4'd0;
+    logic [7:0] wdata   = 8'd0;
+    logic       we      = 1'b0;
+    logic [7:0] rdata;
+    logic       pd;
+    logic [1:0] band;
+    logic [2:0] ic;
+    logic [1:0] rt;
+    logic [2:0] s;
+    logic       cal;
+    logic [2:0] cs;
+    logic       lock;
+    logic       lol;
+    logic       cal_fail;
+
+    int errors = 0;
+
+    illoc_ctrl dut (.*);
+
+    // 50 MHz reference and an unrelated fb
+    always #10 clk_ref = ~clk_ref;
+    always #3.7 fb = ~fb;
+
+    task automatic check_known(input string when);
+        if ($isunknown({pd, band, ic, rt, s, cal, cs, lock, lol, cal_fail})) begin
+            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b s=%b cal=%b cs=%b lock=%b lol=%b cal_fail=%b",
+                     when, $time, pd, band, ic, rt, s, cal, cs, lock, lol, cal_fail);
+            errors++;
+        end
+        if ($isunknown(rdata)) begin
+            $display("FAIL: unknown rdata %s at %0d ns, addr %0d: %b", when, $time, addr, rdata);
+            errors++;
+        end
+    endtask
+
+    task automatic expect_reset_value(input string name, input int actual, input int expected);
+        if (actual != expected) begin
+            $display("FAIL: %s is %0d in reset, expected %0d", name, actual, expected);
+            errors++;
+        end
+    endtask
+
+    initial begin
+        // Reset held, from a falling edge as a power-on reset gives
+        #1 rst_n = 1'b0;
+        repeat (RESET_CYCLES) @(posedge clk_ref);
+        #5;
+        expect_reset_value("pd", pd, 1);
+        expect_reset_value("cal", cal, 1);
+        expect_reset_value("band", band, 1);
+        expect_reset_value("ic", ic, 2);
+        expect_reset_value("rt", rt, 1);
+        expect_reset_value("cs", cs, 4);
+        expect_reset_value("s", s, 0);
+        expect_reset_value("lock", lock, 0);
+        expect_reset_value("lol", lol, 0);
+        expect_reset_value("cal_fail", cal_fail, 0);
+
+        // Every address read in reset
+        for (int a = 0; a < 16; a++) begin
+            addr = 4'(a);
+            #0.5;
+            check_known("in reset");
+        end
+
+        // Release away from a reference edge
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+
+        // Run, reading one address a cycle
+        for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
+            @(negedge clk_ref);
+            addr = 4'(cycle % 16);
+            #1;
+            check_known("after reset");
+            @(posedge clk_ref);
+            #1;
+            check_known("after reset");
+        end
+
+        if (errors != 0) $fatal(1, "reset test: %0d failures", errors);
+        $display("reset test: pass, %0d cycles after reset with no unknown output", RUN_CYCLES);
+        $finish;
+    end
+
+endmodule

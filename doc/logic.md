@@ -1,0 +1,204 @@
+# Calibration and lock logic
+
+The logic sits beside the analog loop and runs entirely on the 50 MHz reference (`clk_ref`). It
+powers the loop up, finds the band and vcal taps where the ring reaches the target frequency,
+measures the ring's gain there to pick the pump code and filter trim, closes the loop and then
+watches for lock and its loss. Software sees it through a small register port. The top is
+`rtl/illoc_ctrl.sv`, which holds the sequencer, the register block and the output registers. Four
+helpers do one job each: `illoc_fb_counter` counts divider edges and brings the count across,
+`illoc_count_window` times one settle-and-count measurement, `illoc_trim` looks up the trim table
+and `illoc_lock_detect` tracks the slip between fb and the reference.
+
+## Calibration
+
+From reset the sequencer walks through the states below. The state code is what the status
+register shows in bits 7 to 4. While calibration runs, `cal` is held at 1 so that the pump's
+buffer forces vctrl to the selected vcal tap with the filter's R shorted, and the divider is kept
+at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default parameters.
+
+| State | Code | What happens | Cycles |
+|---|---|---|---|
+| IDLE | 0 | Power-down with the reset codes (pd = 1, cal = 1, band 1, k = 2, rt = 1, cs = 4, s = 0). Held here while `enable` is 0 | 1 |
+| START | 1 | pd = 0. The bias starts and the buffer settles C1 and C2 at 0.5 vdd | 128 |
+| BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose count is nearest the target is kept | 4 x 30 |
+| LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 50 a tap |
+| GAIN | 4 | 256-cycle counts at the lower tap j and at j + 1 after 16 cycles of settling each. dc is their difference | 2 x 274 |
+| TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
+| ACQUIRE | 6 | s = S, cal = 0, cs = j. The loop pulls in from the lower tap's level and the lock detector is armed | up to 500 |
+| LOCKED | 7 | lock = 1, cal_done = 1 | |
+| UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
+| FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
+
+Every measurement costs two cycles beyond its settle and count windows, because the sequencer
+registers each new tap and band before the window starts timing. The settle therefore starts on
+the same edge as the analog block sees the new code.
+
+The target is fixed when the band search starts, from the S then held in the divide register. A
+window of W reference cycles at N = 8 + S expects W N / 8 fb edges, since the ring runs at N x 50
+MHz and the divider at N = 8 gives N / 8 edges a reference cycle. We compare 8 x count with W x N,
+so every comparison is exact in integers. Ties in the band search go to the lower band.
+
+As an example, take the sequence testbench's nominal case, a behavioural ring at N = 12 (target
+600 MHz). The 24-cycle target is 36. Band 2 counts 39 at cs = 4, so the target lies below and we
+count at tap 3 against the 32-cycle target of 48. Tap 3 gives 44, so taps 3 and 4 bracket the
+target and j = 3. If tap 3 had still given more than 48, we would have counted at tap 2 as well.
+The gain step then counts 256 cycles at taps 3 and 4 (about 354 and 416 edges), so dc is about 62.
+
+The trim takes bin i, the highest bin with 32 dc >= TRIM_EDGE[i] x N, which is the table's rule
+x = dc x 8 / N >= TRIM_EDGE[i] / 4 without a division. A dc below the first edge means the ring
+does not respond to vctrl, and calibration fails.
+
+## Band moves
+
+The band nearest at 0.5 vdd does not always reach the target within the taps, because the curves
+bend. When the outer tap still falls short (or still overshoots, searching down), the sequencer
+moves to the adjacent band on that side and locates again, starting from that band's cs = 4
+count of the band search. Moves only ever go one way. A band that has been left is never
+revisited, so a target in a gap between two bands ends in FAILED instead of swinging between
+them. The search also fails when it would have to move past band 0 or band 3.
+
+## Counting fb edges across the clock boundary
+
+fb is the divider's output, up to 200 MHz during calibration. A 12-bit counter runs in the fb
+domain and keeps a registered Gray copy, so only one bit changes per fb edge. Its reset comes from
+`rst_n` through two flops clocked by fb, which release it cleanly on an fb edge. The Gray value
+crosses through two flops clocked on the falling edge of `clk_ref`. In lock the fb edges sit next
+to the reference's rising edges, so sampling half a period away keeps the first flop clear of
+them. The rising-edge logic converts the sample to binary and takes every count as a difference
+of two samples, modulo 4096. The crossing adds a latency of about 1.5 cycles, which is the same
+at both ends of a window and cancels.
+
+## Lock and loss of lock
+
+The lock detector keeps `phase = fb count - reference count` and, from the moment it is armed,
+the slip as the change of that phase. In ACQUIRE it counts consecutive cycles with a slip within
++-1. A slip beyond that re-zeros the slip and restarts the count, and 128 consecutive good cycles
+give lock. The sequencer fails if lock has not come 500 cycles after the loop was closed.
+
+Once locked, the slip is measured again from the moment of lock. When it reaches +-2 we have lost
+lock, so `lock` falls and the sticky `lol` bit is set for software. With `relock` set, the sequencer
+goes back to START and calibrates again. This happens on every loss event, whether or not `lol`
+has been cleared. Three such restarts in a row are allowed, and the count of restarts is cleared
+once lock has been held for 1024 cycles. A fourth loss without that hold sets cal_fail. With
+`relock` clear, the sequencer goes to UNLOCKED and leaves the loop running.
+
+A write to S while locked goes to `s` at once. The loop then slips, and with `relock` set it
+calibrates again at the new N. A write of S during calibration waits until the loop is locked,
+and then does the same.
+
+## Ports
+
+Every output except `rdata` is a register on the rising edge of `clk_ref`. The output registers
+follow the sequencer's state one cycle later.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | in | 1 | 50 MHz reference |
+| rst_n | in | 1 | Asynchronous reset, active low, released on a rising edge of clk_ref by the SoC's reset synchroniser |
+| fb | in | 1 | Divider output, its own clock domain |
+| addr | in | 4 | Register address |
+| wdata | in | 8 | Write data, taken on a rising edge of clk_ref with we = 1 |
+| we | in | 1 | Write enable |
+| rdata | out | 8 | Read data, combinational from addr |
+| pd | out | 1 | Power-down of the analog blocks |
+| band | out | 2 | Ring band |
+| ic | out | 3 | Pump code k, current 8 (k + 1) uA |
+| rt | out | 2 | Filter R trim |
+| s | out | 3 | Swallow count, N = 8 + s |
+| cal | out | 1 | Buffer forces vctrl to vcal, R shorted, PFD held reset |
+| cs | out | 3 | vcal tap j, vcal = j / 8 vdd |
+| lock | out | 1 | Loop locked |
+| lol | out | 1 | Loss of lock seen, sticky |
+| cal_fail | out | 1 | Calibration failed |
+
+## Registers
+
+| Addr | Name | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | control | [0] enable | RW | 1 | 0 holds the sequencer in IDLE |
+| | | [1] restart | W | 0 | Writing 1 restarts at IDLE. Reads 0 |
+| | | [2] relock | RW | 1 | Recalibrate on loss of lock |
+| | | [3] override | RW | 0 | Apply the override codes in place of the calibrated ones |
+| 1 | divide | [2:0] S | RW | 4 | N = 8 + S. Writes of 5, 6 and 7 are ignored |
+| 2 | status | [0] lock | R | 0 | |
+| | | [1] lol | R, W1C | 0 | Sticky loss of lock. Writing 1 clears it |
+| | | [2] cal_fail | R | 0 | |
+| | | [3] cal_done | R | 0 | Set on lock, cleared when calibration starts again or fails |
+| | | [7:4] state | R | 0 | Sequencer state code |
+| 3 | codes | [1:0] band, [4:2] k, [6:5] rt | R | 0x29 | Codes applied at the outputs |
+| 4 | override | [1:0] band, [4:2] k, [6:5] rt | RW | 0x29 | Codes applied when override = 1 |
+| 5 | count low | [7:0] | R | 0 | Last window count, low byte |
+| 6 | count high | [3:0] | R | 0 | Last window count, high bits |
+| 7 | dc | [7:0] | R | 0 | Last gain count difference, limited to 0 to 255 |
+
+Unused bits and addresses 8 to 15 read 0.
+
+## Parameters
+
+The cycle counts are parameters of `illoc_ctrl` so that a testbench can see them by name. The
+defaults are the design values and should be kept.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| STEP2 | 128 | Cycles in START |
+| BAND_SETTLE, BAND_COUNT | 4, 24 | Band search window |
+| LOCATE_SETTLE, LOCATE_COUNT | 16, 32 | Locate window |
+| GAIN_SETTLE, GAIN_COUNT | 16, 256 | Gain window |
+| ACQUIRE_TIMEOUT | 500 | Cycles allowed from closing the loop to lock |
+| LOCK_COUNT, LOCK_SLIP | 128, 1 | Consecutive cycles within +-LOCK_SLIP for lock |
+| LOSS_SLIP | 2 | Slip since lock that counts as a loss |
+| RETRY_HOLD, RETRY_LIMIT | 1024, 3 | Restarts allowed in a row, and the lock hold that clears them |
+
+## Trim table
+
+`illoc_trim` includes `illoc_trim_table.svh`, which the model's generator writes into `rtl/`. It
+holds TRIM_BINS (4 to 32) and the packed vectors TRIM_EDGE (12 bits a bin, four times the bin's
+lowest x = dc x 8 / N), TRIM_K and TRIM_RT, bin 0 in the low bits. The Makefile takes the one in
+`rtl/` first and falls back to a local stand-in under `build/rtl/`, and stops with a message when
+neither is there. The self-checks below use their own table, `tests/rtl/illoc_trim_table.svh`.
+
+## Checks
+
+The figures below come from runs on this machine with a 10-bin stand-in trim table (the one in
+`tests/rtl/`), before the generated table existed.
+
+| Check | Command | Result |
+|---|---|---|
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 277 flops, 1664 generic cells |
+| Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset |
+| Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
+| Sequence | see below | 14 cases pass |
+
+The two self-checks are plain Icarus testbenches:
+
+    iverilog -g2012 -Itests/rtl -Irtl -s illoc_trim_tb -o build/rtl/trim_tb.vvp \
+        tests/rtl/illoc_trim_tb.sv rtl/illoc_trim.sv && vvp -n build/rtl/trim_tb.vvp
+    iverilog -g2012 -Itests/rtl -Irtl -s illoc_sequence_tb -o build/rtl/sequence_tb.vvp \
+        tests/rtl/illoc_sequence_tb.sv rtl/illoc_*.sv && vvp -n build/rtl/sequence_tb.vvp
+
+The sequence testbench drives the logic with a behavioural ring, a frequency for each band and
+tap, and a behavioural loop that puts fb on the reference 100 cycles after cal falls. Its cases
+cover a nominal calibration, a band move, a gap between two bands met from either side, the top
+band, a ring with no band fast enough and then a restart, a ring that stops responding before the
+gain count, a loop that never pulls in, the lock count and slips of 1 and 2, four losses in a row
+without clearing lol, losses after a held lock, relock off, the registers, restarts during a gain
+window, and S written while locked. The lock times it prints come from that behavioural ring and
+loop, not from the transistor loop or the model:
+
+| Case | Band, tap | dc | Lock after reset |
+|---|---|---|---|
+| Nominal, N = 12 | 2, 3 | 63 | 1069 cycles (21.4 us) |
+| Band move, N = 12 | 2, 2 | 39 | 1210 cycles (24.2 us) |
+| Top band, N = 12 | 3, 5 | 50 | 1083 cycles (21.7 us) |
+
+## Simulation notes
+
+The fb-domain flops reset on a falling edge of `rst_n` or on an fb edge while `rst_n` is low. A
+testbench that starts `rst_n` at 0 by initialisation and keeps fb still through reset (the ring
+does not run while pd = 1) gives those flops no event. The fb counter then stays unknown for the
+whole run. Our testbenches drive `rst_n` from 1 to 0 at 1 ns, and a cocotb bench that assigns 0
+to the undriven port gets the edge the same way.
+
+Testbenches should sample the logic's registers away from the rising edge of `clk_ref`. Reading
+the state at the rising edge races with the design's own updates, and a one-cycle state such as
+TRIM can be missed. Our sequence testbench samples on the falling edge.
