@@ -9,8 +9,8 @@ module illoc_trim (
 
 `include "illoc_trim_table.svh"
 
-    if (TRIM_BINS < 4 || TRIM_BINS > 32) begin : table_size_check
-        $error("illoc_trim: TRIM_BINS must lie between 4 and 32");
+    if (TRIM_BINS < 4 || TRIM_BINS > 64) begin : table_size_check
+        $error("illoc_trim: TRIM_BINS must lie between 4 and 64");
     end
 
     logic signed [18:0] scaled_gain;

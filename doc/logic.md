@@ -152,7 +152,7 @@ defaults are the design values and should be kept.
 ## Trim table
 
 `illoc_trim` includes `illoc_trim_table.svh`, which the model's generator writes into `rtl/`. It
-holds TRIM_BINS (4 to 32) and the packed vectors TRIM_EDGE (12 bits a bin, four times the bin's
+holds TRIM_BINS (4 to 64) and the packed vectors TRIM_EDGE (12 bits a bin, four times the bin's
 lowest x = dc x 8 / N), TRIM_K and TRIM_RT, bin 0 in the low bits. The Makefile takes the one in
 `rtl/` first and falls back to a local stand-in under `build/rtl/`, and stops with a message when
 neither is there. The self-checks below use their own table, `tests/rtl/illoc_trim_table.svh`.
