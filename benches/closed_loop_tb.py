@@ -20,6 +20,12 @@ PULSE_NS = 1.0
 RESET_CYCLES = 4
 
 
+async def pause(ns):
+    """A wait of ns, to the simulator's 1 ps; nothing below half of that."""
+    if ns >= 0.0005:
+        await Timer(ns, unit="ns", round_mode="round")
+
+
 def controls(dut):
     return {"pd": int(dut.pd.value), "cal": int(dut.cal.value), "cs": int(dut.cs.value),
             "band": int(dut.band.value), "k": int(dut.ic.value), "rt": int(dut.rt.value),
@@ -61,11 +67,10 @@ class Bench:
                 await Timer(TREF_NS / 4, unit="ns")
             when = self.edges.popleft()
             now = cocotb.utils.get_sim_time(unit="ns")
-            if when > now:
-                await Timer(round(when - now, 3), unit="ns")
+            await pause(when - now)
             dut.fb.value = 1
             gap = (self.edges[0] - when) if self.edges else 2 * PULSE_NS
-            await Timer(round(min(PULSE_NS, gap / 2), 3), unit="ns")
+            await pause(min(PULSE_NS, gap / 2))
             dut.fb.value = 0
 
     async def write(self, addr, data):
@@ -104,6 +109,7 @@ class Bench:
         for addr, data in case.get("writes", []):
             await self.write(addr, data)
         script = sorted(case.get("script", []), key=lambda e: e["cycle"])
+        after_lock = list(case.get("after_lock", []))
         last_lock, last_fail = 0, 0
         while self.cycle < case["cycles"]:
             await RisingEdge(dut.clk_ref)
@@ -112,6 +118,10 @@ class Bench:
             now = (cocotb.utils.get_sim_time(unit="ns") - released) / 1e3
             if lock and not last_lock:
                 self.trace["lock_up"].append(now)
+                if after_lock:
+                    event = dict(after_lock.pop(0))
+                    event["cycle"] = self.cycle + event.pop("delay")
+                    script = sorted(script + [event], key=lambda e: e["cycle"])
             if last_lock and not lock:
                 self.trace["lock_down"].append(now)
             if fail and not last_fail and self.trace["cal_fail_up"] is None:

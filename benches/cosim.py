@@ -1,7 +1,7 @@
 """The calibration logic in Icarus around the loop model, through cocotb."""
 
 import json
-import os
+import sys
 from pathlib import Path
 
 from model import smallsignal
@@ -20,6 +20,11 @@ class CosimFailed(RuntimeError):
 def build(folder):
     from cocotb_tools.runner import get_runner
 
+    # The runner hands its own sys.path to the simulator's Python.
+    for path in (str(ROOT), str(ROOT / "benches")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+
     sources = sorted(RTL.glob("*.sv"))
     if not sources or not (RTL / "illoc_trim_table.svh").is_file():
         raise CosimFailed(f"no logic sources or trim table in {RTL}")
@@ -37,8 +42,7 @@ def run(built, folder, case):
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "result.json"
     out.unlink(missing_ok=True)
-    env = {"ILLOC_CASE": json.dumps(case), "ILLOC_OUT": str(out),
-           "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT)])}
+    env = {"ILLOC_CASE": json.dumps(case), "ILLOC_OUT": str(out)}
     try:
         runner.test(test_module="closed_loop_tb", hdl_toplevel="illoc_ctrl", build_dir=build_dir,
                     test_dir=folder, extra_env=env, seed=SEED, results_xml=str(folder / "results.xml"),

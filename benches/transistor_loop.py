@@ -1,5 +1,7 @@
 """The whole loop on transistors at N = 12: a settled start, then a reference phase step."""
 
+import re
+
 import numpy as np
 
 import measure as m
@@ -32,10 +34,10 @@ def bits(value, names):
     return {name: (value >> i) & 1 for i, name in enumerate(names)}
 
 
-def controls(vdd, band, k, rt, s, cs):
+def controls(vdd, band, k, rt, s, cs, reset=False):
     """Static controls from 0/vdd sources through the logic's output resistance."""
     levels = bits(band, ["b0", "b1"]) | bits(k, ["ic0", "ic1", "ic2"]) | bits(rt, ["rt0", "rt1"])
-    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": 0}
+    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": int(reset)}
     return "\n".join(f"v_{name} d_{name} 0 {vdd * level:g}\nr_{name} d_{name} {name} {R_LOGIC:g}"
                      for name, level in levels.items())
 
@@ -49,7 +51,45 @@ def clock_pwl(vdd, rising, stop, edge=100e-12):
     return " ".join(words)
 
 
-def tune_deck(vdd, band, n, vctrl, stop):
+def reset_state(vdd, band, k, rt, n, cs):
+    """The divider's and the PFD's nodes in their reset state (pd = 1, cal = 1), from an operating point.
+
+    The loop starts with the bias, pump and ring running and vctrl at its level, so pd and cal stay
+    low; these two blocks are started from their reset state by initial conditions instead, which
+    also makes the divider's first periods the same in the tune runs and in the loop run.
+    """
+    body = DRIVER + f"""
+.include "{ng.ROOT / 'spice' / 'illoc_top.sp'}"
+vdda vdda 0 {vdd}
+vrs ref 0 0
+{controls(vdd, band, k, rt, n - 8, cs, reset=True)}
+v_cal d_cal 0 {vdd}
+r_cal d_cal cal {R_LOGIC:g}
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
+cload out 0 200f
+""" + ng.control("op", "print all > state.txt")
+    ng.run("state", body)
+    found = {}
+    for line in (ng.folder() / "state.txt").read_text().splitlines():
+        match = re.match(r"^\s*(xtop\.(?:xdiv\.|xpfd\.)[^\s#]+|xtop\.(?:up|upb|dn|dnb)|fb)\s*=\s*(\S+)", line, re.I)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    if not any(name.startswith("xtop.xdiv.") for name in found) or "fb" not in found:
+        raise ng.SimulationFailed("the reset state holds no divider nodes")
+    return found
+
+
+def initial(state, top):
+    """.ic lines for the reset state: under xtop in the loop deck, the divider alone in a tune deck."""
+    if top:
+        words = [f"v({name})={value:.6g}" for name, value in state.items()]
+    else:
+        words = [f"v({name.removeprefix('xtop.')})={value:.6g}" for name, value in state.items()
+                 if name.startswith("xtop.xdiv.") or name == "fb"]
+    return "\n".join(".ic " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6))
+
+
+def tune_deck(vdd, band, n, vctrl, stop, state):
     """Ring, divider and buffer alone from the loop's own start, vctrl held; the reference driver
     fed one edge at 2 ns so that its delay can be read."""
     tmax = 1 / (n * FREF * STEPS_PER_CYCLE)
@@ -70,14 +110,15 @@ xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwfb fb 0 30f
 .ic v(xvco.n1)=0
+{initial(state, top=False)}
 .option klu
 .tran 10p {stop:.4g} 0 {tmax:.4g}
 """ + ng.control("run", "wrdata tune.txt v(out) v(fb) v(ref)")
 
 
-def tune(vdd, band, n, vctrl, stop=80e-9):
+def tune(vdd, band, n, vctrl, state, stop=80e-9):
     """Output frequency (from 20 ns on), fb's rising edges and the reference driver's delay."""
-    ng.run("tune", tune_deck(vdd, band, n, vctrl, stop))
+    ng.run("tune", tune_deck(vdd, band, n, vctrl, stop, state))
     wave = ng.wrdata(ng.folder() / "tune.txt")
     out = m.edges(wave["time"], wave["v(out)"], vdd / 2)
     out = out[out > 20e-9]
@@ -89,11 +130,11 @@ def tune(vdd, band, n, vctrl, stop=80e-9):
     return m.frequency(out), m.edges(wave["time"], wave["v(fb)"], vdd / 2), float(ref[0] - 2e-9)
 
 
-def preset(vdd, band, n, vctrl, kvco):
+def preset(vdd, band, n, vctrl, kvco, state):
     """vctrl for N fref at this band by Newton steps on tune runs, from the fitted level and gain."""
     target = n * FREF
     for _ in range(5):
-        freq, fb, delay = tune(vdd, band, n, vctrl)
+        freq, fb, delay = tune(vdd, band, n, vctrl, state)
         error = freq / target - 1
         if abs(error) * 1e6 <= PRESET_PPM:
             return vctrl, fb, delay, error
@@ -118,7 +159,7 @@ def reference_edges(fb, delay):
     return np.where(edges >= t_step, edges + STEP_PS * 1e-12, edges), t_step
 
 
-def loop_deck(vdd, band, k, rt, n, cs, vctrl, source_edges, stop):
+def loop_deck(vdd, band, k, rt, n, cs, vctrl, source_edges, stop, state):
     tmax = 1 / (n * FREF * STEPS_PER_CYCLE)
     return DRIVER + f"""
 .include "{ng.ROOT / 'spice' / 'illoc_top.sp'}"
@@ -127,11 +168,12 @@ vddx vddx 0 {vdd}
 vrs rs 0 pwl({clock_pwl(vdd, source_edges, stop)})
 xrd rs ref vddx 0 refdrv
 {controls(vdd, band, k, rt, n - 8, cs)}
-v_cal d_cal 0 pwl(0 {vdd} 20p {vdd} 120p 0)
+v_cal d_cal 0 0
 r_cal d_cal cal {R_LOGIC:g}
 xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
 cload out 0 200f
 .ic v(vctrl)={vctrl:.6f} v(xtop.xvco.n1)=0
+{initial(state, top=True)}
 .option klu
 .tran 10p {stop:.6e} 0 {tmax:.4g}
 """ + ng.control("run", "wrdata loop.txt v(ref) v(fb) v(out) v(vctrl) i(vdda)")
@@ -139,11 +181,12 @@ cload out 0 200f
 
 def run(vdd, band, k, rt, n, vctrl_fit, kvco_fit):
     """The transistor loop from a settled start; returns its figures and per-cycle skews."""
-    vctrl, fb, delay, error = preset(vdd, band, n, vctrl_fit, kvco_fit)
-    cs = int(np.clip(round(8 * vctrl / vdd), 2, 6))
+    cs = int(np.clip(round(8 * vctrl_fit / vdd), 2, 6))
+    state = reset_state(vdd, band, k, rt, n, cs)
+    vctrl, fb, delay, error = preset(vdd, band, n, vctrl_fit, kvco_fit, state)
     source, t_step = reference_edges(fb, delay)
     stop = t_step + T_AFTER + 0.5 * TREF
-    ng.run("loop", loop_deck(vdd, band, k, rt, n, cs, vctrl, source[source < stop], stop))
+    ng.run("loop", loop_deck(vdd, band, k, rt, n, cs, vctrl, source[source < stop], stop, state))
     wave = ng.wrdata(ng.folder() / "loop.txt")
     time = wave["time"]
     ref = m.edges(time, wave["v(ref)"], vdd / 2)

@@ -1,0 +1,146 @@
+"""Bench logic: the calibration logic's cases around the model, and its reset test."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import cosim  # noqa: E402
+import ngspice as ng  # noqa: E402
+from model.params import load  # noqa: E402
+
+CASES = ng.ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+BW_MHZ = (1.5, 2.5)
+PM_DEG = 55.0
+LOCK_US = 30.0
+KICK_V = -0.3            # a step on vctrl that the loop cannot follow without slipping cycles
+
+
+def params_path(corner):
+    path = CASES / f"params_{corner}.json"
+    if not path.is_file():
+        raise ng.SimulationFailed(f"no parameter set {path}")
+    return path
+
+
+def base(name, corner, n=12, cycles=cosim.CYCLES, **extra):
+    case = {"name": name, "params": str(params_path(corner)), "writes": [[1, n - 8]], "cycles": cycles}
+    case.update(extra)
+    return case
+
+
+def locked_well(result, corner, n):
+    """Locked within the row's time with the trim's loop inside the bandwidth and margin rows."""
+    if not result["lock"] or result["cal_fail"]:
+        return f"no lock (lock {result['lock']}, cal_fail {result['cal_fail']})"
+    lock_us = cosim.lock_time_us(result)
+    if not lock_us <= LOCK_US:
+        return f"lock after {lock_us:.1f} us"
+    figures = cosim.trimmed(load(params_path(corner)), result, n)["after"]
+    if not (BW_MHZ[0] <= figures.f3db / 1e6 <= BW_MHZ[1] and figures.pm >= PM_DEG):
+        return f"trimmed loop at {figures.f3db / 1e6:.2f} MHz, {figures.pm:.1f} deg"
+    return None
+
+
+def raised_fail(result):
+    if not result["cal_fail"]:
+        return f"cal_fail not raised (lock {result['lock']})"
+    if result["lock"]:
+        return "lock and cal_fail together"
+    return None
+
+
+def cases():
+    """(case, judge) pairs; judge(result) returns None for a pass or the reason for a miss."""
+    found = []
+    for corner in CORNERS:
+        for n in range(8, 13):
+            found.append((base(f"lock_{corner}_n{n}", corner, n, stop_at_lock=True),
+                          lambda r, c=corner, n=n: locked_well(r, c, n)))
+
+    found.append((base("dead_ring", "tt", dead_ring=True, stop_at_fail=True), raised_fail))
+    found.append((base("beyond_every_band", "tt", edits={"freq_scale": 0.5}, stop_at_fail=True), raised_fail))
+
+    tt = load(params_path("tt"))
+    target = 12 * tt.fref
+    top = max(tt.vco_freq[3])
+    found.append((base("top_band_short", "tt", edits={"freq_scale": 0.985 * target / top}, cycles=2600),
+                  lambda r: None if (r["cal_fail"] or r["lol"]) and not r["lock"] else
+                  f"a band 1.5% short gave lock {r['lock']}, lol {r['lol']}, cal_fail {r['cal_fail']}"))
+
+    # band 1, nearest the target at mid-window, flattens out 3% below it; band 2 holds it
+    flat = 0.97 * target
+    bent = [f if v < 0.5 * tt.vdd else flat * (1 + 0.02 * (v / tt.vdd - 0.5))
+            for v, f in zip(tt.vco_vctrl, tt.vco_freq[1])]
+    found.append((base("adjacent_band", "tt", edits={"band_curve": {"1": bent}}, stop_at_lock=True),
+                  lambda r: locked_well(r, "tt", 12) or (None if r["final"]["band"] != 1 else "stayed in band 1")))
+
+    kick = {"delay": 200, "do": "kick", "volts": KICK_V}
+    found.append((base("two_losses", "tt", cycles=4800, after_lock=[kick, kick]),
+                  lambda r: None if (len(r["trace"]["lock_down"]) == 2 and r["lock"] and r["lol"]
+                                     and not r["cal_fail"]) else
+                  f"two losses gave {len(r['trace']['lock_down'])} drops, lock {r['lock']}, lol {r['lol']}, "
+                  f"cal_fail {r['cal_fail']}"))
+
+    # steeper above the lock level: a gain taken over the outer taps would be twice the local one
+    steep = [f * (1 + 2.0 * max(0.0, v / tt.vdd - 0.55)) for v, f in zip(tt.vco_vctrl, tt.vco_freq[1])]
+    found.append((base("bent_curve", "tt", edits={"band_curve": {"1": steep}}, stop_at_lock=True),
+                  lambda r: locked_well(r, "tt", 12)))
+
+    found.append((base("slow_bias", "tt", edits={"bias_start_s": 1.8e-6}, stop_at_lock=True),
+                  lambda r: locked_well(r, "tt", 12)))
+
+    found.append((base("divide_refused", "tt", cycles=1700,
+                       script=[{"cycle": 1400, "do": "write", "addr": 1, "data": 6},
+                               {"cycle": 1410, "do": "read", "addr": 1}]),
+                  lambda r: None if r["reads"].get("1") == [4] and r["final"]["s"] == 4 else
+                  f"S = 6 read back {r['reads'].get('1')}, s output {r['final']['s']}"))
+
+    found.append((base("divide_taken", "tt", cycles=3200,
+                       script=[{"cycle": 1400, "do": "write", "addr": 1, "data": 3}]),
+                  lambda r: None if r["final"]["s"] == 3 and r["lock"] else
+                  f"S = 3 gave s {r['final']['s']}, lock {r['lock']}"))
+
+    override = 1 | (5 << 2) | (2 << 5)
+    found.append((base("registers", "tt", cycles=300, writes=[[1, 4], [4, override], [0, 0b1101]],
+                       read_at_end=[0, 1, 3, 4]),
+                  lambda r: None if (r["reads"].get("4") == [override] and r["reads"].get("3") == [override]
+                                     and r["reads"].get("1") == [4] and r["reads"].get("0", [0])[0] & 0b1101 == 0b1101)
+                  else f"register read-back {r['reads']}"))
+
+    kicks = [{"delay": 50, "do": "kick", "volts": KICK_V}] * 6
+    found.append((base("relock_exhausted", "tt", cycles=7000, after_lock=kicks, stop_at_fail=True), raised_fail))
+    return found
+
+
+def reset_test():
+    done = subprocess.run(["make", "-s", "reset-test"], cwd=ng.ROOT, capture_output=True, text=True)
+    (ng.folder() / "reset_test.log").write_text(done.stdout + done.stderr)
+    return None if done.returncode == 0 and "pass" in done.stdout else "the Icarus reset test failed"
+
+
+def bench():
+    folder = ng.folder() / "cosim"
+    built = cosim.build(folder)
+    misses = []
+    listed = cases()
+    for case, judge in listed:
+        try:
+            reason = judge(cosim.run(built, folder, case))
+        except cosim.CosimFailed as error:
+            reason = str(error)
+        if reason:
+            misses.append((case["name"], reason))
+    reason = reset_test()
+    if reason:
+        misses.append(("reset_test", reason))
+    for name, reason in misses:
+        print(f"miss: {name}: {reason}", file=sys.stderr)
+    ng.figure("cases", len(listed) + 1)
+    ng.figure("fails", len(misses))
+
+
+if __name__ == "__main__":
+    ng.main(bench)
