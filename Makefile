@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test
+.PHONY: all loop tables test venv lint reset-test cases crossings
 all: loop
 
 venv: .venv/bin/python
@@ -19,6 +19,22 @@ tables: venv
 .PHONY: trim
 trim: venv
 	$(PY) -m model.trim rtl/illoc_trim_table.svh
+
+# Each corner's parameter set for the logic bench, from the model bench's block fits
+cases: venv
+	for corner in tt ss ff; do \
+	    $(SIGNOFF) sim signoff/illoc.toml model --corner $$corner || exit 1; \
+	    cp build/signoff/illoc.sim.model/spec/model/$$corner/params.json tests/cases/params_$$corner.json; \
+	done
+
+# Each block's shortest bench at the corner crossings, outside CI; logs in build/crossings
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+crossings: venv
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in bias pump osc div; do ( for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	        || echo "$$bench at $$corner failed" >> build/crossings/failed.txt; \
+	done ) & done; wait
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -138,8 +138,10 @@ def average(time, values, start, stop):
 def agreement(model_dev, loop_dev):
     """RMS difference of two deviation records over the RMS of the model's, in percent."""
     model_dev, loop_dev = np.asarray(model_dev, float), np.asarray(loop_dev, float)
-    if model_dev.shape != loop_dev.shape or len(model_dev) < 2:
+    if model_dev.shape != loop_dev.shape or model_dev.ndim != 1 or len(model_dev) < 2:
         raise MeasureError("the two responses need the same cycles, two or more")
+    if not (np.all(np.isfinite(model_dev)) and np.all(np.isfinite(loop_dev))):
+        raise MeasureError("a response holds a value that is not a number")
     scale = np.sqrt(np.mean(model_dev ** 2))
     if scale == 0:
         raise MeasureError("the model's response is zero")
@@ -149,6 +151,8 @@ def agreement(model_dev, loop_dev):
 def deviations(skew, before):
     """A step response as deviations from the run's own skew over the `before` cycles ahead of the step."""
     skew = np.asarray(skew, float)
-    if before < 1 or len(skew) <= before:
+    if skew.ndim != 1 or before < 1 or len(skew) <= before:
         raise MeasureError("deviations need cycles before and after the step")
+    if not np.all(np.isfinite(skew)):
+        raise MeasureError("the skew record holds a value that is not a number")
     return skew[before:] - skew[:before].mean()

@@ -116,3 +116,40 @@ def test_agreement_ignores_static_offset():
     assert m.agreement(m.deviations(model, before), m.deviations(loop, before)) == pytest.approx(0.0, abs=1e-9)
     # A response 10% larger reads 10%.
     assert m.agreement(m.deviations(model, before), m.deviations(1.1 * model, before)) == pytest.approx(10.0, rel=1e-6)
+
+
+def step_like(cycles=95, before=20):
+    n = np.arange(cycles)
+    return np.where(n < before, 0.0, -300e-12 * np.exp(-(n - before) / 8.0) * np.cos((n - before) / 5.0))
+
+
+def test_agreement_of_a_scaled_response_in_both_orders():
+    """A loop 25% larger than the model reads 25%; the other way round, 0.25 / 1.25 = 20%."""
+    model = m.deviations(step_like(), 20)
+    assert m.agreement(model, 1.25 * model) == pytest.approx(25.0, rel=1e-9)
+    assert m.agreement(1.25 * model, model) == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "flat", "missing"])
+def test_agreement_fails_on_a_missing_or_garbled_response(garble):
+    model = m.deviations(step_like(), 20)
+    loop = model.copy()
+    with pytest.raises(m.MeasureError):
+        if garble == "short":
+            m.agreement(model, loop[:-3])
+        elif garble == "nan":
+            loop[10] = np.nan
+            m.agreement(model, loop)
+        elif garble == "flat":
+            m.agreement(np.zeros_like(model), loop)
+        else:
+            m.agreement(model, np.array([]))
+
+
+def test_deviations_fail_on_a_garbled_skew_record():
+    skew = step_like()
+    skew[3] = np.inf
+    with pytest.raises(m.MeasureError):
+        m.deviations(skew, 20)
+    with pytest.raises(m.MeasureError):
+        m.deviations(step_like()[:20], 20)
