@@ -57,7 +57,7 @@ def run(built, folder, case):
 
 def lock_case(params_path, n, name=None):
     return {"name": name or f"lock_n{n}", "params": str(params_path), "writes": [[1, n - 8]],
-            "cycles": CYCLES, "stop_at_lock": True, "stop_at_fail": True}
+            "cycles": CYCLES, "stop_at_lock": True, "stop_at_fail": True, "read_at_end": [7]}
 
 
 def trimmed(params, result, n):

@@ -46,9 +46,9 @@ def logic_runs(params_path, params):
     return runs
 
 
-def outside_corners(params):
+def outside_corners(params, band):
     """The untrimmed loop against the trimmed one at a ring gain OUTSIDE_GAIN times this corner's, N = 8."""
-    n, band = 8, 1
+    n = 8
     level = params.lock_level(band, n)
     kvco = OUTSIDE_GAIN * params.kvco(level, band)
     dc = round(4 * kvco * params.vdd / params.fref)
@@ -82,7 +82,7 @@ def model_step(params, band, k, rt, n):
 def bench(mode):
     params_path, params = fits.parameter_set(pump.currents, pump.detector)
     runs = logic_runs(params_path, params)
-    outside_corners(params)
+    outside_corners(params, runs[8]["loop"]["band"])
     if mode != "loop":
         return
     chosen = runs[N_LOOP]["loop"]
