@@ -1,23 +1,4 @@
-"""Bench div: the divider's moduli, N = 8 + S for S = 0..4, clocked by the ring at its top.
-
-The ring (illoc_vco) runs at the top of its highest band: b1 b0 = 1 1 and vctrl = 0.75 vdd
-through a resistor. Its divider tap ckd clocks illoc_div; fb is loaded as in the loop: the PFD's
-input inverter (1 um / 2 um at L = 0.13 um) and the 30 fF wire estimate of spice/illoc_top.sp.
-ckb is loaded by an inverter of the size of the output buffer's first stage (0.75 um / 1.5 um).
-
-Edges are crossings of vdd/2 (benches/measure.py). A short first run measures the ring's
-frequency, which sets the time step (60 steps a ck period) and the length of the five runs, one
-for each S. In each run the divider leaves power-down once the ring runs; the first fb period (from reset) is skipped and the ck rising
-edges between each pair of later successive fb rising edges are counted, over at least
-MIN_PERIODS fb periods.
-
-Prints (all from the schematic, at the corner signoff hands over):
-  ratio_n<N>    mean ck rising edges per fb period, N = 8..12
-  fck_mhz       the ring's frequency over the counted windows, mean of the five runs
-  wrong_moduli  how many N of 8..12 had a count other than N in any counted period
-Exits non-zero when a run fails, the ring does not oscillate, or fb gives too few edges to
-count (that N is counted as wrong first).
-"""
+"""Bench div: the divider's moduli, clocked by the ring at the top of its highest band."""
 
 import sys
 
@@ -125,8 +106,8 @@ def measured():
     wrong, short, fcks = 0, [], []
     for s in range(5):
         n = 8 + s
-        # reset to the first fb edge takes two or three prescaler cycles; then the skipped and
-        # the counted periods, and one more of margin for a ring slower here than in the first run
+        # a few ck periods from reset to the first fb edge, then the skipped and the counted
+        # periods, and one more of margin for a ring slower here than in the first run
         cycles = 6 + (SKIP_PERIODS + MIN_PERIODS + 1) * n
         stop = T_DIV_ON + cycles / f0
         ck, fb = transient(f"div_n{n}", s, step, stop, T_DIV_ON)
