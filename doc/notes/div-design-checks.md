@@ -1,5 +1,8 @@
 # Divider: design checks on the schematic (spice/illoc_div.sp)
 
+These checks ran on the first divider, with static counters (218 instances). The second pass
+and its checks are in div-second-pass.md.
+
 Throwaway decks, not part of sign-off: the divider clocked by a pulse source through two kit
 inverters (1/2 um, then 2/4 um, L = 0.13 um), fb loaded by the PFD's 1/2 um input inverter, ck
 edges 15% of the period unless said. Corners as the limits file (tt 1.2 V 27 C; ss 1.14 V 125 C,
