@@ -248,14 +248,15 @@ def filter_values(vdd):
 def parameter_set(pump_currents, detector):
     """Every fit at this corner, as the model's parameter set; also written to params.json.
 
-    pump_currents() returns (vctrl grid, up[k][...], dn[k][...]) and detector() returns
-    (gain, reset_s, dead_zone_s): both come from the pump bench's runs.
+    pump_currents(vdd) returns (vctrl grid, up[k][...], dn[k][...]) and detector(vdd, icp) returns
+    (gain, reset_s, dead_zone_s): both are runs of the pump bench's circuit.
     """
     vdd = ng.vdd()
     vco_v, vco_f = tuning(vdd)
     cp_v, up, dn = pump_currents(vdd)
+    icp = 0.5 * (np.interp(0.5 * vdd, cp_v, up[2]) + np.interp(0.5 * vdd, cp_v, dn[2]))
     r_ohm, c1, c2 = filter_values(vdd)
-    gain, reset, dead = detector(vdd)
+    gain, reset, dead = detector(vdd, icp)
     settle_pd, settle_step, _ = cal_forcing(vdd)
     params = {
         "format": "illoc-params-1",
@@ -263,7 +264,8 @@ def parameter_set(pump_currents, detector):
         "run": f"block fits of the {os.environ.get('SIGNOFF_BENCH', 'model')} bench at {ng.corner()}",
         "fref_hz": FREF,
         "vco": {"vctrl_v": vco_v, "freq_hz": vco_f},
-        "cp": {"vctrl_v": list(cp_v), "up_a": [list(row) for row in up], "dn_a": [list(row) for row in dn]},
+        "cp": {"vctrl_v": [float(v) for v in cp_v], "up_a": [[float(i) for i in row] for row in up],
+               "dn_a": [[float(i) for i in row] for row in dn]},
         "lf": {"r_ohm": r_ohm, "c1_f": c1, "c2_f": c2},
         "pfd": {"gain": gain, "reset_s": reset, "dead_zone_s": dead},
         "div": {"delay_s": divider_delay(vdd)},

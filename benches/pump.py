@@ -352,3 +352,55 @@ def bench():
 
 if __name__ == "__main__":
     ngspice.main(bench)
+
+
+# fits for the loop model
+FIT_PERIOD = 5e-9
+FIT_WARMUP = 4
+FIT_CAL_OFF = 10e-9
+FIT_FIRST = 20e-9
+FIT_SKEWS_PS = [0, 0, 2, -2, 5, -5, 20, -20]
+
+
+def currents(vdd):
+    """Source and sink currents of every code against vctrl."""
+    dc = run_dc(vdd)
+    return dc[0]["v"], [dc[k]["up"] for k in range(8)], [dc[k]["dn"] for k in range(8)]
+
+
+def detector(vdd, icp):
+    """The PFD and pump near lock at 100 MHz: (gain, reset width, dead zone) for the model.
+
+    The gain is (charge(+s) - charge(-s)) / (2 Icp s) averaged over s = 2, 5 and 20 ps, so the
+    static offset and the slow drift after cal falls cancel.
+    """
+    skews = [0] * FIT_WARMUP + FIT_SKEWS_PS
+    starts = [FIT_FIRST + i * FIT_PERIOD + 1e-9 for i in range(len(skews))]
+    stop = starts[-1] + FIT_PERIOD
+    body = "\n".join([
+        drivers(vdd), cells(vdd),
+        level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd),
+        pwl_line("cal_s", step_points(FIT_CAL_OFF, vdd, rising=False)),
+        "xdcal vdd 0 cal_s cal pump_drv",
+        "xdrst vdd 0 cal_s rst pump_drv",
+        pwl_line("ref_s", clock_points(starts, vdd, FIT_PERIOD / 2)), "xdref vdd 0 ref_s ref pump_drv",
+        pwl_line("fb_s", clock_points([t + s * 1e-12 for t, s in zip(starts, skews)], vdd, FIT_PERIOD / 2)),
+        "xdfb vdd 0 fb_s fb pump_drv",
+        ngspice.control(f"tran 10p {stop:.6e} 0 10p", "wrdata fitlock.txt v(up) i(vm)"),
+    ])
+    ngspice.run("fitlock", body)
+    d = ngspice.wrdata(ngspice.folder() / "fitlock.txt")
+    t, i = d["time"], d["i(vm)"]
+    charge = {}
+    for start, skew in zip(starts[FIT_WARMUP:], FIT_SKEWS_PS):
+        sel = (t >= start - 1e-9) & (t <= start + FIT_PERIOD - 1e-9)
+        charge.setdefault(skew, []).append(float(np.trapezoid(i[sel], t[sel])))
+    gains = {s: (charge[s][0] - charge[-s][0]) / (2 * icp * s * 1e-12) for s in FIT_SKEWS_PS if s > 0}
+    if any(g <= 0 for g in gains.values()):
+        raise ngspice.SimulationFailed(f"the detector's charge has the wrong sign: {gains}")
+    up_r, up_f = edges(t, d["v(up)"], vdd / 2), edges(t, d["v(up)"], vdd / 2, False)
+    zero = starts[FIT_WARMUP + 1]
+    rise = first_after(up_r, zero - 1e-9, zero + 2e-9)
+    reset = first_after(up_f, rise, zero + 2e-9) - rise
+    dead = 0.0 if gains[2] >= 0.5 else (2e-12 if gains[5] >= 0.5 else 5e-12)
+    return float(np.mean(list(gains.values()))), float(reset), dead
