@@ -41,10 +41,12 @@ Figures (stdout, `name = number`; all from the schematic at this corner):
   cal_charge_mv   largest |vctrl - vctrl at the clocks' start| while ref and fb run 5 ns apart,
                   cal = 1 and the PFD in rst;
   icpr_over_vdd   Icp(k = 2, mid-window) x R(rt = 1) / vdd, for DR-2;
+  cp_instances    device instances of illoc_cp after flattening, m= on a kit device counted once;
   pfd_power_mw, cp_power_mw   mean supply power of each cell over the locked cycles (k = 2);
   bias_power_mw   the bias's, for reference.
 """
 
+import os
 import sys
 
 import numpy as np
@@ -175,6 +177,31 @@ def run_dc(vdd):
         results[k] = {"v": up["v-sweep"], "up": up["i(vc)"], "dn": -dn["i(vc)"],
                       "vbuf": idle["v(xcp.vbuf)"], "vdn": dn["v-sweep"], "vidle": idle["v-sweep"]}
     return results
+
+
+def instances(path, cell="illoc_cp"):
+    """Device instances of a cell in a netlist after flattening; m= on a kit device counts once."""
+    bodies, name = {}, None
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            bodies[name] = []
+        elif key == ".ends":
+            name = None
+        elif name and key[0] in "xmrcdq":
+            bodies[name].append([word.lower() for word in words if "=" not in word])
+
+    def count(cell):
+        return sum(count(words[-1]) if words[0][0] == "x" and words[-1] in bodies else 1
+                   for words in bodies[cell])
+
+    if cell not in bodies:
+        raise ngspice.SimulationFailed(f"{cell} is not in {path}")
+    return count(cell)
 
 
 def run_cal(vdd):
@@ -345,6 +372,7 @@ def bench():
     ngspice.figure("cal_charge_mv", charge_mv)
     ngspice.figure("r_filter_ohm", r_filter)
     ngspice.figure("icpr_over_vdd", icp * r_filter / vdd)
+    ngspice.figure("cp_instances", instances(os.environ["SIGNOFF_NETLIST"]))
     ngspice.figure("pfd_power_mw", p_pfd)
     ngspice.figure("cp_power_mw", p_cp)
     ngspice.figure("bias_power_mw", p_bias)

@@ -18,3 +18,6 @@ high gds, which lowers the gain further.
 **Fix (open).** Longer input and load devices (L = 0.5-1 um) or a cascoded load (folded cascode
 with complementary inputs) for a DC gain above 200, keeping the boost; then re-run the pump
 bench at tt, ss and ff.
+
+**Status.** Fixed in the second pass (cp-second-pass.md) with a folded-cascode buffer. The pump
+bench gave offset_mv 2.9, 4.8 and 2.2 and cal_settle_ns 186, 263 and 130 at tt, ss and ff.

@@ -21,3 +21,8 @@ the buffer's own tail-bias diodes (ib_buf) to save 4 more. Four steering switche
 equal-load dummies make 8. That leaves about 25 for the buffer with its boost and cal switches.
 PFD: see pfd-gain-small-skew.md, which has a 28-instance candidate whose reset pulse is still
 outside 150-250 ps.
+
+**Status of the pump.** Built as sketched, with the code switched in the reference path; the cell
+has 55 instances (cp-second-pass.md). The cascode biases follow the code current instead of coming
+from the buffer, and the two extra dummies were not added, since the steering switches and their
+dummies stay as the PFD's load.

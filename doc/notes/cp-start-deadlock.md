@@ -17,3 +17,6 @@ The bias bench's stand-in load, a plain PMOS diode, had no such state either.
 Fix: a weak sink on vcp (sg13_lv_nmos 0.15/20 um, gate on vdd, under 1 uA) holds vcp low while
 no current flows, so the cascode conducts from the first nanosecond. The same throwaway run then
 settled ib_cp at 0.673 V within 40 ns of pd falling.
+
+Second pass: the new reference has no bias made from its own output, so the weak sink was removed.
+Start from pd was run again on a throwaway deck at tt, ss and ff (cp-second-pass.md).
