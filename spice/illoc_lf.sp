@@ -36,8 +36,8 @@ xic vdd vss cal calb illoc_lf_inv
 xica vdd vss calb cala illoc_lf_inv
 
 * trim and cal switches
-xs0 na rt0b nb vss sg13_lv_nmos w=16u l=0.13u ; Ron 30-50 Ohm, 0.4-0.6% of R0 over the corners (DC runs)
-xs1 nb rt1b vss vss sg13_lv_nmos w=16u l=0.13u
-xsc n1 cala vss vss sg13_lv_nmos w=16u l=0.13u ; Ron 35-66 Ohm for n1 from -0.1 to 0.2 V, at most 1% of 0.85 R0 (DC runs)
+xs0 na rt0b nb vss sg13_lv_nmos w=16u l=0.13u ng=2 ; Ron 30-50 Ohm, 0.4-0.6% of R0 over the corners (DC runs)
+xs1 nb rt1b vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+xsc n1 cala vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ; Ron 35-66 Ohm for n1 from -0.1 to 0.2 V, at most 1% of 0.85 R0 (DC runs)
 
 .ends illoc_lf

@@ -6,5 +6,5 @@ xp1 o1 in vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; Wp = 2 Wn puts the trip point ne
 xn2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.13u ; taper about 3
 xp2 o2 o1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xn3 out o2 vss vss sg13_lv_nmos w=6u l=0.13u ; 200 fF at fanout about 10, edges near 60 ps at tt
-xp3 out o2 vdd vdd sg13_lv_pmos w=12u l=0.13u
+xp3 out o2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 .ends illoc_obuf

@@ -52,7 +52,7 @@ xcpF pF pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * (doc/notes/vco-wrong-mode.md).
 
 * stage 1, slow input n5, fast input n3
-xhA1 hA1 pA vdd vdd sg13_lv_pmos w=12u l=0.26u ; A header, 4 x the diode, 85 uA at tt band 0
+xhA1 hA1 pA vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2 ; A header, 4 x the diode, 85 uA at tt band 0
 xpA1 n1 n5 hA1 vdd sg13_lv_pmos w=1.5u l=0.13u ; L min, since at 0.26 um the gate load slowed band 3 below target
 xnA1 n1 n5 fA1 vss sg13_lv_nmos w=0.5u l=0.13u ; a third of the PMOS, whose ID/W is a quarter
 xfA1 fA1 nA vss vss sg13_lv_nmos w=4u l=0.26u ; 4 x the diode
@@ -76,7 +76,7 @@ xtb1p ckd t1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz1 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; least width, pd holds odd nodes low and even nodes high
 
 * stage 2, slow input n1, fast input n4
-xhA2 hA2 pA vdd vdd sg13_lv_pmos w=12u l=0.26u
+xhA2 hA2 pA vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2
 xpA2 n2 n1 hA2 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnA2 n2 n1 fA2 vss sg13_lv_nmos w=0.5u l=0.13u
 xfA2 fA2 nA vss vss sg13_lv_nmos w=4u l=0.26u
@@ -100,7 +100,7 @@ xtb2p u2 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz2 n2 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * stage 3, slow input n2, fast input n5
-xhA3 hA3 pA vdd vdd sg13_lv_pmos w=12u l=0.26u
+xhA3 hA3 pA vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2
 xpA3 n3 n2 hA3 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnA3 n3 n2 fA3 vss sg13_lv_nmos w=0.5u l=0.13u
 xfA3 fA3 nA vss vss sg13_lv_nmos w=4u l=0.26u
@@ -124,7 +124,7 @@ xtb3p u3 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz3 n3 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * stage 4, slow input n3, fast input n1
-xhA4 hA4 pA vdd vdd sg13_lv_pmos w=12u l=0.26u
+xhA4 hA4 pA vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2
 xpA4 n4 n3 hA4 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnA4 n4 n3 fA4 vss sg13_lv_nmos w=0.5u l=0.13u
 xfA4 fA4 nA vss vss sg13_lv_nmos w=4u l=0.26u
@@ -148,7 +148,7 @@ xtb4p ckb t4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz4 n4 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * stage 5, slow input n4, fast input n2
-xhA5 hA5 pA vdd vdd sg13_lv_pmos w=12u l=0.26u
+xhA5 hA5 pA vdd vdd sg13_lv_pmos w=12u l=0.26u ng=2
 xpA5 n5 n4 hA5 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnA5 n5 n4 fA5 vss sg13_lv_nmos w=0.5u l=0.13u
 xfA5 fA5 nA vss vss sg13_lv_nmos w=4u l=0.26u
