@@ -28,13 +28,13 @@ cases: venv
 	done
 
 # Each block's shortest bench at the corner crossings, outside CI; logs in build/crossings
-CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: venv
 	rm -rf build/crossings && mkdir -p build/crossings
-	for bench in bias pump osc div; do ( for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
-	        || echo "$$bench at $$corner failed" >> build/crossings/failed.txt; \
-	done ) & done; wait
+	for bench in bias pump osc div; do \
+	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
+	        > build/crossings/$$bench.log 2>&1 || echo "$$bench failed" >> build/crossings/failed.txt; \
+	done
 
 test: venv
 	$(PY) -m pytest -q tests
