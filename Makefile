@@ -22,9 +22,9 @@ trim: venv
 
 # Each corner's parameter set for the logic bench, from the model bench's block fits
 cases: venv
+	$(SIGNOFF) sim signoff/illoc.toml model --corner tt,ss,ff -j 3 --out build/cases
 	for corner in tt ss ff; do \
-	    $(SIGNOFF) sim signoff/illoc.toml model --corner $$corner || exit 1; \
-	    cp build/signoff/illoc.sim.model/spec/model/$$corner/params.json tests/cases/params_$$corner.json; \
+	    cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
 	done
 
 # Each block's shortest bench at the corner crossings, outside CI; logs in build/crossings
