@@ -8,9 +8,10 @@ sources through two kit inverters; the bias feeds ib_cp, ib_buf and vcal; the pu
 filter. Each cell has its own supply source so that its power can be read.
 
 Runs (one deck each, in the run folder):
-  lock    cal = 1 (rst = 1) forces vctrl to vcal = 0.5 vdd; cal falls; then one ref cycle a
-          fb skew: 0 0 0 +-1 +-2 +-5 +-20 +-50 ps. The charge into the filter over
-          each cycle, the PFD's outputs at zero skew, and each cell's supply current.
+  lock    cal = 1 (rst = 1) forces vctrl to vcal = 0.5 vdd; cal falls; four zero-skew cycles
+          settle the pump's buffer; then fb skews of +-1 +-2 +-5 +-20 +-50 ps, each between
+          two zero-skew cycles. The charge into the filter over each cycle, the PFD's outputs
+          at zero skew, and each cell's supply current.
   dc      the pump's switch inputs static (up only, then dn only, then idle) at every code k,
           vctrl forced by a source over the window 0.25-0.75 vdd: Icp up and dn, and the
           buffer's output against vctrl while idle.
@@ -28,7 +29,8 @@ Figures (stdout, `name = number`; all from the schematic at this corner):
   path_skew_ps    |(ref to up rising) - (fb to dn rising)| at zero skew, from the ref and fb pins;
   dead_zone_ps    least tested input skew |s| from which every tested skew gives a net charge
                   of the right sign and at least half of Icp * s (Icp the mid-window k = 2 mean
-                  of up and dn, the charge taken against the zero-skew cycles' mean);
+                  of up and dn, each cycle's charge taken against the mean of the zero-skew
+                  cycles on either side, so the slow drift after cal falls cancels);
   pfd_gain_max, pfd_gain_min   largest and least of (net charge) / (Icp * s) over the tested
                   skews: the detector-pump gain near lock against the ideal 1;
   icp_up_ua_k<k>, icp_dn_ua_k<k>   pump current at vctrl = 0.5 vdd, k = 0..7;
@@ -56,7 +58,10 @@ from measure import edges
 
 FREF = 50e6
 TREF = 1.0 / FREF
-SKEWS_PS = [0, 0, 0, 1, -1, 2, -2, 5, -5, 20, -20, 50, -50]
+SKEWS_PS = [1, -1, 2, -2, 5, -5, 20, -20, 50, -50]
+WARMUP = 4
+SCHEDULE_PS = [0] * WARMUP + [0] + [v for s in SKEWS_PS for v in (s, 0)]
+LOCK_TOLERANCES = "option reltol=1e-4 chgtol=1e-16"   # 1 ps of skew is 0.025 fC
 T_CAL_OFF = 40e-9       # cal falls here in the lock run
 T_FIRST = 60e-9         # first ref cycle of the lock run
 EDGE = 50e-12           # source edge time
@@ -120,9 +125,9 @@ def cells(vdd, k=2, rt=1):
 
 
 def run_lock(vdd):
-    starts_ref = [T_FIRST + i * TREF + 2e-9 for i in range(len(SKEWS_PS))]
-    starts_fb = [t + s * 1e-12 for t, s in zip(starts_ref, SKEWS_PS)]
-    stop = T_FIRST + len(SKEWS_PS) * TREF
+    starts_ref = [T_FIRST + i * TREF + 2e-9 for i in range(len(SCHEDULE_PS))]
+    starts_fb = [t + s * 1e-12 for t, s in zip(starts_ref, SCHEDULE_PS)]
+    stop = T_FIRST + len(SCHEDULE_PS) * TREF
     body = "\n".join([
         drivers(vdd), cells(vdd),
         level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd),
@@ -132,6 +137,7 @@ def run_lock(vdd):
         pwl_line("ref_s", clock_points(starts_ref, vdd)), "xdref vdd 0 ref_s ref pump_drv",
         pwl_line("fb_s", clock_points(starts_fb, vdd)), "xdfb vdd 0 fb_s fb pump_drv",
         ngspice.control(
+            LOCK_TOLERANCES,
             f"tran 10p {stop:.6e} 0 10p",
             "wrdata lock.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl) i(vm) "
             "i(vsupp) i(vsupc) i(vsupb)"),
@@ -290,7 +296,7 @@ def bench():
     upb_f, upb_r = edges(t, d["v(upb)"], th, False), edges(t, d["v(upb)"], th)
     dnb_f, dnb_r = edges(t, d["v(dnb)"], th, False), edges(t, d["v(dnb)"], th)
     ref_r, fb_r = edges(t, d["v(ref)"], th), edges(t, d["v(fb)"], th)
-    c0 = starts_ref[2]                # the third zero-skew cycle
+    c0 = starts_ref[WARMUP]           # the first zero-skew cycle after the warm-up
     win = (c0 - 1e-9, c0 + 5e-9)
     tu_r = first_after(up_r, *win); tu_f = first_after(up_f, tu_r, win[1])
     td_r = first_after(dn_r, *win); td_f = first_after(dn_f, td_r, win[1])
@@ -304,12 +310,13 @@ def bench():
 
     icp = 0.5 * (icp_mid[2][0] + icp_mid[2][1])
     charges = [cycle_charge(d, s) for s in starts_ref]
-    q0 = float(np.mean([q for q, s in zip(charges, SKEWS_PS) if s == 0]))
     ok = {}
     gains = []
-    for q, s in zip(charges, SKEWS_PS):
+    for i, s in enumerate(SCHEDULE_PS):
         if s == 0:
             continue
+        q0 = 0.5 * (charges[i - 1] + charges[i + 1])
+        q = charges[i]
         ratio = (q - q0) / (icp * s * 1e-12)
         ok.setdefault(abs(s), []).append(ratio >= 0.5)
         gains.append(ratio)
@@ -324,7 +331,7 @@ def bench():
     if dead is None:
         raise ngspice.SimulationFailed("no tested skew gives a proportional charge (dead zone above 50 ps)")
 
-    sel = t >= T_FIRST
+    sel = t >= starts_ref[WARMUP] - 2e-9
     def power(col):
         return float(-np.trapezoid(d[col][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd * 1e3)
     p_pfd, p_cp, p_bias = power("i(vsupp)"), power("i(vsupc)"), power("i(vsupb)")

@@ -97,12 +97,20 @@ pump's code multiplies it by k+1. The heads' own temperature coefficient moves t
 
 ## PFD
 
-The PFD is being redesigned, so only its structure is given here. Matched two-inverter buffers
-take ref and fb into two pulsed TSPC flip-flops with D = vdd. When both outputs are high, a
-symmetric NOR drives an rppd and cap_cmim delay into the reset, which sets a reset pulse of 150 to
-250 ps against dead zone. rst holds both flip-flops reset. Each side splits into up and upb (or dn
-and dnb) with matched delay, one path through three inverters and the other through an inverter,
-an always-on transmission gate and an inverter.
+Two flip-flops with D = vdd take ref and fb directly; each has 5 devices. While its clock is
+low, a weak PMOS precharges x. The clock's rising edge pulls y low through a stacked pair, and
+y low is the side's active state. When both y are low, two series PMOS drive an rppd of 3.4 kOhm
+into about 25 fF of gates on late. A detector with a strong NMOS against a weak PMOS trips near
+Vtn and drops resetb, which pulls both y high. late also clears x, so y cannot fall again before
+the clock has been low. rst pulls late high and holds the PFD reset. The reset pulse is 193 ps at
+tt, 241 ps at ss and 155 ps at ff (pump bench).
+
+Each side splits y into a pulse and its complement: the pulse goes through a transmission gate
+and an inverter, the complement through two inverters, so each pair switches together. Each
+side's output devices are sized for its own pump load, 12 um of PMOS gates on up and 4 um of NMOS
+gates on dn, so that up and dn have equal widths at zero skew. The pump bench measures a net
+charge of 1.04 to 1.14 x Icp x skew from 1 to 50 ps at every corner, with a dead zone of 1 ps and
+up/dn skews of 2 to 3 ps. The cell has 30 devices.
 
 ## Charge pump
 
