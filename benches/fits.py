@@ -13,6 +13,7 @@ FREF = 50e6
 VCTRL_POINTS = np.round(np.arange(0.20, 0.801, 0.05), 3)   # fractions of vdd
 TUNE_SETTLE = 2e-9
 TUNE_WINDOW = 10e-9
+TUNE_WINDOW_LOW = 15e-9      # below 0.45 vdd: three edges down to 135 MHz (band 0 at ss is 218 MHz at 0.2 vdd)
 TUNE_STEP = 15e-12
 R_CTRL = 10e3
 R_LOGIC = 1e3
@@ -34,12 +35,18 @@ def pwl(points):
 
 
 def steps(levels, dwell, start=0.0):
-    """A staircase through levels, each held for dwell, with EDGE between them."""
+    """A staircase through levels, each held for its dwell (one for all, or a list), with EDGE between them."""
+    dwells = dwell if isinstance(dwell, (list, tuple)) else [dwell] * len(levels)
     points = [(0.0, levels[0])]
+    t = start
     for i in range(1, len(levels)):
-        t = start + i * dwell
+        t += dwells[i - 1]
         points += [(t, levels[i - 1]), (t + EDGE, levels[i])]
     return pwl(points)
+
+
+def tune_windows():
+    return [TUNE_WINDOW_LOW if f < 0.45 else TUNE_WINDOW for f in VCTRL_POINTS]
 
 
 def clock_driver():
@@ -55,8 +62,8 @@ def clock_driver():
 # ring
 def tuning_deck(vdd, band):
     levels = [float(f) * vdd for f in VCTRL_POINTS]
-    dwell = TUNE_SETTLE + TUNE_WINDOW
-    stop = len(levels) * dwell
+    dwell = [TUNE_SETTLE + w for w in tune_windows()]
+    stop = sum(dwell)
     body = "\n".join([
         f"vsup vdd 0 {vdd:g}",
         f"vc vc_s 0 {steps(levels, dwell)}",
@@ -83,9 +90,10 @@ def tuning(vdd):
         wave = ng.wrdata(ng.folder() / f"tune_b{band}.txt")
         rising = measure.edges(wave["time"], wave["v(ckd)"], vdd / 2)
         freqs = []
-        for i, frac in enumerate(VCTRL_POINTS):
-            t0 = i * dwell + TUNE_SETTLE
-            here = rising[(rising >= t0) & (rising <= t0 + TUNE_WINDOW)]
+        starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]])
+        for frac, t_start, window in zip(VCTRL_POINTS, starts, tune_windows()):
+            t0 = t_start + TUNE_SETTLE
+            here = rising[(rising >= t0) & (rising <= t0 + window)]
             if len(here) < 3:
                 raise ng.SimulationFailed(f"band {band} at {frac} vdd: {len(here)} edges in the window")
             freqs.append(measure.frequency(here))

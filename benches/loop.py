@@ -17,7 +17,7 @@ from model import smallsignal, timedomain, trim  # noqa: E402
 
 MODULI = range(8, 13)
 N_LOOP = 12
-OUTSIDE_GAIN = 4.0       # a ring gain outside every corner, for the untrimmed loop's failure
+OUTSIDE_GAIN = 2.5       # a ring gain outside every corner, for the untrimmed loop's failure
 
 
 def logic_runs(params_path, params):
@@ -95,8 +95,8 @@ def bench(mode):
     loop_dev = m.deviations(skew[:count], baseline)
     model_dev = m.deviations(model[:count], baseline)
     ng.figure("agree_pct", m.agreement(model_dev, loop_dev))
-    ng.figure("step_peak_ps", float(np.max(np.abs(loop_dev))))
-    ng.figure("model_step_peak_ps", float(np.max(np.abs(model_dev))))
+    ng.figure("step_peak_ps", float(np.max(np.abs(loop_dev))) * 1e12)
+    ng.figure("model_step_peak_ps", float(np.max(np.abs(model_dev))) * 1e12)
     np.savez(ng.folder() / "step.npz", loop=loop_dev, model=model_dev)
 
 
