@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # log lines that make a run worthless
 _BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
-                  r"no such (command|vector)|could not find|unable to open|too (few|many) parameters|"
+                  r"no such (command|vector)|vector .* is not available|not a valid .* line, ignored|"
+                  r"could not find|unable to open|too (few|many) parameters|"
                   r"^\s*\S+\s*=?\s*failed\s*$|meas(ure)? .* failed|can't find|unknown (parameter|model)",
                   re.I | re.M)
 

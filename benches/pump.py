@@ -124,24 +124,29 @@ def cells(vdd, k=2, rt=1):
     return "\n".join(lines)
 
 
+def skew_deck(vdd, starts_ref, starts_fb, t_cal_off, high, control):
+    """Bias, PFD, pump and filter with cal falling at t_cal_off, then ref and fb at the given edges."""
+    return "\n".join([
+        drivers(vdd), cells(vdd),
+        level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd),
+        pwl_line("cal_s", step_points(t_cal_off, vdd, rising=False)),
+        "xdcal vdd 0 cal_s cal pump_drv",
+        "xdrst vdd 0 cal_s rst pump_drv",
+        pwl_line("ref_s", clock_points(starts_ref, vdd, high)), "xdref vdd 0 ref_s ref pump_drv",
+        pwl_line("fb_s", clock_points(starts_fb, vdd, high)), "xdfb vdd 0 fb_s fb pump_drv",
+        control,
+    ])
+
+
 def run_lock(vdd):
     starts_ref = [T_FIRST + i * TREF + 2e-9 for i in range(len(SCHEDULE_PS))]
     starts_fb = [t + s * 1e-12 for t, s in zip(starts_ref, SCHEDULE_PS)]
     stop = T_FIRST + len(SCHEDULE_PS) * TREF
-    body = "\n".join([
-        drivers(vdd), cells(vdd),
-        level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd),
-        pwl_line("cal_s", step_points(T_CAL_OFF, vdd, rising=False)),
-        "xdcal vdd 0 cal_s cal pump_drv",
-        "xdrst vdd 0 cal_s rst pump_drv",
-        pwl_line("ref_s", clock_points(starts_ref, vdd)), "xdref vdd 0 ref_s ref pump_drv",
-        pwl_line("fb_s", clock_points(starts_fb, vdd)), "xdfb vdd 0 fb_s fb pump_drv",
-        ngspice.control(
-            LOCK_TOLERANCES,
-            f"tran 10p {stop:.6e} 0 10p",
-            "wrdata lock.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl) i(vm) "
-            "i(vsupp) i(vsupc) i(vsupb)"),
-    ])
+    body = skew_deck(vdd, starts_ref, starts_fb, T_CAL_OFF, TREF / 2, ngspice.control(
+        LOCK_TOLERANCES,
+        f"tran 10p {stop:.6e} 0 10p",
+        "wrdata lock.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl) i(vm) "
+        "i(vsupp) i(vsupc) i(vsupb)"))
     ngspice.run("lock", body)
     return ngspice.wrdata(ngspice.folder() / "lock.txt"), starts_ref, starts_fb
 
@@ -404,7 +409,7 @@ def currents(vdd):
 
 
 def detector(vdd, icp):
-    """The PFD and pump near lock at 100 MHz: (gain, reset width, dead zone) for the model.
+    """The PFD and pump near lock with 5 ns cycles: (gain, reset width, dead zone) for the model.
 
     The gain is (charge(+s) - charge(-s)) / (2 Icp s) averaged over s = 2, 5 and 20 ps, so the
     static offset and the slow drift after cal falls cancel.
@@ -412,17 +417,9 @@ def detector(vdd, icp):
     skews = [0] * FIT_WARMUP + FIT_SKEWS_PS
     starts = [FIT_FIRST + i * FIT_PERIOD + 1e-9 for i in range(len(skews))]
     stop = starts[-1] + FIT_PERIOD
-    body = "\n".join([
-        drivers(vdd), cells(vdd),
-        level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd),
-        pwl_line("cal_s", step_points(FIT_CAL_OFF, vdd, rising=False)),
-        "xdcal vdd 0 cal_s cal pump_drv",
-        "xdrst vdd 0 cal_s rst pump_drv",
-        pwl_line("ref_s", clock_points(starts, vdd, FIT_PERIOD / 2)), "xdref vdd 0 ref_s ref pump_drv",
-        pwl_line("fb_s", clock_points([t + s * 1e-12 for t, s in zip(starts, skews)], vdd, FIT_PERIOD / 2)),
-        "xdfb vdd 0 fb_s fb pump_drv",
-        ngspice.control(f"tran 10p {stop:.6e} 0 10p", "wrdata fitlock.txt v(up) i(vm)"),
-    ])
+    starts_fb = [t + s * 1e-12 for t, s in zip(starts, skews)]
+    body = skew_deck(vdd, starts, starts_fb, FIT_CAL_OFF, FIT_PERIOD / 2,
+                     ngspice.control(f"tran 10p {stop:.6e} 0 10p", "wrdata fitlock.txt v(up) i(vm)"))
     ngspice.run("fitlock", body)
     d = ngspice.wrdata(ngspice.folder() / "fitlock.txt")
     t, i = d["time"], d["i(vm)"]

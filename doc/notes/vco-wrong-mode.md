@@ -15,7 +15,7 @@ ended in that same mode both times, so the outcome was set by the sizes and not 
 
 **Fix.** BB at half the width of B, and the band bits scale A's reference together with the AA
 sink, so that the fast side stays below about 0.6 of the slow side over the window in every band
-(the header comment of spice/illoc_vco.sp). The chosen sizes, started from the wrong mode's
+(the oscillator section of doc/design.md). The chosen sizes, started from the wrong mode's
 snapshot at band 3, vctrl = 0.75 vdd, ran in the wanted mode at ff (1216 MHz) and ss (705 MHz).
 
 **Runs.** Throwaway decks under /tmp/vco (trial v6: tt b3 0.75 -> 372 MHz from both seeds;
