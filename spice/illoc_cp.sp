@@ -1,7 +1,7 @@
 * Illoc charge pump and its idle-branch buffer
 
 * Wide devices are drawn with ng, at most 8 um a finger, because the sg13_lv models go wrong above
-* about 10 um a finger (doc/notes/cp-second-pass.md).
+* about 10 um a finger (CP: second pass, Failures met).
 
 .subckt illoc_cp vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl
 
@@ -11,19 +11,20 @@ xunit  bank  ib_cp vdd vdd sg13_lv_pmos w=15.7u l=4u ng=2   ; always on, and 2% 
 xleg1  leg1  ib_cp vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 xleg2  leg2  ib_cp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 m=2
 xleg4  leg4  ib_cp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 m=4
-xcode1 bank ic0 leg1 vss sg13_lv_nmos w=2u l=0.26u          ; source at 0.3-0.6 V, so L = 0.26 um for its lower threshold
-xcode2 bank ic1 leg2 vss sg13_lv_nmos w=4u l=0.26u
-xcode4 bank ic2 leg4 vss sg13_lv_nmos w=8u l=0.26u
+xcode1 bank ic0 leg1 vss sg13_lv_nmos w=16u l=1u ng=2       ; 16 um a unit: at ss -40 C bank reaches 0.72 V, which leaves the gate 0.42 V
+xcode2 bank ic1 leg2 vss sg13_lv_nmos w=32u l=1u ng=4       ; L = 1 um sits 90 mV lower in threshold than 0.26 um at ss -40 C
+xcode4 bank ic2 leg4 vss sg13_lv_nmos w=64u l=1u ng=8
 
 * ---- Sink reference, sink and its copy to the source side
 * The reference is a stacked diode, so the cascode gate (bank) follows the code current with no
-* bias of its own. The NMOS devices run in weak inversion even at 64 uA, where their low
-* threshold leaves mirror and cascode within 0.3 V of vss.
+* bias of its own. The NMOS devices run in weak or moderate inversion, and ngate spans 0.09 V
+* (ff, 125 C, k = 0) to 0.35 V (ss, -40 C, k = 7). Wider or longer mirrors would lower the top
+* of that range but leave the reference diode unsaturated at the bottom.
 xnstack bank  bank  ngate vss sg13_lv_nmos w=128u l=2u ng=16 ; cascode diode, L = 2 um so that its DIBL does not skew the legs
-xnref   ngate ngate vss   vss sg13_lv_nmos w=64u l=2u ng=8   ; 0.06 to 0.5 uA/um from k = 0 to 7
-xsink   sinkm ngate vss   vss sg13_lv_nmos w=64u l=2u ng=8
+xnref   ngate ngate vss   vss sg13_lv_nmos w=96u l=4u ng=12  ; L = 4 um for output resistance, since the sink's drain falls 0.1 V below ngate at the window's low end
+xsink   sinkm ngate vss   vss sg13_lv_nmos w=96u l=4u ng=12
 xsinkc  sn    bank  sinkm vss sg13_lv_nmos w=128u l=2u ng=16
-xcopy   copym ngate vss   vss sg13_lv_nmos w=64u l=2u ng=8
+xcopy   copym ngate vss   vss sg13_lv_nmos w=96u l=4u ng=12
 xcopyc  pgate bank  copym vss sg13_lv_nmos w=128u l=2u ng=16
 
 * ---- Source reference and source, wide-swing

@@ -114,16 +114,41 @@ up/dn skews of 2 to 3 ps. The cell has 30 devices.
 
 ## Charge pump
 
-The pump is also being redesigned. Its source and sink are wide-swing cascoded mirrors of the 8 uA
-reference, with one unit always on and 1, 2 and 4 units switched at their gates by ic0 to ic2. The
-sink's reference leg copies the source's output leg, so up and dn match by construction. The
-steering switches always carry the current, into vctrl while up or dn is high and otherwise into
-vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the opposite phase cancel the
-switches' channel charge on vctrl.
+The pump switches its code once, in the reference path. The bias sinks ib_cp from a PMOS diode,
+and a PMOS bank mirrors it as one always-on unit and legs of 1, 2 and 4 units. Each leg reaches
+the bank node through an NMOS series switch driven by ic0, ic1 or ic2, so the bank carries
+(k + 1) ib_cp with no inverters. That current flows into a stacked NMOS diode (a cascode diode over
+the mirror diode), which the sink and an NMOS copy mirror 1:1. The copy feeds a wide-swing PMOS
+diode that the source mirrors 1:1, so the source's reference is a replica of the sink's. The PMOS
+cascode gate comes from a quarter of the code current in a narrow diode, so it follows the code.
 
-The buffer is a PMOS-input and an NMOS-input five-transistor OTA in parallel, because the window
-reaches beyond either pair alone. With cal = 1 its input switches from vctrl to vcal, its tail
-current rises 31-fold, and its output is switched onto vctrl, so it settles C1 and C2 quickly.
+The steering switches always carry the current, into vctrl while up or dn is high and otherwise
+into vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the opposite phase
+cancel the switches' channel charge on vctrl. The buffer is a folded cascode with an NMOS and a
+PMOS input pair, because the window reaches beyond either pair alone. With cal = 1 its input
+switches from vctrl to vcal, every buffer current rises twelvefold, and its output is switched
+onto vctrl, so it settles C1 and C2 quickly. The cell has 55 device instances.
+
+The code switches have the least headroom. Their gates are at vdd and their sources at the bank
+node, two NMOS Vgs above vss, which reaches 0.72 V at ss, 1.14 V, -40 C and k = 7. They are drawn
+16 um a unit at L = 1 um, where the threshold is about 90 mV below that of L = 0.26 um. The sink
+runs short of room at the window's low end instead. At 0.25 vdd its cascode is in triode and the
+sink mirror's drain sits about 0.1 V below ngate, so the mirrors are 4 um long to keep that step
+small (CP: code switches out of headroom at ss, -40 C).
+
+| Figure | tt | ss | ff | ss, -40 C |
+|---|---:|---:|---:|---:|
+| Icp up at 0.5 vdd, k = 0 / 7 (uA) | 7.93 / 63.56 | 6.77 / 53.73 | 9.37 / 75.26 | 6.83 / 54.38 |
+| Worst Icp(k) / ((k + 1) Icp(0)) - 1, 0.25 to 0.75 vdd (%) | -1.6 | -2.5 | +1.1 | -3.8 |
+| Worst up/dn mismatch (%) | 2.05 | 2.26 | 1.75 | 3.76 |
+| Buffer offset (mV) | 2.91 | 4.84 | 1.99 | 8.22 |
+| Cal settling to 1 mV (ns) | 186 | 264 | 130 | 338 |
+
+The figures come from the pump bench on the schematic (`signoff sim signoff/illoc.toml pump` at
+tt, ss and ff, and `signoff sim sweeps/crossings.toml pump --corner ss_cold`), on the cells of the
+commit that added the note above. The worst ratio error is dn at k = 7 and 0.25 vdd, except at
+ff, where it is up at k = 2 and 0.25 vdd. Pump power in the lock run is 0.24 to 0.25 mW at tt, ss
+and ff.
 
 ## Loop filter
 
