@@ -10,12 +10,16 @@ import ngspice as ng
 FREF = 50e6
 TREF = 1 / FREF
 STEP_PS = 300.0
-PHASE0 = 20e-12          # initial phase error: ref leads fb
+# Initial phase error, ref behind fb. The loop settles 20 to 50 ps behind over the corners, so a
+# start near that leaves the cycles before the step settled.
+PHASE0 = -35e-12
 CYCLES_BEFORE = 26       # reference cycles from the start to the step
 BASELINE = 20            # cycles before the step that set each run's own skew
 T_AFTER = 1.5e-6         # the response compared with the model
 WINDOW = 20              # the held figures: the last 20 cycles
-STEPS_PER_CYCLE = 50
+# Time steps a ring period at least. At tt, 50 moved hold_ps by 0.25 ps, spe_ps by 1.2 ps and
+# agree_pct by 0.3 and took 27% longer; the spur read -90 dBc there against -60 dBc at 35.
+STEPS_PER_CYCLE = 35
 PRESET_PPM = 30          # the preset's frequency error allowed
 R_LOGIC = 1e3
 R_CTRL = 10e3
@@ -145,7 +149,7 @@ def preset(vdd, band, n, vctrl, kvco, state):
 
 
 def reference_edges(fb, delay):
-    """Reference source edges: with fb's first edges, PHASE0 ahead, then every TREF; the step."""
+    """Reference source edges: fb's first edges less PHASE0, then every TREF; the step."""
     periods = np.diff(fb)
     if len(periods) < 2:
         raise ng.SimulationFailed("the tune run gave too few fb edges to start the reference")
