@@ -35,6 +35,7 @@ Figures (stdout, `name = number`; all from the schematic at this corner):
                   skews: the detector-pump gain near lock against the ideal 1;
   icp_up_ua_k<k>, icp_dn_ua_k<k>   pump current at vctrl = 0.5 vdd, k = 0..7;
   mismatch_pct    worst |Iup - Idn| / mean over the window and all codes;
+  code_error_pct  worst |Icp(k) / ((k + 1) Icp(0)) - 1| over the window, codes 1..7, up and dn;
   offset_mv       worst buffer offset: |vbuf - vctrl| idle over the window (cal = 0), and
                   |vctrl - vcal| at the end of the cal run;
   cal_settle_ns   from the cs step (50%) until vctrl stays within 1 mV of its final value (the
@@ -254,6 +255,16 @@ def run_rfilt(vdd):
     return 1.0 / yre
 
 
+def code_linearity(dc):
+    """Worst |Icp(k) / ((k + 1) Icp(0)) - 1| in percent over the codes, the window, up and dn."""
+    worst = 0.0
+    for side in ("up", "dn"):
+        unit = dc[0][side]
+        for k in range(1, 8):
+            worst = max(worst, float(np.max(np.abs(dc[k][side] / ((k + 1) * unit) - 1))) * 100)
+    return worst
+
+
 def cycle_charge(d, start):
     t, i = d["time"], d["i(vm)"]
     sel = (t >= start - 1e-9) & (t <= start + 14e-9)
@@ -278,6 +289,7 @@ def bench():
     worst = 0.0
     icp_mid = {}
     offset_idle = 0.0
+    code_error = code_linearity(dc)
     for k, r in dc.items():
         v = r["v"]
         if not (np.allclose(v, r["vdn"]) and np.allclose(v, r["vidle"])):
@@ -378,6 +390,7 @@ def bench():
         ngspice.figure(f"icp_up_ua_k{k}", icp_mid[k][0] * 1e6)
         ngspice.figure(f"icp_dn_ua_k{k}", icp_mid[k][1] * 1e6)
     ngspice.figure("mismatch_pct", worst)
+    ngspice.figure("code_error_pct", code_error)
     ngspice.figure("offset_mv", max(offset_idle, offset_cal) * 1e3)
     ngspice.figure("cal_settle_ns", (last_out - t50) * 1e9)
     ngspice.figure("cal_overshoot_mv", overshoot * 1e3)

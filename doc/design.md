@@ -216,19 +216,22 @@ The ring then restarts the same way each time pd falls.
 
 ## Divider
 
-The divider is being redesigned, and as it stands it works as follows. ck is gated by pd in a
-NAND2 and buffered into cki, the only fast clock. A 2/3 prescaler of two TSPC flip-flops divides
-cki by 2, or by 3 while its modulus control mc is high. Its output clocks static flip-flops for a
-program counter of four prescaler cycles and a swallow counter. The swallow counter is loaded with
-S at the program counter's terminal count only, then counts down to 0 and holds, and mc is high
-while it is not 0. The prescaler therefore divides by 3 in S of every four cycles and by 2 in the
-rest, which gives N = 8 + S. The program counter's top bit is retimed by a TSPC flip-flop on cki to
-make fb, so fb follows a ck edge by a fixed delay.
+ck is gated by pd in a NAND2 and buffered into cki, the only fast clock. A TSPC 2/3 prescaler
+divides cki by 2, or by 3 while its modulus control mc is high, and its output pc clocks a
+two-bit Johnson program counter of TSPC flip-flops. A retiming flip-flop on cki closes the
+counter's loop, and fb is its inverted output, so fb follows a ck edge by a fixed delay and needs
+no flip-flop of its own. One count is four prescaler cycles.
 
-All devices are at L = 0.13 um. The FO4 table shows the delay nearly flat in width at that length,
-so widths are set by the load each node drives. pd holds the flip-flops reset with fb low and
-gates ck off. Because S is taken only at the terminal count, a change of S never reaches the
-counters mid-count.
+S is binary weighted over those four cycles: s2 makes the prescaler divide by 3 in every cycle,
+s1 in two of them and s0 in one, so a count takes 8 + S periods of ck. The swallow decode reads
+only the counter's two bits, which settle two cki periods before the prescaler reads mc. A
+three-bit latch of transmission gates takes S once a count, at the counter's terminal count, so a
+change of S never reaches the decode mid-count. pd holds the latch open and the flip-flops in a
+fixed state with fb low, and stops cki.
+
+The divider has 98 devices, all at L = 0.13 um, where the FO4 table shows the delay nearly flat
+in width, so widths are set by the load each node drives. It divides correctly at 1.1 times the
+ring's top frequency at every corner (div bench).
 
 ## Output buffer
 

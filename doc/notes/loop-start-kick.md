@@ -17,3 +17,14 @@ before and after commit cec74e8; and a 0.45 us cut of the bench at tt, own throw
    step at 0.8 us. Not fixed yet: the bench is to start the loop only after the bias and pump
    have settled (a start from their operating point, the ring started by an initial condition),
    so that the skew before the step is the settled one that agree_pct will need.
+
+**Fix (settled start).** The loop bench no longer starts from power-down. An operating point with
+pd = 1 and cal = 1 gives the divider's and the PFD's reset state, which the loop deck takes as
+initial conditions. The loop deck itself runs with pd = 0 and cal = 0, vctrl starts at its lock
+level, and the ring is started by one initial condition. Newton steps on tune runs from the same
+start set that level within 30 ppm. The reference edges follow fb's from the tune run, and the
+reference starts 35 ps behind fb. That is near the loop's own static phase error (20 to 54 ps at
+the three corners), so the step can come after 26 reference cycles. The spread of the skew over
+the 20 cycles before the step, hold_before_ps, came to 7.2, 5.8 and 12.5 ps at tt, ss and
+ff (loop bench, commit 2c77b22; at ff most of it is cycle-to-cycle noise of the time step). With the reference started 20 ps ahead it had been 14 to 19 ps,
+because the skew was still moving toward its static value.

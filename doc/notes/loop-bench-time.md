@@ -1,0 +1,42 @@
+# The loop bench takes about 30 minutes a corner
+
+**Failure.** The loop bench must finish within 20 minutes a corner. Before this pass its
+transient alone took 30 to 40 minutes, and the clean-clone CI took 57 minutes.
+
+**Where the time goes.** The loop bench runs the block fits, the logic around the model at
+N = 8 to 12, the preset's tune runs and then the transistor loop. Times from the runs of commit
+2c77b22 (`signoff sim signoff/illoc.toml loop --corner tt|ss|ff`, three corners at once beside
+four pump runs, on this machine's eight cores):
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| Block fits (min) | 7.1 | 6.9 | 7.9 |
+| Logic around the model, preset (min) | 1.6 | 1.6 | 1.8 |
+| Transistor loop, 2.0 us (min) | 22.9 | 19.3 | 28.2 |
+| Whole bench (min) | 31.6 | 27.8 | 37.9 |
+
+About 90% of ngspice's time goes into loading the device models, so it scales with the number
+of transistors and the number of time steps.
+
+**Attempts.**
+1. Fewer devices. The divider went from 218 to 98 instances, the pump from 88 to 55 and the PFD
+   from 70 to 30, so the loop has 438 devices against 638. The transient at tt took 26.8 minutes
+   against 30 to 40 before, with 50 time steps a ring period.
+2. A settled start. The bias, pump and ring start running with vctrl at its lock level and the
+   reference 35 ps behind fb, near the loop's own static phase error, so the step comes after 26
+   reference cycles and the 20 cycles before it are settled (hold_before_ps 7.2, 5.8 and 12.5 ps
+   at tt, ss and ff).
+3. Fewer time steps. 35 steps a ring period instead of 50 took 21% less time at tt. hold_ps moved
+   by 0.25 ps, spe_ps by 1.2 ps and agree_pct by 0.3 (runs /tmp/runs/var35_tt against
+   /tmp/runs/loop_tt, both at tt on the cells of e261131). Only the spur, far below its limit, moved
+   more (-90 against -60 dBc). At ff the same change brought no gain (28.2 minutes against 26.3
+   with 50 steps, under a similar load) and a cycle-to-cycle noise of about 5 ps on the skew, so
+   hold_ps read 10.1 ps against 6.6 ps. Both are within the 20 ps limit.
+4. Other options were tried on the first loop with no gain: reltol 2e-3 (5% faster) and bypass.
+
+**Where it stands.** The transient stays under the specification's threshold of 30 minutes a
+corner, if only by two minutes at ff on a loaded machine, so the loop keeps one transistor run and
+no two-run fallback. The bench as a whole is
+still over the 20-minute budget. The block fits repeat the model bench's at the same corner,
+because each bench runs on its own. The step response must run 1.5 us after the step.
+The item stays in `signoff/pending` as `budget_loop_time`.
