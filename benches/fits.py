@@ -2,6 +2,7 @@
 
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -81,13 +82,22 @@ def tuning_deck(vdd, band):
     return body, dwell
 
 
+def tune_band(vdd, band):
+    """One band's deck in its own folder below the run folder; the wave and the dwells."""
+    body, dwell = tuning_deck(vdd, band)
+    here = ng.folder() / f"tune_b{band}"
+    here.mkdir(exist_ok=True)
+    ng.run(f"tune_b{band}", body, here=here)
+    return ng.wrdata(here / f"tune_b{band}.txt"), dwell
+
+
 def tuning(vdd):
     """Ring frequency against vctrl for each band, from ckd's rising edges."""
+    # The four bands run at once, each ngspice on one thread in its own folder.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = list(pool.map(lambda band: tune_band(vdd, band), range(4)))
     curves = []
-    for band in range(4):
-        body, dwell = tuning_deck(vdd, band)
-        ng.run(f"tune_b{band}", body)
-        wave = ng.wrdata(ng.folder() / f"tune_b{band}.txt")
+    for band, (wave, dwell) in enumerate(runs):
         rising = measure.edges(wave["time"], wave["v(ckd)"], vdd / 2)
         freqs = []
         starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]])

@@ -68,8 +68,8 @@ def simulate(here, name, body, includes=(), title=None, env=None):
     return log
 
 
-def run(name, body, include_netlist=True, extra_includes=()):
-    """Run the deck NAME.sp in the run folder at signoff's corner; return the log's text.
+def run(name, body, include_netlist=True, extra_includes=(), here=None):
+    """Run the deck NAME.sp in the run folder (or here) at signoff's corner; return the log's text.
 
     The cells come from SIGNOFF_NETLIST unless include_netlist is False (behavioural decks bring
     their own views through extra_includes).
@@ -80,7 +80,7 @@ def run(name, body, include_netlist=True, extra_includes=()):
     if include_netlist:
         includes.append(_need("SIGNOFF_NETLIST"))
     title = f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}"
-    return simulate(folder(), name, body, includes, title)
+    return simulate(here or folder(), name, body, includes, title)
 
 
 def measures(log, names):
