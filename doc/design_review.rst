@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice. Both reviews were readings of the plan against the requirements, with
-each failure shown by a case worked by hand, and nothing was simulated. The first, before any
+each failure shown by a worked case, and nothing was simulated. The first, before any
 circuit existed, gave the findings DR-1 to DR-12. The second, before the logic and the model
 existed, gave the cases SR-1 to SR-6. Each fix is now part of the design (``doc/design.md``). A
 finding whose part is not built yet stands in ``signoff/pending`` until that part covers it.
@@ -28,7 +28,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - serious
      - Pump reference (vdd/8)/Rb with Rb of the filter's rppd unit, so Icp R is a resistor ratio times vdd.
      - bias bench ``ib_cp_rb_over_vdd``; pump bench Icp R / vdd at three corners; model ``bw_mhz`` after trim at ss and ff
-     - Met. ib_cp Rb / vdd within 0.24% of 1/8 at tt, ss, ff and at four crossings (run A, run D). After the logic's trim, bw_mhz stays within 2.02 to 2.35 MHz at every corner (run A).
+     - Met. ib_cp Rb / vdd within 0.24% of 1/8 at tt, ss, ff and at four crossings (run A, run B). After the logic's trim, bw_mhz stays within 2.02 to 2.35 MHz at every corner (run A).
    * - DR-3
      - A two-probe band search at ss, N = 11, with 25% band overlap takes band 3, whose bottom is 576 MHz, and vctrl rails with no flag.
      - serious
@@ -52,7 +52,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - serious
      - Schematic targets of at most 340 MHz at ff and at least 700 MHz at ss, with 20 fF a stage node and 30 fF a tap. The divider reaches 1.1 times the ring's top.
      - osc bench at ss and ff on the schematic; schematic and extracted side by side once drawn
-     - Top at ss 704.5 MHz, met. Bottom at ff 361 MHz against 340 MHz, unmet (run A, ``budget_vco_ff_bottom``). Not built yet: the layout.
+     - Top at ss 703.8 MHz, met. Bottom at ff 361.0 MHz against 340 MHz, unmet (run A, ``budget_vco_ff_bottom``). Not built yet: the layout.
    * - DR-7
      - ``agree_pct`` compared absolute skew, so 12 ps of PFD path skew that the model lacks reads 20% or more.
      - serious
@@ -76,19 +76,19 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - lesser
      - The PFD's ``rst`` is held by cal, and the logic holds cal while pd is high.
      - pump bench ``cal_charge_mv`` with cal = 1
-     - Built. ``cal_charge_mv`` 0.0004, 0.03, 0.0001 mV at tt, ss, ff (run B).
+     - Built. ``cal_charge_mv`` 0.0012, 0.0012, 0.0019 mV at tt, ss, ff (run A).
    * - DR-11
      - Sticky ``lol`` could restart calibration without end, and S written while locked could reach the divider as 5 to 7.
      - lesser
      - Relock at most three times in a row (on the unlatched event, see SR-3). S taken at the divider's terminal count, and the register refuses 5 to 7.
      - logic bench cases ``relock_exhausted``, ``divide_refused``, ``divide_taken``
-     - Met. Relock stops with cal_fail after three restarts, S of 5 to 7 is refused, and S is taken at the terminal count (run A).
+     - Met. Six kicks after lock end in cal_fail without lock, S = 6 is refused (S stays 4), and S = 3 written while locked is taken and the loop locks (run A).
    * - DR-12
      - Budgets slipped: spur at 1000 MHz/V, power without the bias, phase error without buffer offset and leakage, a duty budget that disagreed with itself, no port for ib_buf.
      - lesser
      - Spur at most -45 dBc, power with the bias, static phase error at most 50 ps, duty 47 to 53%, port ``ib_buf``.
      - loop bench spur, power and ``spe_ps``; pump bench buffer offset; duty bench
-     - Spur -59, -78, -72 dBc, power 1.08 mW at tt, phase error 10, 13, 11 ps (run A), all within. Buffer offset 20, 33, 13 mV against 10 mV (run B) and duty unmet (``budget_cp_buffer_offset``, ``budget_obuf_duty``). Not built yet: the duty bench.
+     - Spur -57, -66, -62 dBc, power 1.16 mW at tt (run A), within. Phase error 20 and 32 ps at tt and ff, within; 54 ps at ss, over the 50 ps budget (run A, ``budget_static_phase_error``). Buffer offset 2.9, 4.8, 2.0 mV against 10 mV (run A). Not built yet: the duty bench (``budget_obuf_duty``).
    * - SR-1
      - Calibration counts at N = 8, so a trim table made for N = 12 gives about 3.0 MHz at N = 8.
      - case
@@ -100,34 +100,41 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - case
      - Move to the adjacent band and locate again. ``cal_fail`` only when no band holds the target.
      - logic bench case ``adjacent_band``
-     - Met. The logic moves from band 1 to the adjacent band and locks (run A).
+     - Met. With band 1 flattening 3% below the target, the logic leaves band 1 and locks with the trimmed loop inside the rows (run A).
    * - SR-3
      - Relock on ``lol`` rising works once, because a second loss with lol unread restarts nothing.
      - case
      - Restart on the unlatched loss-of-lock event. ``lol`` is status only.
      - logic bench case ``two_losses``
-     - Met. Two losses with no status read restart calibration twice, and the loop locks again (run A).
+     - Met. Two kicks after lock with no status read give two drops of lock, and the loop locks again with lol still set and no cal_fail (run A).
    * - SR-4
      - The slope moves three-fold along the window, so interpolating from the outer tap can measure the gain between the wrong taps (2.8 MHz).
      - case
      - Count at the middle tap on the target's side too, and take the two taps that bracket the target.
      - logic bench case ``bent_curve``
-     - Met. On a bent curve the logic counts at the middle tap and takes the bracketing pair (run A).
+     - Met. On a band 1 twice as steep above 0.55 vdd, the logic locks with the trimmed loop inside the bandwidth and margin rows (run A).
    * - SR-5
      - A step 2 of 50 cycles is shorter than the bias's allowed 2 us plus the settling of C1 and C2, so the band search starts early.
      - case
      - Step 2 lasts at least 120 cycles.
      - logic bench case ``slow_bias``; the model's bias start and cal settling from transistor fits
-     - Met. Step 2 lasts 120 cycles, and with a bias that starts slowly the logic still locks (run A).
+     - Met. Step 2 lasts 120 cycles, and with a bias that starts after 1.8 us the logic locks with the trimmed loop inside the rows (run A).
    * - SR-6
      - No bench ran the transistor circuit that forces vctrl, and the model assumed the forced level.
      - case
      - The model's block fits run bias, pump and filter with cal = 1 from start-up and through tap steps at each corner.
      - model block fits (cal forcing after pd and after a tap step); pump bench ``cal_settle_ns``
-     - Met. The fits take vcal, its settling after pd and after a tap step from transistor runs at each corner. C1 and C2 settle to 1 mV in 186, 264 and 130 ns at tt, ss and ff against 320 ns (run A), and in 338 ns at ss, -40 C (run D, ``crossing_cp_cal_settle``).
+     - Met. The fits take vcal, its settling after pd and after a tap step from transistor runs at each corner. C1 and C2 settle to 1 mV in 186, 264 and 130 ns at tt, ss and ff against 320 ns (run A), and in 338 ns at ss, -40 C (run B, ``crossing_cp_cal_settle``).
+
+The open items that these cases stood as in ``signoff/pending`` are answered as follows:
+``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
+SR-3, ``case_locate_middle_tap`` by SR-4, ``case_step2_bias_settle`` by SR-5 and
+``case_model_cal_forcing`` by SR-6. ``bench_loop_start`` is answered by the loop bench's settled
+start, whose skew spreads 7.2, 5.8 and 12.5 ps over the 20 cycles before the step at tt, ss and ff
+(``hold_before_ps``, run A).
 
 Runs named above, all on the schematic:
 
-- Run A: ``signoff run signoff/illoc.toml`` in a clean clone of commit cec74e8.
-- Run B: ``signoff sim signoff/illoc.toml pump`` at each corner on the cells of commit cec74e8.
-- Run C: ``signoff sim signoff/illoc.toml bias --corner tt`` on commit 445fce8.
+- Run A: ``signoff run signoff/illoc.toml`` in ``.ci/run`` on a clean clone of commit bdf54eb.
+- Run B: ``make crossings`` (bias, osc, div on the cells of commit e261131) and the pump bench at
+  the four crossings on the cells of commit 2c77b22 (``doc/notes/corner-crossings.md``).

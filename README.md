@@ -4,6 +4,10 @@ Illoc is a 400 to 600 MHz clock generator IP for SoCs in IHP SG13G2 1.2 V CMOS: 
 charge-pump PLL from a 50 MHz reference (N = 8 to 12), built around a current-steering
 interpolating ring oscillator. The whole loop is hand-written SPICE on sg13_lv devices, sized
 from gm/ID and delay tables that `tools/gmid.py` extracts from ngspice sweeps of the kit.
+Calibration logic in SystemVerilog (`rtl/`) searches the band, measures the ring's gain where the
+loop will lock and trims the pump current and the filter's resistor from a table. A sampled
+z-domain model of the loop (`model/`), fed by transistor runs of the blocks at each corner, drives
+that logic from reset in cocotb and is held against the transistor loop on a phase step.
 
 ```
             +-------+  up/upb   +---------+ vctrl  +----------------+ ckd  +-----------------+
@@ -19,47 +23,61 @@ from gm/ID and delay tables that `tools/gmid.py` extracts from ngspice sweeps of
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/illoc.toml` in a clean clone of commit
-cec74e8 (`.ci/run`, 2026-12-20), all on the schematic: every block as sg13_lv transistors and the
-kit's rppd and cap_cmim, with estimated wire loads, no layout yet. Corners: tt 1.2 V 27 C; ss
-1.14 V 125 C, passives wcs; ff 1.26 V -40 C, passives bcs.
+Figures of the sign-off run `signoff run signoff/illoc.toml` in `.ci/run` on a clean clone of
+commit bdf54eb (2026-12-21), run A of doc/design_review.rst. All come from the schematic: every block as sg13_lv
+transistors and the kit's rppd and cap_cmim, with estimated wire loads and no layout yet. The
+model's rows come from the loop model, fed by block fits from transistor runs at the same corner.
+Corners: tt 1.2 V 27 C; ss 1.14 V 125 C, passives wcs; ff 1.26 V -40 C, passives bcs.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Frequency coverage: lowest band at 0.25 vdd | at most 400 MHz | 279.3 | 223.3 | 360.7 | osc, schematic |
-| Frequency coverage: highest band at 0.75 vdd | at least 600 MHz | 923.7 | 704.5 | 1215.9 | osc, schematic |
-| Adjacent bands' overlap | at least 10% | 34.4 | 36.0 | 31.3 | osc, schematic |
+| Frequency coverage: lowest band at 0.25 vdd (MHz) | at most 400 | 279.5 | 223.3 | 361.0 | osc, schematic |
+| Frequency coverage: highest band at 0.75 vdd (MHz) | at least 600 | 922.8 | 703.8 | 1215 | osc, schematic |
+| Adjacent bands' overlap (%) | at least 10 | 34.2 | 35.8 | 30.9 | osc, schematic |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div, schematic |
-| Bias start-up (later of pd falling and a supply ramp) | at most 2000 ns | 41.4 | 46.2 | 31.0 | bias, schematic |
-| Lock on transistors: spread of the phase error, last 20 cycles | at most 20 ps | 0.64 | 1.52 | 2.87 | loop, schematic |
-| Count in lock, N = 12 | 11.99 to 12.01 | 12.0000 | 12.0000 | 12.0000 | loop, schematic |
-| Static phase error | at most 150 ps | 10.2 | 13.5 | 11.3 | loop, schematic |
-| Reference spur at 600 MHz | at most -35 dBc | -58.9 | -78.1 | -71.6 | loop, schematic |
-| Power at 600 MHz, output into 200 fF | at most 14 mW (tt) | 1.08 | 0.96 | 1.21 | loop, schematic |
-| Bandwidth, phase margin, lock time | 2 MHz +-25%, 55 deg, 30 us | - | - | - | model: not built yet |
-| Model against transistor loop | at most 20% | - | - | - | loop and model: not built yet |
+| Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias, schematic |
+| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.07-2.28 | 2.14-2.35 | 2.02-2.24 | model |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.6-62.0 | 59.6-62.0 | 61.3-62.0 | model |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 19.6-20.6 | 19.6-20.9 | 19.6-20.8 | model, logic in Icarus |
+| Lock on transistors: spread of the phase error, last 20 cycles (ps) | at most 20 | 5.2 | 4.2 | 10.1 | loop, schematic |
+| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0001 | 12.0000 | loop, schematic |
+| Static phase error (ps) | at most 150 | 19.7 | 54.0 | 32.4 | loop, schematic |
+| Reference spur at 600 MHz (dBc) | at most -35 | -57.5 | -65.9 | -61.8 | loop, schematic |
+| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 1.16 | 1.10 | 1.27 | loop, schematic |
+| Model against the transistor loop on a 300 ps step (%) | at most 20 | 9.8 | 6.4 | 7.5 | loop and model |
+| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 27 | | | logic, model and Icarus |
 | Random jitter | at most 12 ps rms | - | - | - | jitter (an estimate from ISF and .noise): not built yet |
 | Output duty cycle with mismatch | 45 to 55% | - | - | - | duty: not built yet |
-| Logic bench, cases, slack, routing | - | - | - | - | logic and flow: not built yet |
+| Slack and routing of the logic | - | - | - | - | flow: not built yet |
 
-The loop presets band 1 at tt, band 3 at ss and band 0 at ff (the band calibration's search
-takes), k = 2 and rt = 1 at every corner; the local Kvco there is 446, 317 and 529 MHz/V
-(loop bench). Other figures of the same run, schematic: ring power 0.56 mW at 600 MHz tt (osc
-bench, band 1 at mid-window); bias 47 uW and ib_cp Rb / vdd within 0.22% of 1/8 at every corner
-(bias bench). The pump bench (`signoff sim signoff/illoc.toml pump` at each corner on the
-cells of cec74e8; no row uses it yet) gives Icp = 23.9 / 24.1 uA up / down at k = 2,
-tt, mismatch 2.1 / 3.5 / 1.9% and Icp R / vdd = 0.1608 / 0.1605 / 0.1613 at tt / ss / ff.
+The project's own rows on the pump bench, same run: the PFD's net charge near lock is 1.06 to
+1.13, 1.09 to 1.14 and 1.04 to 1.12 times Icp x skew from 1 to 50 ps at tt, ss and ff (rows 0.8
+to 1.25), its reset pulse 193, 241 and 155 ps (150 to 250), its dead zone 1 ps, and the pump's code
+error 0.9, 2.5 and 1.0% (at most 5%). The three planted faults (the divider's swallow decode, the
+pump's code legs swapped, the trim table read without N) are caught, each by its own row.
 
-The closed loop runs from preset codes and vctrl near lock, with a 100 ps initial phase error; a 300 ps
-reference phase step at 0.8 us; the held figures come from the last 20 reference cycles, 1.1 to
-1.5 us after the step (benches/loop.py). The loop's transient took 30 to 40 minutes a corner on this
-machine (the whole table above, 45 minutes in the clean-clone run), past the 20-minute budget;
-the specification's two-run fallback has not been used.
-Rows that need the logic, the model, the jitter bench or the duty bench are not built yet and
-stand in `signoff/pending`, with the design budgets not yet met; the run's last line is SIGNOFF
-OPEN. `doc/tuning.png` holds the tuning curves (the osc bench's runs while the ring was designed, the
-ff curves from an earlier 14 ns measuring window of the bench) and `doc/lock.png` the lock transient
-at tt (the loop bench's run above, plotted by tools/plot_lock.py).
+At N = 12 the logic picks band 1, k = 2, rt = 2 at tt, band 2, k = 4, rt = 1 at ss and band 0,
+k = 2, rt = 1 at ff, and the loop bench runs the transistor loop on those codes. The local Kvco
+at the lock level is 0.97 to 1.11 times the one the trim table assumed, over every corner and N.
+The untrimmed loop (k = 2, rt = 1) misses the bandwidth row at each corner (2.73 MHz at tt, N = 8;
+1.29 MHz at ss, N = 12; 3.05 MHz at ff, N = 8) but keeps its phase margin. At 2.5 times the
+ring's gain, outside every corner, the untrimmed loop falls to 49.5 to 51.3 deg, and the trimmed
+one holds 59.7 to 62.0 deg (model bench).
+
+The transistor loop starts settled: bias, pump and ring running, vctrl at its lock level within
+30 ppm, the reference 35 ps behind fb. After 26 reference cycles the reference steps by 300 ps,
+and the loop runs 1.5 us more. The spread of the skew over the 20 cycles before the step is 7.2,
+5.8 and 12.5 ps at tt, ss and ff. `doc/step.png` shows the step response at tt, transistors
+against the model (run A's loop bench, plotted by tools/plot_step.py). `doc/tuning.png` holds the
+tuning curves (the osc bench's runs while the ring was designed, the ff curves from an earlier
+14 ns measuring window of the bench).
+
+The loop bench took 29, 25 and 33 minutes at tt, ss and ff in run A, over its 20-minute budget.
+The transient alone stays under the specification's 30 minutes a corner (27 minutes at ff), so the
+two-run fallback is not used (doc/notes/loop-bench-time.md). Run A took 54.3 minutes in all (the benches 40.1, the planted faults 12.2). Rows that need the jitter
+bench, the duty bench or the flow are not built yet and stand in `signoff/pending`, with the
+design budgets not yet met, so the run's last line is SIGNOFF OPEN. The corner crossings
+(`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md.
 
 ## Commands
 

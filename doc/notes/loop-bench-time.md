@@ -33,6 +33,17 @@ of transistors and the number of time steps.
    with 50 steps, under a similar load) and a cycle-to-cycle noise of about 5 ps on the skew, so
    hold_ps read 10.1 ps against 6.6 ps. Both are within the 20 ps limit.
 4. Other options were tried on the first loop with no gain: reltol 2e-3 (5% faster) and bypass.
+5. The four bands' tuning fits run at once, each ngspice on one thread in its own folder. The
+   model bench at tt then took 4.0 minutes on an otherwise idle machine, against about 8, with a
+   parameter set identical to the committed one (`signoff sim signoff/illoc.toml model --corner tt`
+   on bdf54eb).
+
+**CI.** The first clean-clone CI with every part of this pass (`.ci/run` on 77eda36) took 62.9
+minutes, over the 60-minute bound: the benches took 44.8 minutes and the planted faults 15.9 more,
+because signoff runs the faults after the benches and two at a time, and the pump fault reruns the
+model bench at three corners. The benches now start longest first, so the three loop benches
+begin at once, and the tuning fits run in parallel. Run A, on bdf54eb, took 54.3 minutes: the benches 40.1 and the faults 12.2. Its loop benches
+took 29, 25 and 33 minutes at tt, ss and ff, with the transient at ff 27 minutes.
 
 **Where it stands.** The transient stays under the specification's threshold of 30 minutes a
 corner, if only by two minutes at ff on a loaded machine, so the loop keeps one transistor run and
