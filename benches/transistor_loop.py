@@ -10,7 +10,7 @@ import ngspice as ng
 FREF = 50e6
 TREF = 1 / FREF
 STEP_PS = 300.0
-# Initial phase error, ref behind fb. The loop settles 20 to 50 ps behind over the corners, so a
+# Initial phase error, ref behind fb. The loop settles 20 to 55 ps behind over the corners, so a
 # start near that leaves the cycles before the step settled.
 PHASE0 = -35e-12
 CYCLES_BEFORE = 26       # reference cycles from the start to the step

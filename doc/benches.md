@@ -1,0 +1,34 @@
+# Pump bench
+
+The pump bench (`benches/pump.py`) runs the bias, the PFD, the pump with its buffer and the
+filter, wired as in the loop. ref and fb come from PWL sources with 50 ps edges through two kit
+inverters each, and so does every digital control. Each cell has its own supply source, so that
+its power can be read.
+
+| Run | What it does |
+|---|---|
+| lock | cal = 1 forces vctrl to 0.5 vdd, then cal falls. Four zero-skew cycles settle the buffer. Then fb skews of ±1, ±2, ±5, ±20 and ±50 ps follow, each between two zero-skew cycles, with reltol 1e-4 and chgtol 1e-16. |
+| dc | The switch inputs are held static (up only, dn only, idle) at every code, with vctrl swept over 0.25 to 0.75 vdd. |
+| cal | With cal = 1, vcal steps by 0.15 V (cs 4 to 5), and then ref and fb run 5 ns apart for 20 cycles with the PFD in rst. |
+| rfilt | The filter alone at rt = 1, AC at 20 MHz: R = 1 / Re(Y). |
+
+Each skew cycle's charge is taken against the mean of the zero-skew cycles on either side, because
+the charge drifts by about Icp x 1 ps a cycle after cal falls.
+
+| Figure | Meaning |
+|---|---|
+| `reset_ps` | width at 50% of vdd of the up and dn pulses at zero skew, the larger of the two |
+| `updn_skew_ps` | largest \|t(up) - t(dn)\| over both edges at zero skew, and of each complementary pair |
+| `path_skew_ps` | \|(ref to up) - (fb to dn)\| at zero skew |
+| `pfd_gain_min`, `pfd_gain_max` | least and largest net charge over Icp x skew (Icp the k = 2 mean of up and dn) |
+| `dead_zone_ps` | least tested skew from which every tested skew gives at least half its proportional charge, of the right sign |
+| `icp_up_ua_k0`..`k7`, `icp_dn_ua_k0`..`k7` | pump current at vctrl = 0.5 vdd |
+| `mismatch_pct` | worst \|Iup - Idn\| / mean over the window and every code |
+| `code_error_pct` | worst \|Icp(k) / ((k + 1) Icp(0)) - 1\| over the window, codes 1 to 7, up and dn |
+| `offset_mv` | worst buffer offset, idle over the window and at the end of the cal run |
+| `cal_settle_ns` | from the cs step until vctrl stays within 1 mV of its final value |
+| `cal_overshoot_mv` | largest excursion of vctrl past its final value |
+| `cal_charge_mv` | largest move of vctrl while ref and fb run with cal = 1 |
+| `icpr_over_vdd` | Icp(k = 2) x R(rt = 1) / vdd |
+| `cp_instances` | device instances of illoc_cp after flattening, m= on a kit device counted once |
+| `pfd_power_mw`, `cp_power_mw`, `bias_power_mw` | mean supply power of each cell over the locked cycles |
