@@ -103,13 +103,13 @@ y low is the side's active state. When both y are low, two series PMOS drive an 
 into about 25 fF of gates on late. A detector with a strong NMOS against a weak PMOS trips near
 Vtn and drops resetb, which pulls both y high. late also clears x, so y cannot fall again before
 the clock has been low. rst pulls late high and holds the PFD reset. The reset pulse is 193 ps at
-tt, 241 ps at ss and 155 ps at ff (pump bench).
+tt, 241 ps at ss and 155 ps at ff (pump bench, schematic, run A of the review table).
 
 Each side splits y into a pulse and its complement: the pulse goes through a transmission gate
 and an inverter, the complement through two inverters, so each pair switches together. Each
 side's output devices are sized for its own pump load, 12 um of PMOS gates on up and 4 um of NMOS
 gates on dn, so that up and dn have equal widths at zero skew. The pump bench measures a net
-charge of 1.04 to 1.14 x Icp x skew from 1 to 50 ps at every corner, with a dead zone of 1 ps and
+charge (same run) of 1.04 to 1.14 x Icp x skew from 1 to 50 ps at every corner, with a dead zone of 1 ps and
 up/dn skews of 2 to 3 ps. The cell has 30 devices.
 
 ## Charge pump
@@ -231,7 +231,7 @@ fixed state with fb low, and stops cki.
 
 The divider has 98 devices, all at L = 0.13 um, where the FO4 table shows the delay nearly flat
 in width, so widths are set by the load each node drives. It divides correctly at 1.1 times the
-ring's top frequency at every corner (div bench).
+ring's top frequency at every corner (div bench, schematic, run A of the review table).
 
 ## Output buffer
 

@@ -11,4 +11,5 @@ enough, which is why the fits had passed there.
 
 **Fix.** The points below 0.45 vdd are held for 15 ns, which keeps three edges down to 135 MHz.
 The fit takes about a fifth longer. The model bench then met its rows at ss: bandwidth 2.14 to
-2.34 MHz, phase margin 59.6 to 62.0 deg, lock 19.6 to 20.8 us (the same run).
+2.34 MHz, phase margin 59.6 to 62.0 deg, lock 19.6 to 20.8 us (the same run, on the cells of commit e261131; the model fed by
+schematic fits).

@@ -18,7 +18,7 @@ after cal fell, which is Icp x 1 ps. Each skew cycle now sits between two zero-s
 is taken against their mean, after four warm-up cycles, with reltol 1e-4 and chgtol 1e-16.
 
 **Result.** Pump bench, schematic, `signoff sim signoff/illoc.toml pump --corner tt|ss|ff` on
-the loop branch:
+the cells of commit e261131:
 
 | corner | reset ps | gain min | gain max | dead zone ps | up/dn skew ps | PFD power mW |
 |---|---|---|---|---|---|---|
