@@ -1,15 +1,4 @@
-"""Measurements on simulated waveforms: edges, periods, the PFD's input skew and the loop figures.
-
-Definitions follow the architecture's "Benches and figures":
-- the PFD's input skew is sampled once a reference cycle: fb's rising edge time minus the rising
-  edge of ref that it belongs to (positive: fb lags ref);
-- hold is the spread (largest minus least) of that skew over the last 20 reference cycles;
-- spe is the magnitude of its mean over the same cycles (static phase error);
-- ratio is the output frequency over the reference frequency over the same window;
-- the reference spur comes from the output's edge times: the phase modulation at fref, of peak
-  beta radians, gives sidebands of beta/2, so spur = 20 log10(beta / 2) dBc.
-All times are in seconds; every function raises MeasureError rather than return a made-up value.
-"""
+"""Measurements on simulated waveforms: edges, periods, the PFD's input skew and the loop figures."""
 
 import numpy as np
 

@@ -60,7 +60,7 @@ def step_points(t, vdd, rising=True):
 
 
 def cells(vdd, k=2, rt=1):
-    """The four cells wired as in the loop, ports as agreed (architecture, Blocks and ports)."""
+    """The four cells wired as in the loop."""
     lines = [
         "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
         "xpfd vddp 0 ref fb rst up upb dn dnb illoc_pfd",
@@ -328,7 +328,7 @@ def bench():
     v_clk0 = float(np.interp(t_clk, tc, vc))
     charge_mv = float(np.max(np.abs(vc[clk_sel] - v_clk0))) * 1e3
 
-    # ---- filter R and the DR-2 figure
+    # ---- filter R and Icp R / vdd
     r_filter = run_rfilt(vdd)
 
     ngspice.figure("reset_ps", reset * 1e12)

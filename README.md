@@ -109,4 +109,4 @@ model · `benches/` the bench scripts, block fits and measurement code · `tools
 generator and plots · `tests/` pytest and cocotb cases, `cases/`, `fixtures/`, `faults/`, `rtl/`
 testbenches · `signoff/` the configuration, the locked limits copy, `pending` · `sweeps/` the
 crossings configuration · `doc/` the design (`design.md`), the logic (`logic.md`), the model
-(`model.md`), the pump bench (`benches.md`), the review table (`design_review.rst`) and notes of design failures (`doc/notes/`).
+(`model.md`), the loop figures and the pump bench (`benches.md`), the review table (`design_review.rst`) and notes of design failures (`doc/notes/`).

@@ -1,4 +1,19 @@
-# Pump bench
+# Benches
+
+## Loop figures
+
+`benches/measure.py` reads the loop's figures from simulated edges. Every time is in seconds, and a
+waveform that does not hold what a figure needs raises an error rather than give a value.
+
+| Figure | Definition |
+|---|---|
+| skew | sampled once a reference cycle: fb's rising edge minus the rising edge of ref that it belongs to (positive when fb lags) |
+| hold | spread (largest minus least) of the skew over the last 20 reference cycles |
+| spe | magnitude of the skew's mean over the same cycles |
+| ratio | output frequency over reference frequency over the same window |
+| spur | from the output's edge times: a phase modulation at fref of peak beta radians gives sidebands of beta/2, so spur = 20 log10(beta / 2) dBc |
+
+## Pump bench
 
 The pump bench (`benches/pump.py`) runs the bias, the PFD, the pump with its buffer and the
 filter, wired as in the loop. ref and fb come from PWL sources with 50 ps edges through two kit
