@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# Levels above the listed cells: a wrapper of leaf cells, never itself a listed cell
+LEVELS = [ROOT / "spice" / "illoc_vco.sp"]
 
 # log lines that make a run worthless
 _BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
@@ -72,13 +74,14 @@ def run(name, body, include_netlist=True, extra_includes=(), here=None):
     """Run the deck NAME.sp in the run folder (or here) at signoff's corner; return the log's text.
 
     The cells come from SIGNOFF_NETLIST unless include_netlist is False (behavioural decks bring
-    their own views through extra_includes).
+    their own views through extra_includes); the levels above the cells follow them.
     """
     includes = [_need("SIGNOFF_HEADER")]
     # ngspice keeps the first definition of a subcircuit, so these views go ahead of the cells
     includes += list(extra_includes)
     if include_netlist:
         includes.append(_need("SIGNOFF_NETLIST"))
+        includes += LEVELS
     title = f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}"
     return simulate(here or folder(), name, body, includes, title)
 
