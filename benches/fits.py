@@ -76,7 +76,7 @@ def tuning_deck(vdd, band):
         "xdp ckdl ckd vdd vdd sg13_lv_pmos w=1u l=0.13u",
         "xbn ckbl ckb 0 0 sg13_lv_nmos w=0.75u l=0.13u",
         "xbp ckbl ckb vdd vdd sg13_lv_pmos w=1.5u l=0.13u",
-        ".ic v(xvco.n1)=0",
+        ".ic v(xvco.xring.n1)=0",
         ".option klu",
         ng.control(f"tran {TUNE_STEP:g} {stop:g} 0 {TUNE_STEP:g}", f"wrdata tune_b{band}.txt v(ckd)")])
     return body, dwell

@@ -113,7 +113,7 @@ cload out 0 200f
 xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwfb fb 0 30f
-.ic v(xvco.n1)=0
+.ic v(xvco.xring.n1)=0
 {initial(state, top=False)}
 .option klu
 .tran 10p {stop:.4g} 0 {tmax:.4g}
@@ -176,7 +176,7 @@ v_cal d_cal 0 0
 r_cal d_cal cal {R_LOGIC:g}
 xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
 cload out 0 200f
-.ic v(vctrl)={vctrl:.6f} v(xtop.xvco.n1)=0
+.ic v(vctrl)={vctrl:.6f} v(xtop.xvco.xring.n1)=0
 {initial(state, top=True)}
 .option klu
 .tran 10p {stop:.6e} 0 {tmax:.4g}
