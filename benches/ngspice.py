@@ -14,7 +14,7 @@ LEVELS = [ROOT / "spice" / "illoc_vco.sp"]
 # log lines that make a run worthless
 _BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
                   r"no such (command|vector)|vector .* is not available|not a valid .* line, ignored|"
-                  r"could not find|unable to open|too (few|many) parameters|"
+                  r"could not find|unable to open|non-existent node|too (few|many) parameters|"
                   r"^\s*\S+\s*=?\s*failed\s*$|meas(ure)? .* failed|can't find|unknown (parameter|model)",
                   re.I | re.M)
 

@@ -24,3 +24,9 @@ def test_a_missing_vector_fails(tmp_path):
 def test_a_parse_error_fails(tmp_path):
     with pytest.raises(ngspice.SimulationFailed):
         ngspice.simulate(tmp_path, "garbled", DIVIDER + "r3 b\n.control\nop\n.endc", [])
+
+
+def test_an_initial_condition_on_a_missing_node_fails(tmp_path):
+    body = DIVIDER + "c1 b 0 1p\n.ic v(nothere)=0\n.control\ntran 1n 10n\n.endc"
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.simulate(tmp_path, "badic", body, [])
