@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings
+.PHONY: all loop tables test venv lint reset-test cases crossings tuning
 all: loop
 
 venv: .venv/bin/python
@@ -35,6 +35,14 @@ crossings: venv
 	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench failed" >> build/crossings/failed.txt; \
 	done
+
+# The osc bench on the bare schematic and on the extracted ring at each corner; doc/tuning.png
+tuning: venv
+	rm -rf build/tuning
+	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --schematic --out build/tuning/schematic
+	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --out build/tuning/extracted
+	$(PY) tools/plot_tuning.py build/tuning/schematic build/tuning/extracted doc/tuning.png \
+	    "illoc_vco tuning, osc bench: extracted ring (solid), bare schematic (dashed); make tuning"
 
 test: venv
 	$(PY) -m pytest -q tests

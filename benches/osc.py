@@ -1,8 +1,6 @@
 """Bench osc: the ring's four bands over the control window."""
 
 import json
-import os
-from pathlib import Path
 
 import numpy as np
 
@@ -87,33 +85,6 @@ def sweep(band, v):
     return np.array(freqs), np.array(powers)
 
 
-def plot(folder, corner, v, curves):
-    """Keep this corner's curves in folder and redraw tuning.png from every corner found there."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"osc_{corner}.json").write_text(json.dumps(
-        {"vdd": v, "points": list(POINTS), "mhz": {str(b): list(f / 1e6) for b, f in curves.items()}}))
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, 3, figsize=(9, 3), sharey=True, dpi=80)
-    for ax, name in zip(axes, ("tt", "ss", "ff")):
-        path = folder / f"osc_{name}.json"
-        ax.set_title(f"{name} (schematic)")
-        ax.set_xlabel("vctrl / vdd")
-        ax.grid(alpha=0.3)
-        if not path.is_file():
-            continue
-        got = json.loads(path.read_text())
-        for b, mhz in sorted(got["mhz"].items()):
-            ax.plot(got["points"], mhz, marker="o", ms=3, label=f"band {b}")
-    axes[0].set_ylabel("MHz")
-    axes[0].legend(fontsize=7)
-    fig.suptitle("illoc_vco tuning curves, osc bench", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(folder / "tuning.png")
-
-
 def bench():
     """Print each band's ends and mid-window gain, the ring's power in band 1 and the coverage."""
     v = ngspice.vdd()
@@ -142,8 +113,9 @@ def bench():
             raise ngspice.SimulationFailed(f"band {band} or {band + 1} has no width")
         overlaps.append((low.max() - high.min()) / width * 100)
     ngspice.figure("overlap_pct", min(overlaps))
-    if os.environ.get("ILLOC_PLOT"):
-        plot(os.environ["ILLOC_PLOT"], ngspice.corner(), v, curves)
+    (ngspice.folder() / "curves.json").write_text(json.dumps(
+        {"corner": ngspice.corner(), "vdd": v, "points": list(POINTS),
+         "mhz": {str(b): list(f / 1e6) for b, f in curves.items()}}))
 
 
 if __name__ == "__main__":
