@@ -40,6 +40,7 @@ def logic_runs(params_path, params):
         ng.figure(f"pm_untrimmed_deg_n{n}", untrimmed.pm)
         ng.figure(f"bw_untrimmed_mhz_n{n}", untrimmed.f3db / 1e6)
         ng.figure(f"codes_n{n}", 100 * loop["band"] + 10 * loop["k"] + loop["rt"])
+        ng.figure(f"kvco_n{n}_mhz_per_v", loop["kvco"] / 1e6)
         if dc:
             ng.figure(f"kvco_local_over_table_n{n}", loop["kvco"] / cosim.table_kvco(dc, params.vdd, params.fref))
         runs[n] = {"result": result, "loop": loop}
