@@ -145,3 +145,43 @@ def deviations(skew, before):
     if not np.all(np.isfinite(skew)):
         raise MeasureError("the skew record holds a value that is not a number")
     return skew[before:] - skew[:before].mean()
+
+
+def duty(time, volts, level, cycles=1, spread=0.25):
+    """Percent of the period spent above level, over the whole periods between the first and last
+    rising crossing.
+
+    The waveform may start high or low. Fewer than `cycles` periods, samples that are not finite or
+    not in time order, or periods further than `spread` from their median (a glitch, a stopped or
+    garbled clock) raise MeasureError.
+    """
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and volts must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time does not increase")
+    rising = edges(time, volts, level)
+    falling = edges(time, volts, level, rising=False)
+    if len(rising) < cycles + 1:
+        raise MeasureError(f"duty needs {cycles} whole periods, the waveform has {max(len(rising) - 1, 0)}")
+    inside = falling[(falling > rising[0]) & (falling < rising[-1])]
+    if len(inside) != len(rising) - 1 or np.any(inside >= rising[1:]):
+        raise MeasureError("the rising and falling crossings do not alternate")
+    periods = np.diff(rising)
+    middle = np.median(periods)
+    if np.any(np.abs(periods - middle) > spread * middle):
+        raise MeasureError(f"periods from {periods.min():.4g} to {periods.max():.4g} s: not one clock")
+    return float(100 * np.sum(inside - rising[:-1]) / np.sum(periods))
+
+
+def pushing(f_nominal, f_stepped, v_nominal, v_stepped):
+    """Magnitude of the percent change of frequency per percent change of supply."""
+    values = np.array([f_nominal, f_stepped, v_nominal, v_stepped], float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("pushing needs positive, finite frequencies and supplies")
+    step = v_stepped / v_nominal - 1
+    if abs(step) < 1e-6:
+        raise MeasureError("the two supplies are equal")
+    return float(abs((f_stepped / f_nominal - 1) / step))

@@ -100,14 +100,18 @@ def measures(log, names):
 def wrdata(path, rows=2):
     """Columns written by wrdata with wr_singlescale and wr_vecnames: {name: array}.
 
-    A file with fewer than rows lines of data, or with a row that does not match the names, raises.
+    A file with fewer than rows lines of data, a line that is not numbers, or a row that does not
+    match the names, raises.
     """
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise SimulationFailed(f"no waveform file {path}")
     with open(path) as stream:
         names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise SimulationFailed(f"{path} has a line that is not numbers: {error}") from error
     if data.shape[0] < max(rows, 2) or data.shape[1] != len(names):
         raise SimulationFailed(f"{path} holds no usable waveform ({data.shape} for {names})")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}

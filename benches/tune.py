@@ -1,0 +1,148 @@
+"""The ring and output buffer at a target frequency: calibration's band and a search on vctrl."""
+
+import numpy as np
+
+import measure
+import ngspice
+
+TARGET = 600e6           # Hz
+TOLERANCE = 0.003        # the search stops within 0.3%, so that the long run lands within 0.5%
+WINDOW = (0.25, 0.75)    # control window, vctrl / vdd
+MIDDLE = 0.5             # calibration's band search point, vctrl / vdd
+KVCO_GUESS = 500e6       # Hz/V, the second point's step only
+MAX_RUNS = 8             # search runs a band
+T_PD = 0.5e-9            # pd falls here
+T_EDGE = 50e-12          # edge time of pd and the band bits
+SETTLE = 6e-9            # edges before this are start-up: the period settles to 0.1% by about 6 ns
+SHORT = 8e-9             # window of a search run, about 5 periods at 600 MHz
+SCAN = 10e-9             # window of each band in the scan, 3 periods of band 0 at ss
+BAND_SETTLE = 2e-9       # after a band step in the scan
+MAX_STEP = 15e-12        # 111 steps a period at 600 MHz
+R_CTRL = 10e3            # source resistance of vctrl
+R_LOGIC = 1e3            # source resistance of each 0/vdd control
+C_OUT = 200e-15          # output load
+
+
+def bits(steps, bit, supply):
+    """PWL text of one band bit for steps [(time, band), ...]."""
+    points = []
+    for time, band in steps:
+        level = ((band >> bit) & 1) * supply
+        if points:
+            points += [(time, points[-1][1]), (time + T_EDGE, level)]
+        else:
+            points.append((0.0, level))
+    return " ".join(f"{t:.6g} {u:.6g}" for t, u in points)
+
+
+def deck(supply, vctrl, steps, stop, name):
+    """One transient of the ring and buffer, band by steps [(time, band), ...]; out goes to NAME.txt.
+
+    Every run of a sample has this deck with only the sources' values changed. The header's
+    .option seed fixes ngspice's random draws, and the kit's agauss draws them device by device in
+    the deck's order, so each run sees the same mismatch.
+    """
+    body = f"""
+vsup vdd 0 {supply:.6g}
+vgnd vss 0 0
+vctl vctls 0 {vctrl:.6g}
+rctl vctls vctrl {R_CTRL}
+vb0 b0s 0 pwl({bits(steps, 0, supply)})
+rb0 b0s b0 {R_LOGIC}
+vb1 b1s 0 pwl({bits(steps, 1, supply)})
+rb1 b1s b1 {R_LOGIC}
+vpd pds 0 pwl(0 {supply:.6g} {T_PD} {supply:.6g} {T_PD + T_EDGE} 0)
+rpd pds pd {R_LOGIC}
+xvco vdd vss vctrl b0 b1 pd ckd ckb illoc_vco
+xobuf vdd vss ckb out illoc_obuf
+cout out vss {C_OUT}
+* ckd's load: the divider's clock gate (NAND2, 1 um each, other input high) and its 2u/4u inverter
+xdna ckdn ckd dm vss sg13_lv_nmos w=1u l=0.13u
+xdnb dm vdd vss vss sg13_lv_nmos w=1u l=0.13u
+xdpa ckdn ckd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdpb ckdn vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdin ckdi ckdn vss vss sg13_lv_nmos w=2u l=0.13u
+xdip ckdi ckdn vdd vdd sg13_lv_pmos w=4u l=0.13u
+.options method=trap
+"""
+    return body + ngspice.control("save v(out)", f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}",
+                                  f"wrdata {name}.txt v(out)")
+
+
+def transient(name, supply, vctrl, steps, stop):
+    """Run one deck; return time and v(out)."""
+    if isinstance(steps, int):
+        steps = [(0.0, steps)]
+    ngspice.run(name, deck(supply, vctrl, steps, stop, name))
+    wave = ngspice.wrdata(ngspice.folder() / f"{name}.txt")
+    return wave["time"], wave["v(out)"]
+
+
+def frequency(time, out, supply, start=SETTLE, stop=np.inf):
+    """Frequency of out's rising edges between start and stop."""
+    rising = measure.edges(time, out, supply / 2)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 3:
+        raise ngspice.SimulationFailed(f"{len(rising)} rising edges from {start * 1e9:.1f} to "
+                                       f"{min(stop, time[-1]) * 1e9:.1f} ns: the ring does not oscillate")
+    return measure.frequency(rising)
+
+
+class Search:
+    """The runs of one sample at one supply: calibration's band, then vctrl for the target."""
+
+    def __init__(self, supply, prefix):
+        self.supply = supply
+        self.prefix = prefix
+        self.runs = 0
+        self.middle = []
+
+    def run(self, vctrl, steps, stop):
+        self.runs += 1
+        return transient(f"{self.prefix}_{self.runs:02d}", self.supply, vctrl, steps, stop)
+
+    def scan(self):
+        """Each band's frequency at vctrl = 0.5 vdd, the four bands stepped in one run."""
+        starts = [0.0] + [SETTLE + SCAN + k * (BAND_SETTLE + SCAN) for k in range(3)]
+        windows = [(SETTLE, SETTLE + SCAN)] + [(t + BAND_SETTLE, t + BAND_SETTLE + SCAN) for t in starts[1:]]
+        time, out = self.run(MIDDLE * self.supply, list(zip(starts, range(4))), windows[-1][1])
+        self.middle = [frequency(time, out, self.supply, *window) for window in windows]
+        return self.middle
+
+    def short(self, band, vctrl):
+        time, out = self.run(vctrl, band, SETTLE + SHORT)
+        return frequency(time, out, self.supply)
+
+    def band(self):
+        """Calibration's band: frequency at vctrl = 0.5 vdd nearest the target."""
+        return int(np.argmin([abs(f - TARGET) for f in self.scan()]))
+
+    def vctrl(self, band):
+        """vctrl for the target in this band, by secant steps kept inside the window.
+
+        The scan's frequency at 0.5 vdd is the first point. As in calibration, a target beyond the
+        window moves to the adjacent band on its side. Returns (band, vctrl, frequency).
+        """
+        low, high = WINDOW[0] * self.supply, WINDOW[1] * self.supply
+        tried = set()
+        while 0 <= band <= 3 and band not in tried:
+            tried.add(band)
+            v0, f0 = MIDDLE * self.supply, self.middle[band]
+            v1 = float(np.clip(v0 + (TARGET - f0) / KVCO_GUESS, low, high))
+            for _ in range(MAX_RUNS):
+                f1 = self.short(band, v1)
+                if abs(f1 / TARGET - 1) <= TOLERANCE:
+                    return band, v1, f1
+                if v1 in (low, high) and (f1 < TARGET) == (v1 == high):
+                    break
+                if f1 == f0:
+                    raise ngspice.SimulationFailed(f"band {band}: one frequency at {v0:.4f} and {v1:.4f} V")
+                v0, f0, v1 = v1, f1, float(np.clip(v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0), low, high))
+            else:
+                raise ngspice.SimulationFailed(f"band {band}: no vctrl within {TOLERANCE:.1%} of the "
+                                               f"target in {MAX_RUNS} runs (last {f1 / 1e6:.2f} MHz)")
+            band += 1 if f1 < TARGET else -1
+        raise ngspice.SimulationFailed(f"no band holds {TARGET / 1e6:.0f} MHz over the control window")
+
+    def locate(self):
+        return self.vctrl(self.band())
