@@ -1,5 +1,7 @@
 """The ring and output buffer at a target frequency: calibration's band and a search on vctrl."""
 
+import sys
+
 import numpy as np
 
 import measure
@@ -106,7 +108,13 @@ class Search:
         starts = [0.0] + [SETTLE + SCAN + k * (BAND_SETTLE + SCAN) for k in range(3)]
         windows = [(SETTLE, SETTLE + SCAN)] + [(t + BAND_SETTLE, t + BAND_SETTLE + SCAN) for t in starts[1:]]
         time, out = self.run(MIDDLE * self.supply, list(zip(starts, range(4))), windows[-1][1])
-        self.middle = [frequency(time, out, self.supply, *window) for window in windows]
+        rising = measure.edges(time, out, self.supply / 2)
+        self.middle = []
+        for start, stop in windows:
+            here = rising[(rising >= start) & (rising <= stop)]
+            # Fewer than three edges in SCAN bound the band below 3 / SCAN. An extracted ring's
+            # slowest band can be there, and the band can't be calibration's choice then.
+            self.middle.append(measure.frequency(here) if len(here) >= 3 else None)
         return self.middle
 
     def short(self, band, vctrl):
@@ -115,7 +123,14 @@ class Search:
 
     def band(self):
         """Calibration's band: frequency at vctrl = 0.5 vdd nearest the target."""
-        return int(np.argmin([abs(f - TARGET) for f in self.scan()]))
+        errors = [np.inf if f is None else abs(f - TARGET) for f in self.scan()]
+        print("scan at 0.5 vdd: " + ", ".join("too slow" if f is None else f"{f / 1e6:.1f} MHz"
+                                              for f in self.middle), file=sys.stderr)
+        band = int(np.argmin(errors))
+        if errors[band] >= TARGET - 3 / SCAN:
+            raise ngspice.SimulationFailed("no band runs near the target at 0.5 vdd: " + ", ".join(
+                "too slow" if f is None else f"{f / 1e6:.0f} MHz" for f in self.middle))
+        return band
 
     def vctrl(self, band):
         """vctrl for the target in this band, by secant steps kept inside the window.
@@ -128,6 +143,8 @@ class Search:
         while 0 <= band <= 3 and band not in tried:
             tried.add(band)
             v0, f0 = MIDDLE * self.supply, self.middle[band]
+            if f0 is None:
+                f0 = self.short(band, v0)
             v1 = float(np.clip(v0 + (TARGET - f0) / KVCO_GUESS, low, high))
             for _ in range(MAX_RUNS):
                 f1 = self.short(band, v1)

@@ -1,0 +1,78 @@
+"""Band choice and vctrl search of the duty and supply benches, on a synthetic ring."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ngspice  # noqa: E402
+import tune  # noqa: E402
+
+VDD = 1.2
+
+
+class Ring:
+    """Frequency rising as a slightly bent line in vctrl, one line a band; out as a square wave."""
+
+    def __init__(self, middles, kvco=(600e6,) * 4):
+        self.middles = middles
+        self.kvco = kvco
+        self.calls = []
+
+    def f(self, band, vctrl):
+        x = vctrl - 0.5 * VDD
+        return self.middles[band] + self.kvco[band] * (x - 0.3 * x * x)
+
+    def __call__(self, name, supply, vctrl, steps, stop):
+        self.calls.append((vctrl, steps))
+        if isinstance(steps, int):
+            steps = [(0.0, steps)]
+        time = np.arange(0, stop, 5e-12)
+        phase = np.zeros_like(time)
+        for k, t in enumerate(time[1:], 1):
+            band = [b for start, b in steps if start <= t][-1]
+            phase[k] = phase[k - 1] + self.f(band, vctrl) * 5e-12
+        return time, np.where(np.mod(phase, 1) < 0.5, supply, 0.0)
+
+
+@pytest.fixture
+def ring(monkeypatch):
+    def make(middles, *kvco):
+        fake = Ring(middles, *kvco)
+        monkeypatch.setattr(tune, "transient", fake)
+        return fake
+    return make
+
+
+def test_band_nearest_at_middle_and_vctrl_found(ring):
+    fake = ring([420e6, 560e6, 700e6, 800e6])
+    band, vctrl, f = tune.Search(VDD, "t").locate()
+    assert band == 1
+    assert abs(f / tune.TARGET - 1) <= tune.TOLERANCE
+    assert abs(fake.f(1, vctrl) / tune.TARGET - 1) <= tune.TOLERANCE
+    assert len(fake.calls) <= 4
+
+
+def test_target_beyond_the_window_moves_band(ring):
+    # band 2 is nearest at 0.5 vdd, but at 100 MHz/V its window starts at about 608 MHz
+    fake = ring([300e6, 540e6, 640e6, 900e6], (600e6, 600e6, 100e6, 600e6))
+    band, vctrl, _ = tune.Search(VDD, "t").locate()
+    assert (tune.WINDOW[0] * VDD, 2) in fake.calls
+    assert band == 1
+    assert tune.WINDOW[0] * VDD <= vctrl <= tune.WINDOW[1] * VDD
+    assert abs(fake.f(1, vctrl) / tune.TARGET - 1) <= tune.TOLERANCE
+
+
+def test_no_band_holds_the_target(ring):
+    ring([150e6, 250e6, 330e6, 400e6])
+    with pytest.raises(ngspice.SimulationFailed):
+        tune.Search(VDD, "t").locate()
+
+
+def test_a_slow_band_in_the_scan_is_no_error(ring):
+    ring([120e6, 590e6, 700e6, 800e6])
+    search = tune.Search(VDD, "t")
+    assert search.band() == 1
+    assert search.middle[0] is None
