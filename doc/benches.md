@@ -47,3 +47,40 @@ the charge drifts by about Icp x 1 ps a cycle after cal falls.
 | `icpr_over_vdd` | Icp(k = 2) x R(rt = 1) / vdd |
 | `cp_instances` | device instances of illoc_cp after flattening, m= on a kit device counted once |
 | `pfd_power_mw`, `cp_power_mw`, `bias_power_mw` | mean supply power of each cell over the locked cycles |
+
+## Duty and supply benches
+
+Both benches (`benches/duty.py`, `benches/supply.py`) run the ring through `illoc_vco` and the
+output buffer into 200 fF. `ckd` drives a bench-side copy of the divider's input, the NAND2 clock
+gate (1 um devices, its other input high) and the 2/4 um inverter behind it. vctrl comes through
+10 kOhm, and the band bits and pd through 1 kOhm from the supply. pd falls at 0.5 ns, and edges
+before 6 ns are start-up.
+
+They share the search in `benches/tune.py`, which repeats calibration's rule on transistors:
+
+1. One run steps the four bands at vctrl = 0.5 vdd, 10 ns of edges each after a 2 ns settle, and
+   the band whose frequency is nearest 600 MHz is taken.
+2. Short runs (8 ns of edges) in that band move vctrl by secant steps inside 0.25 to 0.75 vdd
+   until the frequency is within 0.3% of 600 MHz. A target beyond the window moves the search
+   to the adjacent band, as calibration's locate step does.
+
+Every run of one sample uses the same deck with only the sources' values changed. The header's
+`.option seed` fixes ngspice's random draws, and the kit draws mismatch device by device in the
+deck's order, so every run of a sample sees the same devices. At tt, band 1 and vctrl = 0.62 V,
+the header of sample 1 gave 599.8182 MHz in a 14 ns and in a 30 ns run. The header of sample 2
+gave 591.7693 MHz in the same deck (/tmp/duty/repeat).
+
+The duty bench then runs 1.1 x 101 periods at the vctrl found and measures every whole period
+after start-up, at least 100 of them. The supply bench runs 16 ns of edges at the nominal supply and at +5% and -5%,
+with vctrl held in volts and the band bits at the stepped supply.
+
+| Figure | Meaning |
+|---|---|
+| `duty_pct` | time above vdd/2 over the period, summed over the whole periods between the first and last rising crossing |
+| `f_mhz`, `band`, `vctrl_v` | frequency of the measured run, the band and vctrl that the search found |
+| `search_runs` | runs of the search, the band scan included |
+| `f_up_mhz`, `f_down_mhz` | frequency at +5% and -5% supply |
+| `pushing_up_pct`, `pushing_down_pct` | \|percent change of f / percent change of vdd\| for each step |
+| `pushing_pct` | the larger of the two |
+
+A sample takes 80 to 100 s of one core, and the supply bench 50 to 60 s.

@@ -1,0 +1,22 @@
+# vco: supply pushing above the stretch limit at ss
+
+**What failed.** The supply bench holds vctrl at the value that gives 600 MHz and steps vdd by
++5% and -5%. On the schematic ring (`signoff sim signoff/illoc.toml supply --corner C`, folders
+/tmp/duty/s_tt and /tmp/duty/s_ssff, commit f98ece6) it gave:
+
+| Corner | Band | vctrl (V) | +5% (MHz) | -5% (MHz) | pushing_up_pct | pushing_down_pct | pushing_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.609 | 631.8 | 564.7 | 1.07 | 1.17 | 1.17 |
+| ss | 3 | 0.518 | 648.6 | 551.7 | 1.59 | 1.63 | 1.63 |
+| ff | 0 | 0.758 | 617.7 | 580.8 | 0.58 | 0.65 | 0.65 |
+
+The stretch row supply_pushing allows 1.5 %/%, so ss misses it. The row gates nothing.
+
+**Likely cause.** This has not been separated by simulation. The A leg, which carries most of the
+drive, takes Iref = (vdd - VGS)/R from the supply, and the stage swing is the whole supply. To
+first order f then goes as (vdd - VGS)/vdd, a pushing of VGS/(vdd - VGS). That estimate is largest
+where VGS is high and vdd low, which is the ss corner, in the same order as the measured figures.
+
+**Fix (open).** We expect that referring the A line to a supply-independent current (the bias
+block's beta multiplier) rather than to vdd across a resistor would remove most of it. This is a
+change to the ring's bias, and the duty and supply benches are the checks.
