@@ -22,7 +22,6 @@ xhBB1 hBB1 pB vdd vdd sg13_lv_pmos w=2u l=0.26u ; half of B
 xpBB1 n1 n3 hBB1 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnBB1 n1 n3 fBB1 vss sg13_lv_nmos w=0.5u l=0.13u
 xfBB1 fBB1 nB vss vss sg13_lv_nmos w=0.6u l=0.26u
-cw1 n1 vss 20f ; wire estimate, 20 fF a stage node
 xta1n t1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; tap buffer, small for a light node load
 xta1p t1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; Wp = 2 Wn, rise and fall within 8% (fo4.md)
 xtb1n ckd t1 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -46,7 +45,6 @@ xhBB2 hBB2 pB vdd vdd sg13_lv_pmos w=2u l=0.26u
 xpBB2 n2 n4 hBB2 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnBB2 n2 n4 fBB2 vss sg13_lv_nmos w=0.5u l=0.13u
 xfBB2 fBB2 nB vss vss sg13_lv_nmos w=0.6u l=0.26u
-cw2 n2 vss 20f
 xta2n t2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta2p t2 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb2n u2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -70,7 +68,6 @@ xhBB3 hBB3 pB vdd vdd sg13_lv_pmos w=2u l=0.26u
 xpBB3 n3 n5 hBB3 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnBB3 n3 n5 fBB3 vss sg13_lv_nmos w=0.5u l=0.13u
 xfBB3 fBB3 nB vss vss sg13_lv_nmos w=0.6u l=0.26u
-cw3 n3 vss 20f
 xta3n t3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta3p t3 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb3n u3 t3 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -94,7 +91,6 @@ xhBB4 hBB4 pB vdd vdd sg13_lv_pmos w=2u l=0.26u
 xpBB4 n4 n1 hBB4 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnBB4 n4 n1 fBB4 vss sg13_lv_nmos w=0.5u l=0.13u
 xfBB4 fBB4 nB vss vss sg13_lv_nmos w=0.6u l=0.26u
-cw4 n4 vss 20f
 xta4n t4 n4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xta4p t4 n4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb4n ckb t4 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -118,12 +114,9 @@ xhBB5 hBB5 pB vdd vdd sg13_lv_pmos w=2u l=0.26u
 xpBB5 n5 n2 hBB5 vdd sg13_lv_pmos w=1.5u l=0.13u
 xnBB5 n5 n2 fBB5 vss sg13_lv_nmos w=0.5u l=0.13u
 xfBB5 fBB5 nB vss vss sg13_lv_nmos w=0.6u l=0.26u
-cw5 n5 vss 20f
 xta5n t5 n5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta5p t5 n5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb5n u5 t5 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb5p u5 t5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz5 n5 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
-cwd ckd vss 30f
-cwb ckb vss 30f
 .ends illoc_ring
