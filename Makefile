@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings
+.PHONY: all loop tables test venv lint reset-test cases crossings layout
 all: loop
 
 venv: .venv/bin/python
@@ -35,6 +35,12 @@ crossings: venv
 	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench failed" >> build/crossings/failed.txt; \
 	done
+
+# The ring core's GDS and its picture for the design document
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/illoc_ring.py \
+	    -rd gds=build/layout/illoc_ring.gds -rd png=doc/layout.png
 
 test: venv
 	$(PY) -m pytest -q tests

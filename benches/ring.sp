@@ -4,17 +4,17 @@ vdd vdd 0 {vdd}
 * Mirrors of illoc_ring_bias's six diodes, each fed its current at tt, band 1, vctrl = 0.5 vdd
 * (.op of sweeps/ring_bias.toml, bench ring_bias_op). The currents stay at their tt values at
 * every corner, so the row follows the ring alone.
-ipa pA 0 27.08u
+ipa pA 0 22.97u
 xdpa pA pA vdd vdd sg13_lv_pmos w=3u l=0.26u
-ina vdd nA 26.98u
+ina vdd nA 22.49u
 xdna nA nA 0 0 sg13_lv_nmos w=1u l=0.26u
-ipb pB 0 15.85u
+ipb pB 0 13.84u
 xdpb pB pB vdd vdd sg13_lv_pmos w=4u l=0.26u
-inb vdd nB 16.44u
+inb vdd nB 14.44u
 xdnb nB nB 0 0 sg13_lv_nmos w=1.2u l=0.26u
-ipf pF 0 39.01u
+ipf pF 0 31.72u
 xdpf pF pF vdd vdd sg13_lv_pmos w=4u l=0.26u
-inf vdd nF 38.86u
+inf vdd nF 31.90u
 xdnf nF nF 0 0 sg13_lv_nmos w=1.2u l=0.26u
 
 * pd falls at 0.5 ns, through 1 kOhm

@@ -1,7 +1,8 @@
 # Illoc ring core layout in SG13G2: klayout -zz -r layout/illoc_ring.py -rd gds=OUT.gds [-rd png=OUT.png]
 import pya
 
-ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0)
+POLY, CONT, M1, VIA1, M2, VIA2, M3, NWELL = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0)
+# Magic takes a label on the pin purpose (x/2) as a port; the kit's KLayout LVS reads x/25
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 

@@ -207,12 +207,49 @@ about 0.6 of the slow side (AA + BB against A + B) in each band over the whole w
 inputs alone form a second ring and the oscillator falls into that ring's mode, with the phases
 running backwards at about 40% of the frequency (doc/notes/vco-wrong-mode.md).
 
-Each stage node carries a 20 fF wire estimate and each tap 30 fF, until the layout gives real
-figures. Each node drives one two-inverter buffer. Node n1 feeds ckd to the divider, n4 feeds ckb
+The ring core is drawn (see Layout below), and every bench simulates its extracted netlist. The
+wrapper illoc_vco adds 15 fF on ckd and on ckb for the routes to the divider and the output
+buffer, which stay schematic. Each node drives one two-inverter buffer. Node n1 feeds ckd to the divider, n4 feeds ckb
 to the output buffer, and n2, n3 and n5 drive identical dummies with open outputs. Each stage
 thus sees the same load. With pd high, switches open the resistor branches, clamps pull the NMOS bias
 lines to vss and the PMOS lines to vdd, and the nodes are held with n1, n3, n5 low and n2, n4 high.
 The ring then restarts the same way each time pd falls.
+
+## Layout
+
+`layout/illoc_ring.py` draws illoc_ring in SG13G2 from the kit's PCells, and `make layout` writes
+build/layout/illoc_ring.gds with it. The bias (illoc_ring_bias) stays schematic.
+
+Each stage is a group of seven columns: the legs A, B, AA and BB, the two inverters of the tap
+buffer and the pd holder. A leg's column holds, from the top, the header, the PMOS switch, the NMOS
+switch and the footer, so each drain meets the next device's source through a short Metal1 bar.
+Every device's gates are joined by a poly bar with its contact at the left end. The headers and
+PMOS switches sit in one NWell under the vdd rail, which covers an ntap1 row, and a ptap1 row lies
+under the vss rail at the bottom. The A header is drawn as four 3 um fingers (the schematic has two
+of 6 um), and LVS merges them.
+
+The five stage nodes are Metal3 tracks that run the whole width of the cell between the PMOS and
+NMOS rows, so every node carries the same wire. Metal2 lines drop from them to the switch gates and
+drains. The tracks are ordered n4, n2, n5, n3, n1 at 1 um pitch, so that neighbours are two stages
+apart and swing only 72 degrees apart. With neighbouring stages side by side the coupling counted
+almost twice and the first drawing ran at a third of the schematic
+(doc/notes/layout-track-coupling.md). The bias lines pA, pB and pF run in Metal3 over the headers,
+nA, nB and nF over the footers, and pd and pdb beside the stage tracks.
+
+| Figure | Value |
+|---|---|
+| Cell | 72.65 x 21.80 um (1584 um2) |
+| Devices | 105, matched by LVS with 12 ports |
+| Wiring on each stage node | 22.0 to 23.2 fF |
+| Wiring on ckd, ckb | 1.6 fF each |
+| Wiring, whole cell | 191 fF |
+
+The wiring figures are Magic's capacitance extraction of this layout (`signoff extract
+signoff/illoc_ring.toml illoc_ring`).
+
+![illoc_ring layout](layout.png)
+
+The image is written by `make layout` (layout/illoc_ring.py) from the same drawing.
 
 ## Divider
 
