@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings tuning
+.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout
 all: loop
 
 venv: .venv/bin/python
@@ -37,12 +37,18 @@ crossings: venv
 	done
 
 # The osc bench on the bare schematic and on the extracted ring at each corner; doc/tuning.png
-tuning: venv
+tuning: venv layout
 	rm -rf build/tuning
 	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --schematic --out build/tuning/schematic
 	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --out build/tuning/extracted
 	$(PY) tools/plot_tuning.py build/tuning/schematic build/tuning/extracted doc/tuning.png \
 	    "illoc_vco tuning, osc bench: extracted ring (solid), bare schematic (dashed); make tuning"
+
+# The ring core's GDS and its picture for the design document
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/illoc_ring.py \
+	    -rd gds=build/layout/illoc_ring.gds -rd png=doc/layout.png
 
 test: venv
 	$(PY) -m pytest -q tests
