@@ -50,9 +50,21 @@ layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/illoc_ring.py \
 	    -rd gds=build/layout/illoc_ring.gds -rd png=doc/layout.png
 
-test: venv
+# Every configuration in signoff/ at once, each log printed whole when its run ends
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: venv layout
 	$(PY) -m pytest -q tests
-	$(SIGNOFF) run signoff/illoc.toml
+	@mkdir -p build/ci
+	@status=0; runs=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	    wait $${run%%:*} || status=1; \
+	    echo "== signoff run signoff/$${run#*:}.toml =="; cat build/ci/$${run#*:}.log; \
+	done; \
+	exit $$status
 
 # Logic lint, synthesis and reset test
 RTL := rtl/illoc_ctrl.sv rtl/illoc_fb_counter.sv rtl/illoc_count_window.sv \
