@@ -251,6 +251,22 @@ signoff/illoc_ring.toml illoc_ring`).
 
 The image is written by `make layout` (layout/illoc_ring.py) from the same drawing.
 
+The extracted ring ran 12 to 17% faster than the schematic with its wire estimates, so the ring
+bias's resistors were raised (doc/notes/ring-extracted-fast.md). The osc bench then gave these band
+ends on the extracted ring (MHz at vctrl = 0.25 and 0.75 vdd, `signoff sim signoff/illoc.toml osc`,
+one corner a run).
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 | Least overlap |
+|---|---|---|---|---|---|
+| tt | 269.8 to 536.8 | 456.6 to 724.3 | 589.2 to 849.4 | 708.7 to 954.1 | 30.0% |
+| ss | 221.1 to 432.6 | 363.2 to 575.6 | 463.4 to 662.4 | 544.3 to 731.0 | 32.8% |
+| ff | 349.3 to 683.0 | 590.0 to 929.3 | 777.5 to 1107.2 | 942.1 to 1256.7 | 27.9% |
+
+`signoff/illoc_ring.toml` signs the drawn core off on its own: DRC, LVS, extraction and one row,
+the extracted ring at band 1 and vctrl = 0.5 vdd, fed by mirrors of the bias currents at tt
+(`benches/ring.sp`). It ran at 595.8, 556.8 and 629.2 MHz at tt, ss and ff against 400 to 800 MHz.
+Its planted fault leaves out the via from one leg's gate line to its stage track, and LVS catches it.
+
 ## Divider
 
 ck is gated by pd in a NAND2 and buffered into cki, the only fast clock. A TSPC 2/3 prescaler

@@ -1,11 +1,11 @@
 # ring: the extracted ring ran faster than the wire-loaded schematic
 
 **What failed.** With the ring drawn and the bias unchanged, the osc bench on the extracted ring
-(`signoff sim signoff/illoc.toml osc --corner tt,ss,ff`, one corner a run) gave the lowest band's
-bottom at 408 MHz at ff. That misses the row range_low (at most 400 MHz) and the design's budget of
-360 MHz. Every band end ran 12 to 16% above the schematic with its wire estimates (commit f0e781e).
+(`signoff sim signoff/illoc.toml osc`, one corner a run) gave the lowest band's bottom at 408 MHz
+at ff. That misses the row range_low (at most 400 MHz) and the design's budget of 360 MHz. Every
+band end ran 12 to 17% above the schematic with its wire estimates (commit f0e781e, same bias).
 
-| Corner | fmin, schematic | fmin, extracted | fmax, schematic | fmax, extracted |
+| Corner | fmin, schematic (MHz) | fmin, extracted | fmax, schematic | fmax, extracted |
 |---|---|---|---|---|
 | tt | 279.5 | 312.2 | 922.8 | 1060.8 |
 | ss | 223.3 | 251.7 | 703.8 | 799.9 |
