@@ -21,7 +21,7 @@ trim: venv
 	$(PY) -m model.trim rtl/illoc_trim_table.svh
 
 # Each corner's parameter set for the logic bench, from the model bench's block fits
-cases: venv
+cases: venv layout
 	$(SIGNOFF) sim signoff/illoc.toml model --corner tt,ss,ff -j 3 --out build/cases
 	for corner in tt ss ff; do \
 	    cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
@@ -29,7 +29,7 @@ cases: venv
 
 # Each block's shortest bench at the corner crossings, outside CI; logs in build/crossings
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
-crossings: venv
+crossings: venv layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in bias pump osc div; do \
 	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
