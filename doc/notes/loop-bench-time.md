@@ -41,8 +41,7 @@ of transistors and the number of time steps.
 **CI.** The first clean-clone CI with every part of this pass (`.ci/run` on 77eda36) took 62.9
 minutes, over the 60-minute bound: the benches took 44.8 minutes and the planted faults 15.9 more,
 because signoff runs the faults after the benches and two at a time, and the pump fault reruns the
-model bench at three corners. The benches now start longest first, so the three loop benches
-begin at once, and the tuning fits run in parallel. Run A, on bdf54eb, took 54.3 minutes: the benches 40.1 and the faults 12.2. Its loop benches
+model bench at three corners. The benches were then listed longest first in signoff/illoc.toml, and the tuning fits run in parallel. The listing turned out not to set the order: signoff starts the benches in the order of the rows that name them, the locked file's rows first (a toy configuration of ten sleeping benches showed it, and in run A the loop benches started 6 to 7 minutes after the osc, div, bias and model benches). Run A, on bdf54eb, took 54.3 minutes: the benches 40.1 and the faults 12.2. Its loop benches
 took 29, 25 and 33 minutes at tt, ss and ff, with the transient at ff 27 minutes.
 
 **Where it stands.** The transient stays under the specification's threshold of 30 minutes a
