@@ -1,6 +1,7 @@
 """Bench div: the divider's moduli, clocked by the ring at the top of its highest band."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -68,15 +69,15 @@ def counts_per_period(ck_edges, fb_edges):
             for a, b in zip(fb_edges[:-1], fb_edges[1:])]
 
 
-def transient(name, s, step, stop, pd_div_fall):
-    """Run one deck; return (ck rising edge times, fb rising edge times)."""
-    here = ngspice.folder()
+def transient(name, s, step, stop, pd_div_fall, here=None):
+    """Run one deck (in the folder here, else the run folder); return (ck, fb) rising edge times."""
+    here = here or ngspice.folder()
     body = circuit(s, pd_div_fall) + ngspice.control(
         "save v(ckd) v(fb)",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         f"wrdata {name}.txt v(ckd) v(fb)",
     )
-    ngspice.run(name, "\n".join([".options method=trap", body]))
+    ngspice.run(name, "\n".join([".options method=trap", body]), here=here)
     wave = ngspice.wrdata(here / f"{name}.txt")
     half = 0.5 * ngspice.vdd()
     return (measure.edges(wave["time"], wave["v(ckd)"], half),
@@ -100,18 +101,26 @@ def bench():
         raise ngspice.SimulationFailed(str(error)) from error
 
 
+def modulus_run(s, f0):
+    """The divider at N = 8 + s in its own folder below the run folder; (ck, fb after pd) edges."""
+    n = 8 + s
+    # a few ck periods from reset to the first fb edge, then the skipped and the counted
+    # periods, and one more of margin for a ring slower here than in the first run
+    cycles = 6 + (SKIP_PERIODS + MIN_PERIODS + 1) * n
+    here = ngspice.folder() / f"div_n{n}"
+    here.mkdir(exist_ok=True)
+    ck, fb = transient(f"div_n{n}", s, 1.0 / (f0 * STEPS_PER_CK), T_DIV_ON + cycles / f0, T_DIV_ON, here)
+    return ck, fb[fb > T_DIV_ON]
+
+
 def measured():
     f0 = ring_frequency()
-    step = 1.0 / (f0 * STEPS_PER_CK)
+    # The five moduli run at once, each ngspice on one thread.
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        runs = list(pool.map(lambda s: modulus_run(s, f0), range(5)))
     wrong, short, fcks = 0, [], []
-    for s in range(5):
+    for s, (ck, fb) in enumerate(runs):
         n = 8 + s
-        # a few ck periods from reset to the first fb edge, then the skipped and the counted
-        # periods, and one more of margin for a ring slower here than in the first run
-        cycles = 6 + (SKIP_PERIODS + MIN_PERIODS + 1) * n
-        stop = T_DIV_ON + cycles / f0
-        ck, fb = transient(f"div_n{n}", s, step, stop, T_DIV_ON)
-        fb = fb[fb > T_DIV_ON]
         usable = fb[SKIP_PERIODS:]
         periods = len(usable) - 1
         if len(ck) < 10:

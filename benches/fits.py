@@ -270,15 +270,22 @@ def parameter_set(pump_currents, detector):
     (gain, reset_s, dead_zone_s): both are runs of the pump bench's circuit.
     """
     vdd = ng.vdd()
-    vco_v, vco_f = tuning(vdd)
-    cp_v, up, dn = pump_currents(vdd)
-    icp = 0.5 * (np.interp(0.5 * vdd, cp_v, up[2]) + np.interp(0.5 * vdd, cp_v, dn[2]))
-    r_ohm, c1, c2 = filter_values(vdd)
-    gain, reset, dead = detector(vdd, icp)
-    settle_pd, settle_step, _ = cal_forcing(vdd)
+    # Every fit runs at once, each ngspice on one thread under its own file names; only the
+    # detector waits, for the pump's current.
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        runs = {fit: pool.submit(fit, vdd) for fit in (tuning, pump_currents, filter_values, cal_forcing,
+                                                      vcal_taps, divider_delay, bias_start)}
+        cp_v, up, dn = runs[pump_currents].result()
+        icp = 0.5 * (np.interp(0.5 * vdd, cp_v, up[2]) + np.interp(0.5 * vdd, cp_v, dn[2]))
+        runs[detector] = pool.submit(detector, vdd, icp)
+        found = {fit: run.result() for fit, run in runs.items()}
+    vco_v, vco_f = found[tuning]
+    r_ohm, c1, c2 = found[filter_values]
+    gain, reset, dead = found[detector]
+    settle_pd, settle_step, _ = found[cal_forcing]
     params = {
         "format": "illoc-params-1",
-        "corner": ng.corner(), "vdd": vdd, "temp": ng.temp(), "source": "schematic",
+        "corner": ng.corner(), "vdd": vdd, "temp": ng.temp(), "source": ng.view(),
         "run": f"block fits of the {os.environ.get('SIGNOFF_BENCH', 'model')} bench at {ng.corner()}",
         "fref_hz": FREF,
         "vco": {"vctrl_v": vco_v, "freq_hz": vco_f},
@@ -286,9 +293,9 @@ def parameter_set(pump_currents, detector):
                "dn_a": [[float(i) for i in row] for row in dn]},
         "lf": {"r_ohm": r_ohm, "c1_f": c1, "c2_f": c2},
         "pfd": {"gain": gain, "reset_s": reset, "dead_zone_s": dead},
-        "div": {"delay_s": divider_delay(vdd)},
-        "bias": {"start_s": bias_start(vdd)},
-        "cal": {"vcal_v": vcal_taps(vdd), "settle_pd_s": settle_pd, "settle_step_s": settle_step},
+        "div": {"delay_s": found[divider_delay]},
+        "bias": {"start_s": found[bias_start]},
+        "cal": {"vcal_v": found[vcal_taps], "settle_pd_s": settle_pd, "settle_step_s": settle_step},
     }
     path = ng.folder() / "params.json"
     path.write_text(json.dumps(params, indent=1))

@@ -44,6 +44,12 @@ def corner():
     return _need("SIGNOFF_CORNER")
 
 
+def view():
+    """The view that the run's netlist holds: schematic, or schematic with its extracted cells named."""
+    drawn = re.findall(r"(?m)^\*\s*(\S+), extracted\b", Path(_need("SIGNOFF_NETLIST")).read_text())
+    return "schematic" + (f", {' and '.join(drawn)} extracted" if drawn else "")
+
+
 def temp():
     return float(_need("SIGNOFF_TEMP"))
 
