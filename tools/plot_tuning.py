@@ -1,4 +1,4 @@
-"""Tuning curves of the osc bench, extracted ring against schematic, as drawn in doc/tuning.png."""
+"""Tuning curves of the osc bench, extracted ring against schematic: doc/tuning.png and a table."""
 
 import json
 import sys
@@ -19,6 +19,27 @@ def curves(root, corner):
     return json.loads(path.read_text())
 
 
+def figures(got):
+    """fmin, fmax and the least overlap of adjacent bands, as the osc bench takes them."""
+    bands = [got["mhz"][str(band)] for band in range(4)]
+    overlap = min((max(low) - min(high)) / min(max(low) - min(low), max(high) - min(high)) * 100
+                  for low, high in zip(bands, bands[1:]))
+    return bands[0][0], bands[3][-1], overlap
+
+
+def table(schematic, extracted):
+    """Markdown rows: each corner's figures on both views and the range of extracted over schematic."""
+    lines = ["| Corner | fmin (MHz) | fmax (MHz) | Least overlap (%) | Extracted / schematic |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        drawn, bare = curves(extracted, corner), curves(schematic, corner)
+        ratios = [d / b for band in drawn["mhz"] for d, b in zip(drawn["mhz"][band], bare["mhz"][band])]
+        (f0, f1, ov), (g0, g1, ow) = figures(bare), figures(drawn)
+        lines.append(f"| {corner} | {f0:.1f} / {g0:.1f} | {f1:.1f} / {g1:.1f} | {ov:.1f} / {ow:.1f} "
+                     f"| {min(ratios):.3f} to {max(ratios):.3f} |")
+    return "\n".join(lines)
+
+
 def main(schematic, extracted, out, title):
     """Example: .venv/bin/python tools/plot_tuning.py build/tuning/schematic build/tuning/extracted doc/tuning.png "TITLE"
     """
@@ -37,6 +58,7 @@ def main(schematic, extracted, out, title):
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
+    print(table(schematic, extracted))
 
 
 if __name__ == "__main__":

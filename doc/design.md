@@ -26,7 +26,7 @@ reference is (vdd/8)/Rb, where Rb is made of the same rppd units as the filter's
 Icp R = (k+1) (vdd/8) (R/Rb). Calibration's count difference is proportional to Kvco vdd/8 as well,
 and vdd cancels.
 
-`spice/illoc_top.sp` wires the seven cells with estimated wire loads between them (10 fF on a
+`spice/illoc_top.sp` wires the seven blocks with estimated wire loads between them (10 fF on a
 short local route, 30 fF on fb across to the PFD, 20 fF on vctrl). Decks include it, and it is
 never listed as a cell. The PFD's rst is tied to cal, and the logic holds cal high whenever pd is
 high, so the PFD stays reset through power-down and calibration alike.
@@ -41,7 +41,9 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `illoc_pfd` | `vdd vss ref fb rst up upb dn dnb` | phase-frequency detector |
 | `illoc_cp` | `vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl` | charge pump with its unity-gain buffer |
 | `illoc_lf` | `vdd vss vctrl cal rt0 rt1` | second-order loop filter with trim |
-| `illoc_vco` | `vdd vss vctrl b0 b1 pd ckd ckb` | interpolating ring oscillator |
+| `illoc_vco` | `vdd vss vctrl b0 b1 pd ckd ckb` | interpolating ring oscillator, a wrapper of the two cells below that decks include |
+| `illoc_ring_bias` | `vdd vss vctrl b0 b1 pd pdb pA nA pB nB pF nF` | band references, V-to-I converters and clamps (schematic) |
+| `illoc_ring` | `vdd vss pd pdb pA nA pB nB pF nF ckd ckb` | the five stages, tap buffers, dummy loads and pd holders (drawn) |
 | `illoc_div` | `vdd vss ck s0 s1 s2 pd fb` | divider by 8 to 12 |
 | `illoc_obuf` | `vdd vss in out` | output buffer into 200 fF |
 
@@ -288,12 +290,15 @@ ring's top frequency at every corner (div bench, schematic, run A of the review 
 
 ## Output buffer
 
-Three inverters with a taper of about 3 take ckb into the 200 fF load, so the output is inverted
-from the tap. Wp = 2 Wn in each stage puts the trip points near vdd/2, so the chain adds little
-duty error to what the tap delivers. The chain restores no duty, and the ring's
-tap is not at 50% in all bands. On the duty bench (schematic, 8 mismatch samples at 600 MHz) the
-output reads 48.5 to 50.6% at tt, 47.6 to 49.1% at ss and 49.0 to 51.1% at ff, inside the 47 to
-53% budget, so no correction was added (doc/notes/vco-duty.md).
+Three inverters take ckb into the 200 fF load, so the output is inverted from the tap. The tap
+comes out of the extracted ring 1 to 2% below 50% duty at 600 MHz, so the buffer corrects it by
+sizing. The first stage is small (0.3 / 0.6 um), which keeps the load on the ring's tap light and
+makes o1's edges slow, and the second stage has Wp = 1.5 Wn, which puts its trip point below
+vdd/2. o1 then counts high a little longer on each edge, and the shift is largest at ss, where the
+edges are slowest and the tap's error was largest. The last stage drives 200 fF at a fanout of
+about 10. On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output reads 48.6
+to 51.6% at tt, 48.6 to 52.2% at ss and 49.2 to 51.8% at ff (doc/notes/vco-duty.md). The
+correction is fixed and does not track a duty error that moves with band or supply.
 
 ## Calibration and start-up
 

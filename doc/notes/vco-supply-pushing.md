@@ -17,6 +17,18 @@ drive, takes Iref = (vdd - VGS)/R from the supply, and the stage swing is the wh
 first order f then goes as (vdd - VGS)/vdd, a pushing of VGS/(vdd - VGS). That estimate is largest
 where VGS is high and vdd low, which is the ss corner, in the same order as the measured figures.
 
-**Fix (open).** We expect that referring the A line to a supply-independent current (the bias
-block's beta multiplier) rather than to vdd across a resistor would remove most of it. This is a
-change to the ring's bias, and the duty and supply benches are the checks.
+**Where it stands.** After the ring was drawn, its bias resistors raised 1.3 times for the
+extracted ring (doc/notes/ring-extracted-fast.md) and the output buffer skewed for duty, the supply
+bench on the extracted ring (`signoff sim signoff/illoc.toml supply --corner tt,ss,ff`, folder
+/tmp/ysupply, on the cells of commit 43d6946 with that buffer) gave:
+
+| Corner | Band | vctrl (V) | +5% (MHz) | -5% (MHz) | pushing_up_pct | pushing_down_pct | pushing_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.607 | 630.2 | 566.2 | 1.02 | 1.12 | 1.12 |
+| ss | 2 | 0.660 | 640.0 | 559.2 | 1.32 | 1.37 | 1.37 |
+| ff | 0 | 0.778 | 615.7 | 582.5 | 0.51 | 0.60 | 0.60 |
+
+The stretch row is met at every corner. At ss calibration now picks band 2 rather than band 3;
+how much of the change comes from the band and how much from the new bias was not separated. The
+A line still takes its reference from vdd across a resistor. Referring it to the bias block's beta multiplier remains the way to lower
+pushing further.
