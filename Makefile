@@ -37,10 +37,11 @@ crossings: venv layout
 	done
 
 # The osc bench on the bare schematic and on the extracted ring at each corner; doc/tuning.png
-# and build/tuning/table.md
+# and build/tuning/table.md. The bare schematic, with no wiring, runs above range_low at ff, so its
+# rows are not used; the plot fails when a run left no curves.
 tuning: venv layout
 	rm -rf build/tuning
-	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --schematic --out build/tuning/schematic
+	-$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --schematic --out build/tuning/schematic
 	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --out build/tuning/extracted
 	$(PY) tools/plot_tuning.py build/tuning/schematic build/tuning/extracted doc/tuning.png \
 	    "illoc_vco tuning, osc bench: extracted ring (solid), bare schematic (dashed); make tuning" \
