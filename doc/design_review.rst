@@ -22,43 +22,43 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - serious
      - Design for a -3 dB bandwidth of 2.0 MHz (24 uA, 8.0 kOhm, 60 pF, 3.75 pF). ``bw_mhz`` is the sampled loop's -3 dB, with ``fc_mhz`` beside it.
      - pytest ``test_continuous_limit_bandwidth_and_margin`` on an analytic loop of known bandwidth and margin; model bench ``bw_mhz`` at each corner and N
-     - Met. bw_mhz 2.07 to 2.28, 2.14 to 2.35 and 2.02 to 2.24 MHz at tt, ss and ff over N = 8 to 12, with fc_mhz beside it (run A).
+     - Met. bw_mhz 2.07 to 2.29, 2.18 to 2.36 and 1.94 to 2.43 MHz at tt, ss and ff over N = 8 to 12, with fc_mhz beside it (run C).
    * - DR-2
      - Pump current and rppd drift together, so after a perfect Kvco/N trim the bandwidth is about 3.0 MHz at ss and 1.47 MHz at ff.
      - serious
      - Pump reference (vdd/8)/Rb with Rb of the filter's rppd unit, so Icp R is a resistor ratio times vdd.
      - bias bench ``ib_cp_rb_over_vdd``; pump bench Icp R / vdd at three corners; model ``bw_mhz`` after trim at ss and ff
-     - Met. ib_cp Rb / vdd within 0.24% of 1/8 at tt, ss, ff and at four crossings (run A, run B). After the logic's trim, bw_mhz stays within 2.02 to 2.35 MHz at every corner (run A).
+     - Met. ib_cp Rb / vdd within 0.24% of 1/8 at tt, ss, ff and at four crossings (run A, run B). After the logic's trim, bw_mhz stays within 1.94 to 2.43 MHz at every corner (run C).
    * - DR-3
      - A two-probe band search at ss, N = 11, with 25% band overlap takes band 3, whose bottom is 576 MHz, and vctrl rails with no flag.
      - serious
      - Count all four bands at 0.5 vdd and take the nearest. ``cal_fail`` when the target lies beyond the window.
      - logic bench cases ``lock_tt_n8`` to ``lock_ff_n12`` on each corner's curves, ``beyond_every_band``
-     - Met. All 15 lock cases lock within 30 us with the trimmed loop inside the rows, and a target beyond every band raises cal_fail (run A, logic bench).
+     - Met. All 15 lock cases lock within 30 us with the trimmed loop inside the rows, and a target beyond every band raises cal_fail (run C, logic bench).
    * - DR-4
      - Kvco was taken as a chord over 0.375 to 0.625 vdd. At ff, N = 8 and ss, N = 12 the loop locks where the local Kvco is 0.6 to 0.7 of the chord, giving about 1.4 MHz and 53 deg.
      - serious
      - vcal ladder of j/8 vdd. Locate the lock level between two taps and count 256 cycles at each with N = 8.
      - model bench ``kvco_local_over_table_n8`` to ``_n12`` at each corner
-     - Met. The local Kvco at the lock level over the table's is 0.97 to 1.11 at every corner and N (run A). The longer sweep over the five-corner grid is not built yet (``sweep_model_grid``).
+     - Met. The local Kvco at the lock level over the table's is 0.97 to 1.12 at every corner and N (run C). The longer sweep over the five-corner grid is not built yet (``sweep_model_grid``).
    * - DR-5
      - Lock at one count in 32 cannot see a 3% error. At ss, N = 12, with the top band 1.5% short, lock = 1 while the ratio is 11.82.
      - serious
      - Slip of free-running fb and ref counters. Lock at a slip within one count for 128 cycles, ``lol`` at two, ``cal_fail`` without lock 500 cycles after closing.
      - logic bench case ``top_band_short``; pytest on fb streams at 0%, 0.5%, 2% and 3% offset (``tests/test_lock_detect.py``)
-     - Met. With the top band 1.5% short the logic raises lol or cal_fail and never lock (run A). The lock detector holds lock at 0%, loses it at 0.5% and never locks at 2% and 3% (pytest, run A).
+     - Met. With the top band 1.5% short the logic raises lol or cal_fail and never lock (run C). The lock detector holds lock at 0%, loses it at 0.5% and never locks at 2% and 3% (pytest, run C).
    * - DR-6
      - The tuning range left no margin for extraction, about 630 MHz top at ss and 390 to 400 MHz bottom at ff.
      - serious
      - Schematic targets of at most 340 MHz at ff and at least 700 MHz at ss, with 20 fF a stage node and 30 fF a tap. The divider reaches 1.1 times the ring's top.
      - osc bench at ss and ff on the schematic; schematic and extracted side by side once drawn
-     - Top at ss 703.8 MHz, met. Bottom at ff 361.0 MHz against 340 MHz, unmet (run A, ``budget_vco_ff_bottom``). Not built yet: the layout.
+     - Met on the extracted ring: top at ss 731.0 MHz against 660, bottom at ff 349.3 MHz against 360 (run C). The extracted ring runs at 0.56 to 0.59 of the bare schematic, and ran 12 to 17% faster than the schematic with its wire estimates, so the ring bias was raised 1.3 times (``make tuning``; doc/notes/ring-extracted-fast.md).
    * - DR-7
      - ``agree_pct`` compared absolute skew, so 12 ps of PFD path skew that the model lacks reads 20% or more.
      - serious
      - Compare deviations from each run's own skew over the 20 cycles before the step. Static offset is judged by ``spe_ps``.
      - pytest ``test_agreement_ignores_static_offset``, ``test_agreement_of_a_scaled_response_in_both_orders``, ``test_agreement_fails_on_a_missing_or_garbled_response``; loop bench ``agree_pct``
-     - Met. agree_pct 9.8, 6.4 and 7.5% at tt, ss and ff against 20% (run A).
+     - Met. agree_pct 13.3, 8.9 and 6.1% at tt, ss and ff against 20% (run C).
    * - DR-8
      - A start-up that fires only on the supply ramp passes the row, but the product starts the bias by pd falling with vdd settled.
      - serious
@@ -70,7 +70,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - lesser
      - ``cal`` shorts R. The model starts the lock from C1's actual level.
      - the model's lock transient from reset (model bench ``lock_us``)
-     - Met. The model starts acquisition from C1's level after cal, and locks in 19.6 to 20.9 us at every corner and N (run A).
+     - Met. The model starts acquisition from C1's level after cal, and locks in 19.6 to 20.7 us at every corner and N (run C).
    * - DR-10
      - The pump stays live during calibration (27 mV either way on the forced level), and up is held on through pd.
      - lesser
@@ -82,43 +82,43 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - lesser
      - Relock at most three times in a row (on the unlatched event, see SR-3). S taken at the divider's terminal count, and the register refuses 5 to 7.
      - logic bench cases ``relock_exhausted``, ``divide_refused``, ``divide_taken``
-     - Met. Six kicks after lock end in cal_fail without lock, S = 6 is refused (S stays 4), and S = 3 written while locked is taken and the loop locks (run A).
+     - Met. Six kicks after lock end in cal_fail without lock, S = 6 is refused (S stays 4), and S = 3 written while locked is taken and the loop locks (run C).
    * - DR-12
      - Budgets slipped: spur at 1000 MHz/V, power without the bias, phase error without buffer offset and leakage, a duty budget that disagreed with itself, no port for ib_buf.
      - lesser
      - Spur at most -45 dBc, power with the bias, static phase error at most 50 ps, duty 47 to 53%, port ``ib_buf``.
      - loop bench spur, power and ``spe_ps``; pump bench buffer offset; duty bench
-     - Spur -57, -66, -62 dBc, power 1.16 mW at tt (run A), within. Phase error 20 and 32 ps at tt and ff, within; 54 ps at ss, over the 50 ps budget (run A, ``budget_static_phase_error``). Buffer offset 2.9, 4.8, 2.0 mV against 10 mV (run A). Not built yet: the duty bench (``budget_obuf_duty``).
+     - Spur -71, -66, -70 dBc, power 1.08 mW at tt (run C), within. Phase error 17 and 30 ps at tt and ff, within; 50.1 ps at ss, over the 50 ps budget (run C, ``budget_static_phase_error``). Buffer offset 2.9, 4.8, 2.0 mV against 10 mV (run A). Duty 48.6 to 52.2% over 8 mismatch samples at every corner, within 47 to 53%, after the output buffer's sizing correction (run C).
    * - SR-1
      - Calibration counts at N = 8, so a trim table made for N = 12 gives about 3.0 MHz at N = 8.
      - case
      - Index the table by dc x 8/N for the target N.
      - model bench ``bw_mhz`` and ``pm_deg`` at each N from 8 to 12; planted fault ``logic_trim_without_n``
-     - Met. Trimmed at each N, bw_mhz 2.02 to 2.35 MHz and pm_deg at least 59.6 deg at every corner (run A). The logic fault that indexes the table without N is caught by the logic bench (run A).
+     - Met. Trimmed at each N, bw_mhz 1.94 to 2.43 MHz and pm_deg at least 59.4 deg at every corner (run C). The logic fault that indexes the table without N is caught by the logic bench (run C).
    * - SR-2
      - With curved bands, the band nearest at 0.5 vdd can end short of the target while the next band holds it, and ``cal_fail`` rises.
      - case
      - Move to the adjacent band and locate again. ``cal_fail`` only when no band holds the target.
      - logic bench case ``adjacent_band``
-     - Met. With band 1 flattening 3% below the target, the logic leaves band 1 and locks with the trimmed loop inside the rows (run A).
+     - Met. With band 1 flattening 3% below the target, the logic leaves band 1 and locks with the trimmed loop inside the rows (run C).
    * - SR-3
      - Relock on ``lol`` rising works once, because a second loss with lol unread restarts nothing.
      - case
      - Restart on the unlatched loss-of-lock event. ``lol`` is status only.
      - logic bench case ``two_losses``
-     - Met. Two kicks after lock with no status read give two drops of lock, and the loop locks again with lol still set and no cal_fail (run A).
+     - Met. Two kicks after lock with no status read give two drops of lock, and the loop locks again with lol still set and no cal_fail (run C).
    * - SR-4
      - The slope moves three-fold along the window, so interpolating from the outer tap can measure the gain between the wrong taps (2.8 MHz).
      - case
      - Count at the middle tap on the target's side too, and take the two taps that bracket the target.
      - logic bench case ``bent_curve``
-     - Met. On a band 1 twice as steep above 0.55 vdd, the logic locks with the trimmed loop inside the bandwidth and margin rows (run A).
+     - Met. On a band 1 twice as steep above 0.55 vdd, the logic locks with the trimmed loop inside the bandwidth and margin rows (run C).
    * - SR-5
      - A step 2 of 50 cycles is shorter than the bias's allowed 2 us plus the settling of C1 and C2, so the band search starts early.
      - case
      - Step 2 lasts at least 120 cycles.
      - logic bench case ``slow_bias``; the model's bias start and cal settling from transistor fits
-     - Met. Step 2 lasts 120 cycles, and with a bias that starts after 1.8 us the logic locks with the trimmed loop inside the rows (run A).
+     - Met. Step 2 lasts 120 cycles, and with a bias that starts after 1.8 us the logic locks with the trimmed loop inside the rows (run C).
    * - SR-6
      - No bench ran the transistor circuit that forces vctrl, and the model assumed the forced level.
      - case
@@ -130,11 +130,13 @@ The open items that these cases stood as in ``signoff/pending`` are answered as 
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
 SR-3, ``case_locate_middle_tap`` by SR-4, ``case_step2_bias_settle`` by SR-5 and
 ``case_model_cal_forcing`` by SR-6. ``bench_loop_start`` is answered by the loop bench's settled
-start, whose skew spreads 7.2, 5.8 and 12.5 ps over the 20 cycles before the step at tt, ss and ff
-(``hold_before_ps``, run A).
+start, whose skew spreads 14.8, 4.9 and 6.9 ps over the 20 cycles before the step at tt, ss and ff
+(``hold_before_ps``, run C).
 
-Runs named above, all on the schematic:
+Runs named above:
 
-- Run A: ``signoff run signoff/illoc.toml`` in ``.ci/run`` on a clean clone of commit bdf54eb.
+- Run A: ``signoff run signoff/illoc.toml`` in ``.ci/run`` on a clean clone of commit bdf54eb, every block schematic.
+- Run C: ``signoff run`` on ``signoff/illoc.toml`` and ``signoff/illoc_ring.toml`` in ``.ci/run`` on a clean
+  clone of commit b39b0ee, the ring core extracted from its layout.
 - Run B: ``make crossings`` (bias, osc, div on the cells of commit e261131) and the pump bench at
   the four crossings on the cells of commit 2c77b22 (``doc/notes/corner-crossings.md``).

@@ -23,61 +23,92 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/illoc.toml` in `.ci/run` on a clean clone of
-commit bdf54eb (2026-12-21), run A of doc/design_review.rst. All come from the schematic: every block as sg13_lv
-transistors and the kit's rppd and cap_cmim, with estimated wire loads and no layout yet. The
-model's rows come from the loop model, fed by block fits from transistor runs at the same corner.
-Corners: tt 1.2 V 27 C; ss 1.14 V 125 C, passives wcs; ff 1.26 V -40 C, passives bcs.
+Figures of the sign-off runs in `.ci/run` on a clean clone of commit b39b0ee (2026-12-21), run C
+of doc/design_review.rst. The ring core is drawn, and every bench simulates its extracted netlist
+(Magic, capacitance only). The other blocks are schematic: sg13_lv transistors and the kit's rppd
+and cap_cmim, with estimated wire loads between the blocks. The model's rows come from the loop
+model, fed by block fits from transistor runs at the same corner. Corners: tt 1.2 V 27 C; ss
+1.14 V 125 C, passives wcs; ff 1.26 V -40 C, passives bcs.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Frequency coverage: lowest band at 0.25 vdd (MHz) | at most 400 | 279.5 | 223.3 | 361.0 | osc, schematic |
-| Frequency coverage: highest band at 0.75 vdd (MHz) | at least 600 | 922.8 | 703.8 | 1215 | osc, schematic |
-| Adjacent bands' overlap (%) | at least 10 | 34.2 | 35.8 | 30.9 | osc, schematic |
-| Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div, schematic |
+| Frequency coverage: lowest band at 0.25 vdd (MHz) | at most 400 | 269.8 | 221.1 | 349.3 | osc, extracted ring |
+| Frequency coverage: highest band at 0.75 vdd (MHz) | at least 600 | 954.1 | 731.0 | 1256.7 | osc, extracted ring |
+| Adjacent bands' overlap (%) | at least 10 | 30.0 | 32.8 | 27.9 | osc, extracted ring |
+| Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div, extracted ring |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias, schematic |
-| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.07-2.28 | 2.14-2.35 | 2.02-2.24 | model |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.6-62.0 | 59.6-62.0 | 61.3-62.0 | model |
-| Lock from reset, N = 8 to 12 (us) | at most 30 | 19.6-20.6 | 19.6-20.9 | 19.6-20.8 | model, logic in Icarus |
-| Lock on transistors: spread of the phase error, last 20 cycles (ps) | at most 20 | 5.2 | 4.2 | 10.1 | loop, schematic |
-| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0001 | 12.0000 | loop, schematic |
-| Static phase error (ps) | at most 150 | 19.7 | 54.0 | 32.4 | loop, schematic |
-| Reference spur at 600 MHz (dBc) | at most -35 | -57.5 | -65.9 | -61.8 | loop, schematic |
-| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 1.16 | 1.10 | 1.27 | loop, schematic |
-| Model against the transistor loop on a 300 ps step (%) | at most 20 | 9.8 | 6.4 | 7.5 | loop and model |
+| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.07-2.29 | 2.18-2.36 | 1.94-2.43 | model |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.6-61.9 | 59.4-61.9 | 60.7-62.1 | model |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 19.6-20.7 | 19.6-20.6 | 19.6-20.6 | model, logic in Icarus |
+| Lock on transistors: spread of the phase error, last 20 cycles (ps) | at most 20 | 10.9 | 6.8 | 10.7 | loop, extracted ring |
+| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0002 | 12.0004 | loop, extracted ring |
+| Static phase error (ps) | at most 150 | 17.0 | 50.1 | 30.0 | loop, extracted ring |
+| Reference spur at 600 MHz (dBc) | at most -35 | -70.7 | -65.8 | -69.7 | loop, extracted ring |
+| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 1.08 | 1.03 | 1.14 | loop, extracted ring |
+| Model against the transistor loop on a 300 ps step (%) | at most 20 | 13.3 | 8.9 | 6.1 | loop and model |
+| Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 48.6-51.6 | 48.6-52.2 | 49.2-51.8 | duty, extracted ring |
+| Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 1.12 | 1.37 | 0.60 | supply, extracted ring |
 | Logic bench: cases that fail, cases | 0, at least 8 | 0 of 27 | | | logic, model and Icarus |
 | Random jitter | at most 12 ps rms | - | - | - | jitter (an estimate from ISF and .noise): not built yet |
-| Output duty cycle with mismatch | 45 to 55% | - | - | - | duty: not built yet |
 | Slack and routing of the logic | - | - | - | - | flow: not built yet |
+
+The drawn ring core signs off on its own (`signoff run signoff/illoc_ring.toml`, same run): DRC
+clean in the kit's KLayout deck, LVS matched (105 devices, 12 ports), 1584 um2, and the ring at
+band 1 and vctrl = 0.5 vdd on mirrors of the tt bias currents runs at 595.8, 556.8 and 629.2 MHz at
+tt, ss and ff (row 400 to 800 MHz). Its planted layout fault, one leg's input via left out, is
+caught by LVS. `doc/layout.png` is a picture of the cell, written by `make layout`
+(layout/illoc_ring.py).
+
+The extracted ring runs at 0.56 to 0.59 of the bare schematic, which has no wiring at all
+(`make tuning`, osc bench on the cells of commit b39b0ee; fmin, fmax and overlap are bare
+schematic / extracted):
+
+| Corner | fmin (MHz) | fmax (MHz) | Least overlap (%) | Extracted / schematic |
+|---|---|---|---|---|
+| tt | 471.6 / 269.8 | 1665.4 / 954.1 | 33.3 / 30.0 | 0.563 to 0.578 |
+| ss | 388.4 / 221.1 | 1301.8 / 731.0 | 34.0 / 32.8 | 0.555 to 0.569 |
+| ff | 601.1 / 349.3 | 2143.1 / 1256.7 | 30.8 / 27.9 | 0.572 to 0.586 |
+
+Against the schematic with its old wire estimates (20 fF a stage node, 30 fF a tap) the extracted
+ring ran 12 to 17% faster, so the ring bias's resistors were raised 1.3 times
+(doc/notes/ring-extracted-fast.md). The design budget for the extracted ring holds: the highest
+band's top at ss is 731.0 MHz (at least 660) and the lowest band's bottom at ff 349.3 MHz (at most
+360). `doc/tuning.png` shows both views at each corner (tools/plot_tuning.py, same runs).
+
+At N = 12 the logic picks band 1, k = 2, rt = 2 at tt, band 2, k = 4, rt = 1 at ss and band 0,
+k = 1, rt = 3 at ff, and the loop bench runs the transistor loop on those codes. The ring's local
+Kvco at the lock level there is 466, 351 and 541 MHz/V at tt, ss and ff on the extracted ring,
+against 462, 333 and 532 MHz/V on the wire-loaded schematic with the first bias (model parameter
+sets of runs C and A), a ratio of 1.01, 1.05 and 1.02. The local Kvco is 0.97 to 1.12 times the
+one the trim table assumed, over every corner and N. The untrimmed loop (k = 2, rt = 1) misses the
+bandwidth row at each corner (2.76 MHz at tt, N = 8; 1.36 MHz at ss, N = 12; 3.22 MHz at ff, N = 8)
+but keeps its phase margin. At 2.5 times the ring's gain, outside every corner, the untrimmed loop
+falls to 49.3 to 51.1 deg, and the trimmed one holds 59.6 to 61.9 deg (model bench).
 
 The project's own rows on the pump bench, same run: the PFD's net charge near lock is 1.06 to
 1.13, 1.09 to 1.14 and 1.04 to 1.12 times Icp x skew from 1 to 50 ps at tt, ss and ff (rows 0.8
 to 1.25), its reset pulse 193, 241 and 155 ps (150 to 250), its dead zone 1 ps, and the pump's code
-error 0.9, 2.5 and 1.0% (at most 5%). The three planted faults (the divider's swallow decode, the
-pump's code legs swapped, the trim table read without N) are caught, each by its own row.
+error 0.9, 2.5 and 1.0% (at most 5%). The three circuit and logic faults (the divider's swallow
+decode, the pump's code legs swapped, the trim table read without N) are caught, each by its own
+row.
 
-At N = 12 the logic picks band 1, k = 2, rt = 2 at tt, band 2, k = 4, rt = 1 at ss and band 0,
-k = 2, rt = 1 at ff, and the loop bench runs the transistor loop on those codes. The local Kvco
-at the lock level is 0.97 to 1.11 times the one the trim table assumed, over every corner and N.
-The untrimmed loop (k = 2, rt = 1) misses the bandwidth row at each corner (2.73 MHz at tt, N = 8;
-1.29 MHz at ss, N = 12; 3.05 MHz at ff, N = 8) but keeps its phase margin. At 2.5 times the
-ring's gain, outside every corner, the untrimmed loop falls to 49.5 to 51.3 deg, and the trimmed
-one holds 59.7 to 62.0 deg (model bench).
+The output buffer corrects the extracted ring's systematic low duty by sizing (doc/notes/vco-duty.md).
+Supply pushing meets its stretch row at every corner.
 
 The transistor loop starts settled: bias, pump and ring running, vctrl at its lock level within
 30 ppm, the reference 35 ps behind fb. After 26 reference cycles the reference steps by 300 ps,
-and the loop runs 1.5 us more. The spread of the skew over the 20 cycles before the step is 7.2,
-5.8 and 12.5 ps at tt, ss and ff. `doc/step.png` shows the step response at tt, transistors
-against the model (run A's loop bench, plotted by tools/plot_step.py). `doc/tuning.png` holds the
-tuning curves (the osc bench's runs while the ring was designed, the ff curves from an earlier
-14 ns measuring window of the bench).
+and the loop runs 1.5 us more. The spread of the skew over the 20 cycles before the step is 14.8,
+4.9 and 6.9 ps at tt, ss and ff. `doc/step.png` shows the step response at tt, transistors against
+the model (run C's loop bench on the extracted ring, plotted by tools/plot_step.py).
 
-The loop bench took 29, 25 and 33 minutes at tt, ss and ff in run A, over its 20-minute budget.
-The transient alone stays under the specification's 30 minutes a corner (27 minutes at ff), so the
-two-run fallback is not used (doc/notes/loop-bench-time.md). Run A took 54.3 minutes in all (the benches 40.1, the planted faults 12.2). Rows that need the jitter
-bench, the duty bench or the flow are not built yet and stand in `signoff/pending`, with the
-design budgets not yet met, so the run's last line is SIGNOFF OPEN. The corner crossings
-(`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md.
+Run C took 48.4 minutes in all: the benches 39.3 and the planted faults 7.1, with the ring's own
+configuration beside them. The loop bench took 29, 24 and 33 minutes at tt, ss and ff, over its
+20-minute budget, and its transient 24, 20 and 29 minutes, under the specification's 30 minutes a
+corner, so the two-run fallback is not used (doc/notes/loop-bench-time.md). Rows that need the
+jitter bench or the flow are not built yet and stand in `signoff/pending`, with the design budgets
+not yet met, so the main run's last line is SIGNOFF OPEN; the ring's is SIGNOFF PASS. The corner
+crossings (`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md, from runs
+made before the ring was drawn.
 
 ## Commands
 

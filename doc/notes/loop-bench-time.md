@@ -44,8 +44,14 @@ because signoff runs the faults after the benches and two at a time, and the pum
 model bench at three corners. The benches were then listed longest first in signoff/illoc.toml, and the tuning fits run in parallel. The listing turned out not to set the order: signoff starts the benches in the order of the rows that name them, the locked file's rows first (a toy configuration of ten sleeping benches showed it, and in run A the loop benches started 6 to 7 minutes after the osc, div, bias and model benches). Run A, on bdf54eb, took 54.3 minutes: the benches 40.1 and the faults 12.2. Its loop benches
 took 29, 25 and 33 minutes at tt, ss and ff, with the transient at ff 27 minutes.
 
+With the ring drawn, its extracted netlist in the loop and the fits and the divider's moduli run
+at once, run C (`.ci/run` on b39b0ee) took 48.4 minutes: the benches 39.3 and the faults 7.1. Its
+loop benches took 29, 24 and 33 minutes, the fits and preset 4 to 5 minutes of that, and the
+transient 24, 20 and 29 minutes. The loop benches still start about 6 minutes in, after the osc,
+div, bias and model benches, whose rows come first in the locked file.
+
 **Where it stands.** The transient stays under the specification's threshold of 30 minutes a
-corner, if only by two minutes at ff on a loaded machine, so the loop keeps one transistor run and
+corner, if only by one minute at ff on a loaded machine (run C), so the loop keeps one transistor run and
 no two-run fallback. The bench as a whole is
 still over the 20-minute budget. The block fits repeat the model bench's at the same corner,
 because each bench runs on its own. The step response must run 1.5 us after the step.
