@@ -70,8 +70,8 @@ schematic / extracted):
 | ff | 601.1 / 349.3 | 2143.1 / 1256.7 | 30.8 / 27.9 | 0.572 to 0.586 |
 
 Against the schematic with its old wire estimates (20 fF a stage node, 30 fF a tap) the extracted
-ring ran 12 to 17% faster, so the ring bias's resistors were raised 1.3 times
-(doc/notes/ring-extracted-fast.md). The design budget for the extracted ring holds: the highest
+ring ran 12 to 17% faster (osc bench before the bias change, doc/notes/ring-extracted-fast.md), so the
+ring bias's resistors were raised 1.3 times. The design budget for the extracted ring holds: the highest
 band's top at ss is 731.0 MHz (at least 660) and the lowest band's bottom at ff 349.3 MHz (at most
 360). `doc/tuning.png` shows both views at each corner (tools/plot_tuning.py, same runs).
 

@@ -256,7 +256,7 @@ The image is written by `make layout` (layout/illoc_ring.py) from the same drawi
 The extracted ring ran 12 to 17% faster than the schematic with its wire estimates, so the ring
 bias's resistors were raised (doc/notes/ring-extracted-fast.md). The osc bench then gave these band
 ends on the extracted ring (MHz at vctrl = 0.25 and 0.75 vdd, `signoff sim signoff/illoc.toml osc`,
-one corner a run).
+one corner a run, on commit a80c5fd; run C gave the same figures).
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Least overlap |
 |---|---|---|---|---|---|
@@ -266,7 +266,7 @@ one corner a run).
 
 `signoff/illoc_ring.toml` signs the drawn core off on its own: DRC, LVS, extraction and one row,
 the extracted ring at band 1 and vctrl = 0.5 vdd, fed by mirrors of the bias currents at tt
-(`benches/ring.sp`). It ran at 595.8, 556.8 and 629.2 MHz at tt, ss and ff against 400 to 800 MHz.
+(`benches/ring.sp`). It ran at 595.8, 556.8 and 629.2 MHz at tt, ss and ff against 400 to 800 MHz (run C).
 Its planted fault leaves out the via from one leg's gate line to its stage track, and LVS catches it.
 
 ## Divider
@@ -296,7 +296,7 @@ sizing. The first stage is small (0.3 / 0.6 um), which keeps the load on the rin
 makes o1's edges slow, and the second stage has Wp = 1.5 Wn, which puts its trip point below
 vdd/2. o1 then counts high a little longer on each edge, and the shift is largest at ss, where the
 edges are slowest and the tap's error was largest. The last stage drives 200 fF at a fanout of
-about 10. On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output reads 48.6
+about 10. On the duty bench (extracted ring, 8 mismatch samples at 600 MHz, run C) the output reads 48.6
 to 51.6% at tt, 48.6 to 52.2% at ss and 49.2 to 51.8% at ff (doc/notes/vco-duty.md). The
 correction is fixed and does not track a duty error that moves with band or supply.
 

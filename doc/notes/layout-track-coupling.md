@@ -1,6 +1,6 @@
 # layout: the first drawing ran at a third of the schematic
 
-**What failed.** The first drawing of illoc_ring (the five stage tracks n5, n4, n3, n2, n1 side by
+**What failed.** The first drawing of illoc_ring (commit 6eeae38, the five stage tracks n5, n4, n3, n2, n1 side by
 side in Metal3 at 0.48 um pitch) passed DRC and LVS. On the ring bench (`signoff sim
 signoff/illoc_ring.toml ring --corner tt`) it ran at 386 MHz, where the schematic with no wire
 loads ran at 1195 MHz. Magic gave each stage node 33.7 fF of wiring, 12 fF of it to each

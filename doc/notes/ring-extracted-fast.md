@@ -21,7 +21,8 @@ splits between the two was not measured.
 every bias current, and the B line's xrn is 1.2 times its first value. With xrn also at 1.3 times,
 the overlap of bands 0 and 1 at ff was 24.8%, under the 25% budget. The lower xrn raises the top
 of every band and leaves the bottoms where they were. The extracted ring then gave the figures
-below (MHz and %, same command).
+below (MHz and %, same command on commit a80c5fd; run C, the clean-clone CI of b39b0ee, gave the same
+figures).
 
 | Corner | fmin | fmax | overlap |
 |---|---|---|---|

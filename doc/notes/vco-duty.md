@@ -38,7 +38,7 @@ raises the output's duty, and more at ss, where the edges are slowest and the er
 Three sizings were tried without mismatch (`--samples 0`, folders /tmp/obuf/a, b and c): a second
 stage at Wp = Wn gave 51.5, 52.4 and 51.4% at tt, ss and ff; Wp = 1.5 Wn gave 50.0, 50.3 and 50.3%;
 Wp = 1.3 Wn gave 50.5, 51.0 and 50.6%. Wp = 1.5 Wn was kept. With the 8 mismatch samples
-(folder /tmp/yduty):
+(folder /tmp/yduty, on the cells of commit 7d54690; run C gave the same figures):
 
 | Corner | Band | duty_pct, samples 1 to 8 | Least | Largest |
 |---|---|---|---|---|

@@ -20,7 +20,7 @@ where VGS is high and vdd low, which is the ss corner, in the same order as the 
 **Where it stands.** After the ring was drawn, its bias resistors raised 1.3 times for the
 extracted ring (doc/notes/ring-extracted-fast.md) and the output buffer skewed for duty, the supply
 bench on the extracted ring (`signoff sim signoff/illoc.toml supply --corner tt,ss,ff`, folder
-/tmp/ysupply, on the cells of commit 43d6946 with that buffer) gave:
+/tmp/ysupply, on the cells of commit 7d54690; run C gave the same figures) gave:
 
 | Corner | Band | vctrl (V) | +5% (MHz) | -5% (MHz) | pushing_up_pct | pushing_down_pct | pushing_pct |
 |---|---|---|---|---|---|---|---|
