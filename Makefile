@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout
+.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout grid lock-plot
 all: loop
 
 venv: .venv/bin/python
@@ -35,6 +35,19 @@ crossings: venv layout
 	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench failed" >> build/crossings/failed.txt; \
 	done
+
+# The model bench over five crossings of process, supply and temperature, outside CI:
+# build/grid/table.md. The table fails on a run that failed or left a figure out, and exits 3
+# when a figure misses its row.
+GRID := tt,ss_cold,ss_hot,ff_cold,ff_hot_low
+grid: venv layout
+	-$(SIGNOFF) sim sweeps/grid.toml model --corner $(GRID) -j 2 --out build/grid
+	$(PY) tools/grid_table.py build/grid sweeps/grid.toml signoff/illoc.limits.toml > build/grid/table.md; \
+	    status=$$?; cat build/grid/table.md; exit $$status
+
+# The logic from reset around the model at tt, N = 12: doc/lock.png
+lock-plot: venv
+	$(PY) tools/plot_lock.py tests/cases/params_tt.json 12 build/lock-plot doc/lock.png
 
 # The osc bench on the bare schematic and on the extracted ring at each corner; doc/tuning.png
 # and build/tuning/table.md. The bare schematic, with no wiring, runs above range_low at ff, so its

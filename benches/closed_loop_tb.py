@@ -59,6 +59,7 @@ class Bench:
         self.cycle = 0
         self.trace = {"lock_up": [], "lock_down": [], "cal_fail_up": None, "restarts": 0}
         self.reads = {}
+        self.samples = [] if case.get("record") else None
 
     async def fb_driver(self):
         dut = self.dut
@@ -149,6 +150,7 @@ class Bench:
             "lock": int(dut.lock.value), "lol": int(dut.lol.value), "cal_fail": int(dut.cal_fail.value),
             "final": controls(dut), "cycles": self.cycle, "trace": self.trace, "reads": self.reads,
             "vctrl": self.loop.vctrl, "skew_ps": self.loop.skew * 1e12 if math.isfinite(self.loop.skew) else None,
+            "samples": self.samples,
         }
 
     async def stepper(self, released):
@@ -159,8 +161,13 @@ class Bench:
             start = cocotb.utils.get_sim_time(unit="ns")
             await ReadOnly()
             now = controls(dut)
+            state = int(dut.state.value) if self.samples is not None else None
             edges = self.loop.advance(**now)
             self.cycle += 1
+            # cycle's end from reset (us), state, vctrl, band, pd
+            if self.samples is not None:
+                self.samples.append([(start - released + TREF_NS) / 1e3, state, self.loop.vctrl, now["band"],
+                                     now["pd"]])
             if not self.dead:
                 self.edges.extend(start + t * 1e9 for t in edges)
 

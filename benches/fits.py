@@ -13,8 +13,10 @@ from model.params import load
 FREF = 50e6
 VCTRL_POINTS = np.round(np.arange(0.20, 0.801, 0.05), 3)   # fractions of vdd
 TUNE_SETTLE = 2e-9
-TUNE_WINDOW = 10e-9
-TUNE_WINDOW_LOW = 15e-9      # below 0.45 vdd: three edges down to 135 MHz (band 0 at ss is 218 MHz at 0.2 vdd)
+# A window of three whole periods always holds the three rising edges a point needs. Band 0 at
+# ss, 1.14 V, -40 C runs at 168 MHz at 0.2 vdd and 249 MHz at 0.45 vdd.
+TUNE_WINDOW = 15e-9          # three periods down to 200 MHz
+TUNE_WINDOW_LOW = 22e-9      # below 0.45 vdd: three periods down to 136 MHz
 TUNE_STEP = 15e-12
 R_CTRL = 10e3
 R_LOGIC = 1e3
