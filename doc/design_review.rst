@@ -40,7 +40,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - serious
      - vcal ladder of j/8 vdd. Locate the lock level between two taps and count 256 cycles at each with N = 8.
      - model bench ``kvco_local_over_table_n8`` to ``_n12`` at each corner
-     - Met. The local Kvco at the lock level over the table's is 0.97 to 1.12 at every corner and N (run C). The longer sweep over the five-corner grid is not built yet (``sweep_model_grid``).
+     - Met. The local Kvco at the lock level over the table's is 0.97 to 1.12 at every corner and N (run C), and 0.94 to 1.07 over the five-corner grid at N = 8 to 12, where bandwidth, phase margin and lock time meet their rows (run D).
    * - DR-5
      - Lock at one count in 32 cannot see a 3% error. At ss, N = 12, with the top band 1.5% short, lock = 1 while the ratio is 11.82.
      - serious
@@ -140,3 +140,5 @@ Runs named above:
   clone of commit b39b0ee, the ring core extracted from its layout.
 - Run B: ``make crossings`` (bias, osc, div on the cells of commit e261131) and the pump bench at
   the four crossings on the cells of commit 2c77b22 (``doc/notes/corner-crossings.md``).
+- Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
+  temperature (``doc/notes/model-grid.md``).

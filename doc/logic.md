@@ -48,6 +48,11 @@ The trim takes bin i, the highest bin with 32 dc >= TRIM_EDGE[i] x N, which is t
 x = dc x 8 / N >= TRIM_EDGE[i] / 4 without a division. A dc below the first edge means the ring
 does not respond to vctrl, and calibration fails.
 
+`doc/lock.png` shows the whole sequence from reset at tt, N = 12, with the logic in Icarus around
+the loop model on the committed tt parameter set (`make lock-plot`). The bias and forcing end at
+2.58 us, the band search at 4.98 us, locate at 6.00 us and the gain count at 16.96 us. The loop
+then closes in band 1 with k = 2 and rt = 2, and lock rises at 19.62 us.
+
 ## Band moves
 
 The band nearest at 0.5 vdd does not always reach the target within the taps, because the curves
