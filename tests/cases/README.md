@@ -7,3 +7,7 @@ the run that made it.
 
 `params_synthetic.json` and the two `params_fault_*.json` sets were written for the model's
 pytest cases: straight tuning curves and design values, and two sets that the loader must refuse.
+
+`noise_rc.txt` is the noise table that ngspice writes for 10 kOhm into 1 pF at 27 C, from the deck
+`noise_rc.sp` beside it (`ngspice -b noise_rc.sp` in this folder). The noise arithmetic's tests
+read it: its low-frequency density is sqrt(4kTR) and its whole spectrum integrates to kT/C.
