@@ -1,0 +1,172 @@
+"""Bench jitter: the ring's and the loop's noise through the model's loop at calibration's codes."""
+
+import csv
+import json
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import cosim  # noqa: E402
+import fits  # noqa: E402
+import loop_noise  # noqa: E402
+import ngspice as ng  # noqa: E402
+import pump  # noqa: E402
+from model import noise, smallsignal  # noqa: E402
+
+N = 12
+TARGET = 600e6
+RING_SOURCES = ("ring_thermal", "ring_flicker", "line_a", "line_b", "line_aa")
+LOOP_SOURCES = ("pump", "resistor", "pfd", "divider", "reference")
+SOURCES = RING_SOURCES + LOOP_SOURCES
+PLOT_LOW = 1e3           # the spectra start a decade below the band, for the plot
+
+# Reference phase noise in dBc/Hz, held flat past the last offset. These are assumed figures for a
+# clean 50 MHz crystal oscillator, not a datasheet's: change them here for the reference in use.
+REFERENCE_DBC = ((1e3, -130.0), (1e4, -145.0), (1e5, -152.0), (1e6, -155.0))
+
+ESTIMATE = ("rj_ps is an estimate from ISF and .noise, since ngspice has no periodic noise analysis. "
+            "Each ring bias line (A, B, AA) is one source common to every stage, through its measured "
+            "frequency sensitivity; each stage's own devices go through the ISF.")
+
+
+def operating_point():
+    """The model bench's block fits, then the logic around the model at N: the codes it leaves."""
+    params_path, params = fits.parameter_set(pump.currents, pump.detector)
+    folder = ng.folder() / "cosim"
+    result = cosim.run(cosim.build(folder), folder, cosim.lock_case(params_path, N))
+    if not result["lock"] or result["cal_fail"]:
+        raise ng.SimulationFailed(f"N = {N}: the logic did not lock the model "
+                                  f"(lock {result['lock']}, cal_fail {result['cal_fail']})")
+    final = result["final"]
+    band, k, rt = final["band"], final["k"], final["rt"]
+    return params, band, k, rt, params.lock_level(band, N), smallsignal.loop_at(params, band, k, rt, N)
+
+
+def loop_spectra(loop, f, params, pump_table, filter_table, pfd_nodes, divider_nodes):
+    """Output phase spectra (rad^2/Hz at N fref) of the loop's own sources."""
+    pump_f, pump_density = pump_table
+    filter_f, filter_density = filter_table
+
+    def edges(nodes):
+        return sum(loop_noise.timing_spectrum(f, variance, coefficient, params.fref)
+                   for variance, coefficient in nodes.values())
+
+    pump_mean = noise.gated(f, pump_f, pump_density ** 2, params.reset, params.fref)
+    return {
+        "pump": noise.pump_gain(loop, f) * pump_mean,
+        "resistor": noise.control_gain(loop, f) * noise.interpolate(filter_f, filter_density ** 2, f),
+        "pfd": noise.timing_gain(loop, f) * edges(pfd_nodes),
+        "divider": noise.timing_gain(loop, f) * edges(divider_nodes),
+        "reference": noise.reference_gain(loop, f) * noise.reference_phase(f, REFERENCE_DBC),
+    }
+
+
+def ring_spectra(loop, f, sources):
+    """The free-running ring's sources at the output: through |1 / (1 + L)|^2."""
+    missing = [name for name in RING_SOURCES if name not in sources]
+    if missing:
+        raise ng.SimulationFailed(f"the ring's noise has no source {missing[0]}")
+    shaped = {}
+    for name in RING_SOURCES:
+        s = np.asarray(sources[name], float)
+        if s.shape != f.shape or not np.all(np.isfinite(s)) or np.any(s < 0):
+            raise ng.SimulationFailed(f"the ring's {name} is not a finite spectrum on the offsets")
+        shaped[name] = noise.vco_gain(loop, f) * s
+    return shaped
+
+
+def write_spectra(path, f, spectra, free):
+    """CSV: offset, each source and the total at the output, and the free-running ring, rad^2/Hz."""
+    total = sum(spectra[name] for name in SOURCES)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["offset_hz", *SOURCES, "total", "ring_free"])
+        for i, offset in enumerate(f):
+            writer.writerow([f"{offset:.6e}", *(f"{spectra[name][i]:.6e}" for name in SOURCES),
+                             f"{total[i]:.6e}", f"{free[i]:.6e}"])
+
+
+def bench():
+    from ring_noise import ring_sources
+
+    started = time.time()
+    vdd = ng.vdd()
+    here = ng.folder()
+    params, band, k, rt, level, loop = operating_point()
+    figures = loop.figures()
+    f = np.concatenate([noise.grid(PLOT_LOW, noise.BAND[0])[:-1], noise.grid()])
+    band_only = f >= noise.BAND[0]
+    netlist = loop_noise.netlist_text()
+
+    # The loop's own sources run beside the ring's runs, two ngspice at a time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump_run = pool.submit(loop_noise.pump_on, vdd, k, level)
+        filter_run = pool.submit(loop_noise.filter_at_vctrl, vdd, rt, level)
+        pfd_run = pool.submit(loop_noise.pfd_edges, vdd, netlist)
+        divider_run = pool.submit(loop_noise.divider_edges, vdd, netlist)
+        ring_folder = here / "ring"
+        ring_folder.mkdir(exist_ok=True)
+        ring = ring_sources(ring_folder, vdd, band, TARGET, f)
+        pfd_nodes, _ = pfd_run.result()
+        divider_nodes, _ = divider_run.result()
+        pump_table, filter_table = pump_run.result(), filter_run.result()
+
+    if abs(ring.f0 / TARGET - 1) > 1e-3:
+        raise ng.SimulationFailed(f"the ring ran at {ring.f0 / 1e6:.3f} MHz, not within 0.1% of the target")
+    spectra = ring_spectra(loop, f, ring.sources)
+    spectra.update(loop_spectra(loop, f, params, pump_table, filter_table, pfd_nodes, divider_nodes))
+    free = sum(np.asarray(ring.sources[name], float) for name in RING_SOURCES)
+    write_spectra(here / "phase_noise.csv", f, spectra, free)
+
+    f0 = N * params.fref
+    parts = {name: noise.integrate(f[band_only], spectra[name][band_only]) for name in SOURCES}
+    total = sum(parts.values())
+    print(ESTIMATE, flush=True)
+    print("Reference: assumed " + ", ".join(f"{value:g} dBc/Hz at {offset:g} Hz" for offset, value in REFERENCE_DBC)
+          + ", flat beyond.", flush=True)
+    ng.figure("rj_ps", math.sqrt(total) / (2 * math.pi * f0) * 1e12)
+    for name in SOURCES:
+        ng.figure(f"rj_{name}_ps", math.sqrt(parts[name]) / (2 * math.pi * f0) * 1e12)
+    for name in SOURCES:
+        ng.figure(f"share_{name}_pct", 100 * parts[name] / total)
+
+    ng.figure("band", band)
+    ng.figure("k", k)
+    ng.figure("rt", rt)
+    ng.figure("codes", 100 * band + 10 * k + rt)
+    ng.figure("f0_mhz", ring.f0 / 1e6)
+    ng.figure("vctrl_v", ring.vctrl)
+    ng.figure("vctrl_model_v", level)
+    ng.figure("kvco_mhz_per_v", loop.kvco / 1e6)
+    ng.figure("icp_ua", loop.icp * 1e6)
+    ng.figure("r_kohm", loop.r / 1e3)
+    ng.figure("bw_mhz", figures.f3db / 1e6)
+    ng.figure("pm_deg", figures.pm)
+    ng.figure("pn_1mhz_dbc", float(noise.dbc(np.interp(1e6, f, sum(spectra.values())))))
+    ng.figure("ring_free_1mhz_dbc", float(noise.dbc(np.interp(1e6, f, free))))
+    ng.figure("pfd_edge_fs", math.sqrt(sum(v for v, _ in pfd_nodes.values())) * 1e15)
+    ng.figure("divider_edge_fs", math.sqrt(sum(v for v, _ in divider_nodes.values())) * 1e15)
+    ng.figure("pump_on_pa_rthz", float(np.interp(1e6, *pump_table)) * 1e12)
+    ng.figure("filter_over_4ktr", float(np.interp(1e3, *filter_table)) ** 2
+              / float(noise.resistor_at_vctrl(loop.r, loop.c1, loop.c2, params.temp, 1e3)))
+    for name, value in ring.figures.items():
+        ng.figure(name, value)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    ng.figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in used))
+    ng.figure("wall_s", time.time() - started)
+
+    (here / "jitter.json").write_text(json.dumps({
+        "corner": ng.corner(), "view": ng.view(), "band": band, "k": k, "rt": rt, "f0_hz": ring.f0,
+        "reference_dbc": REFERENCE_DBC, "rj_ps": math.sqrt(total) / (2 * math.pi * f0) * 1e12,
+        "band_hz": noise.BAND, "per_decade": noise.PER_DECADE}, indent=1))
+
+
+if __name__ == "__main__":
+    ng.main(bench)
