@@ -46,6 +46,9 @@ OFFSET = 5e-3            # V, each sign
 OFFSET_SETTLE = 3e-9
 OFFSET_WINDOW = 8        # periods
 
+# a steady current into n1, against the ISF's mean
+STEADY_CURRENT = 5e-6    # A, each sign
+
 # line check
 CHECK_NODE = "pF"
 CHECK_CURRENT = 0.5e-6   # A, a few mV on the line
@@ -562,6 +565,27 @@ def line_sensitivity(here, views, supply, vctrl, band, line, period):
     return {node: (frequencies[(node, 1)] - frequencies[(node, -1)]) / (2 * OFFSET) for node in LINES[line]}
 
 
+def current_sensitivity(here, views, supply, vctrl, band, period):
+    """df/dI (Hz/A) of a steady current into n1, from +-STEADY_CURRENT in turn.
+
+    To first order a current I shifts every period by I T mean(h), so df/dI = -f0 mean(h).
+    """
+    window = OFFSET_SETTLE + OFFSET_WINDOW * period
+    stop = SETTLE + 2 * window
+    turn = SETTLE + window
+    levels = [(0.0, STEADY_CURRENT), (turn, STEADY_CURRENT), (turn + tune.T_EDGE, -STEADY_CURRENT)]
+    source = "isteady 0 n1 pwl(" + " ".join(f"{t:.9g} {i:.6g}" for t, i in levels) + ")\n"
+    name = "steady_current"
+    body = circuit(supply, vctrl, band, stop, name) + source + f".options method=trap reltol={RELTOL}\n"
+    _run(here, name, body + _tran(period / STEPS, stop, [f"v({node})" for node in NODES], name), views)
+    series = _edges(ngspice.wrdata(Path(here) / f"{name}.txt"), supply)
+    f = []
+    for k in range(2):
+        start = SETTLE + k * window + OFFSET_SETTLE
+        f.append(1 / period_fit(series, start, start + OFFSET_WINDOW * period)[0])
+    return (f[0] - f[1]) / (2 * STEADY_CURRENT)
+
+
 def line_check(here, views, supply, vctrl, band, period):
     """Phase modulation of out (rad) from a sinusoidal current into CHECK_NODE, and the complex
     amplitude of every line node at that frequency."""
@@ -569,7 +593,8 @@ def line_check(here, views, supply, vctrl, band, period):
     stop = start + CHECK_PERIODS / CHECK_FREQUENCY + 2 * period
     name = "check"
     body = circuit(supply, vctrl, band, stop, name)
-    body += f"icheck 0 {CHECK_NODE} sin(0 {CHECK_CURRENT:.6g} {CHECK_FREQUENCY:.6g} {start:.6g})\n.options method=trap\n"
+    body += f"icheck 0 {CHECK_NODE} sin(0 {CHECK_CURRENT:.6g} {CHECK_FREQUENCY:.6g} {start:.6g})\n"
+    body += ".options method=trap\n"
     vectors = ["v(out)"] + [f"v({node})" for node in LINE_NODES]
     _run(here, name, body + _tran(CHECK_STEP, stop, vectors, name), views)
     wave = ngspice.wrdata(Path(here) / f"{name}.txt")
@@ -617,12 +642,13 @@ def _simulate(here, views, vdd, band, f_target):
         sensitivity = {line: pool.submit(line_sensitivity, here / f"ring_{line}", *common, line, period)
                        for line in LINES}
         check = pool.submit(line_check, here / "ring_check", *common, period)
+        current = pool.submit(current_sensitivity, here / "ring_current", *common, period)
         stages = [pool.submit(stage_noise, here / f"ring_stage_{j:02d}", *common, holds[j], j) for j in range(POINTS)]
         weights = {line: future.result() for line, future in sensitivity.items()}
-        lines = {line: [pool.submit(line_noise, here / f"ring_{line}_{j:02d}", *common, holds[j], weights[line], line, j)
-                        for j in line_points] for line in LINES}
+        lines = {line: [pool.submit(line_noise, here / f"ring_{line}_{j:02d}", *common, holds[j],
+                                    weights[line], line, j) for j in line_points] for line in LINES}
         return {"vctrl": vctrl, "period": period, "steady_residual": residual, "holds": holds,
-                "isf": kick.result(), "weights": weights, "check": check.result(),
+                "isf": kick.result(), "weights": weights, "check": check.result(), "current": current.result(),
                 "stages": [future.result() for future in stages],
                 "lines": {line: [future.result() for future in futures] for line, futures in lines.items()}}
     finally:
@@ -667,7 +693,8 @@ def _estimate(here, runs, ring_devices, band, offsets):
                "ring_flicker": flicker_phase(phases, h, point_phases, flicker, f0, offsets)}
     at_1mhz = {"ring_thermal": white_phase(phases, h, point_phases, sum(white.values()), f0, [1e6])[0],
                "ring_flicker": flicker_phase(phases, h, point_phases, flicker, f0, [1e6])[0]}
-    thermal_parts = {label: white_phase(phases, h, point_phases, values, f0, [1e6])[0] for label, values in white.items()}
+    thermal_parts = {label: white_phase(phases, h, point_phases, values, f0, [1e6])[0]
+                     for label, values in white.items()}
     flicker_parts = {label: flicker_phase(phases, h, point_phases, {label: values}, f0, [1e6])[0]
                      for label, values in flicker.items()}
     devices = {"ring_thermal": [(_describe(label, ring_devices), share) for label, share in _shares(thermal_parts)],
@@ -677,7 +704,8 @@ def _estimate(here, runs, ring_devices, band, offsets):
     tables = {}
     for line, points in runs["lines"].items():
         f = points[0][0]
-        s_f = np.mean([sum(v for label, v in summed.items() if label.startswith("xbias.")) for _, summed in points], axis=0)
+        s_f = np.mean([sum(v for label, v in summed.items() if label.startswith("xbias."))
+                       for _, summed in points], axis=0)
         tables[line] = (f, s_f)
         sources[line] = line_phase(f, s_f, offsets)
         at_1mhz[line] = line_phase(f, s_f, [1e6])[0]
@@ -706,6 +734,7 @@ def _estimate(here, runs, ring_devices, band, offsets):
         "isf_dc_ps_per_fc": float(np.mean(shape)) * 1e-3,
         "isf_linearity": isf["linearity"],
         "kick_residual_ps": isf["residual"] * 1e12,
+        "isf_dc_check_ratio": runs["current"] / (-f0 * float(np.mean(shape))),
         "steady_residual_ps": runs["steady_residual"] * 1e12,
         "line_check_ratio": beta / predicted,
         "line_check_beta_mrad": beta * 1e3,

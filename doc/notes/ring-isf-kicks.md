@@ -36,6 +36,12 @@ train with an edge on a kick's time read 6% low. Edges within 5 sigma before a k
 period after it while the amplitude settles, are left out. A second period of settling moved no
 shift by more than 0.01 ps.
 
+## Check on the mean
+
+A steady current I into n1 lengthens every period by I T mean(h), so df/dI = -f0 mean(h). The
+bench runs +-5 uA in turn and prints the measured slope over that prediction as
+`isf_dc_check_ratio`. It read 1.019 with the ISF's mean at 0.099 ps/fC and its rms at 4.29 ps/fC.
+
 ## Assumption
 
 Only stage 1 is kicked. The other four stages are taken to have the same ISF, a fifth of a period
