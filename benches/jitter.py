@@ -158,6 +158,8 @@ def bench():
               / float(noise.resistor_at_vctrl(loop.r, loop.c1, loop.c2, params.temp, 1e3)))
     for name, value in ring.figures.items():
         ng.figure(name, value)
+    for source, largest in getattr(ring, "devices", {}).items():
+        print(f"{source}, largest parts: " + "; ".join(f"{device} {share}%" for device, share in largest), flush=True)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     ng.figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in used))
     ng.figure("wall_s", time.time() - started)
