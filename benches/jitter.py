@@ -170,5 +170,13 @@ def bench():
         "band_hz": noise.BAND, "per_decade": noise.PER_DECADE}, indent=1))
 
 
+def checked():
+    """The bench, with a bad noise table or a failed logic run reported as a failed simulation."""
+    try:
+        bench()
+    except (noise.NoiseTableError, cosim.CosimFailed) as error:
+        raise ng.SimulationFailed(str(error)) from error
+
+
 if __name__ == "__main__":
-    ng.main(bench)
+    ng.main(checked)

@@ -49,7 +49,7 @@ model, fed by block fits from transistor runs at the same corner. Corners: tt 1.
 | Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 48.6-51.6 | 48.6-52.2 | 49.2-51.8 | duty, extracted ring |
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 1.12 | 1.37 | 0.60 | supply, extracted ring |
 | Logic bench: cases that fail, cases | 0, at least 8 | 0 of 27 | | | logic, model and Icarus |
-| Random jitter | at most 12 ps rms | - | - | - | jitter (an estimate from ISF and .noise): not built yet |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12 (tt) | 26.4 (unmet) | | | jitter, model estimate from ISF and .noise, extracted ring |
 | Slack and routing of the logic | - | - | - | - | flow: not built yet |
 
 The drawn ring core signs off on its own (`signoff run signoff/illoc_ring.toml`, same run): DRC
@@ -95,6 +95,12 @@ row.
 The output buffer corrects the extracted ring's systematic low duty by sizing (doc/notes/vco-duty.md).
 Supply pushing meets its stretch row at every corner.
 
+The random jitter misses its row. The jitter bench estimates 26.4 ps rms at tt from ISF and .noise
+through the model's loop, of which the ring's three bias lines give 24.3 ps, the ring's own devices
+10.1 ps and the loop's own sources 1.8 ps (commit 345ebf1, extracted ring; doc/notes/jitter-bias-lines.md).
+`doc/phase_noise.png` shows the output phase noise by source, from the same run
+(tools/plot_phase_noise.py).
+
 The transistor loop starts settled: bias, pump and ring running, vctrl at its lock level within
 30 ppm, the reference 35 ps behind fb. After 26 reference cycles the reference steps by 300 ps,
 and the loop runs 1.5 us more. The spread of the skew over the 20 cycles before the step is 14.8,
@@ -105,8 +111,8 @@ Run C took 48.4 minutes in all: the benches 39.3 and the planted faults 7.1, wit
 configuration beside them. The loop bench took 29, 24 and 33 minutes at tt, ss and ff, over its
 20-minute budget, and its transient 24, 20 and 29 minutes, under the specification's 30 minutes a
 corner, so the two-run fallback is not used (doc/notes/loop-bench-time.md). Rows that need the
-jitter bench or the flow are not built yet and stand in `signoff/pending`, with the design budgets
-not yet met, so the main run's last line is SIGNOFF OPEN; the ring's is SIGNOFF PASS. The corner
+flow are not built yet and the random jitter row is unmet. They stand in `signoff/pending` with
+the design budgets not yet met, so the main run's last line is SIGNOFF OPEN; the ring's is SIGNOFF PASS. The corner
 crossings (`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md, from runs
 made before the ring was drawn.
 

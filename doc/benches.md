@@ -84,3 +84,101 @@ with vctrl held in volts and the band bits at the stepped supply.
 | `pushing_pct` | the larger of the two |
 
 A sample takes 80 to 100 s of one core, and the supply bench 50 to 60 s.
+
+## Jitter bench
+
+The jitter bench (`benches/jitter.py`) gives the integrated random jitter at 600 MHz, typical, from
+10 kHz to 25 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so
+the figure is an estimate from ISF and .noise, and the bench says so in its output. It runs at tt
+only: signoff runs a command bench only at the corners that its rows name (a toy configuration whose
+one row names tt ran its command at tt alone).
+
+We first find the loop that calibration leaves, as the model bench does. The block fits run on
+transistors (`benches/fits.py`), and the logic runs around the model at N = 12 in Icarus. At tt that
+gives band 1, k = 2, rt = 2, so the sampled loop of `model/smallsignal.py` is taken at that band's
+lock level (`loop_at`). `ring_sources` in `benches/ring_noise.py` then gives the free-running ring's
+phase noise at 600 MHz in that band, by source. Four short runs give the loop's own sources beside it.
+
+Each source is taken to the output as a one-sided phase spectrum S(f) at 600 MHz, with L(f) the
+open loop of the sampled loop at z = exp(j 2 pi f / fref) and T = L / (1 + L):
+
+| Source | What is simulated | To the output |
+|---|---|---|
+| `ring_thermal`, `ring_flicker` | each stage's own devices, by the ISF from charge kicks and .noise at held points of the cycle (`benches/ring_noise.py`) | S_ring \|1 / (1 + L)\|^2 |
+| `line_a`, `line_b`, `line_aa` | each bias line's devices by .noise, through the measured df/dV of the line; one source common to all five stages | S_ring \|1 / (1 + L)\|^2 |
+| `resistor` | .noise of `illoc_lf` at the trim code, vctrl held at its lock level through 1 TOhm | S_v (Kvco / f)^2 \|1 / (1 + L)\|^2 |
+| `pump` | .noise of the output current of `illoc_cp` with `illoc_bias`, up and dn both on, vctrl held at its lock level | S_mean (2 pi N / (g Icp))^2 \|T\|^2 |
+| `pfd`, `divider` | the timing noise of each edge on the way to the pump, from a transient that saves every driving device's noise | (2 sigma^2 / fref + K / f) (2 pi N fref)^2 \|T\|^2 |
+| `reference` | assumed, `REFERENCE_DBC` in the bench | N^2 \|T\|^2 S_ref |
+
+The pump only reaches vctrl during the reset pulse, when both of its switches conduct. Its current
+noise S_i is therefore taken through the reset window w(t), once a reference period:
+S_mean(f) = sum over k of \|W_k\|^2 S_i(\|f - k fref\|), with W_k the window's Fourier coefficients.
+White noise keeps the pulse's duty (about 1%) of its power, and noise far below fref keeps the duty
+squared. g is the PFD's gain from the fits.
+
+For the PFD and the divider, each node on the path of the edge is taken on its own. The PFD's path
+is yup, qup, upb on the ref side and ydn, td, dn on the fb side; the reset that ends both pulses
+moves no charge. The divider's path is ckn, cki, rq, fb, with the divider clocked at 600 MHz by a kit
+inverter pair. The devices whose channels reach the node (through a series stack too) collect noise
+charge from the moment the node leaves its rail (10% of the swing) until it crosses vdd/2. The
+crossing then moves by that charge over the net current into the node there. With sid and sfl,
+the PSP model's thermal and 1 Hz flicker current noise saved along the transient, an edge gets the
+variance sigma^2 = (integral of sid / 2) / I^2 and the flicker coefficient K = (integral of
+sqrt(sfl))^2 / I^2. The white part is sampled once a reference period, so it spreads over the
+Nyquist band as 2 sigma^2 / fref. The tap buffer's own edge on ckd is not counted.
+
+The reference is a clean 50 MHz crystal oscillator of assumed figures (-130, -145, -152 and
+-155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz, flat beyond). No datasheet stands behind them,
+and they can be changed in one place in the bench.
+
+The integral sigma_t = sqrt(integral of S df) / (2 pi f0) runs by the trapezoid rule in ln f, on 100
+points a decade from 10 kHz to 25 MHz. The tests check it against closed forms for a flat and a 1/f^2
+spectrum, and against 2000 points a decade on a loop-shaped spectrum (within 0.1%). The spectra
+start at 1 kHz for the plot.
+
+These assumptions stand behind the figure:
+
+- The sampled loop's transfer is taken at each offset, and ring noise folded in from above fref/2 is
+  left out.
+- Only stage 1 is kicked, and the other four stages are taken to have the same ISF a fifth of a
+  period apart, with the same noise.
+- A series device in a PFD or divider stack is counted in full, which overstates it.
+
+| Figure | Meaning |
+|---|---|
+| `rj_ps` | integrated random jitter, every source added in power |
+| `rj_<source>_ps`, `share_<source>_pct` | each source alone, and its share of the total power |
+| `band`, `k`, `rt`, `codes` | the codes that the logic left at N = 12 (`codes` = 100 band + 10 k + rt) |
+| `f0_mhz`, `vctrl_v` | the ring's frequency as simulated and its control voltage; `vctrl_model_v` is the model's lock level |
+| `kvco_mhz_per_v`, `icp_ua`, `r_kohm`, `bw_mhz`, `pm_deg` | the loop at those codes |
+| `pn_1mhz_dbc`, `ring_free_1mhz_dbc` | L(1 MHz) at the output, and of the free-running ring |
+| `pfd_edge_fs`, `divider_edge_fs` | rms timing noise of one reference cycle's edges, white part, summed over the nodes of the paths |
+| `pump_on_pa_rthz` | the pump's current noise at 1 MHz with both switches on |
+| `filter_over_4ktr` | the filter's noise at vctrl at 1 kHz over 4kTR (C1 / (C1 + C2))^2 |
+| `isf_*`, `line_check_*`, `dfdv_*`, `l_*_1mhz_dbc`, `share_*_1mhz_pct` | the ring's own figures (`benches/ring_noise.py`) |
+| `cpu_s`, `wall_s` | the bench's CPU time (its own and its ngspice runs') and wall time |
+
+The bench writes `phase_noise.csv` (offset, each source and the total at the output, and the
+free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`
+draws `doc/phase_noise.png` from them.
+
+At tt on the cells of commit 345ebf1 (`signoff sim signoff/illoc.toml jitter --corner tt`, the
+extracted ring), the estimate is 26.4 ps against the 12 ps limit:
+
+| Source | rj (ps) | Share (%) |
+|---|---|---|
+| line_aa | 19.75 | 56.1 |
+| line_b | 11.88 | 20.3 |
+| line_a | 7.67 | 8.5 |
+| ring_flicker | 7.40 | 7.9 |
+| ring_thermal | 6.90 | 6.8 |
+| resistor | 1.60 | 0.37 |
+| pump | 0.76 | 0.08 |
+| reference | 0.15 | 0.003 |
+| divider | 0.11 | 0.002 |
+| pfd | 0.07 | 0.001 |
+| total | 26.38 | |
+
+The bias lines' devices (xdpf, xdpb and xdna the largest) set it, as doc/notes/jitter-bias-lines.md
+explains. The bench took 15.6 minutes and 16.3 CPU minutes, held to two cores.

@@ -15,6 +15,7 @@ the design values and never on a corner's fits.
 | `model/network.py` | the exact solution of the R-C1-C2 filter under a constant current |
 | `model/timedomain.py` | `Loop`, the cycle-by-cycle loop |
 | `model/trim.py` | the trim table generator, `read` and `apply` for the benches |
+| `model/noise.py` | each noise source's transfer to the output phase, the pump's reset window, the integral to rms jitter, noise tables |
 
 ## Parameter set
 
