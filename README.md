@@ -97,7 +97,7 @@ Supply pushing meets its stretch row at every corner.
 
 The random jitter misses its row. The jitter bench estimates 26.4 ps rms at tt from ISF and .noise
 through the model's loop, of which the ring's three bias lines give 24.3 ps, the ring's own devices
-10.1 ps and the loop's own sources 1.8 ps (commit 345ebf1, extracted ring; doc/notes/jitter-bias-lines.md).
+10.1 ps and the loop's own sources 1.8 ps (commit e234b41, extracted ring; doc/notes/jitter-bias-lines.md).
 `doc/phase_noise.png` shows the output phase noise by source, from the same run
 (tools/plot_phase_noise.py).
 

@@ -163,7 +163,7 @@ The bench writes `phase_noise.csv` (offset, each source and the total at the out
 free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`
 draws `doc/phase_noise.png` from them.
 
-At tt on the cells of commit 345ebf1 (`signoff sim signoff/illoc.toml jitter --corner tt`, the
+At tt on the cells of commit e234b41 (`signoff sim signoff/illoc.toml jitter --corner tt`, the
 extracted ring), the estimate is 26.4 ps against the 12 ps limit:
 
 | Source | rj (ps) | Share (%) |
@@ -181,4 +181,4 @@ extracted ring), the estimate is 26.4 ps against the 12 ps limit:
 | total | 26.38 | |
 
 The bias lines' devices (xdpf, xdpb and xdna the largest) set it, as doc/notes/jitter-bias-lines.md
-explains. The bench took 15.6 minutes and 16.3 CPU minutes, held to two cores.
+explains. The bench took 8.1 minutes and 15.5 CPU minutes, held to two cores.

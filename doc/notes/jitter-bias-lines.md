@@ -1,7 +1,7 @@
 # Random jitter: the ring's bias lines miss the limit by twice
 
 **Failure.** The jitter bench estimates 26.4 ps rms at tt from 10 kHz to 25 MHz, against the
-specification's 12 ps (`signoff sim signoff/illoc.toml jitter --corner tt` on the cells of 345ebf1,
+specification's 12 ps (`signoff sim signoff/illoc.toml jitter --corner tt` on the cells of e234b41,
 the extracted ring in band 1 at 600.06 MHz, k = 2, rt = 2, loop bandwidth 2.12 MHz). The figure is
 an estimate from ISF and .noise. The three bias lines of `illoc_ring_bias` give 24.3 ps of it
 together, and the ring's own devices 10.1 ps. Every loop-side source together gives 1.8 ps.
