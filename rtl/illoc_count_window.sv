@@ -38,8 +38,10 @@ module illoc_count_window #(
             if (!run) begin
                 phase <= READY;
             end else if (start) begin
+                // One cycle past settle_cycles, because fb_count is registered a cycle after its
+                // sample. The edges counted then start settle_cycles after the new code.
                 phase <= SETTLE;
-                timer <= settle_cycles - 1'b1;
+                timer <= settle_cycles;
             end else begin
                 case (phase)
                     SETTLE:

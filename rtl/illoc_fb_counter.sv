@@ -40,7 +40,7 @@ module illoc_fb_counter (
     end
 
     // Sampled on the falling edge because in lock fb edges sit next to the reference's rising
-    // edges. The rising-edge logic then reads a value settled half a period earlier.
+    // edges.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
@@ -51,6 +51,11 @@ module illoc_fb_counter (
         end
     end
 
-    assign count = gray_to_binary(gray_sync);
+    // Only the conversion gets the half period. Everything that reads the count starts from this
+    // rising-edge register and has a whole period.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) count <= '0;
+        else        count <= gray_to_binary(gray_sync);
+    end
 
 endmodule

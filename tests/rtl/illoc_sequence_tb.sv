@@ -487,8 +487,9 @@ module illoc_sequence_tb;
         rezeroed = cycle;
         wait_state(LOCKED, 300, waited);
         $display("  locked %0d cycles after the slip", cycle - rezeroed);
-        check(cycle - rezeroed >= 131 && cycle - rezeroed <= 132,
-              $sformatf("lock %0d cycles after the slip, expected 128 plus the crossing's delay", cycle - rezeroed));
+        check(cycle - rezeroed >= 133 && cycle - rezeroed <= 134,
+              $sformatf("lock %0d cycles after the slip, expected 128 plus the crossing's delay and its two registers",
+                        cycle - rezeroed));
 
         // A slip of -1 since lock keeps it, and a second -1 loses it
         bus_write(4'd0, 8'h01);
