@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout
+.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout flow
 all: loop
 
 venv: .venv/bin/python
@@ -53,6 +53,14 @@ layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/illoc_ring.py \
 	    -rd gds=build/layout/illoc_ring.gds -rd png=doc/layout.png
+
+# The logic through ORFS on ihp-sg13g2, into build/flow (the flow bench runs it too), and
+# doc/flow.png from the flow's routing image
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/illoc_ctrl/base
+flow: venv
+	flow/run.sh
+	$(PY) tools/plot_flow.py $(FLOW_REPORTS)/final_routing.webp.png doc/flow.png \
+	    "illoc_ctrl routed by ORFS on ihp-sg13g2 (make flow: flow/run.sh, then tools/plot_flow.py)"
 
 # Every configuration in signoff/ at once, each log printed whole when its run ends
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,0 +1,47 @@
+# illoc_ctrl constraints for the flow and the flow bench
+current_design illoc_ctrl
+
+# clk_ref must stay the first period in this file: ORFS hands it to abc.
+set clk_period 20.0
+set fb_period 5.0
+set io_budget 4.0
+
+# Clocks
+# fb runs fastest during calibration, at N = 8 with the ring near its top. The extracted ring
+# tops out near 1257 MHz at ff, so fb reaches about 157 MHz; 200 MHz leaves 27% over that.
+create_clock -name clk_ref -period $clk_period [get_ports clk_ref]
+create_clock -name fb -period $fb_period [get_ports fb]
+set_clock_uncertainty -setup 0.1 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+if { [info exists ::clock_tree_built] && $::clock_tree_built } {
+  set_propagated_clock [all_clocks]
+}
+
+# Derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Crossings
+# The two clocks are asynchronous. The Gray count must reach the first sampling flop within one
+# fb period, so that a sample is never more than one count from a value the counter held.
+set_max_delay -ignore_clock_latency -from [get_clocks fb] -to [get_clocks clk_ref] $fb_period
+set_false_path -hold -from [get_clocks fb] -to [get_clocks clk_ref]
+# rst_n enters the fb domain only at its reset synchroniser, which releases on fb's own edges,
+# so the path needs a bound and nothing tighter: one fb period past the port's budget.
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks fb] [expr {$io_budget + $fb_period}]
+set_false_path -hold -from [get_ports rst_n] -to [get_clocks fb]
+
+# Ports
+# Budgets count from the mean clock arrival at the registers once the tree is built.
+source /opt/signoff/sdc.tcl
+set inputs [get_ports {rst_n addr[*] wdata[*] we}]
+set outputs [all_outputs]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk_ref fb}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+set_load 0.01 $outputs
+set outside [at_mean_arrival clk_ref]
+set_input_delay {*}$outside -max $io_budget $inputs
+set_input_delay {*}$outside -min 0.0 $inputs
+set_output_delay {*}$outside -max $io_budget $outputs
+set_output_delay {*}$outside -min 0.0 $outputs
