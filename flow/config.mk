@@ -25,6 +25,10 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(ILLOC_ROOT)/flow/make_tracks.tcl
 
+# Pins on the top and bottom edges only. The Metal1 rails run out to the left and right edges,
+# and a pin placed next to one there cost the router a dozen extra passes to clear.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # Clock tree: the Liberty's fanout limit of 8 holds on the tree as well
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
