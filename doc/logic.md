@@ -20,18 +20,21 @@ at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default 
 |---|---|---|---|
 | IDLE | 0 | Power-down with the reset codes (pd = 1, cal = 1, band 1, k = 2, rt = 1, cs = 4, s = 0). Held here while `enable` is 0 | 1 |
 | START | 1 | pd = 0. The bias starts and the buffer settles C1 and C2 at 0.5 vdd | 128 |
-| BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose count is nearest the target is kept | 4 x 30 |
-| LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 50 a tap |
-| GAIN | 4 | 256-cycle counts at the lower tap j and at j + 1 after 16 cycles of settling each. dc is their difference | 2 x 274 |
+| BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose count is nearest the target is kept | 4 x 31 |
+| LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 51 a tap |
+| GAIN | 4 | 256-cycle counts at the lower tap j and at j + 1 after 16 cycles of settling each. dc is their difference | 2 x 275 |
 | TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
 | ACQUIRE | 6 | s = S, cal = 0, cs = j. The loop pulls in from the lower tap's level and the lock detector is armed | up to 500 |
 | LOCKED | 7 | lock = 1, cal_done = 1 | |
 | UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
 | FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
 
-Every measurement costs two cycles beyond its settle and count windows, because the sequencer
-registers each new tap and band before the window starts timing. The settle therefore starts on
-the same edge as the analog block sees the new code.
+Every measurement costs three cycles beyond its settle and count windows. The sequencer
+registers each new tap and band before the window starts timing, so the settle starts on the same
+edge as the analog block sees the new code. The settle then runs one cycle past its parameter,
+because the fb count reaches the rising-edge logic a cycle after it was sampled (see below). The
+first sample of a count is taken settle - 1.5 cycles after the new code, 2.5 cycles in the band
+search.
 
 The target is fixed when the band search starts, from the S then held in the divide register. A
 window of W reference cycles at N = 8 + S expects W N / 8 fb edges, since the ring runs at N x 50
@@ -64,9 +67,10 @@ domain and keeps a registered Gray copy, so only one bit changes per fb edge. It
 `rst_n` through two flops clocked by fb, which release it cleanly on an fb edge. The Gray value
 crosses through two flops clocked on the falling edge of `clk_ref`. In lock the fb edges sit next
 to the reference's rising edges, so sampling half a period away keeps the first flop clear of
-them. The rising-edge logic converts the sample to binary and takes every count as a difference
-of two samples, modulo 4096. The crossing adds a latency of about 1.5 cycles, which is the same
-at both ends of a window and cancels.
+them. The next rising edge registers the sample's binary value as `count`. Only the
+Gray-to-binary conversion has the half period, and everything that reads the count has a whole
+one. Every count is a difference of two such values, modulo 4096. The crossing and the register
+add about 2.5 cycles of latency, which is the same at both ends of a window and cancels.
 
 ## Lock and loss of lock
 
@@ -74,6 +78,11 @@ The lock detector keeps `phase = fb count - reference count` and, from the momen
 the slip as the change of that phase. In ACQUIRE it counts consecutive cycles with a slip within
 +-1. A slip beyond that re-zeros the slip and restarts the count, and 128 consecutive good cycles
 give lock. The sequencer fails if lock has not come 500 cycles after the loop was closed.
+
+The slip is a register, so each decision comes a cycle after the phase it was made on. A re-zero
+therefore takes its new origin from that phase (`last_phase`), not from the current one, and the
+detector decides exactly as an unregistered slip would, one cycle later. With the count's own
+register, lock comes 133 cycles after the last slip in the sequence testbench.
 
 Once locked, the slip is measured again from the moment of lock. When it reaches +-2 we have lost
 lock, so `lock` falls and the sticky `lol` bit is set for software. With `relock` set, the sequencer
@@ -159,15 +168,17 @@ neither is there. The self-checks below use their own table, `tests/rtl/illoc_tr
 
 ## Checks
 
-The figures below come from runs on this machine with a 10-bin stand-in trim table (the one in
-`tests/rtl/`), before the generated table existed.
+The figures below come from runs on this machine on the logic of commit a5b956c. Lint and
+synthesis read the generated trim table in `rtl/`, and the trim and sequence testbenches their own
+10-bin table in `tests/rtl/`.
 
 | Check | Command | Result |
 |---|---|---|
-| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 277 flops, 1664 generic cells |
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 313 flops, 2175 generic cells |
 | Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
-| Sequence | see below | 14 cases pass |
+| Sequence | see below | 14 cases, 12 pass and 2 miss (band move, band gap) |
+| Logic bench | `signoff sim signoff/illoc.toml logic` | 27 cases around the model, none fails |
 
 The two self-checks are plain Icarus testbenches:
 
@@ -187,9 +198,95 @@ loop, not from the transistor loop or the model:
 
 | Case | Band, tap | dc | Lock after reset |
 |---|---|---|---|
-| Nominal, N = 12 | 2, 3 | 63 | 1069 cycles (21.4 us) |
-| Band move, N = 12 | 2, 2 | 39 | 1210 cycles (24.2 us) |
-| Top band, N = 12 | 3, 5 | 50 | 1083 cycles (21.7 us) |
+| Nominal, N = 12 | 2, 3 | 62 | 1078 cycles (21.6 us) |
+| Band move, N = 12 | 1, 6 (expected 2, 2) | 2 | none, FAILED after 1754 cycles |
+| Top band, N = 12 | 3, 5 | 49 | 1089 cycles (21.8 us) |
+
+The band-move case and the band gap met from below give band 1 a top tap of 590 MHz, 1.7% under
+the target. That is less than one count of the 32-cycle locate window (2.1%), and the window
+happens to hold 48 edges there, which meets the target of 48. The search then brackets taps 5 and
+6 in band 1, finds no gain between them and fails, where the cases expect a move to band 2. The
+two cases are kept and listed as misses; the note "Logic: two sequence cases hang on one count of
+the locate window" gives the counts and the two ways out. The logic bench's adjacent_band case,
+whose band ends 3% short, moves as it should.
+
+Registering the count and the slip made calibration a few cycles longer. The model bench at tt
+(`signoff sim signoff/illoc.toml model --corner tt`) locks in 19.70, 19.70, 20.82, 19.78 and
+19.78 us at N = 8 to 12, each 0.14 to 0.16 us later than the same bench on the logic before the
+change. The codes, the bandwidth (2.07 to 2.29 MHz) and the phase margin did not move.
+
+## Layout flow
+
+The logic goes through ORFS on ihp-sg13g2 with `flow/config.mk` and `flow/illoc_ctrl.sdc`.
+`flow/run.sh` (or `make flow`) runs it into `build/flow`, and the bench `flow` runs the same
+script and then times the routed design. Yosys reads the SystemVerilog through `read_slang`, with
+`rtl/` on the include path for the trim table. The seeds are fixed (`OR_SEED = 1`), so two runs
+give the same layout.
+
+The SDC has two clocks, asynchronous to each other:
+
+| Clock | Port | Period | Why |
+|---|---|---|---|
+| clk_ref | clk_ref | 20 ns | The 50 MHz reference |
+| fb | fb | 5 ns | fb is fastest during calibration, at N = 8 with the ring near its top. The extracted ring tops out near 1257 MHz at ff, so fb reaches about 157 MHz, and 200 MHz leaves 27% over that |
+
+The Gray count crosses from fb into clk_ref under a `set_max_delay -ignore_clock_latency` of one fb
+period and no hold check, so that a sample is never more than one count from a value the counter
+held. rst_n reaches the fb domain only at its two-flop reset synchroniser and gets a bound of the
+input budget plus one fb period. Inputs and outputs have 4 ns budgets (min 0) that count from the
+mean clock arrival at the registers (`at_mean_arrival` from the sign-off tool's `sdc.tcl`), inputs
+are driven by sg13g2_buf_4 and outputs load 10 fF. The clock uncertainty is 0.1 ns for setup and
+0.05 ns for hold.
+
+The flow repairs the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together with a
+5% derate, early and late, and a hold margin of 0.1 ns. The ORFS settings that ihp-sg13g2 needs
+are in the configuration: tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, a global
+routing adjustment of 0.3, clock tree clusters of 8 sinks at most and buffers 100 um apart, fill
+without decaps, and the timing repair moved after the clock tree (`flow/post_cts.tcl`, which reads
+the SDC again with the tree built). The pins go on the top and bottom edges only. The Metal1 rails
+run out to the left and right edges, and with clk_ref and fb placed beside two rail ends there the
+detailed router needed 17 passes instead of 5. Note that the flow's `4_cts_final.rpt` is written
+before the post-tree repair, so its hold figures are not the ones the layout ends with. The
+Liberty files come from the kit (`libs.ref/sg13g2_stdcell/lib`, revision 0.1.4), not from the
+flow's platform folder, which holds revision 0.1.3 of the same cells.
+
+The bench runs OpenSTA (`flow/sta.tcl`) on `6_final.v` and `6_final.spef`, once with the slow and
+once with the fast Liberty, each in its own session, with the SDC and the 5% derate. It prints the
+worse of the two corners' setup and hold slack, and as violations the detailed router's last DRC
+count (which must match its report) plus the antenna check's net and pin violations. It fails on
+a missing report, on any line it cannot read, on a check_setup or slew, capacitance and fanout
+report that is not empty, and on a loaded net without parasitics.
+
+Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) at commit 1cc99cd, routed layout
+with extracted parasitics:
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Worst setup slack (ns) | 2.164 | 3.753 | setup_slack: 2.164, at least 0 |
+| Worst hold slack (ns) | 0.322 | 0.103 | hold_slack: 0.103, at least 0 |
+| Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
+
+The worst setup path at both corners is the fb counter's carry into the Gray register at 200 MHz.
+In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.72 ns at slow),
+and the worst hold paths are the output registers into their ports. The routed block holds 2732
+instances (40927 um2 of cells, 43% of the core). The flow took 492 s of wall time and 762 s of CPU
+time (user plus system) with two cores, 356 s of it in detailed routing. The bench as a whole took
+8.2 minutes. It ran with HOME empty and TMPDIR=/tmp, as CI may, and a second run gave the same
+layout.
+
+The same flow and timing on the logic before the count and the slip were registered (commit
+8aa3693, run with `VERILOG_FILES` pointed at a copy of its `rtl/`) met timing too, but its worst
+setup path at slow was the half period from `gray_sync[11]` through the slip, its magnitude and
+the compare into `tap[2]`, with 0.99 ns of slack against 6.72 ns for the same start point now. In
+that logic's synthesised netlist, timed at slow with ideal clocks and the derate, the worst path
+from `gray_sync` (into `phase_origin`) had 3.38 ns, so wires and the clock tree took most of the
+margin. It did not fail
+here, as the review expected, but it was the one path of the block without room.
+
+![illoc_ctrl routed](flow.png)
+
+`doc/flow.png` is the flow's own routing image from the run above, with its caption added by
+`tools/plot_flow.py`. `make flow` runs the flow and draws it again.
 
 ## Simulation notes
 
