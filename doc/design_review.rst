@@ -125,6 +125,12 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - The model's block fits run bias, pump and filter with cal = 1 from start-up and through tap steps at each corner.
      - model block fits (cal forcing after pd and after a tap step); pump bench ``cal_settle_ns``
      - Met. The fits take vcal, its settling after pd and after a tap step from transistor runs at each corner. C1 and C2 settle to 1 mV in 186, 264 and 130 ns at tt, ss and ff against 320 ns (run A), and in 338 ns at ss, -40 C (run B, ``crossing_cp_cal_settle``).
+   * - TR-3
+     - ``gray_sync``, taken on clk_ref's falling edge, fed the Gray-to-binary conversion, the slip, its magnitude, the compare and the state registers in half a reference period.
+     - high
+     - The binary count and the slip are registered on the rising edge. The count windows settle one cycle longer, and a re-zero takes the phase its slip was measured on. In the SDC fb is its own clock at 200 MHz, asynchronous to clk_ref, with the Gray bits bounded by one fb period.
+     - flow bench, worst paths at the slow Liberty; logic bench; model bench at tt
+     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. Two sequence-testbench cases miss on one count of the locate window (``logic_sequence_band_cases``).
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
@@ -138,5 +144,7 @@ Runs named above:
 - Run A: ``signoff run signoff/illoc.toml`` in ``.ci/run`` on a clean clone of commit bdf54eb, every block schematic.
 - Run C: ``signoff run`` on ``signoff/illoc.toml`` and ``signoff/illoc_ring.toml`` in ``.ci/run`` on a clean
   clone of commit b39b0ee, the ring core extracted from its layout.
+- Run TR-3: ``signoff sim signoff/illoc.toml flow`` and ``signoff sim signoff/illoc.toml logic`` in the
+  flow branch's work tree at commit 1cc99cd.
 - Run B: ``make crossings`` (bias, osc, div on the cells of commit e261131) and the pump bench at
   the four crossings on the cells of commit 2c77b22 (``doc/notes/corner-crossings.md``).
