@@ -7,3 +7,7 @@ the run that made it.
 
 `params_synthetic.json` and the two `params_fault_*.json` sets were written for the model's
 pytest cases: straight tuning curves and design values, and two sets that the loader must refuse.
+
+The `flow_*` files are short hand-written inputs for the flow bench's parsing tests, in the form
+of OpenSTA's result line from `flow/sta.tcl`, the detailed router's log lines and its DRC report.
+Some are garbled or inconsistent on purpose, and the tests expect those to fail.
