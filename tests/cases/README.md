@@ -11,3 +11,7 @@ pytest cases: straight tuning curves and design values, and two sets that the lo
 `noise_rc.txt` is the noise table that ngspice writes for 10 kOhm into 1 pF at 27 C, from the deck
 `noise_rc.sp` beside it (`ngspice -b noise_rc.sp` in this folder). The noise arithmetic's tests
 read it: its low-frequency density is sqrt(4kTR) and its whole spectrum integrates to kT/C.
+
+The `flow_*` files are short hand-written inputs for the flow bench's parsing tests, in the form
+of OpenSTA's result line from `flow/sta.tcl`, the detailed router's log lines and its DRC report.
+Some are garbled or inconsistent on purpose, and the tests expect those to fail.
