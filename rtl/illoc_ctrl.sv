@@ -138,6 +138,8 @@ module illoc_ctrl #(
     logic                   band_closer;
     logic                   target_above;
     logic                   target_reached;
+    logic                   target_passed;
+    logic                   band_beyond;
     logic                   trim_dead;
     logic [2:0]             trim_k;
     logic [1:0]             trim_rt;
@@ -204,6 +206,13 @@ module illoc_ctrl #(
     assign target_above   = {1'b0, band_count[cal_band], 3'b000} < band_target;
     assign target_reached = locate_up ? window_scaled >= locate_target
                                       : window_scaled <= locate_target;
+
+    // A count within one of the target cannot tell the outer tap from one just short of it, so
+    // the outer tap brackets the target only a whole count past it while a band remains beyond.
+    assign target_passed = locate_up ? window_scaled >= locate_target + 16'd8
+                                     : window_scaled + 16'd8 <= locate_target;
+    assign band_beyond   = locate_up ? cal_band != 2'd3 && !moved_down
+                                     : cal_band != 2'd0 && !moved_up;
 
     // Trim lookup
     illoc_trim trim (
@@ -386,24 +395,20 @@ module illoc_ctrl #(
                                     end
                                 end
 
+                            // Bands are only ever left one way, so a search cannot swing
+                            // between two neighbours.
                             OUTER:
                                 if (window_done) begin
-                                    if (target_reached) begin
+                                    if (target_passed || (target_reached && !band_beyond)) begin
                                         state        <= GAIN;
                                         low_tap      <= locate_up ? 3'd5 : 3'd2;
                                         tap          <= locate_up ? 3'd5 : 3'd2;
                                         gain_high    <= 1'b0;
                                         window_start <= 1'b1;
-
-                                    // Bands are only ever left one way, so a search
-                                    // cannot swing between two neighbours.
-                                    end else if (locate_up && cal_band != 2'd3 && !moved_down) begin
-                                        cal_band    <= cal_band + 2'd1;
-                                        moved_up    <= 1'b1;
-                                        locate_step <= DECIDE;
-                                    end else if (!locate_up && cal_band != 2'd0 && !moved_up) begin
-                                        cal_band    <= cal_band - 2'd1;
-                                        moved_down  <= 1'b1;
+                                    end else if (band_beyond) begin
+                                        cal_band    <= locate_up ? cal_band + 2'd1 : cal_band - 2'd1;
+                                        moved_up    <= moved_up || locate_up;
+                                        moved_down  <= moved_down || !locate_up;
                                         locate_step <= DECIDE;
                                     end else begin
                                         state <= FAILED;

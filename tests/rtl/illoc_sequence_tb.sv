@@ -456,6 +456,35 @@ module illoc_sequence_tb;
         check(dut.cal_band == 2'd1, $sformatf("failed in band %0d, expected 1", dut.cal_band));
     endtask
 
+    task automatic case_outer_tap_margin();
+        int waited;
+        $display("case: an outer tap within one count of the target");
+
+        // Band 2's tap 2 runs 0.8% over the target and reads 48 or 49 against 48, which does not
+        // place the target above it, so the search moves down to band 1.
+        linear_curves(400, 540, 620, 950, 1.2);
+        tap_mhz[1][4] = 540; tap_mhz[1][5] = 580; tap_mhz[1][6] = 640;
+        tap_mhz[2][2] = 605; tap_mhz[2][3] = 625; tap_mhz[2][4] = 620;
+        reset_dut();
+        wait_state(LOCATE, 400, waited);
+        #1 check(dut.cal_band == 2'd2, $sformatf("band search took band %0d, expected 2", dut.cal_band));
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == 2'd1, $sformatf("band %0d, expected 1", band));
+        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
+        expect_dc(tap_mhz[1][5], tap_mhz[1][6]);
+        expect_trim(12);
+
+        // With no band above, a top tap exactly on the target still brackets it
+        linear_curves(150, 250, 350, 510, 1.2);
+        tap_mhz[3][5] = 560; tap_mhz[3][6] = 600;
+        reset_dut();
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        check(band == 2'd3, $sformatf("band %0d, expected 3", band));
+        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
+        expect_dc(tap_mhz[3][5], tap_mhz[3][6]);
+    endtask
+
     task automatic case_top_band();
         int waited;
         $display("case: a slow ring, top band, target between the middle and outer taps above");
@@ -528,6 +557,7 @@ module illoc_sequence_tb;
         case_band_move();
         case_band_gap();
         case_top_band();
+        case_outer_tap_margin();
         case_lock_count();
         case_no_band();
         case_dead_ring();
