@@ -207,8 +207,9 @@ module illoc_ctrl #(
     assign target_reached = locate_up ? window_scaled >= locate_target
                                       : window_scaled <= locate_target;
 
-    // A count within one of the target cannot tell the outer tap from one just short of it, so
-    // the outer tap brackets the target only a whole count past it while a band remains beyond.
+    // A count within one of the target cannot tell a tap on it from one just short of it, so a
+    // tap brackets the target only a whole count past it. The outer tap of the last band the
+    // search may use is the exception, where reaching the target is enough.
     assign target_passed = locate_up ? window_scaled >= locate_target + 16'd8
                                      : window_scaled + 16'd8 <= locate_target;
     assign band_beyond   = locate_up ? cal_band != 2'd3 && !moved_down
@@ -382,7 +383,7 @@ module illoc_ctrl #(
 
                             MIDDLE:
                                 if (window_done) begin
-                                    if (target_reached) begin
+                                    if (target_passed) begin
                                         state        <= GAIN;
                                         low_tap      <= locate_up ? 3'd4 : 3'd3;
                                         tap          <= locate_up ? 3'd4 : 3'd3;

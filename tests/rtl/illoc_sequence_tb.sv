@@ -456,9 +456,9 @@ module illoc_sequence_tb;
         check(dut.cal_band == 2'd1, $sformatf("failed in band %0d, expected 1", dut.cal_band));
     endtask
 
-    task automatic case_outer_tap_margin();
+    task automatic case_count_margin();
         int waited;
-        $display("case: an outer tap within one count of the target");
+        $display("case: taps within one count of the target");
 
         // Band 2's tap 2 runs 0.8% over the target and reads 48 or 49 against 48, which does not
         // place the target above it, so the search moves down to band 1.
@@ -474,6 +474,18 @@ module illoc_sequence_tb;
         check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
         expect_dc(tap_mhz[1][5], tap_mhz[1][6]);
         expect_trim(12);
+
+        // Band 1 flattens out within one count under the target from tap 5 on, so neither tap 5
+        // nor tap 6 brackets it and band 2 is taken.
+        linear_curves(400, 580, 700, 950, 1.2);
+        tap_mhz[1][4] = 580; tap_mhz[1][5] = 597; tap_mhz[1][6] = 599;
+        tap_mhz[2][2] = 560; tap_mhz[2][3] = 620; tap_mhz[2][4] = 700;
+        reset_dut();
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == 2'd2, $sformatf("band %0d, expected 2", band));
+        check(cs == 3'd2, $sformatf("cs %0d, expected 2", cs));
+        expect_dc(tap_mhz[2][2], tap_mhz[2][3]);
 
         // With no band above, a top tap exactly on the target still brackets it
         linear_curves(150, 250, 350, 510, 1.2);
@@ -557,7 +569,7 @@ module illoc_sequence_tb;
         case_band_move();
         case_band_gap();
         case_top_band();
-        case_outer_tap_margin();
+        case_count_margin();
         case_lock_count();
         case_no_band();
         case_dead_ring();
