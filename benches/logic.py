@@ -84,6 +84,15 @@ def cases():
                   f"two losses gave {len(r['trace']['lock_down'])} drops, lock {r['lock']}, lol {r['lol']}, "
                   f"cal_fail {r['cal_fail']}"))
 
+    # band 1 rises from 5% under the target at mid-window to 0.7% under it at tap 6 and barely
+    # more beyond, so tap 6 reads 48 against 48 without holding the target, which band 2 does
+    rise = [(v / tt.vdd - 0.5) / 0.25 for v in tt.vco_vctrl]
+    top = [target * (0.95 + 0.043 * min(x, 1.0) + 0.005 * max(x - 1.0, 0.0)) if x >= 0 else f
+           for x, f in zip(rise, tt.vco_freq[1])]
+    found.append((base("top_within_count", "tt", edits={"band_curve": {"1": top}}, stop_at_lock=True),
+                  lambda r: locked_well(r, "tt", 12) or (None if r["final"]["band"] == 2 else
+                                                          f"locked in band {r['final']['band']}, expected 2")))
+
     # steeper above the lock level: a gain taken over the outer taps would be twice the local one
     steep = [f * (1 + 2.0 * max(0.0, v / tt.vdd - 0.55)) for v, f in zip(tt.vco_vctrl, tt.vco_freq[1])]
     found.append((base("bent_curve", "tt", edits={"band_curve": {"1": steep}}, stop_at_lock=True),
