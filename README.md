@@ -48,7 +48,7 @@ model, fed by block fits from transistor runs at the same corner. Corners: tt 1.
 | Model against the transistor loop on a 300 ps step (%) | at most 20 | 13.3 | 8.9 | 6.1 | loop and model |
 | Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 48.6-51.6 | 48.6-52.2 | 49.2-51.8 | duty, extracted ring |
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 1.12 | 1.37 | 0.60 | supply, extracted ring |
-| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 27 | | | logic, model and Icarus |
+| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 28 | | | logic, model and Icarus (run of f3334e6 below) |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12 (tt) | 26.4 (unmet) | | | jitter, model estimate from ISF and .noise, extracted ring |
 | Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.164 / 0.103 | | | flow, routed layout (run of 1cc99cd below) |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout (run of 1cc99cd below) |
@@ -130,6 +130,11 @@ layout with its parasitics gives a worst setup slack of 2.164 ns (slow Liberty, 
 wall time and 762 s of CPU time with two cores. `doc/flow.png` is its routing picture. With the
 registered count, the model bench at tt locks 0.14 to 0.16 us later at each N (19.70 to 20.82 us)
 and its other figures are unchanged.
+
+The logic bench's row comes from a later run of that bench alone (`signoff sim signoff/illoc.toml
+logic` at commit f3334e6), after the locate step was given a margin of one count. Its new case,
+a band that tops out within one count under the target, locks in the next band, and the other
+cases give the same codes and lock times as before.
 
 ## Commands
 

@@ -44,7 +44,7 @@ so every comparison is exact in integers. Ties in the band search go to the lowe
 As an example, take the sequence testbench's nominal case, a behavioural ring at N = 12 (target
 600 MHz). The 24-cycle target is 36. Band 2 counts 39 at cs = 4, so the target lies below and we
 count at tap 3 against the 32-cycle target of 48. Tap 3 gives 44, so taps 3 and 4 bracket the
-target and j = 3. If tap 3 had still given more than 48, we would have counted at tap 2 as well.
+target and j = 3. Had tap 3 given 48 or more, we would have counted at tap 2 as well.
 The gain step then counts 256 cycles at taps 3 and 4 (about 354 and 416 edges), so dc is about 62.
 
 The trim takes bin i, the highest bin with 32 dc >= TRIM_EDGE[i] x N, which is the table's rule
@@ -52,18 +52,34 @@ x = dc x 8 / N >= TRIM_EDGE[i] / 4 without a division. A dc below the first edge
 does not respond to vctrl, and calibration fails.
 
 `doc/lock.png` shows the whole sequence from reset at tt, N = 12, with the logic in Icarus around
-the loop model on the committed tt parameter set (`make lock-plot`). The bias and forcing end at
-2.58 us, the band search at 4.98 us, locate at 6.00 us and the gain count at 16.96 us. The loop
-then closes in band 1 with k = 2 and rt = 2, and lock rises at 19.62 us.
+the loop model on the committed tt parameter set (`make lock-plot`, run on the logic of commit
+b739bc8). The bias and forcing end at 2.58 us, the band search at 5.06 us, locate at 6.10 us and
+the gain count at 17.10 us. The loop then closes in band 1 with k = 2 and rt = 2, and lock rises
+at 19.78 us.
 
 ## Band moves
 
 The band nearest at 0.5 vdd does not always reach the target within the taps, because the curves
-bend. When the outer tap still falls short (or still overshoots, searching down), the sequencer
-moves to the adjacent band on that side and locates again, starting from that band's cs = 4
-count of the band search. Moves only ever go one way. A band that has been left is never
-revisited, so a target in a gap between two bands ends in FAILED instead of swinging between
-them. The search also fails when it would have to move past band 0 or band 3.
+bend. When the outer tap does not pass the target (as below), the sequencer moves to the adjacent
+band on that side and locates again, starting from that band's cs = 4 count of the band search.
+Moves only ever go one way. A band that has been left is never revisited, so a target in a gap
+between two bands ends in FAILED instead of swinging between them. The search also fails when it
+would have to move past band 0 or band 3.
+
+A tap brackets the target only when its count passes the target by a whole count. At N = 12 the
+32-cycle target is 48, so a tap needs 49 or more searching up, and 47 or less searching down. One
+count of the locate window is 2.1% of the ring's frequency, and a count equal to the target can
+come from a tap up to that much short of it. At the middle tap such a count sends the search on to
+the outer tap, and at the outer tap it moves the search to the adjacent band, as a short count
+does. The exception is the outer tap of the last band the search may use, which is band 3
+searching up, band 0 searching down, or a band entered by a move from the other side. There a
+count that reaches the target is enough, because no band is left to try.
+
+For example, a band 1 whose tap 6 runs at 590 MHz, 1.7% under 600 MHz, expects 47.2 edges in the
+window and can count 48. Without the margin, taps 5 and 6 would be taken as the bracket, their gain
+count would give dc = 2, below the trim table, and calibration would fail although band 2 holds
+the target. With it, the search moves to band 2. The margin costs one locate window (1.02 us)
+when the middle tap lands within a count of the target, and a band move adds up to two more.
 
 ## Counting fb edges across the clock boundary
 
@@ -173,17 +189,17 @@ neither is there. The self-checks below use their own table, `tests/rtl/illoc_tr
 
 ## Checks
 
-The figures below come from runs on this machine on the logic of commit a5b956c. Lint and
+The figures below come from runs on this machine on the logic of commit b739bc8. Lint and
 synthesis read the generated trim table in `rtl/`, and the trim and sequence testbenches their own
 10-bin table in `tests/rtl/`.
 
 | Check | Command | Result |
 |---|---|---|
-| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 313 flops, 2175 generic cells |
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 313 flops, 2179 generic cells |
 | Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
-| Sequence | see below | 14 cases, 12 pass and 2 miss (band move, band gap) |
-| Logic bench | `signoff sim signoff/illoc.toml logic` | 27 cases around the model, none fails |
+| Sequence | see below | 15 cases, all pass |
+| Logic bench | `signoff sim signoff/illoc.toml logic` | 28 cases (27 around the model and the reset test), none fails |
 
 The two self-checks are plain Icarus testbenches:
 
@@ -192,33 +208,42 @@ The two self-checks are plain Icarus testbenches:
     iverilog -g2012 -Itests/rtl -Irtl -s illoc_sequence_tb -o build/rtl/sequence_tb.vvp \
         tests/rtl/illoc_sequence_tb.sv rtl/illoc_*.sv && vvp -n build/rtl/sequence_tb.vvp
 
-The sequence testbench drives the logic with a behavioural ring, a frequency for each band and
-tap, and a behavioural loop that puts fb on the reference 100 cycles after cal falls. Its cases
-cover a nominal calibration, a band move, a gap between two bands met from either side, the top
-band, a ring with no band fast enough and then a restart, a ring that stops responding before the
-gain count, a loop that never pulls in, the lock count and slips of 1 and 2, four losses in a row
-without clearing lol, losses after a held lock, relock off, the registers, restarts during a gain
-window, and S written while locked. The lock times it prints come from that behavioural ring and
-loop, not from the transistor loop or the model:
+The sequence testbench drives the logic with a behavioural ring, a frequency for each band and tap,
+and a behavioural loop that puts fb on the reference 100 cycles after cal falls. Its cases cover a
+nominal calibration, a band move, a gap between two bands met from either side, the top band, taps
+within one count of the target (an outer tap above it, a band flat from tap 5 under it, and the top
+band's outer tap on it), a ring with no band fast enough and then a restart, a ring that stops
+responding before the gain count, a loop that never pulls in, the lock count and slips of 1 and 2,
+four losses in a row without clearing lol, losses after a held lock, relock off, the registers,
+restarts during a gain window, and S written while locked. The lock times it prints come from that
+behavioural ring and loop, not from the transistor loop or the model:
 
 | Case | Band, tap | dc | Lock after reset |
 |---|---|---|---|
 | Nominal, N = 12 | 2, 3 | 62 | 1078 cycles (21.6 us) |
-| Band move, N = 12 | 1, 6 (expected 2, 2) | 2 | none, FAILED after 1754 cycles |
+| Band move, N = 12 | 2, 2 | 39 | 1225 cycles (24.5 us) |
 | Top band, N = 12 | 3, 5 | 49 | 1089 cycles (21.8 us) |
+| Outer tap 0.8% above the target, move down, N = 12 | 1, 5 | 38 | 1209 cycles (24.2 us) |
+| Band 1 flat within one count from tap 5, N = 12 | 2, 2 | 39 | 1238 cycles (24.8 us) |
 
-The band-move case and the band gap met from below give band 1 a top tap of 590 MHz, 1.7% under
-the target. That is less than one count of the 32-cycle locate window (2.1%), and the window
-happens to hold 48 edges there, which meets the target of 48. The search then brackets taps 5 and
-6 in band 1, finds no gain between them and fails, where the cases expect a move to band 2. The
-two cases are kept and listed as misses; the note "Logic: two sequence cases hang on one count of
-the locate window" gives the counts and the two ways out. The logic bench's adjacent_band case,
-whose band ends 3% short, moves as it should.
+In the band-move case, band 1's tap 6 runs 1.7% under the target and counts 48 against 48, so it
+does not pass the target and the search moves to band 2. Before the count margin this case and the
+band gap met from below ended in FAILED in band 1, as the note "Logic: two sequence cases hang on
+one count of the locate window" describes. The longest lock among the cases, 24.8 us, takes one
+band move and every locate window it can. It stays inside the 27 us that the architecture's "Other
+budgets" section allows for lock from reset with one band move.
+
+The logic bench holds the same kind of case on the model, `top_within_count`. There band 1 rises
+to 0.7% under the target at tap 6, where it counts 48, and the case must lock in band 2. It locks
+there in 23.08 us with k = 2 and rt = 3. On the logic before the count margin (commit b686327) the
+same case ended in cal_fail in band 1, and every other case of the bench gave the same codes and
+lock times on both.
 
 Registering the count and the slip made calibration a few cycles longer. The model bench at tt
 (`signoff sim signoff/illoc.toml model --corner tt`) locks in 19.70, 19.70, 20.82, 19.78 and
 19.78 us at N = 8 to 12, each 0.14 to 0.16 us later than the same bench on the logic before the
-change. The codes, the bandwidth (2.07 to 2.29 MHz) and the phase margin did not move.
+change. The codes, the bandwidth (2.07 to 2.29 MHz) and the phase margin did not move. The model
+bench was not run again for the count margin, whose lock cases in the logic bench did not change.
 
 ## Layout flow
 
@@ -270,6 +295,9 @@ with extracted parasitics:
 | Worst setup slack (ns) | 2.164 | 3.753 | setup_slack: 2.164, at least 0 |
 | Worst hold slack (ns) | 0.322 | 0.103 | hold_slack: 0.103, at least 0 |
 | Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
+
+The count margin added four generic cells and no flop to the synthesised logic, so the flow was
+not run again for it.
 
 The worst setup path at both corners is the fb counter's carry into the Gray register at 200 MHz.
 In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.72 ns at slow),
