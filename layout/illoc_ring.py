@@ -74,22 +74,27 @@ class Device:
         return max(self.source + self.drain) + 0.23 - self.x
 
 
+# Leg sizes (um): header and footer (width, fingers, length), switches at L min
+SWITCH = ((18, 3), (6, 2))   # PMOS, NMOS (width, fingers)
+LEGS = {"A": ((40, 6, 0.5), (14.4, 3, 0.5)), "B": ((16, 2, 0.26), (4.8, 1, 0.26)), "AA": ((14, 2, 0.5), (5, 1, 0.5)), "BB": ((8, 1, 0.26), (2.4, 1, 0.26))}
+HEAD_HEIGHT = max(w / ng for (w, ng, _), _ in LEGS.values())
+FOOT_HEIGHT = max(w / ng for _, (w, ng, _) in LEGS.values())
+
 # Floor plan (um): vss rail, footers, NMOS switches, tracks, PMOS switches, headers, vdd rail
 GAP = 1.0                  # between stacked devices, so each poly bar clears the next device's gate ends
 Y_VSS = (0.0, 1.2)
-Y_FOOT = 3.7               # footer tops
-Y_NMOS = Y_FOOT + GAP + 0.5
+Y_FOOT = Y_VSS[1] + 0.5 + FOOT_HEIGHT   # footer tops; the nA, nB, nF tracks run over the footers
+Y_NMOS = Y_FOOT + GAP + SWITCH[1][0] / SWITCH[1][1]
 PITCH = 1.0
 Y_PMOS = Y_NMOS + 4.0 + 4 * PITCH  # PMOS bottoms; the tracks run between
-Y_HEAD = Y_PMOS + 1.5 + GAP
-Y_VDD = (Y_HEAD + 4.6, Y_HEAD + 5.8)
+Y_HEAD = Y_PMOS + SWITCH[0][0] / SWITCH[0][1] + GAP
+Y_VDD = (Y_HEAD + HEAD_HEIGHT + 1.6, Y_HEAD + HEAD_HEIGHT + 2.8)
 COLUMN_GAP = 0.9
 
 TRACKS = {"pd": Y_NMOS + 1.2, "pdb": Y_PMOS - 1.2}
 TRACKS.update({name: Y_NMOS + 2.0 + PITCH * k for k, name in enumerate(["n4", "n2", "n5", "n3", "n1"])})
 TRACKS.update({name: Y_HEAD + 0.8 + 0.6 * k for k, name in enumerate(["pA", "pB", "pF"])})
 TRACKS.update({name: Y_FOOT - 0.4 - 0.5 * k for k, name in enumerate(["nA", "nB", "nF"])})
-
 
 def pmos(x, w, ng=1, l=0.13):
     return Device("pmos", x, Y_PMOS, w, l, ng, "bottom")
@@ -143,17 +148,18 @@ def bar(y, xs):
 
 def leg(x, head, foot, slow, out, pbias, nbias):
     """One current-starved inverter: header, PMOS and NMOS switches, footer, as one column."""
-    h = Device("pmos", x, Y_HEAD, head[0], 0.26, head[1], "bottom")
-    p = pmos(x, 1.5)
-    n = nmos(x, 0.5)
-    f = Device("nmos", x, Y_FOOT - foot[0] / foot[1], foot[0], 0.26, foot[1], "top")
+    h = Device("pmos", x, Y_HEAD, head[0], head[2], head[1], "bottom")
+    p = pmos(x, *SWITCH[0])
+    n = nmos(x, *SWITCH[1])
+    f = Device("nmos", x, Y_FOOT - foot[0] / foot[1], foot[0], foot[2], foot[1], "top")
 
     # header to vdd and to the PMOS switch
     to_rail(h, up=True)
     y_h = Y_HEAD - 0.5
     for d in h.drain:
         strip(d, y_h, h.bottom)
-    strip(p.source[0], p.top, y_h)
+    for src in p.source:
+        strip(src, p.top, y_h)
     bar(y_h, h.drain + p.source)
 
     # footer to vss and to the NMOS switch
@@ -161,7 +167,8 @@ def leg(x, head, foot, slow, out, pbias, nbias):
     y_f = Y_FOOT + 0.5
     for d in f.drain:
         strip(d, f.top, y_f)
-    strip(n.source[0], y_f, n.bottom)
+    for src in n.source:
+        strip(src, y_f, n.bottom)
     bar(y_f, f.drain + n.source)
 
     # bias gates
@@ -187,10 +194,10 @@ def inverter(x, wp, wn, net_in, net_out):
 def stage(x, k):
     """Stage k (1 to 5): legs A, B, AA, BB, the tap buffer and the pd holder, left to right."""
     out, slow, fast = f"n{k}", f"n{(k - 2) % 5 + 1}", f"n{(k + 1) % 5 + 1}"
-    legs = [((12, 4), (4, 2), slow, "pA", "nA"),
-            ((4, 1), (1.2, 1), slow, "pB", "nB"),
-            ((4, 1), (1.2, 1), fast, "pF", "nF"),
-            ((2, 1), (0.6, 1), fast, "pB", "nB")]
+    legs = [(*LEGS["A"], slow, "pA", "nA"),
+            (*LEGS["B"], slow, "pB", "nB"),
+            (*LEGS["AA"], fast, "pF", "nF"),
+            (*LEGS["BB"], fast, "pB", "nB")]
     for head, foot, net_in, pbias, nbias in legs:
         x += leg(x, head, foot, net_in, out, pbias, nbias) + COLUMN_GAP
 
