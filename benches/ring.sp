@@ -4,18 +4,18 @@ vdd vdd 0 {vdd}
 * Mirrors of illoc_ring_bias's six diodes, each fed its current at tt, band 1, vctrl = 0.5 vdd
 * (.op of sweeps/ring_bias.toml, bench ring_bias_op). The currents stay at their tt values at
 * every corner, so the row follows the ring alone.
-ipa pA 0 22.97u
-xdpa pA pA vdd vdd sg13_lv_pmos w=3u l=0.26u
-ina vdd nA 22.49u
-xdna nA nA 0 0 sg13_lv_nmos w=1u l=0.26u
-ipb pB 0 13.84u
-xdpb pB pB vdd vdd sg13_lv_pmos w=4u l=0.26u
-inb vdd nB 14.44u
-xdnb nB nB 0 0 sg13_lv_nmos w=1.2u l=0.26u
-ipf pF 0 31.72u
-xdpf pF pF vdd vdd sg13_lv_pmos w=4u l=0.26u
-inf vdd nF 31.90u
-xdnf nF nF 0 0 sg13_lv_nmos w=1.2u l=0.26u
+ipa pA 0 194.44u
+xdpa pA pA vdd vdd sg13_lv_pmos w=30u l=0.5u
+ina vdd nA 200.6u
+xdna nA nA 0 0 sg13_lv_nmos w=10.8u l=0.5u
+ipb pB 0 148.82u
+xdpb pB pB vdd vdd sg13_lv_pmos w=48u l=0.26u
+inb vdd nB 149.42u
+xdnb nB nB 0 0 sg13_lv_nmos w=14.4u l=0.26u
+ipf pF 0 187.44u
+xdpf pF pF vdd vdd sg13_lv_pmos w=42u l=0.5u
+inf vdd nF 186.77u
+xdnf nF nF 0 0 sg13_lv_nmos w=15u l=0.5u
 
 * pd falls at 0.5 ns, through 1 kOhm
 vpd pds 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)

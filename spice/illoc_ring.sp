@@ -6,27 +6,27 @@
 * (doc/notes/vco-wrong-mode.md).
 
 * stage 1, slow input n5, fast input n3
-xhA1 hA1 pA vdd vdd sg13_lv_pmos w=40u l=0.5u
-xpA1 n1 n5 hA1 vdd sg13_lv_pmos w=18u l=0.13u ng=3
-xnA1 n1 n5 fA1 vss sg13_lv_nmos w=6u l=0.13u ng=2
-xfA1 fA1 nA vss vss sg13_lv_nmos w=14.4u l=0.5u
-xhB1 hB1 pB vdd vdd sg13_lv_pmos w=16u l=0.26u
+xhA1 hA1 pA vdd vdd sg13_lv_pmos w=40u l=0.5u ; A header, 6.5 uA/um at 260 uA in band 1, gm/ID about 7 (summary.md); L = 0.5 um for flicker, and longer would slow the lines' settling
+xpA1 n1 n5 hA1 vdd sg13_lv_pmos w=18u l=0.13u ng=3 ; switches at L min, sized for the node capacitance that gives 600 MHz on four times the first cut's current
+xnA1 n1 n5 fA1 vss sg13_lv_nmos w=6u l=0.13u ng=2 ; a third of the PMOS, whose ID/W is a quarter
+xfA1 fA1 nA vss vss sg13_lv_nmos w=14.4u l=0.5u ; 19 uA/um, gm/ID about 7.5, the A line's density
+xhB1 hB1 pB vdd vdd sg13_lv_pmos w=16u l=0.26u ; 3 uA/um at 0.5 vdd, gm/ID about 12; B stays at L = 0.26 um, since its current vanishes at the window's bottom and a larger gate load would start the ring too slowly
 xpB1 n1 n5 hB1 vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xnB1 n1 n5 fB1 vss sg13_lv_nmos w=6u l=0.13u ng=2
-xfB1 fB1 nB vss vss sg13_lv_nmos w=4.8u l=0.26u
-xhAA1 hAA1 pF vdd vdd sg13_lv_pmos w=14u l=0.5u
+xfB1 fB1 nB vss vss sg13_lv_nmos w=4.8u l=0.26u ; 10 uA/um, gm/ID about 11.5
+xhAA1 hAA1 pF vdd vdd sg13_lv_pmos w=14u l=0.5u ; 4.5 uA/um, gm/ID about 8, L = 0.5 um as A
 xpAA1 n1 n3 hAA1 vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xnAA1 n1 n3 fAA1 vss sg13_lv_nmos w=6u l=0.13u ng=2
-xfAA1 fAA1 nF vss vss sg13_lv_nmos w=5u l=0.5u
-xhBB1 hBB1 pB vdd vdd sg13_lv_pmos w=8u l=0.26u
+xfAA1 fAA1 nF vss vss sg13_lv_nmos w=5u l=0.5u ; 12.5 uA/um, gm/ID about 9
+xhBB1 hBB1 pB vdd vdd sg13_lv_pmos w=8u l=0.26u ; half of B
 xpBB1 n1 n3 hBB1 vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xnBB1 n1 n3 fBB1 vss sg13_lv_nmos w=6u l=0.13u ng=2
 xfBB1 fBB1 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
-xta1n t1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xta1p t1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xta1n t1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; tap buffer, small for a light node load
+xta1p t1 n1 vdd vdd sg13_lv_pmos w=1u l=0.13u ; Wp = 2 Wn, rise and fall within 8% (fo4.md)
 xtb1n ckd t1 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb1p ckd t1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xz1 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xz1 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; least width, pd holds odd nodes low and even nodes high
 
 * stage 2, slow input n1, fast input n4
 xhA2 hA2 pA vdd vdd sg13_lv_pmos w=40u l=0.5u
@@ -45,7 +45,7 @@ xhBB2 hBB2 pB vdd vdd sg13_lv_pmos w=8u l=0.26u
 xpBB2 n2 n4 hBB2 vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xnBB2 n2 n4 fBB2 vss sg13_lv_nmos w=6u l=0.13u ng=2
 xfBB2 fBB2 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
-xta2n t2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xta2n t2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta2p t2 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb2n u2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb2p u2 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -68,7 +68,7 @@ xhBB3 hBB3 pB vdd vdd sg13_lv_pmos w=8u l=0.26u
 xpBB3 n3 n5 hBB3 vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xnBB3 n3 n5 fBB3 vss sg13_lv_nmos w=6u l=0.13u ng=2
 xfBB3 fBB3 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
-xta3n t3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xta3n t3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta3p t3 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb3n u3 t3 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb3p u3 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -114,7 +114,7 @@ xhBB5 hBB5 pB vdd vdd sg13_lv_pmos w=8u l=0.26u
 xpBB5 n5 n2 hBB5 vdd sg13_lv_pmos w=18u l=0.13u ng=3
 xnBB5 n5 n2 fBB5 vss sg13_lv_nmos w=6u l=0.13u ng=2
 xfBB5 fBB5 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
-xta5n t5 n5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xta5n t5 n5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta5p t5 n5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtb5n u5 t5 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb5p u5 t5 vdd vdd sg13_lv_pmos w=2u l=0.13u
