@@ -76,7 +76,7 @@ class Device:
 
 # Leg sizes (um): header and footer (width, fingers, length), switches at L min
 SWITCH = ((18, 3), (6, 2))   # PMOS, NMOS (width, fingers)
-LEGS = {"A": ((40, 6, 0.5), (14.4, 3, 0.5)), "B": ((16, 2, 0.26), (4.8, 1, 0.26)), "AA": ((14, 2, 0.5), (5, 1, 0.5)), "BB": ((8, 1, 0.26), (2.4, 1, 0.26))}
+LEGS = {"A": ((40, 8, 0.5), (14.4, 3, 0.5)), "B": ((16, 2, 0.26), (4.8, 1, 0.26)), "AA": ((14, 2, 0.5), (5, 1, 0.5)), "BB": ((8, 1, 0.26), (2.4, 1, 0.26))}
 HEAD_HEIGHT = max(w / ng for (w, ng, _), _ in LEGS.values())
 FOOT_HEIGHT = max(w / ng for _, (w, ng, _) in LEGS.values())
 
@@ -128,11 +128,15 @@ def outputs(p, n, net):
     x = (p or n).drain[0]
     ys = []
     if p:
-        strip(x, Y_PMOS - 0.9, p.bottom)
+        for d in p.drain:
+            strip(d, Y_PMOS - 0.9, p.bottom)
+        bar(Y_PMOS - 0.8, p.drain)
         via1(x + 0.08, Y_PMOS - 0.75)
         ys.append(Y_PMOS - 0.75)
     if n:
-        strip(x, n.top, Y_NMOS + 0.9)
+        for d in n.drain:
+            strip(d, n.top, Y_NMOS + 0.9)
+        bar(Y_NMOS + 0.8, n.drain)
         via1(x + 0.08, Y_NMOS + 0.75)
         ys.append(Y_NMOS + 0.75)
     if net:
