@@ -75,8 +75,8 @@ class Device:
 
 
 # Leg sizes (um): header and footer (width, fingers, length), switches at L min
-SWITCH = ((18, 3), (6, 2))   # PMOS, NMOS (width, fingers)
-LEGS = {"A": ((40, 8, 0.5), (14.4, 3, 0.5)), "B": ((16, 2, 0.26), (4.8, 1, 0.26)), "AA": ((14, 2, 0.5), (5, 1, 0.5)), "BB": ((8, 1, 0.26), (2.4, 1, 0.26))}
+SWITCH = ((12, 2), (4, 2))   # PMOS, NMOS (width, fingers)
+LEGS = {"A": ((20, 4, 0.5), (32.4, 6, 0.5)), "B": ((8, 1, 0.26), (4.8, 1, 0.26)), "AA": ((7, 1, 0.5), (5, 1, 0.5)), "BB": ((4, 1, 0.26), (2.4, 1, 0.26))}
 HEAD_HEIGHT = max(w / ng for (w, ng, _), _ in LEGS.values())
 FOOT_HEIGHT = max(w / ng for _, (w, ng, _) in LEGS.values())
 
@@ -206,7 +206,7 @@ def stage(x, k):
         x += leg(x, head, foot, net_in, out, pbias, nbias) + COLUMN_GAP
 
     # tap buffer: stage 1 drives ckd, stage 4 ckb, the others are open dummies
-    _, _, _, tap = inverter(x, 1, 0.5, out, None)
+    _, _, _, tap = inverter(x, 1.3, 0.5, out, None)
     x += 0.81 + COLUMN_GAP
     _, _, buffer_in, buffer_out = inverter(x, 2, 1, None, None)
     rect(M2, tap - 0.1, Y_NMOS + 1.5, buffer_in + 0.1, Y_NMOS + 1.7)

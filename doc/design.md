@@ -187,15 +187,54 @@ plain ring. AA_k and BB_k take the fast phase n_(k-3), which in a five-stage rin
 polarity and leads n_(k-1) by two stage delays. Moving current from the slow pair to the fast pair
 moves the node's phase towards the fast input, and that is how vctrl tunes the ring.
 
-Each inverter is a header PMOS and a footer NMOS at L = 0.26 um, which set the current, around a
-switch pair at L = 0.13 um. Four mirrored bias lines feed the legs.
+Each inverter is a header PMOS and a footer NMOS, which set the current, around a switch pair
+at L = 0.13 um. Four mirrored bias lines feed the legs. Currents are each header's or footer's
+share at tt, band 1, vctrl = 0.5 vdd (the ring bias's operating point,
+`signoff sim sweeps/ring_bias.toml ring_bias_op`).
 
-| Leg | Input | Current | Header / footer (um) |
+| Leg | Input | Current | Header / footer (um), L |
 |---|---|---|---|
-| A | slow | fixed, Iref = (vdd - VGS)/R, scaled by the band | 12 / 4 |
-| B | slow | In = (vctrl - VGS)/Rn from an NMOS V-to-I, rising in the upper half of the window | 4 / 1.2 |
-| AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window | 4 / 1.2 |
-| BB | fast | the B line at half width | 2 / 0.6 |
+| A | slow | fixed, Iref = (vdd - VGS)/R, scaled by the band; 390 uA a footer | 20 / 32.4, 0.5 um |
+| B | slow | In = (vctrl - VGS)/Rn from an NMOS V-to-I, rising in the upper half of the window; 46 uA | 8 / 4.8, 0.26 um |
+| AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window; 81 uA | 7 / 5, 0.5 um |
+| BB | fast | the B line at half width | 4 / 2.4, 0.26 um |
+
+The switches are 12 um (PMOS) and 4 um (NMOS), each of two fingers. The ring runs on four times
+the first cut's current for its noise, and the switches give the nodes the capacitance that
+keeps the bands where they were on that current. The ring and its bias draw 2.44 mW at tt in
+band 1 at mid-window (osc bench), against 3 mW in the power budget.
+
+The headers are narrow for their current (12 uA/um at L = 0.5 um). A wide header's drain, with
+the switch's source, holds charge that makes every rise fast whatever the header's current, so
+the node falls more slowly than it rises and the tap's duty moves up. Headers twice as wide put
+the tap at 60% and the output at 37 to 44% (doc/notes/ring-duty-wide-headers.md). The tap
+buffer's first inverter has Wp = 2.6 Wn, which sets its trip a little above vdd/2 for the
+remaining asymmetry. The A footers are wide instead (12 uA/um), since the A line's current is
+(vdd - VGS)/R and a low VGS keeps the supply pushing down.
+
+### Noise
+
+The ring's random jitter is an estimate from its ISF and .noise, taken through the loop at tt
+(doc/notes/ring-noise.md, where each attempt is recorded). Its own devices give 3.98 ps of
+thermal and 2.92 ps of flicker jitter, and the three bias lines 2.56 (A), 4.04 (B) and 3.32 ps
+(AA), 7.63 ps in all, where the first cut gave 26.3 ps. The lines matter more than their size
+suggests, because each one feeds all five stages and its noise moves every stage's delay
+together. That is why each line carries more current than the leg it copies: the nA line 0.75 of
+an A footer's current, B and AA three times a header's. Line current lowers both the white and
+the flicker part of a line's noise, and costs less power than raising the ring's own current.
+
+Headers and footers of A and AA, and their line devices, are at L = 0.5 um, which brings a
+device's flicker about 4 dB down at the same current. Longer devices were tried. At L = 1 um the
+lines' gate area grew 12 to 25 times, the lines settled too slowly after pd, and the ring was not
+yet running 14 ns later. The B line stays at L = 0.26 um for the same reason, since its current is
+small over the lower half of the window. The two V-to-I devices keep about the first cut's gate
+area, because vctrl drives them through 10 kOhm in the benches and a larger load slows the
+ring's settling after each vctrl step. With these sizes the period at 0.4 to 0.75 vdd settles to
+0.1 ps within 12 ns of pd falling, as the first cut did.
+
+The architecture's noise budget is not met (ring thermal and flicker at most 2 ps each, the
+lines together at most 2 ps), and `signoff/pending` lists it. The thermal parts fall only with
+power, and halving them would take about four times the ring's current.
 
 At the bottom of the window in band 0, A drives alone. As vctrl rises, the PMOS V-to-I takes less
 current Ip = (vdd - vctrl - |VGS|)/Rp out of the AA sink, so AA gains weight and the phase
@@ -227,8 +266,11 @@ buffer and the pd holder. A leg's column holds, from the top, the header, the PM
 switch and the footer, so each drain meets the next device's source through a short Metal1 bar.
 Every device's gates are joined by a poly bar with its contact at the left end. The headers and
 PMOS switches sit in one NWell under the vdd rail, which covers an ntap1 row, and a ptap1 row lies
-under the vss rail at the bottom. The A header is drawn as four 3 um fingers (the schematic has two
-of 6 um), and LVS merges them.
+under the vss rail at the bottom. Wide devices are drawn as fingers (the A footer as six of
+5.4 um, the PMOS switches as two of 6 um), and LVS merges them. Every drain finger of a switch
+runs to one Metal1 bar that carries the via to its stage track. A finger left off that bar still
+oscillates but fails LVS (doc/notes/layout-switch-fingers.md). The rows' heights follow the
+tallest finger of each row, set in `LEGS` and `SWITCH` at the top of the script.
 
 The five stage nodes are Metal3 tracks that run the whole width of the cell between the PMOS and
 NMOS rows, so every node carries the same wire. Metal2 lines drop from them to the switch gates and
@@ -240,11 +282,11 @@ nA, nB and nF over the footers, and pd and pdb beside the stage tracks.
 
 | Figure | Value |
 |---|---|
-| Cell | 72.65 x 21.80 um (1584 um2) |
+| Cell | 91.95 x 36.20 um (3329 um2) |
 | Devices | 105, matched by LVS with 12 ports |
-| Wiring on each stage node | 22.0 to 23.2 fF |
+| Wiring on each stage node | 31.5 to 33.1 fF |
 | Wiring on ckd, ckb | 1.6 fF each |
-| Wiring, whole cell | 191 fF |
+| Wiring, whole cell | 309 fF |
 
 The wiring figures are Magic's capacitance extraction of this layout (`signoff extract
 signoff/illoc_ring.toml illoc_ring`).
@@ -253,20 +295,28 @@ signoff/illoc_ring.toml illoc_ring`).
 
 The image is written by `make layout` (layout/illoc_ring.py) from the same drawing.
 
-The extracted ring ran 12 to 17% faster than the schematic with its wire estimates, so the ring
-bias's resistors were raised (doc/notes/ring-extracted-fast.md). The osc bench then gave these band
-ends on the extracted ring (MHz at vctrl = 0.25 and 0.75 vdd, `signoff sim signoff/illoc.toml osc`,
-one corner a run, on commit a80c5fd; run C gave the same figures).
+The ring bias's resistors are tuned on the extracted ring, so that the bands stay close to the
+first cut's and band 1's gain at tt stays within 5% of it (490 against 465 MHz/V). Band 1 runs at
+600 MHz at vctrl = 0.603 V at tt, where the first cut needed 0.607 V. The osc bench gives these
+band ends on the extracted ring (MHz at vctrl = 0.25 and 0.75 vdd,
+`signoff sim signoff/illoc.toml osc --corner tt,ss,ff -j 3` on the cells of this design). The
+first cut's ends are in doc/notes/ring-extracted-fast.md.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Least overlap |
 |---|---|---|---|---|---|
-| tt | 269.8 to 536.8 | 456.6 to 724.3 | 589.2 to 849.4 | 708.7 to 954.1 | 30.0% |
-| ss | 221.1 to 432.6 | 363.2 to 575.6 | 463.4 to 662.4 | 544.3 to 731.0 | 32.8% |
-| ff | 349.3 to 683.0 | 590.0 to 929.3 | 777.5 to 1107.2 | 942.1 to 1256.7 | 27.9% |
+| tt | 253.5 to 526.3 | 445.2 to 712.5 | 565.6 to 827.8 | 657.8 to 913.1 | 30.3% |
+| ss | 228.8 to 442.7 | 375.0 to 583.0 | 457.9 to 660.7 | 517.4 to 715.4 | 32.6% |
+| ff | 300.5 to 648.7 | 549.8 to 893.3 | 719.7 to 1054.7 | 849.9 to 1178.0 | 28.8% |
+
+The design budget for the extracted ring holds: the lowest band's bottom at ff is 300.5 MHz (at
+most 360), the highest band's top at ss 715.4 MHz (at least 660), and every overlap at least 25%.
+The fast side stays at 0.24 to 0.27 of the slow side (AA + BB against A + B footer currents) at
+band 3, 0.75 vdd, at every corner, well below the wrong mode's 0.6.
 
 `signoff/illoc_ring.toml` signs the drawn core off on its own: DRC, LVS, extraction and one row,
 the extracted ring at band 1 and vctrl = 0.5 vdd, fed by mirrors of the bias currents at tt
-(`benches/ring.sp`). It ran at 595.8, 556.8 and 629.2 MHz at tt, ss and ff against 400 to 800 MHz (run C).
+(`benches/ring.sp`). It ran at 598.4, 592.3 and 595.7 MHz at tt, ss and ff against 400 to 800 MHz
+(`signoff run signoff/illoc_ring.toml` on the cells of this design).
 Its planted fault leaves out the via from one leg's gate line to its stage track, and LVS catches it.
 
 ## Divider
