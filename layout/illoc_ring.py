@@ -206,7 +206,7 @@ def stage(x, k):
         x += leg(x, head, foot, net_in, out, pbias, nbias) + COLUMN_GAP
 
     # tap buffer: stage 1 drives ckd, stage 4 ckb, the others are open dummies
-    _, _, _, tap = inverter(x, 1.3, 0.5, out, None)
+    _, _, _, tap = inverter(x, 1.2, 0.5, out, None)
     x += 0.81 + COLUMN_GAP
     _, _, buffer_in, buffer_out = inverter(x, 2, 1, None, None)
     rect(M2, tap - 0.1, Y_NMOS + 1.5, buffer_in + 0.1, Y_NMOS + 1.7)

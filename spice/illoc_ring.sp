@@ -23,7 +23,7 @@ xpBB1 n1 n3 hBB1 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 xnBB1 n1 n3 fBB1 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xfBB1 fBB1 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
 xta1n t1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; tap buffer, small for a light node load
-xta1p t1 n1 vdd vdd sg13_lv_pmos w=1.3u l=0.13u ; Wp = 2.6 Wn puts the trip above vdd/2, since the node falls more slowly than it rises
+xta1p t1 n1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; Wp = 2.4 Wn puts the trip above vdd/2, since the node falls more slowly than it rises
 xtb1n ckd t1 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb1p ckd t1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz1 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; least width, pd holds odd nodes low and even nodes high
@@ -46,7 +46,7 @@ xpBB2 n2 n4 hBB2 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 xnBB2 n2 n4 fBB2 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xfBB2 fBB2 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
 xta2n t2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
-xta2p t2 n2 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+xta2p t2 n2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb2n u2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb2p u2 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz2 n2 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -69,7 +69,7 @@ xpBB3 n3 n5 hBB3 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 xnBB3 n3 n5 fBB3 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xfBB3 fBB3 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
 xta3n t3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
-xta3p t3 n3 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+xta3p t3 n3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb3n u3 t3 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb3p u3 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz3 n3 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -92,7 +92,7 @@ xpBB4 n4 n1 hBB4 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 xnBB4 n4 n1 fBB4 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xfBB4 fBB4 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
 xta4n t4 n4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xta4p t4 n4 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+xta4p t4 n4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb4n ckb t4 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb4p ckb t4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz4 n4 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -115,7 +115,7 @@ xpBB5 n5 n2 hBB5 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 xnBB5 n5 n2 fBB5 vss sg13_lv_nmos w=4u l=0.13u ng=2
 xfBB5 fBB5 nB vss vss sg13_lv_nmos w=2.4u l=0.26u
 xta5n t5 n5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
-xta5p t5 n5 vdd vdd sg13_lv_pmos w=1.3u l=0.13u
+xta5p t5 n5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb5n u5 t5 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb5p u5 t5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xz5 n5 pd vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -199,6 +199,26 @@ share at tt, band 1, vctrl = 0.5 vdd (the ring bias's operating point,
 | AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window; 81 uA | 7 / 5, 0.5 um |
 | BB | fast | the B line at half width | 4 / 2.4, 0.26 um |
 
+At the bottom of the window in band 0, A drives alone. As vctrl rises, the PMOS V-to-I takes less
+current Ip = (vdd - vctrl - |VGS|)/Rp out of the AA sink, so AA gains weight and the phase
+interpolates towards the fast input. We used a PMOS there because an NMOS V-to-I is still below
+threshold at the bottom of the window at the fast, cold corner. In the upper half, where Ip has run
+out, the NMOS V-to-I blends B into A and BB adds fast drive alongside.
+
+The band bits add current to A's reference and to the AA sink together (b0 one unit, b1 two
+units), so a band raises the slow drive and the fast weight at once. The fast side must stay below
+about 0.6 of the slow side (AA + BB against A + B) in each band over the whole window. When the two come close, the fast
+inputs alone form a second ring and the oscillator falls into that ring's mode, with the phases
+running backwards at about 40% of the frequency (doc/notes/vco-wrong-mode.md).
+
+The ring core is drawn (see Layout below), and every bench simulates its extracted netlist. The
+wrapper illoc_vco adds 15 fF on ckd and on ckb for the routes to the divider and the output
+buffer, which stay schematic. Each node drives one two-inverter buffer. Node n1 feeds ckd to the divider, n4 feeds ckb
+to the output buffer, and n2, n3 and n5 drive identical dummies with open outputs. Each stage
+thus sees the same load. With pd high, switches open the resistor branches, clamps pull the NMOS bias
+lines to vss and the PMOS lines to vdd, and the nodes are held with n1, n3, n5 low and n2, n4 high.
+The ring then restarts the same way each time pd falls.
+
 The switches are 12 um (PMOS) and 4 um (NMOS), each of two fingers. The ring runs on four times
 the first cut's current for its noise, and the switches give the nodes the capacitance that
 keeps the bands where they were on that current. The ring and its bias draw 2.44 mW at tt in
@@ -208,9 +228,19 @@ The headers are narrow for their current (12 uA/um at L = 0.5 um). A wide header
 the switch's source, holds charge that makes every rise fast whatever the header's current, so
 the node falls more slowly than it rises and the tap's duty moves up. Headers twice as wide put
 the tap at 60% and the output at 37 to 44% (doc/notes/ring-duty-wide-headers.md). The tap
-buffer's first inverter has Wp = 2.6 Wn, which sets its trip a little above vdd/2 for the
+buffer's first inverter has Wp = 2.4 Wn, which sets its trip a little above vdd/2 for the
 remaining asymmetry. The A footers are wide instead (12 uA/um), since the A line's current is
 (vdd - VGS)/R and a low VGS keeps the supply pushing down.
+
+| Bench (extracted ring) | tt | ss | ff | Row |
+|---|---|---|---|---|
+| duty, output at 600 MHz, 8 mismatch samples (%) | 49.4 to 50.7 | 51.3 to 52.9 | 48.1 to 49.2 | 45 to 55 (budget 47 to 53) |
+| supply pushing at 600 MHz (%/%) | 1.00 | 1.35 | 0.55 | at most 1.5 (stretch) |
+| div, moduli that divide wrongly at the ring's top | | | 0 (1178 MHz) | 0 |
+
+The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`) with
+`--corner tt,ss,ff -j 3` on the cells of this design. Calibration's band at 600 MHz is 1 at tt,
+2 or 3 at ss depending on the sample, and 0 at ff.
 
 ### Noise
 
@@ -235,26 +265,6 @@ ring's settling after each vctrl step. With these sizes the period at 0.4 to 0.7
 The architecture's noise budget is not met (ring thermal and flicker at most 2 ps each, the
 lines together at most 2 ps), and `signoff/pending` lists it. The thermal parts fall only with
 power, and halving them would take about four times the ring's current.
-
-At the bottom of the window in band 0, A drives alone. As vctrl rises, the PMOS V-to-I takes less
-current Ip = (vdd - vctrl - |VGS|)/Rp out of the AA sink, so AA gains weight and the phase
-interpolates towards the fast input. We used a PMOS there because an NMOS V-to-I is still below
-threshold at the bottom of the window at the fast, cold corner. In the upper half, where Ip has run
-out, the NMOS V-to-I blends B into A and BB adds fast drive alongside.
-
-The band bits add current to A's reference and to the AA sink together (b0 one unit, b1 two
-units), so a band raises the slow drive and the fast weight at once. The fast side must stay below
-about 0.6 of the slow side (AA + BB against A + B) in each band over the whole window. When the two come close, the fast
-inputs alone form a second ring and the oscillator falls into that ring's mode, with the phases
-running backwards at about 40% of the frequency (doc/notes/vco-wrong-mode.md).
-
-The ring core is drawn (see Layout below), and every bench simulates its extracted netlist. The
-wrapper illoc_vco adds 15 fF on ckd and on ckb for the routes to the divider and the output
-buffer, which stay schematic. Each node drives one two-inverter buffer. Node n1 feeds ckd to the divider, n4 feeds ckb
-to the output buffer, and n2, n3 and n5 drive identical dummies with open outputs. Each stage
-thus sees the same load. With pd high, switches open the resistor branches, clamps pull the NMOS bias
-lines to vss and the PMOS lines to vdd, and the nodes are held with n1, n3, n5 low and n2, n4 high.
-The ring then restarts the same way each time pd falls.
 
 ## Layout
 
@@ -288,8 +298,8 @@ nA, nB and nF over the footers, and pd and pdb beside the stage tracks.
 | Wiring on ckd, ckb | 1.6 fF each |
 | Wiring, whole cell | 309 fF |
 
-The wiring figures are Magic's capacitance extraction of this layout (`signoff extract
-signoff/illoc_ring.toml illoc_ring`).
+The wiring figures are Magic's capacitance extraction of this layout, as the benches simulate it
+(`signoff extract signoff/illoc_ring.toml illoc_ring`).
 
 ![illoc_ring layout](layout.png)
 
@@ -297,25 +307,25 @@ The image is written by `make layout` (layout/illoc_ring.py) from the same drawi
 
 The ring bias's resistors are tuned on the extracted ring, so that the bands stay close to the
 first cut's and band 1's gain at tt stays within 5% of it (490 against 465 MHz/V). Band 1 runs at
-600 MHz at vctrl = 0.603 V at tt, where the first cut needed 0.607 V. The osc bench gives these
+600 MHz at vctrl = 0.602 V at tt, where the first cut needed 0.607 V. The osc bench gives these
 band ends on the extracted ring (MHz at vctrl = 0.25 and 0.75 vdd,
 `signoff sim signoff/illoc.toml osc --corner tt,ss,ff -j 3` on the cells of this design). The
 first cut's ends are in doc/notes/ring-extracted-fast.md.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Least overlap |
 |---|---|---|---|---|---|
-| tt | 253.5 to 526.3 | 445.2 to 712.5 | 565.6 to 827.8 | 657.8 to 913.1 | 30.3% |
-| ss | 228.8 to 442.7 | 375.0 to 583.0 | 457.9 to 660.7 | 517.4 to 715.4 | 32.6% |
-| ff | 300.5 to 648.7 | 549.8 to 893.3 | 719.7 to 1054.7 | 849.9 to 1178.0 | 28.8% |
+| tt | 253.8 to 526.8 | 445.6 to 713.2 | 566.2 to 828.6 | 658.4 to 913.9 | 30.3% |
+| ss | 229.0 to 443.2 | 375.4 to 583.5 | 458.4 to 661.3 | 517.8 to 716.0 | 32.6% |
+| ff | 300.9 to 649.4 | 550.4 to 894.2 | 720.5 to 1055.7 | 850.7 to 1179.1 | 28.8% |
 
-The design budget for the extracted ring holds: the lowest band's bottom at ff is 300.5 MHz (at
-most 360), the highest band's top at ss 715.4 MHz (at least 660), and every overlap at least 25%.
+The design budget for the extracted ring holds: the lowest band's bottom at ff is 300.9 MHz (at
+most 360), the highest band's top at ss 716.0 MHz (at least 660), and every overlap at least 25%.
 The fast side stays at 0.24 to 0.27 of the slow side (AA + BB against A + B footer currents) at
 band 3, 0.75 vdd, at every corner, well below the wrong mode's 0.6.
 
 `signoff/illoc_ring.toml` signs the drawn core off on its own: DRC, LVS, extraction and one row,
 the extracted ring at band 1 and vctrl = 0.5 vdd, fed by mirrors of the bias currents at tt
-(`benches/ring.sp`). It ran at 598.4, 592.3 and 595.7 MHz at tt, ss and ff against 400 to 800 MHz
+(`benches/ring.sp`). It ran at 599.0, 592.8 and 596.3 MHz at tt, ss and ff against 400 to 800 MHz
 (`signoff run signoff/illoc_ring.toml` on the cells of this design).
 Its planted fault leaves out the via from one leg's gate line to its stage track, and LVS catches it.
 

@@ -20,8 +20,11 @@ cut's.
 
 **Fix.** Headers at half their width (A 20 um, B 8 um, AA 7 um, BB 4 um) with their line diodes,
 switches of 12 and 4 um to keep the frequency on the same currents, and the tap buffer's first
-inverter at Wp = 2.6 Wn, which moves the tap to 49 to 52% over the bands at tt (quick runs of the
-ring and a stand-in for the buffer's first stage). The A footers and xdna went to 1.5 times, then
+inverter at Wp = 2.6 Wn, which moved the tap to 49 to 52% over the bands at tt (short runs of the
+ring with a stand-in for the buffer's first stage). The A footers and xdna went to 1.5 times, then
 2.25 times their width at the same current, which took the pushing estimate at ss from 1.53 to
 1.39 %/% for a 5% step up. The pA line now carries two thirds of the nA line's current, since
-the ring hardly feels pA. These are attempts 7 and 8 of doc/notes/ring-noise.md.
+the ring hardly feels pA. These are attempts 7 and 8 of doc/notes/ring-noise.md. On the duty
+bench the output then read 49.8 to 51.1% at tt, 51.7 to 53.4% at ss and 48.5 to 49.6% at ff, one
+ss sample above the 53% budget, so the tap inverter went to Wp = 2.4 Wn. The duty bench then gave
+49.4 to 50.7%, 51.3 to 52.9% and 48.1 to 49.2%, and the supply bench 1.00, 1.35 and 0.55 %/% at tt, ss and ff.

@@ -100,7 +100,9 @@ narrower line diodes of the P side run at a higher density, so lines B and AA ro
 
 **8.** The A footers and xdna at 2.25 times their width for a lower VGS, which takes the supply
 pushing at ss down, and xmpa at two thirds of xdna, since pA hardly matters. The resistors were
-retuned so that band 1 reaches 600 MHz at 0.603 V with 490 MHz/V, as in the first cut.
+retuned so that band 1 reaches 600 MHz at 0.603 V with 490 MHz/V, as in the first cut. The
+design then took Wp = 2.4 Wn in the tap inverter for the duty budget at ss, and the same runs on
+those cells gave the same jitter to 0.01 ps (vctrl 0.602 V) and the same osc rows to 0.4 MHz.
 
 ## Where it stands
 
