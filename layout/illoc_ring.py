@@ -76,7 +76,10 @@ class Device:
 
 # Leg sizes (um): header and footer (width, fingers, length), switches at L min
 SWITCH = ((12, 2), (4, 2))   # PMOS, NMOS (width, fingers)
-LEGS = {"A": ((20, 4, 0.5), (32.4, 6, 0.5)), "B": ((8, 1, 0.26), (4.8, 1, 0.26)), "AA": ((7, 1, 0.5), (5, 1, 0.5)), "BB": ((4, 1, 0.26), (2.4, 1, 0.26))}
+LEGS = {"A": ((20, 4, 0.5), (32.4, 6, 0.5)),
+        "B": ((8, 1, 0.26), (4.8, 1, 0.26)),
+        "AA": ((7, 1, 0.5), (5, 1, 0.5)),
+        "BB": ((4, 1, 0.26), (2.4, 1, 0.26))}
 HEAD_HEIGHT = max(w / ng for (w, ng, _), _ in LEGS.values())
 FOOT_HEIGHT = max(w / ng for _, (w, ng, _) in LEGS.values())
 
@@ -95,6 +98,7 @@ TRACKS = {"pd": Y_NMOS + 1.2, "pdb": Y_PMOS - 1.2}
 TRACKS.update({name: Y_NMOS + 2.0 + PITCH * k for k, name in enumerate(["n4", "n2", "n5", "n3", "n1"])})
 TRACKS.update({name: Y_HEAD + 0.8 + 0.6 * k for k, name in enumerate(["pA", "pB", "pF"])})
 TRACKS.update({name: Y_FOOT - 0.4 - 0.5 * k for k, name in enumerate(["nA", "nB", "nF"])})
+
 
 def pmos(x, w, ng=1, l=0.13):
     return Device("pmos", x, Y_PMOS, w, l, ng, "bottom")

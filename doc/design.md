@@ -236,7 +236,7 @@ remaining asymmetry. The A footers are wide instead (12 uA/um), since the A line
 |---|---|---|---|---|
 | duty, output at 600 MHz, 8 mismatch samples (%) | 49.4 to 50.7 | 51.3 to 52.9 | 48.1 to 49.2 | 45 to 55 (budget 47 to 53) |
 | supply pushing at 600 MHz (%/%) | 1.00 | 1.35 | 0.55 | at most 1.5 (stretch) |
-| div, moduli that divide wrongly at the ring's top | | | 0 (1178 MHz) | 0 |
+| div, moduli that divide wrongly at the ring's top | | | 0 (1179 MHz) | 0 |
 
 The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`) with
 `--corner tt,ss,ff -j 3` on the cells of this design. Calibration's band at 600 MHz is 1 at tt,
