@@ -4,9 +4,9 @@ vdd vdd 0 {vdd}
 * Mirrors of illoc_ring_bias's six diodes, each fed its current at tt, band 1, vctrl = 0.5 vdd
 * (.op of sweeps/ring_bias.toml, bench ring_bias_op). The currents stay at their tt values at
 * every corner, so the row follows the ring alone.
-ipa pA 0 177.31u
+ipa pA 0 189.97u
 xdpa pA pA vdd vdd sg13_lv_pmos w=15u l=0.5u
-ina vdd nA 292.88u
+ina vdd nA 315.87u
 xdna nA nA 0 0 sg13_lv_nmos w=24.3u l=0.5u
 ipb pB 0 135.49u
 xdpb pB pB vdd vdd sg13_lv_pmos w=24u l=0.26u

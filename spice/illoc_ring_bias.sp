@@ -11,7 +11,7 @@ xni pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * A line, band-scaled
 xsr r1 pd vdd vdd sg13_lv_pmos w=24u l=0.13u ; 55 mV drop at 470 uA in band 3
-xra r1 nA vss rppd w=6.7u l=110u ; about 4.3 kOhm, band 0 bottom near 330 MHz at ff on the extracted ring
+xra r1 nA vss rppd w=6.7u l=95u ; about 3.7 kOhm, band 0 bottom near 335 MHz at ff on the extracted ring and band 0 high enough that 600 MHz locks below its top at ff
 xrab0 r1 rab0m vss rppd w=6.7u l=160u ; about 6.2 kOhm, one band unit
 xsab0 rab0m b0 nA vss sg13_lv_nmos w=12u l=0.13u ; on at VGS = vdd - 0.5 V
 xrab1 r1 rab1m vss rppd w=6.7u l=80u ; about 3.1 kOhm, two band units

@@ -194,7 +194,7 @@ share at tt, band 1, vctrl = 0.5 vdd (the ring bias's operating point,
 
 | Leg | Input | Current | Header / footer (um), L |
 |---|---|---|---|
-| A | slow | fixed, Iref = (vdd - VGS)/R, scaled by the band; 390 uA a footer | 20 / 32.4, 0.5 um |
+| A | slow | fixed, Iref = (vdd - VGS)/R, scaled by the band; 420 uA a footer | 20 / 32.4, 0.5 um |
 | B | slow | In = (vctrl - VGS)/Rn from an NMOS V-to-I, rising in the upper half of the window; 46 uA | 8 / 4.8, 0.26 um |
 | AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window; 81 uA | 7 / 5, 0.5 um |
 | BB | fast | the B line at half width | 4 / 2.4, 0.26 um |
@@ -221,7 +221,7 @@ The ring then restarts the same way each time pd falls.
 
 The switches are 12 um (PMOS) and 4 um (NMOS), each of two fingers. The ring runs on four times
 the first cut's current for its noise, and the switches give the nodes the capacitance that
-keeps the bands where they were on that current. The ring and its bias draw 2.44 mW at tt in
+keeps the bands where they were on that current. The ring and its bias draw 2.50 mW at tt in
 band 1 at mid-window (osc bench), against 3 mW in the power budget.
 
 The headers are narrow for their current (12 uA/um at L = 0.5 um). A wide header's drain, with
@@ -234,20 +234,20 @@ remaining asymmetry. The A footers are wide instead (12 uA/um), since the A line
 
 | Bench (extracted ring) | tt | ss | ff | Row |
 |---|---|---|---|---|
-| duty, output at 600 MHz, 8 mismatch samples (%) | 49.4 to 50.7 | 51.3 to 52.9 | 48.1 to 49.2 | 45 to 55 (budget 47 to 53) |
-| supply pushing at 600 MHz (%/%) | 1.00 | 1.35 | 0.55 | at most 1.5 (stretch) |
+| duty, output at 600 MHz, 8 mismatch samples (%) | 49.7 to 51.0 | 51.2 to 53.1 | 48.6 to 49.6 | 45 to 55 (budget 47 to 53) |
+| supply pushing at 600 MHz (%/%) | 1.03 | 1.35 | 0.49 | at most 1.5 (stretch) |
 | div, moduli that divide wrongly at the ring's top | | | 0 (1179 MHz) | 0 |
 
 The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`) with
 `--corner tt,ss,ff -j 3` on the cells of this design. Calibration's band at 600 MHz is 1 at tt,
-2 or 3 at ss depending on the sample, and 0 at ff.
+2 at ss and 0 at ff. One ss sample is 0.1% above the duty budget of 53% (`signoff/pending`).
 
 ### Noise
 
 The ring's random jitter is an estimate from its ISF and .noise, taken through the loop at tt
-(doc/notes/ring-noise.md, where each attempt is recorded). Its own devices give 3.98 ps of
-thermal and 2.92 ps of flicker jitter, and the three bias lines 2.56 (A), 4.04 (B) and 3.32 ps
-(AA), 7.63 ps in all, where the first cut gave 26.3 ps. The lines matter more than their size
+(doc/notes/ring-noise.md, where each attempt is recorded). Its own devices give 3.86 ps of
+thermal and 2.85 ps of flicker jitter, and the three bias lines 2.61 (A), 3.85 (B) and 3.19 ps
+(AA), 7.41 ps in all, where the first cut gave 26.3 ps. The lines matter more than their size
 suggests, because each one feeds all five stages and its noise moves every stage's delay
 together. That is why each line carries more current than the leg it copies: the nA line 0.75 of
 an A footer's current, B and AA three times a header's. Line current lowers both the white and
@@ -306,26 +306,35 @@ The wiring figures are Magic's capacitance extraction of this layout, as the ben
 The image is written by `make layout` (layout/illoc_ring.py) from the same drawing.
 
 The ring bias's resistors are tuned on the extracted ring, so that the bands stay close to the
-first cut's and band 1's gain at tt stays within 5% of it (490 against 465 MHz/V). Band 1 runs at
-600 MHz at vctrl = 0.602 V at tt, where the first cut needed 0.607 V. The osc bench gives these
+first cut's and band 1's gain at tt stays within 5% of it (489 against 465 MHz/V). Band 1 runs at
+600 MHz at vctrl = 0.575 V at tt, where the first cut needed 0.607 V. The osc bench gives these
 band ends on the extracted ring (MHz at vctrl = 0.25 and 0.75 vdd,
 `signoff sim signoff/illoc.toml osc --corner tt,ss,ff -j 3` on the cells of this design). The
 first cut's ends are in doc/notes/ring-extracted-fast.md.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 | Least overlap |
 |---|---|---|---|---|---|
-| tt | 253.8 to 526.8 | 445.6 to 713.2 | 566.2 to 828.6 | 658.4 to 913.9 | 30.3% |
-| ss | 229.0 to 443.2 | 375.4 to 583.5 | 458.4 to 661.3 | 517.8 to 716.0 | 32.6% |
-| ff | 300.9 to 649.4 | 550.4 to 894.2 | 720.5 to 1055.7 | 850.7 to 1179.1 | 28.8% |
+| tt | 275.9 to 546.0 | 459.3 to 726.5 | 575.7 to 838.1 | 665.1 to 920.6 | 32.4% |
+| ss | 243.9 to 457.6 | 384.3 to 592.1 | 463.9 to 666.7 | 521.5 to 719.6 | 35.3% |
+| ff | 334.7 to 673.1 | 570.3 to 912.5 | 734.9 to 1069.6 | 861.5 to 1189.5 | 30.4% |
 
-The design budget for the extracted ring holds: the lowest band's bottom at ff is 300.9 MHz (at
-most 360), the highest band's top at ss 716.0 MHz (at least 660), and every overlap at least 25%.
+The design budget for the extracted ring holds: the lowest band's bottom at ff is 334.7 MHz (at
+most 360), the highest band's top at ss 719.6 MHz (at least 660), and every overlap at least 25%.
 The fast side stays at 0.24 to 0.27 of the slow side (AA + BB against A + B footer currents) at
 band 3, 0.75 vdd, at every corner, well below the wrong mode's 0.6.
 
+Calibration and the trim table rest on the ring's gain where the loop locks. On the model bench
+with this ring (`signoff sim signoff/illoc.toml model --corner tt,ss,ff -j 3`) the local Kvco at
+the lock level is 0.89 to 1.05 times the gain the trim table assumes, over the three corners and
+N = 8 to 12 (the first cut gave 0.97 to 1.12). The bandwidth after trim is 1.91 to 2.31 MHz, the
+phase margin 59.6 to 62.1 deg and the lock from reset 19.6 to 20.6 us. Band 0's A resistor is
+shorter than the other resistors' scaling would give, since with band 0 about 8% lower the
+locks at 500 MHz (tt) and 600 MHz (ff) sat near band 0's top, where the curve bends, and the
+bandwidth reached 2.55 and 2.60 MHz.
+
 `signoff/illoc_ring.toml` signs the drawn core off on its own: DRC, LVS, extraction and one row,
 the extracted ring at band 1 and vctrl = 0.5 vdd, fed by mirrors of the bias currents at tt
-(`benches/ring.sp`). It ran at 599.0, 592.8 and 596.3 MHz at tt, ss and ff against 400 to 800 MHz
+(`benches/ring.sp`). It ran at 612.5, 601.3 and 612.9 MHz at tt, ss and ff against 400 to 800 MHz
 (`signoff run signoff/illoc_ring.toml` on the cells of this design).
 Its planted fault leaves out the via from one leg's gate line to its stage track, and LVS catches it.
 

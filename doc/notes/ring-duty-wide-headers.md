@@ -27,4 +27,7 @@ ring with a stand-in for the buffer's first stage). The A footers and xdna went 
 the ring hardly feels pA. These are attempts 7 and 8 of doc/notes/ring-noise.md. On the duty
 bench the output then read 49.8 to 51.1% at tt, 51.7 to 53.4% at ss and 48.5 to 49.6% at ff, one
 ss sample above the 53% budget, so the tap inverter went to Wp = 2.4 Wn. The duty bench then gave
-49.4 to 50.7%, 51.3 to 52.9% and 48.1 to 49.2%, and the supply bench 1.00, 1.35 and 0.55 %/% at tt, ss and ff.
+49.4 to 50.7%, 51.3 to 52.9% and 48.1 to 49.2%, and the supply bench 1.00, 1.35 and 0.55 %/%
+at tt, ss and ff. With band 0 raised for the bandwidth row (attempt 9), the duty bench gave 49.7
+to 51.0%, 51.2 to 53.1% and 48.6 to 49.6%, with one ss sample 0.09% above the budget, and the
+supply bench 1.03, 1.35 and 0.49 %/%.

@@ -38,6 +38,7 @@ Jitter in ps rms through the loop at tt, extracted ring.
 | 6 | A footers and the A line's NMOS at L = 1 um | 4.27 | 2.72 | 1.48 | 3.32 | 2.90 | 6.88 | 2.72 |
 | 7 | headers at half width, switches 12 / 4 um, tap inverter's trip raised | 3.75 | 2.85 | 2.59 | 3.97 | 3.26 | 7.44 | 2.49 |
 | 8 | A footers and xdna 2.25 times wider, pA line at two thirds of nA | 3.98 | 2.92 | 2.56 | 4.04 | 3.32 | 7.63 | 2.44 |
+| 9 | band 0's A resistor shorter | 3.86 | 2.85 | 2.61 | 3.85 | 3.19 | 7.41 | 2.50 |
 
 The osc bench's rows for the same runs (fmin at ff, fmax at ss, least overlap of the three
 corners, band 1's gain at tt) and the vctrl at which band 1 runs at 600 MHz at tt:
@@ -52,8 +53,9 @@ corners, band 1's gain at tt) and the vctrl at which band 1 runs at 600 MHz at t
 | 6 | 325.1 | 685.5 | 47.5 | 508.4 | 0.543 |
 | 7 | 338.4 | 703.6 | 32.2 | 508.9 | 0.576 |
 | 8 | 300.5 | 715.4 | 28.8 | 489.6 | 0.603 |
+| 9 | 334.7 | 719.6 | 30.4 | 488.5 | 0.575 |
 
-Attempt 8 is the design. Attempt 5 had the least jitter but failed the duty row, and attempt 6
+Attempt 9 is the design. Attempt 5 had the least jitter but failed the duty row, and attempt 6
 came out 0.13 ps worse than 5 and moved Kvco further from the first cut's.
 
 **1.** Headers, footers and line devices went to L = 1 um at 1.5 times their width, which takes
@@ -104,23 +106,29 @@ retuned so that band 1 reaches 600 MHz at 0.603 V with 490 MHz/V, as in the firs
 design then took Wp = 2.4 Wn in the tap inverter for the duty budget at ss, and the same runs on
 those cells gave the same jitter to 0.01 ps (vctrl 0.602 V) and the same osc rows to 0.4 MHz.
 
+**9.** The model bench on attempt 8 missed the bandwidth row: 2.55 MHz at tt, N = 10, and 2.60 MHz
+at ff, N = 12. Both locked in band 0 near its top, where the curve bends, and the local Kvco there
+was 1.16 and 1.19 times the gain the trim table assumed (0.97 to 1.12 in the first cut). Band 0's A
+resistor went from 110 to 95 um, which lifts band 0 by about 8% and the other bands by 2 to 4%.
+The model bench then gave 1.91 to 2.31 MHz, with the local Kvco at 0.89 to 1.05 times the table's.
+
 ## Where it stands
 
-The ring's sources come to 7.63 ps, against 12 ps for the whole PLL (stretch 9 ps). The
-architecture's noise budget is not met: the ring's own thermal part is 3.98 ps and its flicker
-2.92 ps (budget 2 each), and the lines together 5.82 ps (budget 2). The thermal parts fall only
+The ring's sources come to 7.41 ps, against 12 ps for the whole PLL (stretch 9 ps). The
+architecture's noise budget is not met: the ring's own thermal part is 3.86 ps and its flicker
+2.85 ps (budget 2 each), and the lines together 5.64 ps (budget 2). The thermal parts fall only
 with power. Halving the ring's thermal jitter needs about four times the ring's current, where
-the ring and bias draw 2.44 mW of their 3 mW. Larger line devices settle too slowly for the
+the ring and bias draw 2.50 mW of their 3 mW. Larger line devices settle too slowly for the
 benches and for a start within 12 ns after pd, since a line's time constant grows with L squared.
-The 0.56 mW left in the budget could go to line current (attempt 4 took 1.0 ps off attempt 3 for 0.16 mW), but
+The 0.50 mW left in the budget could go to line current (attempt 4 took 1.0 ps off attempt 3 for 0.16 mW), but
 each change of the lines moves the tap's duty and was not tried again.
 
-The remaining parts by device (attempt 8, shares of each source at 1 MHz):
+The remaining parts by device (attempt 9, shares of each source at 1 MHz):
 
 | Source | Largest devices |
 |---|---|
-| Ring thermal | A footers 26%, A headers 15%, B headers 11%, AA footers 9% |
-| Ring flicker | BB headers 28%, AA headers 22%, AA footers 16%, A footers 9% |
-| Line A | xdna 77%, xdpa 11%, xmpa 9% |
-| Line B | xdpb 72%, xmnb 11%, xdnb 9% |
-| Line AA | xdpf 44%, xmnf 27%, xdnf 24% |
+| Ring thermal | A footers 25%, A headers 16%, B headers 11%, AA footers 9% |
+| Ring flicker | BB headers 26%, AA headers 22%, AA footers 15%, A footers 9% |
+| Line A | xdna 75%, xdpa 12%, xmpa 10% |
+| Line B | xdpb 73%, xmnb 10%, xdnb 9% |
+| Line AA | xdpf 45%, xmnf 27%, xdnf 23% |
