@@ -236,7 +236,7 @@ remaining asymmetry. The A footers are wide instead (12 uA/um), since the A line
 |---|---|---|---|---|
 | duty, output at 600 MHz, 8 mismatch samples (%) | 49.7 to 51.0 | 51.2 to 53.1 | 48.6 to 49.6 | 45 to 55 (budget 47 to 53) |
 | supply pushing at 600 MHz (%/%) | 1.03 | 1.35 | 0.49 | at most 1.5 (stretch) |
-| div, moduli that divide wrongly at the ring's top | | | 0 (1179 MHz) | 0 |
+| div, moduli that divide wrongly at the ring's top | | | 0 (1190 MHz) | 0 |
 
 The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`) with
 `--corner tt,ss,ff -j 3` on the cells of this design. Calibration's band at 600 MHz is 1 at tt,
