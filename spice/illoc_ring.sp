@@ -6,10 +6,10 @@
 * (doc/notes/vco-wrong-mode.md).
 
 * stage 1, slow input n5, fast input n3
-xhA1 hA1 pA vdd vdd sg13_lv_pmos w=20u l=0.5u ; A header, 12 uA/um at 240 uA in band 1, gm/ID about 5 (summary.md); narrow, since a wide header's drain holds charge that speeds the rise and pulls the duty up
+xhA1 hA1 pA vdd vdd sg13_lv_pmos w=20u l=0.5u ; A header, 13 uA/um at 250 uA in band 1, gm/ID about 5 (summary.md); narrow, since a wide header's drain holds charge that speeds the rise and pulls the duty up
 xpA1 n1 n5 hA1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 ; switches at L min, sized for the node capacitance that gives 600 MHz on the scaled currents
 xnA1 n1 n5 fA1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; a third of the PMOS, whose ID/W is a quarter
-xfA1 fA1 nA vss vss sg13_lv_nmos w=32.4u l=0.5u ; 12 uA/um, gm/ID about 9; the A legs' current is set here, and the low VGS keeps supply pushing down
+xfA1 fA1 nA vss vss sg13_lv_nmos w=32.4u l=0.5u ; 13 uA/um, gm/ID about 8.5; the A legs' current is set here, and the low VGS keeps supply pushing down
 xhB1 hB1 pB vdd vdd sg13_lv_pmos w=8u l=0.26u ; 5.6 uA/um at 0.5 vdd, gm/ID about 9.5; B stays at L = 0.26 um, since its current is small over the window's lower half and a larger gate load settles too slowly there
 xpB1 n1 n5 hB1 vdd sg13_lv_pmos w=12u l=0.13u ng=2
 xnB1 n1 n5 fB1 vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -16,9 +16,9 @@ xrab0 r1 rab0m vss rppd w=6.7u l=160u ; about 6.2 kOhm, one band unit
 xsab0 rab0m b0 nA vss sg13_lv_nmos w=12u l=0.13u ; on at VGS = vdd - 0.5 V
 xrab1 r1 rab1m vss rppd w=6.7u l=80u ; about 3.1 kOhm, two band units
 xsab1 rab1m b1 nA vss sg13_lv_nmos w=12u l=0.13u
-xdna nA nA vss vss sg13_lv_nmos w=24.3u l=0.5u ; 12 uA/um in band 1, gm/ID about 9 (summary.md); 0.75 of an A footer's current, since nA is the ring's most sensitive line
+xdna nA nA vss vss sg13_lv_nmos w=24.3u l=0.5u ; 13 uA/um in band 1, gm/ID about 8.5 (summary.md); 0.75 of an A footer's current, since nA is the ring's most sensitive line
 xmpa pA nA vss vss sg13_lv_nmos w=16.2u l=0.5u ; two thirds of xdna, since the ring hardly feels pA
-xdpa pA pA vdd vdd sg13_lv_pmos w=15u l=0.5u ; 12 uA/um, gm/ID about 5, the A headers' density
+xdpa pA pA vdd vdd sg13_lv_pmos w=15u l=0.5u ; 13 uA/um, gm/ID about 5, the A headers' density
 
 * B and BB line, NMOS V-to-I
 xvn pB vctrl sn vss sg13_lv_nmos w=16u l=0.26u ; gate area near the first cut's, since more load on vctrl slows the ring's settling after each vctrl step and after pd

@@ -224,12 +224,12 @@ the first cut's current for its noise, and the switches give the nodes the capac
 keeps the bands where they were on that current. The ring and its bias draw 2.50 mW at tt in
 band 1 at mid-window (osc bench), against 3 mW in the power budget.
 
-The headers are narrow for their current (12 uA/um at L = 0.5 um). A wide header's drain, with
+The headers are narrow for their current (12 to 13 uA/um at L = 0.5 um). A wide header's drain, with
 the switch's source, holds charge that makes every rise fast whatever the header's current, so
 the node falls more slowly than it rises and the tap's duty moves up. Headers twice as wide put
 the tap at 60% and the output at 37 to 44% (doc/notes/ring-duty-wide-headers.md). The tap
 buffer's first inverter has Wp = 2.4 Wn, which sets its trip a little above vdd/2 for the
-remaining asymmetry. The A footers are wide instead (12 uA/um), since the A line's current is
+remaining asymmetry. The A footers are wide instead (13 uA/um), since the A line's current is
 (vdd - VGS)/R and a low VGS keeps the supply pushing down.
 
 | Bench (extracted ring) | tt | ss | ff | Row |
