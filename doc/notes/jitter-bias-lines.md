@@ -23,10 +23,16 @@ and B lines. The AA line's frequency noise falls as 1/f up to about 1 MHz, so it
 sets it up to the loop's bandwidth, where the loop stops suppressing the ring's noise
 (doc/phase_noise.png).
 
-**Fix.** The fix lies in the ring bias: line devices of many times the area at the same or lower
-gm/ID, more line current where the power allows, a low-pass on the band-set A line's gates, and
-larger headers and footers in the ring. It is not made in this change, which leaves every circuit
-as it was. The loop-side sources need no change for the limit. The filter resistor alone gives
-1.6 ps against its 1.5 ps share of the noise budget, at the trim code that holds bandwidth at tt.
+**Fix.** The fix lies in the ring and its bias: line devices of larger area at the same or lower
+gm/ID, more line current where the power allows, and larger headers and footers in the ring. A
+low-pass on the band-set A line's gates was not used, because the band search counts from 80 ns
+after a band change and a filter far below the loop's bandwidth would take microseconds to settle.
+The loop-side sources need no change for the limit.
 
-The row stays in `signoff/pending` with this figure until the bias lines are redesigned.
+**Result.** The ring and its bias were redesigned for noise (nine attempts, each recorded in
+doc/notes/ring-noise.md): four times the ring's current, headers and footers of A and AA at
+L = 0.5 um, and bias lines at 0.75 to 3 times their legs' current. The jitter bench at tt on the
+cells of commit b9ac2df now estimates 6.98 ps rms (the row is 12 ps, its stretch 9 ps), with the
+ring's thermal and flicker parts at 3.67 and 2.55 ps, the lines at 2.37 (A), 3.49 (B) and 2.90 ps
+(AA), and the filter resistor at 1.44 ps. The design's own noise budget of 4 ps is still missed and
+stands in `signoff/pending`.
