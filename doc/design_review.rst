@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice. Both reviews were readings of the plan against the requirements, with
-each failure shown by a worked case, and nothing was simulated. The first, before any
-circuit existed, gave the findings DR-1 to DR-12. The second, before the logic and the model
-existed, gave the cases SR-1 to SR-6. Each fix is now part of the design (``doc/design.md``). A
+The plan was reviewed twice before the design, and the landed design once. The first two were
+readings of the plan against the requirements, with each failure shown by a worked case, and
+nothing was simulated. The first, before any circuit existed, gave the findings DR-1 to DR-12. The
+second, before the logic and the model existed, gave the cases SR-1 to SR-6. The third read the
+landed cells, logic, benches and parameter sets, with short ngspice runs of the ring and its bias,
+and gave TR-1 to TR-5. Each fix is now part of the design (``doc/design.md``). A
 finding whose part is not built yet stands in ``signoff/pending`` until that part covers it.
 
 .. list-table::
@@ -125,12 +127,36 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - The model's block fits run bias, pump and filter with cal = 1 from start-up and through tap steps at each corner.
      - model block fits (cal forcing after pd and after a tap step); pump bench ``cal_settle_ns``
      - Met. The fits take vcal, its settling after pd and after a tap step from transistor runs at each corner. C1 and C2 settle to 1 mV in 186, 264 and 130 ns at tt, ss and ff against 320 ns (run A), and in 338 ns at ss, -40 C (run B, ``crossing_cp_cal_settle``).
+   * - TR-1
+     - The ring's bias lines (A, B and AA diodes and mirrors of 1 to 4 um by 0.26 um) feed all five stages in common, so their flicker alone puts the random jitter above 12 ps at tt.
+     - high
+     - Ring current four times, headers and footers of A and AA at L = 0.5 um, bias lines at 0.75 to 3 times their legs' current, resistors retuned to keep the bands (nine attempts, doc/notes/ring-noise.md). No low-pass on the A line, since the band search counts 80 ns after a band change.
+     - jitter bench ``rj_ps`` and ``rj_<source>_ps`` at tt; osc, div, duty, supply and model benches on the redesigned ring
+     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps, against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
+   * - TR-2
+     - Injected per stage through the ISF, a common line's noise adds in power over five stages instead of in amplitude, so a 22 ps case reads 10 ps.
+     - high
+     - Each line is one source common to every stage, through the ring's measured sensitivity of frequency to each of its nodes (a few mV in series, both signs). Only each stage's own devices go through the ISF.
+     - jitter bench ``line_check_ratio``: a 5 MHz sinusoidal current into the AA line in a ring transient, its measured sideband over the one the estimate predicts
+     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J). The pytest cases of benches/ring_noise.py check the arithmetic against closed forms.
    * - TR-3
      - ``gray_sync``, taken on clk_ref's falling edge, fed the Gray-to-binary conversion, the slip, its magnitude, the compare and the state registers in half a reference period.
      - high
      - The binary count and the slip are registered on the rising edge. The count windows settle one cycle longer, and a re-zero takes the phase its slip was measured on. In the SDC fb is its own clock at 200 MHz, asynchronous to clk_ref, with the Gray bits bounded by one fb period.
      - flow bench, worst paths at the slow Liberty; logic bench; model bench at tt
-     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. Two sequence-testbench cases miss on one count of the locate window (``logic_sequence_band_cases``).
+     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. Two sequence-testbench cases then missed on one count of the locate window, and the locate step now needs a whole count past the target (doc/notes/logic-locate-count-resolution.md).
+   * - TR-4
+     - The band is chosen by count error alone, so a loop calibrated hot at ss can need 0.73 to 0.80 vdd once cooled, at or past the window's edge.
+     - medium
+     - Take the band whose lock level lies nearest the window's middle, a window monitor, and the drift after calibration stated.
+     - not built yet
+     - Open (``review_tr4_band_drift``).
+   * - TR-5
+     - ``out`` follows the ring from its first edge, through the band search at up to 1.8 times the range's top, and pd leaves runt pulses.
+     - high
+     - A glitch-free output gate in the output buffer, its enable from the logic, retimed by the ring's own clock.
+     - not built yet
+     - Open (``review_tr5_output_gate``).
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
@@ -144,8 +170,8 @@ Runs named above:
 - Run A: ``signoff run signoff/illoc.toml`` in ``.ci/run`` on a clean clone of commit bdf54eb, every block schematic.
 - Run C: ``signoff run`` on ``signoff/illoc.toml`` and ``signoff/illoc_ring.toml`` in ``.ci/run`` on a clean
   clone of commit b39b0ee, the ring core extracted from its layout.
-- Run TR-3: ``signoff sim signoff/illoc.toml flow`` and ``signoff sim signoff/illoc.toml logic`` in the
-  flow branch's work tree at commit 1cc99cd.
+- Run TR-3: ``signoff sim signoff/illoc.toml flow`` and ``signoff sim signoff/illoc.toml logic`` on commit 1cc99cd.
+- Run J: ``signoff sim signoff/illoc.toml jitter --corner tt`` on commit b9ac2df, the redesigned ring extracted.
 - Run B: ``make crossings`` (bias, osc, div on the cells of commit e261131) and the pump bench at
   the four crossings on the cells of commit 2c77b22 (``doc/notes/corner-crossings.md``).
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
