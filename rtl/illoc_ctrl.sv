@@ -1,9 +1,10 @@
 // Calibration sequencer, lock detection and register block of the Illoc PLL.
 // After reset the sequencer powers the loop up with the pump's buffer holding vctrl at a vcal tap,
 // picks a band and the two taps that bracket the target by counting divider edges against the
-// reference, and measures the local oscillator gain across those taps to choose the pump code and
-// filter trim. It then closes the loop from the lower tap and watches the slip between fb and the
-// reference to declare lock, and to restart when lock is lost.
+// reference, and measures the local oscillator gain over the taps whose chord is centred nearest
+// the lock level to choose the pump code and filter trim. It then closes the loop from the tap
+// nearest the lock level and watches the slip between fb and the reference to declare lock, and to
+// restart when lock is lost.
 module illoc_ctrl #(
     parameter int unsigned STEP2           = 128,
     parameter int unsigned BAND_SETTLE     = 4,
@@ -39,8 +40,9 @@ module illoc_ctrl #(
 );
 
     // Widths
+    localparam int unsigned GAIN_HALF = GAIN_COUNT / 2;
     localparam int unsigned WINDOW_MAX =
-        (GAIN_COUNT >= LOCATE_COUNT && GAIN_COUNT >= BAND_COUNT) ? GAIN_COUNT :
+        (GAIN_HALF >= LOCATE_COUNT && GAIN_HALF >= BAND_COUNT) ? GAIN_HALF :
         (LOCATE_COUNT >= BAND_COUNT) ? LOCATE_COUNT : BAND_COUNT;
     localparam int unsigned SETTLE_MAX =
         (GAIN_SETTLE >= LOCATE_SETTLE && GAIN_SETTLE >= BAND_SETTLE) ? GAIN_SETTLE :
@@ -88,6 +90,19 @@ module illoc_ctrl #(
         OUTER  = 2'd2
     } locate_step_t;
 
+    typedef enum logic [2:0] {
+        FIRST_LOW   = 3'd0,
+        FIRST_HIGH  = 3'd1,
+        BELOW       = 3'd2,
+        ABOVE       = 3'd3,
+        SECOND_HIGH = 3'd4,
+        SECOND_LOW  = 3'd5
+    } gain_step_t;
+
+    if (GAIN_COUNT % 2 != 0) begin : gain_count_check
+        $error("illoc_ctrl: GAIN_COUNT must be even, it is counted in two halves");
+    end
+
     // Registers
     logic       enable;
     logic       relock;
@@ -117,8 +132,12 @@ module illoc_ctrl #(
     logic                   moved_up;
     logic                   moved_down;
     logic [2:0]             low_tap;
-    logic                   gain_high;
-    logic [11:0]            count_low;
+    logic [2:0]             lock_tap;
+    gain_step_t             gain_step;
+    logic [11:0]            sum_low;
+    logic [11:0]            sum_high;
+    logic [11:0]            sum_next;
+    logic signed [12:0]     gain_dc;
     logic signed [12:0]     dc;
     logic [RETRY_BITS-1:0]  retries;
     logic                   cal_done;
@@ -133,6 +152,11 @@ module illoc_ctrl #(
     logic [11:0]            window_count;
     logic [15:0]            band_target;
     logic [15:0]            locate_target;
+    logic [15:0]            gain_target;
+    logic [15:0]            eighth_above_low;
+    logic [15:0]            eighth_below_high;
+    logic                   near_low;
+    logic                   near_high;
     logic [15:0]            window_scaled;
     logic [15:0]            band_error;
     logic                   band_closer;
@@ -172,7 +196,7 @@ module illoc_ctrl #(
             end
             default: begin
                 window_settle = WINDOW_BITS'(GAIN_SETTLE);
-                window_length = WINDOW_BITS'(GAIN_COUNT);
+                window_length = WINDOW_BITS'(GAIN_HALF);
             end
         endcase
     end
@@ -215,9 +239,22 @@ module illoc_ctrl #(
     assign band_beyond   = locate_up ? cal_band != 2'd3 && !moved_down
                                      : cal_band != 2'd0 && !moved_up;
 
+    // Lock level against the bracket
+    // sum_low and window_count hold the first half counts at taps j and j + 1 when FIRST_HIGH ends.
+    // 7 c_j + c_j+1 is eight times the count an eighth of a step above tap j, so the lock level lies
+    // within an eighth of a step of tap j, or below it, when that exceeds the target.
+    assign gain_target       = 16'(GAIN_HALF) * 16'(target_n);
+    assign eighth_above_low  = 16'(sum_low) * 16'd7 + 16'(window_count);
+    assign eighth_below_high = 16'(window_count) * 16'd7 + 16'(sum_low);
+    assign near_low          = eighth_above_low > gain_target && low_tap != 3'd2;
+    assign near_high         = eighth_below_high < gain_target && low_tap != 3'd5;
+
+    assign sum_next = (gain_step == SECOND_HIGH ? sum_high : sum_low) + window_count;
+    assign gain_dc  = $signed({1'b0, sum_high}) - $signed({1'b0, sum_low});
+
     // Trim lookup
     illoc_trim trim (
-        .dc       (dc),
+        .dc       (gain_dc),
         .divide_n (target_n),
         .dead     (trim_dead),
         .k        (trim_k),
@@ -314,8 +351,10 @@ module illoc_ctrl #(
             moved_up     <= 1'b0;
             moved_down   <= 1'b0;
             low_tap      <= MIDDLE_TAP;
-            gain_high    <= 1'b0;
-            count_low    <= '0;
+            lock_tap     <= MIDDLE_TAP;
+            gain_step    <= FIRST_LOW;
+            sum_low      <= '0;
+            sum_high     <= '0;
             dc           <= '0;
             retries      <= '0;
             cal_done     <= 1'b0;
@@ -387,7 +426,7 @@ module illoc_ctrl #(
                                         state        <= GAIN;
                                         low_tap      <= locate_up ? 3'd4 : 3'd3;
                                         tap          <= locate_up ? 3'd4 : 3'd3;
-                                        gain_high    <= 1'b0;
+                                        gain_step    <= FIRST_LOW;
                                         window_start <= 1'b1;
                                     end else begin
                                         tap          <= locate_up ? 3'd6 : 3'd2;
@@ -404,7 +443,7 @@ module illoc_ctrl #(
                                         state        <= GAIN;
                                         low_tap      <= locate_up ? 3'd5 : 3'd2;
                                         tap          <= locate_up ? 3'd5 : 3'd2;
-                                        gain_high    <= 1'b0;
+                                        gain_step    <= FIRST_LOW;
                                         window_start <= 1'b1;
                                     end else if (band_beyond) begin
                                         cal_band    <= locate_up ? cal_band + 2'd1 : cal_band - 2'd1;
@@ -419,33 +458,81 @@ module illoc_ctrl #(
                             default: state <= FAILED;
                         endcase
 
-                    // Local gain across the bracketing taps
+                    // Local gain
+                    // Every window counts half of GAIN_COUNT. A chord over two steps counted in
+                    // one half at each end gives the same dc as one step counted in both halves,
+                    // so the trim reads either.
                     GAIN:
                         if (window_done) begin
-                            if (!gain_high) begin
-                                count_low    <= window_count;
-                                tap          <= low_tap + 3'd1;
-                                gain_high    <= 1'b1;
-                                window_start <= 1'b1;
-                            end else begin
-                                state <= TRIM;
-                                dc    <= $signed({1'b0, window_count}) - $signed({1'b0, count_low});
-                            end
+                            case (gain_step)
+                                FIRST_LOW: begin
+                                    sum_low      <= window_count;
+                                    tap          <= low_tap + 3'd1;
+                                    gain_step    <= FIRST_HIGH;
+                                    window_start <= 1'b1;
+                                end
+
+                                // A chord beside a tap the lock level sits on would miss the
+                                // slope where a band bends, so such a level is measured over the
+                                // taps either side of it.
+                                FIRST_HIGH: begin
+                                    sum_high     <= window_count;
+                                    window_start <= 1'b1;
+                                    if (near_low) begin
+                                        tap       <= low_tap - 3'd1;
+                                        lock_tap  <= low_tap;
+                                        gain_step <= BELOW;
+                                    end else if (near_high) begin
+                                        tap       <= low_tap + 3'd2;
+                                        lock_tap  <= low_tap + 3'd1;
+                                        gain_step <= ABOVE;
+                                    end else begin
+                                        lock_tap  <= low_tap;
+                                        gain_step <= SECOND_HIGH;
+                                    end
+                                end
+
+                                BELOW: begin
+                                    state   <= TRIM;
+                                    sum_low <= window_count;
+                                end
+
+                                ABOVE: begin
+                                    state    <= TRIM;
+                                    sum_high <= window_count;
+                                end
+
+                                SECOND_HIGH: begin
+                                    sum_high     <= sum_next;
+                                    tap          <= low_tap;
+                                    gain_step    <= SECOND_LOW;
+                                    window_start <= 1'b1;
+                                end
+
+                                SECOND_LOW: begin
+                                    state   <= TRIM;
+                                    sum_low <= sum_next;
+                                end
+
+                                default: state <= FAILED;
+                            endcase
                         end
 
                     // Trim
-                    TRIM:
+                    TRIM: begin
+                        dc <= gain_dc;
                         if (trim_dead) begin
                             state <= FAILED;
                         end else begin
                             state  <= ACQUIRE;
                             cal_k  <= trim_k;
                             cal_rt <= trim_rt;
-                            tap    <= low_tap;
+                            tap    <= lock_tap;
                             timer  <= TIMER_BITS'(ACQUIRE_TIMEOUT - 1);
                         end
+                    end
 
-                    // Loop closed from the lower tap
+                    // Loop closed from the tap nearest the lock level
                     ACQUIRE:
                         if (lock_found) begin
                             state    <= LOCKED;
