@@ -211,6 +211,14 @@ module illoc_sequence_tb;
               $sformatf("dc %0d, expected about %0.1f", dut.dc, expected));
     endtask
 
+    // dc against the slope of the ring's curve at the lock level, given in MHz a tap step
+    task automatic expect_local_gain(input real mhz_per_tap, input real tolerance);
+        real local_dc;
+        local_dc = mhz_per_tap * 256 * 20e-3 / 8;
+        check(dut.dc >= local_dc * (1.0 - tolerance) && dut.dc <= local_dc * (1.0 + tolerance),
+              $sformatf("dc %0d, the local slope gives %0.1f", dut.dc, local_dc));
+    endtask
+
     // Cases
     task automatic case_nominal();
         int waited;
@@ -289,9 +297,10 @@ module illoc_sequence_tb;
         wait_state(GAIN, LOCK_LIMIT_CYCLES, waited);
         ring_flat = 1'b1;
         wait_state(TRIM, 700, waited);
-        #1 check(dut.dc >= -1 && dut.dc <= 1, $sformatf("dc %0d on a flat ring", dut.dc));
+        #1 check(dut.gain_dc >= -1 && dut.gain_dc <= 1, $sformatf("dc %0d on a flat ring", dut.gain_dc));
         @(posedge clk_ref);
         #1 check(dut.state == FAILED, "a dead ring fails in the trim step");
+        check(dut.dc == dut.gain_dc, "dc register holds the failed count");
         @(posedge clk_ref);
         #1 check(cal_fail && pd && cal, "cal_fail holds pd and cal");
     endtask
@@ -497,6 +506,49 @@ module illoc_sequence_tb;
         expect_dc(tap_mhz[3][5], tap_mhz[3][6]);
     endtask
 
+    task automatic case_level_on_tap();
+        int waited;
+        $display("case: lock levels on a tap where the band bends");
+
+        // Band 0 of the tt parameter set at N = 10, with tap 5 on the target. The curve's slope
+        // there is 410 MHz/V, 61.5 MHz a step, against 68.8 below the tap and 46 above it.
+        linear_curves(300, 450, 650, 900, 1.2);
+        tap_mhz[0][2] = 281.7; tap_mhz[0][3] = 355.0; tap_mhz[0][4] = 431.2; tap_mhz[0][5] = 500.0;
+        tap_mhz[0][6] = 546.0;
+        tap_mhz[1][4] = 612.8;
+        reset_dut();
+        bus_write(4'd1, 8'h02);
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == 2'd0, $sformatf("band %0d, expected 0", band));
+        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
+        expect_local_gain(61.5, 0.15);
+        expect_trim(10);
+
+        // A parabola through the target at tap 5, slope 60 MHz a step there, so that either
+        // chord beside the tap is 25% off
+        linear_curves(350, 500, 800, 1000, 1.2);
+        tap_mhz[1][2] = 285; tap_mhz[1][3] = 420; tap_mhz[1][4] = 525; tap_mhz[1][5] = 600; tap_mhz[1][6] = 645;
+        reset_dut();
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == 2'd1, $sformatf("band %0d, expected 1", band));
+        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
+        expect_local_gain(60.0, 0.15);
+        expect_trim(12);
+
+        // The same parabola searched down, through tap 3, with the chord taken over taps 2 and 4
+        linear_curves(300, 450, 650, 1000, 1.2);
+        tap_mhz[2][2] = 525; tap_mhz[2][3] = 600; tap_mhz[2][4] = 645; tap_mhz[2][5] = 660; tap_mhz[2][6] = 645;
+        reset_dut();
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == 2'd2, $sformatf("band %0d, expected 2", band));
+        check(cs == 3'd3, $sformatf("cs %0d, expected 3", cs));
+        expect_local_gain(60.0, 0.15);
+        expect_trim(12);
+    endtask
+
     task automatic case_top_band();
         int waited;
         $display("case: a slow ring, top band, target between the middle and outer taps above");
@@ -543,16 +595,25 @@ module illoc_sequence_tb;
         check(lol, "a total slip of 2 since lock is a loss");
     endtask
 
+    // The count phase's timer, or what it will start from once the settle ends
+    function automatic int gain_cycles_left();
+        case (dut.window.phase)
+            1:       return dut.window.timer + dut.GAIN_COUNT / 2;
+            2:       return dut.window.timer;
+            default: return -1;
+        endcase
+    endfunction
+
     task automatic case_restart_mid_window();
         int waited;
         $display("case: restarts during the gain count, one of them as that window ends");
         linear_curves(300, 450, 650, 900, 1.2);
         reset_dut();
 
-        // The restart lands 129 cycles before the gain window would have ended at one of these
-        // offsets, so the old window's end meets the band search's first start.
+        // The restart lands 129 cycles before the last gain window would have ended at one of
+        // these offsets, so the old window's end meets the band search's first start.
         for (int offset = 120; offset <= 140; offset += 2) begin
-            while (!(dut.state == GAIN && dut.gain_high && dut.window.phase == 2 && dut.window.timer == offset))
+            while (!(dut.state == GAIN && dut.gain_step == 5 && gain_cycles_left() == offset))
                 @(negedge clk_ref);
             bus_write(4'd0, 8'h07);
             wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
@@ -570,6 +631,7 @@ module illoc_sequence_tb;
         case_band_gap();
         case_top_band();
         case_count_margin();
+        case_level_on_tap();
         case_lock_count();
         case_no_band();
         case_dead_ring();
