@@ -1,5 +1,6 @@
 """Bench logic: the calibration logic's cases around the model, and its reset test."""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -8,13 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import cosim  # noqa: E402
 import ngspice as ng  # noqa: E402
-from model.params import load  # noqa: E402
+from model.params import load, validate  # noqa: E402
 
 CASES = ng.ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss", "ff")
 BW_MHZ = (1.5, 2.5)
 PM_DEG = 55.0
 LOCK_US = 30.0
+GAIN_RATIO = (0.85, 1.15)   # local Kvco over the one the trim took from dc
 KICK_V = -0.3            # a step on vctrl that the loop cannot follow without slipping cycles
 
 
@@ -31,16 +33,33 @@ def base(name, corner, n=12, cycles=cosim.CYCLES, **extra):
     return case
 
 
-def locked_well(result, corner, n):
+def locked_well(result, corner, n, params=None):
     """Locked within the row's time with the trim's loop inside the bandwidth and margin rows."""
     if not result["lock"] or result["cal_fail"]:
         return f"no lock (lock {result['lock']}, cal_fail {result['cal_fail']})"
     lock_us = cosim.lock_time_us(result)
     if not lock_us <= LOCK_US:
         return f"lock after {lock_us:.1f} us"
-    figures = cosim.trimmed(load(params_path(corner)), result, n)["after"]
+    figures = cosim.trimmed(params or load(params_path(corner)), result, n)["after"]
     if not (BW_MHZ[0] <= figures.f3db / 1e6 <= BW_MHZ[1] and figures.pm >= PM_DEG):
         return f"trimmed loop at {figures.f3db / 1e6:.2f} MHz, {figures.pm:.1f} deg"
+    return None
+
+
+def local_gain(result, params, n, band):
+    """Locked well in the band, with the trim's Kvco within GAIN_RATIO of the curve's slope at the lock level."""
+    reason = locked_well(result, params.corner, n, params)
+    if reason:
+        return reason
+    loop = cosim.trimmed(params, result, n)
+    if loop["band"] != band:
+        return f"locked in band {loop['band']}, expected {band}"
+    dc = result["reads"].get("7", [None])[-1]
+    if not dc:
+        return f"dc read back as {dc}"
+    ratio = loop["kvco"] / cosim.table_kvco(dc, params.vdd, params.fref)
+    if not GAIN_RATIO[0] <= ratio <= GAIN_RATIO[1]:
+        return f"local Kvco over the trim's is {ratio:.3f} (dc {dc})"
     return None
 
 
@@ -70,9 +89,11 @@ def cases():
                   lambda r: None if (r["cal_fail"] or r["lol"]) and not r["lock"] else
                   f"a band 1.5% short gave lock {r['lock']}, lol {r['lol']}, cal_fail {r['cal_fail']}"))
 
-    # band 1, nearest the target at mid-window, flattens out 3% below it; band 2 holds it
+    # band 1, nearest the target at mid-window, flattens out 3% below it; band 2 holds it. The
+    # flat part is a ceiling on the measured curve, which keeps it rising where the ring already
+    # runs above it below mid-window.
     flat = 0.97 * target
-    bent = [f if v < 0.5 * tt.vdd else flat * (1 + 0.02 * (v / tt.vdd - 0.5))
+    bent = [float(min(f, flat * (1 + 0.02 * (v / tt.vdd - 0.5))))
             for v, f in zip(tt.vco_vctrl, tt.vco_freq[1])]
     found.append((base("adjacent_band", "tt", edits={"band_curve": {"1": bent}}, stop_at_lock=True),
                   lambda r: locked_well(r, "tt", 12) or (None if r["final"]["band"] != 1 else "stayed in band 1")))
@@ -85,9 +106,10 @@ def cases():
                   f"cal_fail {r['cal_fail']}"))
 
     # band 1 rises from 5% under the target at mid-window to 0.7% under it at tap 6 and barely
-    # more beyond, so tap 6 reads 48 against 48 without holding the target, which band 2 does
+    # more beyond, so tap 6 reads 48 against 48 without holding the target, which band 2 does.
+    # Below mid-window the same line caps the measured curve.
     rise = [(v / tt.vdd - 0.5) / 0.25 for v in tt.vco_vctrl]
-    top = [target * (0.95 + 0.043 * min(x, 1.0) + 0.005 * max(x - 1.0, 0.0)) if x >= 0 else f
+    top = [float(min(f, target * (0.95 + 0.043 * min(x, 1.0) + 0.005 * max(x - 1.0, 0.0))))
            for x, f in zip(rise, tt.vco_freq[1])]
     found.append((base("top_within_count", "tt", edits={"band_curve": {"1": top}}, stop_at_lock=True),
                   lambda r: locked_well(r, "tt", 12) or (None if r["final"]["band"] == 2 else
@@ -97,6 +119,16 @@ def cases():
     steep = [f * (1 + 2.0 * max(0.0, v / tt.vdd - 0.55)) for v, f in zip(tt.vco_vctrl, tt.vco_freq[1])]
     found.append((base("bent_curve", "tt", edits={"band_curve": {"1": steep}}, stop_at_lock=True),
                   lambda r: locked_well(r, "tt", 12)))
+
+    # band 1 scaled so that tap 5 sits on the target where the band bends over: the chord from
+    # tap 5 to tap 6 is 25% under the slope there
+    scale = target / tt.frequency(tt.vcal[5], 1)
+    on_tap = [float(f * scale) for f in tt.vco_freq[1]]
+    data = json.loads(params_path("tt").read_text())
+    data["vco"]["freq_hz"][1] = on_tap
+    found.append((base("level_on_tap", "tt", edits={"band_curve": {"1": on_tap}}, stop_at_lock=True,
+                       read_at_end=[7]),
+                  lambda r, p=validate(data): local_gain(r, p, 12, 1)))
 
     found.append((base("slow_bias", "tt", edits={"bias_start_s": 1.8e-6}, stop_at_lock=True),
                   lambda r: locked_well(r, "tt", 12)))
