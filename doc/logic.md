@@ -22,9 +22,9 @@ at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default 
 | START | 1 | pd = 0. The bias starts and the buffer settles C1 and C2 at 0.5 vdd | 128 |
 | BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose count is nearest the target is kept | 4 x 31 |
 | LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 51 a tap |
-| GAIN | 4 | 256-cycle counts at the lower tap j and at j + 1 after 16 cycles of settling each. dc is their difference | 2 x 275 |
+| GAIN | 4 | Half windows of 128 counted cycles after 16 of settling: taps j and j + 1, then j + 1 and j again, or, when the lock level lies within an eighth of a step of one of them, once at the tap beyond it. dc is the difference of the two sums (see below) | 4 x 147, or 3 x 147 |
 | TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
-| ACQUIRE | 6 | s = S, cal = 0, cs = j. The loop pulls in from the lower tap's level and the lock detector is armed | up to 500 |
+| ACQUIRE | 6 | s = S, cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within an eighth of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
 | LOCKED | 7 | lock = 1, cal_done = 1 | |
 | UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
 | FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
@@ -45,7 +45,11 @@ As an example, take the sequence testbench's nominal case, a behavioural ring at
 600 MHz). The 24-cycle target is 36. Band 2 counts 39 at cs = 4, so the target lies below and we
 count at tap 3 against the 32-cycle target of 48. Tap 3 gives 44, so taps 3 and 4 bracket the
 target and j = 3. Had tap 3 given 48 or more, we would have counted at tap 2 as well.
-The gain step then counts 256 cycles at taps 3 and 4 (about 354 and 416 edges), so dc is about 62.
+The gain step then counts 128 cycles at tap 3 and at tap 4 (about 177 and 208 edges, against a
+target of 192). Eight times the count an eighth of a step above tap 3, 7 x 177 + 208 = 1447, falls
+short of 8 x 192 = 1536, and the same an eighth below tap 4, 7 x 208 + 177 = 1633, passes it, so
+the level is clear of both taps. Taps 4 and 3 are counted once more, and dc, the difference of
+the two sums, is about 62.
 
 The trim takes bin i, the highest bin with 32 dc >= TRIM_EDGE[i] x N, which is the table's rule
 x = dc x 8 / N >= TRIM_EDGE[i] / 4 without a division. A dc below the first edge means the ring
@@ -53,9 +57,9 @@ does not respond to vctrl, and calibration fails.
 
 `doc/lock.png` shows the whole sequence from reset at tt, N = 12, with the logic in Icarus around
 the loop model on the committed tt parameter set (`make lock-plot`, run on the logic of commit
-b739bc8). The bias and forcing end at 2.58 us, the band search at 5.06 us, locate at 6.10 us and
-the gain count at 17.10 us. The loop then closes in band 1 with k = 2 and rt = 2, and lock rises
-at 19.78 us.
+9a99372). The bias and forcing end at 2.58 us, the band search at 5.06 us, locate at 6.10 us and
+the gain count at 17.86 us. The loop then closes in band 1 with k = 3 and rt = 0, and lock rises
+at 20.52 us.
 
 ## Band moves
 
@@ -80,6 +84,30 @@ window and can count 48. Without the margin, taps 5 and 6 would be taken as the 
 count would give dc = 2, below the trim table, and calibration would fail although band 2 holds
 the target. With it, the search moves to band 2. The margin costs one locate window (1.02 us)
 when the middle tap lands within a count of the target, and a band move adds up to two more.
+
+## Gain at the lock level
+
+The trim table holds the bandwidth row only while the measured gain is within about 20% of the
+ring's slope where the loop locks. A chord over the two bracketing taps gives that slope while the
+lock level lies well between them, but not when it sits on one of them where the band bends. At
+tt, band 0 runs 500.0 MHz at tap 5, on the target at N = 10. The chord from tap 5 to tap 6 (about
+307 MHz/V) is 25% under the slope at tap 5 (about 410 MHz/V), so the trim took too much pump
+current and the loop came out at 2.81 MHz (note "Logic: the gain chord beside a tap at a bend").
+
+The gain step therefore counts in half windows of 128 cycles. After the first two, at taps j and
+j + 1 (counts c_j and c_j+1), it asks whether the lock level lies within an eighth of a step of
+either tap. 7 c_j + c_j+1 is eight times the count an eighth of a step above tap j, so when it
+passes 128 N the level is that close to tap j. The third window then counts at tap j - 1, the
+chord from j - 1 to j + 1, centred on tap j, gives dc, and the loop closes from tap j. The same
+test the other way, 7 c_j+1 + c_j under 128 N, takes the chord from tap j to j + 2 and closes from
+tap j + 1. A chord over two steps counted for 128 cycles gives the same dc as one step counted for
+256, so the trim table reads either. The test is left out where the tap beyond would fall outside
+taps 2 to 6, which calibration uses. When the level is clear of both taps, taps j + 1 and j are
+counted once more in that order, so each tap has 256 cycles as before, and a linear drift of the
+ring during the step adds equally to both sums and cancels in dc.
+
+The gain step takes 588 cycles (11.76 us) in the common case, 38 more than the two 256-cycle
+windows before it, and 441 cycles (8.82 us) when the level sits on a tap.
 
 ## Counting fb edges across the clock boundary
 
@@ -189,17 +217,17 @@ neither is there. The self-checks below use their own table, `tests/rtl/illoc_tr
 
 ## Checks
 
-The figures below come from runs on this machine on the logic of commit b739bc8. Lint and
+The figures below come from runs on this machine on the logic of commit 9a99372. Lint and
 synthesis read the generated trim table in `rtl/`, and the trim and sequence testbenches their own
 10-bin table in `tests/rtl/`.
 
 | Check | Command | Result |
 |---|---|---|
-| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 313 flops, 2179 generic cells |
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 332 flops, 2655 generic cells |
 | Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
-| Sequence | see below | 15 cases, all pass |
-| Logic bench | `signoff sim signoff/illoc.toml logic` | 28 cases (27 around the model and the reset test), none fails |
+| Sequence | see below | 16 cases, all pass |
+| Logic bench | `signoff sim signoff/illoc.toml logic` | 29 cases (28 around the model and the reset test), none fails |
 
 The two self-checks are plain Icarus testbenches:
 
@@ -212,7 +240,8 @@ The sequence testbench drives the logic with a behavioural ring, a frequency for
 and a behavioural loop that puts fb on the reference 100 cycles after cal falls. Its cases cover a
 nominal calibration, a band move, a gap between two bands met from either side, the top band, taps
 within one count of the target (an outer tap above it, a band flat from tap 5 under it, and the top
-band's outer tap on it), a ring with no band fast enough and then a restart, a ring that stops
+band's outer tap on it), lock levels on a tap where a band bends (band 0 of the tt set at N = 10,
+and a parabola through the target at a tap, searched up and down), a ring with no band fast enough and then a restart, a ring that stops
 responding before the gain count, a loop that never pulls in, the lock count and slips of 1 and 2,
 four losses in a row without clearing lol, losses after a held lock, relock off, the registers,
 restarts during a gain window, and S written while locked. The lock times it prints come from that
@@ -220,26 +249,37 @@ behavioural ring and loop, not from the transistor loop or the model:
 
 | Case | Band, tap | dc | Lock after reset |
 |---|---|---|---|
-| Nominal, N = 12 | 2, 3 | 62 | 1078 cycles (21.6 us) |
-| Band move, N = 12 | 2, 2 | 39 | 1225 cycles (24.5 us) |
-| Top band, N = 12 | 3, 5 | 49 | 1089 cycles (21.8 us) |
-| Outer tap 0.8% above the target, move down, N = 12 | 1, 5 | 38 | 1209 cycles (24.2 us) |
-| Band 1 flat within one count from tap 5, N = 12 | 2, 2 | 39 | 1238 cycles (24.8 us) |
+| Nominal, N = 12 | 2, 3 | 62 | 1127 cycles (22.5 us) |
+| Band move, N = 12 | 2, 2 | 38 | 1263 cycles (25.3 us) |
+| Top band, N = 12 | 3, 5 | 48 | 1173 cycles (23.5 us) |
+| Outer tap 0.8% above the target, move down, N = 12 | 1, 5 | 39 | 1243 cycles (24.9 us) |
+| Band 1 flat within one count from tap 5, N = 12 | 2, 2 | 37 | 1261 cycles (25.2 us) |
+| Band 0 on the target at tap 5, N = 10 | 0, 5 | 37 | 926 cycles (18.5 us) |
+| Parabola on the target at tap 5, N = 12 | 1, 5 | 38 | 931 cycles (18.6 us) |
+| Parabola on the target at tap 3, searched down, N = 12 | 2, 3 | 39 | 929 cycles (18.6 us) |
 
 In the band-move case, band 1's tap 6 runs 1.7% under the target and counts 48 against 48, so it
 does not pass the target and the search moves to band 2. Before the count margin this case and the
 band gap met from below ended in FAILED in band 1, as the note "Logic: two sequence cases hang on
-one count of the locate window" describes. The longest lock among the cases, 24.8 us, takes one
+one count of the locate window" describes. The longest lock among the cases, 25.3 us, takes one
 band move and every locate window it can. It stays inside the 27 us that the architecture's "Other
 budgets" section allows for lock from reset with one band move.
 
 The logic bench holds the same kind of case on the model, `top_within_count`. There band 1 rises
 to 0.7% under the target at tap 6, where it counts 48, and the case must lock in band 2. It locks
-there in 23.08 us with k = 2 and rt = 3. On the logic before the count margin (commit b686327) the
+there in 23.08 us with k = 2 and rt = 3 (23.64 us with k = 3 and rt = 0 on the logic of commit
+9a99372 and today's parameter sets). The case `level_on_tap` scales band 1 so that tap 5 sits on
+the target where the band bends; it locks in band 1 at tap 5 in 18.64 us, and the bench asks the
+trim's gain to lie within 0.85 to 1.15 of the slope there. On the logic before the count margin (commit b686327) the
 same case ended in cal_fail in band 1, and every other case of the bench gave the same codes and
 lock times on both.
 
-Registering the count and the slip made calibration a few cycles longer. The model bench at tt
+With the gain at the lock level, the model bench at tt, ss and ff (`signoff sim
+signoff/illoc.toml model --corner tt,ss,ff -j 3`, logic of commit 9a99372) locks in 17.62 to
+21.48 us, with bandwidth 1.92 to 2.45 MHz, phase margin 59.6 deg or more and
+kvco_local_over_table 0.947 to 1.081 at every corner and N.
+
+Before that, registering the count and the slip made calibration a few cycles longer. The model bench at tt
 (`signoff sim signoff/illoc.toml model --corner tt`) locks in 19.70, 19.70, 20.82, 19.78 and
 19.78 us at N = 8 to 12, each 0.14 to 0.16 us later than the same bench on the logic before the
 change. The codes, the bandwidth (2.07 to 2.29 MHz) and the phase margin did not move. The model
@@ -287,17 +327,17 @@ count (which must match its report) plus the antenna check's net and pin violati
 a missing report, on any line it cannot read, on a check_setup or slew, capacitance and fanout
 report that is not empty, and on a loaded net without parasitics.
 
-Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) at commit 1cc99cd, routed layout
-with extracted parasitics:
+Figures of `make flow` on the logic of commit 9a99372, timed by the flow bench's own OpenSTA step
+(`flow/sta.tcl` through `benches/flow.py`), routed layout with extracted parasitics:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 2.164 | 3.753 | setup_slack: 2.164, at least 0 |
-| Worst hold slack (ns) | 0.322 | 0.103 | hold_slack: 0.103, at least 0 |
+| Worst setup slack (ns) | 2.152 | 3.742 | setup_slack: 2.152, at least 0 |
+| Worst hold slack (ns) | 0.322 | 0.105 | hold_slack: 0.105, at least 0 |
 | Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
 
-The count margin added four generic cells and no flop to the synthesised logic, so the flow was
-not run again for it.
+The flow bench itself (`signoff sim signoff/illoc.toml flow`) gave 2.164 and 0.103 ns at commit
+1cc99cd, before the count margin and the gain at the lock level.
 
 The worst setup path at both corners is the fb counter's carry into the Gray register at 200 MHz.
 In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.72 ns at slow),
