@@ -24,7 +24,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - serious
      - Design for a -3 dB bandwidth of 2.0 MHz (24 uA, 8.0 kOhm, 60 pF, 3.75 pF). ``bw_mhz`` is the sampled loop's -3 dB, with ``fc_mhz`` beside it.
      - pytest ``test_continuous_limit_bandwidth_and_margin`` on an analytic loop of known bandwidth and margin; model bench ``bw_mhz`` at each corner and N
-     - Met. bw_mhz 2.07 to 2.29, 2.18 to 2.36 and 1.94 to 2.43 MHz at tt, ss and ff over N = 8 to 12, with fc_mhz beside it (run C).
+     - Met. bw_mhz 2.07 to 2.29, 2.18 to 2.36 and 1.94 to 2.43 MHz at tt, ss and ff over N = 8 to 12, with fc_mhz beside it (run C); 2.20 to 2.31, 2.19 to 2.45 and 1.92 to 2.31 MHz on the redesigned ring with the gain measured at the lock level (run E, doc/notes/logic-gain-at-bend.md).
    * - DR-2
      - Pump current and rppd drift together, so after a perfect Kvco/N trim the bandwidth is about 3.0 MHz at ss and 1.47 MHz at ff.
      - serious
@@ -90,7 +90,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - lesser
      - Spur at most -45 dBc, power with the bias, static phase error at most 50 ps, duty 47 to 53%, port ``ib_buf``.
      - loop bench spur, power and ``spe_ps``; pump bench buffer offset; duty bench
-     - Spur -71, -66, -70 dBc, power 1.08 mW at tt (run C), within. Phase error 17 and 30 ps at tt and ff, within; 50.1 ps at ss, over the 50 ps budget (run C, ``budget_static_phase_error``). Buffer offset 2.9, 4.8, 2.0 mV against 10 mV (run A). Duty 48.6 to 52.2% over 8 mismatch samples at every corner, within 47 to 53%, after the output buffer's sizing correction (run C).
+     - Spur -71, -66, -70 dBc, power 1.08 mW at tt (run C), within. Phase error 17 and 30 ps at tt and ff, within; 50.1 ps at ss, over the 50 ps budget (run C). Buffer offset 2.9, 4.8, 2.0 mV against 10 mV (run A). Duty 48.6 to 52.2% over 8 mismatch samples at every corner, within 47 to 53%, after the output buffer's sizing correction (run C). On the redesigned ring (run E): spur -60.6, -63.8 and -62.4 dBc and power 3.08 mW at tt, within; phase error 14.5, 39.5 and 31.5 ps, within; duty 48.6 to 53.1%, one ss sample 0.09% over the budget (``budget_duty``).
    * - SR-1
      - Calibration counts at N = 8, so a trim table made for N = 12 gives about 3.0 MHz at N = 8.
      - case
@@ -132,19 +132,19 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - Ring current four times, headers and footers of A and AA at L = 0.5 um, bias lines at 0.75 to 3 times their legs' current, resistors retuned to keep the bands (nine attempts, doc/notes/ring-noise.md). No low-pass on the A line, since the band search counts 80 ns after a band change.
      - jitter bench ``rj_ps`` and ``rj_<source>_ps`` at tt; osc, div, duty, supply and model benches on the redesigned ring
-     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps, against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
+     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps, against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
    * - TR-2
      - Injected per stage through the ISF, a common line's noise adds in power over five stages instead of in amplitude, so a 22 ps case reads 10 ps.
      - high
      - Each line is one source common to every stage, through the ring's measured sensitivity of frequency to each of its nodes (a few mV in series, both signs). Only each stage's own devices go through the ISF.
      - jitter bench ``line_check_ratio``: a 5 MHz sinusoidal current into the AA line in a ring transient, its measured sideband over the one the estimate predicts
-     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J). The pytest cases of benches/ring_noise.py check the arithmetic against closed forms.
+     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J, and the same in run E). The pytest cases of benches/ring_noise.py check the arithmetic against closed forms.
    * - TR-3
      - ``gray_sync``, taken on clk_ref's falling edge, fed the Gray-to-binary conversion, the slip, its magnitude, the compare and the state registers in half a reference period.
      - high
      - The binary count and the slip are registered on the rising edge. The count windows settle one cycle longer, and a re-zero takes the phase its slip was measured on. In the SDC fb is its own clock at 200 MHz, asynchronous to clk_ref, with the Gray bits bounded by one fb period.
      - flow bench, worst paths at the slow Liberty; logic bench; model bench at tt
-     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. Two sequence-testbench cases then missed on one count of the locate window, and the locate step now needs a whole count past the target (doc/notes/logic-locate-count-resolution.md).
+     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. With the gain at the lock level the flow gives 2.152 ns of setup slack and 0.105 ns of hold slack with no violation (run E). Two sequence-testbench cases then missed on one count of the locate window, and the locate step now needs a whole count past the target (doc/notes/logic-locate-count-resolution.md).
    * - TR-4
      - The band is chosen by count error alone, so a loop calibrated hot at ss can need 0.73 to 0.80 vdd once cooled, at or past the window's edge.
      - medium
@@ -174,5 +174,8 @@ Runs named above:
 - Run J: ``signoff sim signoff/illoc.toml jitter --corner tt`` on commit b9ac2df, the redesigned ring extracted.
 - Run B: ``make crossings`` (bias, osc, div on the cells of commit e261131) and the pump bench at
   the four crossings on the cells of commit 2c77b22 (``doc/notes/corner-crossings.md``).
+- Run E: ``signoff run`` on ``signoff/illoc.toml`` and ``signoff/illoc_ring.toml`` in ``.ci/run`` on a clean
+  clone of commit a7ed899, the redesigned ring extracted and the logic with the gain at the lock level;
+  both end in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

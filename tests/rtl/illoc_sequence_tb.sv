@@ -506,8 +506,19 @@ module illoc_sequence_tb;
         expect_dc(tap_mhz[3][5], tap_mhz[3][6]);
     endtask
 
-    task automatic case_level_on_tap();
+    // Lock in the given band and tap, with dc within 15% of the slope there
+    task automatic expect_lock_on_tap(input logic [1:0] want_band, input logic [2:0] want_cs,
+                                      input real mhz_per_tap, input int n);
         int waited;
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == want_band, $sformatf("band %0d, expected %0d", band, want_band));
+        check(cs == want_cs, $sformatf("cs %0d, expected %0d", cs, want_cs));
+        expect_local_gain(mhz_per_tap, 0.15);
+        expect_trim(n);
+    endtask
+
+    task automatic case_level_on_tap();
         $display("case: lock levels on a tap where the band bends");
 
         // Band 0 of the tt parameter set at N = 10, with tap 5 on the target. The curve's slope
@@ -518,35 +529,20 @@ module illoc_sequence_tb;
         tap_mhz[1][4] = 612.8;
         reset_dut();
         bus_write(4'd1, 8'h02);
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd0, $sformatf("band %0d, expected 0", band));
-        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
-        expect_local_gain(61.5, 0.15);
-        expect_trim(10);
+        expect_lock_on_tap(2'd0, 3'd5, 61.5, 10);
 
         // A parabola through the target at tap 5, slope 60 MHz a step there, so that either
         // chord beside the tap is 25% off
         linear_curves(350, 500, 800, 1000, 1.2);
         tap_mhz[1][2] = 285; tap_mhz[1][3] = 420; tap_mhz[1][4] = 525; tap_mhz[1][5] = 600; tap_mhz[1][6] = 645;
         reset_dut();
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd1, $sformatf("band %0d, expected 1", band));
-        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
-        expect_local_gain(60.0, 0.15);
-        expect_trim(12);
+        expect_lock_on_tap(2'd1, 3'd5, 60.0, 12);
 
         // The same parabola searched down, through tap 3, with the chord taken over taps 2 and 4
         linear_curves(300, 450, 650, 1000, 1.2);
         tap_mhz[2][2] = 525; tap_mhz[2][3] = 600; tap_mhz[2][4] = 645; tap_mhz[2][5] = 660; tap_mhz[2][6] = 645;
         reset_dut();
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd2, $sformatf("band %0d, expected 2", band));
-        check(cs == 3'd3, $sformatf("cs %0d, expected 3", cs));
-        expect_local_gain(60.0, 0.15);
-        expect_trim(12);
+        expect_lock_on_tap(2'd2, 3'd3, 60.0, 12);
     endtask
 
     task automatic case_top_band();

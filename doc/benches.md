@@ -95,7 +95,7 @@ one row names tt ran its command at tt alone).
 
 We first find the loop that calibration leaves, as the model bench does. The block fits run on
 transistors (`benches/fits.py`), and the logic runs around the model at N = 12 in Icarus. At tt that
-gives band 1, k = 2, rt = 2, so the sampled loop of `model/smallsignal.py` is taken at that band's
+gives band 1, k = 3, rt = 0, so the sampled loop of `model/smallsignal.py` is taken at that band's
 lock level (`loop_at`). `ring_sources` in `benches/ring_noise.py` then gives the free-running ring's
 phase noise at 600 MHz in that band, by source. Four short runs give the loop's own sources beside it.
 
@@ -163,22 +163,27 @@ The bench writes `phase_noise.csv` (offset, each source and the total at the out
 free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`
 draws `doc/phase_noise.png` from them.
 
-At tt on the cells of commit e234b41 (`signoff sim signoff/illoc.toml jitter --corner tt`, the
-extracted ring), the estimate is 26.4 ps against the 12 ps limit:
+At tt in the clean-clone CI run of commit a7ed899 (run E of doc/design_review.rst, the redesigned
+ring extracted), the estimate is 6.98 ps against the 12 ps limit and the 9 ps stretch. The loop
+there is band 1, k = 3, rt = 0 (Kvco 498 MHz/V, Icp 31.9 uA, R 6.88 kOhm, bandwidth 2.27 MHz, phase
+margin 61.8 deg), and the ring runs at 600.35 MHz with vctrl at 0.575 V:
 
 | Source | rj (ps) | Share (%) |
 |---|---|---|
-| line_aa | 19.75 | 56.1 |
-| line_b | 11.88 | 20.3 |
-| line_a | 7.67 | 8.5 |
-| ring_flicker | 7.40 | 7.9 |
-| ring_thermal | 6.90 | 6.8 |
-| resistor | 1.60 | 0.37 |
-| pump | 0.76 | 0.08 |
-| reference | 0.15 | 0.003 |
-| divider | 0.11 | 0.002 |
-| pfd | 0.07 | 0.001 |
-| total | 26.38 | |
+| ring_thermal | 3.67 | 27.6 |
+| line_b | 3.49 | 25.1 |
+| line_aa | 2.90 | 17.2 |
+| ring_flicker | 2.55 | 13.3 |
+| line_a | 2.37 | 11.5 |
+| resistor | 1.44 | 4.2 |
+| pump | 0.64 | 0.84 |
+| reference | 0.15 | 0.05 |
+| divider | 0.11 | 0.03 |
+| pfd | 0.08 | 0.01 |
+| total | 6.98 | |
 
-The bias lines' devices (xdpf, xdpb and xdna the largest) set it, as doc/notes/jitter-bias-lines.md
-explains. The bench took 8.1 minutes and 15.5 CPU minutes, held to two cores.
+L(1 MHz) is -98.1 dBc/Hz at the output and -95.7 dBc/Hz for the free-running ring. The line check
+(a 5 MHz current into the AA line, its sideband against the estimate's) reads 1.002. The bench
+took 8.1 minutes and 15.8 CPU minutes under CI's load. The first cut of the ring gave 26.4 ps
+(commit e234b41), 24.3 ps of it from the bias lines; doc/notes/jitter-bias-lines.md and
+doc/notes/ring-noise.md give that run and the redesign.

@@ -229,7 +229,8 @@ synthesis read the generated trim table in `rtl/`, and the trim and sequence tes
 | Sequence | see below | 16 cases, all pass |
 | Logic bench | `signoff sim signoff/illoc.toml logic` | 29 cases (28 around the model and the reset test), none fails |
 
-The two self-checks are plain Icarus testbenches:
+The two self-checks are plain Icarus testbenches, and pytest runs both (`tests/test_rtl_selfchecks.py`),
+so CI does too. By hand:
 
     iverilog -g2012 -Itests/rtl -Irtl -s illoc_trim_tb -o build/rtl/trim_tb.vvp \
         tests/rtl/illoc_trim_tb.sv rtl/illoc_trim.sv && vvp -n build/rtl/trim_tb.vvp

@@ -50,8 +50,12 @@ loop benches took 29, 24 and 33 minutes, the fits and preset 4 to 5 minutes of t
 transient 24, 20 and 29 minutes. The loop benches still start about 6 minutes in, after the osc,
 div, bias and model benches, whose rows come first in the locked file.
 
+With the ring redesigned for noise and the loop benches started first, run E (`.ci/run` on
+a7ed899) took 29.2 minutes. Its loop benches took 20.4, 17.6 and 23.1 minutes at tt, ss and ff,
+and the transient 14.6, 12.3 and 16.7 minutes.
+
 **Where it stands.** The transient stays under the specification's threshold of 30 minutes a
-corner, if only by one minute at ff on a loaded machine (run C), so the loop keeps one transistor run and
+corner (16.7 minutes at ff in run E), so the loop keeps one transistor run and
 no two-run fallback. The bench as a whole is
 still over the 20-minute budget. The block fits repeat the model bench's at the same corner,
 because each bench runs on its own. The step response must run 1.5 us after the step.

@@ -1,0 +1,203 @@
+# Illoc clock generator
+
+Illoc makes a 400 to 600 MHz clock from a 50 MHz reference for SoCs in IHP SG13G2 1.2 V CMOS. It is
+an integer-N charge-pump PLL (N = 8 to 12 in unit steps) around a five-stage current-steering
+interpolating ring oscillator. A small block of logic on the reference clock powers the loop up,
+picks the ring's band, measures the ring's gain where the loop will lock, trims the pump current
+and the filter resistor to hold the bandwidth and damping, closes the loop and watches lock. The
+analog blocks are sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. The
+ring core is drawn; the other analog blocks and the logic's layout are described below with their
+status.
+
+```
+            +-------+  up/upb   +---------+ vctrl  +----------------+ ckd  +-----------------+
+ ref ----->-|  PFD  |---------->|   CP    |---+--->|  VCO: 5-stage  |----->| DIV: TSPC 2/3,  |--+--> fb
+ (50 MHz)   |       |  dn/dnb   | +buffer |   |    |  A/B/AA/BB ring|      | P = 4, S = 0..4 |  |
+       +-->-|       |---------->| ic[2:0] |   |    |  b[1:0] bands  | ckb  +-----------------+  |
+       |    +-------+           +---------+   |    +----------------+----> OBUF --> out (200 fF)
+       |   (held reset           ^ cal, vcal  LF: R (rt[1:0], shorted by cal) + C1, C2
+       |    by cal)              |
+       +------------------------ | ------------------------------- fb --------------------------+
+  BIAS: beta multiplier; pump reference (vdd/8)/Rb, Rb of the filter's rppd unit; vcal ladder j/8 vdd.
+  LOGIC (illoc_ctrl, on ref): sequencer, band search, gain trim, lock and loss of lock, registers.
+```
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.14 | 1.2 | 1.26 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 50 | | MHz |
+| Feedback divide N | 8 | | 12 | |
+| Output frequency (N x 50 MHz) | 400 | | 600 | MHz |
+| Output load | | 200 | | fF |
+
+The logic is clocked by the same 50 MHz reference. Every figure below was simulated at three corners
+of process, supply and temperature: tt (1.2 V, 27 C), ss (1.14 V, 125 C, passives at their worst
+case) and ff (1.26 V, -40 C, passives at their best case).
+
+## Ports
+
+The analog top, `illoc_top` (spice/illoc_top.sp), joins the seven analog cells. Its digital inputs
+are 0/vdd levels from `illoc_ctrl`.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V supply and ground |
+| ref | in | 50 MHz reference |
+| pd | in | Power-down: bias, ring and divider off, ring and divider held in a fixed state |
+| cal | in | Calibration: the pump's buffer forces vctrl to vcal, R is shorted and the PFD is held reset |
+| b0, b1 | in | Ring band, 0 to 3, higher is faster |
+| ic0, ic1, ic2 | in | Pump code k, Icp = 8 (k + 1) uA |
+| rt0, rt1 | in | Filter resistor trim, R = R0 x (0.85, 1, 1.15, 1.3) |
+| s0, s1, s2 | in | Swallow count S = 0 to 4, N = 8 + S |
+| cs0, cs1, cs2 | in | vcal tap j, vcal = j/8 vdd, j = 2 to 6 |
+| out | out | Clock output into 200 fF |
+| fb | out | Divided clock, to the logic's fb input |
+| vctrl | analog | Control voltage, for test only |
+
+The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | in | 1 | 50 MHz reference |
+| rst_n | in | 1 | Asynchronous reset, active low, released synchronously to clk_ref by the SoC |
+| fb | in | 1 | Divider output, its own clock domain |
+| addr | in | 4 | Register address |
+| wdata | in | 8 | Write data, taken on a rising edge of clk_ref with we = 1 |
+| we | in | 1 | Write enable |
+| rdata | out | 8 | Read data, combinational from addr |
+| pd, cal | out | 1 | To the analog top |
+| band | out | 2 | To b1, b0 |
+| ic | out | 3 | To ic2 to ic0 |
+| rt | out | 2 | To rt1, rt0 |
+| s | out | 3 | To s2 to s0 |
+| cs | out | 3 | To cs2 to cs0 |
+| lock | out | 1 | Loop locked |
+| lol | out | 1 | Loss of lock seen, sticky |
+| cal_fail | out | 1 | Calibration failed |
+
+## Registers
+
+| Addr | Name | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | control | [0] enable | RW | 1 | 0 holds the sequencer idle with pd = 1 |
+| | | [1] restart | W | 0 | Writing 1 restarts calibration from reset. Reads 0 |
+| | | [2] relock | RW | 1 | Recalibrate on loss of lock |
+| | | [3] override | RW | 0 | Apply the override codes in place of the calibrated ones |
+| 1 | divide | [2:0] S | RW | 4 | N = 8 + S. Writes of 5, 6 and 7 are ignored |
+| 2 | status | [0] lock | R | 0 | |
+| | | [1] lol | R, W1C | 0 | Sticky loss of lock. Writing 1 clears it |
+| | | [2] cal_fail | R | 0 | |
+| | | [3] cal_done | R | 0 | Set on lock, cleared when calibration starts again or fails |
+| | | [7:4] state | R | 0 | Sequencer state (0 idle, 1 start, 2 band search, 3 locate, 4 gain, 5 trim, 6 acquire, 7 locked, 8 unlocked, 9 failed) |
+| 3 | codes | [1:0] band, [4:2] k, [6:5] rt | R | 0x29 | Codes applied at the outputs |
+| 4 | override | [1:0] band, [4:2] k, [6:5] rt | RW | 0x29 | Codes applied when override = 1 |
+| 5 | count low | [7:0] | R | 0 | Last window count, low byte |
+| 6 | count high | [3:0] | R | 0 | Last window count, high bits |
+| 7 | dc | [7:0] | R | 0 | Last gain count difference, limited to 0 to 255 |
+
+Unused bits and addresses 8 to 15 read 0.
+
+## Start-up and calibration
+
+After reset the logic holds pd = 1 and cal = 1 with the default codes (band 1, k = 2, rt = 1,
+cs = 4). Software writes S (N = 8 + S) and leaves enable set, and the sequencer then runs on its own.
+
+| Step | What happens | Reference cycles |
+|---|---|---|
+| Start | pd falls, the bias starts and the pump's buffer forces vctrl to 0.5 vdd with R shorted | 128 |
+| Band search | fb is counted over 24 cycles in each band at 0.5 vdd (divider at N = 8), and the band nearest the target is kept | 4 x 31 |
+| Locate | counts at the middle and outer vcal taps on the target's side find two adjacent taps that bracket the target, each passing it by a whole count; a target beyond the window moves to the adjacent band | 51 a tap |
+| Gain | 128-cycle counts at the two bracketing taps, then again in reverse order; when the lock level lies within an eighth of a step of one of them, one count at the tap beyond it instead, so that the chord is centred on the level. The difference dc measures Kvco where the loop will lock | 4 x 147, or 3 x 147 |
+| Trim | (k, rt) from the trim table, indexed by dc x 8/N | 1 |
+| Acquire | N takes its target, cal falls, the loop pulls in from the tap nearest the lock level | up to 500 |
+| Locked | the slip between fb and ref counters stayed within one count for 128 cycles: lock = 1, cal_done = 1 | |
+
+cal_fail is set when no band holds the target, when dc is below the table's least entry (a ring
+that does not respond to vctrl), when the loop has not locked 500 cycles after cal falls, and after
+three loss-of-lock restarts in a row without a lock held for 1024 cycles. Loss of lock is a slip of
+two counts either way after lock; it clears lock and sets the sticky lol bit. With relock set the
+sequencer calibrates again on every loss; with relock clear it leaves the loop running, unlocked.
+A write of S while locked takes effect at once, and with relock set the loop recalibrates at the new
+N. The override bit applies the override register's codes in place of the calibrated ones, for
+test.
+
+Note that `out` follows the ring from the first edge after pd falls, including the band search at
+up to 1.8 times the range's top. An SoC must not take the clock until lock is asserted.
+
+## Performance
+
+The figures below come from the clean-clone CI run of commit a7ed899 (`.ci/run`, run E of the
+review table), where both sign-off configurations end in SIGNOFF PASS. The ring core is drawn,
+and every bench that runs the ring simulates its extracted netlist (Magic, capacitance only). The
+other analog blocks are schematic with estimated wire loads. The model's figures come from the
+sampled loop model, fed by transistor fits of the blocks at the same corner, with the logic in
+Icarus around it.
+
+| Parameter | Limit | tt | ss | ff | Source | Design budget |
+|---|---|---|---|---|---|---|
+| Lowest band's bottom, vctrl 0.25 vdd (MHz) | at most 400 | 275.9 | 243.9 | 334.7 | osc bench, extracted ring | at most 340 at ff |
+| Highest band's top, vctrl 0.75 vdd (MHz) | at least 600 | 920.6 | 719.6 | 1189.5 | osc bench, extracted ring | at least 700 at ss |
+| Least overlap of adjacent bands (%) | at least 10 | 32.4 | 35.3 | 30.4 | osc bench, extracted ring | at least 25 |
+| Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div bench, extracted ring | |
+| Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias bench, schematic | at most 1000 |
+| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.20 to 2.31 | 2.19 to 2.45 | 1.92 to 2.31 | model bench, model | |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 59.6 to 61.4 | 60.5 to 62.1 | model bench, model | |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5 to 20.5 | 17.6 to 20.5 | 20.5 to 21.5 | model bench, logic in Icarus around the model | at most 27 |
+| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 12.1 | 1.0 | 15.3 | loop bench, transistors with the extracted ring | |
+| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0000 | 12.0006 | loop bench, transistors with the extracted ring | |
+| Static phase error (ps) | at most 150 | 14.5 | 39.5 | 31.5 | loop bench, transistors with the extracted ring | at most 50 |
+| Reference spur at 600 MHz (dBc) | at most -35 | -60.6 | -63.8 | -62.4 | loop bench, transistors with the extracted ring | at most -45 |
+| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.08 | 2.87 | 3.31 | loop bench, transistors with the extracted ring | at most 5.6 |
+| Model against transistors on a 300 ps reference step (%) | at most 20 | 9.5 | 12.9 | 13.3 | loop bench, model and transistors | |
+| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 49.7 to 51.0 | 51.2 to 53.1 | 48.6 to 49.6 | duty bench, extracted ring | 47 to 53 (missed at ss by 0.09) |
+| Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 1.03 | 1.35 | 0.49 | supply bench, extracted ring | |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.98 | | | jitter bench, estimate from ISF and .noise, extracted ring | at most 4 (missed) |
+| Logic bench: failed cases, cases run | 0, at least 8 | 0, 29 | | | logic bench, logic in Icarus around each corner's model | |
+| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.152 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst hold slack (ns) | at least 0 | 0.105 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
+
+The project's own rows on the pump bench (schematic, same run) hold the PFD's net charge near lock
+at 1.06 to 1.13, 1.09 to 1.14 and 1.04 to 1.12 times Icp x skew for skews of 1 to 50 ps at tt, ss
+and ff (0.8 to 1.25), its reset pulse at 193, 241 and 155 ps (150 to 250), its dead zone at 1 ps,
+and the pump's code error at 0.9, 2.5 and 1.0% (at most 5%).
+
+At N = 12 calibration leaves band 1, k = 3, rt = 0 at tt, band 2, k = 4, rt = 1 at ss and band 0,
+k = 1, rt = 3 at ff. The ring's gain at the lock level there is 498, 379 and 535 MHz/V, and over
+every corner and N it lies within 0.947 to 1.081 of the gain that the trim took from its count.
+
+## Phase noise
+
+ngspice has no periodic noise analysis, so the random jitter is an estimate from the ring's
+impulse sensitivity and the blocks' .noise, each source shaped by the closed loop of the model at
+the codes that calibration leaves (jitter bench, tt, run E). The reference is taken as a clean
+crystal oscillator of assumed figures (-130, -145, -152 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz
+and 1 MHz). L(1 MHz) at the output is -98.1 dBc/Hz.
+
+| Source | rj (ps rms) | Budget (ps) |
+|---|---|---|
+| Ring devices, thermal | 3.67 | 2 |
+| Ring devices, flicker | 2.55 | 2 |
+| Bias lines A, B and AA, common to every stage | 2.37, 3.49, 2.90 (5.12 together) | 2 |
+| Filter resistor | 1.44 | 1.5 |
+| Pump | 0.64 | 1 |
+| PFD, divider and reference | 0.08, 0.11, 0.15 (0.20 together) | 1 |
+| Total | 6.98 | 4 |
+
+![Output phase noise by source](phase_noise.png)
+
+## Software and tools
+
+The model and benches use numpy, scipy and matplotlib, and the logic's benches cocotb 2.1 on
+Icarus Verilog. Every package that the specification names is served. The analog runs use
+ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD on ihp-sg13g2.
+
+## Open items
+
+The output is not gated yet, and the band choice does not yet leave room for temperature drift
+after calibration (items of the third design review, open in `signoff/pending`). The design
+budgets for random jitter, duty at ss and the loop bench's run time are missed, and stand there
+with their figures.
