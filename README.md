@@ -160,6 +160,12 @@ simulates the ring's extracted netlist.
 Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items, `signoff/pending`, which CI prints.
 
+`signoff run --release` was tried on both configurations on a clean clone of commit e78ba9e, and
+both ended in SIGNOFF PASS (illoc: spec 27 of 27, faults 3 of 3; illoc_ring: DRC, LVS, extraction,
+spec 2 of 2 and its fault). The items left in `signoff/pending` (three design budgets, two corner
+crossings of the pump and the two open items of the third review) are the project's own keys,
+which the tool does not judge, so they stay open there although the release run passes.
+
 ## Layout of the repository
 
 `spice/` one cell a file, `illoc_vco.sp` that joins the drawn ring to its bias, and `illoc_top.sp` that wires the blocks (`spice/behavioural/` the behavioural

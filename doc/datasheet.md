@@ -201,3 +201,6 @@ The output is not gated yet, and the band choice does not yet leave room for tem
 after calibration (items of the third design review, open in `signoff/pending`). The design
 budgets for random jitter, duty at ss and the loop bench's run time are missed, and stand there
 with their figures.
+
+`signoff run --release` passes on both sign-off configurations (clean clone of commit e78ba9e);
+the items above are the project's own and are not judged by it.
