@@ -211,6 +211,15 @@ module illoc_sequence_tb;
               $sformatf("dc %0d, expected about %0.1f", dut.dc, expected));
     endtask
 
+    // Lock from reset, in the given band and tap
+    task automatic expect_lock_at(input logic [1:0] want_band, input logic [2:0] want_cs);
+        int waited;
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        check(band == want_band, $sformatf("band %0d, expected %0d", band, want_band));
+        check(cs == want_cs, $sformatf("cs %0d, expected %0d", cs, want_cs));
+    endtask
+
     // dc against the slope of the ring's curve at the lock level, given in MHz a tap step
     task automatic expect_local_gain(input real mhz_per_tap, input real tolerance);
         real local_dc;
@@ -228,11 +237,8 @@ module illoc_sequence_tb;
         reset_dut();
 
         // Band 2 counts 39 against 36, so the search goes down and brackets 3 and 4
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
+        expect_lock_at(2'd2, 3'd3);
         check(dut.target_s == 3'd4, "target S is the register's 4");
-        check(band == 2'd2, $sformatf("band %0d, expected 2", band));
-        check(cs == 3'd3, $sformatf("cs %0d, expected 3", cs));
         check(s == 3'd4, $sformatf("s %0d, expected 4", s));
         expect_dc(tap_mhz[2][3], tap_mhz[2][4]);
         expect_trim(12);
@@ -257,10 +263,7 @@ module illoc_sequence_tb;
 
         wait_state(LOCATE, 400, waited);
         #1 check(dut.cal_band == 2'd1, $sformatf("band search took band %0d, expected 1", dut.cal_band));
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd2, $sformatf("band %0d, expected 2", band));
-        check(cs == 3'd2, $sformatf("cs %0d, expected 2", cs));
+        expect_lock_at(2'd2, 3'd2);
         expect_dc(tap_mhz[2][2], tap_mhz[2][3]);
         expect_trim(12);
     endtask
@@ -477,10 +480,7 @@ module illoc_sequence_tb;
         reset_dut();
         wait_state(LOCATE, 400, waited);
         #1 check(dut.cal_band == 2'd2, $sformatf("band search took band %0d, expected 2", dut.cal_band));
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd1, $sformatf("band %0d, expected 1", band));
-        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
+        expect_lock_at(2'd1, 3'd5);
         expect_dc(tap_mhz[1][5], tap_mhz[1][6]);
         expect_trim(12);
 
@@ -490,10 +490,7 @@ module illoc_sequence_tb;
         tap_mhz[1][4] = 580; tap_mhz[1][5] = 597; tap_mhz[1][6] = 599;
         tap_mhz[2][2] = 560; tap_mhz[2][3] = 620; tap_mhz[2][4] = 700;
         reset_dut();
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd2, $sformatf("band %0d, expected 2", band));
-        check(cs == 3'd2, $sformatf("cs %0d, expected 2", cs));
+        expect_lock_at(2'd2, 3'd2);
         expect_dc(tap_mhz[2][2], tap_mhz[2][3]);
 
         // With no band above, a top tap exactly on the target still brackets it
@@ -509,11 +506,7 @@ module illoc_sequence_tb;
     // Lock in the given band and tap, with dc within 15% of the slope there
     task automatic expect_lock_on_tap(input logic [1:0] want_band, input logic [2:0] want_cs,
                                       input real mhz_per_tap, input int n);
-        int waited;
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == want_band, $sformatf("band %0d, expected %0d", band, want_band));
-        check(cs == want_cs, $sformatf("cs %0d, expected %0d", cs, want_cs));
+        expect_lock_at(want_band, want_cs);
         expect_local_gain(mhz_per_tap, 0.15);
         expect_trim(n);
     endtask
@@ -554,10 +547,7 @@ module illoc_sequence_tb;
         wait_state(LOCATE, 400, waited);
         check(dut.cal_band == 2'd3, $sformatf("band search took band %0d, expected 3", dut.cal_band));
 
-        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        $display("  locked %0d cycles after reset (%0.1f us), band %0d, cs %0d, dc %0d", cycle, cycle * 0.02, band, cs, dut.dc);
-        check(band == 2'd3, $sformatf("band %0d, expected 3", band));
-        check(cs == 3'd5, $sformatf("cs %0d, expected 5", cs));
+        expect_lock_at(2'd3, 3'd5);
         expect_dc(tap_mhz[3][5], tap_mhz[3][6]);
         expect_trim(12);
     endtask

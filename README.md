@@ -95,7 +95,8 @@ row.
 
 The random jitter is an estimate from ISF and .noise through the model's loop at tt (ngspice has
 no periodic noise analysis): 6.98 ps rms, of which the ring's own devices give 3.67 ps (thermal)
-and 2.55 ps (flicker), its three bias lines 2.37, 3.49 and 2.90 ps, the filter resistor 1.44 ps,
+and 2.55 ps (flicker), its three bias lines, each taken as one source common to every stage,
+2.37, 3.49 and 2.90 ps, the filter resistor 1.44 ps,
 the pump 0.64 ps and the PFD, divider and reference together 0.20 ps (jitter bench, run E; the
 reference's phase noise is assumed, doc/benches.md). The first cut of the ring gave 26.4 ps, and
 the ring was redesigned for it (doc/notes/jitter-bias-lines.md, doc/notes/ring-noise.md).
