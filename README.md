@@ -51,7 +51,7 @@ figures with the ports, registers and calibration sequence.
 | Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 49.7-51.0 | 51.2-53.1 | 48.6-49.6 | duty, extracted ring |
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 1.03 | 1.35 | 0.49 | supply, extracted ring |
 | Logic bench: cases that fail, cases | 0, at least 8 | 0 of 29 | | | logic, model and Icarus |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 6.98 | | | jitter, estimate from ISF and .noise, extracted ring |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 6.98 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
 | Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.152 / 0.105 | | | flow, routed layout with its parasitics |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout |
 

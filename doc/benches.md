@@ -164,7 +164,8 @@ free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/pl
 draws `doc/phase_noise.png` from them.
 
 At tt in the clean-clone CI run of commit a7ed899 (run E of doc/design_review.rst, the redesigned
-ring extracted), the estimate is 6.98 ps against the 12 ps limit and the 9 ps stretch. The loop
+ring extracted), the estimate from ISF and .noise, with each bias line one source common to every
+stage, is 6.98 ps against the 12 ps limit and the 9 ps stretch. The loop
 there is band 1, k = 3, rt = 0 (Kvco 498 MHz/V, Icp 31.9 uA, R 6.88 kOhm, bandwidth 2.27 MHz, phase
 margin 61.8 deg), and the ring runs at 600.35 MHz with vctrl at 0.575 V:
 

@@ -154,7 +154,7 @@ Icarus around it.
 | Model against transistors on a 300 ps reference step (%) | at most 20 | 9.5 | 12.9 | 13.3 | loop bench, model and transistors | |
 | Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 49.7 to 51.0 | 51.2 to 53.1 | 48.6 to 49.6 | duty bench, extracted ring | 47 to 53 (missed at ss by 0.09) |
 | Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 1.03 | 1.35 | 0.49 | supply bench, extracted ring | |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.98 | | | jitter bench, estimate from ISF and .noise, extracted ring | at most 4 (missed) |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.98 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
 | Logic bench: failed cases, cases run | 0, at least 8 | 0, 29 | | | logic bench, logic in Icarus around each corner's model | |
 | Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.152 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: worst hold slack (ns) | at least 0 | 0.105 | | | flow bench, routed layout with its parasitics | |

@@ -244,10 +244,12 @@ The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`
 
 ### Noise
 
-The ring's random jitter is an estimate from its ISF and .noise, taken through the loop at tt
-(doc/notes/ring-noise.md, where each attempt is recorded). Its own devices give 3.86 ps of
-thermal and 2.85 ps of flicker jitter, and the three bias lines 2.61 (A), 3.85 (B) and 3.19 ps
-(AA), 7.41 ps in all, where the first cut gave 26.3 ps. The lines matter more than their size
+The ring's random jitter is an estimate from its ISF and .noise, with each bias line one source
+common to every stage, taken through the loop at tt (doc/notes/ring-noise.md, where each attempt
+is recorded). In the jitter bench of the clean-clone CI run of commit a7ed899 (extracted ring) its
+own devices give 3.67 ps of thermal and 2.55 ps of flicker jitter, and the three bias lines 2.37
+(A), 3.49 (B) and 2.90 ps (AA). With the loop's own sources the total is 6.98 ps, where the first
+cut gave 26.4 ps (commit e234b41). The lines matter more than their size
 suggests, because each one feeds all five stages and its noise moves every stage's delay
 together. That is why each line carries more current than the leg it copies: the nA line 0.75 of
 an A footer's current, B and AA three times a header's. Line current lowers both the white and
