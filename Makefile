@@ -27,6 +27,16 @@ cases: venv layout
 	    cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
 	done
 
+# The parameter sets at each temperature end of ss and ff for the drift bench, from the model
+# bench's block fits; each set's run field names this target
+.PHONY: drift-params
+drift-params: venv layout
+	$(SIGNOFF) sim sweeps/drift.toml model --corner ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/drift-params
+	for corner in ss_cold ss_hot ff_cold ff_hot; do \
+	    $(PY) tools/stamp_params.py build/drift-params/spec/model/$$corner/params.json \
+	        "make drift-params (sweeps/drift.toml)" tests/cases/params_$$corner.json || exit 1; \
+	done
+
 # Each block's shortest bench at the corner crossings, outside CI; logs in build/crossings
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: venv layout
