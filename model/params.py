@@ -3,7 +3,7 @@
 import json
 import math
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -210,6 +210,32 @@ class Parameters:
         pd falling with vctrl at 0 and cs = 4, so the forcing has settle_pd - start_s to bring
         vctrl from 0 to within 1 mV of tap 4."""
         return (self.settle_pd - self.bias_start) / math.log(self.vcal[4] / SETTLE_BAND_V)
+
+
+def blend(a, b, fraction):
+    """Every fitted figure of a and b, linearly interpolated: a at fraction 0, b at 1.
+
+    Curves are blended point by point, their vctrl grids too, so both sets need the same number
+    of points on every curve. The names say which two sets and how far between them.
+    """
+    fraction = _number(fraction, "fraction")
+    if not 0.0 <= fraction <= 1.0:
+        raise ParameterError(f"fraction {fraction} lies outside 0 to 1")
+    if fraction == 0.0:
+        return a
+    if fraction == 1.0:
+        return b
+    values = {}
+    for field in fields(Parameters):
+        first, second = getattr(a, field.name), getattr(b, field.name)
+        if isinstance(first, str):
+            values[field.name] = first if first == second else f"{first} to {second} at {fraction:g}"
+            continue
+        if np.shape(first) != np.shape(second):
+            raise ParameterError(f"{field.name}: shapes {np.shape(first)} and {np.shape(second)} do not blend")
+        mixed = (1.0 - fraction) * np.asarray(first, float) + fraction * np.asarray(second, float)
+        values[field.name] = float(mixed) if np.ndim(mixed) == 0 else mixed
+    return Parameters(**values)
 
 
 def validate(data):
