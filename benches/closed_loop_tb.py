@@ -12,7 +12,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.params import blend, load  # noqa: E402
+from model.params import load  # noqa: E402
 from model.timedomain import Loop  # noqa: E402
 
 TREF_NS = 20.0
@@ -103,6 +103,8 @@ class Bench:
     async def drift(self, target, cycles):
         """The model's parameter set moved to target in equal steps, one a reference edge. Each step
         lands before that edge's model period, and vctrl, C1 and the ring's phase carry over."""
+        from model.params import blend
+
         start = self.loop.params
         self.trace["drift"] = {"from_cycle": self.cycle, "controls": controls(self.dut)}
         for step in range(1, cycles + 1):

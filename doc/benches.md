@@ -188,3 +188,31 @@ L(1 MHz) is -98.1 dBc/Hz at the output and -95.7 dBc/Hz for the free-running rin
 took 8.1 minutes and 15.8 CPU minutes under CI's load. The first cut of the ring gave 26.4 ps
 (commit e234b41), 24.3 ps of it from the bias lines; doc/notes/jitter-bias-lines.md and
 doc/notes/ring-noise.md give that run and the redesign.
+
+## Drift bench
+
+The drift bench (`benches/drift.py`) asks how much room the lock keeps when the temperature moves
+after calibration. It runs the logic in Icarus around the model, as the logic bench does, on the
+committed parameter sets of ss and ff at -40 and 125 C (`make drift-params`). For each process,
+N = 8 to 12 and both directions, the logic calibrates on one set from reset and locks. 100
+reference cycles later the model's parameter set is blended into the other set over 2000 reference
+cycles (40 us), one step a cycle, with vctrl, C1 and the ring's phase carried over. The loop
+settles in about 1 us, so the drift is slow for it, and the length is the same in every case. The
+case then runs at least 500 cycles more, and vctrl must be steady within 2 mV over the last 100
+when lock held.
+
+The lock levels are each set's level at the band that calibration chose. Where N fref lies past the
+band's measured curve, the level is taken along the curve's end slope, as the model runs it, and the
+case's line says so. The bench fails when a set is missing or unreadable, or when a case never
+locks, never finishes its drift, or has not settled.
+
+| Figure | Meaning |
+|---|---|
+| `drift_margin_pct` | least distance, over every case and both lock levels, of the level from the nearer edge of the 0.25 to 0.75 vdd window, in percent of vdd; negative outside |
+| `drift_unlocked` | cases with a loss-of-lock event, or lock low at the end |
+
+Each case prints one line with its band and codes, both lock levels, its own margin, the final vctrl
+and whether lock held. Past its fitted ends the model holds the pump's currents at their end values,
+so a case that holds lock with vctrl near a rail would likely lose it on transistors. The margin is
+the figure to judge. The note "Band drift: lock calibrated at one temperature end and run at the
+other" gives the cases and figures of a run.

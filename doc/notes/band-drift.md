@@ -1,0 +1,123 @@
+# Band drift: lock calibrated at one temperature end and run at the other
+
+Calibration picks a band and places vctrl where that band gives N fref. Nothing watches vctrl once
+the loop is locked, so a temperature change after calibration moves the lock level within the
+chosen band. The ring runs faster hot than cold at ss and at ff alike, so cooling raises the lock
+level and heating lowers it. The drift bench measures how far it goes, on the model.
+
+## Parameter sets
+
+`make drift-params` runs the model bench's block fits (`sweeps/drift.toml`) at four corners and
+copies each run's parameter set to `tests/cases/`. The fits are of the schematic with the ring
+core extracted. Each set's `run` field names the target.
+
+| Set | Devices | vdd | Temperature | Passives |
+|---|---|---|---|---|
+| `params_ss_cold.json` | ss | 1.14 V | -40 C | wcs |
+| `params_ss_hot.json` | ss | 1.14 V | 125 C | wcs |
+| `params_ff_cold.json` | ff | 1.26 V | -40 C | bcs |
+| `params_ff_hot.json` | ff | 1.26 V | 125 C | bcs |
+
+The passives follow the sign-off's ss and ff corners. ss_hot and ff_cold are those corners, and
+their sets are equal to `params_ss.json` and `params_ff.json` apart from the names. In the same
+run the logic locked around the model at every N from 8 to 12 on each of the four sets.
+
+The ring's frequency at vctrl = 0.5 vdd in each band, from these sets:
+
+| Band | ss, -40 C (MHz) | ss, 125 C (MHz) | Change | ff, -40 C (MHz) | ff, 125 C (MHz) | Change |
+|---|---|---|---|---|---|---|
+| 0 | 277.5 | 368.8 | +32.9% | 520.9 | 582.1 | +11.7% |
+| 1 | 409.5 | 504.9 | +23.3% | 762.1 | 825.2 | +8.3% |
+| 2 | 484.4 | 581.2 | +20.0% | 921.6 | 967.1 | +4.9% |
+| 3 | 550.2 | 635.5 | +15.5% | 1043.6 | 1066.5 | +2.2% |
+
+At ss the change is larger than the 8 to 14% in TR-4 of the design review, which came from
+crossings on the schematic at the bands' ends. At those ends these fits give 646 against 726 MHz
+at the top of band 3 (+12.5%) and 165 against 228 MHz at the bottom of band 0 (+38%).
+
+## The bench
+
+For ss and ff, N = 8 to 12 and both directions, the logic calibrates around the model from reset on
+one set. 100 reference cycles after lock the model's parameter set is blended linearly into the
+other set over 2000 reference cycles (40 us), then runs at least 500 cycles more. The loop settles
+in about 1 us, so the drift is quasi-static for it. A case holds lock when no loss-of-lock event
+came and lock is still high at the end. The lock levels are those of the band that calibration
+chose, from each set's curve. Where N fref lies past the band's measured curve (0.2 to 0.8 vdd),
+the level is taken along the curve's end slope, as the model runs it.
+
+## Results
+
+Run: `signoff sim signoff/illoc.toml drift` on commit d99d59e, with the logic of main at f6a4787
+(band taken by the count nearest the target at 0.5 vdd). Every figure is from the model on
+parameter sets from block fits of the schematic with the extracted ring, with the logic in
+Icarus around it.
+
+`drift_margin_pct` = -29.02 and `drift_unlocked` = 1.
+
+| Process | N | Calibrated | Band, k, rt | Lock level before (vdd) | After (vdd) | Margin (%) | Final vctrl (vdd) | Lock |
+|---|---|---|---|---|---|---|---|---|
+| ss | 8 | cold | 1, 2, 1 | 0.478 | 0.281 | 3.1 | 0.281 | held |
+| ss | 8 | hot | 0, 2, 1 | 0.568 | 1.040 | -29.0 | 0.478 | lost |
+| ss | 9 | cold | 2, 3, 0 | 0.422 | 0.210 | -4.0 | 0.210 | held |
+| ss | 9 | hot | 1, 2, 1 | 0.385 | 0.605 | 13.5 | 0.605 | held |
+| ss | 10 | cold | 2, 4, 0 | 0.538 | 0.325 | 7.5 | 0.325 | held |
+| ss | 10 | hot | 1, 2, 2 | 0.489 | 0.775 | -2.5 | 0.775 | held |
+| ss | 11 | cold | 3, 4, 0 | 0.500 | 0.310 | 6.0 | 0.310 | held |
+| ss | 11 | hot | 2, 2, 3 | 0.432 | 0.678 | 7.2 | 0.678 | held |
+| ss | 12 | cold | 3, 4, 2 | 0.631 | 0.421 | 11.9 | 0.421 | held |
+| ss | 12 | hot | 2, 4, 1 | 0.542 | 0.966 | -21.6 | 0.966 | held |
+| ff | 8 | cold | 0, 1, 0 | 0.340 | 0.245 | -0.5 | 0.245 | held |
+| ff | 8 | hot | 0, 1, 1 | 0.245 | 0.340 | -0.5 | 0.340 | held |
+| ff | 9 | cold | 0, 1, 1 | 0.406 | 0.319 | 6.9 | 0.319 | held |
+| ff | 9 | hot | 0, 1, 1 | 0.319 | 0.406 | 6.9 | 0.406 | held |
+| ff | 10 | cold | 0, 1, 2 | 0.472 | 0.389 | 13.9 | 0.389 | held |
+| ff | 10 | hot | 0, 1, 2 | 0.389 | 0.472 | 13.9 | 0.472 | held |
+| ff | 11 | cold | 0, 2, 0 | 0.539 | 0.457 | 20.7 | 0.457 | held |
+| ff | 11 | hot | 0, 2, 0 | 0.457 | 0.539 | 20.7 | 0.539 | held |
+| ff | 12 | cold | 0, 1, 3 | 0.610 | 0.524 | 14.0 | 0.524 | held |
+| ff | 12 | hot | 0, 1, 3 | 0.524 | 0.610 | 14.0 | 0.610 | held |
+
+A case's margin is the smaller distance of its two lock levels from the nearer edge of the 0.25
+to 0.75 vdd window, negative outside it. The run took about 9 minutes on one core.
+
+At ss, N = 8, calibrated hot, band 0 has no cold level below vdd. vctrl passed 0.75 vdd 60% of the
+way through the drift and reached the rail at 93%. Lock fell 61 reference cycles after the drift's
+end, and the logic recalibrated into band 1 (0.478 vdd). At ss, N = 12, calibrated hot, the model
+held lock at 0.966 vdd. There the ring curve is extended past its last fitted point and the pump's
+currents are held at their end values, so the transistors would likely lose lock before the model
+does. Both figures are therefore lower bounds on what drifts out.
+
+## What would hold them
+
+The levels of every band at both ends, from the same sets, show that today's four bands would do
+at ss if the right one were chosen. For every N at ss there is a band whose cold and hot levels
+both lie inside the window (least margin 3.1%, band 1 at N = 8). The misses come from the choice,
+which is made at one temperature and cannot see which way the level will go.
+
+| Miss | Margin (%) | Band that holds both ends | Its margin (%) | Window that would hold the chosen band |
+|---|---|---|---|---|
+| ss, N = 8, calibrated hot | -29.0 | 1 | 3.1 | none (level past vdd) |
+| ss, N = 12, calibrated hot | -21.6 | 3 | 11.9 | none (level past the fitted curve) |
+| ss, N = 9, calibrated cold | -4.0 | 1 | 13.5 | 0.20 to 0.75 vdd |
+| ss, N = 10, calibrated hot | -2.5 | 2 | 7.5 | 0.25 to 0.78 vdd |
+| ff, N = 8, both ways | -0.5 | none | | 0.24 to 0.75 vdd |
+
+Taking the band whose lock level lies nearest the window's middle would choose the same band as
+today's count rule in every ss case of the run, judging from the levels at the calibration end.
+At N = 8 hot, band 0 sits at 0.568 vdd against band 1 at 0.281, and at N = 12 hot band 2 at 0.542
+against band 3 at 0.421. At N = 9 cold band 2 sits at 0.422 against band 1 at 0.605, and at
+N = 10 hot band 1 at 0.489 against band 2 at 0.325. That rule alone will not remove these misses.
+
+- Finer bands do not hold them either. A level placed at exactly 0.5 vdd still leaves the window
+  when it swings by more than 0.25 vdd, as band 1 does at N = 10 (0.286 vdd), and the swing grows
+  near a band's ends (0.42 and 0.47 vdd in the two large misses).
+- A wider window, from 0.20 to 0.78 vdd, holds the two small misses and the ff case. The ring's
+  fits reach 0.2 to 0.8 vdd already, but the pump's stop at 0.25 and 0.75 vdd, so the pump would
+  have to be designed and characterised out that far.
+- A window monitor that asks for recalibration holds every case, since each of the four sets
+  calibrates and locks at every N. At ss, N = 8, vctrl crossed 0.75 vdd long before the rail, so
+  the monitor would see the drift before lock is lost.
+
+At ff, N = 8, band 0 is the lowest band, and at 125 C its lock level (0.245 vdd) already lies
+under the window when calibrated there. That is a range matter of band 0 at ff and 125 C rather
+than of drift.
