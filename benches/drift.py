@@ -18,9 +18,9 @@ MODULI = range(8, 13)
 WAYS = (("cold", "hot"), ("hot", "cold"))
 WINDOW = (0.25, 0.75)
 
-# The loop settles in about 1 us (2 MHz). A drift over 2000 reference cycles (40 us) moves
-# the lock level by at most a few mV a loop settling time, so the loop tracks it in quasi-static
-# steps, as it would a real temperature change. Every case uses the same length.
+# The loop settles in about 1 us (2 MHz). Over 2000 reference cycles (40 us) the lock level moves
+# by at most 14 mV a microsecond, so the loop follows it closely, as it would a real temperature
+# change. Every case uses the same length.
 DRIFT_CYCLES = 2000
 HOLD_CYCLES = 100        # in lock before the drift starts
 SETTLE_CYCLES = 500      # after the drift ends, at least

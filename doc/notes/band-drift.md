@@ -47,10 +47,10 @@ the level is taken along the curve's end slope, as the model runs it.
 
 ## Results
 
-Run: `signoff sim signoff/illoc.toml drift` on commit d99d59e, with the logic of main at f6a4787
-(band taken by the count nearest the target at 0.5 vdd). Every figure is from the model on
-parameter sets from block fits of the schematic with the extracted ring, with the logic in
-Icarus around it.
+Run: `signoff sim signoff/illoc.toml drift` on commit d99d59e, and again on cfd8b67 with the same
+figures, both with the logic of main at f6a4787 (band taken by the count nearest the target at
+0.5 vdd). Every figure is from the model on parameter sets from block fits of the schematic with
+the extracted ring, with the logic in Icarus around it.
 
 `drift_margin_pct` = -29.02 and `drift_unlocked` = 1.
 
@@ -78,7 +78,7 @@ Icarus around it.
 | ff | 12 | hot | 0, 1, 3 | 0.524 | 0.610 | 14.0 | 0.610 | held |
 
 A case's margin is the smaller distance of its two lock levels from the nearer edge of the 0.25
-to 0.75 vdd window, negative outside it. The run took about 9 minutes on one core.
+to 0.75 vdd window, negative outside it. Each run took 7 to 9 minutes on one core.
 
 At ss, N = 8, calibrated hot, band 0 has no cold level below vdd. vctrl passed 0.75 vdd 60% of the
 way through the drift and reached the rail at 93%. Lock fell 61 reference cycles after the drift's
