@@ -16,9 +16,13 @@ loop: venv
 tables: venv
 	$(PY) tools/gmid.py
 
-.PHONY: trim
+.PHONY: trim bands
 trim: venv
 	$(PY) -m model.trim rtl/illoc_trim_table.svh
+
+# The band search's weights, from the committed parameter sets; again after make cases
+bands: venv
+	$(PY) -m model.bands rtl/illoc_band_table.svh
 
 # Each corner's parameter set for the logic bench, from the model bench's block fits
 cases: venv layout
@@ -103,9 +107,12 @@ TRIM_TABLE_CHECK = @if [ -f rtl/illoc_trim_table.svh ]; then :; \
 	elif [ -f build/rtl/illoc_trim_table.svh ]; then \
 	    echo "note: rtl/illoc_trim_table.svh is missing, using the stand-in build/rtl/illoc_trim_table.svh"; \
 	else echo "error: rtl/illoc_trim_table.svh is missing (the model's generator writes it)"; exit 1; fi
+BAND_TABLE_CHECK = @test -f rtl/illoc_band_table.svh || \
+	{ echo "error: rtl/illoc_band_table.svh is missing (make bands writes it)"; exit 1; }
 
 lint:
 	$(TRIM_TABLE_CHECK)
+	$(BAND_TABLE_CHECK)
 	verilator --lint-only -Wall $(RTL_INCLUDE) --top-module illoc_ctrl $(RTL)
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -e '.' -l build/rtl/synth.log \
@@ -114,6 +121,7 @@ lint:
 
 reset-test:
 	$(TRIM_TABLE_CHECK)
+	$(BAND_TABLE_CHECK)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale $(RTL_INCLUDE) -s illoc_reset_tb \
 	    -o build/rtl/illoc_reset_tb.vvp tests/rtl/illoc_reset_tb.sv $(RTL)

@@ -18,6 +18,7 @@ from model.timedomain import Loop  # noqa: E402
 TREF_NS = 20.0
 PULSE_NS = 1.0
 RESET_CYCLES = 4
+LOCKED = 7
 
 
 async def pause(ns):
@@ -58,6 +59,10 @@ class Bench:
         self.edges = deque()
         self.cycle = 0
         self.trace = {"lock_up": [], "lock_down": [], "cal_fail_up": None, "restarts": 0}
+        self.gate = {"up": [], "down": [], "high": 0, "wrong": 0, "first_wrong": None, "with_cal_or_pd": 0,
+                     "pd_high": 0}
+        self.state = None
+        self.oe_last = 0
         self.reads = {}
         self.samples = [] if case.get("record") else None
 
@@ -120,9 +125,11 @@ class Bench:
             if lock and not last_lock:
                 self.trace["lock_up"].append(now)
                 if after_lock:
-                    event = dict(after_lock.pop(0))
-                    event["cycle"] = self.cycle + event.pop("delay")
-                    script = sorted(script + [event], key=lambda e: e["cycle"])
+                    events = after_lock.pop(0)
+                    for event in events if isinstance(events, list) else [events]:
+                        event = dict(event)
+                        event["cycle"] = self.cycle + event.pop("delay")
+                        script = sorted(script + [event], key=lambda e: e["cycle"])
             if last_lock and not lock:
                 self.trace["lock_down"].append(now)
             if fail and not last_fail and self.trace["cal_fail_up"] is None:
@@ -146,12 +153,34 @@ class Bench:
         for addr in case.get("read_at_end", []):
             self.reads.setdefault(str(addr), []).append(await self.read(addr))
         await ReadOnly()
+        counts = int(dut.band_count.value)
         return {
             "lock": int(dut.lock.value), "lol": int(dut.lol.value), "cal_fail": int(dut.cal_fail.value),
+            "oe": int(dut.oe.value), "gate": self.gate, "band_counts": [(counts >> (12 * b)) & 0xFFF for b in range(4)],
             "final": controls(dut), "cycles": self.cycle, "trace": self.trace, "reads": self.reads,
             "vctrl": self.loop.vctrl, "skew_ps": self.loop.skew * 1e12 if math.isfinite(self.loop.skew) else None,
             "samples": self.samples,
         }
+
+    def watch_gate(self, now, state, oe, when):
+        """oe is high only from a LOCKED state to a LOCKED state, since a loss, a restart and pd all
+        leave LOCKED on the edge that closes the gate."""
+        gate = self.gate
+        expected = int(self.state == LOCKED and state == LOCKED)
+        if oe != expected:
+            gate["wrong"] += 1
+            if gate["first_wrong"] is None:
+                gate["first_wrong"] = {"cycle": self.cycle, "oe": oe, "from": self.state, "to": state}
+        gate["pd_high"] += now["pd"]
+        if oe:
+            gate["high"] += 1
+            if now["cal"] or now["pd"]:
+                gate["with_cal_or_pd"] += 1
+        if oe and not self.oe_last:
+            gate["up"].append(when)
+        if self.oe_last and not oe:
+            gate["down"].append(when)
+        self.state, self.oe_last = state, oe
 
     async def stepper(self, released):
         """At each reference edge: the logic's controls for this cycle drive one model period."""
@@ -161,7 +190,8 @@ class Bench:
             start = cocotb.utils.get_sim_time(unit="ns")
             await ReadOnly()
             now = controls(dut)
-            state = int(dut.state.value) if self.samples is not None else None
+            state = int(dut.state.value)
+            self.watch_gate(now, state, int(dut.oe.value), (start - released) / 1e3)
             edges = self.loop.advance(**now)
             self.cycle += 1
             # cycle's end from reset (us), state, vctrl, band, pd

@@ -26,8 +26,9 @@ def build(folder):
             sys.path.insert(0, path)
 
     sources = sorted(RTL.glob("*.sv"))
-    if not sources or not (RTL / "illoc_trim_table.svh").is_file():
-        raise CosimFailed(f"no logic sources or trim table in {RTL}")
+    tables = [RTL / "illoc_trim_table.svh", RTL / "illoc_band_table.svh"]
+    if not sources or not all(table.is_file() for table in tables):
+        raise CosimFailed(f"no logic sources, trim table or band table in {RTL}")
     runner = get_runner("icarus")
     build_dir = Path(folder) / "rtl_build"
     runner.build(sources=sources, includes=[RTL], hdl_toplevel="illoc_ctrl", build_dir=build_dir,

@@ -16,7 +16,9 @@ CORNERS = ("tt", "ss", "ff")
 BW_MHZ = (1.5, 2.5)
 PM_DEG = 55.0
 LOCK_US = 30.0
+LOCK_BUDGET_US = 27.0    # the design's own budget for lock from reset, one band move included
 GAIN_RATIO = (0.85, 1.15)   # local Kvco over the one the trim took from dc
+BAND_COUNT = 24          # the logic's band search window (cycles)
 KICK_V = -0.3            # a step on vctrl that the loop cannot follow without slipping cycles
 
 
@@ -60,6 +62,65 @@ def local_gain(result, params, n, band):
     ratio = loop["kvco"] / cosim.table_kvco(dc, params.vdd, params.fref)
     if not GAIN_RATIO[0] <= ratio <= GAIN_RATIO[1]:
         return f"local Kvco over the trim's is {ratio:.3f} (dc {dc})"
+    return None
+
+
+def gated(result):
+    """oe high only from a LOCKED state to a LOCKED state, never with cal or pd, and rising with each lock."""
+    gate = result.get("gate")
+    if gate is None:
+        return "no record of oe"
+    if gate["wrong"]:
+        return f"oe off its rule in {gate['wrong']} cycles, first {gate['first_wrong']}"
+    if gate["with_cal_or_pd"]:
+        return f"oe high with cal or pd in {gate['with_cal_or_pd']} cycles"
+    if gate["up"] != result["trace"]["lock_up"]:
+        return f"oe rose at {gate['up']} us, lock at {result['trace']['lock_up']} us"
+    if result["lock"] != result["oe"]:
+        return f"lock {result['lock']} with oe {result['oe']} at the end"
+    return None
+
+
+def relocked(result, locks):
+    """Locked at the end after the given number of locks, with the gate closed between them."""
+    ups, downs = result["gate"]["up"], result["gate"]["down"]
+    if not result["lock"] or result["cal_fail"] or len(result["trace"]["lock_up"]) != locks:
+        return (f"{len(result['trace']['lock_up'])} locks, lock {result['lock']}, cal_fail {result['cal_fail']}, "
+                f"expected {locks} locks")
+    if len(ups) != locks or len(downs) != locks - 1:
+        return f"oe rose {len(ups)} times and fell {len(downs)} times over {locks} locks"
+    return None
+
+
+def nearest_middle(params, n):
+    """The band whose lock level on the model's curve lies nearest 0.5 vdd, and each band's level."""
+    levels = {}
+    for band in range(len(params.vco_freq)):
+        try:
+            levels[band] = params.lock_level(band, n) / params.vdd
+        except ValueError:
+            continue
+    if not levels:
+        raise ValueError(f"no band holds N = {n}")
+    return min(levels, key=lambda b: abs(levels[b] - 0.5)), levels
+
+
+def band_tie(result, params, n, counts):
+    """The band counts as given, then lock within the budget in the band nearest the middle."""
+    read = result.get("band_counts")
+    if read is None or [read[b] for b in counts] != list(counts.values()):
+        return f"band counts {read}, expected {counts} at the middle tap"
+    reason = locked_well(result, params.corner, n, params)
+    if reason:
+        return reason
+    nearest, levels = nearest_middle(params, n)
+    band = result["final"]["band"]
+    if band != nearest:
+        return (f"locked in band {band} (level {levels.get(band, float('nan')):.3f} vdd), "
+                f"band {nearest} lies nearer the middle ({levels[nearest]:.3f} vdd)")
+    lock_us = cosim.lock_time_us(result)
+    if not lock_us <= LOCK_BUDGET_US:
+        return f"lock after {lock_us:.2f} us, over the {LOCK_BUDGET_US} us budget"
     return None
 
 
@@ -130,6 +191,28 @@ def cases():
                        read_at_end=[7]),
                   lambda r, p=validate(data): local_gain(r, p, 12, 1)))
 
+    # ss at N = 12 with bands 2 and 3 scaled to count 34 and 38 against 36 at the middle tap, a
+    # tie of counts; the model's curves put band 3's level nearer the middle
+    ss = load(params_path("ss"))
+    counts = {2: 34, 3: 38}
+    scales = {str(b): count * 8 * ss.fref / BAND_COUNT / float(ss.frequency(ss.vcal[4], b))
+              for b, count in counts.items()}
+    data = json.loads(params_path("ss").read_text())
+    for band, scale in scales.items():
+        data["vco"]["freq_hz"][int(band)] = [f * scale for f in data["vco"]["freq_hz"][int(band)]]
+    found.append((base("band_tie_ss", "ss", edits={"band_scale": scales}, stop_at_lock=True),
+                  lambda r, p=validate(data): band_tie(r, p, 12, counts)))
+
+    restart = {"delay": 100, "do": "write", "addr": 0, "data": 0b0111}
+    found.append((base("restart_while_locked", "tt", cycles=2800, after_lock=[restart]),
+                  lambda r: relocked(r, 2)))
+
+    power_down = [{"delay": 100, "do": "write", "addr": 0, "data": 0b0100},
+                  {"delay": 160, "do": "write", "addr": 0, "data": 0b0101}]
+    found.append((base("power_down_while_locked", "tt", cycles=2800, after_lock=[power_down]),
+                  lambda r: relocked(r, 2) or (None if r["gate"]["pd_high"] >= 50 else
+                                               f"pd high for {r['gate']['pd_high']} cycles")))
+
     found.append((base("slow_bias", "tt", edits={"bias_start_s": 1.8e-6}, stop_at_lock=True),
                   lambda r: locked_well(r, "tt", 12)))
 
@@ -169,7 +252,8 @@ def bench():
     listed = cases()
     for case, judge in listed:
         try:
-            reason = judge(cosim.run(built, folder, case))
+            result = cosim.run(built, folder, case)
+            reason = judge(result) or gated(result)
         except cosim.CosimFailed as error:
             reason = str(error)
         if reason:

@@ -8,6 +8,7 @@ export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 [ -f "$FLOW_HOME/Makefile" ] || { echo "run.sh: no ORFS Makefile in $FLOW_HOME" >&2; exit 1; }
 [ -f "$root/rtl/illoc_trim_table.svh" ] || { echo "run.sh: rtl/illoc_trim_table.svh is missing" >&2; exit 1; }
+[ -f "$root/rtl/illoc_band_table.svh" ] || { echo "run.sh: rtl/illoc_band_table.svh is missing" >&2; exit 1; }
 
 # Yosys's abc can hang under a long TMPDIR, so a short one is set here.
 export TMPDIR=/tmp

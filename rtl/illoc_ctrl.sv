@@ -2,9 +2,11 @@
 // After reset the sequencer powers the loop up with the pump's buffer holding vctrl at a vcal tap,
 // picks a band and the two taps that bracket the target by counting divider edges against the
 // reference, and measures the local oscillator gain over the taps whose chord is centred nearest
-// the lock level to choose the pump code and filter trim. It then closes the loop from the tap
-// nearest the lock level and watches the slip between fb and the reference to declare lock, and to
-// restart when lock is lost.
+// the lock level to choose the pump code and filter trim. The band kept is the one whose lock level,
+// estimated from its count at the middle tap and its slope, lies nearest the middle of the control
+// window. It then closes the loop from the tap nearest the lock level, watches the slip between fb
+// and the reference to declare lock, opens the output gate (oe) while locked, and restarts when
+// lock is lost.
 module illoc_ctrl #(
     parameter int unsigned STEP2           = 128,
     parameter int unsigned BAND_SETTLE     = 4,
@@ -34,6 +36,7 @@ module illoc_ctrl #(
     output logic [2:0] s,
     output logic       cal,
     output logic [2:0] cs,
+    output logic       oe,
     output logic       lock,
     output logic       lol,
     output logic       cal_fail
@@ -64,6 +67,7 @@ module illoc_ctrl #(
     localparam logic [3:0] ADDR_COUNT_LOW  = 4'd5;
     localparam logic [3:0] ADDR_COUNT_HIGH = 4'd6;
     localparam logic [3:0] ADDR_DC         = 4'd7;
+    localparam logic [3:0] ADDR_OUTPUT     = 4'd8;
 
     // Codes out of reset
     localparam logic [1:0] DEFAULT_BAND = 2'd1;
@@ -103,6 +107,12 @@ module illoc_ctrl #(
         $error("illoc_ctrl: GAIN_COUNT must be even, it is counted in two halves");
     end
 
+`include "illoc_band_table.svh"
+
+    if ($bits(BAND_WEIGHT) != 64) begin : band_table_check
+        $error("illoc_ctrl: BAND_WEIGHT must hold 8 weights of 8 bits");
+    end
+
     // Registers
     logic       enable;
     logic       relock;
@@ -126,7 +136,7 @@ module illoc_ctrl #(
     logic [3:0]             target_n;
     logic [3:0][11:0]       band_count;
     logic [1:0]             best_band;
-    logic [15:0]            best_error;
+    logic [17:0]            best_distance;
     locate_step_t           locate_step;
     logic                   locate_up;
     logic                   moved_up;
@@ -159,6 +169,10 @@ module illoc_ctrl #(
     logic                   near_high;
     logic [15:0]            window_scaled;
     logic [15:0]            band_error;
+    logic [9:0]             band_error_capped;
+    logic                   band_above;
+    logic [7:0]             band_weight;
+    logic [17:0]            band_distance;
     logic                   band_closer;
     logic                   target_above;
     logic                   target_reached;
@@ -225,7 +239,17 @@ module illoc_ctrl #(
 
     assign band_error  = window_scaled >= band_target ? window_scaled - band_target
                                                       : band_target - window_scaled;
-    assign band_closer = cal_band == 2'd0 || band_error < best_error;
+
+    // Distance of the band's lock level from the middle tap
+    // The error over the band's step on the side the level lies on, as the product with a weight
+    // inversely proportional to that step. The curves bend over above the middle, so a step above
+    // is about 8% smaller than one below, and a count tie goes to the level below the middle.
+    // An error beyond 127 counts is capped, which no band that can lock comes near.
+    assign band_above        = window_scaled < band_target;
+    assign band_error_capped = band_error > 16'd1023 ? 10'd1023 : band_error[9:0];
+    assign band_weight       = BAND_WEIGHT[{cal_band, band_above} * 8 +: 8];
+    assign band_distance     = 18'(band_error_capped) * 18'(band_weight);
+    assign band_closer       = cal_band == 2'd0 || band_distance < best_distance;
 
     assign target_above   = {1'b0, band_count[cal_band], 3'b000} < band_target;
     assign target_reached = locate_up ? window_scaled >= locate_target
@@ -329,6 +353,7 @@ module illoc_ctrl #(
             ADDR_COUNT_LOW:  rdata = count_low_byte;
             ADDR_COUNT_HIGH: rdata = count_high_byte;
             ADDR_DC:         rdata = dc_reading;
+            ADDR_OUTPUT:     rdata = {7'b0000000, oe};
             default:         rdata = 8'd0;
         endcase
     end
@@ -336,29 +361,29 @@ module illoc_ctrl #(
     // Sequencer
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= IDLE;
-            timer        <= '0;
-            cal_band     <= DEFAULT_BAND;
-            cal_k        <= DEFAULT_K;
-            cal_rt       <= DEFAULT_RT;
-            tap          <= MIDDLE_TAP;
-            target_s     <= '0;
-            band_count   <= '0;
-            best_band    <= '0;
-            best_error   <= '0;
-            locate_step  <= DECIDE;
-            locate_up    <= 1'b0;
-            moved_up     <= 1'b0;
-            moved_down   <= 1'b0;
-            low_tap      <= MIDDLE_TAP;
-            lock_tap     <= MIDDLE_TAP;
-            gain_step    <= FIRST_LOW;
-            sum_low      <= '0;
-            sum_high     <= '0;
-            dc           <= '0;
-            retries      <= '0;
-            cal_done     <= 1'b0;
-            window_start <= 1'b0;
+            state         <= IDLE;
+            timer         <= '0;
+            cal_band      <= DEFAULT_BAND;
+            cal_k         <= DEFAULT_K;
+            cal_rt        <= DEFAULT_RT;
+            tap           <= MIDDLE_TAP;
+            target_s      <= '0;
+            band_count    <= '0;
+            best_band     <= '0;
+            best_distance <= '0;
+            locate_step   <= DECIDE;
+            locate_up     <= 1'b0;
+            moved_up      <= 1'b0;
+            moved_down    <= 1'b0;
+            low_tap       <= MIDDLE_TAP;
+            lock_tap      <= MIDDLE_TAP;
+            gain_step     <= FIRST_LOW;
+            sum_low       <= '0;
+            sum_high      <= '0;
+            dc            <= '0;
+            retries       <= '0;
+            cal_done      <= 1'b0;
+            window_start  <= 1'b0;
         end else begin
             window_start <= 1'b0;
 
@@ -394,8 +419,8 @@ module illoc_ctrl #(
                         if (window_done) begin
                             band_count[cal_band] <= window_count;
                             if (band_closer) begin
-                                best_band  <= cal_band;
-                                best_error <= band_error;
+                                best_band     <= cal_band;
+                                best_distance <= band_distance;
                             end
 
                             if (cal_band == 2'd3) begin
@@ -581,6 +606,7 @@ module illoc_ctrl #(
             rt       <= DEFAULT_RT;
             cs       <= MIDDLE_TAP;
             s        <= 3'd0;
+            oe       <= 1'b0;
             lock     <= 1'b0;
             cal_fail <= 1'b0;
         end else begin
@@ -592,6 +618,9 @@ module illoc_ctrl #(
             cs       <= tap;
             lock     <= state == LOCKED;
             cal_fail <= state == FAILED;
+
+            // The gate closes on the edge that sees a loss or a restart, a cycle ahead of lock
+            oe <= state == LOCKED && !lock_lost && !restart && enable;
 
             case (state)
                 ACQUIRE:          s <= target_s;

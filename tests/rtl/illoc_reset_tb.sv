@@ -20,6 +20,7 @@ module illoc_reset_tb;
     logic [2:0] s;
     logic       cal;
     logic [2:0] cs;
+    logic       oe;
     logic       lock;
     logic       lol;
     logic       cal_fail;
@@ -33,9 +34,13 @@ module illoc_reset_tb;
     always #3.7 fb = ~fb;
 
     task automatic check_known(input string when);
-        if ($isunknown({pd, band, ic, rt, s, cal, cs, lock, lol, cal_fail})) begin
-            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b s=%b cal=%b cs=%b lock=%b lol=%b cal_fail=%b",
-                     when, $time, pd, band, ic, rt, s, cal, cs, lock, lol, cal_fail);
+        if ($isunknown({pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail})) begin
+            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b s=%b cal=%b cs=%b oe=%b lock=%b lol=%b cal_fail=%b",
+                     when, $time, pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail);
+            errors++;
+        end
+        if (oe !== 1'b0 && (pd !== 1'b0 || cal !== 1'b0)) begin
+            $display("FAIL: oe %b with pd %b, cal %b %s at %0d ns", oe, pd, cal, when, $time);
             errors++;
         end
         if ($isunknown(rdata)) begin
@@ -63,6 +68,7 @@ module illoc_reset_tb;
         expect_reset_value("rt", rt, 1);
         expect_reset_value("cs", cs, 4);
         expect_reset_value("s", s, 0);
+        expect_reset_value("oe", oe, 0);
         expect_reset_value("lock", lock, 0);
         expect_reset_value("lol", lol, 0);
         expect_reset_value("cal_fail", cal_fail, 0);
@@ -87,6 +93,29 @@ module illoc_reset_tb;
             @(posedge clk_ref);
             #1;
             check_known("after reset");
+        end
+
+        // Power-down by enable = 0, with the gate held closed
+        @(negedge clk_ref);
+        addr  = 4'd0;
+        wdata = 8'h04;
+        we    = 1'b1;
+        @(negedge clk_ref);
+        we = 1'b0;
+        for (int cycle = 0; cycle < 20; cycle++) begin
+            @(posedge clk_ref);
+            #1;
+            check_known("in power-down");
+            if (cycle >= 1 && (pd !== 1'b1 || oe !== 1'b0)) begin
+                $display("FAIL: pd %b, oe %b %0d cycles after enable = 0", pd, oe, cycle);
+                errors++;
+            end
+        end
+        addr = 4'd8;
+        #1;
+        if (rdata !== 8'd0) begin
+            $display("FAIL: output register reads 0x%02h in power-down", rdata);
+            errors++;
         end
 
         if (errors != 0) $fatal(1, "reset test: %0d failures", errors);

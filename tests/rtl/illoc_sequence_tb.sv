@@ -37,6 +37,7 @@ module illoc_sequence_tb;
     logic [2:0] s;
     logic       cal;
     logic [2:0] cs;
+    logic       oe;
     logic       lock;
     logic       lol;
     logic       cal_fail;
@@ -107,14 +108,22 @@ module illoc_sequence_tb;
     end
 
     // Outputs against the state of the cycle before. We sample the state mid-cycle, clear of the
-    // race with the design's own registers at the rising edge.
+    // race with the design's own registers at the rising edge. oe is high only when the state was
+    // LOCKED and is still, because a loss, a restart and enable = 0 all leave LOCKED on the edge
+    // that closes the gate.
     int previous_state;
+    int oe_cycles = 0;
 
     always @(negedge clk_ref) begin
         previous_state = dut.state;
         @(posedge clk_ref);
         #1;
         if (rst_n) begin
+            if (oe !== (previous_state == LOCKED && dut.state == LOCKED)) begin
+                $display("FAIL: oe %b from state %0d to %0d at cycle %0d", oe, previous_state, dut.state, cycle);
+                errors++;
+            end
+            if (oe === 1'b1) oe_cycles++;
             if (cal !== !(previous_state == ACQUIRE || previous_state == LOCKED || previous_state == UNLOCKED)) begin
                 $display("FAIL: cal %b after state %0d at cycle %0d", cal, previous_state, cycle);
                 errors++;
@@ -538,6 +547,36 @@ module illoc_sequence_tb;
         expect_lock_on_tap(2'd2, 3'd3, 60.0, 12);
     endtask
 
+    // Tap-4 counts of 34 and 38 against 36, with the steps either side of the middle of the
+    // ss parameter set at N = 12 (bands 2 and 3 scaled to those counts). Band 2's level lies 0.081
+    // vdd above the middle on its chord and band 3's 0.074 below, so band 3 is kept.
+    task automatic case_band_tie();
+        int waited;
+        $display("case: a tie of counts at the middle tap goes to the level nearer the middle");
+        linear_curves(370, 505, 567, 633.2, 1.2);
+        tap_mhz[2][3] = 567 - 56.4; tap_mhz[2][5] = 567 + 50.8; tap_mhz[2][6] = 567 + 83.3;
+        tap_mhz[3][2] = 633.2 - 111.0; tap_mhz[3][3] = 633.2 - 56.0; tap_mhz[3][5] = 633.2 + 50.8;
+        reset_dut();
+
+        wait_state(LOCATE, 400, waited);
+        #1 check(dut.band_count[2] == 34 && dut.band_count[3] == 38,
+                 $sformatf("bands 2 and 3 counted %0d and %0d, expected 34 and 38", dut.band_count[2], dut.band_count[3]));
+        check(dut.cal_band == 2'd3, $sformatf("band search took band %0d, expected 3", dut.cal_band));
+        expect_lock_at(2'd3, 3'd3);
+        expect_dc(tap_mhz[3][3], tap_mhz[3][4]);
+        expect_trim(12);
+
+        // One count nearer in band 2 keeps band 2, whatever the steps
+        linear_curves(370, 505, 584, 633.2, 1.2);
+        tap_mhz[2][5] = 584 + 50.8; tap_mhz[2][6] = 584 + 83.3;
+        reset_dut();
+        wait_state(LOCATE, 400, waited);
+        #1 check(dut.band_count[2] == 35 && dut.band_count[3] == 38,
+                 $sformatf("bands 2 and 3 counted %0d and %0d, expected 35 and 38", dut.band_count[2], dut.band_count[3]));
+        check(dut.cal_band == 2'd2, $sformatf("band search took band %0d, expected 2", dut.cal_band));
+        expect_lock_at(2'd2, 3'd4);
+    endtask
+
     task automatic case_top_band();
         int waited;
         $display("case: a slow ring, top band, target between the middle and outer taps above");
@@ -616,6 +655,7 @@ module illoc_sequence_tb;
         case_band_move();
         case_band_gap();
         case_top_band();
+        case_band_tie();
         case_count_margin();
         case_level_on_tap();
         case_lock_count();
@@ -628,6 +668,8 @@ module illoc_sequence_tb;
         case_registers();
         case_restart_mid_window();
         case_divide_while_locked();
+
+        check(oe_cycles > 1000, $sformatf("oe was high for %0d cycles in all", oe_cycles));
 
         if (errors != 0) $fatal(1, "sequence test: %0d failures", errors);
         $display("sequence test: pass");
