@@ -24,3 +24,9 @@ fi
 
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES="${NUM_CORES:-2}" "${@:-finish}"
+
+# The netlist that flow/sta.tcl times, after a whole run
+if [ $# -eq 0 ]; then
+    ILLOC_RESULTS="$work/results/ihp-sg13g2/illoc_ctrl/base" \
+        openroad -no_init -no_splash -exit "$root/flow/timing_netlist.tcl"
+fi

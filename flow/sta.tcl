@@ -3,7 +3,7 @@ set results $::env(ILLOC_RESULTS)
 set out $::env(ILLOC_OUT)
 
 read_liberty $::env(ILLOC_LIBERTY)
-read_verilog $results/6_final.v
+read_verilog $results/6_final_timing.v
 link_design illoc_ctrl
 read_spef $results/6_final.spef
 
