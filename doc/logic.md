@@ -3,7 +3,8 @@
 The logic sits beside the analog loop and runs entirely on the 50 MHz reference (`clk_ref`). It
 powers the loop up, finds the band and vcal taps where the ring reaches the target frequency,
 measures the ring's gain there to pick the pump code and filter trim, closes the loop and then
-watches for lock and its loss. Software sees it through a small register port. The top is
+watches for lock and its loss. While the loop is locked it opens the output buffer's gate (`oe`).
+Software sees it through a small register port. The top is
 `rtl/illoc_ctrl.sv`, which holds the sequencer, the register block and the output registers. Four
 helpers do one job each: `illoc_fb_counter` counts divider edges and brings the count across,
 `illoc_count_window` times one settle-and-count measurement, `illoc_trim` looks up the trim table
@@ -20,12 +21,12 @@ at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default 
 |---|---|---|---|
 | IDLE | 0 | Power-down with the reset codes (pd = 1, cal = 1, band 1, k = 2, rt = 1, cs = 4, s = 0). Held here while `enable` is 0 | 1 |
 | START | 1 | pd = 0. The bias starts and the buffer settles C1 and C2 at 0.5 vdd | 128 |
-| BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose count is nearest the target is kept | 4 x 31 |
+| BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose lock level, estimated from its count and slope, lies nearest 0.5 vdd is kept (see below) | 4 x 31 |
 | LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 51 a tap |
 | GAIN | 4 | Half windows of 128 counted cycles after 16 of settling: taps j and j + 1, then j + 1 and j again, or, when the lock level lies within an eighth of a step of one of them, once at the tap beyond it. dc is the difference of the two sums (see below) | 4 x 147, or 3 x 147 |
 | TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
 | ACQUIRE | 6 | s = S, cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within an eighth of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
-| LOCKED | 7 | lock = 1, cal_done = 1 | |
+| LOCKED | 7 | lock = 1, cal_done = 1, oe = 1 | |
 | UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
 | FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
 
@@ -39,7 +40,7 @@ search.
 The target is fixed when the band search starts, from the S then held in the divide register. A
 window of W reference cycles at N = 8 + S expects W N / 8 fb edges, since the ring runs at N x 50
 MHz and the divider at N = 8 gives N / 8 edges a reference cycle. We compare 8 x count with W x N,
-so every comparison is exact in integers. Ties in the band search go to the lower band.
+so every comparison is exact in integers.
 
 As an example, take the sequence testbench's nominal case, a behavioural ring at N = 12 (target
 600 MHz). The 24-cycle target is 36. Band 2 counts 39 at cs = 4, so the target lies below and we
@@ -60,6 +61,51 @@ the loop model on the committed tt parameter set (`make lock-plot`, run on the l
 9a99372). The bias and forcing end at 2.58 us, the band search at 5.06 us, locate at 6.10 us and
 the gain count at 17.86 us. The loop then closes in band 1 with k = 3 and rt = 0, and lock rises
 at 20.52 us.
+
+## Band choice
+
+The band search keeps the band whose lock level lies nearest the middle of the control window, so
+that the ring has room to drift either way with temperature once calibrated. A band that counts
+e = |8 x count - W x N| eighths of a count away from the target at the middle tap locks about e / (8
+s) taps from it, where s is the band's count step per tap on the side the level lies on. The logic
+multiplies e by a weight w inversely proportional to that step and keeps the band with the least
+product. An exact tie of products keeps the lower band. Errors beyond 127 counts are capped, far
+outside any band that can lock.
+
+The weights are a small table, `rtl/illoc_band_table.svh`, written by `model/bands.py` (`make
+bands`) from the committed parameter sets of tt, ss and ff. For each set, every band's frequency
+step from tap 4 to tap 3 and from tap 4 to tap 5 is divided by that set's mean step, and the three
+sets are averaged. Only the ratios between bands and sides enter the comparison, so the corner's
+overall gain cancels, and the ratios move by about 2% between corners. The curves bend over above
+the middle, so each band's step above is 8 to 11% smaller than its step below, and the steps fall
+by about 3% from one band to the next.
+
+| Band | Step below, relative | Step above, relative | w below (count over target) | w above (count under target) |
+|---|---|---|---|---|
+| 0 | 1.074 | 0.984 | 119 | 130 |
+| 1 | 1.064 | 0.966 | 120 | 133 |
+| 2 | 1.036 | 0.944 | 124 | 136 |
+| 3 | 1.008 | 0.925 | 127 | 138 |
+
+With the 24-cycle window e is a whole number of counts times 8, and the weights lie far closer
+than a factor of 2, so in practice they decide only between bands that count equally far from the
+target. Before this rule such a tie always kept the lower band, whose level then lay above the
+middle, on the side where the curve is flatter.
+
+As an example, take ss at N = 12 with bands 2 and 3 scaled to count 34 and 38 at the middle tap
+against a target of 36 (the logic bench's case `band_tie_ss`). Both are 2 counts off, e = 16.
+Band 2 counts under the target, so its level lies above the middle, and its product is 16 x 136
+= 2176. Band 3 counts over it, 16 x 127 = 2032, so band 3 is kept. On the model's curves band 3
+locks at 0.425 vdd and band 2 would have locked at 0.579 vdd.
+
+The generator also checks the rule against the model's curves, and `make bands` prints the result.
+Over the three sets scaled in frequency from 0.8 to 1.25, N = 8 to 12 and 16 phases of the count
+window, the table keeps the band whose level lies nearest 0.5 vdd in 21020 of 21536 cases, against
+20669 with equal weights. The level kept lies on average 0.0004 vdd further from the middle than the
+nearest one (0.0010 with equal weights), and 0.072 vdd at worst (0.097). The misses left come from
+the count's resolution of one edge, about 0.03 vdd at the middle tap. The table must be written
+again whenever the parameter sets change, and a test compares the committed file with what `make
+bands` writes.
 
 ## Band moves
 
@@ -134,7 +180,7 @@ detector decides exactly as an unregistered slip would, one cycle later. With th
 register, lock comes 133 cycles after the last slip in the sequence testbench.
 
 Once locked, the slip is measured again from the moment of lock. When it reaches +-2 we have lost
-lock, so `lock` falls and the sticky `lol` bit is set for software. With `relock` set, the sequencer
+lock, so `oe` and `lock` fall and the sticky `lol` bit is set for software. With `relock` set, the sequencer
 goes back to START and calibrates again. This happens on every loss event, whether or not `lol`
 has been cleared. Three such restarts in a row are allowed, and the count of restarts is cleared
 once lock has been held for 1024 cycles. A fourth loss without that hold sets cal_fail. With
@@ -144,10 +190,22 @@ A write to S while locked goes to `s` at once. The loop then slips, and with `re
 calibrates again at the new N. A write of S during calibration waits until the loop is locked,
 and then does the same.
 
+## Output gate
+
+`oe` enables the glitch-free gate in the output buffer, which keeps `out` low while it is closed.
+The gate must stay closed through calibration, where the band search runs the ring up to about 1.7
+times the top of the range (band 3 of the ff set), and through every relock. `oe` therefore rises
+with `lock`, on the edge after lock is declared, and falls on the edge where the sequencer sees a
+loss of lock, a restart or enable = 0, one cycle ahead of `lock`. It is low out of reset and in
+every state but LOCKED, so it is never high with pd or cal. With relock clear a loss leaves it low
+in UNLOCKED even if the loop pulls in again. `oe` is a plain register of the clk_ref domain, and the
+buffer retimes it by the ring's own clock. Software reads it at address 8.
+
 ## Ports
 
 Every output except `rdata` is a register on the rising edge of `clk_ref`. The output registers
-follow the sequencer's state one cycle later.
+follow the sequencer's state one cycle later, except that `oe` falls on the same edge as the
+state leaves LOCKED.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -165,6 +223,7 @@ follow the sequencer's state one cycle later.
 | s | out | 3 | Swallow count, N = 8 + s |
 | cal | out | 1 | Buffer forces vctrl to vcal, R shorted, PFD held reset |
 | cs | out | 3 | vcal tap j, vcal = j / 8 vdd |
+| oe | out | 1 | Output gate enable, high while locked |
 | lock | out | 1 | Loop locked |
 | lol | out | 1 | Loss of lock seen, sticky |
 | cal_fail | out | 1 | Calibration failed |
@@ -188,8 +247,9 @@ follow the sequencer's state one cycle later.
 | 5 | count low | [7:0] | R | 0 | Last window count, low byte |
 | 6 | count high | [3:0] | R | 0 | Last window count, high bits |
 | 7 | dc | [7:0] | R | 0 | Last gain count difference, limited to 0 to 255 |
+| 8 | output | [0] oe | R | 0 | Output gate enable as applied |
 
-Unused bits and addresses 8 to 15 read 0.
+Unused bits and addresses 9 to 15 read 0.
 
 ## Parameters
 
@@ -215,19 +275,24 @@ lowest x = dc x 8 / N), TRIM_K and TRIM_RT, bin 0 in the low bits. The Makefile 
 `rtl/` first and falls back to a local stand-in under `build/rtl/`, and stops with a message when
 neither is there. The self-checks below use their own table, `tests/rtl/illoc_trim_table.svh`.
 
+`illoc_ctrl` includes `illoc_band_table.svh` in the same way. It holds BAND_WEIGHT, eight weights
+of 8 bits, entry 2 x band + side with side 1 for a level above the middle, entry 0 in the low
+bits. It has no stand-in, so lint, the reset test and the logic bench stop when it is missing. The
+sequence testbench reads the one in `rtl/`.
+
 ## Checks
 
-The figures below come from runs on this machine on the logic of commit 9a99372. Lint and
-synthesis read the generated trim table in `rtl/`, and the trim and sequence testbenches their own
-10-bin table in `tests/rtl/`.
+The figures below come from runs on this machine on the logic of commit b8f9374. Lint and
+synthesis read the generated trim and band tables in `rtl/`, the trim and sequence testbenches
+their own 10-bin trim table in `tests/rtl/`, and the sequence testbench the band table in `rtl/`.
 
 | Check | Command | Result |
 |---|---|---|
-| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 332 flops, 2655 generic cells |
-| Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset |
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 337 flops, 3016 generic cells (332 and 2655 before oe and the band weights) |
+| Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset, oe low in reset and with pd or cal high, and pd high with oe low for 20 cycles after enable = 0 |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
-| Sequence | see below | 16 cases, all pass |
-| Logic bench | `signoff sim signoff/illoc.toml logic` | 29 cases (28 around the model and the reset test), none fails |
+| Sequence | see below | 17 cases, all pass |
+| Logic bench | `signoff sim signoff/illoc.toml logic` | 32 cases (31 around the model and the reset test), none fails |
 
 The two self-checks are plain Icarus testbenches, and pytest runs both (`tests/test_rtl_selfchecks.py`),
 so CI does too. By hand:
@@ -245,8 +310,10 @@ band's outer tap on it), lock levels on a tap where a band bends (band 0 of the 
 and a parabola through the target at a tap, searched up and down), a ring with no band fast enough and then a restart, a ring that stops
 responding before the gain count, a loop that never pulls in, the lock count and slips of 1 and 2,
 four losses in a row without clearing lol, losses after a held lock, relock off, the registers,
-restarts during a gain window, and S written while locked. The lock times it prints come from that
-behavioural ring and loop, not from the transistor loop or the model:
+restarts during a gain window, S written while locked, and a tie of counts in the band search. In
+every cycle of every case it checks `oe` against the state before and after the edge: high only
+from LOCKED to LOCKED, and more than 1000 cycles high over the run. The lock times it prints come
+from that behavioural ring and loop, not from the transistor loop or the model:
 
 | Case | Band, tap | dc | Lock after reset |
 |---|---|---|---|
@@ -258,6 +325,8 @@ behavioural ring and loop, not from the transistor loop or the model:
 | Band 0 on the target at tap 5, N = 10 | 0, 5 | 37 | 926 cycles (18.5 us) |
 | Parabola on the target at tap 5, N = 12 | 1, 5 | 38 | 931 cycles (18.6 us) |
 | Parabola on the target at tap 3, searched down, N = 12 | 2, 3 | 39 | 929 cycles (18.6 us) |
+| Counts 34 and 38 against 36 in bands 2 and 3, N = 12 | 3, 3 | 35 | 1114 cycles (22.3 us) |
+| Counts 35 and 38, N = 12 | 2, 4 | 33 | 1103 cycles (22.1 us) |
 
 In the band-move case, band 1's tap 6 runs 1.7% under the target and counts 48 against 48, so it
 does not pass the target and the search moves to band 2. Before the count margin this case and the
@@ -275,10 +344,53 @@ trim's gain to lie within 0.85 to 1.15 of the slope there. On the logic before t
 same case ended in cal_fail in band 1, and every other case of the bench gave the same codes and
 lock times on both.
 
-With the gain at the lock level, the model bench at tt, ss and ff (`signoff sim
-signoff/illoc.toml model --corner tt,ss,ff -j 3`, logic of commit 9a99372) locks in 17.62 to
-21.48 us, with bandwidth 1.92 to 2.45 MHz, phase margin 59.6 deg or more and
-kvco_local_over_table 0.947 to 1.081 at every corner and N.
+Every case of the logic bench also checks `oe` in every cycle. It must be high only from a LOCKED
+state to a LOCKED state, never with cal or pd, rise on the edge where lock rises and equal lock at
+the end. The cases `two_losses`, `relock_exhausted` and `divide_taken` close and reopen the gate
+through relocks, `restart_while_locked` writes a restart 100 cycles after lock, and
+`power_down_while_locked` holds enable at 0 for 60 cycles and lets the logic calibrate again.
+The case `band_tie_ss` scales bands 2 and 3 of the ss set so that they count exactly 34 and 38
+against 36 at the middle tap at N = 12. It must read those counts and lock within 27 us in the band
+whose level on the model's curve lies nearest 0.5 vdd, which is band 3 at 0.425 vdd (band 2 would
+lock at 0.579 vdd). It locks in band 3 at tap 3 in 20.52 us, with k = 4 and rt = 0. On the logic
+before the band rule (commit f6a4787) every case the two benches share gave the same band, codes
+and lock time, except `lock_ss_n12`, which locked in band 2 with k = 4 and rt = 1 then.
+
+The model bench at tt, ss and ff (`signoff sim signoff/illoc.toml model --corner tt,ss,ff -j 3`,
+logic of commit b8f9374) locks at every corner and N in the same band and with the same codes and
+lock time as on the logic before the band rule (commit f6a4787, the same bench), except at ss, N =
+12. There bands 2 and 3 read 34 and 38 at the middle tap, a tie of counts, which now goes to band
+3. The levels come from each run's own block fits, which match the committed parameter sets.
+
+| Corner | N | Band (k, rt) | Before | Lock level (vdd) | Lock (us) | Bandwidth (MHz) | PM (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 0 (1, 2) | same | 0.449 | 20.46 | 2.309 | 61.5 |
+| tt | 9 | 0 (1, 3) | same | 0.532 | 20.46 | 2.211 | 61.2 |
+| tt | 10 | 0 (2, 2) | same | 0.624 | 18.54 | 2.239 | 61.7 |
+| tt | 11 | 1 (2, 1) | same | 0.396 | 20.54 | 2.203 | 62.0 |
+| tt | 12 | 1 (3, 0) | same | 0.479 | 20.54 | 2.265 | 61.8 |
+| ss | 8 | 0 (2, 1) | same | 0.568 | 20.46 | 2.244 | 61.3 |
+| ss | 9 | 1 (2, 1) | same | 0.385 | 18.66 | 2.206 | 61.4 |
+| ss | 10 | 1 (2, 2) | same | 0.489 | 17.62 | 2.188 | 60.7 |
+| ss | 11 | 2 (2, 3) | same | 0.432 | 20.54 | 2.218 | 59.6 |
+| ss | 12 | 3 (3, 2) | 2 (4, 1), 0.542 vdd, 2.450 MHz, 60.8 deg | 0.421 | 20.52 | 2.353 | 60.1 |
+| ff | 8 | 0 (1, 0) | same | 0.340 | 21.48 | 2.140 | 60.5 |
+| ff | 9 | 0 (1, 1) | same | 0.406 | 20.46 | 2.235 | 61.7 |
+| ff | 10 | 0 (1, 2) | same | 0.472 | 20.46 | 2.302 | 62.0 |
+| ff | 11 | 0 (2, 0) | same | 0.539 | 20.56 | 2.310 | 61.0 |
+| ff | 12 | 0 (1, 3) | same | 0.610 | 20.56 | 1.915 | 62.1 |
+
+kvco_local_over_table lies between 0.947 and 1.065 (1.081 before, at ss, N = 12). At ss, N = 12
+the band kept is not the one whose level lies nearest the middle. Band 2 runs 34.88 counts at the
+middle tap and lost almost a whole edge to the window's phase, so on its count alone band 3 looked
+as near. With the phase the other way band 2 reads 35 and is kept, as before. The band kept leaves
+more room for the drift that matters at this corner, because the ss set is taken at 125 C and a
+ring cooled after calibration runs slower, so its vctrl rises from 0.421 vdd rather than from 0.542.
+Every other corner and N kept the band nearest the middle.
+
+The loop bench presets the band and codes of the N = 12 run at its corner, so at ss it now starts
+in band 3 with k = 3 and rt = 2 and vctrl near 0.42 vdd. At tt and ff its preset did not change.
+The loop bench was not run for this change.
 
 Before that, registering the count and the slip made calibration a few cycles longer. The model bench at tt
 (`signoff sim signoff/illoc.toml model --corner tt`) locks in 19.70, 19.70, 20.82, 19.78 and
@@ -321,32 +433,38 @@ before the post-tree repair, so its hold figures are not the ones the layout end
 Liberty files come from the kit (`libs.ref/sg13g2_stdcell/lib`, revision 0.1.4), not from the
 flow's platform folder, which holds revision 0.1.3 of the same cells.
 
-The bench runs OpenSTA (`flow/sta.tcl`) on `6_final.v` and `6_final.spef`, once with the slow and
-once with the fast Liberty, each in its own session, with the SDC and the 5% derate. It prints the
-worse of the two corners' setup and hold slack, and as violations the detailed router's last DRC
-count (which must match its report) plus the antenna check's net and pin violations. It fails on
-a missing report, on any line it cannot read, on a check_setup or slew, capacitance and fanout
-report that is not empty, and on a loaded net without parasitics.
+After the flow, `flow/run.sh` writes `6_final_timing.v` from the routed database with
+`flow/timing_netlist.tcl`. It is `6_final.v` with the antenna diodes put back, which ORFS leaves out
+of `6_final.v` as physical-only cells although the extraction puts their pins in the SPEF (note
+"Flow: antenna diodes missing from the timed netlist"). The bench runs OpenSTA (`flow/sta.tcl`) on
+`6_final_timing.v` and `6_final.spef`, once with the slow and once with the fast Liberty, each in
+its own session, with the SDC and the 5% derate. It prints the worse of the two corners' setup and
+hold slack, and as violations the detailed router's last DRC count (which must match its report)
+plus the antenna check's net and pin violations. It fails on a missing report, on any line it cannot
+read, on a check_setup or slew, capacitance and fanout report that is not empty, and on a loaded net
+without parasitics.
 
-Figures of `make flow` on the logic of commit 9a99372, timed by the flow bench's own OpenSTA step
-(`flow/sta.tcl` through `benches/flow.py`), routed layout with extracted parasitics:
+Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) on the logic of commit b8f9374
+with `oe` and the band weights, routed layout with extracted parasitics:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 2.152 | 3.742 | setup_slack: 2.152, at least 0 |
-| Worst hold slack (ns) | 0.322 | 0.105 | hold_slack: 0.105, at least 0 |
+| Worst setup slack (ns) | 2.205 | 3.768 | setup_slack: 2.205, at least 0 |
+| Worst hold slack (ns) | 0.290 | 0.086 | hold_slack: 0.086, at least 0 |
 | Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
 
-The flow bench itself (`signoff sim signoff/illoc.toml flow`) gave 2.164 and 0.103 ns at commit
-1cc99cd, before the count margin and the gain at the lock level.
+On the logic of commit 9a99372 the same figures were 2.152 and 3.742 ns of setup slack and 0.322
+and 0.105 ns of hold slack, from `make flow` timed by the same OpenSTA step.
 
-The worst setup path at both corners is the fb counter's carry into the Gray register at 200 MHz.
-In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.72 ns at slow),
-and the worst hold paths are the output registers into their ports. The routed block holds 2732
-instances (40927 um2 of cells, 43% of the core). The flow took 492 s of wall time and 762 s of CPU
-time (user plus system) with two cores, 356 s of it in detailed routing. The bench as a whole took
-8.2 minutes. It ran with HOME empty and TMPDIR=/tmp, as CI may, and a second run gave the same
-layout.
+The worst setup path at both corners is still the fb counter's carry into the Gray register at 200
+MHz. In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.43 ns at
+slow). The worst hold path is now the `wdata[0]` port into the enable register (0.086 ns at fast),
+on a net that carries one of the two antenna diodes. Synthesis gives 3950 cells (52279 um2), against
+3572 cells (47501 um2) for the logic of commit f6a4787. A plain Yosys and ABC mapping to the kit's
+typical Liberty puts about 330 of the added cells in the band search's multiply. The routed block
+holds 3971 instances besides fill (54320 um2, 42% of the core). The flow took 671 s of wall time and
+1183 s of CPU time (user plus system) with two cores, on a machine shared with other runs. An
+earlier run of the same flow, timed with the same scripts outside the bench, gave the same slacks.
 
 The same flow and timing on the logic before the count and the slip were registered (commit
 8aa3693, run with `VERILOG_FILES` pointed at a copy of its `rtl/`) met timing too, but its worst
