@@ -47,10 +47,10 @@ the level is taken along the curve's end slope, as the model runs it.
 
 ## Results
 
-Run: `signoff sim signoff/illoc.toml drift` on commit d99d59e, and again on cfd8b67 with the same
-figures, both with the logic of main at f6a4787 (band taken by the count nearest the target at
-0.5 vdd). Every figure is from the model on parameter sets from block fits of the schematic with
-the extracted ring, with the logic in Icarus around it.
+Run: `signoff sim signoff/illoc.toml drift` on commit fc708f8, with the band rule that keeps the
+band whose lock level lies nearest the window's middle (doc/logic.md). Every figure is from the
+model on parameter sets from block fits of the schematic with the extracted ring, with the logic in
+Icarus around it.
 
 `drift_margin_pct` = -29.02 and `drift_unlocked` = 1.
 
@@ -65,7 +65,7 @@ the extracted ring, with the logic in Icarus around it.
 | ss | 11 | cold | 3, 4, 0 | 0.500 | 0.310 | 6.0 | 0.310 | held |
 | ss | 11 | hot | 2, 2, 3 | 0.432 | 0.678 | 7.2 | 0.678 | held |
 | ss | 12 | cold | 3, 4, 2 | 0.631 | 0.421 | 11.9 | 0.421 | held |
-| ss | 12 | hot | 2, 4, 1 | 0.542 | 0.966 | -21.6 | 0.966 | held |
+| ss | 12 | hot | 3, 3, 2 | 0.421 | 0.631 | 11.9 | 0.631 | held |
 | ff | 8 | cold | 0, 1, 0 | 0.340 | 0.245 | -0.5 | 0.245 | held |
 | ff | 8 | hot | 0, 1, 1 | 0.245 | 0.340 | -0.5 | 0.340 | held |
 | ff | 9 | cold | 0, 1, 1 | 0.406 | 0.319 | 6.9 | 0.319 | held |
@@ -78,46 +78,63 @@ the extracted ring, with the logic in Icarus around it.
 | ff | 12 | hot | 0, 1, 3 | 0.524 | 0.610 | 14.0 | 0.610 | held |
 
 A case's margin is the smaller distance of its two lock levels from the nearer edge of the 0.25
-to 0.75 vdd window, negative outside it. Each run took 7 to 9 minutes on one core.
+to 0.75 vdd window, negative outside it. The run took 8 minutes on one core.
 
 At ss, N = 8, calibrated hot, band 0 has no cold level below vdd. vctrl passed 0.75 vdd 60% of the
 way through the drift and reached the rail at 93%. Lock fell 61 reference cycles after the drift's
-end, and the logic recalibrated into band 1 (0.478 vdd). At ss, N = 12, calibrated hot, the model
-held lock at 0.966 vdd. There the ring curve is extended past its last fitted point and the pump's
-currents are held at their end values, so the transistors would likely lose lock before the model
-does. Both figures are therefore lower bounds on what drifts out.
+end, and the logic recalibrated into band 1 (0.478 vdd). Past the last fitted point the model
+extends the ring curve and holds the pump's currents at their end values, so the transistors may
+lose lock earlier than the model does.
+
+## Attempts
+
+| Attempt | Band rule | Commit | drift_margin_pct | drift_unlocked | Cases outside the window |
+|---|---|---|---|---|---|
+| 1 | count nearest the target at 0.5 vdd, a tie keeps the lower band | d99d59e, cfd8b67 | -29.0 | 1 | 6 |
+| 2 | lock level nearest the window's middle, weighed by each band's step | fc708f8 | -29.0 | 1 | 4 |
+
+The second rule changes one case. At ss, N = 12, calibrated hot, bands 2 and 3 read 34 and 38
+counts against 36, and the rule now keeps band 3 at 0.421 vdd, whose cold level is 0.631 vdd
+(margin 11.9%, against -21.6% in band 2).
 
 ## What would hold them
 
 The levels of every band at both ends, from the same sets, show that today's four bands would do
 at ss if the right one were chosen. For every N at ss there is a band whose cold and hot levels
-both lie inside the window (least margin 3.1%, band 1 at N = 8). The misses come from the choice,
-which is made at one temperature and cannot see which way the level will go.
+both lie inside the window (least margin 3.1%, band 1 at N = 8).
 
 | Miss | Margin (%) | Band that holds both ends | Its margin (%) | Window that would hold the chosen band |
 |---|---|---|---|---|
 | ss, N = 8, calibrated hot | -29.0 | 1 | 3.1 | none (level past vdd) |
-| ss, N = 12, calibrated hot | -21.6 | 3 | 11.9 | none (level past the fitted curve) |
 | ss, N = 9, calibrated cold | -4.0 | 1 | 13.5 | 0.20 to 0.75 vdd |
 | ss, N = 10, calibrated hot | -2.5 | 2 | 7.5 | 0.25 to 0.78 vdd |
 | ff, N = 8, both ways | -0.5 | none | | 0.24 to 0.75 vdd |
 
-Taking the band whose lock level lies nearest the window's middle would choose the same band as
-today's count rule in every ss case of the run, judging from the levels at the calibration end.
-At N = 8 hot, band 0 sits at 0.568 vdd against band 1 at 0.281, and at N = 12 hot band 2 at 0.542
-against band 3 at 0.421. At N = 9 cold band 2 sits at 0.422 against band 1 at 0.605, and at
-N = 10 hot band 1 at 0.489 against band 2 at 0.325. That rule alone will not remove these misses.
+No rule that sees the levels at one temperature alone can make these choices. Calibrated hot, the
+band that holds lies below the middle (0.281 vdd at N = 8 against band 0 at 0.568, 0.325 at
+N = 10 against band 1 at 0.489). Calibrated cold, it lies above (0.605 vdd at N = 9 against band 2
+at 0.422). The right band depends on which way the temperature will go, which the levels cannot
+tell.
 
-- Finer bands do not hold them either. A level placed at exactly 0.5 vdd still leaves the window
-  when it swings by more than 0.25 vdd, as band 1 does at N = 10 (0.286 vdd), and the swing grows
-  near a band's ends (0.42 and 0.47 vdd in the two large misses).
-- A wider window, from 0.20 to 0.78 vdd, holds the two small misses and the ff case. The ring's
-  fits reach 0.2 to 0.8 vdd already, but the pump's stop at 0.25 and 0.75 vdd, so the pump would
-  have to be designed and characterised out that far.
 - A window monitor that asks for recalibration holds every case, since each of the four sets
   calibrates and locks at every N. At ss, N = 8, vctrl crossed 0.75 vdd long before the rail, so
-  the monitor would see the drift before lock is lost.
+  the monitor would see the drift before lock is lost. It is part of the design review's fix and
+  is not built yet.
+- A target level that moves with the die's temperature would make the choices above. The band
+  counts can tell hot from cold: the ratio of band 0's frequency to band 3's at 0.5 vdd is 0.504
+  and 0.499 at -40 C (ss, ff), 0.533 at tt, and 0.580 and 0.546 at 125 C (ss, ff), from the
+  committed sets. Aiming at about 0.62 vdd when cold and 0.38 vdd when hot would take the band
+  that holds in every ss case of the table. This is read from the sets and has not been built or
+  run.
+- The low bands drift most (band 0 by 33% at ss over the range, band 3 by 15%). A ring bias
+  whose low bands move less with temperature would shrink every swing. The cause in the bias has
+  not been studied.
+- Finer bands do not hold them. A level placed at exactly 0.5 vdd still leaves the window when it
+  swings by more than 0.25 vdd, as band 1 does at N = 10 (0.286 vdd).
+- A wider window, from 0.20 to 0.78 vdd, holds the two small ss misses and the ff case, but the pump
+  is designed and characterised from 0.25 to 0.75 vdd only.
 
 At ff, N = 8, band 0 is the lowest band, and at 125 C its lock level (0.245 vdd) already lies
 under the window when calibrated there. That is a range matter of band 0 at ff and 125 C rather
-than of drift.
+than of drift. From the curve's slope there, band 0 about 1% slower at ff and 125 C would bring
+that level to the window's edge.
