@@ -56,7 +56,7 @@ xdiv vdd vss ckd s0 s1 s2 pdd fb illoc_div
 xlfn fbl fb vss vss sg13_lv_nmos w=1u l=0.13u
 xlfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
 cw_fb fb vss 30f
-* ckb's load: an inverter of the output buffer's first-stage size (spice/illoc_obuf.sp)
+* ckb's load: an inverter of about the output buffer's gate area on in (spice/illoc_obuf.sp)
 xlbn ckbl ckb vss vss sg13_lv_nmos w=0.75u l=0.13u
 xlbp ckbl ckb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 """

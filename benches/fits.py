@@ -73,7 +73,7 @@ def tuning_deck(vdd, band):
         f"rc vc_s vctrl {R_CTRL:g}",
         logic("b0", band & 1, vdd), logic("b1", band >> 1, vdd), logic("pd", 0, vdd),
         "xvco vdd 0 vctrl b0 b1 pd ckd ckb illoc_vco",
-        "* loads: the divider's clock gate and the output buffer's first stage",
+        "* loads: the divider's clock gate and the output buffer's input",
         "xdn ckdl ckd 0 0 sg13_lv_nmos w=1u l=0.13u",
         "xdp ckdl ckd vdd vdd sg13_lv_pmos w=1u l=0.13u",
         "xbn ckbl ckb 0 0 sg13_lv_nmos w=0.75u l=0.13u",

@@ -185,3 +185,50 @@ def pushing(f_nominal, f_stepped, v_nominal, v_stepped):
     if abs(step) < 1e-6:
         raise MeasureError("the two supplies are equal")
     return float(abs((f_stepped / f_nominal - 1) / step))
+
+
+def pulses(time, volts, level):
+    """The whole pulses of a waveform at level: (start times, widths, high flags).
+
+    A pulse runs from one crossing to the next. The stretch before the first crossing and after
+    the last one is cut off by the run and is not a pulse. Samples that are not finite or not in
+    time order raise MeasureError.
+    """
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and volts must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time does not increase")
+    rising, falling = edges(time, volts, level), edges(time, volts, level, rising=False)
+    times = np.concatenate([rising, falling])
+    up = np.concatenate([np.ones(len(rising), bool), np.zeros(len(falling), bool)])
+    order = np.argsort(times, kind="stable")
+    times, up = times[order], up[order]
+    return times[:-1], np.diff(times), up[:-1]
+
+
+def gate(time, volts, level, period, closed, start=-np.inf):
+    """The output gate's figures on one waveform.
+
+    Returns the shortest whole pulse that starts at or after start, in percent of period; the
+    crossings of level inside the closed windows [(from, to), ...]; and the number of those
+    windows at whose end the waveform is above level. No whole pulse after start, a window
+    outside the run, or a garbled waveform raises MeasureError.
+    """
+    starts, widths, _ = pulses(time, volts, level)
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    keep = starts >= start
+    if not np.any(keep):
+        raise MeasureError("no whole pulse after the start")
+    crossings = np.concatenate([starts, [starts[-1] + widths[-1]]])
+    count, high = 0, 0
+    for begin, end in closed:
+        if not time[0] <= begin < end <= time[-1]:
+            raise MeasureError(f"the closed window {begin:.4g} to {end:.4g} s lies outside the run")
+        count += int(np.count_nonzero((crossings >= begin) & (crossings <= end)))
+        high += int(np.interp(end, time, volts) > level)
+    return float(100 * widths[keep].min() / period), count, high

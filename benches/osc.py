@@ -11,7 +11,8 @@ POINTS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)   # vctrl / vdd
 SETTLE = 3e-9            # after each vctrl step, before the window (bias lines settle in about 1 ns)
 WINDOW = 20e-9           # frequency window: 4.4 periods at 220 MHz (ss, band 0), 24 at 1.2 GHz
 T_PD = 0.5e-9            # pd falls here (the ring starts)
-T_START = 2e-9           # first step begins; the ring has run 1.5 ns before its settling time
+T_START = 14e-9          # first step begins; out may wait for in's second falling edge (the gate's
+                         # retimer), about 13 ns after pd falls at 220 MHz
 T_EDGE = 50e-12          # edge time of the control sources
 MAX_STEP = 15e-12        # at least 51 steps a period up to 1.3 GHz
 R_CTRL = 10e3            # source resistance of vctrl
@@ -43,6 +44,8 @@ vb1 b1s 0 {b1 * v}
 rb1 b1s b1 {R_LOGIC}
 vpd pds 0 pwl(0 {v} {T_PD} {v} {T_PD + T_EDGE} 0)
 rpd pds pd {R_LOGIC}
+voe oes 0 {v}
+roe oes oe {R_LOGIC}
 * S = 4: s2 = 1, the divider toggles
 vs2 s2s 0 {v}
 rs2 s2s s2 {R_LOGIC}
@@ -50,7 +53,7 @@ rs0 s0 0 {R_LOGIC}
 rs1 s1 0 {R_LOGIC}
 xvco vddv 0 vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
-xobuf vdd 0 ckb out illoc_obuf
+xobuf vdd 0 ckb oe out illoc_obuf
 cout out 0 {C_OUT}
 * fb's load in the loop: the PFD's input inverter and the wire estimate of spice/illoc_top.sp
 xlfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u

@@ -39,9 +39,9 @@ def bits(value, names):
 
 
 def controls(vdd, band, k, rt, s, cs, reset=False):
-    """Static controls from 0/vdd sources through the logic's output resistance."""
+    """Static controls from 0/vdd sources through the logic's output resistance; oe is open unless reset."""
     levels = bits(band, ["b0", "b1"]) | bits(k, ["ic0", "ic1", "ic2"]) | bits(rt, ["rt0", "rt1"])
-    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": int(reset)}
+    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": int(reset), "oe": int(not reset)}
     return "\n".join(f"v_{name} d_{name} 0 {vdd * level:g}\nr_{name} d_{name} {name} {R_LOGIC:g}"
                      for name, level in levels.items())
 
@@ -69,7 +69,7 @@ vrs ref 0 0
 {controls(vdd, band, k, rt, n - 8, cs, reset=True)}
 v_cal d_cal 0 {vdd}
 r_cal d_cal cal {R_LOGIC:g}
-xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl illoc_top
 cload out 0 200f
 """ + ng.control("op", "print all > state.txt")
     ng.run("state", body)
@@ -108,7 +108,7 @@ xrd rs ref vdd 0 refdrv
 xrl 0 ref 0 0 sg13_lv_nmos w=1u l=0.13u
 xvco vdd 0 vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
-xobuf vdd 0 ckb out illoc_obuf
+xobuf vdd 0 ckb oe out illoc_obuf
 cload out 0 200f
 xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -174,7 +174,7 @@ xrd rs ref vddx 0 refdrv
 {controls(vdd, band, k, rt, n - 8, cs)}
 v_cal d_cal 0 0
 r_cal d_cal cal {R_LOGIC:g}
-xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl illoc_top
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl illoc_top
 cload out 0 200f
 .ic v(vctrl)={vctrl:.6f} v(xtop.xvco.xring.n1)=0
 {initial(state, top=True)}

@@ -15,7 +15,7 @@ KVCO_GUESS = 500e6       # Hz/V, the second point's step only
 MAX_RUNS = 8             # search runs a band
 T_PD = 0.5e-9            # pd falls here
 T_EDGE = 50e-12          # edge time of pd and the band bits
-SETTLE = 6e-9            # edges before this are start-up; the first period after it runs 0.2% long at tt
+SETTLE = 8e-9            # edges before this are start-up
 SHORT = 8e-9             # window of a search run, about 5 periods at 600 MHz
 SCAN = 10e-9             # window of each band in the scan, 3 periods of band 0 at ss
 BAND_SETTLE = 2e-9       # after a band step in the scan
@@ -37,8 +37,14 @@ def bits(steps, bit, supply):
     return " ".join(f"{t:.6g} {u:.6g}" for t, u in points)
 
 
-def deck(supply, vctrl, steps, stop, name):
-    """One transient of the ring and buffer, band by steps [(time, band), ...]; out goes to NAME.txt.
+# The ring's first edge comes about 3 ns after pd falls, and the gate's retimer may pass out's
+# first edge only after in's second falling edge: about 6.5 ns at 600 MHz, hence SETTLE.
+
+
+def deck(supply, vctrl, steps, stop, name, pd=None, oe=None, probes=("v(out)",)):
+    """One transient of the ring and buffer, band by steps [(time, band), ...]; probes go to NAME.txt.
+
+    pd and oe are PWL texts; by default pd falls at T_PD and oe is held open.
 
     Every run of a sample has this deck with only the sources' values changed. The header's
     .option seed fixes ngspice's random draws, and the kit's agauss draws them device by device in
@@ -53,10 +59,12 @@ vb0 b0s 0 pwl({bits(steps, 0, supply)})
 rb0 b0s b0 {R_LOGIC}
 vb1 b1s 0 pwl({bits(steps, 1, supply)})
 rb1 b1s b1 {R_LOGIC}
-vpd pds 0 pwl(0 {supply:.6g} {T_PD} {supply:.6g} {T_PD + T_EDGE} 0)
+vpd pds 0 pwl({pd or f"0 {supply:.6g} {T_PD} {supply:.6g} {T_PD + T_EDGE} 0"})
 rpd pds pd {R_LOGIC}
+voe oes 0 pwl({oe or f"0 {supply:.6g}"})
+roe oes oe {R_LOGIC}
 xvco vdd vss vctrl b0 b1 pd ckd ckb illoc_vco
-xobuf vdd vss ckb out illoc_obuf
+xobuf vdd vss ckb oe out illoc_obuf
 cout out vss {C_OUT}
 * ckd's load: the divider's clock gate (NAND2, 1 um each, other input high) and its 2u/4u inverter
 xdna ckdn ckd dm vss sg13_lv_nmos w=1u l=0.13u
@@ -67,8 +75,8 @@ xdin ckdi ckdn vss vss sg13_lv_nmos w=2u l=0.13u
 xdip ckdi ckdn vdd vdd sg13_lv_pmos w=4u l=0.13u
 .options method=trap
 """
-    return body + ngspice.control("save v(out)", f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}",
-                                  f"wrdata {name}.txt v(out)")
+    return body + ngspice.control(f"save {' '.join(probes)}", f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}",
+                                  f"wrdata {name}.txt {' '.join(probes)}")
 
 
 def transient(name, supply, vctrl, steps, stop):

@@ -218,8 +218,8 @@ def stage(x, k):
         label(M2, "ckd" if k == 1 else "ckb", buffer_out, Y_NMOS + 1.6)
     x += 0.81 + COLUMN_GAP
 
-    # pd holder: odd nodes pulled low, even nodes high
-    if k % 2:
+    # pd holder: n1, n2 and n4 pulled low, n3 and n5 high
+    if k in (1, 2, 4):
         n = nmos(x, 0.3)
         to_rail(n, up=False)
         inputs(None, n, "pd")

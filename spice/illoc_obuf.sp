@@ -1,10 +1,52 @@
-* Illoc output buffer
+* Illoc output buffer with its glitch-free gate
 
-.subckt illoc_obuf vdd vss in out
-xn1 o1 in vss vss sg13_lv_nmos w=0.3u l=0.13u ; small, so o1's edges are slow enough for stage 2 to set the duty
-xp1 o1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; Wp = 2 Wn, trip near vdd/2 (fo4.md)
-xn2 o2 o1 vss vss sg13_lv_nmos w=2.4u l=0.13u ; Wp = 1.5 Wn lowers the trip, so o1 counts high 9 to 17 ps longer an edge against the tap's 1 to 2% low duty
+.subckt illoc_obuf vdd vss in oe out
+
+* local clock: ck rises as in falls
+xckn ck in vss vss sg13_lv_nmos w=0.3u l=0.13u ; least width the kit's logic uses, to keep in's load small
+xckp ck in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; fanout near 4 into the flops' clock gates
+xcbn ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcbp ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* retimer: two flops on in's falling edge, so en moves only while in is low
+xs1 vdd vss oe ck ckb q1 illoc_obuf_flop
+xs2 vdd vss q1 ck ckb en illoc_obuf_flop
+
+* gate: o1 stays high while in is low, whatever en does
+xgin o1 in gm vss sg13_lv_nmos w=0.6u l=0.13u ; twice the old first stage's NMOS for the stack, so o1 falls as before
+xgen gm en vss vss sg13_lv_nmos w=0.6u l=0.13u
+xgpi o1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; as the old first stage: o1's slow edges let stage 2 set the duty
+xgpe o1 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* taper into 200 fF
+xn2 o2 o1 vss vss sg13_lv_nmos w=2.4u l=0.13u ; Wp = 1.5 Wn lowers the trip, so o1 counts high longer an edge and out's high phase shortens against the tap's high duty
 xp2 o2 o1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u
-xn3 out o2 vss vss sg13_lv_nmos w=6u l=0.13u ; 200 fF at fanout about 10, edges near 60 ps at tt
-xp3 out o2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xn3 o3 o2 vss vss sg13_lv_nmos w=2u l=0.13u ; fanout 3 to the last stage; the gate's extra inversion
+xp3 o3 o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xn4 out o3 vss vss sg13_lv_nmos w=6u l=0.13u ; 200 fF at fanout about 10, edges near 60 ps at tt
+xp4 out o3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 .ends illoc_obuf
+
+* Static master-slave flop, q takes d as ck rises. ckb is ck inverted.
+.subckt illoc_obuf_flop vdd vss d ck ckb q
+
+* master, open while ck is low
+xmin m ckb d vss sg13_lv_nmos w=0.3u l=0.13u ; transmission gates at least width: 0.6 ns of a 0.8 ns period at 1.2 GHz to spare
+xmip m ck d vdd sg13_lv_pmos w=0.3u l=0.13u
+xman mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmap mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmfn mf mb vss vss sg13_lv_nmos w=0.15u l=0.13u ; keeper, never fights the input gate
+xmfp mf mb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmkn m ck mf vss sg13_lv_nmos w=0.3u l=0.13u
+xmkp m ckb mf vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* slave, open while ck is high
+xsin s ck mb vss sg13_lv_nmos w=0.3u l=0.13u
+xsip s ckb mb vdd sg13_lv_pmos w=0.3u l=0.13u
+xsan q s vss vss sg13_lv_nmos w=0.3u l=0.13u ; drives the next flop or the gate's 0.6 um pair
+xsap q s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xsfn sf q vss vss sg13_lv_nmos w=0.15u l=0.13u
+xsfp sf q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xskn s ckb sf vss sg13_lv_nmos w=0.3u l=0.13u
+xskp s ck sf vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends illoc_obuf_flop

@@ -26,7 +26,7 @@ xta1n t1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; tap buffer, small for a light 
 xta1p t1 n1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; Wp = 2.4 Wn puts the trip above vdd/2, since the node falls more slowly than it rises
 xtb1n ckd t1 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb1p ckd t1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xz1 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; least width, pd holds odd nodes low and even nodes high
+xz1 n1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; least width; pd holds n1, n2 and n4 low, n3 and n5 high
 
 * stage 2, slow input n1, fast input n4
 xhA2 hA2 pA vdd vdd sg13_lv_pmos w=20u l=0.5u
@@ -49,7 +49,7 @@ xta2n t2 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta2p t2 n2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb2n u2 t2 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb2p u2 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xz2 n2 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xz2 n2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * stage 3, slow input n2, fast input n5
 xhA3 hA3 pA vdd vdd sg13_lv_pmos w=20u l=0.5u
@@ -72,7 +72,7 @@ xta3n t3 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta3p t3 n3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb3n u3 t3 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb3p u3 t3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xz3 n3 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xz3 n3 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * stage 4, slow input n3, fast input n1
 xhA4 hA4 pA vdd vdd sg13_lv_pmos w=20u l=0.5u
@@ -95,7 +95,7 @@ xta4n t4 n4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xta4p t4 n4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb4n ckb t4 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb4p ckb t4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xz4 n4 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xz4 n4 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * stage 5, slow input n4, fast input n2
 xhA5 hA5 pA vdd vdd sg13_lv_pmos w=20u l=0.5u
@@ -118,5 +118,5 @@ xta5n t5 n5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; dummy buffer, output open
 xta5p t5 n5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xtb5n u5 t5 vss vss sg13_lv_nmos w=1u l=0.13u
 xtb5p u5 t5 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xz5 n5 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xz5 n5 pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends illoc_ring

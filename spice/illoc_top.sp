@@ -1,6 +1,6 @@
 * Illoc loop
 
-.subckt illoc_top vdd vss ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 out fb vctrl
+.subckt illoc_top vdd vss ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl
 
 * cells
 * The PFD's rst is driven by cal. The logic holds cal high whenever pd is high, so the PFD stays
@@ -11,7 +11,7 @@ xcp   vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp
 xlf   vdd vss vctrl cal rt0 rt1 illoc_lf
 xvco  vdd vss vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv  vdd vss ckd s0 s1 s2 pd fb illoc_div
-xobuf vdd vss ckb out illoc_obuf
+xobuf vdd vss ckb oe out illoc_obuf
 
 * wire estimates, no layout yet
 cw_up   up   vss 10f

@@ -1,0 +1,128 @@
+"""Bench gate: the output gate through oe and pd at eight phases of the ring, at 600 MHz."""
+
+import sys
+
+import numpy as np
+
+import measure
+import ngspice
+import tune
+
+PHASES = 8               # events a ring period apart by eighths
+LATENCY = 3              # in periods: two flops, and one more for a sample missed in the first flop's setup window
+HOLD = 5                 # in periods between oe events, so each window shows two periods past the latency
+PD_STOP = 5e-9           # after pd rises; see below
+PD_HOLD = 12e-9          # pd high, long enough for the bias lines to come back to their pd rest
+RESTART = 8e-9           # pd low before the next case: the ring's first edge and three periods
+PHASE_SLIP = 1 / 32      # largest phase error of an event, in periods, against its aim
+
+# The pd clamps take the ring's header lines to within 0.35 V of vdd 2.0, 2.8 and 3.9 ns after pd
+# rises at ff, tt and ss (a run of the ring and its bias), and a stage then finishes the edge it
+# has begun. PD_STOP leaves about one 600 MHz period for that edge.
+
+
+def pwl(events, supply):
+    """PWL text of a 0/1 control from [(time, level), ...], each edge centred on its time."""
+    points = [(0.0, events[0][1] * supply)]
+    for time, level in events[1:]:
+        points += [(time - tune.T_EDGE / 2, points[-1][1]), (time + tune.T_EDGE / 2, level * supply)]
+    return " ".join(f"{t:.9g} {u:.6g}" for t, u in points)
+
+
+def after(edges, time, phase, period):
+    """The time `phase` periods after the first edge at or after time."""
+    later = edges[edges >= time]
+    if not len(later):
+        raise ngspice.SimulationFailed(f"the free run has no edge of in after {time * 1e9:.1f} ns")
+    return float(later[0] + phase * period)
+
+
+def schedule(edges, restart, period):
+    """Times of the oe and pd events: [(kind, k, begin, end)], from in's rising edges in the free
+    run, before its pd (edges) and after its release (restart, in seconds from the release).
+
+    oe falls at begin and rises at end; pd rises at begin and falls at end.
+    """
+    cases, time = [], tune.SETTLE
+    for k in range(PHASES):
+        close = after(edges, time, k / PHASES, period)
+        reopen = after(edges, close + HOLD * period, k / PHASES, period)
+        cases.append(("oe", k, close, reopen))
+        time = reopen + HOLD * period
+    running = edges
+    for k in range(PHASES):
+        rise = after(running, time, k / PHASES, period)
+        release = rise + PD_HOLD
+        cases.append(("pd", k, rise, release))
+        running = restart + release
+        time = release + RESTART
+    return cases, time
+
+
+def bench():
+    supply = ngspice.vdd()
+    search = tune.Search(supply, "gate_search")
+    band, vctrl, _ = search.locate()
+    period_target = 1 / tune.TARGET
+
+    # free run, and one pd after the oe cases' time: in's edges for the schedule. Every restart
+    # after the same pd hold runs alike, so the edges after this release serve each pd case.
+    free_pd = tune.SETTLE + PHASES * (2 * HOLD + 4) * period_target * 1.05
+    free_stop = free_pd + PD_HOLD + RESTART + 2 * period_target
+    pd = pwl([(0.0, 1), (tune.T_PD + tune.T_EDGE / 2, 0), (free_pd, 1), (free_pd + PD_HOLD, 0)], supply)
+    ngspice.run("gate_free", tune.deck(supply, vctrl, [(0.0, band)], free_stop, "gate_free", pd=pd, probes=("v(ckb)",)))
+    wave = ngspice.wrdata(ngspice.folder() / "gate_free.txt")
+    rising = measure.edges(wave["time"], wave["v(ckb)"], supply / 2)
+    running = rising[rising < free_pd]
+    period = measure.period(running[running >= tune.SETTLE])
+    cases, stop = schedule(running, rising[rising > free_pd + PD_HOLD] - free_pd - PD_HOLD, period)
+
+    # cases in one run
+    oe_events, pd_events = [(0.0, 1)], [(0.0, 1), (tune.T_PD + tune.T_EDGE / 2, 0)]
+    for kind, _, begin, end in cases:
+        if kind == "oe":
+            oe_events += [(begin, 0), (end, 1)]
+        else:
+            pd_events += [(begin, 1), (end, 0)]
+    text = tune.deck(supply, vctrl, [(0.0, band)], stop, "gate_cases", pd=pwl(pd_events, supply),
+                     oe=pwl(oe_events, supply), probes=("v(ckb)", "v(out)"))
+    ngspice.run("gate_cases", text)
+    wave = ngspice.wrdata(ngspice.folder() / "gate_cases.txt")
+    time, clock, out = wave["time"], wave["v(ckb)"], wave["v(out)"]
+    clock_rising = measure.edges(time, clock, supply / 2)
+    out_rising = measure.edges(time, out, supply / 2)
+
+    # each event's phase against in's last rising edge before it
+    for kind, k, begin, _ in cases:
+        before = clock_rising[clock_rising <= begin]
+        if not len(before):
+            raise ngspice.SimulationFailed(f"{kind} case {k}: no edge of in before the event")
+        phase = (begin - before[-1]) / period
+        slip = (phase - k / PHASES + 0.5) % 1 - 0.5
+        print(f"{kind} case {k}: at {begin * 1e9:.3f} ns, phase {phase:.3f}", file=sys.stderr)
+        if abs(slip) > PHASE_SLIP:
+            raise ngspice.SimulationFailed(f"{kind} case {k} fell at phase {phase:.3f} of in, not {k / PHASES:.3f}")
+
+    # out must follow in once the gate is open
+    opens = [(tune.SETTLE, cases[0][2])]
+    opens += [(end + LATENCY * period, following[2]) for (_, _, _, end), following in zip(cases[:PHASES], cases[1:])]
+    for begin, end in opens:
+        wanted = np.count_nonzero((clock_rising >= begin) & (clock_rising <= end - period / 2))
+        found = np.count_nonzero((out_rising >= begin) & (out_rising <= end))
+        if found < wanted:
+            raise ngspice.SimulationFailed(f"out gave {found} of {wanted} rising edges from {begin * 1e9:.2f} to "
+                                           f"{end * 1e9:.2f} ns with the gate open")
+
+    closed = [(begin + (LATENCY * period if kind == "oe" else PD_STOP), end) for kind, _, begin, end in cases]
+    shortest, edges, high = measure.gate(time, out, supply / 2, period_target, closed, start=tune.SETTLE)
+    ngspice.figure("f_mhz", 1e-6 / period)
+    ngspice.figure("band", band)
+    ngspice.figure("vctrl_v", vctrl)
+    ngspice.figure("search_runs", search.runs)
+    ngspice.figure("min_pulse_pct", shortest)
+    ngspice.figure("closed_edges", edges)
+    ngspice.figure("rest_high", high)
+
+
+if __name__ == "__main__":
+    ngspice.main(bench)

@@ -1,0 +1,149 @@
+"""The output gate's pulse and edge figures on piecewise-linear waveforms."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure as m  # noqa: E402
+import ngspice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 600e6
+VDD = 1.2
+EDGE = 40e-12
+STEP = 1e-12
+
+
+def waveform(levels, stop):
+    """Sampled wave from [(time, 0 or 1), ...]: each level change is a linear edge of EDGE centred
+    on its time, so each crossing of VDD / 2 lies exactly there."""
+    corners = [(0.0, levels[0][1] * VDD)]
+    for when, level in levels[1:]:
+        corners += [(when - EDGE / 2, corners[-1][1]), (when + EDGE / 2, level * VDD)]
+    corners.append((stop, corners[-1][1]))
+    time = np.arange(0, stop, STEP)
+    return time, np.interp(time, *zip(*corners))
+
+
+def clock(high, cycles, start=0.2 * PERIOD, gaps=()):
+    """A clock from low, rising at start + k PERIOD and high for `high` s, minus the cycles in gaps."""
+    levels = [(0.0, 0)]
+    for k in range(cycles):
+        if k in gaps:
+            continue
+        rise = start + k * PERIOD
+        levels += [(rise, 1), (rise + high, 0)]
+    return levels
+
+
+def insert(levels, when, width, level):
+    """One extra pulse of width at when, to `level`, inside a phase of the other level."""
+    merged = sorted(levels + [(when, level), (when + width, 1 - level)])
+    return merged
+
+
+@pytest.mark.parametrize("order", ["high first", "low first"])
+def test_one_runt_found_in_either_level(order):
+    levels = clock(0.5 * PERIOD, 20)
+    low_gap = 0.2 * PERIOD + 4.5 * PERIOD + 0.2 * PERIOD          # inside cycle 4's low phase
+    high_dip = 0.2 * PERIOD + 12 * PERIOD + 0.2 * PERIOD          # inside cycle 12's high phase
+    runt_high, runt_low = (100e-12, 150e-12) if order == "high first" else (150e-12, 100e-12)
+    levels = insert(levels, low_gap, runt_high, 1)
+    levels = insert(levels, high_dip, runt_low, 0)
+    time, volts = waveform(levels, 21 * PERIOD)
+    percent, _, _ = m.gate(time, volts, VDD / 2, PERIOD, [])
+    assert percent == pytest.approx(100 * 100e-12 / PERIOD, abs=0.05)
+
+    _, widths, high = m.pulses(time, volts, VDD / 2)
+    shortest = np.argmin(widths)
+    assert widths[shortest] == pytest.approx(100e-12, abs=0.2e-12)
+    assert high[shortest] == (order == "high first")
+
+
+@pytest.mark.parametrize("duty, level", [(0.45, True), (0.55, False)])
+def test_shortest_pulse_of_an_uneven_clock(duty, level):
+    time, volts = waveform(clock(duty * PERIOD, 30), 31 * PERIOD)
+    percent, count, high = m.gate(time, volts, VDD / 2, PERIOD, [])
+    assert percent == pytest.approx(45.0, abs=0.01)
+    assert (count, high) == (0, 0)
+    _, widths, highs = m.pulses(time, volts, VDD / 2)
+    assert highs[np.argmin(widths)] == level
+
+
+def test_cut_off_stretches_are_not_pulses():
+    """The run opens 20 ps before a rise and ends 30 ps after a fall: neither stretch counts."""
+    levels = [(0.0, 0), (60e-12, 1), (60e-12 + 0.5 * PERIOD, 0), (60e-12 + PERIOD, 1),
+              (60e-12 + 1.5 * PERIOD, 0)]
+    time, volts = waveform(levels, 60e-12 + 1.5 * PERIOD + 30e-12)
+    percent, _, _ = m.gate(time, volts, VDD / 2, PERIOD, [])
+    assert percent == pytest.approx(50.0, abs=0.01)
+    assert len(m.pulses(time, volts, VDD / 2)[1]) == 3
+
+
+def test_closed_windows_count_edges_and_a_high_rest():
+    """Cycles 5 to 9 are gated off: a window over them holds no edge. A window over cycles 12
+    and 13 holds their four edges, and one that ends inside cycle 15's high phase rests high."""
+    levels = clock(0.5 * PERIOD, 20, gaps=range(5, 10))
+    time, volts = waveform(levels, 21 * PERIOD)
+    start = 0.2 * PERIOD
+    quiet = (start + 4.6 * PERIOD, start + 10 * PERIOD - 0.1 * PERIOD)
+    busy = (start + 11.8 * PERIOD, start + 13.8 * PERIOD)
+    ends_high = (start + 14.8 * PERIOD, start + 15.3 * PERIOD)
+    assert m.gate(time, volts, VDD / 2, PERIOD, [quiet])[1:] == (0, 0)
+    assert m.gate(time, volts, VDD / 2, PERIOD, [busy])[1:] == (4, 0)
+    assert m.gate(time, volts, VDD / 2, PERIOD, [ends_high])[1:] == (1, 1)
+    assert m.gate(time, volts, VDD / 2, PERIOD, [quiet, busy, ends_high])[1:] == (5, 1)
+    # the long low stretch of the gap is a pulse of 5.5 periods, never the shortest
+    assert m.gate(time, volts, VDD / 2, PERIOD, [quiet])[0] == pytest.approx(50.0, abs=0.01)
+
+
+def test_start_leaves_out_earlier_pulses():
+    levels = insert(clock(0.5 * PERIOD, 20), 0.2 * PERIOD + 1.6 * PERIOD, 80e-12, 1)
+    time, volts = waveform(levels, 21 * PERIOD)
+    assert m.gate(time, volts, VDD / 2, PERIOD, [])[0] == pytest.approx(100 * 80e-12 / PERIOD, abs=0.05)
+    assert m.gate(time, volts, VDD / 2, PERIOD, [], start=3 * PERIOD)[0] == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["empty", "nan", "flat", "one edge", "backwards", "lengths",
+                                    "window outside", "no period", "nothing after start"])
+def test_gate_fails_on_a_missing_or_garbled_waveform(garble):
+    time, volts = waveform(clock(0.5 * PERIOD, 10), 11 * PERIOD)
+    closed, period, start = [], PERIOD, -np.inf
+    if garble == "empty":
+        time, volts = np.array([]), np.array([])
+    elif garble == "nan":
+        volts[len(volts) // 3] = np.nan
+    elif garble == "flat":
+        volts = np.full_like(time, 0.3)
+    elif garble == "one edge":
+        volts = np.where(time > 5 * PERIOD, VDD, 0.0)
+    elif garble == "backwards":
+        time[200], time[201] = time[201], time[200]
+    elif garble == "lengths":
+        volts = volts[:-1]
+    elif garble == "window outside":
+        closed = [(10 * PERIOD, 12 * PERIOD)]
+    elif garble == "no period":
+        period = 0.0
+    else:
+        start = 10.5 * PERIOD
+    with pytest.raises(m.MeasureError):
+        m.gate(time, volts, VDD / 2, period, closed, start)
+
+
+def test_written_waveform_with_a_runt():
+    """gate_runt.txt: a 500 MHz clock whose low phase at 4 ns holds a 200 ps runt high pulse."""
+    wave = ngspice.wrdata(CASES / "gate_runt.txt")
+    time, volts = wave["time"], wave["v(out)"]
+    percent, count, high = m.gate(time, volts, VDD / 2, 2e-9, [(4.1e-9, 4.9e-9), (1.2e-9, 1.8e-9)])
+    assert percent == pytest.approx(10.0, abs=1e-6)
+    assert (count, high) == (2, 1)
+
+
+@pytest.mark.parametrize("name", ["gate_garbled.txt", "gate_missing.txt"])
+def test_written_waveform_garbled_or_missing(name):
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.wrdata(CASES / name)

@@ -54,7 +54,8 @@ Both benches (`benches/duty.py`, `benches/supply.py`) run the ring through `illo
 output buffer into 200 fF. `ckd` drives a bench-side copy of the divider's input, the NAND2 clock
 gate (1 um devices, its other input high) and the 2/4 um inverter behind it. vctrl comes through
 10 kOhm, and the band bits and pd through 1 kOhm from the supply. pd falls at 0.5 ns, and edges
-before 6 ns are start-up.
+before 8 ns are start-up. oe is held open, and out follows in only after the gate's retimer has
+seen two falling edges of in, about 6.5 ns after pd falls.
 
 They share the search in `benches/tune.py`, which repeats calibration's rule on transistors:
 
@@ -84,6 +85,44 @@ with vctrl held in volts and the band bits at the stepped supply.
 | `pushing_pct` | the larger of the two |
 
 A sample takes 80 to 100 s of one core, and the supply bench 50 to 60 s.
+
+## Gate bench
+
+The gate bench (`benches/gate.py`) runs the same circuit as the duty bench (the ring through
+`illoc_vco`, the output buffer into 200 fF, `ckd`'s bench-side load) at 600 MHz, after the same
+search for band and vctrl. The buffer's input `in` is `ckb`, and every phase below is a fraction of
+in's period after its rising edge at vdd/2.
+
+A free run comes first. It runs with oe open for as long as the oe cases will take, then holds pd
+high for 12 ns and lets the ring restart. Its edges of in place every event of the case run at
+its phase, and the edges after its release serve each pd case, because every restart after the
+same pd hold runs alike. The case run is one transient with the cases in sequence:
+
+| Cases | What happens |
+|---|---|
+| oe, k = 0 to 7 | oe falls at phase k/8, stays low for five periods of in and rises again at phase k/8, then five periods with the gate open |
+| pd, k = 0 to 7 | with oe open, pd rises at phase k/8, stays high for 12 ns and falls, and the ring runs 8 ns before the next case |
+
+The bench prints each event's phase as measured in the case run, and fails when one lies more than
+1/32 of a period from its aim. It also fails when out gives fewer rising edges than in while the
+gate is open (from 8 ns to the first case, and from three periods after each rise of oe).
+
+The gate is taken to be closed from three periods of in after oe falls until oe rises. The
+retimer's two flip-flops take two falling edges of in, and one period more is allowed for an oe
+edge that lands inside the first flip-flop's setup window. The same three periods are allowed for
+opening. After pd rises, edges are counted from 5 ns on. The pd clamps take the ring's header
+lines to within 0.35 V of vdd 2.0, 2.8 and 3.9 ns after pd at ff, tt and ss (a pd run of the ring
+and its bias), and the allowance leaves about one period for the edge that a stage has begun.
+
+| Figure | Meaning |
+|---|---|
+| `min_pulse_pct` | shortest high or low pulse on out from 8 ns on, over every case, in percent of the 600 MHz period; the stretches cut off by the run's start or end are not pulses |
+| `closed_edges` | crossings of vdd/2 on out while the gate is closed or pd is high, as defined above |
+| `rest_high` | closed or pd windows at whose end out is above vdd/2 |
+| `f_mhz`, `band`, `vctrl_v`, `search_runs` | the free run's frequency of in, and the search's band, vctrl and run count |
+
+A corner takes about 3.5 minutes of one core. `measure.gate` and `measure.pulses` take the figures
+from the case run's out, and `tests/test_gate.py` checks them on known waveforms.
 
 ## Jitter bench
 

@@ -45,7 +45,7 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `illoc_ring_bias` | `vdd vss vctrl b0 b1 pd pdb pA nA pB nB pF nF` | band references, V-to-I converters and clamps (schematic) |
 | `illoc_ring` | `vdd vss pd pdb pA nA pB nB pF nF ckd ckb` | the five stages, tap buffers, dummy loads and pd holders (drawn) |
 | `illoc_div` | `vdd vss ck s0 s1 s2 pd fb` | divider by 8 to 12 |
-| `illoc_obuf` | `vdd vss in out` | output buffer into 200 fF |
+| `illoc_obuf` | `vdd vss in oe out` | output gate retimed by in, and buffer into 200 fF |
 
 | Control | Cells | Meaning |
 |---|---|---|
@@ -56,6 +56,7 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `b1 b0` | ring | band 0 to 3, higher is faster |
 | `s2 s1 s0` | divider | S = 0 to 4, N = 8 + S |
 | `cs2 cs1 cs0` | bias | vcal = j/8 vdd for j = cs, used for j = 2 to 6 |
+| `oe` | output buffer | 1 opens the output gate, three periods of the ring after it rises at most; 0 holds out low |
 
 The bias sinks ib_cp (about 8 uA) and ib_buf (about 10 uA) from diode-connected PMOS devices in
 the pump. vcal drives only a MOS gate, so the ladder carries no DC load.
@@ -216,8 +217,10 @@ wrapper illoc_vco adds 15 fF on ckd and on ckb for the routes to the divider and
 buffer, which stay schematic. Each node drives one two-inverter buffer. Node n1 feeds ckd to the divider, n4 feeds ckb
 to the output buffer, and n2, n3 and n5 drive identical dummies with open outputs. Each stage
 thus sees the same load. With pd high, switches open the resistor branches, clamps pull the NMOS bias
-lines to vss and the PMOS lines to vdd, and the nodes are held with n1, n3, n5 low and n2, n4 high.
-The ring then restarts the same way each time pd falls.
+lines to vss and the PMOS lines to vdd, and the nodes are held with n1, n2 and n4 low and n3 and n5
+high. Both taps then rest low. The one stage held against both of its inputs is stage 2, whose tap is
+a dummy, so ckb's last pulse before the ring stops is stretched, never cut short
+(doc/notes/obuf-gate-pd-stop.md). The ring then restarts the same way each time pd falls.
 
 The switches are 12 um (PMOS) and 4 um (NMOS), each of two fingers. The ring runs on four times
 the first cut's current for its noise, and the switches give the nodes the capacitance that
@@ -361,15 +364,29 @@ ring's top frequency at every corner (div bench, schematic, run A of the review 
 
 ## Output buffer
 
-Three inverters take ckb into the 200 fF load, so the output is inverted from the tap. The tap
-comes out of the extracted ring 1 to 2% below 50% duty at 600 MHz, so the buffer corrects it by
-sizing. The first stage is small (0.3 / 0.6 um), which keeps the load on the ring's tap light and
-makes o1's edges slow, and the second stage has Wp = 1.5 Wn, which puts its trip point below
-vdd/2. o1 then counts high a little longer on each edge, and the shift is largest at ss, where the
-edges are slowest and the tap's error was largest. The last stage drives 200 fF at a fanout of
-about 10. On the duty bench (extracted ring, 8 mismatch samples at 600 MHz, run C) the output reads 48.6
-to 51.6% at tt, 48.6 to 52.2% at ss and 49.2 to 51.8% at ff (doc/notes/vco-duty.md). The
-correction is fixed and does not track a duty error that moves with band or supply.
+The buffer passes ckb to the 200 fF load through a gate, so that out stays low while the logic
+holds oe low (calibration, relock and pd) and every pulse on out is a whole phase of the ring. oe is
+retimed by two static master-slave flip-flops clocked on in's falling edge, so their output en
+moves only while in is low. en and in meet in a NAND2 whose output o1 stays high while in is low,
+whatever en does, so the gate opens and closes between two pulses. The second flip-flop gives a
+metastable first one a whole period to settle. While the ring is stopped the flip-flops keep their
+state, and in rests low because pd holds n4 low, so out rests low as well.
+
+| oe | out |
+|---|---|
+| rises | follows in from the next low phase of in after two falling edges of in, within three periods |
+| falls | low from the next low phase of in after two falling edges of in, within three periods |
+| held high, pd rises | follows the ring while it stops (its last pulses stretch), then rests low |
+
+out is in phase with in. The tap comes out of the extracted ring 1 to 2% above 50% duty at
+600 MHz, and the buffer corrects it by sizing. The NAND's in side has the drive of a 0.3 / 0.6 um
+inverter, so o1's edges are slow, and the second stage has Wp = 1.5 Wn, which puts its trip point
+below vdd/2. o1 then counts high a little longer on each edge, which shortens out's high phase. A
+2 / 4 um inverter takes the gate's extra inversion, and the last stage drives 200 fF at a fanout of
+about 10. The load on the ring's tap is the NAND's input and the flip-flops' 0.3 / 0.6 um clock
+inverter, 2.1 um of gate against the 0.9 um of the old first stage. The flip-flops are built of
+0.3 um transmission gates and inverters with 0.15 um keepers, which leaves more than half of the
+0.8 ns period at the ring's highest frequency (about 1.2 GHz at ff in the band search).
 
 ## Calibration and start-up
 
@@ -409,7 +426,8 @@ phase margin.
 
 `spice/behavioural/` holds a behavioural view of each cell with the same ports. The first loop was
 closed on them, and they remain for the two-run settling fallback. Note that the behavioural output
-buffer does not invert, and the behavioural ring ignores the band bits.
+buffer gates in with oe directly, without the two-edge retiming, and the behavioural ring ignores
+the band bits.
 
 ## Results
 

@@ -15,3 +15,7 @@ read it: its low-frequency density is sqrt(4kTR) and its whole spectrum integrat
 The `flow_*` files are short hand-written inputs for the flow bench's parsing tests, in the form
 of OpenSTA's result line from `flow/sta.tcl`, the detailed router's log lines and its DRC report.
 Some are garbled or inconsistent on purpose, and the tests expect those to fail.
+
+`gate_runt.txt` is a short hand-written waveform in the form that wrdata writes: a 500 MHz clock
+with 40 ps edges whose low phase from 4 ns holds a runt high pulse of 200 ps. `gate_garbled.txt`
+is the same with one value replaced by a word. The output gate's tests read them.
