@@ -237,13 +237,16 @@ remaining asymmetry. The A footers are wide instead (13 uA/um), since the A line
 
 | Bench (extracted ring) | tt | ss | ff | Row |
 |---|---|---|---|---|
-| duty, output at 600 MHz, 8 mismatch samples (%) | 49.7 to 51.0 | 51.2 to 53.1 | 48.6 to 49.6 | 45 to 55 (budget 47 to 53) |
-| supply pushing at 600 MHz (%/%) | 1.03 | 1.35 | 0.49 | at most 1.5 (stretch) |
+| duty, output at 600 MHz, 8 mismatch samples (%) | 50.0 to 51.3 | 48.9 to 50.2 | 48.6 to 49.6 (before the gate) | 45 to 55 (budget 47 to 53) |
+| supply pushing at 600 MHz (%/%) | 1.03 | 1.35 (before the gate) | 0.49 (before the gate) | at most 1.5 (stretch) |
+| gate, shortest pulse on out over every oe and pd case (%) | 49.14 | 49.52 | 48.35 | at least 45 |
+| gate, edges on out while closed or in pd | 0 | 0 | 0 | 0 |
 | div, moduli that divide wrongly at the ring's top | | | 0 (1190 MHz) | 0 |
 
-The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`) with
-`--corner tt,ss,ff -j 3` on the cells of this design. Calibration's band at 600 MHz is 1 at tt,
-2 at ss and 0 at ff. One ss sample is 0.1% above the duty budget of 53% (`signoff/pending`).
+The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`, `gate`) on the
+cells of this design, one corner a run. The duty and pushing figures marked "before the gate" are
+from the cells before the output gate was added, when the buffer inverted the tap. Calibration's
+band at 600 MHz is 1 at tt, 2 at ss and 0 at ff.
 
 ### Noise
 
@@ -387,6 +390,12 @@ about 10. The load on the ring's tap is the NAND's input and the flip-flops' 0.3
 inverter, 2.1 um of gate against the 0.9 um of the old first stage. The flip-flops are built of
 0.3 um transmission gates and inverters with 0.15 um keepers, which leaves more than half of the
 0.8 ns period at the ring's highest frequency (about 1.2 GHz at ff in the band search).
+
+On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output reads 50.0 to 51.3%
+at tt and 48.9 to 50.2% at ss, against 49.7 to 51.0% and 51.2 to 53.1% with the old inverting
+chain. The gate bench (see the benches document) reads a shortest pulse of 49.14, 49.52 and
+48.35% of a period at tt, ss and ff, with no edge on out while the gate is closed or pd is high.
+The correction is fixed and does not track a duty error that moves with band or supply.
 
 ## Calibration and start-up
 
