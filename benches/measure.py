@@ -19,6 +19,18 @@ def edges(time, volts, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def waveform(time, volts):
+    """time and volts as arrays, checked to be one finite waveform in time order."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and volts must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time does not increase")
+    return time, volts
+
+
 def period(times):
     """Mean period of a train of edge times, by a least-squares line through them."""
     times = np.asarray(times, float)
@@ -155,13 +167,7 @@ def duty(time, volts, level, cycles=1, spread=0.25):
     not in time order, or periods further than `spread` from their median (a glitch, a stopped or
     garbled clock) raise MeasureError.
     """
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if time.shape != volts.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError("time and volts must be one-dimensional and of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise MeasureError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the waveform's time does not increase")
+    time, volts = waveform(time, volts)
     rising = edges(time, volts, level)
     falling = edges(time, volts, level, rising=False)
     if len(rising) < cycles + 1:
@@ -194,13 +200,7 @@ def pulses(time, volts, level):
     the last one is cut off by the run and is not a pulse. Samples that are not finite or not in
     time order raise MeasureError.
     """
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if time.shape != volts.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasureError("time and volts must be one-dimensional and of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise MeasureError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the waveform's time does not increase")
+    time, volts = waveform(time, volts)
     rising, falling = edges(time, volts, level), edges(time, volts, level, rising=False)
     times = np.concatenate([rising, falling])
     up = np.concatenate([np.ones(len(rising), bool), np.zeros(len(falling), bool)])

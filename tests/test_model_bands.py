@@ -1,7 +1,6 @@
 """The band search's weights: their generator, their file and the rule that reads them."""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,13 +20,8 @@ def table():
     return bands.read(TABLE)
 
 
-def test_committed_table_is_what_make_bands_writes(tmp_path):
-    recipe = subprocess.run(["make", "-n", "bands"], cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    command = [line for line in recipe.splitlines() if "model.bands" in line]
-    assert len(command) == 1 and command[0].split()[-1] == "rtl/illoc_band_table.svh"
-    written = tmp_path / "table.svh"
-    subprocess.run(command[0].split()[:-1] + [str(written)], cwd=ROOT, check=True, capture_output=True, text=True)
-    assert written.read_text() == TABLE.read_text()
+def test_committed_table_is_what_make_bands_writes(regenerate):
+    assert regenerate("bands", "model.bands", "rtl/illoc_band_table.svh") == TABLE.read_text()
 
 
 def test_entry_zero_sits_in_the_low_bits():

@@ -1,6 +1,5 @@
 """The trim table: its generator, its file and its use."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,14 +13,8 @@ from model import trim  # noqa: E402
 TABLE = ROOT / "rtl" / "illoc_trim_table.svh"
 
 
-def test_committed_table_is_what_make_trim_writes(tmp_path):
-    # Run make's own recipe, with the output moved to a scratch file so the committed one stays as it is.
-    recipe = subprocess.run(["make", "-n", "trim"], cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    command = [line for line in recipe.splitlines() if "model.trim" in line]
-    assert len(command) == 1 and command[0].split()[-1] == "rtl/illoc_trim_table.svh"
-    written = tmp_path / "table.svh"
-    subprocess.run(command[0].split()[:-1] + [str(written)], cwd=ROOT, check=True, capture_output=True, text=True)
-    assert written.read_text() == TABLE.read_text()
+def test_committed_table_is_what_make_trim_writes(regenerate):
+    assert regenerate("trim", "model.trim", "rtl/illoc_trim_table.svh") == TABLE.read_text()
 
 
 def test_file_reads_back_to_the_generated_table():
