@@ -1,7 +1,8 @@
 # Corner crossings: the pump's codes failed at ss and -40 C
 
 `make crossings` runs each block's shortest bench (bias, pump, osc, div) at four crossings of the
-corners, outside CI. All figures are from the schematic.
+corners, outside CI. The ring core is simulated from its extracted layout (Magic, capacitance
+only), and every other block is schematic.
 
 | Crossing | Devices | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -24,21 +25,21 @@ window, up and dn. It is a row of at most 5% in `signoff/illoc.toml` at tt, ss a
 `sweeps/crossings.toml` at the crossings. At ff_hot_low it reads 8.1%, because the always-on unit
 runs about 7% high there, and that case stands in `signoff/pending`.
 
-## Figures after the fix
+## Figures on the drawn ring
 
-Runs: `make crossings` for bias, osc and div on the cells of commit e261131, whose ring, divider
-and bias are those of now. The pump rows are from
-`signoff sim sweeps/crossings.toml pump --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs` on the cells
-of commit 2c77b22, with the widened pump. code_error_pct was computed from that run's DC sweeps
-before the bench printed it.
+Runs: the crossings' bias, pump, div and osc benches (`signoff sim sweeps/crossings.toml BENCH
+--corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`, as `make crossings` runs them) on commit 519e19b for
+osc and div, with the extracted ring, the output gate and the ring's pd holders of that commit.
+bias and pump ran on commit f6a4787, whose bias, PFD, pump and filter cells are those of 519e19b.
+The pump's and the bias's figures are those of the earlier runs to the last digit.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| Lowest band bottom (MHz) | at most 400 | 192.0 | 379.7 | 246.8 | 321.0 |
-| Highest band top (MHz) | at least 600 | 650.5 | 1083.4 | 755.0 | 1101.1 |
-| Adjacent bands' overlap (%) | at least 10 | 38.1 | 29.6 | 39.1 | 27.5 |
+| Lowest band bottom (MHz) | at most 400 | 171.7 | 378.9 | 280.2 | 287.3 |
+| Highest band top (MHz) | at least 600 | 637.4 | 1065.9 | 769.8 | 1074.9 |
+| Adjacent bands' overlap (%) | at least 10 | 31.1 | 31.2 | 39.1 | 28.0 |
 | Moduli 8 to 12 that divide wrongly | 0 | 0 | 0 | 0 | 0 |
-| Divider's clock, the ring's top (MHz) | | 650.2 | 1083.4 | 754.8 | 1101.1 |
+| Divider's clock, the ring's top (MHz) | | 637.3 | 1065.8 | 769.6 | 1074.9 |
 | Bias start (ns) | at most 2000 | 66.8 | 23.8 | 24.2 | 40.0 |
 | ib_cp Rb / vdd against 1/8 (%) | | -0.24 | -0.24 | -0.22 | -0.11 |
 | vcal error (mV) | | 0.31 | 0.40 | 0.52 | 0.29 |
@@ -56,6 +57,11 @@ code error at ff_hot_low, two figures stand close to their bounds at ss_cold. Th
 0.9 ps inside its 250 ps limit, and the buffer settles C1 and C2 in 338 ns against the 320 ns
 budget. Calibration's step 2 lasts 120 reference cycles (2.4 us), so that settling does not
 shorten any count.
+
+On the drawn ring the two coverage rows come closest at the temperature ends. The lowest band's
+bottom at ff_hot_low is 378.9 MHz, 21 MHz inside its row, and the highest band's top at ss_cold is
+637.4 MHz, 37 MHz inside. Against the schematic runs before the ring was drawn and redesigned, the
+top at ss_cold fell by 13 MHz and the bottom at ss_cold by 20 MHz.
 
 The crossings do not run the model or loop benches, so the bandwidth and lock rows are not
 judged there.
