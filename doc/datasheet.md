@@ -15,11 +15,12 @@ status.
  (50 MHz)   |       |  dn/dnb   | +buffer |   |    |  A/B/AA/BB ring|      | P = 4, S = 0..4 |  |
        +-->-|       |---------->| ic[2:0] |   |    |  b[1:0] bands  | ckb  +-----------------+  |
        |    +-------+           +---------+   |    +----------------+----> OBUF --> out (200 fF)
+       |                                      |         oe (from the logic) --^ gate, retimed by ckb
        |   (held reset           ^ cal, vcal  LF: R (rt[1:0], shorted by cal) + C1, C2
        |    by cal)              |
        +------------------------ | ------------------------------- fb --------------------------+
   BIAS: beta multiplier; pump reference (vdd/8)/Rb, Rb of the filter's rppd unit; vcal ladder j/8 vdd.
-  LOGIC (illoc_ctrl, on ref): sequencer, band search, gain trim, lock and loss of lock, registers.
+  LOGIC (illoc_ctrl, on ref): sequencer, band search, gain trim, lock and loss of lock, oe, registers.
 ```
 
 ## Operating conditions
@@ -53,7 +54,8 @@ are 0/vdd levels from `illoc_ctrl`.
 | rt0, rt1 | in | Filter resistor trim, R = R0 x (0.85, 1, 1.15, 1.3) |
 | s0, s1, s2 | in | Swallow count S = 0 to 4, N = 8 + S |
 | cs0, cs1, cs2 | in | vcal tap j, vcal = j/8 vdd, j = 2 to 6 |
-| out | out | Clock output into 200 fF |
+| oe | in | Output gate enable. Retimed by two flip-flops on the ring's falling edges, so the gate opens and closes only while the ring's output is low |
+| out | out | Clock output into 200 fF, low while the gate is closed and while pd is high |
 | fb | out | Divided clock, to the logic's fb input |
 | vctrl | analog | Control voltage, for test only |
 
@@ -74,6 +76,7 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | rt | out | 2 | To rt1, rt0 |
 | s | out | 3 | To s2 to s0 |
 | cs | out | 3 | To cs2 to cs0 |
+| oe | out | 1 | To oe. High while locked; low out of reset, through calibration, on a loss of lock, a restart and while pd is high |
 | lock | out | 1 | Loop locked |
 | lol | out | 1 | Loss of lock seen, sticky |
 | cal_fail | out | 1 | Calibration failed |
@@ -97,8 +100,9 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | 5 | count low | [7:0] | R | 0 | Last window count, low byte |
 | 6 | count high | [3:0] | R | 0 | Last window count, high bits |
 | 7 | dc | [7:0] | R | 0 | Last gain count difference, limited to 0 to 255 |
+| 8 | output | [0] oe | R | 0 | Output gate enable as applied |
 
-Unused bits and addresses 8 to 15 read 0.
+Unused bits and addresses 9 to 15 read 0.
 
 ## Start-up and calibration
 
@@ -108,12 +112,12 @@ cs = 4). Software writes S (N = 8 + S) and leaves enable set, and the sequencer 
 | Step | What happens | Reference cycles |
 |---|---|---|
 | Start | pd falls, the bias starts and the pump's buffer forces vctrl to 0.5 vdd with R shorted | 128 |
-| Band search | fb is counted over 24 cycles in each band at 0.5 vdd (divider at N = 8), and the band nearest the target is kept | 4 x 31 |
+| Band search | fb is counted over 24 cycles in each band at 0.5 vdd (divider at N = 8), and the band whose lock level, from its count and its slope, lies nearest 0.5 vdd is kept | 4 x 31 |
 | Locate | counts at the middle and outer vcal taps on the target's side find two adjacent taps that bracket the target, each passing it by a whole count; a target beyond the window moves to the adjacent band | 51 a tap |
 | Gain | 128-cycle counts at the two bracketing taps, then again in reverse order; when the lock level lies within an eighth of a step of one of them, one count at the tap beyond it instead, so that the chord is centred on the level. The difference dc measures Kvco where the loop will lock | 4 x 147, or 3 x 147 |
 | Trim | (k, rt) from the trim table, indexed by dc x 8/N | 1 |
 | Acquire | N takes its target, cal falls, the loop pulls in from the tap nearest the lock level | up to 500 |
-| Locked | the slip between fb and ref counters stayed within one count for 128 cycles: lock = 1, cal_done = 1 | |
+| Locked | the slip between fb and ref counters stayed within one count for 128 cycles: lock = 1, cal_done = 1, oe = 1 | |
 
 cal_fail is set when no band holds the target, when dc is below the table's least entry (a ring
 that does not respond to vctrl), when the loop has not locked 500 cycles after cal falls, and after
