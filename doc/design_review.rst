@@ -132,13 +132,13 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - Ring current four times, headers and footers of A and AA at L = 0.5 um, bias lines at 0.75 to 3 times their legs' current, resistors retuned to keep the bands (nine attempts, doc/notes/ring-noise.md). No low-pass on the A line, since the band search counts 80 ns after a band change.
      - jitter bench ``rj_ps`` and ``rj_<source>_ps`` at tt; osc, div, duty, supply and model benches on the redesigned ring
-     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps (an estimate from ISF and .noise, each bias line one source common to every stage), against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
+     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps (an estimate from ISF and .noise, each bias line one source common to every stage), against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). With the pd holders turned for the output gate it is 6.97 ps (run F). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
    * - TR-2
      - Injected per stage through the ISF, a common line's noise adds in power over five stages instead of in amplitude, so a 22 ps case reads 10 ps.
      - high
      - Each line is one source common to every stage, through the ring's measured sensitivity of frequency to each of its nodes (a few mV in series, both signs). Only each stage's own devices go through the ISF.
      - jitter bench ``line_check_ratio``: a 5 MHz sinusoidal current into the AA line in a ring transient, its measured sideband over the one the estimate predicts
-     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J, and the same in run E). The pytest cases of benches/ring_noise.py check the arithmetic against closed forms.
+     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J, and the same in run E), and 0.995 in run F. The pytest cases of benches/ring_noise.py check the arithmetic against closed forms.
    * - TR-3
      - ``gray_sync``, taken on clk_ref's falling edge, fed the Gray-to-binary conversion, the slip, its magnitude, the compare and the state registers in half a reference period.
      - high
@@ -148,15 +148,15 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
    * - TR-4
      - The band is chosen by count error alone, so a loop calibrated hot at ss can need 0.73 to 0.80 vdd once cooled, at or past the window's edge.
      - medium
-     - Take the band whose lock level lies nearest the window's middle, a window monitor, and the drift after calibration stated.
-     - not built yet
-     - Open (``review_tr4_band_drift``).
+     - Take the band whose lock level lies nearest the window's middle, each band's count error weighed by its step per tap on the side the level lies on (``rtl/illoc_band_table.svh``, written by ``make bands``). The drift after calibration is measured and stated. A window monitor on vctrl is not built yet.
+     - logic bench case ``band_tie_ss`` (counts 34 and 38 against 36) and the lock cases at each corner; sequence testbench tie case; ``make bands`` against the model's curves; drift bench ``drift_margin_pct`` and ``drift_unlocked`` on parameter sets at -40 and 125 C (``make drift-params``); model bench lock_us
+     - Partly met. The tie case keeps band 3, the band nearest the middle on the model's curves (0.425 against 0.579 vdd), and the model bench locks within 21.5 us at every corner and N (run F). Over the three sets scaled 0.8 to 1.25, the weighted rule keeps the band nearest the middle in 21020 of 21536 cases against 20669 for equal weights (doc/logic.md). The drift row is not met: -29.0% of vdd with one of 20 cases losing lock (ss, N = 8, calibrated hot in band 0), and three more cases up to 4.0% outside (run DR, doc/notes/band-drift.md). The bands that hold lie below the middle when calibrated hot and above it when calibrated cold, so no rule that sees one temperature can choose them. Open: ``illoc:spec:drift_margin`` and ``review_tr4_window_monitor``.
    * - TR-5
      - ``out`` follows the ring from its first edge, through the band search at up to 1.8 times the range's top, and pd leaves runt pulses.
      - high
-     - A glitch-free output gate in the output buffer, its enable from the logic, retimed by the ring's own clock.
-     - not built yet
-     - Open (``review_tr5_output_gate``).
+     - A gate in ``illoc_obuf`` (``vdd vss in oe out``). ``oe`` is retimed by two flip-flops on the ring's falling edges and meets ``in`` in a NAND, so the gate opens and closes only while ``in`` is low, and ``out`` is low while it is closed. The logic's ``oe`` rises with lock and falls on a loss-of-lock event, restart, calibration and pd, a reference cycle before pd rises (on a reset, together with it). The ring's pd holders were turned one stage round so that both taps rest low (doc/notes/obuf-gate-pd-stop.md).
+     - gate bench ``min_pulse_pct``, ``closed_edges`` and ``rest_high`` at tt, ss and ff; logic bench checks of ``oe`` every cycle of every case, with cases ``restart_while_locked`` and ``power_down_while_locked``; Icarus reset test; duty, supply, osc and loop benches with the gate
+     - Met. The shortest pulse on ``out`` over eight oe and eight pd phases is 49.1, 49.5 and 48.4% of the period at tt, ss and ff (at least 45), with no edge while the gate is closed or pd is high and no case resting high (run F). Duty with mismatch is 50.0 to 51.3, 48.9 to 50.2 and 51.0 to 52.4% (within the 47 to 53% budget at every corner for the first time), pushing 1.35 at worst and power 3.11 mW at tt (run F). The logic bench passes its 32 cases with ``oe`` checked each cycle.
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
@@ -177,5 +177,10 @@ Runs named above:
 - Run E: ``signoff run`` on ``signoff/illoc.toml`` and ``signoff/illoc_ring.toml`` in ``.ci/run`` on a clean
   clone of commit a7ed899, the redesigned ring extracted and the logic with the gain at the lock level;
   both end in SIGNOFF PASS.
+- Run F: ``signoff run`` on ``signoff/illoc.toml`` and ``signoff/illoc_ring.toml`` in ``.ci/run`` on a clean
+  clone of commit 519e19b, with the output gate, the band rule and the drift bench. Every row met
+  except the drift row, which stands in pending; the flow bench ran past its time-out of the time
+  (doc/notes/flow-route-time.md).
+- Run DR: ``signoff sim signoff/illoc.toml drift`` on commit fc708f8.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).
