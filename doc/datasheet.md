@@ -5,6 +5,7 @@ an integer-N charge-pump PLL (N = 8 to 12 in unit steps) around a five-stage cur
 interpolating ring oscillator. A small block of logic on the reference clock powers the loop up,
 picks the ring's band, measures the ring's gain where the loop will lock, trims the pump current
 and the filter resistor to hold the bandwidth and damping, closes the loop and watches lock. The
+output stays low until lock is declared, behind a glitch-free gate in the output buffer. The
 analog blocks are sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. The
 ring core is drawn; the other analog blocks and the logic's layout are described below with their
 status.
@@ -128,8 +129,49 @@ A write of S while locked takes effect at once, and with relock set the loop rec
 N. The override bit applies the override register's codes in place of the calibrated ones, for
 test.
 
-Note that `out` follows the ring from the first edge after pd falls, including the band search at
-up to 1.8 times the range's top. An SoC must not take the clock until lock is asserted.
+### Output gate
+
+`out` stays low until the logic raises `oe`, on the same reference edge as `lock`. The gate
+in `illoc_obuf` retimes `oe` through two flip-flops clocked on the ring's falling edges and joins
+it to the ring's clock in a NAND, so it opens and closes only while the ring's output is low and
+every pulse on `out` is whole. `out` follows the ring at most three ring periods after `oe` rises
+and is held low at most three periods after `oe` falls. The logic drops `oe` on a loss-of-lock event, a
+restart, calibration and one reference cycle before pd rises, so an SoC can take the clock
+while `oe` (register 8) is high.
+
+When pd rises with the gate open, the ring stops within 5 ns and both its taps rest low, so `out`
+rests low. The flip-flops keep their state while the ring is stopped. After a reset (rst_n), which
+raises pd and lowers `oe` together, `out` can therefore pass up to the first three periods of the
+next start, all of them whole pulses on the gate bench.
+
+| Gate bench, 600 MHz, eight oe and eight pd phases | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Shortest high or low pulse on out (% of the period) | at least 45 | 49.1 | 49.5 | 48.4 |
+| Edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 |
+| Cases where out rests high while closed or in pd | | 0 | 0 | 0 |
+
+### Band choice and temperature
+
+The band search keeps the band whose lock level lies nearest 0.5 vdd, so that the ring has room to
+drift either way with temperature once calibrated. It weighs each band's count error by the band's
+step per vcal tap on the side the level lies on (doc/logic.md). Nothing recalibrates the loop while
+it stays locked, so the lock level then moves with the die's temperature. The drift bench
+calibrates around the model at one end of the temperature range and runs on the other end's
+parameter set without recalibration, at ss (1.14 V) and ff (1.26 V), N = 8 to 12, both ways (model
+on parameter sets from block fits at -40 and 125 C, run DR).
+
+| Drift from one temperature end to the other after calibration | ss | ff |
+|---|---|---|
+| Ring frequency change from -40 to 125 C at 0.5 vdd, bands 0 to 3 (%) | +32.9, +23.3, +20.0, +15.5 | +11.7, +8.3, +4.9, +2.2 |
+| Worst lock level, before or after the drift (vdd) | 1.040 (N = 8, calibrated hot, lock lost) | 0.245 (N = 8) |
+| Cases whose lock level stays in 0.25 to 0.75 vdd at both ends | 7 of 10 | 8 of 10 |
+| Cases that lose lock | 1 of 10 | 0 of 10 |
+
+At ss the ring changes most in its low bands, and a loop calibrated at 125 C at N = 8 can leave
+the window and lose lock as the die cools to -40 C (the logic then recalibrates when relock is
+set). Software that expects a large temperature swing after calibration should watch `lol` and
+recalibrate (control register, restart). A window monitor on vctrl that reports the drift before
+lock is lost is not built yet.
 
 ## Performance
 
@@ -142,24 +184,26 @@ Icarus around it.
 
 | Parameter | Limit | tt | ss | ff | Source | Design budget |
 |---|---|---|---|---|---|---|
-| Lowest band's bottom, vctrl 0.25 vdd (MHz) | at most 400 | 275.9 | 243.9 | 334.7 | osc bench, extracted ring | at most 340 at ff |
-| Highest band's top, vctrl 0.75 vdd (MHz) | at least 600 | 920.6 | 719.6 | 1189.5 | osc bench, extracted ring | at least 700 at ss |
+| Lowest band's bottom, vctrl 0.25 vdd (MHz) | at most 400 | 281.9 | 248.3 | 336.0 | osc bench, extracted ring | at most 340 at ff |
+| Highest band's top, vctrl 0.75 vdd (MHz) | at least 600 | 921.5 | 720.3 | 1190.6 | osc bench, extracted ring | at least 700 at ss |
 | Least overlap of adjacent bands (%) | at least 10 | 32.4 | 35.3 | 30.4 | osc bench, extracted ring | at least 25 |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div bench, extracted ring | |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias bench, schematic | at most 1000 |
-| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.20 to 2.31 | 2.19 to 2.45 | 1.92 to 2.31 | model bench, model | |
+| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01 to 2.27 | 2.20 to 2.25 | 1.91 to 2.31 | model bench, model | |
 | Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 59.6 to 61.4 | 60.5 to 62.1 | model bench, model | |
-| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5 to 20.5 | 17.6 to 20.5 | 20.5 to 21.5 | model bench, logic in Icarus around the model | at most 27 |
-| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 12.1 | 1.0 | 15.3 | loop bench, transistors with the extracted ring | |
-| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0000 | 12.0006 | loop bench, transistors with the extracted ring | |
-| Static phase error (ps) | at most 150 | 14.5 | 39.5 | 31.5 | loop bench, transistors with the extracted ring | at most 50 |
-| Reference spur at 600 MHz (dBc) | at most -35 | -60.6 | -63.8 | -62.4 | loop bench, transistors with the extracted ring | at most -45 |
-| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.08 | 2.87 | 3.31 | loop bench, transistors with the extracted ring | at most 5.6 |
-| Model against transistors on a 300 ps reference step (%) | at most 20 | 9.5 | 12.9 | 13.3 | loop bench, model and transistors | |
-| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 49.7 to 51.0 | 51.2 to 53.1 | 48.6 to 49.6 | duty bench, extracted ring | 47 to 53 (missed at ss by 0.09) |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5 to 20.5 | 17.8 to 20.6 | 20.5 to 21.5 | model bench, logic in Icarus around the model | at most 27 |
+| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 6.5 | 0.8 | 16.1 | loop bench, transistors with the extracted ring | |
+| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0001 | 12.0000 | 12.0005 | loop bench, transistors with the extracted ring | |
+| Static phase error (ps) | at most 150 | 15.8 | 41.3 | 30.5 | loop bench, transistors with the extracted ring | at most 50 |
+| Reference spur at 600 MHz (dBc) | at most -35 | -57.0 | -68.0 | -57.8 | loop bench, transistors with the extracted ring | at most -45 |
+| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.11 | 2.87 | 3.34 | loop bench, transistors with the extracted ring | at most 5.6 |
+| Model against transistors on a 300 ps reference step (%) | at most 20 | 8.8 | 13.0 | 11.8 | loop bench, model and transistors | |
+| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 50.0 to 51.3 | 48.9 to 50.2 | 51.0 to 52.4 | duty bench, extracted ring, gated buffer | 47 to 53 |
+| Output gate: shortest pulse on out through oe and pd (%) | at least 45 (own row) | 49.1 | 49.5 | 48.4 | gate bench, extracted ring | |
+| Output gate: edges while closed or in pd | 0 (own row) | 0 | 0 | 0 | gate bench, extracted ring | |
 | Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 1.03 | 1.35 | 0.49 | supply bench, extracted ring | |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.98 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
-| Logic bench: failed cases, cases run | 0, at least 8 | 0, 29 | | | logic bench, logic in Icarus around each corner's model | |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.97 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
+| Logic bench: failed cases, cases run | 0, at least 8 | 0, 32 | | | logic bench, logic in Icarus around each corner's model | |
 | Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.152 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: worst hold slack (ns) | at least 0 | 0.105 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
@@ -201,10 +245,12 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 
 ## Open items
 
-The output is not gated yet, and the band choice does not yet leave room for temperature drift
-after calibration (items of the third design review, open in `signoff/pending`). The design
-budgets for random jitter, duty at ss and the loop bench's run time are missed, and stand there
-with their figures.
+The lock level can leave the control window when the temperature swings across its whole range
+after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 20 cases losing lock; run DR),
+and the window monitor that would report it is not built yet. The design budgets for random jitter
+and the loop bench's run time are missed, and the pump's code error and cal settling miss their
+budgets at one corner crossing each. All stand in `signoff/pending` with their figures.
 
-`signoff run --release` passes on both sign-off configurations (clean clone of commit e78ba9e);
-the items above are the project's own and are not judged by it.
+`signoff run --release` passed on both sign-off configurations on a clean clone of commit
+e78ba9e, before the drift row existed. With that row open, a release run of today's design is not
+signed off.

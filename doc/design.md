@@ -237,16 +237,15 @@ remaining asymmetry. The A footers are wide instead (13 uA/um), since the A line
 
 | Bench (extracted ring) | tt | ss | ff | Row |
 |---|---|---|---|---|
-| duty, output at 600 MHz, 8 mismatch samples (%) | 50.0 to 51.3 | 48.9 to 50.2 | 48.6 to 49.6 (before the gate) | 45 to 55 (budget 47 to 53) |
-| supply pushing at 600 MHz (%/%) | 1.03 | 1.35 (before the gate) | 0.49 (before the gate) | at most 1.5 (stretch) |
+| duty, output at 600 MHz, 8 mismatch samples (%) | 50.0 to 51.3 | 48.9 to 50.2 | 51.0 to 52.4 | 45 to 55 (budget 47 to 53) |
+| supply pushing at 600 MHz (%/%) | 1.03 | 1.35 | 0.49 | at most 1.5 (stretch) |
 | gate, shortest pulse on out over every oe and pd case (%) | 49.14 | 49.52 | 48.35 | at least 45 |
 | gate, edges on out while closed or in pd | 0 | 0 | 0 | 0 |
 | div, moduli that divide wrongly at the ring's top | | | 0 (1190 MHz) | 0 |
 
-The figures come from `signoff sim signoff/illoc.toml duty` (and `supply`, `div`, `gate`) on the
-cells of this design, one corner a run. The duty and pushing figures marked "before the gate" are
-from the cells before the output gate was added, when the buffer inverted the tap. Calibration's
-band at 600 MHz is 1 at tt, 2 at ss and 0 at ff.
+The figures come from the clean-clone CI run of commit 519e19b (run F of the review table), the
+first with the output gate, and the same cells give the same figures in run G. Calibration's band
+at 600 MHz is 1 at tt, 2 at ss and 0 at ff.
 
 ### Noise
 
@@ -392,8 +391,8 @@ inverter, 2.1 um of gate against the 0.9 um of the old first stage. The flip-flo
 0.8 ns period at the ring's highest frequency (about 1.2 GHz at ff in the band search).
 
 On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output reads 50.0 to 51.3%
-at tt and 48.9 to 50.2% at ss, against 49.7 to 51.0% and 51.2 to 53.1% with the old inverting
-chain. The gate bench (see the benches document) reads a shortest pulse of 49.14, 49.52 and
+at tt, 48.9 to 50.2% at ss and 51.0 to 52.4% at ff, against 49.7 to 51.0%, 51.2 to 53.1% and
+48.6 to 49.6% with the old inverting chain (runs F and E). The gate bench (see the benches document) reads a shortest pulse of 49.14, 49.52 and
 48.35% of a period at tt, ss and ff, with no edge on out while the gate is closed or pd is high.
 The correction is fixed and does not track a duty error that moves with band or supply.
 
@@ -407,12 +406,12 @@ scaled by 8/N.
 |---|---|---|
 | 1 | Reset with pd = 1 and cal = 1. Codes go to band 1, k = 2, rt = 1, cs = 4. | - |
 | 2 | pd = 0. The bias starts and the pump's buffer forces vctrl to 0.5 vdd with R shorted. | at least 120 |
-| 3 | Band search. fb is counted over 24 cycles in each band at 0.5 vdd, and the band whose count is nearest the target is taken. | 4 x 28 |
+| 3 | Band search. fb is counted over 24 cycles in each band at 0.5 vdd, and the band whose lock level, from its count error weighed by its step per tap, lies nearest 0.5 vdd is taken (doc/logic.md). | 4 x 31 |
 | 4 | Locate. Counts at the middle tap (3 or 5) and the outer tap (2 or 6) on the target's side find the two adjacent taps that bracket the target. A target beyond the window moves the search to the adjacent band. | about 120 |
 | 5 | Local gain. The two bracketing taps are counted for 256 cycles each, and their difference dc is proportional to Kvco vdd/8 at the lock level. | 2 x 272 |
 | 6 | Trim. (k, rt) comes from the table indexed by dc x 8/N for the target N. | 1 |
 | 7 | N takes the target and cal falls, with vctrl at the lower bracketing tap, and the loop acquires. | up to 250 |
-| 8 | Lock. The slip between free-running fb and ref counters, the fb count sampled on ref's falling edge, stays within one count either way for 128 cycles. | 128 |
+| 8 | Lock. The slip between free-running fb and ref counters, the fb count sampled on ref's falling edge, stays within one count either way for 128 cycles. lock and oe rise, and the output gate opens. | 128 |
 
 Step 2 must cover the bias's start (its row allows 2 us) and the buffer's settling of C1 and C2.
 cal_fail is raised when no band holds the target, when dc is below the table's least entry (a
