@@ -150,13 +150,13 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - medium
      - Take the band whose lock level lies nearest the window's middle, each band's count error weighed by its step per tap on the side the level lies on (``rtl/illoc_band_table.svh``, written by ``make bands``). The drift after calibration is measured and stated. A window monitor on vctrl is not built yet.
      - logic bench case ``band_tie_ss`` (counts 34 and 38 against 36) and the lock cases at each corner; sequence testbench tie case; ``make bands`` against the model's curves; drift bench ``drift_margin_pct`` and ``drift_unlocked`` on parameter sets at -40 and 125 C (``make drift-params``); model bench lock_us
-     - Partly met. The tie case keeps band 3, the band nearest the middle on the model's curves (0.425 against 0.579 vdd), and the model bench locks within 21.5 us at every corner and N (run F). Over the three sets scaled 0.8 to 1.25, the weighted rule keeps the band nearest the middle in 21020 of 21536 cases against 20669 for equal weights (doc/logic.md). The drift row is not met: -29.0% of vdd with one of 20 cases losing lock (ss, N = 8, calibrated hot in band 0), and three more cases up to 4.0% outside (run DR, doc/notes/band-drift.md). The bands that hold lie below the middle when calibrated hot and above it when calibrated cold, so no rule that sees one temperature can choose them. Open: ``illoc:spec:drift_margin`` and ``review_tr4_window_monitor``.
+     - Partly met. The tie case keeps band 3, the band nearest the middle on the model's curves (0.425 against 0.579 vdd), and the model bench locks within 21.5 us at every corner and N (runs F and G). Over the three sets scaled 0.8 to 1.25, the weighted rule keeps the band nearest the middle in 21020 of 21536 cases against 20669 for equal weights (doc/logic.md). The drift row is not met: -29.0% of vdd with one of 20 cases losing lock (ss, N = 8, calibrated hot in band 0), and three more cases up to 4.0% outside (run DR, doc/notes/band-drift.md). The bands that hold lie below the middle when calibrated hot and above it when calibrated cold, so no rule that sees one temperature can choose them. Open: ``illoc:spec:drift_margin`` and ``review_tr4_window_monitor``.
    * - TR-5
      - ``out`` follows the ring from its first edge, through the band search at up to 1.8 times the range's top, and pd leaves runt pulses.
      - high
      - A gate in ``illoc_obuf`` (``vdd vss in oe out``). ``oe`` is retimed by two flip-flops on the ring's falling edges and meets ``in`` in a NAND, so the gate opens and closes only while ``in`` is low, and ``out`` is low while it is closed. The logic's ``oe`` rises with lock and falls on a loss-of-lock event, restart, calibration and pd, a reference cycle before pd rises (on a reset, together with it). The ring's pd holders were turned one stage round so that both taps rest low (doc/notes/obuf-gate-pd-stop.md).
      - gate bench ``min_pulse_pct``, ``closed_edges`` and ``rest_high`` at tt, ss and ff; logic bench checks of ``oe`` every cycle of every case, with cases ``restart_while_locked`` and ``power_down_while_locked``; Icarus reset test; duty, supply, osc and loop benches with the gate
-     - Met. The shortest pulse on ``out`` over eight oe and eight pd phases is 49.1, 49.5 and 48.4% of the period at tt, ss and ff (at least 45), with no edge while the gate is closed or pd is high and no case resting high (run F). Duty with mismatch is 50.0 to 51.3, 48.9 to 50.2 and 51.0 to 52.4% (within the 47 to 53% budget at every corner for the first time), pushing 1.35 at worst and power 3.11 mW at tt (run F). The logic bench passes its 32 cases with ``oe`` checked each cycle.
+     - Met. The shortest pulse on ``out`` over eight oe and eight pd phases is 49.1, 49.5 and 48.4% of the period at tt, ss and ff (at least 45), with no edge while the gate is closed or pd is high and no case resting high (runs F and G). Duty with mismatch is 50.0 to 51.3, 48.9 to 50.2 and 51.0 to 52.4% (within the 47 to 53% budget at every corner for the first time), pushing 1.35 at worst and power 3.11 mW at tt (runs F and G). The logic bench passes its 32 cases with ``oe`` checked each cycle.
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
@@ -181,6 +181,10 @@ Runs named above:
   clone of commit 519e19b, with the output gate, the band rule and the drift bench. Every row met
   except the drift row, which stands in pending; the flow bench ran past its time-out of the time
   (doc/notes/flow-route-time.md).
-- Run DR: ``signoff sim signoff/illoc.toml drift`` on commit fc708f8.
+- Run G: ``signoff run`` on both configurations in ``.ci/run`` on a clean clone of commit 07982f9,
+  every figure of run F again, the flow measured (2.205 ns setup, 0.086 ns hold slack, no
+  violation) and the drift row open in pending; illoc ends in SIGNOFF OPEN and illoc_ring in
+  SIGNOFF PASS.
+- Run DR: ``signoff sim signoff/illoc.toml drift`` on commit fc708f8, and the same figures in run G.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

@@ -150,6 +150,8 @@ next start, all of them whole pulses on the gate bench.
 | Edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 |
 | Cases where out rests high while closed or in pd | | 0 | 0 | 0 |
 
+The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (run G).
+
 ### Band choice and temperature
 
 The band search keeps the band whose lock level lies nearest 0.5 vdd, so that the ring has room to
@@ -175,8 +177,10 @@ lock is lost is not built yet.
 
 ## Performance
 
-The figures below come from the clean-clone CI run of commit a7ed899 (`.ci/run`, run E of the
-review table), where both sign-off configurations end in SIGNOFF PASS. The ring core is drawn,
+The figures below come from the clean-clone CI run of commit 07982f9 (`.ci/run`, run G of the
+review table). Every row of the specification is met there; the sign-off of `signoff/illoc.toml`
+ends in SIGNOFF OPEN because the project's own drift row stands open, and the ring core's own
+configuration ends in SIGNOFF PASS. The ring core is drawn,
 and every bench that runs the ring simulates its extracted netlist (Magic, capacitance only). The
 other analog blocks are schematic with estimated wire loads. The model's figures come from the
 sampled loop model, fed by transistor fits of the blocks at the same corner, with the logic in
@@ -186,7 +190,7 @@ Icarus around it.
 |---|---|---|---|---|---|---|
 | Lowest band's bottom, vctrl 0.25 vdd (MHz) | at most 400 | 281.9 | 248.3 | 336.0 | osc bench, extracted ring | at most 340 at ff |
 | Highest band's top, vctrl 0.75 vdd (MHz) | at least 600 | 921.5 | 720.3 | 1190.6 | osc bench, extracted ring | at least 700 at ss |
-| Least overlap of adjacent bands (%) | at least 10 | 32.4 | 35.3 | 30.4 | osc bench, extracted ring | at least 25 |
+| Least overlap of adjacent bands (%) | at least 10 | 31.6 | 34.8 | 29.6 | osc bench, extracted ring | at least 25 |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div bench, extracted ring | |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias bench, schematic | at most 1000 |
 | Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01 to 2.27 | 2.20 to 2.25 | 1.91 to 2.31 | model bench, model | |
@@ -204,8 +208,8 @@ Icarus around it.
 | Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 1.03 | 1.35 | 0.49 | supply bench, extracted ring | |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.97 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
 | Logic bench: failed cases, cases run | 0, at least 8 | 0, 32 | | | logic bench, logic in Icarus around each corner's model | |
-| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.152 | | | flow bench, routed layout with its parasitics | |
-| Routed logic: worst hold slack (ns) | at least 0 | 0.105 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.205 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst hold slack (ns) | at least 0 | 0.086 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
 
 The project's own rows on the pump bench (schematic, same run) hold the PFD's net charge near lock
@@ -213,29 +217,32 @@ at 1.06 to 1.13, 1.09 to 1.14 and 1.04 to 1.12 times Icp x skew for skews of 1 t
 and ff (0.8 to 1.25), its reset pulse at 193, 241 and 155 ps (150 to 250), its dead zone at 1 ps,
 and the pump's code error at 0.9, 2.5 and 1.0% (at most 5%).
 
-At N = 12 calibration leaves band 1, k = 3, rt = 0 at tt, band 2, k = 4, rt = 1 at ss and band 0,
-k = 1, rt = 3 at ff. The ring's gain at the lock level there is 498, 379 and 535 MHz/V, and over
-every corner and N it lies within 0.947 to 1.081 of the gain that the trim took from its count.
+At N = 12 calibration leaves band 1, k = 3, rt = 0 at tt, band 2, k = 3, rt = 2 at ss and band 0,
+k = 1, rt = 3 at ff. The ring's gain at the lock level there is 499, 379 and 535 MHz/V, and over
+every corner and N it lies within 0.946 to 1.070 of the gain that the trim took from its count.
 
 ## Phase noise
 
 ngspice has no periodic noise analysis, so the random jitter is an estimate from the ring's
 impulse sensitivity and the blocks' .noise, each source shaped by the closed loop of the model at
-the codes that calibration leaves (jitter bench, tt, run E). The reference is taken as a clean
+the codes that calibration leaves (jitter bench, tt, run G). The reference is taken as a clean
 crystal oscillator of assumed figures (-130, -145, -152 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz
 and 1 MHz). L(1 MHz) at the output is -98.1 dBc/Hz.
 
 | Source | rj (ps rms) | Budget (ps) |
 |---|---|---|
-| Ring devices, thermal | 3.67 | 2 |
-| Ring devices, flicker | 2.55 | 2 |
-| Bias lines A, B and AA, common to every stage | 2.37, 3.49, 2.90 (5.12 together) | 2 |
+| Ring devices, thermal | 3.66 | 2 |
+| Ring devices, flicker | 2.54 | 2 |
+| Bias lines A, B and AA, common to every stage | 2.37, 3.49, 2.89 (5.11 together) | 2 |
 | Filter resistor | 1.44 | 1.5 |
 | Pump | 0.64 | 1 |
 | PFD, divider and reference | 0.08, 0.11, 0.15 (0.20 together) | 1 |
-| Total | 6.98 | 4 |
+| Total | 6.97 | 4 |
 
 ![Output phase noise by source](phase_noise.png)
+
+The plot is drawn from run E's jitter folder, before the output gate. Its figures agree with run
+G's within 0.01 ps.
 
 ## Software and tools
 
