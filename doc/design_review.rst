@@ -132,7 +132,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - Ring current four times, headers and footers of A and AA at L = 0.5 um, bias lines at 0.75 to 3 times their legs' current, resistors retuned to keep the bands (nine attempts, doc/notes/ring-noise.md). No low-pass on the A line, since the band search counts 80 ns after a band change.
      - jitter bench ``rj_ps`` and ``rj_<source>_ps`` at tt; osc, div, duty, supply and model benches on the redesigned ring
-     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps (an estimate from ISF and .noise, each bias line one source common to every stage), against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). With the pd holders turned for the output gate it is 6.97 ps (run F). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
+     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps (an estimate from ISF and .noise, each bias line one source common to every stage), against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). With the pd holders turned for the output gate the same estimate gives 6.97 ps (run F). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
    * - TR-2
      - Injected per stage through the ISF, a common line's noise adds in power over five stages instead of in amplitude, so a 22 ps case reads 10 ps.
      - high

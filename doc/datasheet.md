@@ -224,7 +224,8 @@ every corner and N it lies within 0.946 to 1.070 of the gain that the trim took 
 ## Phase noise
 
 ngspice has no periodic noise analysis, so the random jitter is an estimate from the ring's
-impulse sensitivity and the blocks' .noise, each source shaped by the closed loop of the model at
+impulse sensitivity (ISF) and the blocks' .noise, each bias line taken as one source common to every
+stage, and each source shaped by the closed loop of the model at
 the codes that calibration leaves (jitter bench, tt, run G). The reference is taken as a clean
 crystal oscillator of assumed figures (-130, -145, -152 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz
 and 1 MHz). L(1 MHz) at the output is -98.1 dBc/Hz.
