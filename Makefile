@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout grid lock-plot flow
+.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout grid lock-plot flow cost
 all: loop
 
 venv: .venv/bin/python
@@ -104,6 +104,11 @@ test: venv layout
 	    echo "== signoff run signoff/$${run#*:}.toml =="; cat build/ci/$${run#*:}.log; \
 	done; \
 	exit $$status
+
+# Each bench's wall and CPU time at each corner, and the faults' reruns, from the last sign-off
+# runs under build/signoff (each bench prints bench_wall_min and bench_cpu_min)
+cost: venv
+	$(PY) tools/cost.py build/signoff
 
 # Logic lint, synthesis and reset test
 RTL := rtl/illoc_ctrl.sv rtl/illoc_fb_counter.sv rtl/illoc_count_window.sv \

@@ -8,6 +8,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cost import measured  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 DESIGN = Path("ihp-sg13g2") / "illoc_ctrl" / "base"
@@ -159,11 +162,12 @@ def bench():
 
 
 def main():
-    try:
-        bench()
-    except FlowFailed as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    with measured():
+        try:
+            bench()
+        except FlowFailed as error:
+            print(f"bench failed: {error}", file=sys.stderr)
+            sys.exit(1)
 
 
 if __name__ == "__main__":

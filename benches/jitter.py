@@ -3,9 +3,7 @@
 import csv
 import json
 import math
-import resource
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -96,7 +94,6 @@ def write_spectra(path, f, spectra, free):
 def bench():
     from ring_noise import ring_sources
 
-    started = time.time()
     vdd = ng.vdd()
     here = ng.folder()
     params, band, k, rt, level, loop = operating_point()
@@ -160,9 +157,6 @@ def bench():
         ng.figure(name, value)
     for source, largest in getattr(ring, "devices", {}).items():
         print(f"{source}, largest parts: " + "; ".join(f"{device} {share}%" for device, share in largest), flush=True)
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    ng.figure("cpu_s", sum(u.ru_utime + u.ru_stime for u in used))
-    ng.figure("wall_s", time.time() - started)
 
     (here / "jitter.json").write_text(json.dumps({
         "corner": ng.corner(), "view": ng.view(), "band": band, "k": k, "rt": rt, "f0_hz": ring.f0,

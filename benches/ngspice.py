@@ -140,10 +140,12 @@ def main(function):
     """Run a bench's function; a failed simulation exits 1 with its reason on stderr."""
     import sys
 
+    from cost import measured
     from measure import MeasureError
 
-    try:
-        function()
-    except (SimulationFailed, MeasureError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    with measured():
+        try:
+            function()
+        except (SimulationFailed, MeasureError) as error:
+            print(f"bench failed: {error}", file=sys.stderr)
+            sys.exit(1)
