@@ -10,8 +10,13 @@ venv: .venv/bin/python
 	python3 -m venv .venv
 	$(PY) -m pip install -q -r requirements.txt
 
-loop: venv
-	$(SIGNOFF) sim signoff/illoc.toml loop --corner tt
+# The loop bench at tt, its progress shown as it runs and its figures at the end
+LOOP_RUN := build/signoff/illoc.sim.loop/spec/loop/tt
+loop: venv layout
+	@rm -f $(LOOP_RUN)/progress.log
+	@$(SIGNOFF) sim signoff/illoc.toml loop --corner tt > build/loop.log 2>&1 & run=$$!; \
+	tail -F -s 2 --pid=$$run -n +1 $(LOOP_RUN)/progress.log 2>/dev/null; \
+	wait $$run; status=$$?; cat build/loop.log; exit $$status
 
 tables: venv
 	$(PY) tools/gmid.py

@@ -81,14 +81,18 @@ def model_step(params, band, k, rt, n):
 
 
 def bench(mode):
+    ng.progress(f"{mode} bench at {ng.corner()}: block fits")
     params_path, params = fits.parameter_set(pump.currents, pump.detector)
+    ng.progress(f"the logic around the model from reset, N = {MODULI.start} to {MODULI.stop - 1}")
     runs = logic_runs(params_path, params)
     outside_corners(params, runs[8]["loop"]["band"])
     if mode != "loop":
+        ng.progress("done")
         return
     chosen = runs[N_LOOP]["loop"]
     band, k, rt = chosen["band"], chosen["k"], chosen["rt"]
     figures, skew, baseline = tl.run(params.vdd, band, k, rt, N_LOOP, chosen["level"], chosen["kvco"])
+    ng.progress("the step against the model")
     for name, value in figures.items():
         ng.figure(name, value)
     model = model_step(params, band, k, rt, N_LOOP)
@@ -99,6 +103,7 @@ def bench(mode):
     ng.figure("step_peak_ps", float(np.max(np.abs(loop_dev))) * 1e12)
     ng.figure("model_step_peak_ps", float(np.max(np.abs(model_dev))) * 1e12)
     np.savez(ng.folder() / "step.npz", loop=loop_dev, model=model_dev)
+    ng.progress("done")
 
 
 if __name__ == "__main__":

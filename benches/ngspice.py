@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +19,11 @@ _BAD = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sma
                   r"could not find|unable to open|non-existent node|too (few|many) parameters|"
                   r"^\s*\S+\s*=?\s*failed\s*$|meas(ure)? .* failed|can't find|unknown (parameter|model)",
                   re.I | re.M)
+
+
+STARTED = time.monotonic()
+# ngspice prints this on stdout through a transient, a few times a second
+_REFERENCE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
 class SimulationFailed(RuntimeError):
@@ -54,11 +61,59 @@ def temp():
     return float(_need("SIGNOFF_TEMP"))
 
 
-def simulate(here, name, body, includes=(), title=None, env=None):
+def progress(text):
+    """One line of a bench's progress, to progress.log in its run folder and to stderr."""
+    line = f"[{(time.monotonic() - STARTED) / 60:5.1f} min] {text}"
+    print(line, file=sys.stderr, flush=True)
+    with open(folder() / "progress.log", "a") as stream:
+        stream.write(line + "\n")
+
+
+class Transient:
+    """Progress of one long transient: simulated time against its end, and the time still to go."""
+
+    def __init__(self, label, stop, every=30.0):
+        self.label, self.stop, self.every = label, stop, every
+        self.started = self.shown = None
+
+    def __call__(self, simulated):
+        now = time.monotonic()
+        if self.started is None:
+            self.started = self.shown = now
+            return
+        if now - self.shown < self.every or simulated <= 0:
+            return
+        self.shown = now
+        spent = now - self.started
+        left = spent * (self.stop - simulated) / simulated
+        progress(f"{self.label}: {simulated * 1e6:.3f} of {self.stop * 1e6:.3f} us simulated in "
+                 f"{spent / 60:.1f} min, about {left / 60:.1f} min to go")
+
+
+def _watched(command, here, env, watch):
+    """Run ngspice with its output read as it comes; each reference value goes to watch."""
+    with subprocess.Popen(command, cwd=here, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT) as process:
+        chunks, tail = [], ""
+        for chunk in iter(lambda: process.stdout.read1(65536), b""):
+            text = chunk.decode(errors="replace")
+            chunks.append(text)
+            pieces = re.split(r"[\r\n]", tail + text)
+            tail = pieces.pop()
+            for piece in pieces:
+                match = _REFERENCE.search(piece)
+                if match:
+                    watch(float(match[1]))
+        process.wait()
+    return "".join(chunks), process.returncode
+
+
+def simulate(here, name, body, includes=(), title=None, env=None, watch=None):
     """Write NAME.sp in the folder here, run ngspice on it there and return the checked log.
 
     The deck is the title line, one .include a file of includes, then body. Any ngspice error,
-    a time step too small or a failed measure raises SimulationFailed.
+    a time step too small or a failed measure raises SimulationFailed. watch, if given, is called
+    with each reference value (the simulated time of a transient) as ngspice prints it.
     """
     here = Path(here)
     lines = [title or f"* {name}"]
@@ -66,17 +121,21 @@ def simulate(here, name, body, includes=(), title=None, env=None):
     lines += [body, ".end", ""]
     deck = here / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=here, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    command = ["ngspice", "-b", deck.name]
+    if watch is None:
+        done = subprocess.run(command, cwd=here, env=env, capture_output=True, text=True)
+        log, returncode = done.stdout + done.stderr, done.returncode
+    else:
+        log, returncode = _watched(command, here, env, watch)
     (here / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if _BAD.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}): "
+    if returncode != 0 or bad:
+        raise SimulationFailed(f"ngspice run {name} failed (exit {returncode}): "
                                + "; ".join(bad[:3]) + f" -- see {here / (name + '.log')}")
     return log
 
 
-def run(name, body, include_netlist=True, extra_includes=(), here=None):
+def run(name, body, include_netlist=True, extra_includes=(), here=None, watch=None):
     """Run the deck NAME.sp in the run folder (or here) at signoff's corner; return the log's text.
 
     The cells come from SIGNOFF_NETLIST unless include_netlist is False (behavioural decks bring
@@ -89,7 +148,7 @@ def run(name, body, include_netlist=True, extra_includes=(), here=None):
         includes.append(_need("SIGNOFF_NETLIST"))
         includes += LEVELS
     title = f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}"
-    return simulate(here or folder(), name, body, includes, title)
+    return simulate(here or folder(), name, body, includes, title, watch=watch)
 
 
 def measures(log, names):
@@ -138,8 +197,6 @@ def figure(name, value, unit=""):
 
 def main(function):
     """Run a bench's function; a failed simulation exits 1 with its reason on stderr."""
-    import sys
-
     from cost import measured
     from measure import MeasureError
 

@@ -140,6 +140,7 @@ def preset(vdd, band, n, vctrl, kvco, state):
     for _ in range(5):
         freq, fb, delay = tune(vdd, band, n, vctrl, state)
         error = freq / target - 1
+        ng.progress(f"preset run at vctrl {vctrl:.4f} V: {error * 1e6:+.0f} ppm")
         if abs(error) * 1e6 <= PRESET_PPM:
             return vctrl, fb, delay, error
         vctrl -= (freq - target) / kvco
@@ -186,11 +187,15 @@ cload out 0 200f
 def run(vdd, band, k, rt, n, vctrl_fit, kvco_fit):
     """The transistor loop from a settled start; returns its figures and per-cycle skews."""
     cs = int(np.clip(round(8 * vctrl_fit / vdd), 2, 6))
+    ng.progress(f"the preset: band {band}, N = {n}, vctrl for {n * FREF / 1e6:.0f} MHz within {PRESET_PPM} ppm")
     state = reset_state(vdd, band, k, rt, n, cs)
     vctrl, fb, delay, error = preset(vdd, band, n, vctrl_fit, kvco_fit, state)
     source, t_step = reference_edges(fb, delay)
     stop = t_step + T_AFTER + 0.5 * TREF
-    ng.run("loop", loop_deck(vdd, band, k, rt, n, cs, vctrl, source[source < stop], stop, state))
+    ng.progress(f"the transistor loop: k = {k}, rt = {rt}, {stop * 1e6:.2f} us with a {STEP_PS:.0f} ps "
+                f"reference step at {t_step * 1e6:.2f} us")
+    ng.run("loop", loop_deck(vdd, band, k, rt, n, cs, vctrl, source[source < stop], stop, state),
+           watch=ng.Transient("transistor loop", stop))
     wave = ng.wrdata(ng.folder() / "loop.txt")
     time = wave["time"]
     ref = m.edges(time, wave["v(ref)"], vdd / 2)

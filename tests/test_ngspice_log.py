@@ -30,3 +30,41 @@ def test_an_initial_condition_on_a_missing_node_fails(tmp_path):
     body = DIVIDER + "c1 b 0 1p\n.ic v(nothere)=0\n.control\ntran 1n 10n\n.endc"
     with pytest.raises(ngspice.SimulationFailed):
         ngspice.simulate(tmp_path, "badic", body, [])
+
+
+# progress
+RC = "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n"
+
+
+def test_reference_values_are_read_across_carriage_returns_and_chunks(tmp_path):
+    seen = []
+    text = " Reference value :  1.0e-07\r Reference value :  2.5e-07\rdone\n"
+    log, code = ngspice._watched(["printf", text], tmp_path, None, seen.append)
+    assert code == 0 and log == text
+    assert seen == [1.0e-07, 2.5e-07]
+
+
+def test_a_watched_run_keeps_the_log_checks(tmp_path):
+    log = ngspice.simulate(tmp_path, "watched", RC + ".control\ntran 10p 100n\nprint v(b)[0]\n.endc", [],
+                           watch=lambda t: None)
+    assert (tmp_path / "watched.log").read_text() == log
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.simulate(tmp_path, "watched_bad", RC + ".control\ntran 10p 100n\nwrdata o.txt v(nothere)\n.endc",
+                         [], watch=lambda t: None)
+
+
+def test_the_transient_estimate_scales_the_time_spent(tmp_path, monkeypatch, capsys):
+    now = [0.0]
+    monkeypatch.setattr(ngspice.time, "monotonic", lambda: now[0])
+    monkeypatch.setattr(ngspice, "STARTED", 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    watch = ngspice.Transient("loop", 2e-6, every=30.0)
+    watch(0.1e-6)
+    now[0] = 10.0
+    watch(0.2e-6)
+    assert not (tmp_path / "progress.log").exists()
+    now[0] = 60.0
+    watch(0.5e-6)
+    line = (tmp_path / "progress.log").read_text()
+    assert line == "[  1.0 min] loop: 0.500 of 2.000 us simulated in 1.0 min, about 3.0 min to go\n"
+    assert line in capsys.readouterr().err

@@ -196,7 +196,6 @@ These assumptions stand behind the figure:
 | `pump_on_pa_rthz` | the pump's current noise at 1 MHz with both switches on |
 | `filter_over_4ktr` | the filter's noise at vctrl at 1 kHz over 4kTR (C1 / (C1 + C2))^2 |
 | `isf_*`, `line_check_*`, `dfdv_*`, `l_*_1mhz_dbc`, `share_*_1mhz_pct` | the ring's own figures (`benches/ring_noise.py`) |
-| `cpu_s`, `wall_s` | the bench's CPU time (its own and its ngspice runs') and wall time |
 
 The bench writes `phase_noise.csv` (offset, each source and the total at the output, and the
 free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`
@@ -255,3 +254,16 @@ and whether lock held. Past its fitted ends the model holds the pump's currents 
 so a case that holds lock with vctrl near a rail would likely lose it on transistors. The margin is
 the figure to judge. The note "Band drift: lock calibrated at one temperature end and run at the
 other" gives the cases and figures of a run.
+
+## Run times
+
+Every bench prints `bench_wall_min` and `bench_cpu_min` when it ends, failed or not: its own wall
+time, and the user plus system time of its process and of every process it waited for (ngspice,
+Icarus, ORFS). `make cost` tables them by bench from the last sign-off runs under build/signoff,
+with the planted faults' reruns apart. A deck bench (the ring configuration's) is run by signoff
+itself, so only its wall time is known, from its log's start and end.
+
+The loop bench writes its progress to `progress.log` in its run folder and to stderr: each step as
+it starts (block fits, the logic around the model, the preset and its runs, the transistor loop),
+then every 30 seconds the transient's simulated time against its end and the time still to go at
+the rate so far. `make` shows that file as the bench runs.
