@@ -17,9 +17,10 @@ T_PD = 0.5e-9            # pd falls here
 T_EDGE = 50e-12          # edge time of pd and the band bits
 SETTLE = 8e-9            # edges before this are start-up
 SHORT = 8e-9             # window of a search run, about 5 periods at 600 MHz
-SCAN = 10e-9             # window of each band in the scan, 3 periods of band 0 at ss
+SCAN = 7.5e-9            # window of each band in the scan
 BAND_SETTLE = 2e-9       # after a band step in the scan
 MAX_STEP = 15e-12        # 111 steps a period at 600 MHz
+SCAN_STEP = 25e-12       # 50 steps a period up to 800 MHz
 R_CTRL = 10e3            # source resistance of vctrl
 R_LOGIC = 1e3            # source resistance of each 0/vdd control
 C_OUT = 200e-15          # output load
@@ -41,7 +42,7 @@ def bits(steps, bit, supply):
 # first edge only after in's second falling edge: about 6.5 ns at 600 MHz, hence SETTLE.
 
 
-def deck(supply, vctrl, steps, stop, name, pd=None, oe=None, probes=("v(out)",)):
+def deck(supply, vctrl, steps, stop, name, pd=None, oe=None, probes=("v(out)",), step=MAX_STEP):
     """One transient of the ring and buffer, band by steps [(time, band), ...]; probes go to NAME.txt.
 
     pd and oe are PWL texts; by default pd falls at T_PD and oe is held open.
@@ -75,15 +76,15 @@ xdin ckdi ckdn vss vss sg13_lv_nmos w=2u l=0.13u
 xdip ckdi ckdn vdd vdd sg13_lv_pmos w=4u l=0.13u
 .options method=trap
 """
-    return body + ngspice.control(f"save {' '.join(probes)}", f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}",
+    return body + ngspice.control(f"save {' '.join(probes)}", f"tran {step} {stop:.6g} 0 {step}",
                                   f"wrdata {name}.txt {' '.join(probes)}")
 
 
-def transient(name, supply, vctrl, steps, stop):
+def transient(name, supply, vctrl, steps, stop, step=MAX_STEP):
     """Run one deck; return time and v(out)."""
     if isinstance(steps, int):
         steps = [(0.0, steps)]
-    ngspice.run(name, deck(supply, vctrl, steps, stop, name))
+    ngspice.run(name, deck(supply, vctrl, steps, stop, name, step=step))
     wave = ngspice.wrdata(ngspice.folder() / f"{name}.txt")
     return wave["time"], wave["v(out)"]
 
@@ -107,15 +108,19 @@ class Search:
         self.runs = 0
         self.middle = []
 
-    def run(self, vctrl, steps, stop):
+    def run(self, vctrl, steps, stop, step=MAX_STEP):
         self.runs += 1
-        return transient(f"{self.prefix}_{self.runs:02d}", self.supply, vctrl, steps, stop)
+        return transient(f"{self.prefix}_{self.runs:02d}", self.supply, vctrl, steps, stop, step)
 
     def scan(self):
-        """Each band's frequency at vctrl = 0.5 vdd, the four bands stepped in one run."""
+        """Each band's frequency at vctrl = 0.5 vdd, the four bands stepped in one run.
+
+        The scan runs at the coarser SCAN_STEP because it only picks the band and the secant's
+        first point, and every frequency the search accepts comes from a short run at MAX_STEP.
+        """
         starts = [0.0] + [SETTLE + SCAN + k * (BAND_SETTLE + SCAN) for k in range(3)]
         windows = [(SETTLE, SETTLE + SCAN)] + [(t + BAND_SETTLE, t + BAND_SETTLE + SCAN) for t in starts[1:]]
-        time, out = self.run(MIDDLE * self.supply, list(zip(starts, range(4))), windows[-1][1])
+        time, out = self.run(MIDDLE * self.supply, list(zip(starts, range(4))), windows[-1][1], SCAN_STEP)
         rising = measure.edges(time, out, self.supply / 2)
         self.middle = []
         for start, stop in windows:

@@ -20,13 +20,15 @@ class Ring:
         self.middles = middles
         self.kvco = kvco
         self.calls = []
+        self.steps = []
 
     def f(self, band, vctrl):
         x = vctrl - 0.5 * VDD
         return self.middles[band] + self.kvco[band] * (x - 0.3 * x * x)
 
-    def __call__(self, name, supply, vctrl, steps, stop):
+    def __call__(self, name, supply, vctrl, steps, stop, step=tune.MAX_STEP):
         self.calls.append((vctrl, steps))
+        self.steps.append(step)
         if isinstance(steps, int):
             steps = [(0.0, steps)]
         time = np.arange(0, stop, 5e-12)
@@ -76,3 +78,11 @@ def test_a_slow_band_in_the_scan_is_no_error(ring):
     search = tune.Search(VDD, "t")
     assert search.band() == 1
     assert search.middle[0] is None
+
+
+def test_only_the_scan_runs_at_the_coarse_step(ring):
+    fake = ring([420e6, 560e6, 700e6, 800e6])
+    tune.Search(VDD, "t").locate()
+    assert len(fake.steps) >= 2
+    assert fake.steps[0] == tune.SCAN_STEP > tune.MAX_STEP
+    assert set(fake.steps[1:]) == {tune.MAX_STEP}
