@@ -5,7 +5,8 @@ import ngspice
 import tune
 
 CYCLES = 100             # whole output periods measured
-MARGIN = 1.1             # run length over the periods needed, for a ring slower than the search found
+SLIP = 0.005             # largest frequency error of the long run against the target
+STEP = 20e-12            # largest step of the long run, 83 a period
 
 
 def bench():
@@ -13,14 +14,14 @@ def bench():
     search = tune.Search(supply, "duty_search")
     band, vctrl, _ = search.locate()
 
-    stop = tune.SETTLE + MARGIN * (CYCLES + 1) / tune.TARGET
-    time, out = tune.transient("duty", supply, vctrl, band, stop)
-    keep = time >= tune.SETTLE
-    time, out = time[keep], out[keep]
+    # The first rising edge may come a period after SETTLE, and the ring may run up to SLIP slow.
+    stop = tune.SETTLE + (CYCLES + 1.25) / (tune.TARGET * (1 - SLIP))
+    time, out = tune.transient("duty", supply, vctrl, band, stop, STEP)
     f = tune.frequency(time, out, supply)
-    if abs(f / tune.TARGET - 1) > 0.005:
+    if abs(f / tune.TARGET - 1) > SLIP:
         raise ngspice.SimulationFailed(f"the long run reached {f / 1e6:.2f} MHz at the vctrl that the search found")
-    ngspice.figure("f_mhz", f / 1e6)
+    time, out = measure.first_periods(time, out, supply / 2, CYCLES, start=tune.SETTLE)
+    ngspice.figure("f_mhz", tune.frequency(time, out, supply) / 1e6)
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)
     ngspice.figure("search_runs", search.runs)

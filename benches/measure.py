@@ -182,6 +182,22 @@ def duty(time, volts, level, cycles=1, spread=0.25):
     return float(100 * np.sum(inside - rising[:-1]) / np.sum(periods))
 
 
+def first_periods(time, volts, level, count, start=-np.inf):
+    """The samples from start through the rising crossing that ends the count-th whole period after
+    the first rising crossing at or after start.
+
+    Fewer than count periods, or samples that are not finite or not in time order, raise MeasureError.
+    """
+    time, volts = waveform(time, volts)
+    keep = time >= start
+    time, volts = time[keep], volts[keep]
+    rising = edges(time, volts, level) if len(time) >= 2 else np.array([])
+    if len(rising) < count + 1:
+        raise MeasureError(f"{count} whole periods wanted after {start:.4g} s, the waveform has {max(len(rising) - 1, 0)}")
+    last = int(np.searchsorted(time, rising[count]))
+    return time[:last + 1], volts[:last + 1]
+
+
 def pushing(f_nominal, f_stepped, v_nominal, v_stepped):
     """Magnitude of the percent change of frequency per percent change of supply."""
     values = np.array([f_nominal, f_stepped, v_nominal, v_stepped], float)

@@ -45,6 +45,49 @@ def test_duty_on_coarse_samples_and_an_inverted_clock():
     assert m.duty(time, VDD - volts, VDD / 2, cycles=100) == pytest.approx(48.0, abs=0.02)
 
 
+@pytest.mark.parametrize("first", ["rising", "falling"])
+def test_first_periods_keep_exactly_the_count(first):
+    time = np.arange(0, 120 * PERIOD, 15e-12)
+    delay = 0.2 * PERIOD if first == "rising" else -0.26 * PERIOD
+    volts = clock(time, 0.53 * PERIOD, delay)
+    start = 5.1 * PERIOD
+    kept_time, kept = m.first_periods(time, volts, VDD / 2, 100, start=start)
+    rising = m.edges(kept_time, kept, VDD / 2)
+    # the first rising crossing after start, and exactly 100 periods on from it
+    first_rise = delay + np.ceil((start - delay) / PERIOD) * PERIOD + 30e-12
+    assert len(rising) == 101
+    assert rising[0] == pytest.approx(first_rise, abs=1e-14)
+    assert rising[-1] == pytest.approx(first_rise + 100 * PERIOD, abs=1e-14)
+    assert kept_time[0] >= start and kept_time[-1] - rising[-1] < 15e-12
+    assert m.duty(kept_time, kept, VDD / 2, cycles=100) == pytest.approx(53.0, abs=0.02)
+
+
+def test_first_periods_of_a_slow_clock_are_too_few():
+    # 92 whole periods of a clock 10% slow after 8 periods
+    time = np.arange(0, 110 * PERIOD, 15e-12)
+    volts = clock(time, 0.5 * PERIOD, 0.1 * PERIOD, period=1.1 * PERIOD)
+    with pytest.raises(m.MeasureError):
+        m.first_periods(time, volts, VDD / 2, 100, start=8 * PERIOD)
+    assert len(m.edges(*m.first_periods(time, volts, VDD / 2, 90, start=8 * PERIOD), VDD / 2)) == 91
+
+
+@pytest.mark.parametrize("garble", ["empty", "nan", "backwards", "after the end"])
+def test_first_periods_fail_on_a_garbled_waveform(garble):
+    time = np.arange(0, 110 * PERIOD, 15e-12)
+    volts = clock(time, 0.5 * PERIOD)
+    start = 0.0
+    if garble == "empty":
+        time, volts = np.array([]), np.array([])
+    elif garble == "nan":
+        volts[len(volts) // 2] = np.nan
+    elif garble == "backwards":
+        time[100], time[101] = time[101], time[100]
+    else:
+        start = 200 * PERIOD
+    with pytest.raises(m.MeasureError):
+        m.first_periods(time, volts, VDD / 2, 100, start=start)
+
+
 def test_pushing_of_a_known_frequency_step():
     """600 to 618 MHz for +5% supply is 0.6 %/%; 600 to 570 MHz for -5% reads 1 %/% as a magnitude."""
     nominal = m.frequency(PERIOD * np.arange(50))
