@@ -15,6 +15,7 @@ PD_STOP = 5e-9           # after pd rises; see below
 PD_HOLD = 12e-9          # pd high, long enough for the bias lines to come back to their pd rest
 RESTART = 8e-9           # pd low before the next case: the ring's first edge and three periods
 PHASE_SLIP = 1 / 32      # largest phase error of an event, in periods, against its aim
+FREE = 24                # periods of the free run before its pd
 
 # The pd clamps take the ring's header lines to within 0.35 V of vdd 2.0, 2.8 and 3.9 ns after pd
 # rises at ff, tt and ss (a run of the ring and its bias), and a stage then finishes the edge it
@@ -30,11 +31,16 @@ def pwl(events, supply):
 
 
 def after(edges, time, phase, period):
-    """The time `phase` periods after the first edge at or after time."""
+    """The time `phase` periods after the first edge at or after time.
+
+    Past the last edge the train goes on by whole periods from it.
+    """
+    if not len(edges):
+        raise ngspice.SimulationFailed("the free run has no edge of in")
     later = edges[edges >= time]
-    if not len(later):
-        raise ngspice.SimulationFailed(f"the free run has no edge of in after {time * 1e9:.1f} ns")
-    return float(later[0] + phase * period)
+    if len(later):
+        return float(later[0] + phase * period)
+    return float(edges[-1] + np.ceil((time - edges[-1]) / period) * period + phase * period)
 
 
 def schedule(edges, restart, period):
@@ -65,15 +71,17 @@ def bench():
     band, vctrl, _ = search.locate()
     period_target = 1 / tune.TARGET
 
-    # free run, and one pd after the oe cases' time: in's edges for the schedule. Every restart
-    # after the same pd hold runs alike, so the edges after this release serve each pd case.
-    free_pd = tune.SETTLE + PHASES * (2 * HOLD + 4) * period_target * 1.05
+    # Free run and one pd: in's period and phase for the schedule. Most oe cases and the first pd
+    # case come after the free run's pd, and there in's edges go on from its last edge by whole
+    # periods. Every restart after the same pd hold runs alike, so the edges after this release
+    # serve each later pd case.
+    free_pd = tune.SETTLE + FREE * period_target * 1.05
     free_stop = free_pd + PD_HOLD + RESTART + 2 * period_target
     pd = pwl([(0.0, 1), (tune.T_PD + tune.T_EDGE / 2, 0), (free_pd, 1), (free_pd + PD_HOLD, 0)], supply)
     ngspice.run("gate_free", tune.deck(supply, vctrl, [(0.0, band)], free_stop, "gate_free", pd=pd, probes=("v(ckb)",)))
     wave = ngspice.wrdata(ngspice.folder() / "gate_free.txt")
     rising = measure.edges(wave["time"], wave["v(ckb)"], supply / 2)
-    running = rising[rising < free_pd]
+    running = rising[rising < free_pd - period_target]
     period = measure.period(running[running >= tune.SETTLE])
     cases, stop = schedule(running, rising[rising > free_pd + PD_HOLD] - free_pd - PD_HOLD, period)
 

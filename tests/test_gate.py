@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import gate  # noqa: E402
 import measure as m  # noqa: E402
 import ngspice  # noqa: E402
 
@@ -147,3 +148,41 @@ def test_written_waveform_with_a_runt():
 def test_written_waveform_garbled_or_missing(name):
     with pytest.raises(ngspice.SimulationFailed):
         ngspice.wrdata(CASES / name)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.375])
+def test_an_event_past_the_free_run_goes_on_by_whole_periods(phase):
+    edges = 1.3e-9 + PERIOD * np.arange(10)
+    inside = gate.after(edges, 4.0e-9, phase, PERIOD)
+    assert inside == pytest.approx(1.3e-9 + 2 * PERIOD + phase * PERIOD, abs=1e-15)
+    beyond = gate.after(edges, 40e-9, phase, PERIOD)
+    assert beyond == pytest.approx(1.3e-9 + 24 * PERIOD + phase * PERIOD, abs=1e-15)
+    assert gate.after(edges, edges[-1], phase, PERIOD) == pytest.approx(edges[-1] + phase * PERIOD, abs=1e-15)
+
+
+def test_no_edge_of_in_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        gate.after(np.array([]), 1e-9, 0.0, PERIOD)
+
+
+def test_schedule_from_a_short_free_run_matches_a_long_one():
+    """A steady train of 30 edges gives the events that 300 edges of it give, at eighths of a period."""
+    period = 1.0001 * PERIOD
+    train = 7.9e-9 + period * np.arange(300)
+    restart = 3.05e-9 + period * np.arange(6)
+    long, stop_long = gate.schedule(train, restart, period)
+    short, stop_short = gate.schedule(train[:30], restart, period)
+    assert stop_short == pytest.approx(stop_long, abs=1e-15)
+    assert len(short) == 2 * gate.PHASES
+    release = None
+    for (kind, k, begin, end), (_, _, begin_long, end_long) in zip(short, long):
+        assert begin == pytest.approx(begin_long, abs=1e-15) and end == pytest.approx(end_long, abs=1e-15)
+        origin = 7.9e-9 if release is None else release + 3.05e-9
+        slip = ((begin - origin) / period - k / gate.PHASES + 0.5) % 1 - 0.5
+        assert slip == pytest.approx(0.0, abs=1e-6)
+        if kind == "oe":
+            assert (end - begin) / period == pytest.approx(gate.HOLD + 1, abs=1e-6) or \
+                (end - begin) / period == pytest.approx(gate.HOLD, abs=1e-6)
+        else:
+            assert end - begin == pytest.approx(gate.PD_HOLD, abs=1e-15)
+            release = end
