@@ -15,9 +15,9 @@ def frequency_at(name, supply, vctrl, band):
 
 def bench():
     nominal = ngspice.vdd()
-    band, vctrl, _ = tune.Search(nominal, "supply_search").locate()
 
-    f_nominal = frequency_at("supply_nominal", nominal, vctrl, band)
+    # The search's short runs last the whole window, so the run it ends on is the nominal run.
+    band, vctrl, f_nominal = tune.Search(nominal, "supply_search", window=WINDOW).locate()
     ngspice.figure("f_mhz", f_nominal / 1e6)
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)

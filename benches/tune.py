@@ -102,9 +102,10 @@ def frequency(time, out, supply, start=SETTLE, stop=np.inf):
 class Search:
     """The runs of one sample at one supply: calibration's band, then vctrl for the target."""
 
-    def __init__(self, supply, prefix):
+    def __init__(self, supply, prefix, window=SHORT):
         self.supply = supply
         self.prefix = prefix
+        self.window = window
         self.runs = 0
         self.middle = []
 
@@ -131,7 +132,7 @@ class Search:
         return self.middle
 
     def short(self, band, vctrl):
-        time, out = self.run(vctrl, band, SETTLE + SHORT)
+        time, out = self.run(vctrl, band, SETTLE + self.window)
         return frequency(time, out, self.supply)
 
     def band(self):

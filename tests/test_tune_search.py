@@ -21,6 +21,7 @@ class Ring:
         self.kvco = kvco
         self.calls = []
         self.steps = []
+        self.stops = []
 
     def f(self, band, vctrl):
         x = vctrl - 0.5 * VDD
@@ -29,6 +30,7 @@ class Ring:
     def __call__(self, name, supply, vctrl, steps, stop, step=tune.MAX_STEP):
         self.calls.append((vctrl, steps))
         self.steps.append(step)
+        self.stops.append(stop)
         if isinstance(steps, int):
             steps = [(0.0, steps)]
         time = np.arange(0, stop, 5e-12)
@@ -86,3 +88,14 @@ def test_only_the_scan_runs_at_the_coarse_step(ring):
     assert len(fake.steps) >= 2
     assert fake.steps[0] == tune.SCAN_STEP > tune.MAX_STEP
     assert set(fake.steps[1:]) == {tune.MAX_STEP}
+
+
+@pytest.mark.parametrize("window", [tune.SHORT, 16e-9])
+def test_short_runs_last_the_window_and_the_last_one_is_the_answer(ring, window):
+    fake = ring([420e6, 585e6, 700e6, 800e6])
+    band, vctrl, f = tune.Search(VDD, "t", window=window).locate()
+    assert fake.stops[0] > tune.SETTLE + tune.SCAN
+    assert set(fake.stops[1:]) == {tune.SETTLE + window}
+    assert fake.calls[-1] == (vctrl, band)
+    time, out = fake("check", VDD, vctrl, band, tune.SETTLE + window)
+    assert f == tune.frequency(time, out, VDD)
