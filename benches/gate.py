@@ -16,6 +16,7 @@ PD_HOLD = 12e-9          # pd high, long enough for the bias lines to come back 
 RESTART = 8e-9           # pd low before the next case: the ring's first edge and three periods
 PHASE_SLIP = 1 / 32      # largest phase error of an event, in periods, against its aim
 FREE = 24                # periods of the free run before its pd
+STEP = 20e-12            # largest step of the free and cases runs, 83 a period
 
 # The pd clamps take the ring's header lines to within 0.35 V of vdd 2.0, 2.8 and 3.9 ns after pd
 # rises at ff, tt and ss (a run of the ring and its bias), and a stage then finishes the edge it
@@ -78,7 +79,8 @@ def bench():
     free_pd = tune.SETTLE + FREE * period_target * 1.05
     free_stop = free_pd + PD_HOLD + RESTART + 2 * period_target
     pd = pwl([(0.0, 1), (tune.T_PD + tune.T_EDGE / 2, 0), (free_pd, 1), (free_pd + PD_HOLD, 0)], supply)
-    ngspice.run("gate_free", tune.deck(supply, vctrl, [(0.0, band)], free_stop, "gate_free", pd=pd, probes=("v(ckb)",)))
+    ngspice.run("gate_free", tune.deck(supply, vctrl, [(0.0, band)], free_stop, "gate_free", pd=pd, probes=("v(ckb)",),
+                                      step=STEP))
     wave = ngspice.wrdata(ngspice.folder() / "gate_free.txt")
     rising = measure.edges(wave["time"], wave["v(ckb)"], supply / 2)
     running = rising[rising < free_pd - period_target]
@@ -93,7 +95,7 @@ def bench():
         else:
             pd_events += [(begin, 1), (end, 0)]
     text = tune.deck(supply, vctrl, [(0.0, band)], stop, "gate_cases", pd=pwl(pd_events, supply),
-                     oe=pwl(oe_events, supply), probes=("v(ckb)", "v(out)"))
+                     oe=pwl(oe_events, supply), probes=("v(ckb)", "v(out)"), step=STEP)
     ngspice.run("gate_cases", text)
     wave = ngspice.wrdata(ngspice.folder() / "gate_cases.txt")
     time, clock, out = wave["time"], wave["v(ckb)"], wave["v(out)"]
