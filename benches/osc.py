@@ -1,18 +1,28 @@
 """Bench osc: the ring's four bands over the control window."""
 
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import measure
 import ngspice
 
-POINTS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)   # vctrl / vdd
-SETTLE = 3e-9            # after each vctrl step, before the window (bias lines settle in about 1 ns)
-WINDOW = 20e-9           # frequency window: 4.4 periods at 220 MHz (ss, band 0), 24 at 1.2 GHz
+# Frequency window at each vctrl point (vctrl / vdd). Each is about four periods of band 0 at
+# ss_cold, the slowest case (172, 207, 256, 298, 333 and 362 MHz at these points), so that it
+# holds MIN_EDGES rising edges. At 0.25 vdd the window is 3.4 periods there.
+WINDOWS = {0.25: 20e-9, 0.35: 20e-9, 0.45: 16e-9, 0.55: 14e-9, 0.65: 13e-9, 0.75: 12e-9}
+FIGURE_POINTS = (0.25, 0.45, 0.55, 0.75)
+# make tuning sets OSC_POINTS to every point of WINDOWS for the tuning plot
+POINTS_VARIABLE = "OSC_POINTS"
+
 T_PD = 0.5e-9            # pd falls here (the ring starts)
-T_START = 14e-9          # first step begins; out may wait for in's second falling edge (the gate's
-                         # retimer), about 13 ns after pd falls at 220 MHz
+T_OPEN = 17e-9           # the first window opens; out may wait for in's second falling edge (the
+                         # gate's retimer), about 13 ns after pd falls at 220 MHz
+# Each later window opens this long after its vctrl step. The ring's frequency takes about 6 ns to
+# come within 0.05 MHz after a step of 0.2 vdd, and a shorter wait reads the window low.
+SETTLE = 6e-9
 T_EDGE = 50e-12          # edge time of the control sources
 MAX_STEP = 15e-12        # at least 51 steps a period up to 1.3 GHz
 R_CTRL = 10e3            # source resistance of vctrl
@@ -21,15 +31,43 @@ MIN_EDGES = 4            # rising edges a window must hold (3 periods)
 C_OUT = 200e-15          # output load
 
 
-def deck(band, v):
-    """The deck of one band: pd falls, then vctrl steps through POINTS, SETTLE and WINDOW each."""
+def points(text=None):
+    """The vctrl points of a run: FIGURE_POINTS, or those listed in text (OSC_POINTS)."""
+    if text is None:
+        text = os.environ.get(POINTS_VARIABLE, "")
+    if not text.strip():
+        return FIGURE_POINTS
+    try:
+        chosen = tuple(float(word) for word in text.replace(",", " ").split())
+    except ValueError as error:
+        raise ngspice.SimulationFailed(f"{POINTS_VARIABLE} = '{text}' is not a list of numbers") from error
+    unknown = [p for p in chosen if p not in WINDOWS]
+    missing = [p for p in FIGURE_POINTS if p not in chosen]
+    if unknown or missing or list(chosen) != sorted(set(chosen)):
+        raise ngspice.SimulationFailed(
+            f"{POINTS_VARIABLE} = '{text}': the points must rise, be among {sorted(WINDOWS)} "
+            f"and hold {list(FIGURE_POINTS)}")
+    return chosen
+
+
+def windows(chosen):
+    """(start, end) of each point's frequency window; vctrl steps SETTLE before each but the first."""
+    spans = [(T_OPEN, T_OPEN + WINDOWS[chosen[0]])]
+    for frac in chosen[1:]:
+        start = spans[-1][1] + SETTLE
+        spans.append((start, start + WINDOWS[frac]))
+    return spans
+
+
+def deck(band, v, chosen):
+    """The deck of one band: pd falls, then vctrl steps through the chosen points."""
     b0, b1 = band & 1, (band >> 1) & 1
-    pwl = [(0.0, POINTS[0] * v)]
-    for i, frac in enumerate(POINTS):
-        t = T_START + i * (SETTLE + WINDOW)
-        if i:
-            pwl += [(t, POINTS[i - 1] * v), (t + T_EDGE, frac * v)]
-    stop = T_START + len(POINTS) * (SETTLE + WINDOW)
+    spans = windows(chosen)
+    pwl = [(0.0, chosen[0] * v)]
+    for i in range(1, len(chosen)):
+        t = spans[i][0] - SETTLE
+        pwl += [(t, chosen[i - 1] * v), (t + T_EDGE, chosen[i] * v)]
+    stop = spans[-1][1]
     pwl_text = " ".join(f"{t:.9g} {u:.6g}" for t, u in pwl)
     body = f"""
 * supplies: the ring alone on vddv so that its power can be read
@@ -61,63 +99,76 @@ xlfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
 cw_fb fb 0 30f
 .options method=trap
 """
-    ctrl = ngspice.control(f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+    ctrl = ngspice.control("save v(out) i(vddv)",
+                           f"tran {MAX_STEP} {stop:.9g} 0 {MAX_STEP}",
                            f"wrdata osc_b{band}.txt v(out) i(vddv)")
     return body + ctrl, stop
 
 
-def sweep(band, v):
-    """Frequency and ring power at each point, from a least-squares line through out's rising edges."""
-    text, _ = deck(band, v)
-    ngspice.run(f"osc_b{band}", text)
-    data = ngspice.wrdata(ngspice.folder() / f"osc_b{band}.txt")
-    t, out = data["time"], data["v(out)"]
-    ivdd = data["i(vddv)"]
+def read_windows(t, out, ivdd, v, spans, label=""):
+    """Frequency and ring power in each window, from a least-squares line through out's rising
+    edges; the power is averaged over whole periods, first edge to last."""
+    t, out = measure.waveform(t, out)
+    _, ivdd = measure.waveform(t, ivdd)
     rising = measure.edges(t, out, v / 2)
     freqs, powers = [], []
-    for i, frac in enumerate(POINTS):
-        t0 = T_START + i * (SETTLE + WINDOW) + SETTLE
-        t1 = t0 + WINDOW
+    for t0, t1 in spans:
         here = rising[(rising >= t0) & (rising <= t1)]
         if len(here) < MIN_EDGES:
-            raise ngspice.SimulationFailed(f"band {band}, vctrl = {frac} vdd: {len(here)} rising edges "
-                                           f"in {WINDOW * 1e9:.0f} ns (the ring does not oscillate)")
+            raise measure.MeasureError(f"{label}window {t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns: {len(here)} "
+                                       f"rising edges (the ring does not oscillate)")
         freqs.append(measure.frequency(here))
         sel = (t >= here[0]) & (t <= here[-1])
         powers.append(-np.trapezoid(ivdd[sel], t[sel]) / (here[-1] - here[0]) * v)
     return np.array(freqs), np.array(powers)
 
 
-def bench():
-    """Print each band's ends and mid-window gain, the ring's power in band 1 and the coverage."""
-    v = ngspice.vdd()
-    curves, power = {}, None
-    for band in range(4):
-        freqs, powers = sweep(band, v)
-        curves[band] = freqs
-        if band == 1:
-            power = 0.5 * (powers[POINTS.index(0.45)] + powers[POINTS.index(0.55)])
-    lo_i, hi_i = POINTS.index(0.25), POINTS.index(0.75)
-    mid_lo, mid_hi = POINTS.index(0.45), POINTS.index(0.55)
-    for band, freqs in curves.items():
-        ngspice.figure(f"f_b{band}_lo_mhz", freqs[lo_i] / 1e6)
-        ngspice.figure(f"f_b{band}_hi_mhz", freqs[hi_i] / 1e6)
-        kvco = (freqs[mid_hi] - freqs[mid_lo]) / ((POINTS[mid_hi] - POINTS[mid_lo]) * v)
-        ngspice.figure(f"kvco_b{band}_mhz_per_v", kvco / 1e6)
-    ngspice.figure("p_vco_b1_mw", power * 1e3)
-    ngspice.figure("fmin_mhz", curves[0][lo_i] / 1e6)
-    ngspice.figure("fmax_mhz", curves[3][hi_i] / 1e6)
+def sweep(band, v, chosen):
+    """Frequency and ring power of one band at each chosen point."""
+    text, _ = deck(band, v, chosen)
+    ngspice.run(f"osc_b{band}", text)
+    data = ngspice.wrdata(ngspice.folder() / f"osc_b{band}.txt")
+    return read_windows(data["time"], data["v(out)"], data["i(vddv)"], v, windows(chosen),
+                        f"band {band}, ")
+
+
+def figures(curves, power, chosen, v):
+    """The bench's figures from each band's frequencies (Hz) at the chosen points and band 1's
+    ring power (W) at 0.45 and 0.55 vdd."""
+    at = {frac: chosen.index(frac) for frac in FIGURE_POINTS}
+    found = {}
+    for band, freqs in sorted(curves.items()):
+        found[f"f_b{band}_lo_mhz"] = freqs[at[0.25]] / 1e6
+        found[f"f_b{band}_hi_mhz"] = freqs[at[0.75]] / 1e6
+        kvco = (freqs[at[0.55]] - freqs[at[0.45]]) / ((0.55 - 0.45) * v)
+        found[f"kvco_b{band}_mhz_per_v"] = kvco / 1e6
+    found["p_vco_b1_mw"] = 0.5 * (power[at[0.45]] + power[at[0.55]]) * 1e3
+    found["fmin_mhz"] = curves[0][at[0.25]] / 1e6
+    found["fmax_mhz"] = curves[3][at[0.75]] / 1e6
     # each pair's overlap as a share of the narrower band, the least of the three pairs
     overlaps = []
     for band in range(3):
-        low, high = curves[band], curves[band + 1]
+        low, high = np.asarray(curves[band]), np.asarray(curves[band + 1])
         width = min(low.max() - low.min(), high.max() - high.min())
         if width <= 0:
-            raise ngspice.SimulationFailed(f"band {band} or {band + 1} has no width")
+            raise measure.MeasureError(f"band {band} or {band + 1} has no width")
         overlaps.append((low.max() - high.min()) / width * 100)
-    ngspice.figure("overlap_pct", min(overlaps))
+    found["overlap_pct"] = min(overlaps)
+    return found
+
+
+def bench():
+    """Each band in its own ngspice, four at once; print the figures and write curves.json."""
+    v = ngspice.vdd()
+    chosen = points()
+    print(f"osc points, vctrl / vdd: {' '.join(f'{p:g}' for p in chosen)}", flush=True)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        runs = list(pool.map(lambda band: sweep(band, v, chosen), range(4)))
+    curves = {band: freqs for band, (freqs, _) in enumerate(runs)}
+    for name, value in figures(curves, runs[1][1], chosen, v).items():
+        ngspice.figure(name, value)
     (ngspice.folder() / "curves.json").write_text(json.dumps(
-        {"corner": ngspice.corner(), "vdd": v, "points": list(POINTS),
+        {"corner": ngspice.corner(), "vdd": v, "points": list(chosen),
          "mhz": {str(b): list(f / 1e6) for b, f in curves.items()}}))
 
 
