@@ -65,11 +65,13 @@ lock-plot: venv
 
 # The osc bench on the bare schematic and on the extracted ring at each corner; doc/tuning.png
 # and build/tuning/table.md. The bare schematic, with no wiring, runs above range_low at ff, so its
-# rows are not used; the plot fails when a run left no curves.
+# rows are not used; the plot fails when a run left no curves. OSC_POINTS gives the bench the two
+# points that only the plot uses (0.35 and 0.65 vdd), on top of its own four.
+tuning: export OSC_POINTS := 0.25 0.35 0.45 0.55 0.65 0.75
 tuning: venv layout
 	rm -rf build/tuning
-	-$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --schematic --out build/tuning/schematic
-	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 3 --out build/tuning/extracted
+	-$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 2 --schematic --out build/tuning/schematic
+	$(SIGNOFF) sim signoff/illoc.toml osc --corner tt,ss,ff -j 2 --out build/tuning/extracted
 	$(PY) tools/plot_tuning.py build/tuning/schematic build/tuning/extracted doc/tuning.png \
 	    "illoc_vco tuning, osc bench: extracted ring (solid), bare schematic (dashed); make tuning" \
 	    > build/tuning/table.md
