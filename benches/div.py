@@ -15,7 +15,7 @@ T_RING_ON = 0.2e-9       # the ring's pd falls here
 T_DIV_ON = 5.0e-9        # the divider's pd falls here, with the ring running
 PRE_STOP = 20e-9         # length of the frequency run
 PRE_SETTLE = 5e-9        # its edges before this are start-up, not counted
-PRE_STEP = 5e-12         # its time step: 60 steps a period up to about 3.3 GHz
+PRE_STEP = 15e-12        # its time step: 51 steps a period up to 1.3 GHz
 R_CTRL = 10e3            # source resistance of vctrl (ohm)
 R_LOGIC = 1e3            # source resistance of every 0/vdd control (ohm)
 T_EDGE = 50e-12          # edge time of the control sources
@@ -101,12 +101,17 @@ def bench():
         raise ngspice.SimulationFailed(str(error)) from error
 
 
+def run_cycles(n):
+    """ck periods a run of modulus n lasts after the divider leaves power-down."""
+    # a few ck periods from reset to the first fb edge, then the skipped and the counted
+    # periods, and two ck periods of margin for a ring slower here than in the first run
+    return 6 + (SKIP_PERIODS + MIN_PERIODS) * n + 2
+
+
 def modulus_run(s, f0):
     """The divider at N = 8 + s in its own folder below the run folder; (ck, fb after pd) edges."""
     n = 8 + s
-    # a few ck periods from reset to the first fb edge, then the skipped and the counted
-    # periods, and one more of margin for a ring slower here than in the first run
-    cycles = 6 + (SKIP_PERIODS + MIN_PERIODS + 1) * n
+    cycles = run_cycles(n)
     here = ngspice.folder() / f"div_n{n}"
     here.mkdir(exist_ok=True)
     ck, fb = transient(f"div_n{n}", s, 1.0 / (f0 * STEPS_PER_CK), T_DIV_ON + cycles / f0, T_DIV_ON, here)
