@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop tables test venv lint reset-test cases crossings tuning layout grid lock-plot flow cost
+.PHONY: all loop quick tables test venv lint reset-test cases crossings tuning layout grid lock-plot flow cost
 all: loop
 
 venv: .venv/bin/python
@@ -67,6 +67,19 @@ grid: venv layout
 # The logic from reset around the model at tt, N = 12: doc/lock.png
 lock-plot: venv
 	$(PY) tools/plot_lock.py tests/cases/params_tt.json 12 build/lock-plot doc/lock.png
+
+# A first result at tt: the osc bench and the model bench at once, then the tuning curves and lock
+# from reset around the model's fresh parameter set (build/quick/tuning.png, build/quick/lock.png)
+quick: export OSC_POINTS := 0.25 0.35 0.45 0.55 0.65 0.75
+quick: venv layout
+	rm -rf build/quick && mkdir -p build/quick
+	@$(SIGNOFF) sim signoff/illoc.toml osc --corner tt --out build/quick/osc > build/quick/osc.log 2>&1 & osc=$$!; \
+	$(SIGNOFF) sim signoff/illoc.toml model --corner tt --out build/quick/model > build/quick/model.log 2>&1; \
+	model=$$?; wait $$osc; osc=$$?; cat build/quick/osc.log build/quick/model.log; \
+	test $$osc -eq 0 -a $$model -eq 0
+	$(PY) tools/plot_tuning.py --corners tt none build/quick/osc build/quick/tuning.png \
+	    "illoc_vco tuning at tt, osc bench on the extracted ring; make quick"
+	$(PY) tools/plot_lock.py build/quick/model/spec/model/tt/params.json 12 build/quick/lock build/quick/lock.png
 
 # The osc bench on the bare schematic and on the extracted ring at each corner; doc/tuning.png
 # and build/tuning/table.md. The bare schematic, with no wiring, runs above range_low at ff, so its

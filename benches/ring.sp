@@ -38,7 +38,8 @@ xlbp ckbl ckb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 .meas tran f_mhz param='12 / (t_last - t_first) / 1e6'
 .control
 set num_threads=1
-tran 10p 80n 0 10p
+* 16 rising edges of ckb come by 42 ns down to 400 MHz, the row's floor
+tran 10p 50n 0 10p
 quit
 .endc
 .end
