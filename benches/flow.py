@@ -101,7 +101,8 @@ def run_flow(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(folder / "flow.log", "w") as log:
-        done = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run([str(ROOT / "flow" / "run.sh"), "timing"], cwd=ROOT, stdout=log,
+                              stderr=subprocess.STDOUT)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if done.returncode != 0:

@@ -22,11 +22,20 @@ if [ -z "${HOME:-}" ] || [ ! -d "$HOME" ] || [ ! -w "$HOME" ]; then
     mkdir -p "$HOME"
 fi
 
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES="${NUM_CORES:-2}" "${@:-finish}"
+# "timing" stops after the final report, which writes the database and SPEF that the flow bench
+# times. The merged GDS is only made by a whole run.
+timed=1
+case "${1:-finish}" in
+    finish) goals=(finish) ;;
+    timing) goals=("$work/logs/ihp-sg13g2/illoc_ctrl/base/6_report.log") ;;
+    *)      goals=("$@"); timed=0 ;;
+esac
 
-# The netlist that flow/sta.tcl times, after a whole run
-if [ $# -eq 0 ]; then
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES="${NUM_CORES:-2}" "${goals[@]}"
+
+# The netlist that flow/sta.tcl times
+if [ "$timed" -eq 1 ]; then
     ILLOC_RESULTS="$work/results/ihp-sg13g2/illoc_ctrl/base" \
         openroad -no_init -no_splash -exit "$root/flow/timing_netlist.tcl"
 fi
