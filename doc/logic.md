@@ -402,7 +402,8 @@ bench was not run again for the count margin, whose lock cases in the logic benc
 
 The logic goes through ORFS on ihp-sg13g2 with `flow/config.mk` and `flow/illoc_ctrl.sdc`.
 `flow/run.sh` (or `make flow`) runs it into `build/flow`, and the bench `flow` runs the same
-script and then times the routed design. Yosys reads the SystemVerilog through `read_slang`, with
+script with the argument `timing`, which stops after the final report (the bench needs its database
+and SPEF, and leaves out the merged GDS), and then times the routed design. Yosys reads the SystemVerilog through `read_slang`, with
 `rtl/` on the include path for the trim table. The seeds are fixed (`OR_SEED = 1`), so two runs
 give the same layout.
 
@@ -424,7 +425,7 @@ are driven by sg13g2_buf_4 and outputs load 10 fF. The clock uncertainty is 0.1 
 The flow repairs the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together with a
 5% derate, early and late, and a hold margin of 0.1 ns. The ORFS settings that ihp-sg13g2 needs
 are in the configuration: tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, a global
-routing adjustment of 0.3, clock tree clusters of 8 sinks at most and buffers 100 um apart, fill
+routing adjustment of 0.3 with Metal2 at 0.6, clock tree clusters of 8 sinks at most and buffers 100 um apart, fill
 without decaps, and the timing repair moved after the clock tree (`flow/post_cts.tcl`, which reads
 the SDC again with the tree built). The pins go on the top and bottom edges only. The Metal1 rails
 run out to the left and right edges, and with clk_ref and fb placed beside two rail ends there the
@@ -444,17 +445,19 @@ plus the antenna check's net and pin violations. It fails on a missing report, o
 read, on a check_setup or slew, capacitance and fanout report that is not empty, and on a loaded net
 without parasitics.
 
-Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) on the logic of commit b8f9374
-with `oe` and the band weights, routed layout with extracted parasitics:
+Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) on commit 91bd21a, whose logic
+is that of commit b8f9374 with `oe` and the band weights, routed layout with extracted parasitics:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 2.205 | 3.768 | setup_slack: 2.205, at least 0 |
-| Worst hold slack (ns) | 0.290 | 0.086 | hold_slack: 0.086, at least 0 |
+| Worst setup slack (ns) | 2.206 | 3.768 | setup_slack: 2.206, at least 0 |
+| Worst hold slack (ns) | 0.297 | 0.089 | hold_slack: 0.089, at least 0 |
 | Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
 
-On the logic of commit 9a99372 the same figures were 2.152 and 3.742 ns of setup slack and 0.322
-and 0.105 ns of hold slack, from `make flow` timed by the same OpenSTA step.
+With the global routing adjustment at 0.3 on Metal2 as well, the same logic gave 2.205 and 3.768
+ns of setup slack and 0.290 and 0.086 ns of hold slack. On the logic of commit 9a99372 the figures
+were 2.152 and 3.742 ns of setup slack and 0.322 and 0.105 ns of hold slack, from `make flow` timed
+by the same OpenSTA step.
 
 The worst setup path at both corners is still the fb counter's carry into the Gray register at 200
 MHz. In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.43 ns at
@@ -462,9 +465,10 @@ slow). The worst hold path is now the `wdata[0]` port into the enable register (
 on a net that carries one of the two antenna diodes. Synthesis gives 3950 cells (52279 um2), against
 3572 cells (47501 um2) for the logic of commit f6a4787. A plain Yosys and ABC mapping to the kit's
 typical Liberty puts about 330 of the added cells in the band search's multiply. The routed block
-holds 3971 instances besides fill (54320 um2, 42% of the core). The flow took 671 s of wall time and
-1183 s of CPU time (user plus system) with two cores, on a machine shared with other runs. An
-earlier run of the same flow, timed with the same scripts outside the bench, gave the same slacks.
+holds 3971 instances besides fill (54320 um2, 42% of the core). The bench's flow took 393 s of wall
+time and 632 s of CPU time (user plus system) with two cores, on a machine shared with other runs,
+of which detailed routing took 447 s of CPU time. A run of the same configuration outside the bench
+gave the same slacks and violations.
 
 The same flow and timing on the logic before the count and the slip were registered (commit
 8aa3693, run with `VERILOG_FILES` pointed at a copy of its `rtl/`) met timing too, but its worst
@@ -477,8 +481,8 @@ here, as the review expected, but it was the one path of the block without room.
 
 ![illoc_ctrl routed](flow.png)
 
-`doc/flow.png` is the flow's own routing image from the run above, with its caption added by
-`tools/plot_flow.py`. `make flow` runs the flow and draws it again.
+`doc/flow.png` is the flow's own routing image from `make flow` on commit 91bd21a, whose routed
+database is the same as the bench's, with its caption added by `tools/plot_flow.py`. `make flow` runs the flow and draws it again.
 
 ## Simulation notes
 

@@ -14,3 +14,17 @@ The time-out is a guard against a hung tool and not a figure, so the flow bench'
 2.205 ns and hold slack 0.086 ns on the branch run. A cheaper band rule (a serial multiply in the
 spare cycles of the band search) would shrink the logic again, and is left for the work on CI's
 cost.
+
+Nearly all of the router's violations were Metal2 shorts and spacing errors beside the cells' pins,
+while Metal4 carried 4% of the global routes and Metal5 almost none. With Metal2 derated to 0.6 in
+`flow/fastroute.tcl` (the other layers stay at 0.3), the global router moves vertical runs up to
+Metal4, the first pass leaves 1036 violations instead of 1494, and detailed routing took 447 s of
+CPU time instead of 864 s in the flow bench, with the same four passes and 0 violations. The slacks
+became 2.206 ns (setup) and 0.089 ns (hold). Metal2 at 0.7 and 0.8 was cheaper still (408 and 318
+s of routing CPU time, in runs outside the bench), but left 2.200 and 2.192 ns of setup slack and
+0.082 and 0.085 ns of hold slack, below the margins that the layout had before, so 0.6 was kept.
+
+The serial multiply was tried and dropped. Bands 0 to 2 can be multiplied in the next band's
+window, but band 3 is decided on the edge of its own count, so the same decisions on the same
+cycles need band 3's two divisions by its weights during its window. That logic matched the
+combinational one in simulation, but synthesis gave 4073 cells against 3950 (404 flops against 337).
