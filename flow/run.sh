@@ -23,11 +23,11 @@ if [ -z "${HOME:-}" ] || [ ! -d "$HOME" ] || [ ! -w "$HOME" ]; then
 fi
 
 # "timing" stops after the final report, which writes the database and SPEF that the flow bench
-# times. The merged GDS is only made by a whole run.
+# times, and skips the report's IR drop analysis. The merged GDS is only made by a whole run.
 timed=1
 case "${1:-finish}" in
     finish) goals=(finish) ;;
-    timing) goals=("$work/logs/ihp-sg13g2/illoc_ctrl/base/6_report.log") ;;
+    timing) goals=("$work/logs/ihp-sg13g2/illoc_ctrl/base/6_report.log" PWR_NETS_VOLTAGES= GND_NETS_VOLTAGES=) ;;
     *)      goals=("$@"); timed=0 ;;
 esac
 
