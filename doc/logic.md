@@ -403,7 +403,8 @@ bench was not run again for the count margin, whose lock cases in the logic benc
 The logic goes through ORFS on ihp-sg13g2 with `flow/config.mk` and `flow/illoc_ctrl.sdc`.
 `flow/run.sh` (or `make flow`) runs it into `build/flow`, and the bench `flow` runs the same
 script with the argument `timing`, which stops after the final report (the bench needs its database
-and SPEF, and leaves out the merged GDS), and then times the routed design. Yosys reads the SystemVerilog through `read_slang`, with
+and SPEF) and leaves out the report's IR drop analysis and the merged GDS, and then times the
+routed design. Yosys reads the SystemVerilog through `read_slang`, with
 `rtl/` on the include path for the trim table. The seeds are fixed (`OR_SEED = 1`), so two runs
 give the same layout.
 
