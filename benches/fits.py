@@ -12,11 +12,17 @@ from model.params import load
 
 FREF = 50e6
 VCTRL_POINTS = np.round(np.arange(0.20, 0.801, 0.05), 3)   # fractions of vdd
-TUNE_SETTLE = 2e-9
-# A window of three whole periods always holds the three rising edges a point needs. Band 0 at
-# ss, 1.14 V, -40 C runs at 168 MHz at 0.2 vdd and 249 MHz at 0.45 vdd.
-TUNE_WINDOW = 15e-9          # three periods down to 200 MHz
-TUNE_WINDOW_LOW = 22e-9      # below 0.45 vdd: three periods down to 136 MHz
+TUNE_SETTLE = 4e-9
+# Lowest ring frequency of each band at each point (MHz): ss at 1.14 V and -40 C, less 10%.
+# Each point's window is three of these periods, so it holds at least three rising edges at
+# every corner; a corner below the floor fails the fit on its edge count.
+TUNE_FLOOR_MHZ = [
+    [148, 154, 170, 189, 209, 230, 249, 267, 283, 299, 313, 325, 333],
+    [265, 272, 287, 307, 327, 348, 368, 386, 403, 418, 433, 445, 453],
+    [335, 341, 356, 375, 395, 416, 436, 454, 470, 486, 501, 513, 521],
+    [397, 403, 417, 435, 455, 475, 495, 513, 530, 545, 560, 573, 580],
+]
+TUNE_PERIODS = 3
 TUNE_STEP = 15e-12
 R_CTRL = 10e3
 R_LOGIC = 1e3
@@ -48,8 +54,12 @@ def steps(levels, dwell, start=0.0):
     return pwl(points)
 
 
-def tune_windows():
-    return [TUNE_WINDOW_LOW if f < 0.45 else TUNE_WINDOW for f in VCTRL_POINTS]
+def tune_windows(band):
+    return [TUNE_PERIODS / (floor * 1e6) for floor in TUNE_FLOOR_MHZ[band]]
+
+
+def tune_dwells(band):
+    return [TUNE_SETTLE + window for window in tune_windows(band)]
 
 
 def clock_driver():
@@ -65,7 +75,7 @@ def clock_driver():
 # ring
 def tuning_deck(vdd, band):
     levels = [float(f) * vdd for f in VCTRL_POINTS]
-    dwell = [TUNE_SETTLE + w for w in tune_windows()]
+    dwell = tune_dwells(band)
     stop = sum(dwell)
     body = "\n".join([
         f"vsup vdd 0 {vdd:g}",
@@ -81,16 +91,33 @@ def tuning_deck(vdd, band):
         ".ic v(xvco.xring.n1)=0",
         ".option klu",
         ng.control(f"tran {TUNE_STEP:g} {stop:g} 0 {TUNE_STEP:g}", f"wrdata tune_b{band}.txt v(ckd)")])
-    return body, dwell
+    return body
 
 
 def tune_band(vdd, band):
-    """One band's deck in its own folder below the run folder; the wave and the dwells."""
-    body, dwell = tuning_deck(vdd, band)
+    """One band's deck in its own folder below the run folder; its wave."""
     here = ng.folder() / f"tune_b{band}"
     here.mkdir(exist_ok=True)
-    ng.run(f"tune_b{band}", body, here=here)
-    return ng.wrdata(here / f"tune_b{band}.txt"), dwell
+    ng.run(f"tune_b{band}", tuning_deck(vdd, band), here=here)
+    return ng.wrdata(here / f"tune_b{band}.txt")
+
+
+def band_frequencies(time, volts, vdd, band):
+    """Frequency at each point of a band's staircase, from the rising edges in its window."""
+    rising = measure.edges(time, volts, vdd / 2)
+    dwell = tune_dwells(band)
+    starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]])
+    freqs = []
+    for frac, t_start, window in zip(VCTRL_POINTS, starts, tune_windows(band)):
+        t0 = t_start + TUNE_SETTLE
+        here = rising[(rising >= t0) & (rising <= t0 + window)]
+        if len(here) < 3:
+            raise ng.SimulationFailed(f"band {band} at {frac} vdd: {len(here)} edges in the window")
+        freqs.append(measure.frequency(here))
+    freqs = np.array(freqs)
+    if np.any(np.diff(freqs) <= 0):
+        raise ng.SimulationFailed(f"band {band}: the tuning curve does not rise with vctrl")
+    return freqs
 
 
 def tuning(vdd):
@@ -98,21 +125,7 @@ def tuning(vdd):
     # The four bands run at once, each ngspice on one thread in its own folder.
     with ThreadPoolExecutor(max_workers=4) as pool:
         runs = list(pool.map(lambda band: tune_band(vdd, band), range(4)))
-    curves = []
-    for band, (wave, dwell) in enumerate(runs):
-        rising = measure.edges(wave["time"], wave["v(ckd)"], vdd / 2)
-        freqs = []
-        starts = np.concatenate([[0.0], np.cumsum(dwell)[:-1]])
-        for frac, t_start, window in zip(VCTRL_POINTS, starts, tune_windows()):
-            t0 = t_start + TUNE_SETTLE
-            here = rising[(rising >= t0) & (rising <= t0 + window)]
-            if len(here) < 3:
-                raise ng.SimulationFailed(f"band {band} at {frac} vdd: {len(here)} edges in the window")
-            freqs.append(measure.frequency(here))
-        freqs = np.array(freqs)
-        if np.any(np.diff(freqs) <= 0):
-            raise ng.SimulationFailed(f"band {band}: the tuning curve does not rise with vctrl")
-        curves.append(freqs)
+    curves = [band_frequencies(wave["time"], wave["v(ckd)"], vdd, band) for band, wave in enumerate(runs)]
     return (VCTRL_POINTS * vdd).tolist(), [list(c) for c in curves]
 
 
