@@ -14,6 +14,10 @@ SKEWS_PS = [1, -1, 2, -2, 5, -5, 20, -20, 50, -50]
 WARMUP = 4
 SCHEDULE_PS = [0] * WARMUP + [0] + [v for s in SKEWS_PS for v in (s, 0)]
 LOCK_TOLERANCES = "option reltol=1e-4 chgtol=1e-16"   # 1 ps of skew is 0.025 fC
+# The tolerances place the steps on the pulse edges, so the step limit only spans the idle
+# part of each cycle.
+LOCK_STEP = 40e-12
+CAL_STEP = 100e-12
 T_CAL_OFF = 40e-9       # cal falls here in the lock run
 T_FIRST = 60e-9         # first ref cycle of the lock run
 EDGE = 50e-12           # source edge time
@@ -96,7 +100,7 @@ def run_lock(vdd):
     stop = T_FIRST + len(SCHEDULE_PS) * TREF
     body = skew_deck(vdd, starts_ref, starts_fb, T_CAL_OFF, TREF / 2, ngspice.control(
         LOCK_TOLERANCES,
-        f"tran 10p {stop:.6e} 0 10p",
+        f"tran {LOCK_STEP:g} {stop:.6e} 0 {LOCK_STEP:g}",
         "wrdata lock.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(vctrl) i(vm) "
         "i(vsupp) i(vsupc) i(vsupb)"))
     ngspice.run("lock", body)
@@ -104,34 +108,36 @@ def run_lock(vdd):
 
 
 def run_dc(vdd):
-    """Icp against vctrl for every code, up only, dn only and idle: one deck a code."""
+    """Icp against vctrl for every code, up only, dn only and idle, in one deck."""
     lo, hi = 0.25 * vdd, 0.75 * vdd
-    results = {}
+    lines = [drivers(vdd)]
+    lines += [
+        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+        "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp",
+        level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd), level("pd", 0, vdd),
+        level("cal", 0, vdd),
+    ]
+    lines += [level(f"ic{bit}", 0, vdd) for bit in range(3)]
+    # pump switch inputs and code bits from kit drivers; the sources' values are altered between sweeps
+    for name in ("up", "upb", "dn", "dnb"):
+        lines.append(f"v{name}_s {name}_s 0 0\nxd{name} vdd 0 {name}_s {name} pump_drv")
+    lines.append(f"vc vctrl 0 {0.5 * vdd}")
+    step = (hi - lo) / 20
+    sweep = f"dc vc {lo:.6g} {hi + step / 2:.6g} {step:.6g}"
+    commands = []
     for k in range(8):
-        lines = [drivers(vdd)]
-        lines += [
-            "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
-            "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp",
-            level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd), level("pd", 0, vdd),
-            level("cal", 0, vdd),
-        ]
-        for bit in range(3):
-            lines.append(level(f"ic{bit}", (k >> bit) & 1, vdd))
-        # pump switch inputs from kit drivers; the sources' values are altered between sweeps
-        for name in ("up", "upb", "dn", "dnb"):
-            lines.append(f"v{name}_s {name}_s 0 0\nxd{name} vdd 0 {name}_s {name} pump_drv")
-        lines.append(f"vc vctrl 0 {0.5 * vdd}")
-        step = (hi - lo) / 20
-        sweep = f"dc vc {lo:.6g} {hi + step / 2:.6g} {step:.6g}"
-        lines.append(ngspice.control(
+        commands += [f"alter vic{bit}_s dc = {vdd * ((k >> bit) & 1):g}" for bit in range(3)]
+        commands += [
             f"alter vup_s dc = {vdd}", "alter vupb_s dc = 0", "alter vdn_s dc = 0", f"alter vdnb_s dc = {vdd}",
             sweep, f"wrdata dc_up_{k}.txt i(vc)",
             "alter vup_s dc = 0", f"alter vupb_s dc = {vdd}", f"alter vdn_s dc = {vdd}", "alter vdnb_s dc = 0",
             sweep, f"wrdata dc_dn_{k}.txt i(vc)",
             "alter vup_s dc = 0", f"alter vupb_s dc = {vdd}", "alter vdn_s dc = 0", f"alter vdnb_s dc = {vdd}",
-            sweep, f"wrdata dc_idle_{k}.txt v(xcp.vbuf)"))
-        ngspice.run(f"dc_k{k}", "\n".join(lines))
-        here = ngspice.folder()
+            sweep, f"wrdata dc_idle_{k}.txt v(xcp.vbuf)"]
+    ngspice.run("dc", "\n".join(lines + [ngspice.control(*commands)]))
+    here = ngspice.folder()
+    results = {}
+    for k in range(8):
         up = ngspice.wrdata(here / f"dc_up_{k}.txt")
         dn = ngspice.wrdata(here / f"dc_dn_{k}.txt")
         idle = ngspice.wrdata(here / f"dc_idle_{k}.txt")
@@ -182,7 +188,7 @@ def run_cal(vdd):
         pwl_line("ref_s", clock_points(starts_ref, vdd)), "xdref vdd 0 ref_s ref pump_drv",
         pwl_line("fb_s", clock_points(starts_fb, vdd)), "xdfb vdd 0 fb_s fb pump_drv",
         ngspice.control(
-            f"tran 50p {stop:.6e} 0 50p",
+            f"tran {CAL_STEP:g} {stop:.6e} 0 {CAL_STEP:g}",
             "wrdata cal.txt v(cs0) v(vctrl) v(vcal) v(xcp.vbuf)"),
     ])
     ngspice.run("cal", body)
