@@ -24,8 +24,11 @@ its power can be read.
 |---|---|
 | lock | cal = 1 forces vctrl to 0.5 vdd, then cal falls. Four zero-skew cycles settle the buffer. Then fb skews of ±1, ±2, ±5, ±20 and ±50 ps follow, each between two zero-skew cycles, with reltol 1e-4 and chgtol 1e-16. |
 | dc | The switch inputs are held static (up only, dn only, idle) at every code, with vctrl swept over 0.25 to 0.75 vdd. |
-| cal | With cal = 1, vcal steps by 0.15 V (cs 4 to 5), and then ref and fb run 5 ns apart for 20 cycles with the PFD in rst. |
+| cal | With cal = 1, vcal steps by 0.15 V (cs 4 to 5), and then ref and fb run 5 ns apart for 10 cycles with the PFD in rst. |
 | rfilt | The filter alone at rt = 1, AC at 20 MHz: R = 1 / Re(Y). |
+
+The lock run limits the time step to 40 ps and the cal run to 100 ps. The lock run's tolerances
+place the steps on the pulse edges, so the limit only spans the quiet part of each cycle.
 
 Each skew cycle's charge is taken against the mean of the zero-skew cycles on either side, because
 the charge drifts by about Icp x 1 ps a cycle after cal falls.
