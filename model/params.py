@@ -138,6 +138,23 @@ class Curve:
         return float(self.fit(v, 1))
 
 
+class Fits:
+    """A fixed number of fits, each made by make(index) when it is first asked for."""
+
+    def __init__(self, make, count):
+        self._make = make
+        self._made = [None] * count
+
+    def __len__(self):
+        return len(self._made)
+
+    def __getitem__(self, index):
+        index = range(len(self._made))[index]
+        if self._made[index] is None:
+            self._made[index] = self._make(index)
+        return self._made[index]
+
+
 @dataclass(frozen=True)
 class Parameters:
     corner: str
@@ -164,10 +181,12 @@ class Parameters:
     settle_step: float
 
     def __post_init__(self):
-        # Fits are made once here, because the time-domain model calls them every interval.
-        rings = tuple(Curve(self.vco_vctrl, self.vco_freq[b]) for b in range(BANDS))
-        ups = tuple(Curve(self.cp_vctrl, self.cp_up[k], flat_ends=True) for k in range(CODES))
-        downs = tuple(Curve(self.cp_vctrl, self.cp_dn[k], flat_ends=True) for k in range(CODES))
+        # Each fit is made once, on its first use, because the time-domain model calls it every
+        # interval. A drift blends a new set every reference cycle, and a cycle uses one band and
+        # one code.
+        rings = Fits(lambda b: Curve(self.vco_vctrl, self.vco_freq[b]), BANDS)
+        ups = Fits(lambda k: Curve(self.cp_vctrl, self.cp_up[k], flat_ends=True), CODES)
+        downs = Fits(lambda k: Curve(self.cp_vctrl, self.cp_dn[k], flat_ends=True), CODES)
         object.__setattr__(self, "rings", rings)
         object.__setattr__(self, "pumps", (ups, downs))
 

@@ -32,3 +32,10 @@ moved a little with the new windows, the bandwidth at N = 8 from 2.10 to 2.12 MH
 Kvco there from 461.8 to 466.3 MHz/V (the grid runs before and after, in the note "Model over the
 five-corner grid").
 The parameter sets in tests/cases were made with the old windows and have not been regenerated.
+
+## Windows sized by band
+
+The fixed windows read most points over far more than three periods, and every point's first edges
+came while the bias lines were still settling from the vctrl step. Each point is now read over
+three periods of that band's slowest frequency there, taken from the committed ss_cold set less
+10%, after 4 ns of settling (doc/notes/ci-cost.md). A point below that floor fails on its edge count.
