@@ -109,16 +109,17 @@ flow: venv
 	$(PY) tools/plot_flow.py $(FLOW_REPORTS)/final_routing.webp.png doc/flow.png \
 	    "illoc_ctrl routed by ORFS on ihp-sg13g2 (make flow: flow/run.sh, then tools/plot_flow.py)"
 
-# Every configuration in signoff/ at once, each log printed whole when its run ends
+# Every configuration in signoff/ at once, with pytest beside them; each log printed whole when
+# its run ends
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: venv layout
-	$(PY) -m pytest -q tests
 	@mkdir -p build/ci
 	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
+	$(PY) -m pytest -q tests || status=1; \
 	for run in $$runs; do \
 	    wait $${run%%:*} || status=1; \
 	    echo "== signoff run signoff/$${run#*:}.toml =="; cat build/ci/$${run#*:}.log; \
