@@ -90,8 +90,28 @@ class Transient:
                  f"{spent / 60:.1f} min, about {left / 60:.1f} min to go")
 
 
+def _printing_time(here, env):
+    """The environment for a watched run: signoff's .spiceinit less its 'set norefvalue', which
+    silences the simulated time that ngspice prints through a transient. Nothing else differs,
+    and the run's results are the same."""
+    env = dict(os.environ if env is None else env)
+    init = Path(env.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not env.get("SPICE_USERINIT_DIR") or not init.is_file():
+        return env
+    lines = init.read_text().splitlines()
+    kept = [line for line in lines if line.split()[:2] != ["set", "norefvalue"]]
+    if len(kept) == len(lines):
+        return env
+    own = Path(here) / "watched_init"
+    own.mkdir(exist_ok=True)
+    (own / ".spiceinit").write_text("\n".join(kept) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(own)
+    return env
+
+
 def _watched(command, here, env, watch):
     """Run ngspice with its output read as it comes; each reference value goes to watch."""
+    env = _printing_time(here, env)
     with subprocess.Popen(command, cwd=here, env=env, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT) as process:
         chunks, tail = [], ""

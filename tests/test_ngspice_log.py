@@ -68,3 +68,15 @@ def test_the_transient_estimate_scales_the_time_spent(tmp_path, monkeypatch, cap
     line = (tmp_path / "progress.log").read_text()
     assert line == "[  1.0 min] loop: 0.500 of 2.000 us simulated in 1.0 min, about 3.0 min to go\n"
     assert line in capsys.readouterr().err
+
+
+def test_a_watched_run_drops_only_the_silenced_reference_value(tmp_path):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset numdgt=10\n")
+    env = ngspice._printing_time(tmp_path, {"SPICE_USERINIT_DIR": str(signoff)})
+    assert env["SPICE_USERINIT_DIR"] != str(signoff)
+    own = Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    assert own.read_text() == "set num_threads=1\nset numdgt=10\n"
+    assert (signoff / ".spiceinit").read_text().count("norefvalue") == 1
+    assert ngspice._printing_time(tmp_path, {}) == {}

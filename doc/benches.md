@@ -269,4 +269,7 @@ itself, so only its wall time is known, from its log's start and end.
 The loop bench writes its progress to `progress.log` in its run folder and to stderr: each step as
 it starts (block fits, the logic around the model, the preset and its runs, the transistor loop),
 then every 30 seconds the transient's simulated time against its end and the time still to go at
-the rate so far. `make` shows that file as the bench runs.
+the rate so far. `make` shows that file as the bench runs. ngspice prints its simulated time as
+it goes only without `set norefvalue`, which the .spiceinit that signoff gives every run holds, so
+the loop's transient runs with a copy of that file less this one line (`ngspice._printing_time`).
+A tune run of the loop bench wrote a byte-identical waveform with either file.
