@@ -26,7 +26,7 @@ EDGE_STEP = 2e-12
 
 # the divider at 600 MHz, N = 12
 DIV_CLOCK = 600e6
-DIV_STOP = 90e-9
+DIV_STOP = 60e-9         # three fb edges after DIV_SETTLE, the fewest the bench takes
 DIV_SETTLE = 10e-9
 
 # Each path lists the nodes that carry one edge to the pump, in order, with the direction of the
