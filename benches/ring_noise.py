@@ -31,7 +31,7 @@ KICKS = 32               # full charge, at phases spread over the period
 HALVED = (7, 15, 23, 31) # the full kicks repeated at half charge, for linearity
 CHARGE = 0.3e-15         # C, about 1% of a stage node's swing charge
 SIGMA = 8e-12            # s, width of a kick's gaussian
-SPACING = 3              # periods from kick to kick
+SPACING = 2              # periods from kick to kick, the second of them settled
 SKIP = 1.0               # periods after a kick before its edges count; 2 moved no shift by 0.01 ps
 
 # held points
