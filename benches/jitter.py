@@ -110,7 +110,7 @@ def bench():
         divider_run = pool.submit(loop_noise.divider_edges, vdd, netlist)
         ring_folder = here / "ring"
         ring_folder.mkdir(exist_ok=True)
-        ring = ring_sources(ring_folder, vdd, band, TARGET, f)
+        ring = ring_sources(ring_folder, vdd, band, TARGET, f, start=level)
         pfd_nodes, _ = pfd_run.result()
         divider_nodes, _ = divider_run.result()
         pump_table, filter_table = pump_run.result(), filter_run.result()

@@ -415,14 +415,23 @@ def steady(here, views, supply, vctrl, band, f_target, name):
     return wave, period, residual
 
 
-def operating_point(here, views, supply, band, f_target):
-    """vctrl for f_target within TOLERANCE in the band: tune's search, then secant steps on the steady run."""
+def operating_point(here, views, supply, band, f_target, start=None):
+    """vctrl for f_target within TOLERANCE in the band: a steady run at start, else tune's search,
+    then secant steps on the steady run.
+
+    start is a guess such as the model's lock level. If its steady run misses the target, the
+    search runs as it would without it.
+    """
+    low, high = (limit * supply for limit in tune.WINDOW)
+    if start is not None and low <= start <= high:
+        wave, period, residual = steady(here, views, supply, start, band, f_target, "steady_start")
+        if abs(1 / (period * f_target) - 1) <= TOLERANCE:
+            return start, period, residual, wave
     search = _Search(supply, "ring_search")
     found, vctrl, _ = search.vctrl(band)
     if found != band:
         raise ngspice.SimulationFailed(f"band {band} does not reach {f_target / 1e6:.1f} MHz over the "
                                        f"control window (the search moved to band {found})")
-    low, high = (limit * supply for limit in tune.WINDOW)
     tried = list(search.points)
     for run in range(REFINE_RUNS):
         wave, period, residual = steady(here, views, supply, vctrl, band, f_target, f"steady_{run}")
@@ -626,9 +635,9 @@ def _shares(contributions, count=3):
     return [(label, round(float(100 * value / total), 1)) for label, value in ranked]
 
 
-def _simulate(here, views, vdd, band, f_target):
+def _simulate(here, views, vdd, band, f_target, start=None):
     """Every run: the operating point, then the kicks, the lines and the held points on WORKERS."""
-    vctrl, period, residual, wave = operating_point(here / "ring_op", views, vdd, band, f_target)
+    vctrl, period, residual, wave = operating_point(here / "ring_op", views, vdd, band, f_target, start)
     rising = measure.edges(wave["time"], wave["v(n1)"], vdd / 2)
     reference = rising[rising > SETTLE][0]
     holds = [{node: float(np.interp(reference + j / POINTS * period, wave["time"], wave[f"v({node})"]))
@@ -655,9 +664,9 @@ def _simulate(here, views, vdd, band, f_target):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def ring_sources(here, vdd, band, f_target, offsets):
+def ring_sources(here, vdd, band, f_target, offsets, start=None):
     """Free-running ring's phase noise by source at f_target, in the band given: an estimate from
-    its ISF and .noise, since ngspice has no periodic noise analysis.
+    its ISF and .noise, since ngspice has no periodic noise analysis. start is a first vctrl to try.
 
     Returns a RingNoise: f0 and vctrl as simulated, sources {name: one-sided S_phi (rad^2/Hz) at
     offsets} for ring_thermal, ring_flicker, line_a, line_b and line_aa, figures {name: value} and
@@ -669,7 +678,7 @@ def ring_sources(here, vdd, band, f_target, offsets):
     offsets = np.asarray(offsets, float)
     try:
         views, ring_devices = write_views(here)
-        runs = _simulate(here, views, vdd, band, f_target)
+        runs = _simulate(here, views, vdd, band, f_target, start)
         return _estimate(here, runs, ring_devices, band, offsets)
     except measure.MeasureError as error:
         raise ngspice.SimulationFailed(f"the ring's noise: {error}") from error

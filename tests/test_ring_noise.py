@@ -328,3 +328,55 @@ def test_labels():
     assert rn._label("n.xvco.xring.x100.nsg13_lv_pmos") == "xring.x100"
     assert rn._label("n.xvco.xbias.xr0.nr1") == "xbias.xr0"
     assert rn._label("rctl") == "rctl"
+
+
+# operating point
+
+class _LinearRing:
+    """A ring at 600 MHz at 0.6 V with 500 MHz/V, in place of the steady runs and the search."""
+
+    def __init__(self, monkeypatch):
+        self.steady, self.search = [], 0
+        monkeypatch.setattr(rn, "steady", self.run)
+        monkeypatch.setattr(rn, "_Search", self.searcher)
+
+    @staticmethod
+    def f(vctrl):
+        return 600e6 + 500e6 * (vctrl - 0.6)
+
+    def run(self, here, views, supply, vctrl, band, f_target, name):
+        self.steady.append((name, vctrl))
+        return {"time": np.zeros(2)}, 1 / self.f(vctrl), 1e-15
+
+    def searcher(self, supply, prefix):
+        ring = self
+
+        class Search:
+            points = []
+
+            def vctrl(self, band):
+                ring.search += 1
+                return band, 0.6005, ring.f(0.6005)
+        return Search()
+
+
+def test_a_start_within_tolerance_skips_the_search(monkeypatch):
+    ring = _LinearRing(monkeypatch)
+    vctrl, period, _, _ = rn.operating_point("here", "views", 1.2, 1, 600e6, start=0.6004)
+    assert vctrl == 0.6004 and ring.search == 0
+    assert ring.steady == [("steady_start", 0.6004)]
+    assert period == pytest.approx(1 / ring.f(0.6004))
+
+
+def test_a_start_off_the_target_falls_back_to_the_search(monkeypatch):
+    ring = _LinearRing(monkeypatch)
+    vctrl, _, _, _ = rn.operating_point("here", "views", 1.2, 1, 600e6, start=0.57)
+    assert ring.search == 1 and vctrl == 0.6005
+    assert ring.steady == [("steady_start", 0.57), ("steady_0", 0.6005)]
+
+
+@pytest.mark.parametrize("start", [None, 0.2, 1.0])
+def test_no_start_or_one_outside_the_window_runs_the_search(monkeypatch, start):
+    ring = _LinearRing(monkeypatch)
+    rn.operating_point("here", "views", 1.2, 1, 600e6, start=start)
+    assert ring.search == 1 and ring.steady == [("steady_0", 0.6005)]
