@@ -132,7 +132,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - Ring current four times, headers and footers of A and AA at L = 0.5 um, bias lines at 0.75 to 3 times their legs' current, resistors retuned to keep the bands (nine attempts, doc/notes/ring-noise.md). No low-pass on the A line, since the band search counts 80 ns after a band change.
      - jitter bench ``rj_ps`` and ``rj_<source>_ps`` at tt; osc, div, duty, supply and model benches on the redesigned ring
-     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps (an estimate from ISF and .noise, each bias line one source common to every stage), against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). With the pd holders turned for the output gate the same estimate gives 6.97 ps (run F). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
+     - Met for the row. The first cut gave 26.4 ps (lines 24.3 ps together); the redesigned ring gives 6.98 ps (an estimate from ISF and .noise, each bias line one source common to every stage), against 12 ps and the 9 ps stretch, with the lines at 2.37, 3.49 and 2.90 ps and the ring's own thermal and flicker parts at 3.67 and 2.55 ps (run J, and the same in run E). With the pd holders turned for the output gate the same estimate gives 6.97 ps (runs F and I). The design's noise budget of 4 ps is not met (``budget_random_jitter``).
    * - TR-2
      - Injected per stage through the ISF, a common line's noise adds in power over five stages instead of in amplitude, so a 22 ps case reads 10 ps.
      - high
@@ -144,7 +144,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - The binary count and the slip are registered on the rising edge. The count windows settle one cycle longer, and a re-zero takes the phase its slip was measured on. In the SDC fb is its own clock at 200 MHz, asynchronous to clk_ref, with the Gray bits bounded by one fb period.
      - flow bench, worst paths at the slow Liberty; logic bench; model bench at tt
-     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. With the gain at the lock level the flow gives 2.152 ns of setup slack and 0.105 ns of hold slack with no violation (run E). Two sequence-testbench cases then missed on one count of the locate window, and the locate step now needs a whole count past the target (doc/notes/logic-locate-count-resolution.md).
+     - Met. The worst clk_ref path at slow is now the conversion alone, 6.72 ns of slack, and the worst setup slack of the block 2.164 ns (fb counter) at slow, hold 0.103 ns at fast, no routing violation (run TR-3). The same flow on the logic before the fix met timing too, with 0.99 ns at slow on the half-period path ``gray_sync[11]`` to ``tap[2]`` (3.38 ns from ``gray_sync`` in its synthesised netlist with ideal clocks). The logic bench passes its 27 cases (run TR-3), and the model locks 0.14 to 0.16 us later at tt. With the gain at the lock level the flow gives 2.152 ns of setup slack and 0.105 ns of hold slack with no violation (run E), and 2.206 ns and 0.089 ns with Metal2 derated in global routing (run I). Two sequence-testbench cases then missed on one count of the locate window, and the locate step now needs a whole count past the target (doc/notes/logic-locate-count-resolution.md).
    * - TR-4
      - The band is chosen by count error alone, so a loop calibrated hot at ss can need 0.73 to 0.80 vdd once cooled, at or past the window's edge.
      - medium
@@ -156,7 +156,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - A gate in ``illoc_obuf`` (``vdd vss in oe out``). ``oe`` is retimed by two flip-flops on the ring's falling edges and meets ``in`` in a NAND, so the gate opens and closes only while ``in`` is low, and ``out`` is low while it is closed. The logic's ``oe`` rises with lock and falls on a loss-of-lock event, restart, calibration and pd, a reference cycle before pd rises (on a reset, together with it). The ring's pd holders were turned one stage round so that both taps rest low (doc/notes/obuf-gate-pd-stop.md).
      - gate bench ``min_pulse_pct``, ``closed_edges`` and ``rest_high`` at tt, ss and ff; logic bench checks of ``oe`` every cycle of every case, with cases ``restart_while_locked`` and ``power_down_while_locked``; Icarus reset test; duty, supply, osc and loop benches with the gate
-     - Met. The shortest pulse on ``out`` over eight oe and eight pd phases is 49.1, 49.5 and 48.4% of the period at tt, ss and ff (at least 45), with no edge while the gate is closed or pd is high and no case resting high (runs F and G). Duty with mismatch is 50.0 to 51.3, 48.9 to 50.2 and 51.0 to 52.4% (within the 47 to 53% budget at every corner for the first time), pushing 1.35 at worst and power 3.11 mW at tt (runs F and G). The logic bench passes its 32 cases with ``oe`` checked each cycle.
+     - Met. The shortest pulse on ``out`` over eight oe and eight pd phases is 49.1, 49.5 and 48.4% of the period at tt, ss and ff (at least 45), with no edge while the gate is closed or pd is high and no case resting high (runs F, G and I). Duty with mismatch is 50.0 to 51.3, 48.9 to 50.2 and 51.0 to 52.4% (within the 47 to 53% budget at every corner for the first time), pushing 1.35 at worst and power 3.11 mW at tt (runs F and G). The logic bench passes its 32 cases with ``oe`` checked each cycle.
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by
@@ -186,5 +186,11 @@ Runs named above:
   violation) and the drift row open in pending; illoc ends in SIGNOFF OPEN and illoc_ring in
   SIGNOFF PASS.
 - Run DR: ``signoff sim signoff/illoc.toml drift`` on commit fc708f8, and the same figures in run G.
+- Run H: ``signoff run signoff/illoc.toml`` on a clone of commit 547ffbb, before the cuts of
+  doc/notes/ci-cost.md, beside other bench runs at a load of 12 to 31; its CPU times are used, and
+  its loop benches reached their time-out.
+- Run I: ``signoff run`` on both configurations in ``.ci/run`` on a clean clone of commit 6e869c5,
+  with the cuts: 28.2 minutes and 174.1 CPU-minutes; every row of run G met again, the drift row
+  open in pending; illoc ends in SIGNOFF OPEN and illoc_ring in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

@@ -24,7 +24,7 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-Figures of the sign-off runs in `.ci/run` on a clean clone of commit 07982f9 (2026-12-22), run G
+Figures of the sign-off runs in `.ci/run` on a clean clone of commit 6e869c5 (2026-12-22), run I
 of doc/design_review.rst. `signoff/illoc.toml` ends in SIGNOFF OPEN: every row is met except the
 drift row of the project's own, which stands in `signoff/pending` with its figure.
 `signoff/illoc_ring.toml` ends in SIGNOFF PASS. The ring core is drawn, and the osc, div, duty,
@@ -42,27 +42,27 @@ and calibration sequence.
 | Adjacent bands' overlap (%) | at least 10 | 31.6 | 34.8 | 29.6 | osc, extracted ring |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div, extracted ring |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias, schematic |
-| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01-2.27 | 2.20-2.25 | 1.91-2.31 | model |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2-62.0 | 59.6-61.4 | 60.5-62.1 | model |
-| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5-20.5 | 17.8-20.6 | 20.5-21.5 | model, logic in Icarus |
-| Lock on transistors: spread of the phase error, last 20 cycles (ps) | at most 20 | 6.5 | 0.8 | 16.1 | loop, extracted ring |
-| Count in lock, N = 12 | 11.99 to 12.01 | 12.0001 | 12.0000 | 12.0005 | loop, extracted ring |
-| Static phase error (ps) | at most 150 | 15.8 | 41.3 | 30.5 | loop, extracted ring |
-| Reference spur at 600 MHz (dBc) | at most -35 | -57.0 | -68.0 | -57.8 | loop, extracted ring |
-| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 3.11 | 2.87 | 3.34 | loop, extracted ring |
-| Model against the transistor loop on a 300 ps step (%) | at most 20 | 8.8 | 13.0 | 11.8 | loop and model |
-| Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 50.0-51.3 | 48.9-50.2 | 51.0-52.4 | duty, extracted ring |
+| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01-2.26 | 2.19-2.26 | 2.14-2.31 | model |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2-62.0 | 59.6-61.4 | 60.5-62.0 | model |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5-20.7 | 17.8-20.6 | 18.9-21.6 | model, logic in Icarus |
+| Lock on transistors: spread of the phase error, last 20 cycles (ps) | at most 20 | 7.4 | 0.7 | 13.4 | loop, extracted ring |
+| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0000 | 12.0002 | loop, extracted ring |
+| Static phase error (ps) | at most 150 | 15.3 | 41.4 | 31.7 | loop, extracted ring |
+| Reference spur at 600 MHz (dBc) | at most -35 | -58.6 | -66.8 | -63.9 | loop, extracted ring |
+| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 3.11 | 2.87 | 3.38 | loop, extracted ring |
+| Model against the transistor loop on a 300 ps step (%) | at most 20 | 9.2 | 12.8 | 13.1 | loop and model |
+| Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 50.0-51.3 | 48.9-50.2 | 51.0-52.3 | duty, extracted ring |
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 1.03 | 1.35 | 0.49 | supply, extracted ring |
 | Logic bench: cases that fail, cases | 0, at least 8 | 0 of 32 | | | logic, model and Icarus |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 6.97 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
-| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.205 / 0.086 | | | flow, routed layout with its parasitics |
+| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.206 / 0.089 | | | flow, routed layout with its parasitics |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout |
 
 The project's own rows in the same run:
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Output gate: shortest pulse on out, eight oe and eight pd phases (% of the period) | at least 45 | 49.1 | 49.5 | 48.4 | gate, extracted ring |
+| Output gate: shortest pulse on out, eight oe and eight pd phases (% of the period) | at least 45 | 49.2 | 49.5 | 48.4 | gate, extracted ring |
 | Output gate: edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 | gate, extracted ring |
 | Lock level's least distance from the window's edge after drifting between -40 and 125 C without recalibration (% of vdd) | at least 0 | -29.0, one case of 20 unlocked (open) | | | drift, model on parameter sets at -40 and 125 C |
 | PFD net charge near lock over Icp x skew, 1 to 50 ps | 0.8 to 1.25 | 1.06-1.13 | 1.09-1.14 | 1.04-1.12 | pump, schematic |
@@ -103,18 +103,21 @@ The design budget for the ring holds on the extracted netlist with the gate: the
 top at ss is 720.3 MHz (at least 700) and the lowest band's bottom at ff 336.0 MHz (at most 340).
 
 At N = 12 the logic picks band 1, k = 3, rt = 0 at tt, band 2, k = 3, rt = 2 at ss and band 0,
-k = 1, rt = 3 at ff, and the loop bench runs the transistor loop on those codes. The ring's local
-Kvco at the lock level there is 499, 379 and 535 MHz/V, and over every corner and N it is 0.946 to
-1.070 times the one the trim table took from the measured gain (model and loop benches, run G).
+k = 2, rt = 1 at ff, and the loop bench runs the transistor loop on those codes. The ring's local
+Kvco at the lock level there is 498, 380 and 535 MHz/V, and over every corner and N it is 0.983 to
+1.101 times the one the trim table took from the measured gain (loop benches, run I). At ff,
+N = 12 the measured gain lies on a boundary of the trim table: the fits of run G gave k = 1,
+rt = 3 and a bandwidth of 1.91 MHz there, those of run I k = 2, rt = 1 and 2.25 MHz, from tuning
+curves about 100 ppm apart (doc/notes/ci-cost.md).
 
 The random jitter is an estimate from ISF and .noise through the model's loop at tt (ngspice has
-no periodic noise analysis): 6.97 ps rms, of which the ring's own devices give 3.66 ps (thermal)
-and 2.54 ps (flicker), its three bias lines, each taken as one source common to every stage,
-2.37, 3.49 and 2.89 ps, the filter resistor 1.44 ps, the pump 0.64 ps and the PFD, divider and
-reference together 0.20 ps (jitter bench, run G; the reference's phase noise is assumed,
+no periodic noise analysis): 6.97 ps rms, of which the ring's own devices give 3.67 ps (thermal)
+and 2.55 ps (flicker), its three bias lines, each taken as one source common to every stage,
+2.37, 3.49 and 2.90 ps, the filter resistor 1.44 ps, the pump 0.64 ps and the PFD, divider and
+reference together 0.20 ps (jitter bench, run I; the reference's phase noise is assumed,
 doc/benches.md). The first cut of the ring gave 26.4 ps, and the ring was redesigned for it
 (doc/notes/jitter-bias-lines.md, doc/notes/ring-noise.md). `doc/phase_noise.png` shows the output
-phase noise by source, from run E's jitter folder, whose figures agree with run G's within 0.01 ps
+phase noise by source, from run E's jitter folder, whose figures agree with run I's within 0.01 ps
 (tools/plot_phase_noise.py).
 
 The transistor loop starts settled: bias, pump and ring running, vctrl at its lock level within
@@ -123,24 +126,40 @@ and the loop runs 1.5 us more. `doc/step.png` shows the step response at tt, tra
 the model (run E's loop bench, plotted by tools/plot_step.py, before the output gate).
 
 The logic routes in ORFS on ihp-sg13g2 with no DRC or antenna violation, and OpenSTA on the routed
-layout with its parasitics gives a worst setup slack of 2.205 ns (slow Liberty) and a worst hold
-slack of 0.086 ns (fast Liberty). In run G the flow took 1052 s of wall time
+layout with its parasitics gives a worst setup slack of 2.206 ns (slow Liberty) and a worst hold
+slack of 0.089 ns (fast Liberty). Metal2 is derated to 0.6 in global routing, which halved the
+detailed routing's time; in run I the flow bench took 9.4 minutes of wall and 10.2 of CPU
 (doc/notes/flow-route-time.md). `doc/flow.png` is its routing picture (`make flow` on the logic
-with the band rule). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus around
+with the band rule and the derated Metal2). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus around
 the model on the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run G took 42.5 minutes of wall time and 298 minutes of CPU time on 8 cores, from the packages'
-install to the last line, over the 30 minutes that CI aims at. The benches' own times, each as run
-under that load, add up to 261.9 minutes (the loop bench 28.8, 25.3 and 31.6 minutes at tt, ss and
-ff, its transient 21.3, 18.5 and 23.7; duty, 24 samples, 64.1; osc 29.3; flow 17.6; pump 12.3;
-jitter 11.8; gate 11.3; model 8.9; drift 7.5; div 7.2; supply 3.2; bias 2.2; logic 0.9), the
-planted faults 5.0 more, and the ring's own configuration 3.5. On a machine with two cores that is
-about 150 minutes of CPU, over the 120-minute limit there, and the benches' sum is over the 200
-minutes the project keeps to. Run E, before the output gate, took 29.2 minutes and 206 CPU
-minutes with the benches at 172.5. The rise came with the output gate, whose flip-flops sit in every
-deck that runs the buffer, and with the drift and gate benches. It has not been split by cause. Both stand in `signoff/pending` (`budget_ci_cost`,
-`budget_loop_time`).
+Run I took 28.2 minutes of wall time and 174.1 minutes of CPU time on 8 cores, from the packages'
+install to the last line, within the 30 minutes and 180 CPU-minutes that CI keeps to (`make cost`
+in that run, doc/notes/ci-cost.md):
+
+| Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
+|---|---|---|---|
+| loop (3) | 23.9 | 63.1 | 54.6 |
+| duty (24) | 3.0 | 37.1 | 27.1 |
+| jitter (1) | 6.9 | 6.9 | 13.7 |
+| model (3) | 3.2 | 9.1 | 13.0 |
+| div (3) | 2.4 | 5.9 | 10.4 |
+| flow (1) | 9.4 | 9.4 | 10.2 |
+| osc (3) | 2.8 | 6.7 | 9.8 |
+| gate (3) | 2.1 | 6.0 | 6.0 |
+| pump (3) | 1.7 | 4.9 | 4.8 |
+| supply, drift, bias, logic | 1.9 | 7.1 | 6.2 |
+| planted faults (7) | 2.2 | 10.1 | 15.4 |
+| illoc_ring's ring deck (3) | 1.2 | 3.6 | not printed |
+
+The benches' wall times add up to 170.9 minutes with the faults and the ring, under the 200 that
+the project keeps to, and on two cores the CPU time is about 90 minutes, under the 120-minute limit
+there. Run G, before the cuts, took 42.5 minutes and 298 CPU-minutes. The loop bench took 20.8,
+18.4 and 23.9 minutes at tt, ss and ff, its transient 16.8, 14.5 and 19.0, over the 20-minute
+budget at tt and ff (`budget_loop_time` in `signoff/pending`). `make` (the loop bench at tt) takes
+19.1 minutes on an idle machine (transient 16.0), and `make quick` 1.2 minutes of wall and 7.3 of
+CPU on commit 6e869c5's benches (the osc bench with six points and the model bench at once).
 
 The corner crossings (`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md:
 osc and div on the cells of commit 519e19b with the extracted ring and the gate, bias and pump on
@@ -151,8 +170,10 @@ MHz, at least 59.6 deg, at most 21.5 us), and is recorded in doc/notes/model-gri
 
 ## Commands
 
-    make              # the closed loop on transistors at typical (the loop bench)
-    make test         # the layout, pytest, then `signoff run` whole on every configuration in signoff/ (the README's test command; CI runs it)
+    make              # the closed loop on transistors at typical (the loop bench), its progress shown as it runs
+    make quick        # a first result: the osc and model benches at typical at once, with build/quick/tuning.png and lock.png
+    make test         # the layout, then `signoff run` whole on every configuration in signoff/ with pytest beside them (the README's test command; CI runs it)
+    make cost         # each bench's wall and CPU time at each corner, and the faults' reruns, from the last sign-off runs in build/signoff
     make layout       # the ring core's GDS, build/layout/illoc_ring.gds, and doc/layout.png (layout/illoc_ring.py in KLayout)
     make tuning       # the osc bench on the bare schematic and the extracted ring at each corner: doc/tuning.png and a table
     make lint         # the logic through Verilator's lint and Yosys synthesis, no latches
@@ -168,7 +189,7 @@ MHz, at least 59.6 deg, at most 21.5 us), and is recorded in doc/notes/model-gri
     make tables       # the sizing tables (build/tables/summary.md, fo4.md) that the cells' comments cite
 
 `.ci/run` installs what the project uses, builds the tables, the logic and the layout from source,
-runs `make test`, and prints `signoff/pending`. The logic benches run cocotb 2.1 on Icarus Verilog.
+runs `make test` and `make cost`, prints its own wall and CPU time, and prints `signoff/pending`. The logic benches run cocotb 2.1 on Icarus Verilog.
 
 ## Sign-off
 

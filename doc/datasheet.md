@@ -146,11 +146,11 @@ next start, all of them whole pulses on the gate bench.
 
 | Gate bench, 600 MHz, eight oe and eight pd phases | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Shortest high or low pulse on out (% of the period) | at least 45 | 49.1 | 49.5 | 48.4 |
+| Shortest high or low pulse on out (% of the period) | at least 45 | 49.2 | 49.5 | 48.4 |
 | Edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 |
 | Cases where out rests high while closed or in pd | | 0 | 0 | 0 |
 
-The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (run G).
+The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (run I).
 
 ### Band choice and temperature
 
@@ -177,7 +177,7 @@ lock is lost is not built yet.
 
 ## Performance
 
-The figures below come from the clean-clone CI run of commit 07982f9 (`.ci/run`, run G of the
+The figures below come from the clean-clone CI run of commit 6e869c5 (`.ci/run`, run I of the
 review table). Every row of the specification is met there; the sign-off of `signoff/illoc.toml`
 ends in SIGNOFF OPEN because the project's own drift row stands open, and the ring core's own
 configuration ends in SIGNOFF PASS. The ring core is drawn,
@@ -193,23 +193,23 @@ Icarus around it.
 | Least overlap of adjacent bands (%) | at least 10 | 31.6 | 34.8 | 29.6 | osc bench, extracted ring | at least 25 |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div bench, extracted ring | |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias bench, schematic | at most 1000 |
-| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01 to 2.27 | 2.20 to 2.25 | 1.91 to 2.31 | model bench, model | |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 59.6 to 61.4 | 60.5 to 62.1 | model bench, model | |
-| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5 to 20.5 | 17.8 to 20.6 | 20.5 to 21.5 | model bench, logic in Icarus around the model | at most 27 |
-| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 6.5 | 0.8 | 16.1 | loop bench, transistors with the extracted ring | |
-| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0001 | 12.0000 | 12.0005 | loop bench, transistors with the extracted ring | |
-| Static phase error (ps) | at most 150 | 15.8 | 41.3 | 30.5 | loop bench, transistors with the extracted ring | at most 50 |
-| Reference spur at 600 MHz (dBc) | at most -35 | -57.0 | -68.0 | -57.8 | loop bench, transistors with the extracted ring | at most -45 |
-| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.11 | 2.87 | 3.34 | loop bench, transistors with the extracted ring | at most 5.6 |
-| Model against transistors on a 300 ps reference step (%) | at most 20 | 8.8 | 13.0 | 11.8 | loop bench, model and transistors | |
-| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 50.0 to 51.3 | 48.9 to 50.2 | 51.0 to 52.4 | duty bench, extracted ring, gated buffer | 47 to 53 |
-| Output gate: shortest pulse on out through oe and pd (%) | at least 45 (own row) | 49.1 | 49.5 | 48.4 | gate bench, extracted ring | |
+| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01 to 2.26 | 2.19 to 2.26 | 2.14 to 2.31 | model bench, model | |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 59.6 to 61.4 | 60.5 to 62.0 | model bench, model | |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5 to 20.7 | 17.8 to 20.6 | 18.9 to 21.6 | model bench, logic in Icarus around the model | at most 27 |
+| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 7.4 | 0.7 | 13.4 | loop bench, transistors with the extracted ring | |
+| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0000 | 12.0002 | loop bench, transistors with the extracted ring | |
+| Static phase error (ps) | at most 150 | 15.3 | 41.4 | 31.7 | loop bench, transistors with the extracted ring | at most 50 |
+| Reference spur at 600 MHz (dBc) | at most -35 | -58.6 | -66.8 | -63.9 | loop bench, transistors with the extracted ring | at most -45 |
+| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.11 | 2.87 | 3.38 | loop bench, transistors with the extracted ring | at most 5.6 |
+| Model against transistors on a 300 ps reference step (%) | at most 20 | 9.2 | 12.8 | 13.1 | loop bench, model and transistors | |
+| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 50.0 to 51.3 | 48.9 to 50.2 | 51.0 to 52.3 | duty bench, extracted ring, gated buffer | 47 to 53 |
+| Output gate: shortest pulse on out through oe and pd (%) | at least 45 (own row) | 49.2 | 49.5 | 48.4 | gate bench, extracted ring | |
 | Output gate: edges while closed or in pd | 0 (own row) | 0 | 0 | 0 | gate bench, extracted ring | |
 | Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 1.03 | 1.35 | 0.49 | supply bench, extracted ring | |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.97 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
 | Logic bench: failed cases, cases run | 0, at least 8 | 0, 32 | | | logic bench, logic in Icarus around each corner's model | |
-| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.205 | | | flow bench, routed layout with its parasitics | |
-| Routed logic: worst hold slack (ns) | at least 0 | 0.086 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.206 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst hold slack (ns) | at least 0 | 0.089 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
 
 The project's own rows on the pump bench (schematic, same run) hold the PFD's net charge near lock
@@ -218,23 +218,25 @@ and ff (0.8 to 1.25), its reset pulse at 193, 241 and 155 ps (150 to 250), its d
 and the pump's code error at 0.9, 2.5 and 1.0% (at most 5%).
 
 At N = 12 calibration leaves band 1, k = 3, rt = 0 at tt, band 2, k = 3, rt = 2 at ss and band 0,
-k = 1, rt = 3 at ff. The ring's gain at the lock level there is 499, 379 and 535 MHz/V, and over
-every corner and N it lies within 0.946 to 1.070 of the gain that the trim took from its count.
+k = 2, rt = 1 at ff. The ring's gain at the lock level there is 498, 380 and 535 MHz/V, and over
+every corner and N it lies within 0.983 to 1.101 of the gain that the trim took from its count.
+At ff, N = 12 the count lies on a boundary of the trim table, so fits of the ring about 100 ppm
+apart choose k = 1, rt = 3 (1.91 MHz) or k = 2, rt = 1 (2.25 MHz).
 
 ## Phase noise
 
 ngspice has no periodic noise analysis, so the random jitter is an estimate from the ring's
 impulse sensitivity (ISF) and the blocks' .noise, each bias line taken as one source common to every
 stage, and each source shaped by the closed loop of the model at
-the codes that calibration leaves (jitter bench, tt, run G). The reference is taken as a clean
+the codes that calibration leaves (jitter bench, tt, run I). The reference is taken as a clean
 crystal oscillator of assumed figures (-130, -145, -152 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz
 and 1 MHz). L(1 MHz) at the output is -98.1 dBc/Hz.
 
 | Source | rj (ps rms) | Budget (ps) |
 |---|---|---|
-| Ring devices, thermal | 3.66 | 2 |
-| Ring devices, flicker | 2.54 | 2 |
-| Bias lines A, B and AA, common to every stage | 2.37, 3.49, 2.89 (5.11 together) | 2 |
+| Ring devices, thermal | 3.67 | 2 |
+| Ring devices, flicker | 2.55 | 2 |
+| Bias lines A, B and AA, common to every stage | 2.37, 3.49, 2.90 (5.12 together) | 2 |
 | Filter resistor | 1.44 | 1.5 |
 | Pump | 0.64 | 1 |
 | PFD, divider and reference | 0.08, 0.11, 0.15 (0.20 together) | 1 |
@@ -243,7 +245,7 @@ and 1 MHz). L(1 MHz) at the output is -98.1 dBc/Hz.
 ![Output phase noise by source](phase_noise.png)
 
 The plot is drawn from run E's jitter folder, before the output gate. Its figures agree with run
-G's within 0.01 ps.
+I's within 0.01 ps.
 
 ## Software and tools
 

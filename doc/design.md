@@ -244,7 +244,8 @@ remaining asymmetry. The A footers are wide instead (13 uA/um), since the A line
 | div, moduli that divide wrongly at the ring's top | | | 0 (1190 MHz) | 0 |
 
 The figures come from the clean-clone CI run of commit 519e19b (run F of the review table), the
-first with the output gate, and the same cells give the same figures in run G. Calibration's band
+first with the output gate. The same cells give the same figures in run G, and in run I, after the
+benches' cuts of doc/notes/ci-cost.md, every one within 0.05 of these. Calibration's band
 at 600 MHz is 1 at tt, 2 at ss and 0 at ff.
 
 ### Noise

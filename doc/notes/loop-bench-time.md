@@ -54,8 +54,15 @@ With the ring redesigned for noise and the loop benches started first, run E (`.
 a7ed899) took 29.2 minutes. Its loop benches took 20.4, 17.6 and 23.1 minutes at tt, ss and ff,
 and the transient 14.6, 12.3 and 16.7 minutes.
 
+With the block fits cut (doc/notes/ci-cost.md) and the rest of CI at 174 CPU-minutes, run I
+(`.ci/run` on 6e869c5) gave loop benches of 20.8, 18.4 and 23.9 minutes at tt, ss and ff, the fits,
+logic and preset 3.9 to 4.9 minutes of that and the transient 16.8, 14.5 and 19.0. The bench shows
+its progress as it runs (doc/benches.md, Run times). The transient runs at a quarter to a third of
+its usual rate over about 0.25 us in its middle (1.03 to 1.28 us at tt, 1.25 to 1.52 us at ss, 0.76
+to 0.97 us at ff, simulated time), which was not looked into further.
+
 **Where it stands.** The transient stays under the specification's threshold of 30 minutes a
-corner (16.7 minutes at ff in run E), so the loop keeps one transistor run and
+corner (19.0 minutes at ff in run I), so the loop keeps one transistor run and
 no two-run fallback. The bench as a whole is
 still over the 20-minute budget. The block fits repeat the model bench's at the same corner,
 because each bench runs on its own. The step response must run 1.5 us after the step.

@@ -1,0 +1,91 @@
+# CI cost: 180 CPU-minutes and 30 minutes of wall
+
+**Failure.** The clean-clone CI of run G took 42.5 minutes and 298 CPU-minutes on eight cores,
+against 30 minutes and 180 CPU-minutes. On a two-core machine that is about 150 minutes of wall,
+over its 120-minute limit.
+
+**Where the time went.** Every bench now prints its own wall and CPU time (`bench_wall_min`,
+`bench_cpu_min`), and `make cost` tables them. `signoff run signoff/illoc.toml` on a clone of
+commit 547ffbb, before any cut (run H), gave the CPU-minutes below. It ran beside five worktrees'
+bench runs at a load of 12 to 31 on eight cores, so its wall times mean little, and its loop
+benches reached their 50-minute time-out before the transient ended. The loop bench at tt and ff
+on commit 7825ad1 (fits cut, machine nearly idle) took 22.7 and 27.0 CPU-minutes, of which the
+transient is about 16 and 19.
+
+| Bench (runs) | Run H, CPU-min | What it spends it on |
+|---|---|---|
+| duty (24) | 42.8 | a band scan and secant search for 600 MHz, then 100 periods at 15 ps steps, each sample |
+| jitter (1) | 20.7 | block fits, ring ISF kicks, bias-line and current runs, PFD and divider edge runs |
+| model (3) | 19.1 | block fits, of which the ring's tuning fit is 5 of about 6.4 |
+| flow (1) | 18.5 | detailed routing, 80% |
+| osc (3) | 16.5 | six vctrl points a band, one band after another |
+| pump (3) | 11.9 | the skew run at 10 ps steps, the cal run |
+| div (3) | 11.7 | five moduli at 5 ps steps, each a modulus longer than it counts |
+| gate (3) | 10.8 | a free run of 117 periods before its cases |
+| drift (1) | 6.1 | a new parameter set every reference cycle, with all 20 fits made each time |
+| supply, logic, bias | 3.0, 1.8, 1.3 | |
+| faults: pump legs (model, 3), div decode (div, 3), trim (logic, 1) | 19.7, 12.6, 2.2 | |
+
+**Cuts.** None changes a row's definition, window or stimulus. Each bench was run before and after
+at one corner or more, and the noise it is held to is the change of the unchanged bench between
+two step sizes or two readings of the same waveform.
+
+| Bench | Cut | CPU-min before / after (tt, loaded) | Figures, and the noise they are held to |
+|---|---|---|---|
+| model, loop, jitter fits | the ring's tuning fit reads each vctrl point over three periods of that band's slowest frequency (the committed ss_cold set less 10%) after 4 ns of settling, not 15 or 22 ns after 2 ns; the pump's eight dc sweeps in one deck | model 7.1 / 4.5 (ss 5.7 / 4.0, ff 6.0 / 4.6) | tuning frequencies 91 to 135 ppm rms; bandwidth at most 0.42%, lock at most 0.18 us, against 0.40% and 0.18 us from reading the unchanged runs over each dwell's second half. At ff, N = 12, the trim moves from k = 1, rt = 3 to k = 2, rt = 1 (bandwidth 1.91 to 2.25 MHz), and the unchanged run's second-half reading makes the same move: that N sits on a trim boundary |
+| pump | skew run at a 40 ps step limit (10 ps), cal run at 100 ps (50 ps); its tolerances already hold the edges | 3.8 / 1.7 (ss 3.7 / 1.7, ff 4.2 / 1.7) | reset 0.003 ps, gain 0.001 against 0.009 ps and 0.0125 between 5, 8 and 10 ps |
+| duty | scan at 25 ps over 7.5 ns windows; the long run ends after its 100 periods at a 20 ps step, taken over exactly those periods | 1.79 / 1.42 a sample (ss 1.44 / 1.04, ff 1.55 / 1.19) | duty 0.005 points against 0.004 to 0.005 between 10 and 15 ps and 0.005 to 0.008 from the search's landing; 25 ps moved it 0.017 and was not taken |
+| gate | free run of 24 periods, edges carried on by whole periods; 20 ps steps | 3.35 / 1.93 | min_pulse 0.01 against 0.019 between 10 and 15 ps |
+| supply | the search's last run is the nominal run | 0.83 / 0.58 | pushing 0.0001 |
+| osc | the four points the figures use (the plot's six through OSC_POINTS in `make tuning` and `make quick`), windows of about four periods of band 0 at ss_cold opening 6 ns after each step, bands at once | 5.95 / 3.24 (ss 4.60 / 2.86, ff 5.30 / 3.24) | band ends 0.01 MHz, gains 0.36 MHz/V at most against 0.27 from the window placement |
+| div | 15 ps steps (5 ps), each modulus run ends two ck periods after its six counted fb periods | 4.63 / 3.30 | fck 0.003 MHz, equal to its period-to-period spread; 50 steps a ck period moved it 0.31 MHz and was not taken |
+| flow | Metal2 derated to 0.6 in global routing, so vertical runs go up to Metal4; the bench stops after the final report, without IR drop or GDS merge | 18.1 / 10.7 | a design change: setup 2.205 to 2.206 ns, hold 0.086 to 0.089 ns, 0 violations; Metal2 at 0.7 and 0.8 lost slack and was not taken |
+| jitter | divider edge run to 60 ns (90), ISF kicks two periods apart (three), the ring starts at the model's lock level | about 1.3 saved of 20.7 | rj 6.967 to 6.966 ps; ISF rms 0.01% against 0.08% between 240 and 250 steps a period |
+| drift | a blended parameter set makes only the fits it is asked for | 6.1 / 3.3 | every line of its output identical |
+| ring (illoc_ring) | the deck stops at 50 ns, after the 16 edges it measures | 61 / 27 s wall | f_mhz identical at tt, ss and ff |
+
+The pump fault now names the pump bench's code error row (51% at tt with the patch), which catches
+the swapped legs at about a third of the model bench's time; the model's bandwidth row misses it
+too. The div fault stays on the divide row (wrong_moduli 2 at every corner after the cut) and the
+logic fault on the logic bench. `make test` starts both sign-off runs first, with pytest beside
+them, and `.ci/run` builds the tables, the lint and the layout at once.
+
+Tried and not taken: a serial band multiply (the flow's lead), which must stay cycle-exact and then
+grew the logic from 3950 to 4073 cells; coarser steps in the detector fit, the divider delay fit,
+the PFD and divider edge runs, the line runs and the check run, each of which moved a figure beyond
+its noise.
+
+**Result.** The clean-clone `.ci/run` of commit 6e869c5 (run I, on an otherwise idle machine) took
+28.2 minutes of wall and 174.1 CPU-minutes, from the packages' install to the last line, with the
+jitter bench and the flow in it. Every row met before is met at every corner, and the drift row is
+open as before (`make cost` in that run):
+
+| Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
+|---|---|---|---|
+| loop (3) | 23.9 | 63.1 | 54.6 |
+| duty (24) | 3.0 | 37.1 | 27.1 |
+| jitter (1) | 6.9 | 6.9 | 13.7 |
+| model (3) | 3.2 | 9.1 | 13.0 |
+| div (3) | 2.4 | 5.9 | 10.4 |
+| flow (1) | 9.4 | 9.4 | 10.2 |
+| osc (3) | 2.8 | 6.7 | 9.8 |
+| gate (3) | 2.1 | 6.0 | 6.0 |
+| pump (3) | 1.7 | 4.9 | 4.8 |
+| supply (3) | 1.5 | 3.1 | 2.2 |
+| drift (1) | 1.9 | 1.9 | 1.9 |
+| bias (3) | 1.0 | 2.2 | 1.3 |
+| logic (1) | 0.9 | 0.9 | 0.8 |
+| faults: div decode (div, 3), pump legs (pump, 3), trim (logic, 1) | 2.2 | 10.1 | 15.4 |
+| ring, illoc_ring (3) | 1.2 | 3.6 | a deck, not printed |
+
+The benches' wall times add up to 170.9 minutes with the faults and the ring, against about 200.
+On two cores the 174 CPU-minutes are about 90 minutes of wall, under the 120-minute limit there.
+
+The loop is now most of the cost and sets the wall time: its bench took 20.8, 18.4 and 23.9
+minutes at tt, ss and ff, the transient 16.8, 14.5 and 19.0 of that. Its figures in run I against
+run G: hold 7.4, 0.7 and 13.4 ps (6.5, 0.8, 16.1), spe 15.3, 41.4 and 31.7 ps (15.8, 41.3, 30.5),
+spur -58.6, -66.8 and -63.9 dBc (-57.0, -68.0, -57.8), agreement 9.2, 12.8 and 13.1% (8.8, 13.0,
+11.8), power 3.11 mW. At ff the loop now runs on k = 2, rt = 1 (the trim boundary above). At tt the
+codes are the same, and the start differs only by the preset, which lands within its 30 ppm on a
+different first guess from the new fits. The transient's step count is left as it is
+(doc/notes/loop-bench-time.md), so `budget_loop_time` stays open with these figures.
