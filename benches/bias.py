@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ngspice as ng  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import ngspice as ng  # noqa: E402
 
 UNITS_R0 = 20          # the filter's R0 in unit segments
 UNITS_RB = 47          # Rb in unit segments

@@ -2,11 +2,12 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure, ngspice  # noqa: E402
 
 MIN_PERIODS = 6          # fb periods counted after start-up, at least 6
 SKIP_PERIODS = 1         # fb periods after power-down release that are not counted

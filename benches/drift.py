@@ -6,11 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import cosim  # noqa: E402
-import logic  # noqa: E402
-import ngspice as ng  # noqa: E402
+from benches import logic  # noqa: E402
+from harness import cosim  # noqa: E402
+from harness import ngspice as ng  # noqa: E402
 from model.params import ParameterError, load  # noqa: E402
 
 PROCESSES = ("ss", "ff")

@@ -1,8 +1,10 @@
 """Bench duty: the output's duty cycle at 600 MHz into 200 fF, one mismatch sample a run."""
 
-import measure
-import ngspice
-import tune
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure, ngspice, tune  # noqa: E402
 
 CYCLES = 100             # whole output periods measured
 SLIP = 0.005             # largest frequency error of the long run against the target

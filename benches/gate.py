@@ -1,12 +1,12 @@
 """Bench gate: the output gate through oe and pd at eight phases of the ring, at 600 MHz."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
-import tune
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure, ngspice, tune  # noqa: E402
 
 PHASES = 8               # events a ring period apart by eighths
 LATENCY = 3              # in periods: two flops, and one more for a sample missed in the first flop's setup window

@@ -9,13 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import cosim  # noqa: E402
-import fits  # noqa: E402
-import loop_noise  # noqa: E402
-import ngspice as ng  # noqa: E402
-import pump  # noqa: E402
+from benches import pump  # noqa: E402
+from harness import cosim, fits, loop_noise  # noqa: E402
+from harness import ngspice as ng  # noqa: E402
 from model import noise, smallsignal  # noqa: E402
 
 N = 12
@@ -92,7 +89,7 @@ def write_spectra(path, f, spectra, free):
 
 
 def bench():
-    from ring_noise import ring_sources
+    from harness.ring_noise import ring_sources
 
     vdd = ng.vdd()
     here = ng.folder()

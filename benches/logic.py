@@ -5,10 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import cosim  # noqa: E402
-import ngspice as ng  # noqa: E402
+from harness import cosim  # noqa: E402
+from harness import ngspice as ng  # noqa: E402
 from model.params import load, validate  # noqa: E402
 
 CASES = ng.ROOT / "tests" / "cases"

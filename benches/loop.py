@@ -5,14 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import cosim  # noqa: E402
-import fits  # noqa: E402
-import measure as m  # noqa: E402
-import ngspice as ng  # noqa: E402
-import pump  # noqa: E402
-import transistor_loop as tl  # noqa: E402
+from benches import pump  # noqa: E402
+from harness import cosim, fits  # noqa: E402
+from harness import measure as m  # noqa: E402
+from harness import ngspice as ng  # noqa: E402
+from harness import transistor_loop as tl  # noqa: E402
 from model import smallsignal, timedomain, trim  # noqa: E402
 
 MODULI = range(8, 13)

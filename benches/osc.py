@@ -2,12 +2,14 @@
 
 import json
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure, ngspice  # noqa: E402
 
 # Frequency window at each vctrl point (vctrl / vdd). Each is about four periods of band 0 at
 # ss_cold, the slowest case (172, 207, 256, 298, 333 and 362 MHz at these points), so that it

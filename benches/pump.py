@@ -2,11 +2,13 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import ngspice
-from measure import edges
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import ngspice  # noqa: E402
+from harness.measure import edges  # noqa: E402
 
 FREF = 50e6
 TREF = 1.0 / FREF

@@ -1,8 +1,10 @@
 """Bench supply: frequency pushing at 600 MHz, vctrl held in volts while vdd steps by 5%."""
 
-import measure
-import ngspice
-import tune
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure, ngspice, tune  # noqa: E402
 
 STEP = 0.05              # supply step, each direction
 WINDOW = 16e-9           # frequency window of the three supply runs, about 10 periods

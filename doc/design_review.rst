@@ -138,7 +138,7 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - high
      - Each line is one source common to every stage, through the ring's measured sensitivity of frequency to each of its nodes (a few mV in series, both signs). Only each stage's own devices go through the ISF.
      - jitter bench ``line_check_ratio``: a 5 MHz sinusoidal current into the AA line in a ring transient, its measured sideband over the one the estimate predicts
-     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J, and the same in run E), and 0.995 in run F. The pytest cases of benches/ring_noise.py check the arithmetic against closed forms.
+     - Met. The ratio is 1.002, where a per-stage treatment would give about 0.45 (run J, and the same in run E), and 0.995 in run F. The pytest cases of harness/ring_noise.py check the arithmetic against closed forms.
    * - TR-3
      - ``gray_sync``, taken on clk_ref's falling edge, fed the Gray-to-binary conversion, the slip, its magnitude, the compare and the state registers in half a reference period.
      - high

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import drift  # noqa: E402
-import ngspice as ng  # noqa: E402
+from harness import ngspice as ng  # noqa: E402
 from model.params import ParameterError, blend, load  # noqa: E402
 
 SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"

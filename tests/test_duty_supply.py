@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure as m  # noqa: E402
-import ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure as m  # noqa: E402
+from harness import ngspice  # noqa: E402
 
 PERIOD = 1 / 600e6
 VDD = 1.2

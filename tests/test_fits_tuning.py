@@ -7,11 +7,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-import fits  # noqa: E402
-import measure  # noqa: E402
-import ngspice  # noqa: E402
+from harness import fits, measure, ngspice  # noqa: E402
 
 VDD = 1.2
 

@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import gate  # noqa: E402
-import measure as m  # noqa: E402
-import ngspice  # noqa: E402
+from harness import measure as m  # noqa: E402
+from harness import ngspice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 1 / 600e6

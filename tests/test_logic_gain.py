@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import cosim  # noqa: E402
 import logic  # noqa: E402
+from harness import cosim  # noqa: E402
 from model import trim  # noqa: E402
 from model.params import load  # noqa: E402
 

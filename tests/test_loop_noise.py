@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import jitter  # noqa: E402
-import loop_noise as ln  # noqa: E402
-import measure  # noqa: E402
-import ngspice as ng  # noqa: E402
+from harness import loop_noise as ln  # noqa: E402
+from harness import measure  # noqa: E402
+from harness import ngspice as ng  # noqa: E402
 from model import noise  # noqa: E402
 from model.smallsignal import SampledLoop  # noqa: E402
 

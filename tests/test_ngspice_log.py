@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import ngspice  # noqa: E402
 
 DIVIDER = "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n"
 

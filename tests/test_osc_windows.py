@@ -7,9 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
-import ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import osc  # noqa: E402
+from harness import measure, ngspice  # noqa: E402
 
 V = 1.2
 

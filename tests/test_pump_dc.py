@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import pump  # noqa: E402
+from harness import ngspice  # noqa: E402
 
 VDD = 1.2
 

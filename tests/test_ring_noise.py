@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
-import ngspice  # noqa: E402
-import ring_noise as rn  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import measure, ngspice  # noqa: E402
+from harness import ring_noise as rn  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import ngspice  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from harness import ngspice  # noqa: E402
 
 OUT = ROOT / "build" / "tables"
 

@@ -12,8 +12,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import cosim  # noqa: E402
+from harness import cosim  # noqa: E402
 from model.params import load  # noqa: E402
 
 # the sequencer's state codes, as the status register shows them

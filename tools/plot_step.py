@@ -9,9 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import ngspice as ng  # noqa: E402
-import transistor_loop as tl  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from harness import ngspice as ng  # noqa: E402
+from harness import transistor_loop as tl  # noqa: E402
 
 
 def main(folder, out, title):

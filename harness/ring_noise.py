@@ -8,9 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
-import tune
+from harness import measure, ngspice, tune
 
 STAGES = 5
 NODES = tuple(f"n{k}" for k in range(1, STAGES + 1))

@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-import measure
-import ngspice
+from harness import measure, ngspice
 
 TARGET = 600e6           # Hz
 TOLERANCE = 0.003        # the search stops within 0.3%, so that the long run lands within 0.5%

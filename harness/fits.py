@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import measure
-import ngspice as ng
+from harness import measure
+from harness import ngspice as ng
 from model.params import load
 
 FREF = 50e6

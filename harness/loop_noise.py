@@ -5,10 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-import fits
-import measure
-import ngspice as ng
-import pump
+from benches import pump
+from harness import fits, measure
+from harness import ngspice as ng
 from model import noise
 
 NOISE_SWEEP = "dec 20 1k 10g"

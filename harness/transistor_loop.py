@@ -4,8 +4,8 @@ import re
 
 import numpy as np
 
-import measure as m
-import ngspice as ng
+from harness import measure as m
+from harness import ngspice as ng
 
 FREF = 50e6
 TREF = 1 / FREF

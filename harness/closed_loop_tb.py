@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import sys
 from collections import deque
 from pathlib import Path
 
@@ -11,9 +10,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.params import load  # noqa: E402
-from model.timedomain import Loop  # noqa: E402
+from model.params import load
+from model.timedomain import Loop
 
 TREF_NS = 20.0
 PULSE_NS = 1.0

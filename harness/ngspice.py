@@ -217,8 +217,8 @@ def figure(name, value, unit=""):
 
 def main(function):
     """Run a bench's function; a failed simulation exits 1 with its reason on stderr."""
-    from cost import measured
-    from measure import MeasureError
+    from harness.cost import measured
+    from harness.measure import MeasureError
 
     with measured():
         try:

@@ -21,9 +21,8 @@ def build(folder):
     from cocotb_tools.runner import get_runner
 
     # The runner hands its own sys.path to the simulator's Python.
-    for path in (str(ROOT), str(ROOT / "benches")):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
 
     sources = sorted(RTL.glob("*.sv"))
     tables = [RTL / "illoc_trim_table.svh", RTL / "illoc_band_table.svh"]
@@ -45,7 +44,7 @@ def run(built, folder, case):
     out.unlink(missing_ok=True)
     env = {"ILLOC_CASE": json.dumps(case), "ILLOC_OUT": str(out)}
     try:
-        runner.test(test_module="closed_loop_tb", hdl_toplevel="illoc_ctrl", build_dir=build_dir,
+        runner.test(test_module="harness.closed_loop_tb", hdl_toplevel="illoc_ctrl", build_dir=build_dir,
                     test_dir=folder, extra_env=env, seed=SEED, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log")
     except Exception as error:      # a failed cocotb test raises here; its result file says why

@@ -1,0 +1,1 @@
+"""Simulation, measurement and fitting code shared by the benches."""

@@ -214,8 +214,9 @@ the project's own keys, which the tool does not judge.
 
 `spice/` one cell a file, `illoc_vco.sp` that joins the drawn ring to its bias, and `illoc_top.sp` that wires the blocks (`spice/behavioural/` the behavioural
 views) · `layout/` the ring core's layout script · `rtl/` the calibration and lock logic, and the generated trim and band tables · `flow/` the logic's ORFS configuration, SDC, run and timing scripts · `model/` the loop
-model · `benches/` the bench scripts, block fits and measurement code · `tools/` the sizing-table
-generator and plots · `tests/` pytest and cocotb cases, `cases/`, `fixtures/`, `faults/`, `rtl/`
+model · `benches/` one script a bench of `signoff/illoc.toml` (the model and loop benches share
+`loop.py`) · `harness/` the code that the benches share: the ngspice runner, measurements, block fits, the logic's co-simulation and
+the noise estimates · `tools/` the sizing-table generator and plots · `tests/` pytest and cocotb cases, `cases/`, `fixtures/`, `faults/`, `rtl/`
 testbenches · `signoff/` the configurations, the locked limits copy, `pending` · `sweeps/` the
 crossings, the drift bench's temperature ends and the ring bias's operating point · `doc/` the design (`design.md`), the logic (`logic.md`), the model
 (`model.md`), the loop figures and the pump bench (`benches.md`), the review table (`design_review.rst`) and notes of design failures (`doc/notes/`).

@@ -1,8 +1,14 @@
 # Benches
 
+Every bench of `signoff/illoc.toml` is a script `benches/NAME.py`, and the code that the benches
+share (the ngspice runner, measurements, block fits, the logic's co-simulation and the noise
+estimates) is the package `harness/`. The model bench runs as `benches/loop.py model` beside the
+loop bench's `benches/loop.py loop`, because a `benches/model.py` would shadow the `model/` package
+for every script and test that has `benches/` on its path.
+
 ## Loop figures
 
-`benches/measure.py` reads the loop's figures from simulated edges. Every time is in seconds, and a
+`harness/measure.py` reads the loop's figures from simulated edges. Every time is in seconds, and a
 waveform that does not hold what a figure needs raises an error rather than give a value.
 
 | Figure | Definition |
@@ -60,7 +66,7 @@ gate (1 um devices, its other input high) and the 2/4 um inverter behind it. vct
 before 8 ns are start-up. oe is held open, and out follows in only after the gate's retimer has
 seen two falling edges of in, about 6.5 ns after pd falls.
 
-They share the search in `benches/tune.py`, which repeats calibration's rule on transistors:
+They share the search in `harness/tune.py`, which repeats calibration's rule on transistors:
 
 1. One run steps the four bands at vctrl = 0.5 vdd, 10 ns of edges each after a 2 ns settle, and
    the band whose frequency is nearest 600 MHz is taken.
@@ -136,9 +142,9 @@ only: signoff runs a command bench only at the corners that its rows name (a toy
 one row names tt ran its command at tt alone).
 
 We first find the loop that calibration leaves, as the model bench does. The block fits run on
-transistors (`benches/fits.py`), and the logic runs around the model at N = 12 in Icarus. At tt that
+transistors (`harness/fits.py`), and the logic runs around the model at N = 12 in Icarus. At tt that
 gives band 1, k = 3, rt = 0, so the sampled loop of `model/smallsignal.py` is taken at that band's
-lock level (`loop_at`). `ring_sources` in `benches/ring_noise.py` then gives the free-running ring's
+lock level (`loop_at`). `ring_sources` in `harness/ring_noise.py` then gives the free-running ring's
 phase noise at 600 MHz in that band, by source. Four short runs give the loop's own sources beside it.
 
 Each source is taken to the output as a one-sided phase spectrum S(f) at 600 MHz, with L(f) the
@@ -146,7 +152,7 @@ open loop of the sampled loop at z = exp(j 2 pi f / fref) and T = L / (1 + L):
 
 | Source | What is simulated | To the output |
 |---|---|---|
-| `ring_thermal`, `ring_flicker` | each stage's own devices, by the ISF from charge kicks and .noise at held points of the cycle (`benches/ring_noise.py`) | S_ring \|1 / (1 + L)\|^2 |
+| `ring_thermal`, `ring_flicker` | each stage's own devices, by the ISF from charge kicks and .noise at held points of the cycle (`harness/ring_noise.py`) | S_ring \|1 / (1 + L)\|^2 |
 | `line_a`, `line_b`, `line_aa` | each bias line's devices by .noise, through the measured df/dV of the line; one source common to all five stages | S_ring \|1 / (1 + L)\|^2 |
 | `resistor` | .noise of `illoc_lf` at the trim code, vctrl held at its lock level through 1 TOhm | S_v (Kvco / f)^2 \|1 / (1 + L)\|^2 |
 | `pump` | .noise of the output current of `illoc_cp` with `illoc_bias`, up and dn both on, vctrl held at its lock level | S_mean (2 pi N / (g Icp))^2 \|T\|^2 |
@@ -198,7 +204,7 @@ These assumptions stand behind the figure:
 | `pfd_edge_fs`, `divider_edge_fs` | rms timing noise of one reference cycle's edges, white part, summed over the nodes of the paths |
 | `pump_on_pa_rthz` | the pump's current noise at 1 MHz with both switches on |
 | `filter_over_4ktr` | the filter's noise at vctrl at 1 kHz over 4kTR (C1 / (C1 + C2))^2 |
-| `isf_*`, `line_check_*`, `dfdv_*`, `l_*_1mhz_dbc`, `share_*_1mhz_pct` | the ring's own figures (`benches/ring_noise.py`) |
+| `isf_*`, `line_check_*`, `dfdv_*`, `l_*_1mhz_dbc`, `share_*_1mhz_pct` | the ring's own figures (`harness/ring_noise.py`) |
 
 The bench writes `phase_noise.csv` (offset, each source and the total at the output, and the
 free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`

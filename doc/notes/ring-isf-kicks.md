@@ -1,7 +1,7 @@
 # Ring ISF: the kicks and the period
 
 The ring's impulse sensitivity comes from small charge kicks into n1 in one transient
-(`benches/ring_noise.py`). Each kick's time shift is read from the rising and falling crossings of
+(`harness/ring_noise.py`). Each kick's time shift is read from the rising and falling crossings of
 all five stage nodes, fitted with one period, an intercept for each series and a step at each kick.
 Three things in that method went wrong before it worked. Every run below is a transient of the
 extracted ring with its loads at tt (band 1, vctrl 0.607 V, 600.06 MHz), made by a driver that gave

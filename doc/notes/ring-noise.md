@@ -15,7 +15,7 @@ of the flicker part. The whole ring and bias drew 0.48 mW, where the architectur
 
 **How the figures were made.** Each attempt ran the osc bench on the extracted ring
 (`signoff sim signoff/illoc.toml osc --corner tt,ss,ff -j 3`). The ring-noise code of the jitter
-bench (`ring_sources` of benches/ring_noise.py, not yet merged) then ran on that run's header and
+bench (`ring_sources` of harness/ring_noise.py, not yet merged) then ran on that run's header and
 netlist at tt, band 1, 600 MHz, from a scratch driver outside the project. Its sources were taken
 through the sampled loop of `model.smallsignal.loop_at` on tests/cases/params_tt.json (band 1,
 k = 2, rt = 2, N = 12, f-3dB 2.12 MHz), integrated from 10 kHz to 25 MHz. The loop is the same in
