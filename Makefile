@@ -36,12 +36,13 @@ cases: venv layout
 	    cp build/cases/spec/model/$$corner/params.json tests/cases/params_$$corner.json || exit 1; \
 	done
 
-# The parameter sets at each temperature end of ss and ff for the drift bench, from the model
+# The parameter sets at each temperature end of ss, tt and ff for the drift bench, from the model
 # bench's block fits; each set's run field names this target
 .PHONY: drift-params
 drift-params: venv layout
-	$(SIGNOFF) sim sweeps/drift.toml model --corner ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/drift-params
-	for corner in ss_cold ss_hot ff_cold ff_hot; do \
+	$(SIGNOFF) sim sweeps/drift.toml model --corner ss_cold,ss_hot,tt_cold,tt_hot,ff_cold,ff_hot -j 2 \
+	    --out build/drift-params
+	for corner in ss_cold ss_hot tt_cold tt_hot ff_cold ff_hot; do \
 	    $(PY) tools/stamp_params.py build/drift-params/spec/model/$$corner/params.json \
 	        "make drift-params (sweeps/drift.toml)" tests/cases/params_$$corner.json || exit 1; \
 	done
@@ -133,7 +134,7 @@ cost: venv
 
 # Logic lint, synthesis and reset test
 RTL := rtl/illoc_ctrl.sv rtl/illoc_fb_counter.sv rtl/illoc_count_window.sv \
-       rtl/illoc_lock_detect.sv rtl/illoc_trim.sv
+       rtl/illoc_lock_detect.sv rtl/illoc_trim.sv rtl/illoc_window_trip.sv
 RTL_INCLUDE := -Irtl -Ibuild/rtl
 LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$sr t:$$_SR_*
 

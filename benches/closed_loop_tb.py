@@ -1,5 +1,6 @@
 """cocotb: the calibration logic closed around the loop model, one case a run."""
 
+import dataclasses
 import json
 import math
 import os
@@ -55,10 +56,12 @@ class Bench:
         self.dut = dut
         self.case = case
         self.loop = Loop(edit(case["params"], case.get("edits", {})))
+        self.loop.window.offsets = tuple(case.get("window_offset_v", self.loop.window.offsets))
+        self.forced = {"lo": 0, "hi": 0}     # cycles left for which each level is held high
         self.dead = case.get("dead_ring", False)
         self.edges = deque()
         self.cycle = 0
-        self.trace = {"lock_up": [], "lock_down": [], "cal_fail_up": None, "restarts": 0}
+        self.trace = {"lock_up": [], "lock_down": [], "cal_fail_up": None, "restarts": 0, "warn_up": []}
         self.gate = {"up": [], "down": [], "high": 0, "wrong": 0, "first_wrong": None, "with_cal_or_pd": 0,
                      "pd_high": 0}
         self.state = None
@@ -101,7 +104,12 @@ class Bench:
             self.loop.vctrl += event["volts"]
             self.loop.vc1 += event["volts"]
         elif event["do"] == "drift":
-            cocotb.start_soon(self.drift(load(event["params"]), event["cycles"]))
+            target = load(event["params"])
+            if "freq_scale" in event:
+                target = dataclasses.replace(target, vco_freq=target.vco_freq * event["freq_scale"])
+            cocotb.start_soon(self.drift(target, event["cycles"]))
+        elif event["do"] == "force":
+            self.forced[event["level"]] = event["cycles"]
         else:
             raise ValueError(f"unknown event {event['do']!r}")
 
@@ -121,6 +129,7 @@ class Bench:
         dut, case = self.dut, self.case
         cocotb.start_soon(Clock(dut.clk_ref, TREF_NS, unit="ns").start())
         dut.rst_n.value, dut.fb.value, dut.we.value = 0, 0, 0
+        dut.lo.value, dut.hi.value = 0, 0
         dut.addr.value, dut.wdata.value = 0, 0
         for _ in range(RESET_CYCLES):
             await RisingEdge(dut.clk_ref)
@@ -132,14 +141,18 @@ class Bench:
             await self.write(addr, data)
         script = sorted(case.get("script", []), key=lambda e: e["cycle"])
         after_lock = list(case.get("after_lock", []))
-        last_lock, last_fail = 0, 0
+        last_lock, last_fail, last_warn = 0, 0, 0
         while self.cycle < case["cycles"]:
             await RisingEdge(dut.clk_ref)
             await ReadOnly()
-            lock, fail = int(dut.lock.value), int(dut.cal_fail.value)
+            lock, fail, warn = int(dut.lock.value), int(dut.cal_fail.value), int(dut.warn.value)
             now = (cocotb.utils.get_sim_time(unit="ns") - released) / 1e3
+            if warn and not last_warn:
+                self.trace["warn_up"].append(now)
+            last_warn = warn
             if lock and not last_lock:
                 self.trace["lock_up"].append(now)
+                locked_at = self.cycle
                 if after_lock:
                     events = after_lock.pop(0)
                     for event in events if isinstance(events, list) else [events]:
@@ -161,9 +174,14 @@ class Bench:
                     self.reads.setdefault(str(event["addr"]), []).append(await self.read(event["addr"]))
                 else:
                     self.act(event)
-            if case.get("stop_at_lock") and self.trace["lock_up"]:
+            if case.get("stop_at_lock") and self.trace["lock_up"] and \
+                    self.cycle >= locked_at + case.get("hold_after_lock", 0):
                 break
             if case.get("stop_at_fail") and self.trace["cal_fail_up"] is not None:
+                break
+            drift = self.trace.get("drift", {})
+            if "stop_after_drift" in case and "to_cycle" in drift and \
+                    self.cycle >= drift["to_cycle"] + case["stop_after_drift"]:
                 break
         await Timer(1, unit="ns")
         for addr in case.get("read_at_end", []):
@@ -173,6 +191,7 @@ class Bench:
         return {
             "lock": int(dut.lock.value), "lol": int(dut.lol.value), "cal_fail": int(dut.cal_fail.value),
             "oe": int(dut.oe.value), "gate": self.gate, "band_counts": [(counts >> (12 * b)) & 0xFFF for b in range(4)],
+            "warn": int(dut.warn.value), "retries": int(dut.retries.value),
             "final": controls(dut), "cycles": self.cycle, "trace": self.trace, "reads": self.reads,
             "vctrl": self.loop.vctrl, "skew_ps": self.loop.skew * 1e12 if math.isfinite(self.loop.skew) else None,
             "samples": self.samples,
@@ -216,6 +235,15 @@ class Bench:
                                      now["pd"]])
             if not self.dead:
                 self.edges.extend(start + t * 1e9 for t in edges)
+
+            # The comparators' levels from this period's vctrl, half a period on
+            await FallingEdge(dut.clk_ref)
+            levels = {"lo": self.loop.window.lo, "hi": self.loop.window.hi}
+            for name, level in levels.items():
+                if self.forced[name]:
+                    self.forced[name] -= 1
+                    level = 1
+                getattr(dut, name).value = level
 
 
 @cocotb.test()

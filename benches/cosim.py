@@ -1,5 +1,6 @@
 """The calibration logic in Icarus around the loop model, through cocotb."""
 
+import copy
 import json
 import sys
 from pathlib import Path
@@ -37,8 +38,9 @@ def build(folder):
 
 
 def run(built, folder, case):
-    """Run one case; returns the result the cocotb test wrote."""
-    runner, build_dir = built
+    """Run one case; returns the result the cocotb test wrote. Each call has its own copy of the
+    runner, which keeps its settings on itself, so cases can run in parallel threads."""
+    runner, build_dir = copy.copy(built[0]), built[1]
     folder = Path(folder) / case["name"]
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "result.json"
@@ -48,7 +50,7 @@ def run(built, folder, case):
         runner.test(test_module="closed_loop_tb", hdl_toplevel="illoc_ctrl", build_dir=build_dir,
                     test_dir=folder, extra_env=env, seed=SEED, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log")
-    except Exception as error:      # a failed cocotb test raises here; its result file says why
+    except (Exception, SystemExit) as error:    # a failed cocotb test raises here; its result file says why
         if not out.is_file():
             raise CosimFailed(f"case {case['name']}: the simulation failed ({error}); see {folder / 'sim.log'}")
     if not out.is_file():

@@ -3,6 +3,7 @@
 import json
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -20,6 +21,11 @@ LOCK_BUDGET_US = 27.0    # the design's own budget for lock from reset, one band
 GAIN_RATIO = (0.85, 1.15)   # local Kvco over the one the trim took from dc
 BAND_COUNT = 24          # the logic's band search window (cycles)
 KICK_V = -0.3            # a step on vctrl that the loop cannot follow without slipping cycles
+WORKERS = 3
+TRIP_COUNT = 64          # the logic's trip count (reference cycles outside the window)
+QUIET_HOLD = 100         # cycles in lock after which a level outside the window would have tripped
+RETRACK = 0b10101        # control: enable, relock and retrack
+ADDR_WINDOW = 9
 
 
 def params_path(corner):
@@ -124,6 +130,64 @@ def band_tie(result, params, n, counts):
     return None
 
 
+def window_bits(result):
+    """win_lo and win_hi as read at the end (bits 0 and 1 of the window register)."""
+    reads = result["reads"].get(str(ADDR_WINDOW))
+    if not reads:
+        raise cosim.CosimFailed("the window register was not read")
+    return reads[-1] & 0b11
+
+
+def quiet(result):
+    """No trip: warn low, both window bits clear and warn never raised."""
+    bits = window_bits(result)
+    if result["warn"] or bits or result["trace"]["warn_up"]:
+        return f"a trip in lock: warn {result['warn']}, window bits {bits:02b}, warn rose at {result['trace']['warn_up']} us"
+    return None
+
+
+def tripped(result, bits):
+    """warn high with the given window bits at the end."""
+    found = window_bits(result)
+    if not result["warn"] or found != bits or not result["trace"]["warn_up"]:
+        return f"warn {result['warn']} with window bits {found:02b}, expected warn 1 and {bits:02b}"
+    return None
+
+
+def stayed_locked(result):
+    """One lock, held to the end without a restart, a loss or a gap in oe."""
+    if (len(result["trace"]["lock_up"]) != 1 or result["trace"]["lock_down"] or not result["lock"] or result["lol"]
+            or result["retries"] or len(result["gate"]["down"])):
+        return (f"{len(result['trace']['lock_up'])} locks, lock fell at {result['trace']['lock_down']} us, lock "
+                f"{result['lock']}, lol {result['lol']}, retries {result['retries']}, oe fell {len(result['gate']['down'])} times")
+    return None
+
+
+def retracked(result):
+    """A trip before any loss of lock, then a relock with the retrack counted."""
+    reason = relocked(result, 2) or tripped(result, 0b10)
+    if reason:
+        return reason
+    if result["lol"]:
+        return "lock was lost before the trip"
+    if result["retries"] != 1:
+        return f"{result['retries']} restarts counted after the retrack, expected 1"
+    if not result["trace"]["warn_up"][0] <= result["trace"]["lock_down"][0]:
+        return f"lock fell at {result['trace']['lock_down'][0]} us, before the trip at {result['trace']['warn_up'][0]} us"
+    return None
+
+
+def resting_failed(result):
+    """cal_fail after three retracks: four locks, each ended by a trip, and no loss of lock."""
+    reason = raised_fail(result)
+    if reason:
+        return reason
+    locks = len(result["trace"]["lock_up"])
+    if locks != 4 or result["lol"] or not result["warn"]:
+        return f"{locks} locks, lol {result['lol']}, warn {result['warn']}; expected 4 locks ended by trips"
+    return None
+
+
 def raised_fail(result):
     if not result["cal_fail"]:
         return f"cal_fail not raised (lock {result['lock']})"
@@ -137,8 +201,9 @@ def cases():
     found = []
     for corner in CORNERS:
         for n in range(8, 13):
-            found.append((base(f"lock_{corner}_n{n}", corner, n, stop_at_lock=True),
-                          lambda r, c=corner, n=n: locked_well(r, c, n)))
+            found.append((base(f"lock_{corner}_n{n}", corner, n, stop_at_lock=True, hold_after_lock=QUIET_HOLD,
+                               read_at_end=[ADDR_WINDOW]),
+                          lambda r, c=corner, n=n: locked_well(r, c, n) or quiet(r)))
 
     found.append((base("dead_ring", "tt", dead_ring=True, stop_at_fail=True), raised_fail))
     found.append((base("beyond_every_band", "tt", edits={"freq_scale": 0.5}, stop_at_fail=True), raised_fail))
@@ -236,7 +301,68 @@ def cases():
 
     kicks = [{"delay": 50, "do": "kick", "volts": KICK_V}] * 6
     found.append((base("relock_exhausted", "tt", cycles=7000, after_lock=kicks, stop_at_fail=True), raised_fail))
+
+    found.extend(window_cases(tt, target))
     return found
+
+
+def window_cases(tt, target):
+    """The window monitor around the model at tt, N = 12."""
+    found = []
+
+    # The ring slowed until band 1, where the logic locks, needs 0.79 vdd: past vhi and its
+    # hysteresis, inside the measured curve. The drift takes 1000 cycles from 100 after lock.
+    band, _ = nearest_middle(tt, 12)
+    slow = float(target / tt.frequency(0.79 * tt.vdd, band))
+    drift = {"delay": 100, "do": "drift", "cycles": 1000, "params": str(params_path("tt")), "freq_scale": slow}
+    found.append((base("drift_past_window", "tt", cycles=2600, after_lock=[drift], read_at_end=[ADDR_WINDOW]),
+                  lambda r: tripped(r, 0b10) or stayed_locked(r)))
+    found.append((base("drift_past_window_retrack", "tt", cycles=3400, writes=[[1, 4], [0, RETRACK]],
+                       after_lock=[drift], read_at_end=[ADDR_WINDOW]), retracked))
+
+    # lo held for one cycle less than the trip count, and for the trip count
+    for cycles, judge in ((TRIP_COUNT - 1, lambda r: quiet(r) or stayed_locked(r)),
+                          (TRIP_COUNT, lambda r: tripped(r, 0b01) or stayed_locked(r))):
+        force = {"delay": 200, "do": "force", "level": "lo", "cycles": cycles}
+        writes = [[1, 4], [0, RETRACK]] if cycles < TRIP_COUNT else [[1, 4]]
+        found.append((base(f"lo_for_{cycles}", "tt", cycles=1600, writes=writes, after_lock=[force],
+                           read_at_end=[ADDR_WINDOW]), judge))
+
+    # Every band scaled so that band 3's tap 6 runs 0.05% over the target: calibration brackets it
+    # with taps 5 and 6 each time and the level rests about 1 mV under vhi. hi's threshold sits
+    # 15 mV low, inside the comparator's 25 mV budget, so the level lies past it after every lock.
+    resting = float(1.0005 * target / tt.frequency(tt.vcal[6], 3))
+    found.append((base("resting_on_tap", "tt", cycles=5600, writes=[[1, 4], [0, RETRACK]],
+                       edits={"freq_scale": resting}, window_offset_v=[0.0, -0.015], stop_at_fail=True),
+                  resting_failed))
+    return found
+
+
+def run_all(built, folder, listed, workers=WORKERS):
+    """Each case on up to workers threads, one folder a case: its result, or the CosimFailed it raised."""
+    def one(case):
+        try:
+            return cosim.run(built, folder, case)
+        except cosim.CosimFailed as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, listed))
+
+
+def run_cases(built, folder, listed, workers=WORKERS):
+    """Each (case, judge) on up to workers threads; the reasons for misses, in order."""
+    misses = []
+    for (case, judge), result in zip(listed, run_all(built, folder, [case for case, _ in listed], workers)):
+        try:
+            if isinstance(result, cosim.CosimFailed):
+                raise result
+            reason = judge(result) or gated(result)
+        except cosim.CosimFailed as error:
+            reason = str(error)
+        if reason:
+            misses.append((case["name"], reason))
+    return misses
 
 
 def reset_test():
@@ -248,16 +374,8 @@ def reset_test():
 def bench():
     folder = ng.folder() / "cosim"
     built = cosim.build(folder)
-    misses = []
     listed = cases()
-    for case, judge in listed:
-        try:
-            result = cosim.run(built, folder, case)
-            reason = judge(result) or gated(result)
-        except cosim.CosimFailed as error:
-            reason = str(error)
-        if reason:
-            misses.append((case["name"], reason))
+    misses = run_cases(built, folder, listed)
     reason = reset_test()
     if reason:
         misses.append(("reset_test", reason))

@@ -35,7 +35,7 @@ set_false_path -hold -from [get_ports rst_n] -to [get_clocks fb]
 # Ports
 # Budgets count from the mean clock arrival at the registers once the tree is built.
 source /opt/signoff/sdc.tcl
-set inputs [get_ports {rst_n addr[*] wdata[*] we}]
+set inputs [get_ports {rst_n addr[*] wdata[*] we lo hi}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk_ref fb}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
@@ -45,3 +45,8 @@ set_input_delay {*}$outside -max $io_budget $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max $io_budget $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
+
+# lo and hi come from the window comparators at any phase of clk_ref and enter only at their
+# two-flop synchronisers. The port budget still bounds the wire to the first flop, but a hold
+# check means nothing for them, so it is cut.
+set_false_path -hold -from [get_ports {lo hi}]

@@ -12,6 +12,47 @@ EPSILON = 1e-18
 LIMITS = {"pd": 1, "cal": 1, "cs": 7, "band": 3, "k": 7, "rt": 3, "s": 4}
 RESET_CONTROLS = {"pd": 1, "cal": 1, "cs": 4, "band": 1, "k": 2, "rt": 1, "s": 0}
 
+# Window monitor
+WINDOW_TAPS = (2 / 8, 6 / 8)        # vlo and vhi, fractions of vdd
+WINDOW_HYSTERESIS_V = 0.020         # each comparator's, centred on its tap
+
+
+class Window:
+    """The window monitor's comparators: lo while vctrl lies below vlo, hi while it lies above vhi.
+
+    Each switches hysteresis / 2 past its threshold, the tap plus its offset, and holds its level
+    in between. Both are low in power-down. The loop updates them once a reference period, from
+    vctrl at the period's end.
+    """
+
+    def __init__(self, hysteresis=WINDOW_HYSTERESIS_V, offsets=(0.0, 0.0)):
+        if not hysteresis >= 0.0:
+            raise ValueError(f"hysteresis {hysteresis} V must not be negative")
+        self.hysteresis = float(hysteresis)
+        self.offsets = tuple(float(offset) for offset in offsets)
+        self.lo = 0
+        self.hi = 0
+
+    def thresholds(self, vdd):
+        return tuple(tap * vdd + offset for tap, offset in zip(WINDOW_TAPS, self.offsets))
+
+    def update(self, vctrl, vdd, pd=0):
+        """The comparators' levels after vctrl; returns (lo, hi)."""
+        if pd:
+            self.lo = self.hi = 0
+            return self.lo, self.hi
+        half = 0.5 * self.hysteresis
+        vlo, vhi = self.thresholds(vdd)
+        if vctrl < vlo - half:
+            self.lo = 1
+        elif vctrl > vlo + half:
+            self.lo = 0
+        if vctrl > vhi + half:
+            self.hi = 1
+        elif vctrl < vhi - half:
+            self.hi = 0
+        return self.lo, self.hi
+
 
 class Loop:
     """PFD, pump, filter, ring and divider between reference edges.
@@ -29,6 +70,7 @@ class Loop:
         self.vc1 = 0.0
         self.skew = math.nan
         self.controls = dict(RESET_CONTROLS)
+        self.window = Window()
         self._ring_on = False
         self._phase = 0.0
         self._modulus = 8
@@ -101,6 +143,7 @@ class Loop:
             t = self._interval(t, self._next_event(t, t_ref, ref_done, end))
 
         self.cycles += 1
+        self.window.update(self.vctrl, self.params.vdd, controls["pd"])
         self._measure_skew(t_ref, fb_edges)
         if fb_edges:
             self._fb_last = fb_edges[-1]

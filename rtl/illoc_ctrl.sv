@@ -6,7 +6,8 @@
 // estimated from its count at the middle tap and its slope, lies nearest the middle of the control
 // window. It then closes the loop from the tap nearest the lock level, watches the slip between fb
 // and the reference to declare lock, opens the output gate (oe) while locked, and restarts when
-// lock is lost.
+// lock is lost. While locked, the window monitor's comparators (lo, hi) are watched as well, and
+// with retrack set a level held outside the window restarts calibration before lock is lost.
 module illoc_ctrl #(
     parameter int unsigned STEP2           = 128,
     parameter int unsigned BAND_SETTLE     = 4,
@@ -20,11 +21,14 @@ module illoc_ctrl #(
     parameter int unsigned LOCK_SLIP       = 1,
     parameter int unsigned LOSS_SLIP       = 2,
     parameter int unsigned RETRY_HOLD      = 1024,
-    parameter int unsigned RETRY_LIMIT     = 3
+    parameter int unsigned RETRY_LIMIT     = 3,
+    parameter int unsigned TRIP_COUNT      = 64
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       fb,
+    input  logic       lo,
+    input  logic       hi,
     input  logic [3:0] addr,
     input  logic [7:0] wdata,
     input  logic       we,
@@ -39,7 +43,8 @@ module illoc_ctrl #(
     output logic       oe,
     output logic       lock,
     output logic       lol,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       warn
 );
 
     // Widths
@@ -68,6 +73,7 @@ module illoc_ctrl #(
     localparam logic [3:0] ADDR_COUNT_HIGH = 4'd6;
     localparam logic [3:0] ADDR_DC         = 4'd7;
     localparam logic [3:0] ADDR_OUTPUT     = 4'd8;
+    localparam logic [3:0] ADDR_WINDOW     = 4'd9;
 
     // Codes out of reset
     localparam logic [1:0] DEFAULT_BAND = 2'd1;
@@ -116,6 +122,7 @@ module illoc_ctrl #(
     // Registers
     logic       enable;
     logic       relock;
+    logic       retrack;
     logic       override_enable;
     logic [2:0] divide_s;
     logic [1:0] override_band;
@@ -123,6 +130,8 @@ module illoc_ctrl #(
     logic [1:0] override_rt;
     logic       restart;
     logic       lol_clear;
+    logic       win_lo_clear;
+    logic       win_hi_clear;
     logic       unused_wdata;
 
     // Sequencer
@@ -183,6 +192,12 @@ module illoc_ctrl #(
     logic [1:0]             trim_rt;
     logic                   lock_found;
     logic                   lock_lost;
+    logic                   lo_level;
+    logic                   hi_level;
+    logic                   window_tripped;
+    logic                   retrack_trip;
+    logic                   win_lo;
+    logic                   win_hi;
     logic [7:0]             dc_reading;
     logic [7:0]             count_low_byte;
     logic [7:0]             count_high_byte;
@@ -300,15 +315,41 @@ module illoc_ctrl #(
         .lost     (lock_lost)
     );
 
+    // Window monitor
+    // vctrl is forced to taps 2 and 6 during calibration, which are the comparators' own
+    // thresholds, so the monitor counts only while locked.
+    illoc_window_trip #(
+        .TRIP_COUNT (TRIP_COUNT)
+    ) window_trip (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .lo       (lo),
+        .hi       (hi),
+        .armed    (state == LOCKED),
+        .clear_lo (win_lo_clear),
+        .clear_hi (win_hi_clear),
+        .lo_level (lo_level),
+        .hi_level (hi_level),
+        .tripped  (window_tripped),
+        .win_lo   (win_lo),
+        .win_hi   (win_hi),
+        .warn     (warn)
+    );
+
+    assign retrack_trip = retrack && window_tripped;
+
     // Register writes
     assign restart      = we && addr == ADDR_CONTROL && wdata[1];
     assign lol_clear    = we && addr == ADDR_STATUS && wdata[1];
+    assign win_lo_clear = we && addr == ADDR_WINDOW && wdata[0];
+    assign win_hi_clear = we && addr == ADDR_WINDOW && wdata[1];
     assign unused_wdata = wdata[7];
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             enable          <= 1'b1;
             relock          <= 1'b1;
+            retrack         <= 1'b0;
             override_enable <= 1'b0;
             divide_s        <= 3'd4;
             override_band   <= DEFAULT_BAND;
@@ -320,6 +361,7 @@ module illoc_ctrl #(
                 enable          <= wdata[0];
                 relock          <= wdata[2];
                 override_enable <= wdata[3];
+                retrack         <= wdata[4];
             end
 
             // S of 5 to 7 would ask the divider for N = 13 to 15, which it cannot make
@@ -345,7 +387,7 @@ module illoc_ctrl #(
 
     always_comb begin
         case (addr)
-            ADDR_CONTROL:    rdata = {4'b0000, override_enable, relock, 1'b0, enable};
+            ADDR_CONTROL:    rdata = {3'b000, retrack, override_enable, relock, 1'b0, enable};
             ADDR_DIVIDE:     rdata = {5'b00000, divide_s};
             ADDR_STATUS:     rdata = {state, cal_done, cal_fail, lol, lock};
             ADDR_CODES:      rdata = {1'b0, rt, ic, band};
@@ -354,6 +396,7 @@ module illoc_ctrl #(
             ADDR_COUNT_HIGH: rdata = count_high_byte;
             ADDR_DC:         rdata = dc_reading;
             ADDR_OUTPUT:     rdata = {7'b0000000, oe};
+            ADDR_WINDOW:     rdata = {4'b0000, hi_level, lo_level, win_hi, win_lo};
             default:         rdata = 8'd0;
         endcase
     end
@@ -569,9 +612,11 @@ module illoc_ctrl #(
                             timer <= timer - 1'b1;
                         end
 
+                    // A retrack restarts as a relock does and counts toward the same limit, so a
+                    // level resting past a comparator's threshold ends in FAILED.
                     LOCKED:
-                        if (lock_lost) begin
-                            if (!relock) begin
+                        if (lock_lost || retrack_trip) begin
+                            if (lock_lost && !relock) begin
                                 state <= UNLOCKED;
                             end else if (retries == RETRY_BITS'(RETRY_LIMIT)) begin
                                 state    <= FAILED;
@@ -619,8 +664,8 @@ module illoc_ctrl #(
             lock     <= state == LOCKED;
             cal_fail <= state == FAILED;
 
-            // The gate closes on the edge that sees a loss or a restart, a cycle ahead of lock
-            oe <= state == LOCKED && !lock_lost && !restart && enable;
+            // The gate closes on the edge that sees a loss, a retrack or a restart, a cycle ahead of lock
+            oe <= state == LOCKED && !lock_lost && !retrack_trip && !restart && enable;
 
             case (state)
                 ACQUIRE:          s <= target_s;

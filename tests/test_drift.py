@@ -1,4 +1,4 @@
-"""The drift bench's margin and the blend of two parameter sets."""
+"""The drift bench's margin, loops after the drift, trip margin and the blend of two parameter sets."""
 
 import math
 import sys
@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import drift  # noqa: E402
 import ngspice as ng  # noqa: E402
 from model.params import ParameterError, blend, load  # noqa: E402
+from model.smallsignal import SampledLoop, loop_at  # noqa: E402
 
 SYNTHETIC = ROOT / "tests" / "cases" / "params_synthetic.json"
 
@@ -79,3 +80,69 @@ def test_a_garbled_set_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(drift.logic, "CASES", tmp_path)
     with pytest.raises(ng.SimulationFailed, match="not valid JSON"):
         drift.sets("nokit")
+
+
+def test_loop_after_at_a_level_inside_the_curve_is_the_sampled_loop():
+    p = load(SYNTHETIC)
+    expected = loop_at(p, 1, 3, 1, 12).figures()
+    assert drift.loop_after(p, 1, 3, 1, 12) == (pytest.approx(expected.f3db / 1e6), pytest.approx(expected.pm))
+
+
+def test_loop_after_past_the_curve_takes_the_end_slope():
+    # N = 13 lies past band 1's measured top, at 0.6 + 150 / 460 V: the gain is the end slope and the
+    # pump's currents their end values
+    p = load(SYNTHETIC)
+    vctrl = 0.6 + 150 / 460
+    loop = SampledLoop(icp=p.icp(vctrl, 3), r=float(p.r[1]), c1=p.c1, c2=p.c2, kvco=p.rings[1].slope_ends[1], n=13,
+                       fref=p.fref, gain=p.pfd_gain, delay=p.div_delay).figures()
+    assert drift.loop_after(p, 1, 3, 1, 13) == (pytest.approx(loop.f3db / 1e6), pytest.approx(loop.pm))
+
+
+def test_loop_after_with_no_level_between_the_rails_is_zero():
+    p = load(SYNTHETIC)
+    assert drift.lock_level(p, 1, 20)[0] > 1.0
+    assert drift.loop_after(p, 1, 3, 1, 20) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("loops", [[(2.1, 61.0), (1.4, 63.0), (2.7, 57.5)], [(2.7, 57.5), (1.4, 63.0), (2.1, 61.0)]])
+def test_loop_extremes_in_either_order(loops):
+    assert drift.loop_extremes(loops) == (1.4, 2.7, 57.5)
+
+
+@pytest.mark.parametrize("loops", [[], [(2.0, math.nan)], [(2.0,)], [(2.0, None)], [(True, 60.0)], ["2.0, 60"]])
+def test_no_or_garbled_loops_fail(loops):
+    with pytest.raises(ValueError):
+        drift.loop_extremes(loops)
+
+
+def test_trip_margin_from_the_first_trip_to_the_first_loss():
+    # 44.5 us to 53.2 us is 435 cycles of 20 ns; later trips and losses do not count
+    assert drift.trip_margin_cycles([44.5, 70.0], [53.2, 80.0]) == 435
+
+
+def test_a_trip_after_the_loss_is_negative_and_none_is_zero():
+    assert drift.trip_margin_cycles([53.3], [53.2]) == -5
+    assert drift.trip_margin_cycles([], [53.2]) == 0
+
+
+@pytest.mark.parametrize("trips, losses", [([44.5], []), ([math.nan], [53.2]), (["44.5"], [53.2]), ([44.5], [None])])
+def test_no_loss_or_garbled_times_fail(trips, losses):
+    with pytest.raises(ValueError):
+        drift.trip_margin_cycles(trips, losses)
+
+
+def retrack_result(warn_up=(44.5,), lock_down=(44.52,), lock_up=(20.46, 62.0), lol=0, lock=1, cal_fail=0):
+    ups = list(lock_up)
+    return {"trace": {"warn_up": list(warn_up), "lock_down": list(lock_down), "lock_up": ups}, "lol": lol, "lock": lock,
+            "cal_fail": cal_fail, "oe": lock,
+            "gate": {"wrong": 0, "with_cal_or_pd": 0, "up": ups, "down": list(lock_down)[:len(ups) - 1]}}
+
+
+def test_a_retrack_before_the_loss_and_a_relock_pass():
+    assert drift.retrack_miss(retrack_result()) is None
+
+
+@pytest.mark.parametrize("changes", [{"warn_up": ()}, {"warn_up": (45.0,)}, {"lol": 1}, {"lock_up": (20.46,)},
+                                     {"lock": 0}, {"cal_fail": 1}])
+def test_a_late_trip_a_loss_or_no_relock_misses(changes):
+    assert drift.retrack_miss(retrack_result(**changes)) is not None

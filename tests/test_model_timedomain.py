@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.params import load  # noqa: E402
 from model.smallsignal import loop_at  # noqa: E402
-from model.timedomain import Loop  # noqa: E402
+from model.timedomain import Loop, Window  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 20e-9
@@ -191,3 +191,41 @@ def test_cal_shorts_r_so_c1_leaves_cal_at_the_tap(params):
     assert loop.vc1 == loop.vctrl
     run(loop, 120, cal=1, cs=3)
     assert loop.vc1 == pytest.approx(0.45, abs=1e-12)
+
+
+def test_window_comparators_switch_past_their_hysteresis():
+    # vdd 1.2 V: vlo 0.3 V and vhi 0.9 V, switching 10 mV either side
+    window = Window(hysteresis=0.020)
+    assert window.update(0.295, 1.2) == (0, 0)
+    assert window.update(0.289, 1.2) == (1, 0)
+    assert window.update(0.309, 1.2) == (1, 0)
+    assert window.update(0.311, 1.2) == (0, 0)
+    assert window.update(0.905, 1.2) == (0, 0)
+    assert window.update(0.911, 1.2) == (0, 1)
+    assert window.update(0.891, 1.2) == (0, 1)
+    assert window.update(0.889, 1.2) == (0, 0)
+
+
+def test_window_offsets_move_the_thresholds_and_pd_clears_both():
+    window = Window(hysteresis=0.020, offsets=(0.0, -0.015))
+    assert window.thresholds(1.2) == (pytest.approx(0.3), pytest.approx(0.885))
+    assert window.update(0.899, 1.2) == (0, 1)
+    assert window.update(0.2, 1.2) == (1, 0)
+    assert window.update(0.2, 1.2, pd=1) == (0, 0)
+
+
+def test_window_refuses_a_negative_hysteresis():
+    with pytest.raises(ValueError):
+        Window(hysteresis=-0.01)
+
+
+def test_the_loop_updates_its_window_from_vctrl(params):
+    loop = Loop(params)
+    loop.lock(BAND, K, RT, S)
+    run(loop, 2)
+    assert (loop.window.lo, loop.window.hi) == (0, 0)
+    loop.vctrl = loop.vc1 = 0.95
+    run(loop, 1)
+    assert loop.window.hi == 1
+    run(loop, 1, pd=1)
+    assert (loop.window.lo, loop.window.hi) == (0, 0)

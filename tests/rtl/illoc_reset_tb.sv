@@ -9,6 +9,8 @@ module illoc_reset_tb;
     logic       clk_ref = 1'b0;
     logic       rst_n   = 1'b1;
     logic       fb      = 1'b0;
+    logic       lo      = 1'b0;
+    logic       hi      = 1'b1;
     logic [3:0] addr    = 4'd0;
     logic [7:0] wdata   = 8'd0;
     logic       we      = 1'b0;
@@ -24,6 +26,7 @@ module illoc_reset_tb;
     logic       lock;
     logic       lol;
     logic       cal_fail;
+    logic       warn;
 
     int errors = 0;
 
@@ -33,10 +36,18 @@ module illoc_reset_tb;
     always #10 clk_ref = ~clk_ref;
     always #3.7 fb = ~fb;
 
+    // The comparators outside the window from the start and unrelated to clk_ref: hi held, lo
+    // in bursts longer than the trip count. The logic never locks here, so warn must stay low.
+    always #1517.3 lo = ~lo;
+
     task automatic check_known(input string when);
-        if ($isunknown({pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail})) begin
-            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b s=%b cal=%b cs=%b oe=%b lock=%b lol=%b cal_fail=%b",
-                     when, $time, pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail);
+        if ($isunknown({pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail, warn})) begin
+            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b s=%b cal=%b cs=%b oe=%b lock=%b lol=%b cal_fail=%b warn=%b",
+                     when, $time, pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail, warn);
+            errors++;
+        end
+        if (warn !== 1'b0 || lock !== 1'b0) begin
+            $display("FAIL: warn %b, lock %b %s at %0d ns, where the loop never locks", warn, lock, when, $time);
             errors++;
         end
         if (oe !== 1'b0 && (pd !== 1'b0 || cal !== 1'b0)) begin
@@ -72,6 +83,7 @@ module illoc_reset_tb;
         expect_reset_value("lock", lock, 0);
         expect_reset_value("lol", lol, 0);
         expect_reset_value("cal_fail", cal_fail, 0);
+        expect_reset_value("warn", warn, 0);
 
         // Every address read in reset
         for (int a = 0; a < 16; a++) begin
@@ -115,6 +127,12 @@ module illoc_reset_tb;
         #1;
         if (rdata !== 8'd0) begin
             $display("FAIL: output register reads 0x%02h in power-down", rdata);
+            errors++;
+        end
+        addr = 4'd9;
+        #1;
+        if (rdata[1:0] !== 2'b00) begin
+            $display("FAIL: window register reads 0x%02h, a trip without lock", rdata);
             errors++;
         end
 

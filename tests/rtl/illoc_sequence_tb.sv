@@ -26,6 +26,8 @@ module illoc_sequence_tb;
     logic       clk_ref = 1'b0;
     logic       rst_n   = 1'b1;
     logic       fb      = 1'b0;
+    logic       lo      = 1'b0;
+    logic       hi      = 1'b0;
     logic [3:0] addr    = 4'd0;
     logic [7:0] wdata   = 8'd0;
     logic       we      = 1'b0;
@@ -41,6 +43,7 @@ module illoc_sequence_tb;
     logic       lock;
     logic       lol;
     logic       cal_fail;
+    logic       warn;
 
     illoc_ctrl dut (.*);
 
@@ -180,6 +183,8 @@ module illoc_sequence_tb;
         loop_can_lock = 1'b1;
         skip_pulses   = 0;
         we            = 1'b0;
+        lo            = 1'b0;
+        hi            = 1'b0;
         repeat (4) @(posedge clk_ref);
         @(negedge clk_ref);
         rst_n = 1'b1;
@@ -650,6 +655,129 @@ module illoc_sequence_tb;
         end
     endtask
 
+    // The window register and warn after the trip count
+    task automatic expect_window(input logic [1:0] bits, input string when);
+        logic [7:0] value;
+        bus_read(4'd9, value);
+        check(value[1:0] == bits && warn == |bits,
+              $sformatf("window bits %b and warn %b %s, expected %b", value[1:0], warn, when, bits));
+    endtask
+
+    // Hold a comparator level from a falling edge for the given number of cycles
+    task automatic hold_level(input bit high_side, input int cycles);
+        @(negedge clk_ref);
+        if (high_side) hi = 1'b1; else lo = 1'b1;
+        repeat (cycles) @(negedge clk_ref);
+        if (high_side) hi = 1'b0; else lo = 1'b0;
+    endtask
+
+    task automatic case_window_trip();
+        int waited;
+        int set_at;
+        logic [7:0] value;
+        $display("case: the window monitor without retrack");
+        linear_curves(300, 450, 650, 900, 1.2);
+        reset_dut();
+
+        // Both levels outside through calibration, where vctrl sits on the comparators' taps
+        lo = 1'b1;
+        hi = 1'b1;
+        wait_state(ACQUIRE, LOCK_LIMIT_CYCLES, waited);
+        lo = 1'b0;
+        hi = 1'b0;
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        expect_window(2'b00, "after calibrating with both levels outside");
+
+        // 63 cycles outside is a burst, 64 a trip
+        hold_level(1'b0, 63);
+        repeat (10) @(negedge clk_ref);
+        expect_window(2'b00, "after 63 cycles with lo");
+        set_at = cycle;
+        fork
+            hold_level(1'b1, 64);
+            do begin
+                @(posedge clk_ref);
+                #1;
+            end while (!warn && cycle - set_at < 80);
+        join
+        check(warn && cycle - set_at == 67,
+              $sformatf("warn %b %0d edges after hi, expected at 67: one to the burst, two to synchronise, 64 outside",
+                        warn, cycle - set_at));
+        repeat (20) @(negedge clk_ref);
+        check(dut.state == LOCKED && lock && oe && !lol, "a trip without retrack leaves the loop locked with oe high");
+        expect_window(2'b10, "after 64 cycles with hi");
+        bus_write(4'd9, 8'h02);
+        expect_window(2'b00, "after a clear of win_hi");
+
+        // A clear holds only once the level is back inside
+        @(negedge clk_ref);
+        hi = 1'b1;
+        repeat (80) @(negedge clk_ref);
+        expect_window(2'b10, "while hi stays outside");
+        bus_write(4'd9, 8'h03);
+        expect_window(2'b10, "after a clear with hi still outside");
+        hi = 1'b0;
+        repeat (4) @(negedge clk_ref);
+        bus_read(4'd9, value);
+        check(value == 8'h02, $sformatf("window register 0x%02h with hi back inside, expected 0x02", value));
+        bus_write(4'd9, 8'h01);
+        expect_window(2'b10, "after a clear of win_lo alone");
+        bus_write(4'd9, 8'h02);
+        expect_window(2'b00, "after a clear of win_hi");
+        check(dut.state == LOCKED && dut.retries == 0, "no restart without retrack");
+    endtask
+
+    task automatic case_retrack();
+        int waited;
+        logic [7:0] value;
+        $display("case: retrack on a trip, and a level resting outside");
+        linear_curves(300, 450, 650, 900, 1.2);
+        reset_dut();
+        bus_write(4'd0, 8'h15);
+        bus_read(4'd0, value);
+        check(value == 8'h15, $sformatf("control reads 0x%02h, expected 0x15", value));
+
+        // A trip restarts at step 2 with oe dropped on the same edge, before any slip
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        @(negedge clk_ref);
+        lo = 1'b1;
+        wait_state(START, 80, waited);
+        check(!oe && dut.retries == 1, "the retrack drops oe with the state and counts a restart");
+        check(warn, "warn set by the trip");
+        @(posedge clk_ref);
+        #1 check(!lock && !lol, "lock falls a cycle later, and no loss is seen");
+        lo = 1'b0;
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        bus_read(4'd9, value);
+        check(value == 8'h01, $sformatf("window register 0x%02h after relock, expected 0x01", value));
+
+        // Lock held past the restarts' hold clears the count, as for a relock
+        repeat (1100) @(posedge clk_ref);
+        #1 check(dut.retries == 0, "retries cleared after 1024 cycles in lock");
+
+        // A level resting past a threshold trips after every lock: three restarts, then FAILED
+        @(negedge clk_ref);
+        hi = 1'b1;
+        for (int trip = 1; trip <= 4; trip++) begin
+            wait_state(trip < 4 ? START : FAILED, 80, waited);
+            check(!lol, "no loss of lock");
+            if (trip < 4) wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        end
+        repeat (2) @(posedge clk_ref);
+        #1 check(cal_fail && !oe && !lock, "the fourth trip sets cal_fail");
+        hi = 1'b0;
+
+        // With relock off, a retrack still restarts
+        bus_write(4'd0, 8'h13);
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        @(negedge clk_ref);
+        hi = 1'b1;
+        wait_state(START, 80, waited);
+        hi = 1'b0;
+        wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
+        check(!cal_fail, "relocked after a retrack with relock off");
+    endtask
+
     initial begin
         case_nominal();
         case_band_move();
@@ -668,6 +796,8 @@ module illoc_sequence_tb;
         case_registers();
         case_restart_mid_window();
         case_divide_while_locked();
+        case_window_trip();
+        case_retrack();
 
         check(oe_cycles > 1000, $sformatf("oe was high for %0d cycles in all", oe_cycles));
 
