@@ -233,30 +233,51 @@ doc/notes/ring-noise.md give that run and the redesign.
 ## Drift bench
 
 The drift bench (`benches/drift.py`) asks how much room the lock keeps when the temperature moves
-after calibration. It runs the logic in Icarus around the model, as the logic bench does, on the
-committed parameter sets of ss and ff at -40 and 125 C (`make drift-params`). For each process,
-N = 8 to 12 and both directions, the logic calibrates on one set from reset and locks. 100
-reference cycles later the model's parameter set is blended into the other set over 2000 reference
-cycles (40 us), one step a cycle, with vctrl, C1 and the ring's phase carried over. The loop
-settles in about 1 us, so the drift is slow for it, and the length is the same in every case. The
-case then runs at least 500 cycles more, and vctrl must be steady within 2 mV over the last 100
-when lock held.
+after calibration, whether the loop that the trim set up still meets the bandwidth and phase margin
+rows there, and whether the window monitor warns before lock is lost. It runs the logic in Icarus
+around the model, as the logic bench does, on the committed parameter sets of ss, tt and ff at -40
+and 125 C (`make drift-params`). For each process, N = 8 to 12 and both directions, the logic
+calibrates on one set from reset and locks, with retrack clear. 100 reference cycles later the
+model's parameter set is blended into the other set over 2000 reference cycles (40 us), one step a
+cycle, with vctrl, C1 and the ring's phase carried over. The loop settles in about 1 us, so the
+drift is slow for it, and the length is the same in every case. The case then runs 500 cycles more,
+and vctrl must be steady within 2 mV over the last 100 when lock held. The 30 cases and the
+excursion's two runs go on three workers, each in its own folder.
 
 The lock levels are each set's level at the band that calibration chose. Where N fref lies past the
 band's measured curve, the level is taken along the curve's end slope, as the model runs it, and the
 case's line says so. The bench fails when a set is missing or unreadable, or when a case never
 locks, never finishes its drift, or has not settled.
 
+For the loop after the drift, the bench takes the band and codes that the logic trimmed on the
+first set and builds the model's sampled loop (`model/smallsignal.py`) at that band's lock level on
+the other set, with the ring's slope and the code's pump current at that level. Past the measured
+curve the slope is the curve's end slope and the pump's currents their end values, as the model
+runs them. With no level between the rails no loop is left to hold, and the case counts as 0 MHz
+and 0 deg.
+
+The excursion starts on ss at 125 C, N = 8. From 100 cycles after lock, every ring curve of the same
+set slows to three quarters over the same 2000 cycles. That is five times the 5% the ring's bias is
+to hold over the whole range, so the lock level runs past vdd whichever band calibration chose. It
+runs twice. Without retrack it shows when the monitor trips and when lock is lost. With retrack
+set, the trip must come before lock falls, and the logic must relock, with lock high, lol clear and
+no cal_fail at the end and oe held to its rule throughout.
+
 | Figure | Meaning |
 |---|---|
 | `drift_margin_pct` | least distance, over every case and both lock levels, of the level from the nearer edge of the 0.25 to 0.75 vdd window, in percent of vdd; negative outside |
 | `drift_unlocked` | cases with a loss-of-lock event, or lock low at the end |
+| `drift_bw_min_mhz`, `drift_bw_max_mhz` | least and greatest -3 dB bandwidth of the loop after the drift, over every case |
+| `drift_pm_min_deg` | least phase margin of the loop after the drift, over every case |
+| `trip_margin_cycles` | reference cycles from the monitor's trip (warn rising) to the first fall of lock, in the excursion without retrack; 0 with no trip, negative when the trip came after the loss |
+| `retrack_misses` | 1 when the excursion with retrack lost lock before the trip or did not relock, else 0 |
 
-Each case prints one line with its band and codes, both lock levels, its own margin, the final vctrl
-and whether lock held. Past its fitted ends the model holds the pump's currents at their end values,
-so a case that holds lock with vctrl near a rail would likely lose it on transistors. The margin is
-the figure to judge. The note "Band drift: lock calibrated at one temperature end and run at the
-other" gives the cases and figures of a run.
+Each case prints one line with its band and codes, both lock levels, its own margin, the final vctrl,
+whether lock held, and the bandwidth and phase margin at the other end. The excursion prints the
+trip and the loss of both runs. Past its fitted ends the model holds the pump's currents at their
+end values, so a case that holds lock with vctrl near a rail would likely lose it on transistors.
+The note "Band drift: lock calibrated at one temperature end and run at the other" gives the cases
+and figures of a run.
 
 ## Run times
 

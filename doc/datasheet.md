@@ -21,7 +21,7 @@ status.
        |    by cal)              |
        +------------------------ | ------------------------------- fb --------------------------+
   BIAS: beta multiplier; pump reference (vdd/8)/Rb, Rb of the filter's rppd unit; vcal ladder j/8 vdd.
-  LOGIC (illoc_ctrl, on ref): sequencer, band search, gain trim, lock and loss of lock, oe, registers.
+  LOGIC (illoc_ctrl, on ref): sequencer, band search, gain trim, lock and loss of lock, oe, window, registers.
 ```
 
 ## Operating conditions
@@ -67,6 +67,8 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | clk_ref | in | 1 | 50 MHz reference |
 | rst_n | in | 1 | Asynchronous reset, active low, released synchronously to clk_ref by the SoC |
 | fb | in | 1 | Divider output, its own clock domain |
+| lo | in | 1 | From the window monitor: vctrl below 2/8 vdd. Asynchronous, synchronised by two flops |
+| hi | in | 1 | From the window monitor: vctrl above 6/8 vdd. Asynchronous, synchronised by two flops |
 | addr | in | 4 | Register address |
 | wdata | in | 8 | Write data, taken on a rising edge of clk_ref with we = 1 |
 | we | in | 1 | Write enable |
@@ -77,10 +79,11 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | rt | out | 2 | To rt1, rt0 |
 | s | out | 3 | To s2 to s0 |
 | cs | out | 3 | To cs2 to cs0 |
-| oe | out | 1 | To oe. High while locked; low out of reset, through calibration, on a loss of lock, a restart and while pd is high |
+| oe | out | 1 | To oe. High while locked; low out of reset, through calibration, on a loss of lock, a retrack, a restart and while pd is high |
 | lock | out | 1 | Loop locked |
 | lol | out | 1 | Loss of lock seen, sticky |
 | cal_fail | out | 1 | Calibration failed |
+| warn | out | 1 | The lock level has left the window since the last clear (win_lo or win_hi set) |
 
 ## Registers
 
@@ -90,6 +93,7 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | | | [1] restart | W | 0 | Writing 1 restarts calibration from reset. Reads 0 |
 | | | [2] relock | RW | 1 | Recalibrate on loss of lock |
 | | | [3] override | RW | 0 | Apply the override codes in place of the calibrated ones |
+| | | [4] retrack | RW | 0 | Recalibrate when the window monitor trips while locked |
 | 1 | divide | [2:0] S | RW | 4 | N = 8 + S. Writes of 5, 6 and 7 are ignored |
 | 2 | status | [0] lock | R | 0 | |
 | | | [1] lol | R, W1C | 0 | Sticky loss of lock. Writing 1 clears it |
@@ -102,8 +106,11 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | 6 | count high | [3:0] | R | 0 | Last window count, high bits |
 | 7 | dc | [7:0] | R | 0 | Last gain count difference, limited to 0 to 255 |
 | 8 | output | [0] oe | R | 0 | Output gate enable as applied |
+| 9 | window | [0] win_lo | R, W1C | 0 | Sticky: vctrl held below 2/8 vdd for 64 cycles while locked. Writing 1 clears it once lo is low |
+| | | [1] win_hi | R, W1C | 0 | Sticky: vctrl held above 6/8 vdd for 64 cycles while locked. Writing 1 clears it once hi is low |
+| | | [2] lo, [3] hi | R | 0 | The monitor's levels after the synchroniser |
 
-Unused bits and addresses 9 to 15 read 0.
+Unused bits and addresses 10 to 15 read 0.
 
 ## Start-up and calibration
 
@@ -122,7 +129,7 @@ cs = 4). Software writes S (N = 8 + S) and leaves enable set, and the sequencer 
 
 cal_fail is set when no band holds the target, when dc is below the table's least entry (a ring
 that does not respond to vctrl), when the loop has not locked 500 cycles after cal falls, and after
-three loss-of-lock restarts in a row without a lock held for 1024 cycles. Loss of lock is a slip of
+three restarts in a row (losses of lock or retracks) without a lock held for 1024 cycles. Loss of lock is a slip of
 two counts either way after lock; it clears lock and sets the sticky lol bit. With relock set the
 sequencer calibrates again on every loss; with relock clear it leaves the loop running, unlocked.
 A write of S while locked takes effect at once, and with relock set the loop recalibrates at the new
@@ -136,7 +143,7 @@ in `illoc_obuf` retimes `oe` through two flip-flops clocked on the ring's fallin
 it to the ring's clock in a NAND, so it opens and closes only while the ring's output is low and
 every pulse on `out` is whole. `out` follows the ring at most three ring periods after `oe` rises
 and is held low at most three periods after `oe` falls. The logic drops `oe` on a loss-of-lock event, a
-restart, calibration and one reference cycle before pd rises, so an SoC can take the clock
+retrack, a restart, calibration and one reference cycle before pd rises, so an SoC can take the clock
 while `oe` (register 8) is high.
 
 When pd rises with the gate open, the ring stops within 5 ns and both its taps rest low, so `out`
@@ -156,24 +163,42 @@ The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF
 
 The band search keeps the band whose lock level lies nearest 0.5 vdd, so that the ring has room to
 drift either way with temperature once calibrated. It weighs each band's count error by the band's
-step per vcal tap on the side the level lies on (doc/logic.md). Nothing recalibrates the loop while
+step per vcal tap on the side the level lies on (doc/logic.md). The loop is not recalibrated while
 it stays locked, so the lock level then moves with the die's temperature. The drift bench
 calibrates around the model at one end of the temperature range and runs on the other end's
-parameter set without recalibration, at ss (1.14 V) and ff (1.26 V), N = 8 to 12, both ways (model
-on parameter sets from block fits at -40 and 125 C, run DR).
+parameter set without recalibration, at ss (1.14 V), tt (1.2 V) and ff (1.26 V), N = 8 to 12, both
+ways (model on parameter sets from block fits at -40 and 125 C of today's ring bias, before its
+temperature compensation; `signoff sim signoff/illoc.toml drift` on commit f10c844).
 
-| Drift from one temperature end to the other after calibration | ss | ff |
-|---|---|---|
-| Ring frequency change from -40 to 125 C at 0.5 vdd, bands 0 to 3 (%) | +32.9, +23.3, +20.0, +15.5 | +11.7, +8.3, +4.9, +2.2 |
-| Worst lock level, before or after the drift (vdd) | 1.040 (N = 8, calibrated hot, lock lost) | 0.245 (N = 8) |
-| Cases whose lock level stays in 0.25 to 0.75 vdd at both ends | 7 of 10 | 8 of 10 |
-| Cases that lose lock | 1 of 10 | 0 of 10 |
+| Drift from one temperature end to the other after calibration | ss | tt | ff |
+|---|---|---|---|
+| Ring frequency change from -40 to 125 C at 0.5 vdd, bands 0 to 3 (%) | +32.9, +23.3, +20.0, +15.5 | +21.1, +15.4, +11.0, +7.5 | +11.7, +8.3, +4.9, +2.2 |
+| Worst lock level, before or after the drift (vdd) | 1.040 (N = 8, calibrated hot, lock lost) | 0.996 (N = 11, calibrated hot) | 0.245 (N = 8) |
+| Cases whose lock level stays in 0.25 to 0.75 vdd at both ends | 7 of 10 | 8 of 10 | 8 of 10 |
+| Cases that lose lock | 1 of 10 | 0 of 10 | 0 of 10 |
+| Bandwidth at the other end with the codes trimmed at the first (MHz) | 0 to 2.91 | 0.75 to 2.40 | 1.88 to 2.47 |
+| Phase margin at the other end (deg) | 0 to 62.1 | 56.1 to 62.0 | 59.7 to 62.1 |
 
-At ss the ring changes most in its low bands, and a loop calibrated at 125 C at N = 8 can leave
-the window and lose lock as the die cools to -40 C (the logic then recalibrates when relock is
-set). Software that expects a large temperature swing after calibration should watch `lol` and
-recalibrate (control register, restart). A window monitor on vctrl that reports the drift before
-lock is lost is not built yet.
+A case with no lock level below vdd counts as 0 MHz and 0 deg. At ss the ring changes most in its
+low bands, and a loop calibrated at 125 C at N = 8 can leave the window and lose lock as the die
+cools to -40 C (the logic then recalibrates when relock is set).
+
+### Window monitor
+
+The window monitor's comparators report vctrl below 2/8 vdd (`lo`) or above 6/8 vdd (`hi`). While
+the loop is locked, the logic counts consecutive reference cycles with either level high, and 64
+of them are a trip. A trip sets the sticky bit of its side in the window register and raises
+`warn`, which stays high until software clears the bits (write 1 to each) with the level back
+inside. Bursts of 63 cycles or fewer are ignored. With the control register's retrack bit set, a
+trip while locked drops `oe` and recalibrates at once, before lock is lost. Each retrack counts as
+a restart toward cal_fail, as a relock does, so a level that rests past a threshold after every
+calibration ends in cal_fail after three recalibrations. Without retrack a trip changes nothing
+else, and software can choose when to recalibrate (control register, restart).
+
+On an excursion past the window on the model (ss, 125 C, N = 8, every ring curve slowed to three
+quarters over 40 us, the same run), the monitor trips 435 reference cycles (8.7 us) before lock is
+lost without retrack, and with retrack the loop relocks in band 1 with no loss of lock. The
+comparators there are the model's, with 20 mV of hysteresis centred on each tap.
 
 ## Performance
 
@@ -256,8 +281,9 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 ## Open items
 
 The lock level can leave the control window when the temperature swings across its whole range
-after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 20 cases losing lock; run DR),
-and the window monitor that would report it is not built yet. The design budgets for random jitter
+after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 30 cases losing lock), and the
+bandwidth at the other end then leaves 1.5 to 2.5 MHz in six cases (drift bench on commit
+f10c844). The window monitor's logic is built, and its cell is not part of these runs. The design budgets for random jitter
 and the loop bench's run time are missed, and the pump's code error and cal settling miss their
 budgets at one corner crossing each. All stand in `signoff/pending` with their figures.
 

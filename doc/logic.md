@@ -3,12 +3,14 @@
 The logic sits beside the analog loop and runs entirely on the 50 MHz reference (`clk_ref`). It
 powers the loop up, finds the band and vcal taps where the ring reaches the target frequency,
 measures the ring's gain there to pick the pump code and filter trim, closes the loop and then
-watches for lock and its loss. While the loop is locked it opens the output buffer's gate (`oe`).
+watches for lock and its loss. While the loop is locked it opens the output buffer's gate (`oe`)
+and watches the window monitor, which tells it when vctrl leaves the control window.
 Software sees it through a small register port. The top is
-`rtl/illoc_ctrl.sv`, which holds the sequencer, the register block and the output registers. Four
+`rtl/illoc_ctrl.sv`, which holds the sequencer, the register block and the output registers. Five
 helpers do one job each: `illoc_fb_counter` counts divider edges and brings the count across,
-`illoc_count_window` times one settle-and-count measurement, `illoc_trim` looks up the trim table
-and `illoc_lock_detect` tracks the slip between fb and the reference.
+`illoc_count_window` times one settle-and-count measurement, `illoc_trim` looks up the trim table,
+`illoc_lock_detect` tracks the slip between fb and the reference and `illoc_window_trip` brings
+the monitor's comparators across and counts a trip.
 
 ## Calibration
 
@@ -26,7 +28,7 @@ at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default 
 | GAIN | 4 | Half windows of 128 counted cycles after 16 of settling: taps j and j + 1, then j + 1 and j again, or, when the lock level lies within an eighth of a step of one of them, once at the tap beyond it. dc is the difference of the two sums (see below) | 4 x 147, or 3 x 147 |
 | TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
 | ACQUIRE | 6 | s = S, cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within an eighth of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
-| LOCKED | 7 | lock = 1, cal_done = 1, oe = 1 | |
+| LOCKED | 7 | lock = 1, cal_done = 1, oe = 1. The window monitor counts only here | |
 | UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
 | FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
 
@@ -183,8 +185,9 @@ Once locked, the slip is measured again from the moment of lock. When it reaches
 lock, so `oe` and `lock` fall and the sticky `lol` bit is set for software. With `relock` set, the sequencer
 goes back to START and calibrates again. This happens on every loss event, whether or not `lol`
 has been cleared. Three such restarts in a row are allowed, and the count of restarts is cleared
-once lock has been held for 1024 cycles. A fourth loss without that hold sets cal_fail. With
-`relock` clear, the sequencer goes to UNLOCKED and leaves the loop running.
+once lock has been held for 1024 cycles. A fourth loss without that hold sets cal_fail. A retrack
+of the window monitor (below) counts as one of these restarts. With `relock` clear, the sequencer
+goes to UNLOCKED and leaves the loop running.
 
 A write to S while locked goes to `s` at once. The loop then slips, and with `relock` set it
 calibrates again at the new N. A write of S during calibration waits until the loop is locked,
@@ -196,10 +199,53 @@ and then does the same.
 The gate must stay closed through calibration, where the band search runs the ring up to about 1.7
 times the top of the range (band 3 of the ff set), and through every relock. `oe` therefore rises
 with `lock`, on the edge after lock is declared, and falls on the edge where the sequencer sees a
-loss of lock, a restart or enable = 0, one cycle ahead of `lock`. It is low out of reset and in
+loss of lock, a retrack, a restart or enable = 0, one cycle ahead of `lock`. It is low out of reset and in
 every state but LOCKED, so it is never high with pd or cal. With relock clear a loss leaves it low
 in UNLOCKED even if the loop pulls in again. `oe` is a plain register of the clk_ref domain, and the
 buffer retimes it by the ring's own clock. Software reads it at address 8.
+
+## Window monitor
+
+Once calibrated, the lock level moves with temperature inside the band that calibration chose, and
+the pump is characterised only from 0.25 to 0.75 vdd. The monitor cell (`illoc_mon`) compares
+vctrl with two taps of the bias ladder, vlo = 2/8 vdd and vhi = 6/8 vdd. It gives the logic `lo`
+while vctrl lies below vlo and `hi` while it lies above vhi, each with 10 to 30 mV of hysteresis,
+and both at any phase of `clk_ref`. `illoc_window_trip` takes each through two flops on
+`clk_ref` and counts the consecutive cycles in which either synchronised level is high while the
+sequencer is in LOCKED. In every other state the count is held at 0. During calibration the buffer
+forces vctrl onto taps 2 and 6, which are the comparators' own thresholds, and in ACQUIRE the loop
+pulls in from a tap, so neither says anything about the lock level.
+
+The 64th consecutive cycle outside is a trip. It sets the sticky bit of its side, `win_lo` or
+`win_hi` in the window register (address 9), and the trip stands for as long as the level stays
+outside. A burst of 63 cycles or fewer, from noise or a disturbance the loop recovers from, is
+ignored. Counted from a change of the comparator's output, the trip acts on the 66th rising edge:
+two edges through the synchroniser and 64 cycles outside. The output `warn` is high while either
+window bit is set, so it rises with the trip and stays high until software clears the bits.
+Writing 1 to a bit clears it, but a trip that still stands sets it again in the same cycle, so a
+clear only holds once the level is back inside. Software can therefore read warn, or either bit,
+as "the lock level has left the window since the last clear", and the register's bits 2 and 3 show
+the synchronised `lo` and `hi` as they are now.
+
+Without `retrack` (control bit 4, reset 0) a trip changes nothing else. The loop stays locked with
+oe high, and software decides when to recalibrate. With `retrack` set, a trip in LOCKED is handled
+like a loss of lock with relock on, before the lock is actually lost: oe falls on the edge that
+sees the trip, lock a cycle later, and the sequencer restarts at START (step 2, bias and vctrl
+settling). lol is not set, since no slip was seen. The restart counts toward the same limit as a
+relock: three restarts in a row, cleared after 1024 cycles in lock, and the fourth trip or loss
+without that hold sets cal_fail. A level that rests just past a threshold after every calibration
+therefore ends in FAILED after three recalibrations instead of cycling for ever. A retrack acts
+whether or not relock is set. When a loss and a trip fall in the same cycle the loss is handled,
+so with relock clear the sequencer still goes to UNLOCKED.
+
+As an example, take the logic bench's case `drift_past_window_retrack` (model around the logic,
+run of commit f10c844). At tt, N = 12, the logic locks in band 1 at 0.479 vdd after 20.54 us.
+From 100 cycles later the model's ring curves are slowed to 0.817 of the tt set's over 1000
+cycles, which would move the level to 0.79 vdd. `hi` rises as vctrl passes vhi + 10 mV, and the
+trip comes at 43.32 us with the loop still locked. oe falls on that edge, the logic calibrates
+again on the slower ring, and it locks in band 2 at 60.88 us with one restart counted and lol
+clear. The same run without retrack (`drift_past_window`) trips at the same moment and stays
+locked in band 1, with vctrl at 0.79 vdd, warn high and the window register at 0x0a.
 
 ## Ports
 
@@ -212,6 +258,8 @@ state leaves LOCKED.
 | clk_ref | in | 1 | 50 MHz reference |
 | rst_n | in | 1 | Asynchronous reset, active low, released on a rising edge of clk_ref by the SoC's reset synchroniser |
 | fb | in | 1 | Divider output, its own clock domain |
+| lo | in | 1 | Window monitor: vctrl below 2/8 vdd, asynchronous |
+| hi | in | 1 | Window monitor: vctrl above 6/8 vdd, asynchronous |
 | addr | in | 4 | Register address |
 | wdata | in | 8 | Write data, taken on a rising edge of clk_ref with we = 1 |
 | we | in | 1 | Write enable |
@@ -227,6 +275,7 @@ state leaves LOCKED.
 | lock | out | 1 | Loop locked |
 | lol | out | 1 | Loss of lock seen, sticky |
 | cal_fail | out | 1 | Calibration failed |
+| warn | out | 1 | A window trip since the last clear: win_lo or win_hi set |
 
 ## Registers
 
@@ -236,6 +285,7 @@ state leaves LOCKED.
 | | | [1] restart | W | 0 | Writing 1 restarts at IDLE. Reads 0 |
 | | | [2] relock | RW | 1 | Recalibrate on loss of lock |
 | | | [3] override | RW | 0 | Apply the override codes in place of the calibrated ones |
+| | | [4] retrack | RW | 0 | Recalibrate on a window trip while locked |
 | 1 | divide | [2:0] S | RW | 4 | N = 8 + S. Writes of 5, 6 and 7 are ignored |
 | 2 | status | [0] lock | R | 0 | |
 | | | [1] lol | R, W1C | 0 | Sticky loss of lock. Writing 1 clears it |
@@ -248,8 +298,12 @@ state leaves LOCKED.
 | 6 | count high | [3:0] | R | 0 | Last window count, high bits |
 | 7 | dc | [7:0] | R | 0 | Last gain count difference, limited to 0 to 255 |
 | 8 | output | [0] oe | R | 0 | Output gate enable as applied |
+| 9 | window | [0] win_lo | R, W1C | 0 | Sticky: vctrl held below vlo for 64 cycles while locked. Writing 1 clears it once lo is low |
+| | | [1] win_hi | R, W1C | 0 | Sticky: vctrl held above vhi for 64 cycles while locked. Writing 1 clears it once hi is low |
+| | | [2] lo | R | 0 | lo after the synchroniser |
+| | | [3] hi | R | 0 | hi after the synchroniser |
 
-Unused bits and addresses 9 to 15 read 0.
+Unused bits and addresses 10 to 15 read 0.
 
 ## Parameters
 
@@ -266,6 +320,7 @@ defaults are the design values and should be kept.
 | LOCK_COUNT, LOCK_SLIP | 128, 1 | Consecutive cycles within +-LOCK_SLIP for lock |
 | LOSS_SLIP | 2 | Slip since lock that counts as a loss |
 | RETRY_HOLD, RETRY_LIMIT | 1024, 3 | Restarts allowed in a row, and the lock hold that clears them |
+| TRIP_COUNT | 64 | Consecutive cycles outside the window, while locked, for a trip |
 
 ## Trim table
 
@@ -282,17 +337,17 @@ sequence testbench reads the one in `rtl/`.
 
 ## Checks
 
-The figures below come from runs on this machine on the logic of commit b8f9374. Lint and
+The figures below come from runs on this machine on the logic of commit f10c844. Lint and
 synthesis read the generated trim and band tables in `rtl/`, the trim and sequence testbenches
 their own 10-bin trim table in `tests/rtl/`, and the sequence testbench the band table in `rtl/`.
 
 | Check | Command | Result |
 |---|---|---|
-| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 337 flops, 3016 generic cells (332 and 2655 before oe and the band weights) |
-| Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset, oe low in reset and with pd or cal high, and pd high with oe low for 20 cycles after enable = 0 |
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 352 flops, 3106 generic cells (337 and 3016 before the window monitor) |
+| Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset, oe low in reset and with pd or cal high, pd high with oe low for 20 cycles after enable = 0, and warn low with the window bits clear throughout, with hi held and lo toggling slower than the trip count, since the logic never locks here |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
-| Sequence | see below | 17 cases, all pass |
-| Logic bench | `signoff sim signoff/illoc.toml logic` | 32 cases (31 around the model and the reset test), none fails |
+| Sequence | see below | 19 cases, all pass |
+| Logic bench | `signoff sim signoff/illoc.toml logic` | 37 cases (36 around the model and the reset test), none fails |
 
 The two self-checks are plain Icarus testbenches, and pytest runs both (`tests/test_rtl_selfchecks.py`),
 so CI does too. By hand:
@@ -310,7 +365,13 @@ band's outer tap on it), lock levels on a tap where a band bends (band 0 of the 
 and a parabola through the target at a tap, searched up and down), a ring with no band fast enough and then a restart, a ring that stops
 responding before the gain count, a loop that never pulls in, the lock count and slips of 1 and 2,
 four losses in a row without clearing lol, losses after a held lock, relock off, the registers,
-restarts during a gain window, S written while locked, and a tie of counts in the band search. In
+restarts during a gain window, S written while locked, a tie of counts in the band search, and the
+window monitor. Its two cases hold both levels outside through calibration without a trip, check
+that 63 cycles outside are ignored and 64 trip on the 66th edge after the level changes, that a
+clear holds only once the level is back inside, that a trip without retrack leaves the loop locked,
+that with retrack it drops oe and restarts at START with one restart counted and no lol, that a
+level held outside after every lock ends in FAILED on the fourth trip, and that a retrack restarts
+with relock off too. In
 every cycle of every case it checks `oe` against the state before and after the edge: high only
 from LOCKED to LOCKED, and more than 1000 cycles high over the run. The lock times it prints come
 from that behavioural ring and loop, not from the transistor loop or the model:
@@ -325,8 +386,8 @@ from that behavioural ring and loop, not from the transistor loop or the model:
 | Band 0 on the target at tap 5, N = 10 | 0, 5 | 37 | 926 cycles (18.5 us) |
 | Parabola on the target at tap 5, N = 12 | 1, 5 | 38 | 931 cycles (18.6 us) |
 | Parabola on the target at tap 3, searched down, N = 12 | 2, 3 | 39 | 929 cycles (18.6 us) |
-| Counts 34 and 38 against 36 in bands 2 and 3, N = 12 | 3, 3 | 35 | 1114 cycles (22.3 us) |
-| Counts 35 and 38, N = 12 | 2, 4 | 33 | 1103 cycles (22.1 us) |
+| Counts 34 and 38 against 36 in bands 2 and 3, N = 12 | 3, 3 | 35 | 1127 cycles (22.5 us) |
+| Counts 35 and 38, N = 12 | 2, 4 | 33 | 1102 cycles (22.0 us) |
 
 In the band-move case, band 1's tap 6 runs 1.7% under the target and counts 48 against 48, so it
 does not pass the target and the search moves to band 2. Before the count margin this case and the
@@ -349,6 +410,21 @@ state to a LOCKED state, never with cal or pd, rise on the edge where lock rises
 the end. The cases `two_losses`, `relock_exhausted` and `divide_taken` close and reopen the gate
 through relocks, `restart_while_locked` writes a restart 100 cycles after lock, and
 `power_down_while_locked` holds enable at 0 for 60 cycles and lets the logic calibrate again.
+
+The window monitor's cases close the model's comparators (`model/timedomain.py`, `Window`) around
+the logic: lo and hi from the model's vctrl at the end of each reference period against 2/8 and 6/8
+vdd, each with a hysteresis of 20 mV centred on its tap (`WINDOW_HYSTERESIS_V`, until the monitor
+bench measures the cell), and both low in power-down. Every `lock_*` case now runs 100 cycles past
+lock and must end with warn low and both window bits clear. `drift_past_window` and
+`drift_past_window_retrack` drift the ring past vhi as in the example above. `lo_for_63` forces lo
+high for 63 cycles after lock, with retrack set, and must see no trip, no restart and no gap in oe.
+`lo_for_64` forces it for 64 and must see warn and win_lo with the loop still locked. In
+`resting_on_tap` every band of the tt set is scaled so that band 3's tap 6 runs 0.05% over 600
+MHz, and hi's threshold is placed 15 mV low, inside the comparator's 25 mV budget. Calibration
+then brackets the target with taps 5 and 6 every time and the level rests 2 mV under vhi, past
+the threshold. With retrack set it must lock four times, each ended by a trip without a loss of
+lock, and end in cal_fail. In the run of commit f10c844 the locks came at 21.56, 44.36, 67.16 and
+89.96 us and cal_fail at 91.24 us.
 The case `band_tie_ss` scales bands 2 and 3 of the ss set so that they count exactly 34 and 38
 against 36 at the middle tap at N = 12. It must read those counts and lock within 27 us in the band
 whose level on the model's curve lies nearest 0.5 vdd, which is band 3 at 0.425 vdd (band 2 would
@@ -418,7 +494,9 @@ The SDC has two clocks, asynchronous to each other:
 The Gray count crosses from fb into clk_ref under a `set_max_delay -ignore_clock_latency` of one fb
 period and no hold check, so that a sample is never more than one count from a value the counter
 held. rst_n reaches the fb domain only at its two-flop reset synchroniser and gets a bound of the
-input budget plus one fb period. Inputs and outputs have 4 ns budgets (min 0) that count from the
+input budget plus one fb period. lo and hi enter only at their two-flop synchronisers, at any phase
+of clk_ref. They keep the input budget, which bounds the wire to the first flop, and their hold
+check is cut, since it means nothing for an asynchronous level. Inputs and outputs have 4 ns budgets (min 0) that count from the
 mean clock arrival at the registers (`at_mean_arrival` from the sign-off tool's `sdc.tcl`), inputs
 are driven by sg13g2_buf_4 and outputs load 10 fF. The clock uncertainty is 0.1 ns for setup and
 0.05 ns for hold.
@@ -446,30 +524,31 @@ plus the antenna check's net and pin violations. It fails on a missing report, o
 read, on a check_setup or slew, capacitance and fanout report that is not empty, and on a loaded net
 without parasitics.
 
-Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) on commit 91bd21a, whose logic
-is that of commit b8f9374 with `oe` and the band weights, routed layout with extracted parasitics:
+Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) on commit f10c844, the logic
+with the window monitor, routed layout with extracted parasitics:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 2.206 | 3.768 | setup_slack: 2.206, at least 0 |
-| Worst hold slack (ns) | 0.297 | 0.089 | hold_slack: 0.089, at least 0 |
+| Worst setup slack (ns) | 2.115 | 3.730 | setup_slack: 2.115, at least 0 |
+| Worst hold slack (ns) | 0.316 | 0.105 | hold_slack: 0.105, at least 0 |
 | Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
 
-With the global routing adjustment at 0.3 on Metal2 as well, the same logic gave 2.205 and 3.768
-ns of setup slack and 0.290 and 0.086 ns of hold slack. On the logic of commit 9a99372 the figures
-were 2.152 and 3.742 ns of setup slack and 0.322 and 0.105 ns of hold slack, from `make flow` timed
-by the same OpenSTA step.
+On commit 91bd21a, the logic of commit b8f9374 without the monitor, the same bench gave 2.206 and
+3.768 ns of setup slack and 0.297 and 0.089 ns of hold slack with no violation. With the global
+routing adjustment at 0.3 on Metal2 as well, that logic gave 2.205 and 3.768 ns of setup slack and
+0.290 and 0.086 ns of hold slack. On the logic of commit 9a99372 the figures were 2.152 and 3.742
+ns of setup slack and 0.322 and 0.105 ns of hold slack, from `make flow` timed by the same
+OpenSTA step.
 
 The worst setup path at both corners is still the fb counter's carry into the Gray register at 200
-MHz. In the clk_ref domain the worst is the half period from `gray_sync` into `count` (6.43 ns at
-slow). The worst hold path is now the `wdata[0]` port into the enable register (0.086 ns at fast),
-on a net that carries one of the two antenna diodes. Synthesis gives 3950 cells (52279 um2), against
-3572 cells (47501 um2) for the logic of commit f6a4787. A plain Yosys and ABC mapping to the kit's
-typical Liberty puts about 330 of the added cells in the band search's multiply. The routed block
-holds 3971 instances besides fill (54320 um2, 42% of the core). The bench's flow took 393 s of wall
-time and 632 s of CPU time (user plus system) with two cores, on a machine shared with other runs,
-of which detailed routing took 447 s of CPU time. A run of the same configuration outside the bench
-gave the same slacks and violations.
+MHz (`fb_binary[0]` to `fb_gray[10]` at slow). The worst hold path is now the `warn` output port
+from its register (0.105 ns at fast), beside the other output ports at 0.106 ns. On commit 91bd21a
+synthesis gave 3950 cells (52279 um2), about 330 of them in the band search's multiply by a plain
+Yosys and ABC mapping to the kit's typical Liberty. The routed block
+covers 54581 um2, 44% of the core (54320 um2 and 42% before the monitor). The bench's flow took 897
+s of wall time and 1518 s of CPU time with two cores, on a machine at a load of about 8, of which
+detailed routing took 582 s of wall time. On commit 91bd21a, on a machine shared with other runs,
+the flow took 393 s of wall time and 632 s of CPU time.
 
 The same flow and timing on the logic before the count and the slip were registered (commit
 8aa3693, run with `VERILOG_FILES` pointed at a copy of its `rtl/`) met timing too, but its worst

@@ -5,11 +5,11 @@ the model bench's block fits on the schematic at each corner (`benches/fits.py`)
 run's parameter set here. The logic bench runs its cases on them. Each file names its corner and
 the run that made it.
 
-`params_ss_cold.json`, `params_ss_hot.json`, `params_ff_cold.json` and `params_ff_hot.json` are the
-same block fits at both temperature ends of ss (1.14 V, passives wcs) and ff (1.26 V, passives
-bcs), -40 and 125 C, from `make drift-params` (`sweeps/drift.toml`). The drift bench calibrates on
-one end and runs on the other. ss_hot and ff_cold are the sign-off's ss and ff corners, so they hold
-the same fits as `params_ss.json` and `params_ff.json`.
+`params_{ss,tt,ff}_{cold,hot}.json` are the same block fits at both temperature ends, -40 and
+125 C, of ss (1.14 V, passives wcs), tt (1.2 V, passives typical) and ff (1.26 V, passives bcs),
+from `make drift-params` (`sweeps/drift.toml`). The drift bench calibrates on one end and runs on
+the other. ss_hot and ff_cold are the sign-off's ss and ff corners, so they hold the same fits as
+`params_ss.json` and `params_ff.json`.
 
 `params_synthetic.json` and the two `params_fault_*.json` sets were written for the model's
 pytest cases: straight tuning curves and design values, and two sets that the loader must refuse.
