@@ -1,4 +1,4 @@
-"""Bench gate: the output gate through oe and pd at eight phases of the ring, at 600 MHz."""
+"""Bench gate: the output gate through oe, pd and a reset at eight phases of the ring, at 600 MHz."""
 
 import sys
 
@@ -13,7 +13,8 @@ LATENCY = 3              # in periods: two flops, and one more for a sample miss
 HOLD = 5                 # in periods between oe events, so each window shows two periods past the latency
 PD_STOP = 5e-9           # after pd rises; see below
 PD_HOLD = 12e-9          # pd high, long enough for the bias lines to come back to their pd rest
-RESTART = 8e-9           # pd low before the next case: the ring's first edge and three periods
+RESTART = 10e-9          # pd low before the next case: the ring's first edge, the retimer's two and two open
+RESET_LOW = 4            # in periods from the ring's first edge after a reset's release to oe's rise
 PHASE_SLIP = 1 / 32      # largest phase error of an event, in periods, against its aim
 FREE = 24                # periods of the free run before its pd
 STEP = 20e-12            # largest step of the free and cases runs, 83 a period
@@ -45,10 +46,11 @@ def after(edges, time, phase, period):
 
 
 def schedule(edges, restart, period):
-    """Times of the oe and pd events: [(kind, k, begin, end)], from in's rising edges in the free
-    run, before its pd (edges) and after its release (restart, in seconds from the release).
+    """Times of the oe, pd and reset events: [(kind, k, begin, end)], from in's rising edges in the
+    free run, before its pd (edges) and after its release (restart, in seconds from the release).
 
-    oe falls at begin and rises at end; pd rises at begin and falls at end.
+    oe falls at begin and rises at end, and pd rises at begin and falls at end. A reset lowers oe
+    and raises pd at begin, lowers pd PD_HOLD later and raises oe at end.
     """
     cases, time = [], tune.SETTLE
     for k in range(PHASES):
@@ -63,7 +65,42 @@ def schedule(edges, restart, period):
         cases.append(("pd", k, rise, release))
         running = restart + release
         time = release + RESTART
+    for k in range(PHASES):
+        reset = after(running, time, k / PHASES, period)
+        running = restart + reset + PD_HOLD
+        reopen = after(running, reset + PD_HOLD, RESET_LOW + k / PHASES, period)
+        cases.append(("reset", k, reset, reopen))
+        time = reopen + HOLD * period
     return cases, time
+
+
+def windows(cases, restart, period, stop):
+    """The bench's windows from its cases: (open, closed, reset), each [(from, to), ...].
+
+    The gate is open from three periods after oe rises, or after the ring's first edge once pd
+    falls, to the next case. It is closed from three periods after oe falls, or PD_STOP after pd
+    rises, until oe rises or pd falls. A reset's window runs from three periods after it until oe
+    rises again, through the whole of pd and the restart.
+    """
+    if not len(restart):
+        raise ngspice.SimulationFailed("the free run has no edge of in after its pd")
+    opens, closed, resets = [(tune.SETTLE, cases[0][2] if cases else stop)], [], []
+    for index, (kind, k, begin, end) in enumerate(cases):
+        following = cases[index + 1][2] if index + 1 < len(cases) else stop
+        if not begin < end <= following:
+            raise ngspice.SimulationFailed(f"{kind} case {k}: events out of order")
+        if kind == "oe":
+            closed.append((begin + LATENCY * period, end))
+            opens.append((end + LATENCY * period, following))
+        elif kind == "pd":
+            closed.append((begin + PD_STOP, end))
+            opens.append((end + restart[0] + LATENCY * period, following))
+        elif kind == "reset":
+            resets.append((begin + LATENCY * period, end))
+            opens.append((end + LATENCY * period, following))
+        else:
+            raise ngspice.SimulationFailed(f"unknown case {kind}")
+    return opens, closed, resets
 
 
 def bench():
@@ -85,15 +122,20 @@ def bench():
     rising = measure.edges(wave["time"], wave["v(ckb)"], supply / 2)
     running = rising[rising < free_pd - period_target]
     period = measure.period(running[running >= tune.SETTLE])
-    cases, stop = schedule(running, rising[rising > free_pd + PD_HOLD] - free_pd - PD_HOLD, period)
+    restart = rising[rising > free_pd + PD_HOLD] - free_pd - PD_HOLD
+    cases, stop = schedule(running, restart, period)
+    opens, closed, resets = windows(cases, restart, period, stop)
 
     # cases in one run
     oe_events, pd_events = [(0.0, 1)], [(0.0, 1), (tune.T_PD + tune.T_EDGE / 2, 0)]
     for kind, _, begin, end in cases:
         if kind == "oe":
             oe_events += [(begin, 0), (end, 1)]
-        else:
+        elif kind == "pd":
             pd_events += [(begin, 1), (end, 0)]
+        else:
+            oe_events += [(begin, 0), (end, 1)]
+            pd_events += [(begin, 1), (begin + PD_HOLD, 0)]
     text = tune.deck(supply, vctrl, [(0.0, band)], stop, "gate_cases", pd=pwl(pd_events, supply),
                      oe=pwl(oe_events, supply), probes=("v(ckb)", "v(out)"), step=STEP)
     ngspice.run("gate_cases", text)
@@ -114,8 +156,6 @@ def bench():
             raise ngspice.SimulationFailed(f"{kind} case {k} fell at phase {phase:.3f} of in, not {k / PHASES:.3f}")
 
     # out must follow in once the gate is open
-    opens = [(tune.SETTLE, cases[0][2])]
-    opens += [(end + LATENCY * period, following[2]) for (_, _, _, end), following in zip(cases[:PHASES], cases[1:])]
     for begin, end in opens:
         wanted = np.count_nonzero((clock_rising >= begin) & (clock_rising <= end - period / 2))
         found = np.count_nonzero((out_rising >= begin) & (out_rising <= end))
@@ -123,15 +163,24 @@ def bench():
             raise ngspice.SimulationFailed(f"out gave {found} of {wanted} rising edges from {begin * 1e9:.2f} to "
                                            f"{end * 1e9:.2f} ns with the gate open")
 
-    closed = [(begin + (LATENCY * period if kind == "oe" else PD_STOP), end) for kind, _, begin, end in cases]
+    # out's last edge after each reset, in periods
+    out_edges = np.sort(np.concatenate([out_rising, measure.edges(time, out, supply / 2, rising=False)]))
+    for kind, k, begin, end in cases:
+        if kind == "reset":
+            here = out_edges[(out_edges >= begin) & (out_edges < end)]
+            last = f"{(here[-1] - begin) / period:.2f} periods" if len(here) else "none"
+            print(f"reset case {k}: last edge on out {last} after the reset", file=sys.stderr)
+
     shortest, edges, high = measure.gate(time, out, supply / 2, period_target, closed, start=tune.SETTLE)
+    _, reset_edges, reset_high = measure.gate(time, out, supply / 2, period_target, resets, start=tune.SETTLE)
     ngspice.figure("f_mhz", 1e-6 / period)
     ngspice.figure("band", band)
     ngspice.figure("vctrl_v", vctrl)
     ngspice.figure("search_runs", search.runs)
     ngspice.figure("min_pulse_pct", shortest)
     ngspice.figure("closed_edges", edges)
-    ngspice.figure("rest_high", high)
+    ngspice.figure("reset_edges", reset_edges)
+    ngspice.figure("rest_high", high + reset_high)
 
 
 if __name__ == "__main__":

@@ -91,7 +91,7 @@ rs0 s0 0 {R_LOGIC}
 rs1 s1 0 {R_LOGIC}
 xvco vddv 0 vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
-xobuf vdd 0 ckb oe out illoc_obuf
+xobuf vdd 0 ckb oe pd out illoc_obuf
 cout out 0 {C_OUT}
 * fb's load in the loop: the PFD's input inverter and the wire estimate of spice/illoc_top.sp
 xlfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u

@@ -108,7 +108,7 @@ xrd rs ref vdd 0 refdrv
 xrl 0 ref 0 0 sg13_lv_nmos w=1u l=0.13u
 xvco vdd 0 vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
-xobuf vdd 0 ckb oe out illoc_obuf
+xobuf vdd 0 ckb oe pd out illoc_obuf
 cload out 0 200f
 xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u
 xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u

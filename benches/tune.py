@@ -65,7 +65,7 @@ rpd pds pd {R_LOGIC}
 voe oes 0 pwl({oe or f"0 {supply:.6g}"})
 roe oes oe {R_LOGIC}
 xvco vdd vss vctrl b0 b1 pd ckd ckb illoc_vco
-xobuf vdd vss ckb oe out illoc_obuf
+xobuf vdd vss ckb oe pd out illoc_obuf
 cout out vss {C_OUT}
 * ckd's load: the divider's clock gate (NAND2, 1 um each, other input high) and its 2u/4u inverter
 xdna ckdn ckd dm vss sg13_lv_nmos w=1u l=0.13u

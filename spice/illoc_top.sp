@@ -11,7 +11,7 @@ xcp   vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp
 xlf   vdd vss vctrl cal rt0 rt1 illoc_lf
 xvco  vdd vss vctrl b0 b1 pd ckd ckb illoc_vco
 xdiv  vdd vss ckd s0 s1 s2 pd fb illoc_div
-xobuf vdd vss ckb oe out illoc_obuf
+xobuf vdd vss ckb oe pd out illoc_obuf
 
 * wire estimates, no layout yet
 cw_up   up   vss 10f

@@ -173,7 +173,7 @@ def test_schedule_from_a_short_free_run_matches_a_long_one():
     long, stop_long = gate.schedule(train, restart, period)
     short, stop_short = gate.schedule(train[:30], restart, period)
     assert stop_short == pytest.approx(stop_long, abs=1e-15)
-    assert len(short) == 2 * gate.PHASES
+    assert [kind for kind, *_ in short] == ["oe"] * gate.PHASES + ["pd"] * gate.PHASES + ["reset"] * gate.PHASES
     release = None
     for (kind, k, begin, end), (_, _, begin_long, end_long) in zip(short, long):
         assert begin == pytest.approx(begin_long, abs=1e-15) and end == pytest.approx(end_long, abs=1e-15)
@@ -183,6 +183,54 @@ def test_schedule_from_a_short_free_run_matches_a_long_one():
         if kind == "oe":
             assert (end - begin) / period == pytest.approx(gate.HOLD + 1, abs=1e-6) or \
                 (end - begin) / period == pytest.approx(gate.HOLD, abs=1e-6)
-        else:
+        elif kind == "pd":
             assert end - begin == pytest.approx(gate.PD_HOLD, abs=1e-15)
             release = end
+        else:
+            release = begin + gate.PD_HOLD
+            assert (end - release - 3.05e-9) / period == pytest.approx(gate.RESET_LOW + k / gate.PHASES, abs=1e-6)
+
+
+def test_windows_of_one_case_of_each_kind():
+    period, restart = 1e-9, np.array([3e-9, 4e-9])
+    cases = [("oe", 0, 10e-9, 16e-9), ("pd", 1, 21e-9, 33e-9), ("reset", 2, 43e-9, 61e-9)]
+    opens, closed, resets = gate.windows(cases, restart, period, 66e-9)
+    expected_opens = [(8e-9, 10e-9), (19e-9, 21e-9), (39e-9, 43e-9), (64e-9, 66e-9)]
+    assert np.allclose(opens, expected_opens, rtol=0, atol=1e-18)
+    assert np.allclose(closed, [(13e-9, 16e-9), (21e-9 + gate.PD_STOP, 33e-9)], rtol=0, atol=1e-18)
+    assert np.allclose(resets, [(46e-9, 61e-9)], rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("garble", ["no restart", "unknown kind", "backwards", "past the next case"])
+def test_windows_fail_on_garbled_cases(garble):
+    restart = np.array([3e-9])
+    cases = [("oe", 0, 10e-9, 16e-9), ("reset", 1, 20e-9, 40e-9)]
+    if garble == "no restart":
+        restart = np.array([])
+    elif garble == "unknown kind":
+        cases[1] = ("rst", 1, 20e-9, 40e-9)
+    elif garble == "backwards":
+        cases[1] = ("reset", 1, 40e-9, 20e-9)
+    else:
+        cases[0] = ("oe", 0, 10e-9, 25e-9)
+    with pytest.raises(ngspice.SimulationFailed):
+        gate.windows(cases, restart, 1e-9, 50e-9)
+
+
+@pytest.mark.parametrize("order", ["oe case first", "reset case first"])
+def test_an_edge_counts_in_its_own_window(order):
+    """Out gives one stray pulse: inside the reset's window it counts there and not as closed."""
+    cases = [("oe", 0, 6 * PERIOD, 13 * PERIOD), ("reset", 1, 17 * PERIOD, 32 * PERIOD)]
+    if order == "reset case first":
+        cases = [("reset", 0, 6 * PERIOD, 21 * PERIOD), ("oe", 1, 25 * PERIOD, 32 * PERIOD)]
+    _, closed, resets = gate.windows(cases, np.array([2 * PERIOD]), PERIOD, 40 * PERIOD)
+    start = 0.2 * PERIOD
+    gaps = set()
+    for begin, end in closed + resets:
+        gaps |= {k for k in range(40) if begin - PERIOD < start + k * PERIOD < end}
+    levels = clock(0.5 * PERIOD, 38, start=start, gaps=gaps)
+    stray = resets[0][0] + 2 * PERIOD
+    levels = insert(levels, stray, 0.5 * PERIOD, 1)
+    time, volts = waveform(levels, 39 * PERIOD)
+    assert m.gate(time, volts, VDD / 2, PERIOD, closed)[1:] == (0, 0)
+    assert m.gate(time, volts, VDD / 2, PERIOD, resets)[1:] == (2, 0)
