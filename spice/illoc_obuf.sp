@@ -12,24 +12,6 @@ xcbp ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xs1 vdd vss oe ck ckb q1 m1 illoc_obuf_flop
 xs2 vdd vss q1 ck ckb en m2 illoc_obuf_flop
 
-* The first flop is cleared while pd is high and in is low. The second is cleared only by a
-* pulse as pd falls, when the ring is at rest with in low: a clear of en at pd's rise would race
-* in's next rising edge at the gate and could cut a pulse. Through the ring's last periods
-* after pd rises, the cleared first flop closes the gate on in's edges.
-xc1p m1 pd c1 vss sg13_lv_nmos w=0.3u l=0.13u ; pd on top, so m1 sees one off drain while pd is low
-xc1c c1 ck vss vss sg13_lv_nmos w=0.3u l=0.13u ; the stack beats the 0.15 um keeper through its gate
-
-* pulse as pd falls: pdb high and late still high
-xpbn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpbp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsln slow pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-xslp slow pd vdd vdd sg13_lv_pmos w=0.15u l=4u ; pulse of 0.65, 1.0 and 1.6 ns at ff, tt and ss, ended before the ring's first edge
-xlan late slow vss vss sg13_lv_nmos w=0.15u l=0.13u ; squares slow's ramp, so the pulse ends cleanly
-xlap late slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xc2l m2 late c2 vss sg13_lv_nmos w=0.6u l=0.13u ; three in series against the keeper: en is low 0.4 ns after pd falls at ss
-xc2p c2 pdb c3 vss sg13_lv_nmos w=0.6u l=0.13u
-xc2c c3 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ; in low as well, so a pulse never acts while in is high
-
 * gate: o1 stays high while in is low, whatever en does
 xgin o1 in gm vss sg13_lv_nmos w=0.6u l=0.13u ; twice the old first stage's NMOS for the stack, so o1 falls as before
 xgen gm en vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -43,6 +25,27 @@ xn3 o3 o2 vss vss sg13_lv_nmos w=2u l=0.13u ; fanout 3 to the last stage; the ga
 xp3 o3 o2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xn4 out o3 vss vss sg13_lv_nmos w=6u l=0.13u ; 200 fF at fanout about 10, edges near 60 ps at tt
 xp4 out o3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+
+* clears
+* They stay below the devices they were added to, because the kit draws mismatch in the deck's order
+* and the duty bench's samples then keep their draws. The first flop is cleared while pd is high and
+* in is low. The second is cleared only by a pulse as pd falls, when the ring is at rest with in
+* low: a clear of en at pd's rise would race in's next rising edge at the gate and could cut a
+* pulse. Through the ring's last periods after pd rises, the cleared first flop closes the gate on
+* in's edges.
+xc1p m1 pd c1 vss sg13_lv_nmos w=0.3u l=0.13u ; pd on top, so m1 sees one off drain while pd is low
+xc1c c1 ck vss vss sg13_lv_nmos w=0.3u l=0.13u ; the stack beats the 0.15 um keeper through its gate
+
+* pulse as pd falls: pdb high and late still high
+xpbn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpbp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsln slow pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+xslp slow pd vdd vdd sg13_lv_pmos w=0.15u l=4u ; pulse of 0.65, 1.0 and 1.6 ns at ff, tt and ss, ended before the ring's first edge
+xlan late slow vss vss sg13_lv_nmos w=0.15u l=0.13u ; squares slow's ramp, so the pulse ends cleanly
+xlap late slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xc2l m2 late c2 vss sg13_lv_nmos w=0.6u l=0.13u ; three in series against the keeper: en is low 0.4 ns after pd falls at ss
+xc2p c2 pdb c3 vss sg13_lv_nmos w=0.6u l=0.13u
+xc2c c3 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ; in low as well, so a pulse never acts while in is high
 .ends illoc_obuf
 
 * Static master-slave flop, q takes d as ck rises. ckb is ck inverted. The master's node m is
