@@ -98,34 +98,51 @@ in's period after its rising edge at vdd/2.
 
 A free run comes first. It runs with oe open for as long as the oe cases will take, then holds pd
 high for 12 ns and lets the ring restart. Its edges of in place every event of the case run at
-its phase, and the edges after its release serve each pd case, because every restart after the
-same pd hold runs alike. The case run is one transient with the cases in sequence:
+its phase, and the edges after its release serve each pd and reset case, because every restart
+after the same pd hold runs alike. The case run is one transient with the cases in sequence:
 
 | Cases | What happens |
 |---|---|
 | oe, k = 0 to 7 | oe falls at phase k/8, stays low for five periods of in and rises again at phase k/8, then five periods with the gate open |
-| pd, k = 0 to 7 | with oe open, pd rises at phase k/8, stays high for 12 ns and falls, and the ring runs 8 ns before the next case |
+| pd, k = 0 to 7 | with oe open, pd rises at phase k/8, stays high for 12 ns and falls, and the ring runs 10 ns before the next case |
+| reset, k = 0 to 7 | oe falls and pd rises at phase k/8, pd stays high for 12 ns and falls, oe rises at phase k/8 four periods after the ring's first edge, then five periods with the gate open |
 
 The bench prints each event's phase as measured in the case run, and fails when one lies more than
 1/32 of a period from its aim. It also fails when out gives fewer rising edges than in while the
-gate is open (from 8 ns to the first case, and from three periods after each rise of oe).
+gate is open: from 8 ns to the first case, from three periods after oe rises (oe and reset cases)
+and from three periods after the ring's first edge once pd falls (pd cases).
 
 The gate is taken to be closed from three periods of in after oe falls until oe rises. The
 retimer's two flip-flops take two falling edges of in, and one period more is allowed for an oe
 edge that lands inside the first flip-flop's setup window. The same three periods are allowed for
 opening. After pd rises, edges are counted from 5 ns on. The pd clamps take the ring's header
 lines to within 0.35 V of vdd 2.0, 2.8 and 3.9 ns after pd at ff, tt and ss (a pd run of the ring
-and its bias), and the allowance leaves about one period for the edge that a stage has begun.
+and its bias), and the allowance leaves about one period for the edge that a stage has begun. A
+reset is counted from three periods after it, as an oe fall is, until oe rises again, so its
+window holds the whole of pd, the ring's restart and four periods of the running ring with oe low.
+The bench prints the last edge on out after each reset.
 
 | Figure | Meaning |
 |---|---|
 | `min_pulse_pct` | shortest high or low pulse on out from 8 ns on, over every case, in percent of the 600 MHz period; the stretches cut off by the run's start or end are not pulses |
-| `closed_edges` | crossings of vdd/2 on out while the gate is closed or pd is high, as defined above |
-| `rest_high` | closed or pd windows at whose end out is above vdd/2 |
+| `closed_edges` | crossings of vdd/2 on out while the gate is closed or pd is high, as defined above (oe and pd cases) |
+| `reset_edges` | crossings of vdd/2 on out in the reset cases' windows |
+| `rest_high` | closed, pd or reset windows at whose end out is above vdd/2 |
 | `f_mhz`, `band`, `vctrl_v`, `search_runs` | the free run's frequency of in, and the search's band, vctrl and run count |
 
-A corner takes about 3.5 minutes of one core. `measure.gate` and `measure.pulses` take the figures
-from the case run's out, and `tests/test_gate.py` checks them on known waveforms.
+| Gate bench, extracted ring | tt | ss | ff |
+|---|---|---|---|
+| `min_pulse_pct` | 49.10 | 49.52 | 48.37 |
+| `closed_edges`, `reset_edges`, `rest_high` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| latest edge on out after a reset (periods, phase) | 1.87 (5/8) | 2.77 (2/8) | 1.33 (6/8) |
+| CPU time (minutes) | 8.6 | 8.2 | 8.8 |
+
+These come from `signoff sim` of the gate bench on commit 31ba78e. With the buffer before the clears
+(commit 259c1bd, a pd port added and left open) the same bench gave `reset_edges` 14 at tt, because
+out followed the ring from its first edge after each reset's pd. A corner takes about 8.5 minutes of
+one core, against 4.4 for the bench without the reset cases on the same machine. `measure.gate` and
+`measure.pulses` take the figures from the case run's out, and `tests/test_gate.py` checks them on
+known waveforms, with the schedule and the windows on known cases.
 
 ## Jitter bench
 

@@ -48,7 +48,7 @@ are 0/vdd levels from `illoc_ctrl`.
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply and ground |
 | ref | in | 50 MHz reference |
-| pd | in | Power-down: bias, ring and divider off, ring and divider held in a fixed state |
+| pd | in | Power-down: bias, ring and divider off, ring and divider held in a fixed state, output gate closed and cleared as pd falls |
 | cal | in | Calibration: the pump's buffer forces vctrl to vcal, R is shorted and the PFD is held reset |
 | b0, b1 | in | Ring band, 0 to 3, higher is faster |
 | ic0, ic1, ic2 | in | Pump code k, Icp = 8 (k + 1) uA |
@@ -139,18 +139,26 @@ and is held low at most three periods after `oe` falls. The logic drops `oe` on 
 restart, calibration and one reference cycle before pd rises, so an SoC can take the clock
 while `oe` (register 8) is high.
 
-When pd rises with the gate open, the ring stops within 5 ns and both its taps rest low, so `out`
-rests low. The flip-flops keep their state while the ring is stopped. After a reset (rst_n), which
-raises pd and lowers `oe` together, `out` can therefore pass up to the first three periods of the
-next start, all of them whole pulses on the gate bench.
+pd closes the gate too. While pd is high and the ring's output is low, the first flip-flop is
+held cleared, so `out` gives at most one more whole pulse while the ring stops (within 5 ns, both
+taps resting low). As pd falls, with the ring still at rest, a pulse of 0.65 to 1.6 ns clears the
+second flip-flop. After pd, and after a reset (rst_n) that raises pd and lowers `oe` together,
+`out` therefore stays low until `oe` rises and passes the retimer. With `oe` held high through pd,
+`out` follows the ring from its third period after the restart. pd must stay high for at least
+5 ns, so that the ring is at rest when it falls, and the logic holds it for a reference cycle at
+least.
 
-| Gate bench, 600 MHz, eight oe and eight pd phases | Limit | tt | ss | ff |
+| Gate bench, 600 MHz, eight phases each of oe, pd and a reset | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Shortest high or low pulse on out (% of the period) | at least 45 | 49.2 | 49.5 | 48.4 |
+| Shortest high or low pulse on out (% of the period) | at least 45 | 49.1 | 49.5 | 48.4 |
 | Edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 |
-| Cases where out rests high while closed or in pd | | 0 | 0 | 0 |
+| Edges on out from three periods after a reset until oe rises again | 0 | 0 | 0 | 0 |
+| Latest edge on out after a reset (periods) | | 1.87 | 2.77 | 1.33 |
+| Cases where out rests high while closed, in pd or after a reset | | 0 | 0 | 0 |
 
-The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (run I).
+The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (`signoff sim`
+of the gate bench on commit 31ba78e). A reset there holds pd for 12 ns and keeps
+`oe` low for four periods after the ring's first edge.
 
 ### Band choice and temperature
 

@@ -45,11 +45,11 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `illoc_ring_bias` | `vdd vss vctrl b0 b1 pd pdb pA nA pB nB pF nF` | band references, V-to-I converters and clamps (schematic) |
 | `illoc_ring` | `vdd vss pd pdb pA nA pB nB pF nF ckd ckb` | the five stages, tap buffers, dummy loads and pd holders (drawn) |
 | `illoc_div` | `vdd vss ck s0 s1 s2 pd fb` | divider by 8 to 12 |
-| `illoc_obuf` | `vdd vss in oe out` | output gate retimed by in, and buffer into 200 fF |
+| `illoc_obuf` | `vdd vss in oe pd out` | output gate retimed by in and cleared by pd, and buffer into 200 fF |
 
 | Control | Cells | Meaning |
 |---|---|---|
-| `pd` | bias, ring, divider | 1 turns the currents off and holds the ring and divider in a fixed state |
+| `pd` | bias, ring, divider, output buffer | 1 turns the currents off, holds the ring and divider in a fixed state and closes the output gate |
 | `cal` | pump, filter, PFD (rst) | 1 makes the pump's buffer force vctrl to vcal, shorts R and holds the PFD reset |
 | `ic2 ic1 ic0` | pump | k, for Icp = 8(k+1) uA |
 | `rt1 rt0` | filter | R = R0 x (0.85, 1, 1.15, 1.3) for rt = 0 to 3 |
@@ -246,7 +246,8 @@ remaining asymmetry. The A footers are wide instead (13 uA/um), since the A line
 The figures come from the clean-clone CI run of commit 519e19b (run F of the review table), the
 first with the output gate. The same cells give the same figures in run G, and in run I, after the
 benches' cuts of doc/notes/ci-cost.md, every one within 0.05 of these. Calibration's band
-at 600 MHz is 1 at tt, 2 at ss and 0 at ff.
+at 600 MHz is 1 at tt, 2 at ss and 0 at ff. The output buffer's clears at pd came later, and the
+Output buffer section gives the gate and duty figures with them.
 
 ### Noise
 
@@ -372,14 +373,27 @@ holds oe low (calibration, relock and pd) and every pulse on out is a whole phas
 retimed by two static master-slave flip-flops clocked on in's falling edge, so their output en
 moves only while in is low. en and in meet in a NAND2 whose output o1 stays high while in is low,
 whatever en does, so the gate opens and closes between two pulses. The second flip-flop gives a
-metastable first one a whole period to settle. While the ring is stopped the flip-flops keep their
-state, and in rests low because pd holds n4 low, so out rests low as well.
+metastable first one a whole period to settle. While the ring is stopped, in rests low because pd
+holds n4 low, so out rests low as well.
 
 | oe | out |
 |---|---|
 | rises | follows in from the next low phase of in after two falling edges of in, within three periods |
 | falls | low from the next low phase of in after two falling edges of in, within three periods |
-| held high, pd rises | follows the ring while it stops (its last pulses stretch), then rests low |
+| held high, pd rises | at most one more whole pulse while the ring stops, then low |
+| held high, pd falls | low until the third period of the restarted ring, then follows in |
+| falls as pd rises (reset) | at most one more whole pulse, then low through pd and the restart until oe rises again |
+
+pd has a port of its own on the buffer, the last input before out as on the ring and the divider.
+It clears the retimer in two parts. While pd is high and in is low, a stack of two 0.3 um NMOS
+devices (pd, ck) pulls the first flip-flop's master low, so its output falls in the low phase and
+en follows on in's next falling edge. As pd falls, a stack of three 0.6 um NMOS devices pulls the
+second flip-flop's master low for 0.65 to 1.6 ns (ff to ss), set by a 0.15 / 4 um PMOS that pulls
+a node up slowly, and squared by an inverter. The ring has been at rest through pd, so in is low
+and the ring's first edge is still 2.3 to 2.9 ns away. We do not clear en while pd rises, even
+with in low: a clear that starts late in in's low phase drops en as in rises, and the gate cuts
+that pulse to a runt (doc/notes/obuf-reset-clear.md). Both stacks are gated by ck, so neither acts
+while in is high. None of the clear's devices is on in, whose load stays as it was.
 
 out is in phase with in. The tap comes out of the extracted ring 1 to 2% above 50% duty at
 600 MHz, and the buffer corrects it by sizing. The NAND's in side has the drive of a 0.3 / 0.6 um
@@ -391,10 +405,13 @@ inverter, 2.1 um of gate against the 0.9 um of the old first stage. The flip-flo
 0.3 um transmission gates and inverters with 0.15 um keepers, which leaves more than half of the
 0.8 ns period at the ring's highest frequency (about 1.2 GHz at ff in the band search).
 
-On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output reads 50.0 to 51.3%
-at tt, 48.9 to 50.2% at ss and 51.0 to 52.4% at ff, against 49.7 to 51.0%, 51.2 to 53.1% and
-48.6 to 49.6% with the old inverting chain (runs F and E). The gate bench (see the benches document) reads a shortest pulse of 49.14, 49.52 and
-48.35% of a period at tt, ss and ff, with no edge on out while the gate is closed or pd is high.
+On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output reads 50.0 to 51.3% at
+tt, 48.9 to 50.2% at ss and 51.0 to 52.4% at ff, against 49.7 to 51.0%, 51.2 to 53.1% and 48.6 to
+49.6% with the old inverting chain (runs F and E). With the clears it reads 50.04 to 51.32%, 48.87
+to 50.19% and 51.04 to 52.35%, the same within 0.05. The gate bench (see the benches document) reads
+a shortest pulse of 49.10, 49.52 and 48.37% of a period at tt, ss and ff over its oe, pd and reset
+cases, with no edge on out while the gate is closed, pd is high or a reset holds it closed. These
+and the duty figures with the clears come from `signoff sim` runs on commit 31ba78e, extracted ring.
 The correction is fixed and does not track a duty error that moves with band or supply.
 
 ## Calibration and start-up
@@ -435,8 +452,8 @@ phase margin.
 
 `spice/behavioural/` holds a behavioural view of each cell with the same ports. The first loop was
 closed on them, and they remain for the two-run settling fallback. Note that the behavioural output
-buffer gates in with oe directly, without the two-edge retiming, and the behavioural ring ignores
-the band bits.
+buffer gates in with oe directly, without the two-edge retiming or the clears (pd simply holds out
+low), and the behavioural ring ignores the band bits.
 
 ## Results
 

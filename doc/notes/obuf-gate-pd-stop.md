@@ -35,3 +35,6 @@ about 0.4 ns at ss. The flip-flops keep their state while the ring is stopped, s
 came while the gate was open, out follows the ring's first one or two periods at the next start
 unless oe has been low for two edges of in before pd rose. The ring's first pulses after pd are
 whole (about 50% of a period on the gate bench's restarts).
+
+The retimer is now cleared at pd, so out stays low after a reset until oe rises again
+(doc/notes/obuf-reset-clear.md).
