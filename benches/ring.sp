@@ -4,17 +4,17 @@ vdd vdd 0 {vdd}
 * Mirrors of illoc_ring_bias's six diodes, each fed its current at tt, band 1, vctrl = 0.5 vdd
 * (.op of sweeps/ring_bias.toml, bench ring_bias_op). The currents stay at their tt values at
 * every corner, so the row follows the ring alone.
-ipa pA 0 189.97u
+ipa pA 0 175.28u
 xdpa pA pA vdd vdd sg13_lv_pmos w=15u l=0.5u
-ina vdd nA 315.87u
+ina vdd nA 289.2u
 xdna nA nA 0 0 sg13_lv_nmos w=24.3u l=0.5u
-ipb pB 0 135.49u
+ipb pB 0 150.23u
 xdpb pB pB vdd vdd sg13_lv_pmos w=24u l=0.26u
-inb vdd nB 138.02u
+inb vdd nB 152.47u
 xdnb nB nB 0 0 sg13_lv_nmos w=14.4u l=0.26u
-ipf pF 0 244.9u
+ipf pF 0 270.64u
 xdpf pF pF vdd vdd sg13_lv_pmos w=21u l=0.5u
-inf vdd nF 243.61u
+inf vdd nF 201.4u
 xdnf nF nF 0 0 sg13_lv_nmos w=15u l=0.5u
 
 * pd falls at 0.5 ns, through 1 kOhm

@@ -14,13 +14,13 @@ xni pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * A line, band-scaled
 xsr r1 pd vdd vdd sg13_lv_pmos w=24u l=0.13u ; 55 mV drop at 470 uA in band 3
-xra r1 ra vss rppd w=6.7u l=4.53u ; with xras about 2.9 kOhm, 94% rsil: band 0 carries the sink's share
-xras ra nA vss rsil w=1u l=393.07u
-xrab0 r1 rab0p vss rppd w=6.7u l=20.64u ; with xrab0s about 6.2 kOhm, one band unit, 87% rsil
-xrab0s rab0p rab0m vss rsil w=1u l=772.57u
+xra r1 ra vss rppd w=6.7u l=3.87u ; with xras about 2.5 kOhm, 94% rsil: band 0 carries the sink's share
+xras ra nA vss rsil w=1u l=335.96u
+xrab0 r1 rab0p vss rppd w=6.7u l=17.64u ; with xrab0s about 5.3 kOhm, one band unit, 87% rsil
+xrab0s rab0p rab0m vss rsil w=1u l=660.32u
 xsab0 rab0m b0 nA vss sg13_lv_nmos w=12u l=0.13u ; on at VGS = vdd - 0.5 V
-xrab1 r1 rab1p vss rppd w=6.7u l=10.32u ; about 3.1 kOhm, two band units
-xrab1s rab1p rab1m vss rsil w=1u l=386.29u
+xrab1 r1 rab1p vss rppd w=6.7u l=8.82u ; about 2.6 kOhm, two band units
+xrab1s rab1p rab1m vss rsil w=1u l=330.16u
 xsab1 rab1m b1 nA vss sg13_lv_nmos w=12u l=0.13u
 xdna nA nA vss vss sg13_lv_nmos w=24.3u l=0.5u ; 13 uA/um in band 1, gm/ID about 8.5 (summary.md); 0.75 of an A footer's current, since nA is the ring's most sensitive line
 xmpa pA nA vss vss sg13_lv_nmos w=16.2u l=0.5u ; two thirds of xdna, since the ring hardly feels pA
@@ -28,25 +28,25 @@ xdpa pA pA vdd vdd sg13_lv_pmos w=15u l=0.5u ; 13 uA/um, gm/ID about 5, the A he
 
 * B and BB line, NMOS V-to-I
 xvn pB vctrl sn vss sg13_lv_nmos w=16u l=0.26u ; gate area near the first cut's, since more load on vctrl slows the ring's settling after each vctrl step and after pd
-xrn sn rnp vss rppd w=6.3u l=22.5u ; with xrns about 1.2 kOhm, sets B's share of Kvco in the upper half of the window; 25% rsil, since more would cut Kvco hot
-xrns rnp snx vss rsil w=1u l=44.22u
+xrn sn rnp vss rppd w=6.3u l=19.23u ; with xrns about 1.0 kOhm, sets B's share of Kvco in the upper half of the window; 25% rsil, since more would cut Kvco hot
+xrns rnp snx vss rsil w=1u l=37.79u
 xsn snx pdb vss vss sg13_lv_nmos w=24u l=0.13u
 xdpb pB pB vdd vdd sg13_lv_pmos w=24u l=0.26u ; three B headers, 5.6 uA/um at 0.5 vdd, gm/ID about 9.5
 xmnb nB pB vdd vdd sg13_lv_pmos w=24u l=0.26u
 xdnb nB nB vss vss sg13_lv_nmos w=14.4u l=0.26u ; three B footers, 9.6 uA/um, gm/ID about 12
 
 * AA line, fast-phase weight
-xr0 pF r0p vss rppd w=6u l=48.03u ; with xr0s about 4.1 kOhm, sinks just above Ip at the bottom; 49% rsil
-xr0s r0p r0x vss rsil w=1u l=284.55u
+xr0 pF r0p vss rppd w=6u l=41.05u ; with xr0s about 3.5 kOhm, sinks just above Ip at the bottom; 49% rsil
+xr0s r0p r0x vss rsil w=1u l=243.21u
 xs0 r0x pdb vss vss sg13_lv_nmos w=24u l=0.13u ; pd switch of all three sinks
-xrb0 pF rb0p vss rppd w=6u l=34.15u ; about 2.2 kOhm, one band unit, 32% rsil
-xrb0s rb0p rb0m vss rsil w=1u l=98.12u
+xrb0 pF rb0p vss rppd w=6u l=29.19u ; about 1.9 kOhm, one band unit, 32% rsil
+xrb0s rb0p rb0m vss rsil w=1u l=83.86u
 xsb0 rb0m b0 r0x vss sg13_lv_nmos w=12u l=0.13u
-xrb1 pF rb1p vss rppd w=6u l=17.08u ; about 1.1 kOhm, two band units
-xrb1s rb1p rb1m vss rsil w=1u l=49.06u
+xrb1 pF rb1p vss rppd w=6u l=14.60u ; about 0.9 kOhm, two band units
+xrb1s rb1p rb1m vss rsil w=1u l=41.93u
 xsb1 rb1m b1 r0x vss sg13_lv_nmos w=12u l=0.13u
 xvp pF vctrl sp vdd sg13_lv_pmos w=24u l=0.26u ; takes Ip out of the sink; short, as xvn, for vctrl's load
-xrp vdd sp vss rppd w=6u l=50u ; about 2.2 kOhm, Ip falls to 0 near 0.7 vdd
+xrp vdd sp vss rppd w=6u l=42.74u ; about 1.9 kOhm, Ip falls to 0 near 0.7 vdd
 xdpf pF pF vdd vdd sg13_lv_pmos w=21u l=0.5u ; three AA headers, 12 uA/um, gm/ID about 5
 xmnf nF pF vdd vdd sg13_lv_pmos w=21u l=0.5u
 xdnf nF nF vss vss sg13_lv_nmos w=15u l=0.5u ; three AA footers, 16 uA/um, gm/ID about 8
@@ -55,8 +55,8 @@ xdnf nF nF vss vss sg13_lv_nmos w=15u l=0.5u ; three AA footers, 16 uA/um, gm/ID
 xsgs sgt pd vdd vdd sg13_lv_pmos w=8u l=0.13u ; pd switch, Ron near 0.7% of xsgt
 xsgt sgt sg vss rppd w=1u l=31.25u ; sg = 0.488 vdd, about 8 kOhm over 8 kOhm: fast after pd, and low enough in noise for the sinks' gm
 xsgb sg vss vss rppd w=1u l=30.5u
-xkA nA sg vss vss sg13_lv_nmos w=4.74u l=0.68u ; at ff sg sits above this device's zero-tempco VGS and its current falls hot, at ss below it and its current rises hot
-xkF nF sg vss vss sg13_lv_nmos w=2.43u l=0.68u ; the same on the AA line, about half of its current
+xkA nA sg vss vss sg13_lv_nmos w=5.55u l=0.68u ; at ff sg sits above this device's zero-tempco VGS and its current falls hot, at ss below it and its current rises hot
+xkF nF sg vss vss sg13_lv_nmos w=2.84u l=0.68u ; the same on the AA line, about half of its current
 
 * pd clamps
 xcnA nA pd vss vss sg13_lv_nmos w=0.5u l=0.13u
