@@ -17,7 +17,7 @@ from model import noise, smallsignal  # noqa: E402
 
 N = 12
 TARGET = 600e6
-RING_SOURCES = ("ring_thermal", "ring_flicker", "line_a", "line_b", "line_aa")
+RING_SOURCES = ("ring_thermal", "ring_flicker", "line_a", "line_b", "line_aa", "line_tempco")
 LOOP_SOURCES = ("pump", "resistor", "pfd", "divider", "reference")
 SOURCES = RING_SOURCES + LOOP_SOURCES
 PLOT_LOW = 1e3           # the spectra start a decade below the band, for the plot

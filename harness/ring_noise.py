@@ -14,6 +14,10 @@ STAGES = 5
 NODES = tuple(f"n{k}" for k in range(1, STAGES + 1))
 LINES = {"line_a": ("pA", "nA"), "line_b": ("pB", "nB"), "line_aa": ("pF", "nF")}
 LINE_NODES = tuple(node for pair in LINES.values() for node in pair)
+# The ring bias's temperature compensation: the rsil halves of the line resistors, the two sinks
+# and their gate divider. Their noise is split out of the lines into a source of its own.
+TEMPCO_DEVICES = tuple(f"xbias.{name}" for name in (
+    "xras", "xrab0s", "xrab1s", "xrns", "xr0s", "xrb0s", "xrb1s", "xka", "xkf", "xsgs", "xsgt", "xsgb"))
 WORKERS = 3
 
 # operating point
@@ -667,7 +671,7 @@ def ring_sources(here, vdd, band, f_target, offsets, start=None):
     its ISF and .noise, since ngspice has no periodic noise analysis. start is a first vctrl to try.
 
     Returns a RingNoise: f0 and vctrl as simulated, sources {name: one-sided S_phi (rad^2/Hz) at
-    offsets} for ring_thermal, ring_flicker, line_a, line_b and line_aa, figures {name: value} and
+    offsets} for ring_thermal, ring_flicker, line_a, line_b, line_aa and line_tempco, figures {name: value} and
     devices {source: [(device, percent), ...]}, the largest three of each. Any failed run or
     unusable measurement raises ngspice.SimulationFailed.
     """
@@ -707,15 +711,22 @@ def _estimate(here, runs, ring_devices, band, offsets):
     devices = {"ring_thermal": [(_describe(label, ring_devices), share) for label, share in _shares(thermal_parts)],
                "ring_flicker": [(_describe(label, ring_devices), share) for label, share in _shares(flicker_parts)]}
 
-    # lines, each one source common to every stage
+    # lines, each one source common to every stage; the temperature compensation's devices in
+    # every line make one more source of their own
     tables = {}
+    tempco, tempco_1mhz, seen = 0.0, 0.0, set()
     for line, points in runs["lines"].items():
         f = points[0][0]
         s_f = np.mean([sum(v for label, v in summed.items() if label.startswith("xbias."))
                        for _, summed in points], axis=0)
+        s_tempco = np.mean([sum(v for label, v in summed.items() if label in TEMPCO_DEVICES)
+                            for _, summed in points], axis=0)
+        seen |= {label for _, summed in points for label in summed if label in TEMPCO_DEVICES}
         tables[line] = (f, s_f)
-        sources[line] = line_phase(f, s_f, offsets)
-        at_1mhz[line] = line_phase(f, s_f, [1e6])[0]
+        sources[line] = line_phase(f, s_f - s_tempco, offsets)
+        at_1mhz[line] = line_phase(f, s_f - s_tempco, [1e6])[0]
+        tempco = tempco + line_phase(f, s_tempco, offsets)
+        tempco_1mhz += line_phase(f, s_tempco, [1e6])[0]
         parts = {}
         for _, summed in points:
             for label, v in summed.items():
@@ -726,6 +737,10 @@ def _estimate(here, runs, ring_devices, band, offsets):
         devices[line] = _shares({label: v for label, v in parts.items() if label.startswith("xbias.")})
         devices[line] += [("left out: the ring's own devices", round(100 * ring_part / everything, 2)),
                           ("left out: the bench's sources", round(100 * bench_part / everything, 2))]
+    if not seen:
+        raise ngspice.SimulationFailed("none of the ring bias's temperature devices shows in the lines' noise")
+    sources["line_tempco"] = tempco
+    at_1mhz["line_tempco"] = tempco_1mhz
 
     # line check: measured phase modulation over the one the line weights predict
     beta, amplitudes = runs["check"]

@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 STYLES = {
     "ring_thermal": ("tab:blue", "-"), "ring_flicker": ("tab:blue", "--"),
     "line_a": ("tab:orange", "-"), "line_b": ("tab:orange", "--"), "line_aa": ("tab:orange", ":"),
+    "line_tempco": ("tab:brown", "-."),
     "pump": ("tab:green", "-"), "resistor": ("tab:green", "--"),
     "pfd": ("tab:purple", "-"), "divider": ("tab:purple", "--"), "reference": ("tab:gray", "-"),
 }
