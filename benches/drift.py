@@ -29,9 +29,10 @@ STEADY_V = 2e-3
 TREF_US = 0.02
 
 # The excursion: calibrated on ss at 125 C, N = 8, then every ring curve of the same set slowed to
-# three quarters over the drift's length. That is five times the 5% the ring's bias is to hold over
-# the whole range, so the lock level runs past vdd whichever band calibration chose.
-EXCURSION = {"set": "ss_hot", "n": 8, "freq_scale": 0.75}
+# 0.6 over the drift's length. That is eight times the 5% the ring's bias is to hold over the whole
+# range, so the lock level runs past vdd whichever band calibration chose (at 0.75, band 1 still
+# held 400 MHz below vdd).
+EXCURSION = {"set": "ss_hot", "n": 8, "freq_scale": 0.6}
 
 
 def sets(process):

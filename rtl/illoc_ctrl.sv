@@ -172,8 +172,8 @@ module illoc_ctrl #(
     logic [15:0]            band_target;
     logic [15:0]            locate_target;
     logic [15:0]            gain_target;
-    logic [15:0]            eighth_above_low;
-    logic [15:0]            eighth_below_high;
+    logic [15:0]            quarter_above_low;
+    logic [15:0]            quarter_below_high;
     logic                   near_low;
     logic                   near_high;
     logic [15:0]            window_scaled;
@@ -280,13 +280,15 @@ module illoc_ctrl #(
 
     // Lock level against the bracket
     // sum_low and window_count hold the first half counts at taps j and j + 1 when FIRST_HIGH ends.
-    // 7 c_j + c_j+1 is eight times the count an eighth of a step above tap j, so the lock level lies
-    // within an eighth of a step of tap j, or below it, when that exceeds the target.
-    assign gain_target       = 16'(GAIN_HALF) * 16'(target_n);
-    assign eighth_above_low  = 16'(sum_low) * 16'd7 + 16'(window_count);
-    assign eighth_below_high = 16'(window_count) * 16'd7 + 16'(sum_low);
-    assign near_low          = eighth_above_low > gain_target && low_tap != 3'd2;
-    assign near_high         = eighth_below_high < gain_target && low_tap != 3'd5;
+    // 3 c_j + c_j+1 is four times the count a quarter of a step above tap j, so the lock level lies
+    // within a quarter of a step of tap j, or below it, when that exceeds GAIN_HALF N / 2. Where the
+    // slope changes steadily along the curve, a quarter of a step is where the chord beside the tap
+    // and the chord over the taps either side of it miss the local slope by the same amount.
+    assign gain_target        = 16'(GAIN_HALF / 2) * 16'(target_n);
+    assign quarter_above_low  = 16'(sum_low) * 16'd3 + 16'(window_count);
+    assign quarter_below_high = 16'(window_count) * 16'd3 + 16'(sum_low);
+    assign near_low           = quarter_above_low > gain_target && low_tap != 3'd2;
+    assign near_high          = quarter_below_high < gain_target && low_tap != 3'd5;
 
     assign sum_next = (gain_step == SECOND_HIGH ? sum_high : sum_low) + window_count;
     assign gain_dc  = $signed({1'b0, sum_high}) - $signed({1'b0, sum_low});

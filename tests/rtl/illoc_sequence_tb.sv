@@ -454,7 +454,8 @@ module illoc_sequence_tb;
         check(lol, "the change of N slipped the loop");
         wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
         check(s == 3'd2 && dut.target_n == 4'd10, "relocked at N = 10");
-        check(band == 2'd1 && cs == 3'd4, $sformatf("band %0d cs %0d, expected band 1 cs 4", band, cs));
+        // 500 MHz lies 0.26 of a step under tap 5, and the counts pass the quarter-step test by one
+        check(band == 2'd1 && cs == 3'd5, $sformatf("band %0d cs %0d, expected band 1 cs 5", band, cs));
         expect_dc(tap_mhz[1][4], tap_mhz[1][5]);
         expect_trim(10);
     endtask

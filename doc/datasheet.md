@@ -122,7 +122,7 @@ cs = 4). Software writes S (N = 8 + S) and leaves enable set, and the sequencer 
 | Start | pd falls, the bias starts and the pump's buffer forces vctrl to 0.5 vdd with R shorted | 128 |
 | Band search | fb is counted over 24 cycles in each band at 0.5 vdd (divider at N = 8), and the band whose lock level, from its count and its slope, lies nearest 0.5 vdd is kept | 4 x 31 |
 | Locate | counts at the middle and outer vcal taps on the target's side find two adjacent taps that bracket the target, each passing it by a whole count; a target beyond the window moves to the adjacent band | 51 a tap |
-| Gain | 128-cycle counts at the two bracketing taps, then again in reverse order; when the lock level lies within an eighth of a step of one of them, one count at the tap beyond it instead, so that the chord is centred on the level. The difference dc measures Kvco where the loop will lock | 4 x 147, or 3 x 147 |
+| Gain | 128-cycle counts at the two bracketing taps, then again in reverse order; when the lock level lies within a quarter of a step of one of them, one count at the tap beyond it instead, so that the chord is centred on the level. The difference dc measures Kvco where the loop will lock | 4 x 147, or 3 x 147 |
 | Trim | (k, rt) from the trim table, indexed by dc x 8/N | 1 |
 | Acquire | N takes its target, cal falls, the loop pulls in from the tap nearest the lock level | up to 500 |
 | Locked | the slip between fb and ref counters stayed within one count for 128 cycles: lock = 1, cal_done = 1, oe = 1 | |

@@ -25,9 +25,9 @@ at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default 
 | START | 1 | pd = 0. The bias starts and the buffer settles C1 and C2 at 0.5 vdd | 128 |
 | BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose lock level, estimated from its count and slope, lies nearest 0.5 vdd is kept (see below) | 4 x 31 |
 | LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 51 a tap |
-| GAIN | 4 | Half windows of 128 counted cycles after 16 of settling: taps j and j + 1, then j + 1 and j again, or, when the lock level lies within an eighth of a step of one of them, once at the tap beyond it. dc is the difference of the two sums (see below) | 4 x 147, or 3 x 147 |
+| GAIN | 4 | Half windows of 128 counted cycles after 16 of settling: taps j and j + 1, then j + 1 and j again, or, when the lock level lies within a quarter of a step of one of them, once at the tap beyond it. dc is the difference of the two sums (see below) | 4 x 147, or 3 x 147 |
 | TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
-| ACQUIRE | 6 | s = S, cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within an eighth of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
+| ACQUIRE | 6 | s = S, cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within a quarter of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
 | LOCKED | 7 | lock = 1, cal_done = 1, oe = 1. The window monitor counts only here | |
 | UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
 | FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
@@ -49,8 +49,8 @@ As an example, take the sequence testbench's nominal case, a behavioural ring at
 count at tap 3 against the 32-cycle target of 48. Tap 3 gives 44, so taps 3 and 4 bracket the
 target and j = 3. Had tap 3 given 48 or more, we would have counted at tap 2 as well.
 The gain step then counts 128 cycles at tap 3 and at tap 4 (about 177 and 208 edges, against a
-target of 192). Eight times the count an eighth of a step above tap 3, 7 x 177 + 208 = 1447, falls
-short of 8 x 192 = 1536, and the same an eighth below tap 4, 7 x 208 + 177 = 1633, passes it, so
+target of 192). Four times the count a quarter of a step above tap 3, 3 x 177 + 208 = 739, falls
+short of 4 x 192 = 768, and the same a quarter below tap 4, 3 x 208 + 177 = 801, passes it, so
 the level is clear of both taps. Taps 4 and 3 are counted once more, and dc, the difference of
 the two sums, is about 62.
 
@@ -143,11 +143,11 @@ tt, band 0 runs 500.0 MHz at tap 5, on the target at N = 10. The chord from tap 
 current and the loop came out at 2.81 MHz (note "Logic: the gain chord beside a tap at a bend").
 
 The gain step therefore counts in half windows of 128 cycles. After the first two, at taps j and
-j + 1 (counts c_j and c_j+1), it asks whether the lock level lies within an eighth of a step of
-either tap. 7 c_j + c_j+1 is eight times the count an eighth of a step above tap j, so when it
-passes 128 N the level is that close to tap j. The third window then counts at tap j - 1, the
+j + 1 (counts c_j and c_j+1), it asks whether the lock level lies within a quarter of a step of
+either tap. 3 c_j + c_j+1 is four times the count a quarter of a step above tap j, so when it
+passes 64 N the level is that close to tap j. The third window then counts at tap j - 1, the
 chord from j - 1 to j + 1, centred on tap j, gives dc, and the loop closes from tap j. The same
-test the other way, 7 c_j+1 + c_j under 128 N, takes the chord from tap j to j + 2 and closes from
+test the other way, 3 c_j+1 + c_j under 64 N, takes the chord from tap j to j + 2 and closes from
 tap j + 1. A chord over two steps counted for 128 cycles gives the same dc as one step counted for
 256, so the trim table reads either. The test is left out where the tap beyond would fall outside
 taps 2 to 6, which calibration uses. When the level is clear of both taps, taps j + 1 and j are
