@@ -38,3 +38,30 @@ def test_missing_or_dead_band_fails():
         tempco.figures(bands((400, 0, 400)))
     with pytest.raises(KeyError):
         tempco.figures({0: {"cold": 1e8, "hot": 1e8}})
+
+
+def write_runs(folder, temps=None):
+    import json
+    for corner in ("tt", "ss", "ff"):
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "tempco.json").write_text(json.dumps({
+            "temps": temps or {"cold": -40, "room": 27, "hot": 125},
+            "mhz": {"0": {"cold": 380.0, "room": 400.0, "hot": 420.0}}}))
+
+
+def test_table_reads_each_corner(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+    import tempco_table
+    write_runs(tmp_path)
+    text = tempco_table.table(tmp_path)
+    assert "| ss | 0 | 380.0 | 400.0 | 420.0 | -5.0 | +5.0 |" in text
+
+
+def test_table_fails_on_a_missing_corner_or_other_temperatures(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+    import tempco_table
+    with pytest.raises(SystemExit):
+        tempco_table.table(tmp_path)
+    write_runs(tmp_path / "other", {"cold": -20, "room": 27, "hot": 125})
+    with pytest.raises(SystemExit):
+        tempco_table.table(tmp_path / "other")
