@@ -50,7 +50,7 @@ drift-params: venv layout
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: venv layout
 	rm -rf build/crossings && mkdir -p build/crossings
-	for bench in bias pump osc div; do \
+	for bench in bias pump osc div monitor; do \
 	    $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench failed" >> build/crossings/failed.txt; \
 	done

@@ -82,7 +82,7 @@ def loads(cp_source=False, buf_source=False):
 
 
 def cell():
-    return "xb vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias"
+    return "xb vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias"
 
 
 def codes(vdd, j):

@@ -172,7 +172,7 @@ def cal_deck(vdd, cs_codes):
         logic("cal", 1, vdd), logic("rt0", 1, vdd), logic("rt1", 0, vdd),
         logic("ic0", 0, vdd), logic("ic1", 1, vdd), logic("ic2", 0, vdd),
         logic("ref", 0, vdd), logic("fb", 0, vdd),
-        "xbias vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+        "xbias vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
         "xpfd vdd 0 ref fb cal up upb dn dnb illoc_pfd",
         "xcp vdd 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp",
         "xlf vdd 0 vctrl cal rt0 rt1 illoc_lf",
@@ -200,7 +200,7 @@ def settle_time(time, volts, final, start, stop):
 def vcal_taps(vdd):
     """vcal at every tap j, DC, the bias alone with the buffer's gate as load."""
     lines = [f"vsup vdd 0 {vdd:g}", logic("pd", 0, vdd),
-             "xbias vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+             "xbias vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
              "xcpd ib_cp ib_cp vdd vdd sg13_lv_pmos w=6u l=1u",
              "xbfd ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=1u",
              "xg 0 vcal 0 0 sg13_lv_nmos w=2u l=0.13u"]
@@ -238,7 +238,7 @@ def bias_start(vdd):
              f"vpd pd_s 0 {pwl([(0, vdd), (T_PD_FALL, vdd), (T_PD_FALL + EDGE, 0)])}",
              f"rpd pd_s pd {R_LOGIC:g}",
              logic("cs0", 0, vdd), logic("cs1", 0, vdd), logic("cs2", 1, vdd),
-             "xbias vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+             "xbias vdd 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
              "vm lcp ib_cp 0",
              "xcpd lcp lcp vdd vdd sg13_lv_pmos w=6u l=1u",
              "xbfd ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=1u",

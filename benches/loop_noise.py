@@ -278,7 +278,7 @@ def pump_on(vdd, k, vctrl):
     overlap, into vctrl held at its lock level. A unity transresistance reads the current."""
     lines = [
         pump.drivers(vdd),
-        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
         "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf out illoc_cp",
         pump.level("cs0", 0, vdd), pump.level("cs1", 0, vdd), pump.level("cs2", 1, vdd),
         pump.level("pd", 0, vdd), pump.level("cal", 0, vdd),

@@ -66,7 +66,7 @@ def step_points(t, vdd, rising=True):
 def cells(vdd, k=2, rt=1):
     """The four cells wired as in the loop."""
     lines = [
-        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
         "xpfd vddp 0 ref fb rst up upb dn dnb illoc_pfd",
         "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vcp illoc_cp",
         "vm vcp vctrl 0",
@@ -112,7 +112,7 @@ def run_dc(vdd):
     lo, hi = 0.25 * vdd, 0.75 * vdd
     lines = [drivers(vdd)]
     lines += [
-        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf illoc_bias",
+        "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
         "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp",
         level("cs0", 0, vdd), level("cs1", 0, vdd), level("cs2", 1, vdd), level("pd", 0, vdd),
         level("cal", 0, vdd),

@@ -69,7 +69,7 @@ vrs ref 0 0
 {controls(vdd, band, k, rt, n - 8, cs, reset=True)}
 v_cal d_cal 0 {vdd}
 r_cal d_cal cal {R_LOGIC:g}
-xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl illoc_top
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl lo hi illoc_top
 cload out 0 200f
 """ + ng.control("op", "print all > state.txt")
     ng.run("state", body)
@@ -175,7 +175,7 @@ xrd rs ref vddx 0 refdrv
 {controls(vdd, band, k, rt, n - 8, cs)}
 v_cal d_cal 0 0
 r_cal d_cal cal {R_LOGIC:g}
-xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl illoc_top
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl lo hi illoc_top
 cload out 0 200f
 .ic v(vctrl)={vctrl:.6f} v(xtop.xvco.xring.n1)=0
 {initial(state, top=True)}

@@ -14,7 +14,7 @@ xmn a s b vss sg13_lv_nmos w=0.5u l=0.26u ; long to cut the off-leakage at 125 C
 xmp a sb b vdd sg13_lv_pmos w=1u l=0.26u ; PMOS half for the upper taps
 .ends illoc_bias_tg
 
-.subckt illoc_bias vdd vss pd cs0 cs1 cs2 vcal ib_cp ib_buf
+.subckt illoc_bias vdd vss pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi
 
 * pd inverter
 xipd vdd vss pd pdb illoc_bias_inv
@@ -37,13 +37,15 @@ xmpd1 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmpd2 vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ladder
+* Taps t2 and t6 are the ports vlo and vhi, the window monitor's references, which load them
+* with MOS gates only.
 xl8 vdd t7 vss illoc_bias_r47
-xl7 t7 t6 vss illoc_bias_r47
-xl6 t6 t5 vss illoc_bias_r47
+xl7 t7 vhi vss illoc_bias_r47
+xl6 vhi t5 vss illoc_bias_r47
 xl5 t5 t4 vss illoc_bias_r47
 xl4 t4 t3 vss illoc_bias_r47
-xl3 t3 t2 vss illoc_bias_r47
-xl2 t2 t1 vss illoc_bias_r47
+xl3 t3 vlo vss illoc_bias_r47
+xl2 vlo t1 vss illoc_bias_r47
 xl1 t1 t0 vss illoc_bias_r47
 xmsl t0 pdb vss vss sg13_lv_nmos w=10u l=0.13u ; Ron about 45 Ohm, 0.24% of a step, equal to xmsb
 
@@ -82,11 +84,11 @@ xic2a vdd vss cs2b cs2a illoc_bias_inv
 * vcal mux, cs0 first
 xg00 vdd vss t0 m0 cs0b cs0a illoc_bias_tg
 xg01 vdd vss t1 m0 cs0a cs0b illoc_bias_tg
-xg02 vdd vss t2 m1 cs0b cs0a illoc_bias_tg
+xg02 vdd vss vlo m1 cs0b cs0a illoc_bias_tg
 xg03 vdd vss t3 m1 cs0a cs0b illoc_bias_tg
 xg04 vdd vss t4 m2 cs0b cs0a illoc_bias_tg
 xg05 vdd vss t5 m2 cs0a cs0b illoc_bias_tg
-xg06 vdd vss t6 m3 cs0b cs0a illoc_bias_tg
+xg06 vdd vss vhi m3 cs0b cs0a illoc_bias_tg
 xg07 vdd vss t7 m3 cs0a cs0b illoc_bias_tg
 xg10 vdd vss m0 n0 cs1b cs1a illoc_bias_tg
 xg11 vdd vss m1 n0 cs1a cs1b illoc_bias_tg

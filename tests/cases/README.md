@@ -25,3 +25,8 @@ Some are garbled or inconsistent on purpose, and the tests expect those to fail.
 `gate_runt.txt` is a short hand-written waveform in the form that wrdata writes: a 500 MHz clock
 with 40 ps edges whose low phase from 4 ns holds a runt high pulse of 200 ps. `gate_garbled.txt`
 is the same with one value replaced by a word. The output gate's tests read them.
+
+`monitor_ramp.txt` is a short hand-written waveform in the form that wrdata writes: vctrl ramps
+down at 1 mV/us from 0.330 V, and lo rises through 0.6 V in a 1 us edge as vctrl passes 0.2885 V.
+`monitor_ramp_garbled.txt` is the same with one value replaced by a word. The window monitor
+bench's tests read them.
