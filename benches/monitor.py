@@ -13,7 +13,8 @@ TRAVEL = 1e-6                 # from one tap's ramps to the other's
 RAMP_STEP = 50e-9             # the ramps' largest time step, 0.05 mV
 AVERAGE = 100e-9              # supply current is judged as means over this time
 OVERDRIVE = 0.04              # the states' offsets from each tap
-HOLD = 1.5e-6                 # each state
+HOLD = 1.5e-6                 # each state with pd low
+PD_HOLD = 10e-6               # the pd state: its floating nodes settle by leakage, slower than the rest
 EDGE = 100e-9                 # vctrl's steps between states; C1 on vctrl allows nothing faster
 SETTLED = 0.5e-6              # the end of each state, where levels are read
 STATE_STEP = 50e-9
@@ -114,9 +115,9 @@ def window(vdd, edges):
 
 def state_plan(vdd):
     """vctrl's and pd's PWL points for the states, and each state's (start, stop) time."""
-    vctrl, pd, spans = [], [], []
+    vctrl, pd, spans, stop = [], [], [], 0.0
     for k, (_, (share, offset), down, _, _) in enumerate(STATES):
-        start, stop = k * HOLD, (k + 1) * HOLD
+        start, stop = stop, stop + (PD_HOLD if down else HOLD)
         spans.append((start, stop))
         vctrl += [(start + (EDGE if k else 0.0), share * vdd + offset), (stop, share * vdd + offset)]
         pd += [(start + (1e-9 if k else 0.0), down * vdd), (stop, down * vdd)]
@@ -220,9 +221,6 @@ def running(vdd):
     for k, share in enumerate(CAP_SHARES):
         commands += [f"alter vc dc = {share * vdd:.6f}", f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}",
                      f"let cap{k} = imag(i(vc)) / (2 * pi * {CAP_FREQ:g})", f"print cap{k}"]
-    # pd last, since its DC value holds for every analysis after it
-    commands += [f"alter vc dc = {(LOW * vdd - OVERDRIVE):.6f}", f"alter vpd dc = {vdd:g}", "op",
-                 "print i(vmon) v(lo) v(hi)"]
     return netlist(vdd, vctrl, pd) + "\n" + TOLERANCE + "\n" + ngspice.control(*commands), spans
 
 
@@ -264,11 +262,12 @@ def bench():
     wrong, delay = states(wave["time"], wave["v(lo)"], wave["v(hi)"], vdd, state_spans)
     settled = [(stop - SETTLED, stop) for (_, _, down, _, _), (_, stop) in zip(STATES, state_spans) if not down]
     power = max(power, peak_power(wave["time"], -wave["i(vmon)"], vdd, settled))
-    off = ngspice.measures(log, ["i(vmon)", "v(lo)", "v(hi)"])
-    wrong += int(off["v(lo)"] > 0.1 * vdd) + int(off["v(hi)"] > 0.1 * vdd)
+    pd_stop = next(stop for state, (_, stop) in zip(STATES, state_spans) if state[2])
+    tail = (wave["time"] >= pd_stop - SETTLED) & (wave["time"] <= pd_stop)
+    pd_current = float(np.mean(-wave["i(vmon)"][tail]))
     ngspice.figure("wrong_levels", wrong)
     ngspice.figure("power_uw", power * 1e6)
-    ngspice.figure("pd_off_na", abs(off["i(vmon)"]) * 1e9)
+    ngspice.figure("pd_off_na", pd_current * 1e9)
     ngspice.figure("delay_us", delay * 1e6)
 
     caps = capacitances(log, len(CAP_SHARES)) * 1e15
