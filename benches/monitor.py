@@ -47,8 +47,8 @@ STATES = [
 LOGIC_INPUT = """xd{n}n 0 {n} 0 0 sg13_lv_nmos w=0.42u l=0.13u
 xd{n}p vddl {n} vddl vddl sg13_lv_pmos w=0.42u l=0.13u"""
 
-# Where a comparator switches, the default reltol and 100 ns steps let the time step collapse in a
-# third of the mismatch samples; this with 50 ns steps ran every sample of tt, ss and ff.
+# With the default reltol and 100 ns steps the time step collapsed where a comparator switched in a
+# third of the mismatch samples of an earlier cut; with this and 50 ns steps every sample runs.
 TOLERANCE = ".option reltol=1e-4"
 
 # The monitor's nodes that show that both decks hold the same mismatch sample
@@ -225,8 +225,8 @@ def running(vdd):
 
 
 def ramps(vdd, taps):
-    """The deck of the ramps, on the running deck's taps from ideal sources. A ramp through the
-    bias costs three times the time for no change at 1 mV/us: the monitor's inputs are gates."""
+    """The deck of the ramps, on the running deck's taps from ideal sources. The monitor's inputs
+    are gates, so the taps hold their DC values, and the bias is left out to save time."""
     vctrl, spans = ramp_plan(vdd)
     commands = ["op", "print " + " ".join(PROBES),
                 f"tran {RAMP_STEP / 10:g} {spans[-1][1]:g} 0 {RAMP_STEP:g}",

@@ -80,7 +80,9 @@ nearest 0.5 vdd. After calibration the lock level drifts with temperature, at ss
 from one end of the range to the other in band 0. The drift bench (calibrated at one temperature
 end, run at the other, ss and ff, N = 8 to 12) finds 15 of 20 cases inside the window, and at ss,
 N = 8, calibrated at 125 C, lock is lost as the die cools (doc/notes/band-drift.md). The window
-monitor that would report such a drift to software is not built yet.
+monitor (`illoc_mon`, doc/design.md) raises lo or hi when vctrl leaves 0.25 to 0.75 vdd and meets
+its own rows on the monitor bench with mismatch (schematic, on commit 8db8568, outside run I); the
+logic does not read lo and hi yet.
 
 The drawn ring core signs off on its own (`signoff run signoff/illoc_ring.toml`, same run): DRC
 clean in the kit's KLayout deck, LVS matched, 3329 um2 (91.95 x 36.20 um). Its planted layout

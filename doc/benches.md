@@ -127,6 +127,58 @@ and its bias), and the allowance leaves about one period for the edge that a sta
 A corner takes about 3.5 minutes of one core. `measure.gate` and `measure.pulses` take the figures
 from the case run's out, and `tests/test_gate.py` checks them on known waveforms.
 
+## Monitor bench
+
+The monitor bench (`benches/monitor.py`) runs `illoc_mon` with `illoc_bias`, pd low and cs = 4,
+wired as in the top: the pump's diodes on the bias's outputs, the top's wire estimates (10 fF on
+each tap, 30 fF on lo and hi) and, on each output, the logic's input, the D pin of the kit's
+`sg13g2_dfrbpq_1` that begins the synchroniser (one NMOS and one PMOS gate of 0.42 / 0.13 um).
+The monitor has its own supply source, so that its power is read alone. vctrl comes from an ideal
+source, since in the loop it sits on C1 and C2.
+
+It runs two decks. The running deck holds the bias and gives the taps' voltages, then the states
+and the load on vctrl. The ramp deck holds the monitor alone, with ideal sources at the taps'
+voltages that the running deck found. The monitor's inputs are gates, so the taps carry no current
+and hold their DC values, and the ramp deck leaves the bias out to save time. The monitor stands first in both decks, so a
+mismatch sample draws the same values for it in each; the bench compares six of its inner nodes at
+vctrl = 0.5 vdd in both decks and fails when one differs by more than 0.1 mV.
+
+| Run | What it does |
+|---|---|
+| ramps | For each tap, vctrl rests 2 us at 30 mV on one side, ramps at 1 mV/us to 30 mV on the other and back. Steps of at most 50 ns, reltol 1e-4 |
+| states | vctrl at 0.5 vdd, 0, vdd, 40 mV above and below the low tap and the high tap, each held 1.5 us with 100 ns edges; then pd for 10 us with vctrl below the low tap, and its release |
+| load | AC at 1 MHz with vctrl at 0, 2/8, 6/8 and 1 vdd: C = Im(I) / (2 pi f) |
+
+Each threshold is the vctrl at which its output crosses vdd/2 in its ramp, and each one is judged
+on its own against its tap, so trip_error_mv includes half the hysteresis. Near a threshold the
+comparator regenerates slowly, so a ramp finds each edge a little late. At 0.25 mV/us the edges lay
+within 0.7 mV of those at 1 mV/us and the hysteresis 0.5 to 1.2 mV below (tt and ss, nominal). The
+thresholds were first taken from DC sweeps in both directions, each point starting from the last,
+but at a point past a threshold ngspice's fallbacks (gmin stepping and its pseudo-transient) left a
+comparator on the wrong side at ss and ff, and the sweeps failed. The ramps run with reltol 1e-4 and
+steps of at most 50 ns: on an earlier cut of the cell, with the defaults, a third of the samples
+stopped on a time step too small where a comparator switched.
+
+| Figure | Meaning |
+|---|---|
+| `lo_on_mv`, `lo_off_mv` | where lo rises as vctrl falls, and where it falls as vctrl rises, less 2/8 vdd |
+| `hi_on_mv`, `hi_off_mv` | where hi rises as vctrl rises, and where it falls as vctrl falls, less 6/8 vdd |
+| `trip_error_mv` | the largest magnitude of the four |
+| `offset_lo_mv`, `offset_hi_mv` | midpoint of each comparator's two thresholds, less its tap |
+| `hysteresis_lo_mv`, `hysteresis_hi_mv`, `_min_mv`, `_max_mv` | the distance between each comparator's two thresholds, and the smaller and larger of the two |
+| `power_uw` | the monitor's largest supply power as a 100 ns mean, over the ramps and the settled end of each state with pd low. Where vctrl rests on a threshold the output inverter sits near its own threshold, and the ramps find that current |
+| `pd_off_na` | the monitor's supply current 10 us after pd rises, the mean of the last 0.5 us |
+| `wrong_levels` | settled levels of lo and hi (the last 0.5 us of each state) more than 0.1 vdd from the expected ones |
+| `delay_us` | the longest time from a state's start to the change of an output that the state expects |
+| `vctrl_load_ff`, `vctrl_load_window_ff` | the largest capacitance on vctrl over the four points, and over the two taps |
+| `vlo_tap_mv`, `vhi_tap_mv` | the taps' voltages |
+
+The rows (`signoff/illoc.toml`) hold trip_error_mv at most 25 mV, the hysteresis from 10 to 30 mV,
+power_uw at most 20 uW, the load at most 50 fF and no wrong level, at tt, ss and ff with 8 mismatch
+samples each. `sweeps/crossings.toml` holds the first four at the four crossings with 8 samples.
+A run takes about 0.2 minutes of one core, so the 24 runs of a sign-off take about 5 CPU-minutes.
+`tests/test_monitor.py` checks the thresholds, window figures, states and power on known waveforms.
+
 ## Jitter bench
 
 The jitter bench (`benches/jitter.py`) gives the integrated random jitter at 600 MHz, typical, from

@@ -41,14 +41,14 @@ case) and ff (1.26 V, -40 C, passives at their best case).
 
 ## Ports
 
-The analog top, `illoc_top` (spice/illoc_top.sp), joins the seven analog cells. Its digital inputs
+The analog top, `illoc_top` (spice/illoc_top.sp), joins the eight analog cells. Its digital inputs
 are 0/vdd levels from `illoc_ctrl`.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply and ground |
 | ref | in | 50 MHz reference |
-| pd | in | Power-down: bias, ring and divider off, ring and divider held in a fixed state |
+| pd | in | Power-down: bias, ring, divider and window monitor off, ring and divider held in a fixed state, lo and hi low |
 | cal | in | Calibration: the pump's buffer forces vctrl to vcal, R is shorted and the PFD is held reset |
 | b0, b1 | in | Ring band, 0 to 3, higher is faster |
 | ic0, ic1, ic2 | in | Pump code k, Icp = 8 (k + 1) uA |
@@ -58,6 +58,8 @@ are 0/vdd levels from `illoc_ctrl`.
 | oe | in | Output gate enable. Retimed by two flip-flops on the ring's falling edges, so the gate opens and closes only while the ring's output is low |
 | out | out | Clock output into 200 fF, low while the gate is closed and while pd is high |
 | fb | out | Divided clock, to the logic's fb input |
+| lo | out | Window monitor: high while vctrl is below 2/8 vdd, with 10 to 30 mV of hysteresis; continuous-time, for a synchroniser in the logic |
+| hi | out | Window monitor: high while vctrl is above 6/8 vdd, with 10 to 30 mV of hysteresis; continuous-time, for a synchroniser in the logic |
 | vctrl | analog | Control voltage, for test only |
 
 The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`.
@@ -172,8 +174,22 @@ on parameter sets from block fits at -40 and 125 C, run DR).
 At ss the ring changes most in its low bands, and a loop calibrated at 125 C at N = 8 can leave
 the window and lose lock as the die cools to -40 C (the logic then recalibrates when relock is
 set). Software that expects a large temperature swing after calibration should watch `lol` and
-recalibrate (control register, restart). A window monitor on vctrl that reports the drift before
-lock is lost is not built yet.
+recalibrate (control register, restart).
+
+The window monitor in the analog top raises lo while vctrl lies below 2/8 vdd and hi while it
+lies above 6/8 vdd, the window's edges, taken from the same ladder as vcal. The logic does not read
+lo and hi yet. The figures come from the monitor bench on the schematic, with the bias's real taps
+and the logic's input as load (`signoff sim signoff/illoc.toml monitor --corner tt,ss,ff`, nominal
+and 8 mismatch samples at each corner, on commit 8db8568). The crossings' column is the worst of
+`signoff sim sweeps/crossings.toml monitor` at its four corners, with 8 samples each.
+
+| Window monitor (the project's own rows) | Limit | tt | ss | ff | Crossings |
+|---|---|---|---|---|---|
+| Worst threshold from its tap, 8 samples (mV) | at most 25 | 17.2 | 19.7 | 15.9 | 22.5 |
+| Hysteresis, both comparators, 8 samples (mV) | 10 to 30 | 18.4 to 21.1 | 20.8 to 24.6 | 16.2 to 19.7 | 13.2 to 25.9 |
+| Supply power, worst state, 8 samples (uW) | at most 20 | 8.9 | 5.4 | 14.7 | 14.7 |
+| Load on vctrl at 1 MHz, vctrl from 0 to vdd (fF) | at most 50 | 41.4 | 38.2 | 43.9 | |
+| Current in pd (nA) | | 0.1 | 8.6 | below 1 | 44 |
 
 ## Performance
 
@@ -256,10 +272,10 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 ## Open items
 
 The lock level can leave the control window when the temperature swings across its whole range
-after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 20 cases losing lock; run DR),
-and the window monitor that would report it is not built yet. The design budgets for random jitter
-and the loop bench's run time are missed, and the pump's code error and cal settling miss their
-budgets at one corner crossing each. All stand in `signoff/pending` with their figures.
+after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 20 cases losing lock; run DR).
+The window monitor's cell is built, and the logic that would report its outputs is not. The design
+budgets for random jitter and the loop bench's run time are missed, and the pump's code error and
+cal settling miss their budgets at one corner crossing each. All stand in `signoff/pending` with their figures.
 
 `signoff run --release` passed on both sign-off configurations on a clean clone of commit
 e78ba9e, before the drift row existed. With that row open, a release run of today's design is not

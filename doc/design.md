@@ -26,8 +26,8 @@ reference is (vdd/8)/Rb, where Rb is made of the same rppd units as the filter's
 Icp R = (k+1) (vdd/8) (R/Rb). Calibration's count difference is proportional to Kvco vdd/8 as well,
 and vdd cancels.
 
-`spice/illoc_top.sp` wires the seven blocks with estimated wire loads between them (10 fF on a
-short local route, 30 fF on fb across to the PFD, 20 fF on vctrl). Decks include it, and it is
+`spice/illoc_top.sp` wires the eight blocks with estimated wire loads between them (10 fF on a
+short local route, 30 fF on fb across to the PFD and on lo and hi to the logic, 20 fF on vctrl). Decks include it, and it is
 never listed as a cell. The PFD's rst is tied to cal, and the logic holds cal high whenever pd is
 high, so the PFD stays reset through power-down and calibration alike.
 
@@ -37,7 +37,7 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 
 | Cell | Ports, in order | Function |
 |---|---|---|
-| `illoc_bias` | `vdd vss pd cs0 cs1 cs2 vcal ib_cp ib_buf` | beta multiplier, pump reference, vcal ladder |
+| `illoc_bias` | `vdd vss pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi` | beta multiplier, pump reference, vcal ladder and the monitor's taps |
 | `illoc_pfd` | `vdd vss ref fb rst up upb dn dnb` | phase-frequency detector |
 | `illoc_cp` | `vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl` | charge pump with its unity-gain buffer |
 | `illoc_lf` | `vdd vss vctrl cal rt0 rt1` | second-order loop filter with trim |
@@ -46,10 +46,11 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `illoc_ring` | `vdd vss pd pdb pA nA pB nB pF nF ckd ckb` | the five stages, tap buffers, dummy loads and pd holders (drawn) |
 | `illoc_div` | `vdd vss ck s0 s1 s2 pd fb` | divider by 8 to 12 |
 | `illoc_obuf` | `vdd vss in oe out` | output gate retimed by in, and buffer into 200 fF |
+| `illoc_mon` | `vdd vss pd vctrl vlo vhi lo hi` | window monitor: lo while vctrl < vlo, hi while vctrl > vhi |
 
 | Control | Cells | Meaning |
 |---|---|---|
-| `pd` | bias, ring, divider | 1 turns the currents off and holds the ring and divider in a fixed state |
+| `pd` | bias, ring, divider, monitor | 1 turns the currents off, holds the ring and divider in a fixed state and the monitor's outputs low |
 | `cal` | pump, filter, PFD (rst) | 1 makes the pump's buffer force vctrl to vcal, shorts R and holds the PFD reset |
 | `ic2 ic1 ic0` | pump | k, for Icp = 8(k+1) uA |
 | `rt1 rt0` | filter | R = R0 x (0.85, 1, 1.15, 1.3) for rt = 0 to 3 |
@@ -84,7 +85,9 @@ a PMOS input pair on an NMOS mirror, then an NMOS common-source stage at the mir
 density, so the first stage's output sits at the mirror's gate and the systematic offset is nil. It
 is compensated by a Miller capacitor with a nulling resistor.
 
-The ladder has eight steps of 47 rppd units from vdd down to a pd switch, with taps t0 to t7. Rb is
+The ladder has eight steps of 47 rppd units from vdd down to a pd switch, with taps t0 to t7. Taps
+t2 and t6 are also the ports vlo and vhi, the window monitor's references, which load them with
+gates only. Rb is
 47 units too and ends in an equal pd switch at the same current, so Rb carries the ladder's current
 exactly, vdd/(8 Rb + Ron). A tree of transmission gates (cs0, then cs1, then cs2) picks tap j as
 vcal. Long devices in the gates keep the off-leakage small at 125 C.
@@ -397,6 +400,80 @@ at tt, 48.9 to 50.2% at ss and 51.0 to 52.4% at ff, against 49.7 to 51.0%, 51.2 
 48.35% of a period at tt, ss and ff, with no edge on out while the gate is closed or pd is high.
 The correction is fixed and does not track a duty error that moves with band or supply.
 
+## Window monitor
+
+Calibration picks the band at one temperature, and the lock level then drifts as the die warms or
+cools. The window monitor, `illoc_mon`, tells the logic when vctrl has left the control window, so
+that the loop can be recalibrated before it loses lock. It holds two continuous-time comparators:
+lo is high while vctrl is below vlo, and hi while vctrl is above vhi. vlo and vhi are the bias
+ladder's taps t2 and t6 (2/8 and 6/8 vdd), the same taps that calibration forces vctrl to, so the
+window follows vdd as the calibration targets do. vctrl and the taps drive only gates, and nothing
+in the cell is clocked, so vctrl sees no kickback.
+
+Each comparator is a differential pair with diode loads, then a mirror stage that compares the two
+load currents at a node that swings from rail to rail, then an inverter. The low tap needs a PMOS
+pair, because at ss and 1.14 V it sits at 0.285 V, where an NMOS pair would be off. The high tap
+(0.855 V at ss) has an NMOS pair. The pairs run at about 0.15 uA/um, deep in weak inversion, so
+their offset is threshold mismatch alone. Their gates are 3 um2 each, the most that keeps vctrl's
+load under 50 fF at the rails. The loads are 16 um2 for matching and stay in weak inversion, which
+leaves the pairs their headroom at 1.14 V. In the mirror stage the diode that copies one side is
+sized so that its drain sits near the inverter's threshold, where the comparison is made, so both
+mirror devices see the same drain voltage and DIBL adds no offset.
+
+For hysteresis a small current is steered into the load of whichever side is ahead, and the pair
+must overcome it before the output changes back. It is a third of a unit on the high side, an
+eighth of the tail, and a quarter of a unit on the low side, a tenth of its tail, because the PMOS
+pair runs at a lower gm/ID. Each is made of unit devices in series, which keep the unit's threshold
+over the corners. A pair steers it by comparing the comparator's own output with its tap (hi with
+vhi, lo with vlo), so one side of the steering pair always conducts. The hysteresis is about
+4 (Ih / Itail) / (gm/ID), which grows with temperature as gm/ID falls in weak inversion, from 14 mV
+(ss, -40 C) to 23 mV (ff, 1.14 V, 125 C) in the nominal runs. It is 16 to 25 mV over the sign-off
+corners with mismatch.
+
+The monitor has its own bias rather than a current from `illoc_bias`, which would have needed a
+port and a wire across. A PMOS of 0.3/30 um with its gate on pd feeds the NMOS unit, so pd stops
+it with no switch and it needs no start-up. Its current moves from 0.22 to 0.54 uA over the
+corners, which moves the power and the speed, but the thresholds rest on the taps and on device
+ratios. In pd one PMOS header opens every branch, and two NMOS clamp lo and hi low. At ff and
+125 C the long devices leak about 25 nA/um with their gates at a rail, over 0.2 uA in all, which
+the header's short channel cuts to 44 nA.
+
+| Part | Devices, W/L (um) | At tt |
+|---|---|---|
+| Reference and units | PMOS 0.3/30 with gate on pd; NMOS and PMOS units 1/2 | 0.35 uA |
+| Tails | two units each | 0.9 uA (NMOS), 0.8 uA (PMOS) |
+| Input pairs | NMOS 3/1 (high tap), PMOS 3/1 (low tap) | 0.15 uA/um |
+| Loads and their copies | PMOS 4/4 (high), NMOS 4/4 (low) | weak inversion |
+| Mirror stage | NMOS 0.3/24 (high), PMOS 1.5/8 (low) | |
+| Hysteresis | three NMOS units in series, steered by NMOS 0.5/0.13; five PMOS units, PMOS 1/0.13 | 0.12 uA, 0.09 uA |
+| Output inverters | PMOS 0.6/2, NMOS 0.3/2 | |
+| pd | PMOS header 4/0.13, 2 mV at 4 uA; NMOS clamps 0.3/0.13 | |
+
+The output inverters are long. Where vctrl rests on a threshold, the mirror stage's output rests
+near the inverter's own threshold, and the inverter then draws 1.8 uA at tt and 3.4 uA at ff; with
+1 / 0.26 um devices it drew 11 uA. The cell has 41 devices. The monitor bench (see the benches
+document) gives these figures on the schematic, from ramps of vctrl through each tap with the
+bias's real taps (`signoff sim signoff/illoc.toml monitor --corner tt,ss,ff`, nominal and 8
+mismatch samples at each, on commit 8db8568). Thresholds are in mV from their tap.
+
+| Figure | tt | ss | ff |
+|---|---:|---:|---:|
+| lo on / off, nominal | -11.4 / +7.7 | -12.2 / +9.2 | -11.7 / +6.5 |
+| hi on / off, nominal | +10.7 / -8.8 | +13.3 / -9.5 | +9.3 / -8.0 |
+| Worst threshold from its tap, 8 samples (limit 25) | 17.2 | 19.7 | 15.9 |
+| Hysteresis lo, hi, 8 samples (10 to 30) | 18.5-20.3, 18.4-21.1 | 20.8-22.5, 21.9-24.6 | 17.5-19.7, 16.2-18.9 |
+| Power, worst with samples (uW, at most 20) | 8.9 | 5.4 | 14.7 |
+| Load on vctrl: window, whole range (fF, at most 50) | 20.0, 41.0 | 18.4, 37.9 | 21.6, 43.4 |
+| Current in pd, 10 us after pd (nA) | 0.08 | 8.6 | below 1 |
+| Longest output delay after a step of vctrl or pd (us) | 0.33 | 0.48 | 0.25 |
+
+The offsets' spread over the samples is 2.6 to 2.8 mV rms for lo and 3.4 to 3.7 mV rms for hi, the
+NMOS pair's threshold mismatch being the larger. At the four corner crossings, with 8 samples
+each (`signoff sim sweeps/crossings.toml monitor --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`), the
+worst threshold lies 22.5 mV from its tap (ff, 1.14 V, 125 C), the hysteresis spans 13.2 to
+25.9 mV and the power reaches 14.7 uW. The first cut and its failures are in
+doc/notes/mon-first-cut.md.
+
 ## Calibration and start-up
 
 The calibration logic runs at the reference rate (cycles of 20 ns) and sets the codes with this
@@ -435,8 +512,8 @@ phase margin.
 
 `spice/behavioural/` holds a behavioural view of each cell with the same ports. The first loop was
 closed on them, and they remain for the two-run settling fallback. Note that the behavioural output
-buffer gates in with oe directly, without the two-edge retiming, and the behavioural ring ignores
-the band bits.
+buffer gates in with oe directly, without the two-edge retiming, the behavioural ring ignores
+the band bits, and the behavioural monitor has no hysteresis.
 
 ## Results
 
