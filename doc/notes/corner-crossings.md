@@ -65,3 +65,16 @@ top at ss_cold fell by 13 MHz and the bottom at ss_cold by 20 MHz.
 
 The crossings do not run the model or loop benches, so the bandwidth and lock rows are not
 judged there.
+
+The monitor bench joined the crossings with the window monitor (`signoff sim sweeps/crossings.toml
+monitor --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`, 8 mismatch samples at each, commit 8db8568).
+Its four rows hold at every crossing. The thresholds come closest to their limit at ff_hot_low,
+22.5 mV from the tap against 25, where the hysteresis is also widest (up to 25.9 mV). The hysteresis
+is narrowest at ss_cold, 13.2 mV against 10, since it follows kT/q. The power reaches 14.7 uW at
+ff_wcs, and the current in pd 47 nA at ff_hot_low, where the header's own leakage dominates.
+
+| Monitor, worst of 8 samples | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| Worst threshold from its tap (mV) | at most 25 | 14.3 | 22.5 | 19.8 | 15.8 |
+| Hysteresis, both comparators (mV) | 10 to 30 | 13.2 to 16.5 | 21.5 to 25.9 | 20.8 to 24.6 | 16.2 to 19.7 |
+| Power (uW) | at most 20 | 6.9 | 8.0 | 5.4 | 14.7 |
