@@ -414,7 +414,7 @@ Each comparator is a differential pair with diode loads, then a mirror stage tha
 load currents at a node that swings from rail to rail, then an inverter. The low tap needs a PMOS
 pair, because at ss and 1.14 V it sits at 0.285 V, where an NMOS pair would be off. The high tap
 (0.855 V at ss) has an NMOS pair. The pairs run at about 0.15 uA/um, deep in weak inversion, so
-their offset is threshold mismatch alone. Their gates are 3 um2 each, the most that keeps vctrl's
+their offset is threshold mismatch alone. Their gates are 3 um2 each, about the most that keeps vctrl's
 load under 50 fF at the rails. The loads are 16 um2 for matching and stay in weak inversion, which
 leaves the pairs their headroom at 1.14 V. In the mirror stage the diode that copies one side is
 sized so that its drain sits near the inverter's threshold, where the comparison is made, so both
