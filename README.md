@@ -80,8 +80,8 @@ nearest 0.5 vdd. After calibration the lock level drifts with temperature, at ss
 from one end of the range to the other in band 0. The drift bench (calibrated at one temperature
 end, run at the other, ss and ff, N = 8 to 12) finds 15 of 20 cases inside the window, and at ss,
 N = 8, calibrated at 125 C, lock is lost as the die cools (doc/notes/band-drift.md). The window
-monitor's logic reports such a drift to software and, with retrack set, recalibrates before lock is
-lost (doc/logic.md). Its comparator cell is not part of these runs.
+monitor's comparators (`illoc_mon`, on the bias's taps 2/8 and 6/8 vdd) report such a drift to the
+logic, which tells software and, with retrack set, recalibrates before lock is lost (doc/logic.md).
 
 The drawn ring core signs off on its own (`signoff run signoff/illoc_ring.toml`, same run): DRC
 clean in the kit's KLayout deck, LVS matched, 3329 um2 (91.95 x 36.20 um). Its planted layout

@@ -166,7 +166,9 @@ With Icp = (k + 1) (vdd/8) / Rb, the loop gain is
 
 so x and the codes alone set the loop, at every vdd. `make trim` writes `rtl/illoc_trim_table.svh`
 from the design values: Rb = 47 rppd units of 400 ohm, R = 8.0 kohm x (0.85, 1, 1.15, 1.3),
-C1 = 60 pF, C2 = 3.75 pF, PFD gain 1, no divider delay. For each quarter step of x it takes the
+C1 = 60 pF, C2 = 3.75 pF, a PFD gain of 1.09, no divider delay. The pump bench measures the PFD's
+net charge near lock at 1.06 to 1.13 times Icp x skew at the three corners, and a table made for a
+gain of 1 put every trimmed loop about 10% fast (doc/notes/logic-gain-quarter-step.md). For each quarter step of x it takes the
 (k, rt) whose f3db is nearest 2.0 MHz with PM >= 60 deg, and merges equal neighbours into bins.
 Bin i holds TRIM_EDGE = 4 x its least x, and the logic takes the highest bin with
 32 dc >= TRIM_EDGE_i N. `model.trim.read(path)` and `model.trim.apply(table, dc, n)` do the same for
@@ -186,11 +188,15 @@ x = 9.25 to 130.75 (Kvco/N 12 to 170 MHz/V) it gives the figures below (model, `
 
 | Figure | Least | Greatest |
 |---|---|---|
-| f3db | 1.720 MHz | 2.278 MHz |
+| f3db | 1.726 MHz | 2.356 MHz |
 | PM | 61.3 deg | 62.4 deg |
 
-The widest step is near x = 69 (Kvco/N = 90 MHz/V), where the choice moves from k = 1, rt = 0
-(2.28 MHz) to k = 0, rt = 3 (1.72 MHz). Going from k = 0 to k = 1 doubles Icp, while the R trim spans
+Above Kvco/N = 166 MHz/V (x = 127.7) the least loop gain, k = 0 with rt = 0, is still too much
+with the PFD's gain of 1.09, and f3db rises to 2.36 MHz at 170 MHz/V. Below it the table holds
+f3db within 1.726 to 2.286 MHz. The ring's largest Kvco/N is about 85 MHz/V (ff, N = 8).
+
+The widest step is near x = 63.5 (Kvco/N = 83 MHz/V), where the choice moves from k = 1, rt = 0
+(2.29 MHz) to k = 0, rt = 3 (1.73 MHz). Going from k = 0 to k = 1 doubles Icp, while the R trim spans
 only 1.53 times, so no code lies between them. The table therefore holds f3db within +-14% rather
 than the +-9% that the architecture's "Loop design point" section gives, and still within the
 bandwidth row's +-25%.
