@@ -11,21 +11,25 @@ xunit  bank  ib_cp vdd vdd sg13_lv_pmos w=15.7u l=4u ng=2   ; always on, and 2% 
 xleg1  leg1  ib_cp vdd vdd sg13_lv_pmos w=16u l=4u ng=2
 xleg2  leg2  ib_cp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 m=2
 xleg4  leg4  ib_cp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 m=4
-xcode1 bank ic0 leg1 vss sg13_lv_nmos w=16u l=1u ng=2       ; 16 um a unit: at ss -40 C bank reaches 0.72 V, which leaves the gate 0.42 V
-xcode2 bank ic1 leg2 vss sg13_lv_nmos w=32u l=1u ng=4       ; L = 1 um sits 90 mV lower in threshold than 0.26 um at ss -40 C
-xcode4 bank ic2 leg4 vss sg13_lv_nmos w=64u l=1u ng=8
+xcode1 bank ic0 leg1 vss sg13_lv_nmos w=32u l=2u ng=4       ; 32 um a unit: at ss -40 C and k = 7 bank reaches 0.73 V, and the switch drops 22 mV
+xcode2 bank ic1 leg2 vss sg13_lv_nmos w=64u l=2u ng=8       ; L = 2 um sits lower in threshold than 1 um at the same W/L, which dropped 70 mV there
+xcode4 bank ic2 leg4 vss sg13_lv_nmos w=128u l=2u ng=16
 
 * ---- Sink reference, sink and its copy to the source side
 * The reference is a stacked diode, so the cascode gate (bank) follows the code current with no
-* bias of its own. The NMOS devices run in weak or moderate inversion, and ngate spans 0.09 V
-* (ff, 125 C, k = 0) to 0.35 V (ss, -40 C, k = 7). Wider or longer mirrors would lower the top
-* of that range but leave the reference diode unsaturated at the bottom.
-xnstack bank  bank  ngate vss sg13_lv_nmos w=128u l=2u ng=16 ; cascode diode, L = 2 um so that its DIBL does not skew the legs
-xnref   ngate ngate vss   vss sg13_lv_nmos w=96u l=4u ng=12  ; L = 4 um for output resistance, since the sink's drain falls 0.1 V below ngate at the window's low end
-xsink   sinkm ngate vss   vss sg13_lv_nmos w=96u l=4u ng=12
-xsinkc  sn    bank  sinkm vss sg13_lv_nmos w=128u l=2u ng=16
-xcopy   copym ngate vss   vss sg13_lv_nmos w=96u l=4u ng=12
-xcopyc  pgate bank  copym vss sg13_lv_nmos w=128u l=2u ng=16
+* bias of its own. The NMOS devices run in weak or moderate inversion, and ngate spans 0.11 V
+* (ff, 1.14 V, 125 C, k = 0) to 0.38 V (ss, 1.14 V, -40 C, k = 7). At the bottom of that range
+* the mirrors sit at about 3 kT/q and are not quite saturated, so the sink and copy must see the
+* reference's own drain voltage. The cascode diode's Vds is its Vgs, 60 mV there, and it needs
+* more Vgs than the cascodes above the sink and copy, whose drains are high. It is drawn twice
+* their width, which holds sinkm and copym 5 to 18 mV below ngate at k = 0 (22 mV above it with
+* equal widths, and the copy 7% high).
+xnstack bank  bank  ngate vss sg13_lv_nmos w=256u l=4u ng=32 ; cascode diode, twice the cascodes' width; its lower Vgs offsets the narrower mirror's in bank at ss, -40 C
+xnref   ngate ngate vss   vss sg13_lv_nmos w=64u l=4u ng=8   ; 64 um puts ngate 20 mV higher than 96 um at ff, 125 C. L = 4 um for the sink's drain, 0.1 V below ngate at the window's low end
+xsink   sinkm ngate vss   vss sg13_lv_nmos w=64u l=4u ng=8
+xsinkc  sn    bank  sinkm vss sg13_lv_nmos w=128u l=4u ng=16 ; L = 4 um, so that DIBL at their high drains moves their Vgs little against the diode's
+xcopy   copym ngate vss   vss sg13_lv_nmos w=64u l=4u ng=8
+xcopyc  pgate bank  copym vss sg13_lv_nmos w=128u l=4u ng=16
 
 * ---- Source reference and source, wide-swing
 xpref   prefm pgate vdd   vdd sg13_lv_pmos w=64u l=2u ng=8     ; L = 2 um for output resistance
@@ -33,9 +37,10 @@ xprefc  pgate pcas  prefm vdd sg13_lv_pmos w=128u l=0.5u ng=16 ; wide, so its Vs
 xsource srcm  pgate vdd   vdd sg13_lv_pmos w=64u l=2u ng=8
 xsourcc sp    pcas  srcm  vdd sg13_lv_pmos w=128u l=0.5u ng=16
 
-* PMOS cascode bias. A quarter of the code current runs into a narrow diode, so the mirror keeps
-* 0.13 to 0.25 V at every code and corner.
-xpcasn pcas ngate vss vss sg13_lv_nmos w=16u l=2u ng=2
+* PMOS cascode bias. xpcasn runs a fifth to two fifths of the code current into a narrow diode, so
+* pcas follows the code, and the source mirror keeps 54 mV (ss, -40 C, k = 0) to 206 mV (ff,
+* 125 C, k = 7) across it.
+xpcasn pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2
 xpcas  pcas pcas  vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * ---- Steering switches and dummies (the PFD's load)
@@ -84,6 +89,6 @@ xinrn inp calb vctrl vss sg13_lv_nmos w=1u l=0.13u
 xinrp inp cal  vctrl vdd sg13_lv_pmos w=2u l=0.13u
 xincn inp cal  vcal  vss sg13_lv_nmos w=1u l=0.13u
 xincp inp calb vcal  vdd sg13_lv_pmos w=2u l=0.13u
-xoutn vctrl cal  vbuf vss sg13_lv_nmos w=32u l=0.13u ng=4       ; equal widths, so their channel charges cancel on vctrl when cal falls
-xoutp vctrl calb vbuf vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xoutn vctrl cal  vbuf vss sg13_lv_nmos w=64u l=0.13u ng=8       ; equal widths, so their channel charges cancel on vctrl when cal falls
+xoutp vctrl calb vbuf vdd sg13_lv_pmos w=64u l=0.13u ng=8       ; 64 um: at ss, -40 C the NMOS is nearly off near 0.7 V, and Ron (210 Ohm) is in series with C1 + C2
 .ends illoc_cp

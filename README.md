@@ -163,8 +163,9 @@ budget at tt and ff (`budget_loop_time` in `signoff/pending`). `make` (the loop 
 CPU on commit 6e869c5's benches (the osc bench with six points and the model bench at once).
 
 The corner crossings (`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md:
-osc and div on the cells of commit 519e19b with the extracted ring and the gate, bias and pump on
-equal cells. Every row of the specification that they measure holds at each crossing. The model
+osc and div on the cells of commit 519e19b with the extracted ring and the gate, bias on equal
+cells, and pump on the cells that fixed its code error and cal settling there. Every row of the
+specification that they measure holds at each crossing. The model
 bench over five crossings of process, supply and temperature (`make grid`'s run on commit a7ed899,
 outside CI) meets the bandwidth, phase margin and lock rows at every crossing and N (1.92 to 2.45
 MHz, at least 59.6 deg, at most 21.5 us), and is recorded in doc/notes/model-grid.md.

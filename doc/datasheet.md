@@ -292,8 +292,7 @@ The lock level can leave the control window when the temperature swings across i
 after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 30 cases losing lock), and the
 bandwidth at the other end then leaves 1.5 to 2.5 MHz in six cases (drift bench on commit
 f10c844). The window monitor's logic is built, and its cell is not part of these runs. The design budgets for random jitter
-and the loop bench's run time are missed, and the pump's code error and cal settling miss their
-budgets at one corner crossing each. All stand in `signoff/pending` with their figures.
+and the loop bench's run time are missed. All stand in `signoff/pending` with their figures.
 
 `signoff run --release` passed on both sign-off configurations on a clean clone of commit
 e78ba9e, before the drift row existed. With that row open, a release run of today's design is not

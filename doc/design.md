@@ -130,28 +130,38 @@ into vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the op
 cancel the switches' channel charge on vctrl. The buffer is a folded cascode with an NMOS and a
 PMOS input pair, because the window reaches beyond either pair alone. With cal = 1 its input
 switches from vctrl to vcal, every buffer current rises twelvefold, and its output is switched
-onto vctrl, so it settles C1 and C2 quickly. The cell has 55 device instances.
+onto vctrl, so it settles C1 and C2 quickly. The output switch is 64 um a side, because near the
+upper taps at ss, -40 C its NMOS half is nearly off, and its Ron is in series with C1 + C2. The
+cell has 55 device instances.
 
 The code switches have the least headroom. Their gates are at vdd and their sources at the bank
-node, two NMOS Vgs above vss, which reaches 0.72 V at ss, 1.14 V, -40 C and k = 7. They are drawn
-16 um a unit at L = 1 um, where the threshold is about 90 mV below that of L = 0.26 um. The sink
-runs short of room at the window's low end instead. At 0.25 vdd its cascode is in triode and the
-sink mirror's drain sits about 0.1 V below ngate, so the mirrors are 4 um long to keep that step
-small (CP: code switches out of headroom at ss, -40 C).
+node, two NMOS Vgs above vss, which reaches 0.73 V at ss, 1.14 V, -40 C and k = 7. They are drawn
+32 um a unit at L = 2 um, whose threshold lies below that of L = 1 um at the same W/L, and they
+drop 22 mV there. The NMOS mirrors have the least room at the opposite crossing. At ff, 1.14 V,
+125 C and k = 0, ngate is only 0.11 V, about 3 kT/q, so the mirror devices are not quite saturated,
+and the sink and the copy must see the reference's own drain voltage. The cascode diode's Vds is
+its own Vgs, and it needs more Vgs than the cascodes above the sink and the copy, whose drains are
+high. It is therefore drawn twice their width, and every cascode is 4 um long to keep its DIBL
+small. With equal widths the sink and the copy ran 5 to 7% high at k = 0 there. The sink runs short
+of room at the window's low end instead. At 0.25 vdd its cascode is in triode and the sink
+mirror's drain sits about 0.1 V below ngate, so the mirrors are 4 um long to keep that step small
+(CP: code switches out of headroom at ss, -40 C, and CP: code error and cal settling at the
+corner crossings).
 
-| Figure | tt | ss | ff | ss, -40 C |
-|---|---:|---:|---:|---:|
-| Icp up at 0.5 vdd, k = 0 / 7 (uA) | 7.93 / 63.56 | 6.77 / 53.73 | 9.37 / 75.26 | 6.83 / 54.38 |
-| Worst Icp(k) / ((k + 1) Icp(0)) - 1, 0.25 to 0.75 vdd (%) | -1.6 | -2.5 | +1.1 | -3.8 |
-| Worst up/dn mismatch (%) | 2.05 | 2.26 | 1.75 | 3.76 |
-| Buffer offset (mV) | 2.91 | 4.84 | 1.99 | 8.22 |
-| Cal settling to 1 mV (ns) | 186 | 264 | 130 | 338 |
+| Figure | tt | ss | ff | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---:|---:|---:|---:|---:|
+| Icp up at 0.5 vdd, k = 0 / 7 (uA) | 7.81 / 62.79 | 6.59 / 52.97 | 9.25 / 74.39 | 6.75 / 53.91 | 8.15 / 65.03 |
+| Worst Icp(k) / ((k + 1) Icp(0)) - 1, 0.25 to 0.75 vdd (%) | +1.10 | +1.70 | +1.13 | -2.20 | -2.37 |
+| Worst up/dn mismatch (%) | 2.04 | 2.89 | 1.73 | 3.46 | 4.05 |
+| Buffer offset (mV) | 2.91 | 4.85 | 1.99 | 7.75 | 6.24 |
+| Cal settling to 1 mV (ns) | 154 | 213 | 112 | 248 | 124 |
 
 The figures come from the pump bench on the schematic (`signoff sim signoff/illoc.toml pump` at
-tt, ss and ff, and `signoff sim sweeps/crossings.toml pump --corner ss_cold`), on the cells of the
-commit that added the note above. The worst ratio error is dn at k = 7 and 0.25 vdd, except at
-ff, where it is up at k = 2 and 0.25 vdd. Pump power in the lock run is 0.24 to 0.25 mW at tt, ss
-and ff.
+tt, ss and ff, and `signoff sim sweeps/crossings.toml pump` at ss_cold and ff_hot_low), on the
+cells of the commit that added the note CP: code error and cal settling at the corner crossings.
+The worst code error is dn at k = 3 or 4 and 0.32 to 0.35 vdd at tt, ss and ff, dn at k = 7 and 0.25 vdd at ss, -40 C, and up at k = 7 and
+0.75 vdd at ff, 125 C, where the source runs short of room. Pump power in the lock run is 0.24 to
+0.25 mW at tt, ss and ff.
 
 ## Loop filter
 

@@ -22,16 +22,20 @@ and 54.7 uA dn there.
 
 The pump bench now prints `code_error_pct`, the worst |Icp(k) / ((k + 1) Icp(0)) - 1| over the
 window, up and dn. It is a row of at most 5% in `signoff/illoc.toml` at tt, ss and ff and in
-`sweeps/crossings.toml` at the crossings. At ff_hot_low it reads 8.1%, because the always-on unit
-runs about 7% high there, and that case stands in `signoff/pending`.
+`sweeps/crossings.toml` at the crossings. At ff_hot_low it read 8.1%, because the sink and the
+copy ran 5 to 7% above the pump's reference at k = 0, and with cal the buffer settled C1 and C2 in
+338 ns at ss_cold against the 320 ns budget. Both were fixed in the pump's sizes (the note "CP: code
+error and cal settling at the corner crossings"). The code error is now 2.4% at ff_hot_low and the
+settling 248 ns at ss_cold.
 
 ## Figures on the drawn ring
 
 Runs: the crossings' bias, pump, div and osc benches (`signoff sim sweeps/crossings.toml BENCH
 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`, as `make crossings` runs them) on commit 519e19b for
 osc and div, with the extracted ring, the output gate and the ring's pd holders of that commit.
-bias and pump ran on commit f6a4787, whose bias, PFD, pump and filter cells are those of 519e19b.
-The pump's and the bias's figures are those of the earlier runs to the last digit.
+bias ran on commit f6a4787, whose bias cell is that of 519e19b. pump ran on the cells of the commit
+that adds the note "CP: code error and cal settling at the corner crossings", with the bias, PFD
+and filter cells of 519e19b.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -44,19 +48,18 @@ The pump's and the bias's figures are those of the earlier runs to the last digi
 | ib_cp Rb / vdd against 1/8 (%) | | -0.24 | -0.24 | -0.22 | -0.11 |
 | vcal error (mV) | | 0.31 | 0.40 | 0.52 | 0.29 |
 | PFD reset pulse (ps) | 150 to 250 | 249.1 | 170.6 | 225.8 | 170.3 |
-| PFD gain, least and largest | 0.8 to 1.25 | 1.05, 1.13 | 1.07, 1.15 | 1.10, 1.17 | 1.04, 1.13 |
+| PFD gain, least and largest | 0.8 to 1.25 | 1.04, 1.16 | 1.06, 1.14 | 1.09, 1.16 | 1.04, 1.12 |
 | PFD dead zone (ps) | at most 1 | 1 | 1 | 1 | 1 |
-| Pump code error (%) | at most 5 | 2.7 | 8.1 | 3.6 | 1.0 |
-| Pump mismatch (%) | budget 5 | 3.8 | 3.9 | 3.6 | 1.5 |
-| Buffer offset (mV) | budget 10 | 8.2 | 6.2 | 6.1 | 1.7 |
-| cal settling of C1 + C2 (ns) | budget 320 | 338 | 142 | 204 | 180 |
-| Up/dn skew (ps) | budget 10 | 5.7 | 6.8 | 2.9 | 3.0 |
+| Pump code error (%) | at most 5 | 2.2 | 2.4 | 2.6 | 1.2 |
+| Pump mismatch (%) | budget 5 | 3.5 | 4.1 | 3.8 | 1.5 |
+| Buffer offset (mV) | budget 10 | 7.7 | 6.2 | 6.0 | 1.7 |
+| cal settling of C1 + C2 (ns) | budget 320 | 248 | 124 | 162 | 159 |
+| Up/dn skew (ps) | budget 10 | 5.7 | 6.8 | 3.0 | 3.0 |
 
-Every row of the specification that these benches measure holds at every crossing. Besides the
-code error at ff_hot_low, two figures stand close to their bounds at ss_cold. The reset pulse is
-0.9 ps inside its 250 ps limit, and the buffer settles C1 and C2 in 338 ns against the 320 ns
-budget. Calibration's step 2 lasts 120 reference cycles (2.4 us), so that settling does not
-shorten any count.
+Every row of the specification that these benches measure holds at every crossing, and so does
+every budget of the table. The figure closest to its bound is the reset pulse at ss_cold, 0.9 ps
+inside its 250 ps limit. The pump's power in the lock run is 0.301 mW at ss_bcs (0.302 mW before
+the fix), just over its 0.3 mW budget, and 0.18 to 0.28 mW at the other crossings.
 
 On the drawn ring the two coverage rows come closest at the temperature ends. The lowest band's
 bottom at ff_hot_low is 378.9 MHz, 21 MHz inside its row, and the highest band's top at ss_cold is

@@ -61,3 +61,7 @@ DC only (own decks with the bias and the pump, every code, five points over the 
 the ratio error stays at 1.2% (ff_wcs) and 3.6% (ss_bcs) as before, with mismatch 1.50% and
 3.55% (1.83% and 3.41% before). ff_hot_low keeps its k = 0 excess of 6.8 to 7.2% over ib_cp
 (6.2 to 6.7% before). Not run: the loop bench, Monte Carlo, any extracted view.
+
+**Status.** The code switches are now 32, 64 and 128 um at L = 2 um and the NMOS mirrors 64 um,
+with a cascode diode twice the cascodes' width, to fix the code error at ff, 1.14 V, 125 C
+(CP: code error and cal settling at the corner crossings).
