@@ -208,9 +208,9 @@ share at tt, band 1, vctrl = 0.5 vdd (the ring bias's operating point,
 
 | Leg | Input | Current | Header / footer (um), L |
 |---|---|---|---|
-| A | slow | fixed, Iref = (vdd - VGS)/R, scaled by the band; 420 uA a footer | 20 / 32.4, 0.5 um |
-| B | slow | In = (vctrl - VGS)/Rn from an NMOS V-to-I, rising in the upper half of the window; 46 uA | 8 / 4.8, 0.26 um |
-| AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window; 81 uA | 7 / 5, 0.5 um |
+| A | slow | fixed, Iref = (vdd - VGS)/R less the temperature sink, scaled by the band; 386 uA a footer | 20 / 32.4, 0.5 um |
+| B | slow | In = (vctrl - VGS)/Rn from an NMOS V-to-I, rising in the upper half of the window; 50 uA | 8 / 4.8, 0.26 um |
+| AA | fast | I_F = V(pF)/R0 - Ip(vctrl), from a sink less a PMOS V-to-I, rising from the bottom of the window; 90 uA a header, 67 uA a footer, since the temperature sink takes from nF | 7 / 5, 0.5 um |
 | BB | fast | the B line at half width | 4 / 2.4, 0.26 um |
 
 At the bottom of the window in band 0, A drives alone. As vctrl rises, the PMOS V-to-I takes less
@@ -261,6 +261,29 @@ first with the output gate. The same cells give the same figures in run G, and i
 benches' cuts of doc/notes/ci-cost.md, every one within 0.05 of these. Calibration's band
 at 600 MHz is 1 at tt, 2 at ss and 0 at ff. The output buffer's clears at pd came later, and the
 Output buffer section gives the gate and duty figures with them.
+
+### Temperature
+
+Calibration trims the loop at one temperature, and the die may then cross the whole range. The
+ring bias therefore holds each band's frequency at mid-window within 5% of its 27 C value from
+-40 to 125 C at each corner's process and supply (tempco bench, the project's own row). Two effects
+had to be cancelled. At a fixed line current the stages run faster hot, 6 to 8% from 27 to 125 C
+at tt and ss, 3% at ff, because the switches' threshold falls. And the B line's V-to-I gains about
+36 uA over the range at every corner, since its overdrive at mid-window is small.
+
+Each line resistor is now rppd in series with rsil. rsil's +3100 ppm/K takes the line current
+down as the die heats (94% of band 0's A resistor, 87% of the band units, 25% of Rn, 49 and 32% of
+the AA resistors). That share moves ss and ff alike, but the ring itself drifts about 5 points more
+at ss than at ff. Two undegenerated NMOS sinks, on nA (5.55 um) and nF (2.84 um) at L = 0.68 um,
+take that difference. Their gate sg sits at 0.488 vdd, between the zero-tempco VGS of ss (about
+0.62 V) and that of ff (about 0.51 V). At ss the sinks' current rises as the die heats, and at ff
+it falls, so the lines lose current hot at ss and gain it at ff. sg comes from two 8 kOhm rppd with
+a pd switch at the top, which settles within a nanosecond of pd falling and whose noise is
+part of the jitter estimate. The A resistor is shorter to give the line back what the sink takes.
+The attempts that led here, with their figures, are in doc/notes/ring-bias-tempco.md.
+
+The sinks take about a quarter of the A current and half of the AA footers' current at tt, so
+the ring's power at 600 MHz rose from 2.50 to 2.80 mW (osc bench at tt, band 1, mid-window).
 
 ### Noise
 
