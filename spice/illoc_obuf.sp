@@ -28,24 +28,14 @@ xp4 out o3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 
 * clears
 * They stay below the devices they were added to, because the kit draws mismatch in the deck's order
-* and the duty bench's samples then keep their draws. The first flop is cleared while pd is high and
-* in is low. The second is cleared only by a pulse as pd falls, when the ring is at rest with in
-* low: a clear of en at pd's rise would race in's next rising edge at the gate and could cut a
-* pulse. Through the ring's last periods after pd rises, the cleared first flop closes the gate on
-* in's edges.
+* and the duty bench's samples then keep their draws. Both flops are cleared while pd is high and in
+* is low, so the gate closes in the low phase in which pd rises and the ring's last, shortened
+* pulses as its pd holders stop it never reach out. A pd that comes within about 2 ps of the latest
+* time that still clears en before in rises can cut the next pulse (doc/notes/obuf-reset-clear.md).
 xc1p m1 pd c1 vss sg13_lv_nmos w=0.3u l=0.13u ; pd on top, so m1 sees one off drain while pd is low
 xc1c c1 ck vss vss sg13_lv_nmos w=0.3u l=0.13u ; the stack beats the 0.15 um keeper through its gate
-
-* pulse as pd falls: pdb high and late still high
-xpbn pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpbp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xsln slow pd vss vss sg13_lv_nmos w=0.15u l=0.13u
-xslp slow pd vdd vdd sg13_lv_pmos w=0.15u l=4u ; pulse of 0.65, 1.0 and 1.6 ns at ff, tt and ss, ended before the ring's first edge
-xlan late slow vss vss sg13_lv_nmos w=0.15u l=0.13u ; squares slow's ramp, so the pulse ends cleanly
-xlap late slow vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xc2l m2 late c2 vss sg13_lv_nmos w=0.6u l=0.13u ; three in series against the keeper: en is low 0.4 ns after pd falls at ss
-xc2p c2 pdb c3 vss sg13_lv_nmos w=0.6u l=0.13u
-xc2c c3 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ; in low as well, so a pulse never acts while in is high
+xc2p m2 pd c2 vss sg13_lv_nmos w=0.6u l=0.13u ; twice the first's: en falls sooner after pd, through the open slave
+xc2c c2 ck vss vss sg13_lv_nmos w=0.6u l=0.13u
 .ends illoc_obuf
 
 * Static master-slave flop, q takes d as ck rises. ckb is ck inverted. The master's node m is

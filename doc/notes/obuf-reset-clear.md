@@ -35,9 +35,31 @@ The gate bench's reset cases find the old fault. With the buffer of commit 259c1
 added and left open), reset_edges was 14 at tt, and out followed the restart from the ring's first
 edge (build/scratch/oldgate).
 
-**Open.** pd must stay high until the ring is at rest, about 5 ns, or the pulse may act while the
-ring runs. The logic holds pd for at least a reference cycle. After a reset that comes while the
-ring runs, one more whole pulse can pass. Its last edge came 2.77 periods after the reset at ss
-(phase 2/8), against the bench's allowance of three periods: it is the ring's last, stretched
-pulse before it stops, the same one that sets the 0.4 ns left of the pd allowance at ss
-(doc/notes/obuf-gate-pd-stop.md).
+**Second failure.** The clean-clone CI of cf6bd9b read gate_min_pulse 39.18% at ff, against 45%
+(`signoff sim signoff/illoc.toml gate --corner ff` gave the same figure). The short pulse came in the
+pd and reset cases at phase 5/8, 1.2 ns after pd rose: `in` itself was 40.1% high there. pd rose
+while `in` was low, the ring's next low phase stretched to 70% and its next high phase was cut to 40%
+as the ring's pd holders (0.3 um on its stage nodes) pulled the node down under a ring still
+running. With only the first flip-flop cleared, en fell at `in`'s next falling edge, after that
+pulse. With the holders' gates tied off in a scratch copy of the same deck, `in` stopped high
+with no short pulse (a scratch run, not kept). The ring bias of dd2505f and ed980c6 slows
+the ring's stop at ff, which brought the cut pulse in; at tt and ss it stays whole.
+
+**Second fix.** The second flip-flop takes the same level clear as the first (pd and ck, 0.6 um
+devices), as the review's FR-5 asks: en now falls in the low phase in which pd rises, before the
+ring can cut a pulse. The pulse as pd falls is gone, since en is cleared through all of pd with
+`in` low. `signoff sim signoff/illoc.toml gate --corner tt,ss,ff` then read min_pulse 48.42, 49.74 and
+47.21%, closed_edges 0 and reset_edges 0 at every corner (schematic buffer, extracted ring).
+
+**What it costs.** The race of the first cut comes back: a pd that rises just before `in` rises
+can drop en while `in` is already high. The buffer alone, with an ideal 600 MHz `in` and pd and oe
+stepped together at 0.05 ps steps (race sweep, scratch), cut the next pulse below 45% only when pd
+rose 62.25 to 63.10 ps before `in` at tt, 44.65 to 44.80 ps at ff and 85.6 to 87.4 ps at ss; outside
+those windows the pulse was whole (at least 46.3%) or absent. The widest window, 1.9 ps at ss, is
+about 1.1e-3 of a period, so that share of pd events that come at a random phase leaves one short
+pulse on out. It is the metastable window of an asynchronous control and this gate can't close it:
+only a ring that stops after the gate has closed can (pd to the ring through the retimer). That
+stays open in `signoff/pending` as `obuf_pd_window`.
+
+**Open.** pd must stay high until the ring is at rest, about 5 ns: the logic holds pd for at least
+a reference cycle.
