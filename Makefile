@@ -2,7 +2,7 @@
 PY := .venv/bin/python
 SIGNOFF := signoff
 
-.PHONY: all loop quick tables test venv lint reset-test cases crossings tuning layout grid lock-plot flow cost
+.PHONY: all loop loop-full quick tables test venv lint reset-test cases crossings tuning layout grid lock-plot flow cost
 all: loop
 
 venv: .venv/bin/python
@@ -17,6 +17,10 @@ loop: venv layout
 	@$(SIGNOFF) sim signoff/illoc.toml loop --corner tt > build/loop.log 2>&1 & run=$$!; \
 	tail -F -s 2 --pid=$$run -n +1 $(LOOP_RUN)/progress.log 2>/dev/null; \
 	wait $$run; status=$$?; cat build/loop.log; exit $$status
+
+# The loop in one transistor run at tt, ss and ff, outside CI: build/loop-full/spec/loop
+loop-full: venv layout
+	$(SIGNOFF) sim sweeps/loop_full.toml loop --corner tt,ss,ff -j 3 --out build/loop-full
 
 tables: venv
 	$(PY) tools/gmid.py

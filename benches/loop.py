@@ -1,4 +1,5 @@
-"""Benches model and loop: block fits, the logic around the model, then the transistor loop."""
+"""Benches model and loop: block fits, the logic around the model, then the loop in two runs (settling with
+the oscillator and divider behavioural, a check on transistors), or in one transistor run (full)."""
 
 import sys
 from pathlib import Path
@@ -89,7 +90,10 @@ def bench(mode):
         return
     chosen = runs[N_LOOP]["loop"]
     band, k, rt = chosen["band"], chosen["k"], chosen["rt"]
-    figures, skew, baseline = tl.run(params.vdd, band, k, rt, N_LOOP, chosen["level"], chosen["kvco"])
+    if mode == "full":
+        figures, skew, baseline = tl.run(params.vdd, band, k, rt, N_LOOP, chosen["level"], chosen["kvco"])
+    else:
+        figures, skew, baseline = tl.two_runs(params, band, k, rt, N_LOOP, chosen["level"], chosen["kvco"])
     ng.progress("the step against the model")
     for name, value in figures.items():
         ng.figure(name, value)

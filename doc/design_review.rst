@@ -157,6 +157,48 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
      - A gate in ``illoc_obuf`` (``vdd vss in oe out``). ``oe`` is retimed by two flip-flops on the ring's falling edges and meets ``in`` in a NAND, so the gate opens and closes only while ``in`` is low, and ``out`` is low while it is closed. The logic's ``oe`` rises with lock and falls on a loss-of-lock event, restart, calibration and pd, a reference cycle before pd rises (on a reset, together with it). The ring's pd holders were turned one stage round so that both taps rest low (doc/notes/obuf-gate-pd-stop.md).
      - gate bench ``min_pulse_pct``, ``closed_edges`` and ``rest_high`` at tt, ss and ff; logic bench checks of ``oe`` every cycle of every case, with cases ``restart_while_locked`` and ``power_down_while_locked``; Icarus reset test; duty, supply, osc and loop benches with the gate
      - Met. The shortest pulse on ``out`` over eight oe and eight pd phases is 49.1, 49.5 and 48.4% of the period at tt, ss and ff (at least 45), with no edge while the gate is closed or pd is high and no case resting high (runs F, G and I). Duty with mismatch is 50.0 to 51.3, 48.9 to 50.2 and 51.0 to 52.4% (within the 47 to 53% budget at every corner for the first time), pushing 1.35 at worst and power 3.11 mW at tt (runs F and G). The logic bench passes its 32 cases with ``oe`` checked each cycle.
+   * - FR-1
+     - The fractional pointer's wrap from phase 9 to 0 is counted twice, once as the move and once as a carry; at N = 11.5 the loop locks at 600 MHz, not 575 MHz.
+     - high
+     - The modulator runs on the whole ratio in tenths, W = 10 (N_int + F/2^16); each output gives the modulus floor(y/10) and a move of (y mod 10) tenths, with no offset and no wrap carry.
+     - model's mean count at five fractions; transistor run's mean count at N = 11.5
+     - Open: the fractional mode is not built yet (``review_fr1_wrap``).
+   * - FR-2
+     - A modulus computed on fb's edge k loads at terminal count k + 1, while its phase move lands in cycle k.
+     - medium
+     - The step is computed one fb cycle ahead, and the move is held to the count cycle of its modulus.
+     - cocotb case against the model's sequence, cycle by cycle; transistor run's mean count
+     - Open: the fractional mode is not built yet (``review_fr2_move_cycle``).
+   * - FR-3
+     - With ten phase-spacing errors at 3 sigma = 1% of a period the spur at N = 11.01 is -36 dBc at the 90th percentile of mismatch.
+     - high
+     - Spacing error with mismatch at most 0.4% of a period 3 sigma, both polarities of each tap through paths of equal delay.
+     - phase selector bench's spacing with 8 mismatch samples, into the model's spur row at the 99th percentile
+     - Open: the phase selector is not built yet (``review_fr3_spacing``).
+   * - FR-4
+     - A down-spread of F alone can't cross an integer N: at N = 12, F = 0 a 16-bit F underflows and lock is lost.
+     - high
+     - Spread the whole word N_int.F in the fb domain, borrowing into N_int; N_int from 7 to 14, and a word whose spread leaves the divider's 7 to 15 refused.
+     - cocotb cases of spread at N = 12.0 and 8.0; the model's depth row
+     - Open: the fractional mode is not built yet (``review_fr4_spread``).
+   * - FR-5
+     - A clear of the output retimer on pd cuts a pulse when pd rises while ``in`` is high; after a reset that lowers oe and raises pd together, up to three periods reached ``out`` at the next start.
+     - medium
+     - Both retimer flops cleared while pd is high and ``in`` is low (pd and the local clock ck, on each master), so en falls in the low phase in which pd rises and holds through pd; ``illoc_obuf`` takes a pd port (``vdd vss in oe pd out``).
+     - gate bench reset cases at eight phases (``reset_edges``) beside its oe and pd cases, at tt, ss and ff; race sweep of the buffer alone (doc/notes/obuf-reset-clear.md)
+     - Met at the bench's phases: reset_edges 0, closed_edges 0 and min_pulse 48.42, 49.74 and 47.21% at tt, ss and ff (run K). With only the first flop cleared, the ring's last pulse, cut to 39.2% by its pd holders at ff, reached ``out`` (the clean-clone CI of cf6bd9b). A pd inside a window of 0.2 to 1.9 ps before ``in`` rises still cuts a pulse (``obuf_pd_window``).
+   * - FR-6
+     - The trim reads the ring's gain at the calibration temperature; across the range the gain at the new lock level differs, and nothing held the bandwidth and phase margin there.
+     - medium
+     - The drift bench builds the model's sampled loop at the other temperature end's lock level with the codes trimmed at the first, and holds its bandwidth and phase margin to the rows' limits (own rows ``drift_bandwidth_low``, ``drift_bandwidth_high``, ``drift_phase_margin``).
+     - drift bench on the six parameter sets (``make drift-params``), N = 8 to 12 both ways
+     - Met: 1.59 to 2.38 MHz and at least 59.5 degrees over every case (run K).
+   * - FR-7
+     - Calibration aims at the integer part of a fractional ratio: at ss, calibrated hot, N = 8.99 picks band 0 at 0.568 vdd, which needs 0.711 vdd with the fraction on and leaves f-3dB near 1.07 MHz.
+     - high
+     - The band search, locate and gain targets scaled to the fractional ratio less half the spread depth.
+     - drift bench with fractional ratios (8.99 at ss, both directions); the model's bandwidth rows at fractional N
+     - Open: the fractional mode is not built yet (``review_fr7_fractional_targets``).
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by

@@ -19,6 +19,43 @@ waveform that does not hold what a figure needs raises an error rather than give
 | ratio | output frequency over reference frequency over the same window |
 | spur | from the output's edge times: a phase modulation at fref of peak beta radians gives sidebands of beta/2, so spur = 20 log10(beta / 2) dBc |
 
+## Loop bench
+
+The loop bench (`benches/loop.py loop`) runs the block fits and the logic around the model at
+N = 8 to 12 as the model bench does, then closes the loop at N = 12 (600 MHz) on the band and codes
+that the logic picked there. One transistor run of the whole loop, 26 settled reference cycles, the
+300 ps step and 1.5 us after it, took 36 minutes of transient at tt on this machine (44 minutes for
+the bench, commit cf6bd9b), over the specification's 30 minutes a corner, so the bench takes the
+specification's two runs in its place (`harness/transistor_loop.py`, `two_runs`):
+
+1. **Settling run.** Every block on transistors except the ring and the divider, which one
+   behavioural view replaces. The band's tuning from this corner's block fits, a cubic in vctrl
+   about the fitted lock level through the model's curve over 0.12 V on either side, is integrated
+   into the phase that the ring gains on N fref, in fb cycles; fb rises each time fref t plus that
+   phase passes a whole cycle, with edges of about 35 ps. The run steps at the reference's and the
+   PFD's edges, not the ring's, at 40 ps at most, since no breakpoint marks fb's edges: at 100 ps
+   a step landed across one, 22 ps off in the step's cycle, and agree_pct read 16.5% at ss against
+   12.7% at 40 ps and 13.0% at 20 ps (scratch reruns of the ss deck). It starts at the lock level
+   with no skew, takes the 300 ps step
+   after 26 reference cycles and runs 1.5 us after it, on the same schedule as the model. hold_ps,
+   spe_ps and agree_pct come from it. The divider's fitted delay, 0.3 ns, is left out of this run;
+   it moves only the settled skew.
+2. **Check runs.** Ten reference cycles on transistors alone (every block, the extracted ring and
+   the output buffer into 200 fF), from the preset's vctrl (tune runs to within 30 ppm), twice at
+   once: with the skew 25 ps after and 25 ps before the settling run's settled skew. The transistor
+   loop's own lock skew lies some 20 ps from the settling run's at tt, because fb's edges differ, so
+   the sign of the correction is read from the two runs drawing together: the gap between their
+   skews must shrink, or the bench fails. ratio, spur_dbc and power_mw come from the last eight
+   cycles of the run whose skew spreads least there, the one that started nearer the transistor
+   loop's own lock (`check_run`: 1 for the later start, -1 for the earlier).
+
+Each figure's run is in its name in the bench's output: `hold_ps`, `spe_ps`, `hold_before_ps`,
+`settled_skew_ps` and `agree_pct` from the settling run, `ratio`, `spur_dbc`, `power_mw` and
+`check_*` from the check runs.
+
+The one transistor run stays as `benches/loop.py full`, outside CI: `make loop-full` runs it at tt,
+ss and ff (sweeps/loop_full.toml), and its figures are recorded in doc/notes/loop-bench-time.md.
+
 ## Pump bench
 
 The pump bench (`benches/pump.py`) runs the bias, the PFD, the pump with its buffer and the
@@ -363,9 +400,9 @@ with the planted faults' reruns apart. A deck bench (the ring configuration's) i
 itself, so only its wall time is known, from its log's start and end.
 
 The loop bench writes its progress to `progress.log` in its run folder and to stderr: each step as
-it starts (block fits, the logic around the model, the preset and its runs, the transistor loop),
-then every 30 seconds the transient's simulated time against its end and the time still to go at
-the rate so far. `make` shows that file as the bench runs. ngspice prints its simulated time as
+it starts (block fits, the logic around the model, the preset and its runs, the settling run, the
+check runs), then every 30 seconds each transient's simulated time against its end and the time
+still to go at the rate so far. `make` shows that file as the bench runs. ngspice prints its simulated time as
 it goes only without `set norefvalue`, which the .spiceinit that signoff gives every run holds, so
-the loop's transient runs with a copy of that file less this one line (`ngspice._printing_time`).
+the loop's transients run with a copy of that file less this one line (`ngspice._printing_time`).
 A tune run of the loop bench wrote a byte-identical waveform with either file.

@@ -48,7 +48,7 @@ are 0/vdd levels from `illoc_ctrl`.
 |---|---|---|
 | vdd, vss | supply | 1.2 V supply and ground |
 | ref | in | 50 MHz reference |
-| pd | in | Power-down: bias, ring, divider and window monitor off, ring and divider held in a fixed state, lo and hi low, output gate closed and cleared as pd falls |
+| pd | in | Power-down: bias, ring, divider and window monitor off, ring and divider held in a fixed state, lo and hi low, output gate closed, its retimer cleared while pd is high and the ring's output low |
 | cal | in | Calibration: the pump's buffer forces vctrl to vcal, R is shorted and the PFD is held reset |
 | b0, b1 | in | Ring band, 0 to 3, higher is faster |
 | ic0, ic1, ic2 | in | Pump code k, Icp = 8 (k + 1) uA |

@@ -416,20 +416,21 @@ holds n4 low, so out rests low as well.
 |---|---|
 | rises | follows in from the next low phase of in after two falling edges of in, within three periods |
 | falls | low from the next low phase of in after two falling edges of in, within three periods |
-| held high, pd rises | at most one more whole pulse while the ring stops, then low |
+| held high, pd rises | a pulse under way ends whole, then low |
 | held high, pd falls | low until the third period of the restarted ring, then follows in |
-| falls as pd rises (reset) | at most one more whole pulse, then low through pd and the restart until oe rises again |
+| falls as pd rises (reset) | a pulse under way ends whole, then low through pd and the restart until oe rises again |
 
 pd has a port of its own on the buffer, the last input before out as on the ring and the divider.
-It clears the retimer in two parts. While pd is high and in is low, a stack of two 0.3 um NMOS
-devices (pd, ck) pulls the first flip-flop's master low, so its output falls in the low phase and
-en follows on in's next falling edge. As pd falls, a stack of three 0.6 um NMOS devices pulls the
-second flip-flop's master low for 0.65 to 1.6 ns (ff to ss), set by a 0.15 / 4 um PMOS that pulls
-a node up slowly, and squared by an inverter. The ring has been at rest through pd, so in is low
-and the ring's first edge is still 2.3 to 2.9 ns away. We do not clear en while pd rises, even
-with in low: a clear that starts late in in's low phase drops en as in rises, and the gate cuts
-that pulse to a runt (doc/notes/obuf-reset-clear.md). Both stacks are gated by ck, so neither acts
-while in is high. None of the clear's devices is on in, whose load stays as it was.
+While pd is high and in is low, a stack of two NMOS devices (pd, ck) pulls each flip-flop's master
+low: 0.3 um on the first, 0.6 um on the second, whose slave is open in that phase, so en falls in
+the low phase in which pd rises and stays low through pd and the restart. Both stacks are gated by
+ck, so neither acts while in is high. The clear must come in that same low phase: the ring's pd
+holders stop it within a period or so, and at ff its next high pulse was cut to 39% before a
+falling edge of in let the second flip-flop take the first's cleared output (the first cut, which
+cleared only the first flip-flop, doc/notes/obuf-reset-clear.md). The price is a race: a pd that
+rises within about 2 ps of the last moment that still clears en before in rises drops en as in
+rises, and cuts that pulse (`obuf_pd_window` in the pending list). None of the clear's devices is on
+in, whose load stays as it was.
 
 out is in phase with in. The tap comes out of the extracted ring 1 to 2% above 50% duty at
 600 MHz, and the buffer corrects it by sizing. The NAND's in side has the drive of a 0.3 / 0.6 um
@@ -445,9 +446,10 @@ On the duty bench (extracted ring, 8 mismatch samples at 600 MHz) the output rea
 tt, 48.9 to 50.2% at ss and 51.0 to 52.4% at ff, against 49.7 to 51.0%, 51.2 to 53.1% and 48.6 to
 49.6% with the old inverting chain (runs F and E). With the clears it reads 50.04 to 51.32%, 48.87
 to 50.19% and 51.04 to 52.35%, the same within 0.05. The gate bench (see the benches document) reads
-a shortest pulse of 49.10, 49.52 and 48.37% of a period at tt, ss and ff over its oe, pd and reset
-cases, with no edge on out while the gate is closed, pd is high or a reset holds it closed. These
-and the duty figures with the clears come from `signoff sim` runs on commit 31ba78e, extracted ring.
+a shortest pulse of 48.42, 49.74 and 47.21% of a period at tt, ss and ff over its oe, pd and reset
+cases, with no edge on out while the gate is closed, pd is high or a reset holds it closed
+(`signoff sim signoff/illoc.toml gate --corner tt,ss,ff` on commit 18cd1d1, extracted ring). The
+duty figures with the clears come from a `signoff sim` run on commit 31ba78e, extracted ring.
 The correction is fixed and does not track a duty error that moves with band or supply.
 
 ## Window monitor
@@ -561,7 +563,8 @@ phase margin.
 ## Behavioural views
 
 `spice/behavioural/` holds a behavioural view of each cell with the same ports. The first loop was
-closed on them, and they remain for the two-run settling fallback. Note that the behavioural output
+closed on them. The loop bench's settling run uses views of its own for the ring and the divider,
+in the phase domain (doc/benches.md, Loop bench). Note that the behavioural output
 buffer gates in with oe directly, without the two-edge retiming or the clears (pd simply holds out
 low), the behavioural ring ignores the band bits, and the behavioural monitor has no hysteresis.
 

@@ -67,3 +67,36 @@ no two-run fallback. The bench as a whole is
 still over the 20-minute budget. The block fits repeat the model bench's at the same corner,
 because each bench runs on its own. The step response must run 1.5 us after the step.
 The item stays in `signoff/pending` as `budget_loop_time`.
+
+## The two-run form
+
+**Failure.** The clean-clone CI of cf6bd9b, with the monitor in the loop and the new ring bias,
+failed: the loop bench had not finished after its 50-minute time-out at tt and ff, and CI took
+63.5 minutes and 387.6 CPU-minutes. On the same machine, nearly idle, the bench at tt then took
+44.4 minutes, of which 36.2 were the transient (`signoff sim signoff/illoc.toml loop --corner tt`
+on cf6bd9b). Unchanged decks ran slower than in run I too: the ring deck at tt took 39 s against 27.
+
+**Where the time goes.** A 60 ns slice of the loop deck at tt took 55 to 65 s of CPU, 1430
+accepted and 195 rejected time points with 7628 Newton iterations, 4.7 a point (`rusage all`).
+Over 90% of it is device evaluation (`perf`: psp103.osdi's eval and libm's pow, log and exp).
+The same slice with the ring bias, pump and output buffer of before this issue and no monitor took
+the same time, so no cell of this issue made the deck slower; the monitor adds its 41 devices to
+577.
+
+**Attempts** (each on the 60 ns slice, iterations against 7628):
+1. abstol 1e-10, vntol 1e-5: 7527; abstol 1e-9, vntol 1e-4: 7288; reltol 2e-3 with the first: 6724.
+2. trtol 20: 6864; with 25 steps a ring period: 5893; with the looser tolerances as well: 5782,
+   24% fewer, not the half that the 30 minutes need, and with the figures' accuracy unproven.
+3. bypass: no change (7628), since the kit's devices are OSDI models. method=gear: 11441.
+
+**Fix.** The specification's own rule for a transistor loop over 30 minutes a corner: a settling
+run with the oscillator and divider behavioural, fitted at that corner, and ten reference cycles on
+transistors alone started in lock (doc/benches.md, Loop bench). The one transistor run stays as
+`make loop-full`, outside CI.
+
+The settling run's first cut took its steps at up to 100 ps. fb's edges come from a B source, which
+no breakpoint marks, and a step that landed across one put it up to 22 ps off: in the step's cycle
+the deviation read -327 ps at ss against the model's -300, and agree_pct 16.5%. Reruns of that
+deck (2.0 us, one ngspice each) gave 16.5% at 100 ps (126 CPU-s), 13.0% at 20 ps (492 CPU-s),
+12.7% at 40 ps (258 CPU-s), and 11.7% with 100 ps and a breakpoint every 10 ps within 0.4 ns of each
+reference edge (303 CPU-s). The bench takes 40 ps.
