@@ -85,7 +85,7 @@ def bench(mode):
     ng.progress(f"the logic around the model from reset, N = {MODULI.start} to {MODULI.stop - 1}")
     runs = logic_runs(params_path, params)
     outside_corners(params, runs[8]["loop"]["band"])
-    if mode != "loop":
+    if mode == "model":
         ng.progress("done")
         return
     chosen = runs[N_LOOP]["loop"]

@@ -6,8 +6,10 @@ readings of the plan against the requirements, with each failure shown by a work
 nothing was simulated. The first, before any circuit existed, gave the findings DR-1 to DR-12. The
 second, before the logic and the model existed, gave the cases SR-1 to SR-6. The third read the
 landed cells, logic, benches and parameter sets, with short ngspice runs of the ring and its bias,
-and gave TR-1 to TR-5. Each fix is now part of the design (``doc/design.md``). A
-finding whose part is not built yet stands in ``signoff/pending`` until that part covers it.
+and gave TR-1 to TR-5. The fourth read the plan's sections on temperature, the fractional mode
+and drawn blocks, and gave FR-1 to FR-7. Each fix of a built part is now part of the design
+(``doc/design.md``). A finding whose part is not built yet stands in ``signoff/pending`` until that
+part covers it.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +150,9 @@ finding whose part is not built yet stands in ``signoff/pending`` until that par
    * - TR-4
      - The band is chosen by count error alone, so a loop calibrated hot at ss can need 0.73 to 0.80 vdd once cooled, at or past the window's edge.
      - medium
-     - Take the band whose lock level lies nearest the window's middle, each band's count error weighed by its step per tap on the side the level lies on (``rtl/illoc_band_table.svh``, written by ``make bands``). The drift after calibration is measured and stated. A window monitor on vctrl is not built yet.
+     - Take the band whose lock level lies nearest the window's middle, each band's count error weighed by its step per tap on the side the level lies on (``rtl/illoc_band_table.svh``, written by ``make bands``). The drift after calibration is measured and held to a row. The ring bias holds each band within 5% over temperature, and a window monitor on vctrl (``illoc_mon``) reports a level that leaves the window, with retrack to recalibrate before lock is lost.
      - logic bench case ``band_tie_ss`` (counts 34 and 38 against 36) and the lock cases at each corner; sequence testbench tie case; ``make bands`` against the model's curves; drift bench ``drift_margin_pct`` and ``drift_unlocked`` on parameter sets at -40 and 125 C (``make drift-params``); model bench lock_us
-     - Partly met. The tie case keeps band 3, the band nearest the middle on the model's curves (0.425 against 0.579 vdd), and the model bench locks within 21.5 us at every corner and N (runs F and G). Over the three sets scaled 0.8 to 1.25, the weighted rule keeps the band nearest the middle in 21020 of 21536 cases against 20669 for equal weights (doc/logic.md). The drift row is not met: -29.0% of vdd with one of 20 cases losing lock (ss, N = 8, calibrated hot in band 0), and three more cases up to 4.0% outside (run DR, doc/notes/band-drift.md). The bands that hold lie below the middle when calibrated hot and above it when calibrated cold, so no rule that sees one temperature can choose them. Open: ``illoc:spec:drift_margin`` and ``review_tr4_window_monitor``.
+     - Met. The tie case keeps band 3, the band nearest the middle on the model's curves (0.425 against 0.579 vdd), and the model bench locks within 21.7 us at every corner and N (run K). With the first ring bias the drift row missed: -29.0% of vdd with one of 20 cases losing lock (run DR, doc/notes/band-drift.md). With the temperature-compensated ring bias (tempco_pct 2.11, 4.18 and 3.68% at tt, ss and ff) every lock level stays at least 8.74% of vdd inside the window over 30 cases and none loses lock, and the window monitor (``illoc_mon``) trips 172 reference cycles before the lock loss in a forced excursion, with every retrack case relocked (drift bench, run K).
    * - TR-5
      - ``out`` follows the ring from its first edge, through the band search at up to 1.8 times the range's top, and pd leaves runt pulses.
      - high
@@ -234,5 +236,9 @@ Runs named above:
 - Run I: ``signoff run`` on both configurations in ``.ci/run`` on a clean clone of commit 6e869c5,
   with the cuts: 28.2 minutes and 174.1 CPU-minutes; every row of run G met again, the drift row
   open in pending; illoc ends in SIGNOFF OPEN and illoc_ring in SIGNOFF PASS.
+- Run K: ``signoff run`` on both configurations in ``.ci/run`` on a clean clone of commit 78961c3,
+  with the temperature-compensated ring bias, the window monitor, the output gate's pd clear and the
+  loop bench in the specification's two runs: 49.3 minutes and 327.6 CPU-minutes; every row met,
+  both configurations end in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

@@ -208,6 +208,18 @@ def loop_deck(vdd, band, k, rt, n, cs, vctrl, source_edges, stop, state, name="l
                     state, 1 / (n * FREF * STEPS_PER_CYCLE), name, "v(ref) v(fb) v(out) v(vctrl) i(vdda)")
 
 
+def step_skews(ref, fbe, t_step, name):
+    """The skews of the BASELINE cycles before the step and of T_AFTER after it, and the last WINDOW
+    reference edges with their skews."""
+    before = ref[ref < t_step][-BASELINE:]
+    after = ref[(ref >= t_step) & (ref < t_step + T_AFTER)]
+    if len(before) < BASELINE or len(after) < WINDOW:
+        raise ng.SimulationFailed(f"the {name} run has {len(ref)} reference edges")
+    window = after[-WINDOW:]
+    return (window, m.skews(before, fbe, strict=False)[1], m.skews(after, fbe, strict=False)[1],
+            m.skews(window, fbe, strict=False)[1])
+
+
 def run(vdd, band, k, rt, n, vctrl_fit, kvco_fit):
     """The transistor loop from a settled start; returns its figures and per-cycle skews."""
     cs = int(np.clip(round(8 * vctrl_fit / vdd), 2, 6))
@@ -225,14 +237,7 @@ def run(vdd, band, k, rt, n, vctrl_fit, kvco_fit):
     ref = m.edges(time, wave["v(ref)"], vdd / 2)
     fbe = m.edges(time, wave["v(fb)"], vdd / 2)
     out = m.edges(time, wave["v(out)"], vdd / 2)
-    before = ref[ref < t_step][-BASELINE:]
-    after = ref[(ref >= t_step) & (ref < t_step + T_AFTER)]
-    if len(before) < BASELINE or len(after) < WINDOW:
-        raise ng.SimulationFailed(f"the loop run has {len(ref)} reference edges")
-    _, skew_before = m.skews(before, fbe, strict=False)
-    _, skew_after = m.skews(after, fbe, strict=False)
-    window = after[-WINDOW:]
-    _, skew = m.skews(window, fbe, strict=False)
+    window, skew_before, skew_after, skew = step_skews(ref, fbe, t_step, "loop")
     power = m.average(time, -wave["i(vdda)"], window[0], window[-1]) * vdd
     figures = {
         "hold_ps": m.hold(skew) * 1e12,
@@ -309,13 +314,7 @@ def settle(params, vdd, band, k, rt, n, cs, level, delay, state):
     time = wave["time"]
     ref = m.edges(time, wave["v(ref)"], vdd / 2)
     fbe = m.edges(time, wave["v(fb)"], vdd / 2)
-    before = ref[ref < t_step][-BASELINE:]
-    after = ref[(ref >= t_step) & (ref < t_step + T_AFTER)]
-    if len(before) < BASELINE or len(after) < WINDOW:
-        raise ng.SimulationFailed(f"the settling run has {len(ref)} reference edges")
-    _, skew_before = m.skews(before, fbe, strict=False)
-    _, skew_after = m.skews(after, fbe, strict=False)
-    _, skew = m.skews(after[-WINDOW:], fbe, strict=False)
+    _, skew_before, skew_after, skew = step_skews(ref, fbe, t_step, "settling")
     figures = {
         "hold_ps": m.hold(skew) * 1e12,
         "spe_ps": m.static_phase_error(skew) * 1e12,

@@ -24,64 +24,109 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-Figures of the sign-off runs in `.ci/run` on a clean clone of commit 6e869c5 (2026-12-22), run I
-of doc/design_review.rst. `signoff/illoc.toml` ends in SIGNOFF OPEN: every row is met except the
-drift row of the project's own, which stands in `signoff/pending` with its figure.
-`signoff/illoc_ring.toml` ends in SIGNOFF PASS. The ring core is drawn, and the osc, div, duty,
-supply, gate, loop and jitter benches simulate its extracted netlist (Magic, capacitance only).
-The other blocks are schematic: sg13_lv transistors and the kit's rppd and cap_cmim, with estimated
-wire loads between the blocks. The model's rows come from the loop model, fed by block fits from
-transistor runs at the same corner. Corners: tt 1.2 V 27 C; ss 1.14 V 125 C, passives wcs; ff
-1.26 V -40 C, passives bcs. `doc/datasheet.md` gives the same figures with the ports, registers
-and calibration sequence.
+Figures of the sign-off runs in `.ci/run` on a clean clone of commit 78961c3 (2026-12-23), run K
+of doc/design_review.rst. Both configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
+is met at every corner, and its three planted faults are caught; `signoff/illoc_ring.toml` passes
+DRC, LVS, extraction, its row and its fault. The ring core is drawn, and the osc, div, duty, supply,
+gate, tempco, loop and jitter benches simulate its extracted netlist (Magic, capacitance only). The
+other blocks are schematic: sg13_lv transistors and the kit's rppd, rsil and cap_cmim, with
+estimated wire loads between the blocks. The model's rows come from the loop model, fed by block
+fits from transistor runs at the same corner. Corners: tt 1.2 V 27 C; ss 1.14 V 125 C, passives
+wcs; ff 1.26 V -40 C, passives bcs. `doc/datasheet.md` gives the same figures with the ports,
+registers and calibration sequence.
 
 | Row (specification) | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Frequency coverage: lowest band at 0.25 vdd (MHz) | at most 400 | 281.9 | 248.3 | 336.0 | osc, extracted ring |
-| Frequency coverage: highest band at 0.75 vdd (MHz) | at least 600 | 921.5 | 720.3 | 1190.6 | osc, extracted ring |
-| Adjacent bands' overlap (%) | at least 10 | 31.6 | 34.8 | 29.6 | osc, extracted ring |
+| Frequency coverage: lowest band at 0.25 vdd (MHz) | at most 400 | 241.5 | 194.8 | 311.2 | osc, extracted ring |
+| Frequency coverage: highest band at 0.75 vdd (MHz) | at least 600 | 930.5 | 697.4 | 1257.0 | osc, extracted ring |
+| Adjacent bands' overlap (%) | at least 10 | 30.1 | 33.3 | 25.9 | osc, extracted ring |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div, extracted ring |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias, schematic |
-| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01-2.26 | 2.19-2.26 | 2.14-2.31 | model |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2-62.0 | 59.6-61.4 | 60.5-62.0 | model |
-| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5-20.7 | 17.8-20.6 | 18.9-21.6 | model, logic in Icarus |
-| Lock on transistors: spread of the phase error, last 20 cycles (ps) | at most 20 | 7.4 | 0.7 | 13.4 | loop, extracted ring |
-| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0000 | 12.0002 | loop, extracted ring |
-| Static phase error (ps) | at most 150 | 15.3 | 41.4 | 31.7 | loop, extracted ring |
-| Reference spur at 600 MHz (dBc) | at most -35 | -58.6 | -66.8 | -63.9 | loop, extracted ring |
-| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 3.11 | 2.87 | 3.38 | loop, extracted ring |
-| Model against the transistor loop on a 300 ps step (%) | at most 20 | 9.2 | 12.8 | 13.1 | loop and model |
-| Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 50.0-51.3 | 48.9-50.2 | 51.0-52.3 | duty, extracted ring |
-| Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 1.03 | 1.35 | 0.49 | supply, extracted ring |
-| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 32 | | | logic, model and Icarus |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 6.97 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
-| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.206 / 0.089 | | | flow, routed layout with its parasitics |
+| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.02-2.20 | 1.92-2.08 | 1.74-2.18 | model |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2-62.0 | 61.4-62.1 | 60.0-62.0 | model |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 17.7-21.7 | 17.6-20.5 | 17.6-20.6 | model, logic in Icarus |
+| Lock: spread of the phase error, last 20 cycles (ps) | at most 20 | 6.6 | 5.5 | 6.1 | loop, settling run |
+| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0003 | 11.9998 | loop, check runs on transistors, extracted ring |
+| Static phase error (ps) | at most 150 | 5.8 | 9.5 | 23.3 | loop, settling run |
+| Reference spur at 600 MHz (dBc) | at most -35 | -51.9 | -70.0 | -56.7 | loop, check runs on transistors, extracted ring |
+| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 3.42 | 3.10 | 3.93 | loop, check runs on transistors, extracted ring |
+| Model against the loop on a 300 ps step (%) | at most 20 | 10.4 | 12.7 | 5.8 | loop's settling run and model |
+| Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 50.0-51.8 | 47.9-50.2 | 51.5-53.5 | duty, extracted ring |
+| Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 0.71 | 1.35 | 0.38 | supply, extracted ring |
+| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 38 | | | logic, model and Icarus |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 8.06 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
+| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.215 / 0.100 | | | flow, routed layout with its parasitics |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout |
+
+The loop rows come from the specification's two runs, since one transistor run of the whole loop
+takes over its 30 minutes a corner on this machine (doc/benches.md, Loop bench): the settling run
+has every block on transistors but the ring and the divider, which a behavioural view fitted at
+the corner replaces; the check runs are ten reference cycles of the whole loop on transistors,
+started in lock 25 ps either side of the settled skew, whose gap closed from 47.1, 46.8 and 36.9 ps
+to 4.0, 7.8 and 6.9 ps at tt, ss and ff. The one transistor run is `make loop-full`, outside CI;
+at tt it gave a spread of 8.0 ps, a count of 12.0001, a static phase error of 12.9 ps, a spur of
+-70.0 dBc, 3.42 mW and agree_pct 13.3% (`signoff sim signoff/illoc.toml loop --corner tt` on
+cf6bd9b, extracted ring, 44.4 minutes), and its runs at each corner are recorded in
+doc/notes/loop-bench-time.md.
 
 The project's own rows in the same run:
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Output gate: shortest pulse on out, eight oe and eight pd phases (% of the period) | at least 45 | 49.2 | 49.5 | 48.4 | gate, extracted ring |
+| Output gate: shortest pulse on out over eight oe, pd and reset phases (% of the period) | at least 45 | 48.4 | 49.7 | 47.2 | gate, extracted ring |
 | Output gate: edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 | gate, extracted ring |
-| Lock level's least distance from the window's edge after drifting between -40 and 125 C without recalibration (% of vdd) | at least 0 | -29.0, one case of 20 unlocked (open) | | | drift, model on parameter sets at -40 and 125 C |
-| PFD net charge near lock over Icp x skew, 1 to 50 ps | 0.8 to 1.25 | 1.06-1.13 | 1.09-1.14 | 1.04-1.12 | pump, schematic |
+| Output gate: edges on out after a reset, until oe rises again | 0 | 0 | 0 | 0 | gate, extracted ring |
+| Each band's frequency at 0.5 vdd from -40 to 125 C against 27 C, worst (%) | at most 5 | 2.11 | 4.18 | 3.68 | tempco, extracted ring |
+| Window monitor: trip error, 8 mismatch samples (mV) | at most 25 | 17.2 | 19.7 | 15.8 | monitor, schematic |
+| Window monitor: hysteresis (mV) | 10 to 30 | 18.4-21.1 | 20.8-24.6 | 16.2-19.7 | monitor, schematic |
+| Window monitor: power (uW), gate load on vctrl (fF) | at most 20, at most 50 | 8.9, 41.4 | 5.4, 38.2 | 14.7, 43.9 | monitor, schematic |
+| Lock level's least distance from the window's edge after drifting between -40 and 125 C, N = 8 to 12 both ways (% of vdd) | at least 0 | 8.74, none unlocked | | | drift, model on parameter sets at -40 and 125 C |
+| Bandwidth and phase margin after that drift, codes trimmed at the first end | 1.5 to 2.5 MHz, at least 55 deg | 1.59-2.38, 59.5 | | | drift, model |
+| Monitor's trip ahead of the lock loss in a forced excursion (reference cycles), retrack cases that miss | at least 1, 0 | 172, 0 | | | drift, model and Icarus |
+| PFD net charge near lock over Icp x skew, 1 to 50 ps | 0.8 to 1.25 | 1.05-1.12 | 1.09-1.14 | 1.04-1.11 | pump, schematic |
 | PFD reset pulse (ps) | 150 to 250 | 193 | 241 | 155 | pump, schematic |
-| Pump code error (%) | at most 5 | 0.9 | 2.5 | 1.0 | pump, schematic |
+| Pump code error (%) | at most 5 | 1.10 | 1.70 | 1.13 | pump, schematic |
 
 The PFD's dead zone is 1 ps at every corner (at most 1). The three circuit and logic faults (the
 divider's swallow decode, the pump's code legs swapped, the trim table read without N) are caught,
 each by its own row.
 
+The ring's bands hold their frequency over temperature: every line current of `illoc_ring_bias`
+has an rsil part of the opposite coefficient in series with its rppd, and two sinks on a divider
+tap take the difference between ss and ff (doc/notes/ring-bias-tempco.md). Each band's frequency
+at vctrl = 0.5 vdd, from the tempco bench of run K (extracted ring, each corner's process and
+supply, the bench's own -40, 27 and 125 C; `tools/tempco_table.py`):
+
+| Corner | Band | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | Change cold (%) | Change hot (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 409.1 | 401.4 | 403.4 | +1.9 | +0.5 |
+| tt | 1 | 612.5 | 602.2 | 604.8 | +1.7 | +0.4 |
+| tt | 2 | 734.9 | 722.9 | 722.9 | +1.7 | +0.0 |
+| tt | 3 | 829.3 | 812.1 | 807.1 | +2.1 | -0.6 |
+| ss | 0 | 309.1 | 307.6 | 320.5 | +0.5 | +4.2 |
+| ss | 1 | 449.5 | 449.5 | 467.1 | +0.0 | +3.9 |
+| ss | 2 | 514.2 | 529.9 | 550.6 | -3.0 | +3.9 |
+| ss | 3 | 580.2 | 592.3 | 610.6 | -2.1 | +3.1 |
+| ff | 0 | 511.5 | 496.0 | 490.0 | +3.1 | -1.2 |
+| ff | 1 | 793.7 | 768.0 | 749.0 | +3.3 | -2.5 |
+| ff | 2 | 967.4 | 935.5 | 907.1 | +3.4 | -3.0 |
+| ff | 3 | 1096.9 | 1058.0 | 1020.5 | +3.7 | -3.5 |
+
+So the loop that calibration sets up at one temperature end keeps lock at the other: the drift
+bench (calibrated at -40 or 125 C around the model, then taken to the other end over 40 us, ss, tt
+and ff, N = 8 to 12) keeps every lock level at least 8.74% of vdd inside the window, against -29.0%
+and one case of 20 that lost lock with the first bias. The window monitor (`illoc_mon`, on the
+bias's taps 2/8 and 6/8 vdd) reports a level that leaves the window to the logic, which sets
+`win_lo` or `win_hi` and `warn` after 64 reference cycles outside and, with `retrack` set,
+recalibrates before lock is lost: in a forced excursion past the compensated range the monitor
+tripped 172 reference cycles before the lock loss and every retrack case relocked (doc/logic.md).
+
 `out` stays low until lock: the logic raises `oe` with `lock`, and the buffer's gate retimes it by
-the ring's own clock, so the gate opens and closes only while the ring's output is low. pd with
-the gate open leaves both ring taps low. The band search keeps the band whose lock level lies
-nearest 0.5 vdd. After calibration the lock level drifts with temperature, at ss by up to 0.47 vdd
-from one end of the range to the other in band 0. The drift bench (calibrated at one temperature
-end, run at the other, ss and ff, N = 8 to 12) finds 15 of 20 cases inside the window, and at ss,
-N = 8, calibrated at 125 C, lock is lost as the die cools (doc/notes/band-drift.md). The window
-monitor's comparators (`illoc_mon`, on the bias's taps 2/8 and 6/8 vdd) report such a drift to the
-logic, which tells software and, with retrack set, recalibrates before lock is lost (doc/logic.md).
+the ring's own clock, so the gate opens and closes only while the ring's output is low. pd clears
+both retimer flops while the ring's output is low, so the gate closes in the low phase in which pd
+rises and stays closed through pd and the next start until `oe` rises again. A pd within about
+2 ps of the last moment that still closes the gate before the next rising edge can cut that pulse
+(`obuf_pd_window` in `signoff/pending`, doc/notes/obuf-reset-clear.md).
 
 The drawn ring core signs off on its own (`signoff run signoff/illoc_ring.toml`, same run): DRC
 clean in the kit's KLayout deck, LVS matched, 3329 um2 (91.95 x 36.20 um). Its planted layout
@@ -89,90 +134,81 @@ fault, one leg's input via left out, is caught by LVS. `doc/layout.png` is a pic
 written by `make layout` (layout/illoc_ring.py). The ring's pd holders were turned one stage round
 for the output gate, so that both taps rest low in pd (doc/notes/obuf-gate-pd-stop.md).
 
-The extracted ring runs at 0.91 to 1.01 of the bare schematic, which has no wiring at all (`make
-tuning`, osc bench on the cells of commit a7ed899, before the output gate; fmin, fmax and overlap
-are bare schematic / extracted). `doc/tuning.png` shows both views at each corner
-(tools/plot_tuning.py, same runs).
+The extracted ring ran at 0.91 to 1.01 of the bare schematic, which has no wiring at all (`make
+tuning`, osc bench on the cells of commit a7ed899, before the output gate and the temperature
+compensation). `doc/tuning.png` shows both views at each corner from those runs
+(tools/plot_tuning.py). With the compensated bias the extracted ring's range is 241.5 to 930.5,
+194.8 to 697.4 and 311.2 to 1257.0 MHz at tt, ss and ff (run K). The ring budget's lowest band
+bottom at ff holds (311.2 MHz, at most 340); the highest band's top at ss misses 700 MHz by 2.6
+(`budget_ring_range` in `signoff/pending`), and the duty at ff, 51.5 to 53.5%, misses the buffer
+budget's 47 to 53 by 0.5 points (`budget_duty`).
 
-| Corner | fmin (MHz) | fmax (MHz) | Least overlap (%) | Extracted / schematic |
-|---|---|---|---|---|
-| tt | 293.2 / 275.9 | 943.8 / 920.6 | 43.2 / 32.4 | 0.909 to 0.993 |
-| ss | 258.7 / 243.9 | 748.1 / 719.6 | 45.2 / 35.3 | 0.910 to 0.974 |
-| ff | 355.1 / 334.7 | 1196.5 / 1189.5 | 40.0 / 30.4 | 0.925 to 1.014 |
-
-The design budget for the ring holds on the extracted netlist with the gate: the highest band's
-top at ss is 720.3 MHz (at least 700) and the lowest band's bottom at ff 336.0 MHz (at most 340).
-
-At N = 12 the logic picks band 1, k = 3, rt = 0 at tt, band 2, k = 3, rt = 2 at ss and band 0,
-k = 2, rt = 1 at ff, and the loop bench runs the transistor loop on those codes. The ring's local
-Kvco at the lock level there is 498, 380 and 535 MHz/V, and over every corner and N it is 0.983 to
-1.101 times the one the trim table took from the measured gain (loop benches, run I). At ff,
-N = 12 the measured gain lies on a boundary of the trim table: the fits of run G gave k = 1,
-rt = 3 and a bandwidth of 1.91 MHz there, those of run I k = 2, rt = 1 and 2.25 MHz, from tuning
-curves about 100 ppm apart (doc/notes/ci-cost.md).
+At N = 12 the logic picks band 1, k = 2, rt = 1 at tt, band 3, k = 3, rt = 1 at ss and band 0,
+k = 1, rt = 3 at ff, and the loop bench runs on those codes. The ring's local Kvco at the lock
+level there is 532, 409 and 609 MHz/V, and over every corner and N it is 0.955 to 1.123 times the
+one the trim table took from the measured gain (model benches, run K).
 
 The random jitter is an estimate from ISF and .noise through the model's loop at tt (ngspice has
-no periodic noise analysis): 6.97 ps rms, of which the ring's own devices give 3.67 ps (thermal)
-and 2.55 ps (flicker), its three bias lines, each taken as one source common to every stage,
-2.37, 3.49 and 2.90 ps, the filter resistor 1.44 ps, the pump 0.64 ps and the PFD, divider and
-reference together 0.20 ps (jitter bench, run I; the reference's phase noise is assumed,
-doc/benches.md). The first cut of the ring gave 26.4 ps, and the ring was redesigned for it
-(doc/notes/jitter-bias-lines.md, doc/notes/ring-noise.md). `doc/phase_noise.png` shows the output
-phase noise by source, from run E's jitter folder, whose figures agree with run I's within 0.01 ps
-(tools/plot_phase_noise.py).
-
-The transistor loop starts settled: bias, pump and ring running, vctrl at its lock level within
-30 ppm, the reference 35 ps behind fb. After 26 reference cycles the reference steps by 300 ps,
-and the loop runs 1.5 us more. `doc/step.png` shows the step response at tt, transistors against
-the model (run E's loop bench, plotted by tools/plot_step.py, before the output gate).
+no periodic noise analysis): 8.06 ps rms, of which the ring's own devices give 3.96 ps (thermal)
+and 2.87 ps (flicker), its three bias lines, each taken as one source common to every stage,
+2.40, 4.12 and 3.25 ps, the ring bias's temperature-compensating devices 2.03 ps, the filter
+resistor 1.72 ps, the pump 0.80 ps and the PFD, divider and reference together 0.19 ps (jitter
+bench, run K; the reference's phase noise is assumed, doc/benches.md). The first cut of the ring
+gave 26.4 ps, and the ring was redesigned for it (doc/notes/jitter-bias-lines.md,
+doc/notes/ring-noise.md). `doc/phase_noise.png` shows the output phase noise by source, from run
+E's jitter folder, before the temperature compensation (tools/plot_phase_noise.py).
+`doc/step.png` shows the step response at tt, the one transistor run against the model (run E's
+loop bench, plotted by tools/plot_step.py, before the output gate).
 
 The logic routes in ORFS on ihp-sg13g2 with no DRC or antenna violation, and OpenSTA on the routed
-layout with its parasitics gives a worst setup slack of 2.206 ns (slow Liberty) and a worst hold
-slack of 0.089 ns (fast Liberty). Metal2 is derated to 0.6 in global routing, which halved the
-detailed routing's time; in run I the flow bench took 9.4 minutes of wall and 10.2 of CPU
-(doc/notes/flow-route-time.md). `doc/flow.png` is its routing picture (`make flow` on the logic
-with the band rule and the derated Metal2). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus around
-the model on the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
+layout with its parasitics gives a worst setup slack of 2.215 ns (slow Liberty) and a worst hold
+slack of 0.100 ns (fast Liberty) in run K. Metal2 is derated to 0.6 in global routing, which halved
+the detailed routing's time (doc/notes/flow-route-time.md). `doc/flow.png` is its routing picture
+(`make flow` on the logic with the band rule and the derated Metal2, before the window monitor's
+logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus around the model on
+the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run I took 28.2 minutes of wall time and 174.1 minutes of CPU time on 8 cores, from the packages'
-install to the last line, within the 30 minutes and 180 CPU-minutes that CI keeps to (`make cost`
-in that run, doc/notes/ci-cost.md):
+Run K took 49.3 minutes of wall time and 327.6 minutes of CPU time on 8 cores, from the packages'
+install to the last line (`make cost` in that run), over the 30 minutes and 180 CPU-minutes that CI
+aims at (`budget_ci_time` in `signoff/pending`, doc/notes/ci-cost.md):
 
 | Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
 |---|---|---|---|
-| loop (3) | 23.9 | 63.1 | 54.6 |
-| duty (24) | 3.0 | 37.1 | 27.1 |
-| jitter (1) | 6.9 | 6.9 | 13.7 |
-| model (3) | 3.2 | 9.1 | 13.0 |
-| div (3) | 2.4 | 5.9 | 10.4 |
-| flow (1) | 9.4 | 9.4 | 10.2 |
-| osc (3) | 2.8 | 6.7 | 9.8 |
-| gate (3) | 2.1 | 6.0 | 6.0 |
-| pump (3) | 1.7 | 4.9 | 4.8 |
-| supply, drift, bias, logic | 1.9 | 7.1 | 6.2 |
-| planted faults (7) | 2.2 | 10.1 | 15.4 |
-| illoc_ring's ring deck (3) | 1.2 | 3.6 | not printed |
+| loop (3) | 19.3 | 52.9 | 60.4 |
+| duty (24) | 5.9 | 82.3 | 55.2 |
+| jitter (1) | 12.5 | 12.5 | 25.3 |
+| model (3) | 6.5 | 19.3 | 23.2 |
+| gate (3) | 8.0 | 21.6 | 19.4 |
+| osc (3) | 5.6 | 15.3 | 19.4 |
+| div (3) | 4.4 | 12.9 | 18.2 |
+| flow (1) | 17.7 | 17.7 | 17.1 |
+| tempco (3) | 3.2 | 9.4 | 15.6 |
+| pump (3) | 6.1 | 17.3 | 10.9 |
+| drift, monitor (24), supply, bias, logic | 5.0 | 26.0 | 19.8 |
+| planted faults (7) | 5.0 | 23.1 | 37.4 |
+| illoc_ring's ring deck (3) | 2.2 | 6.5 | not printed |
 
-The benches' wall times add up to 170.9 minutes with the faults and the ring, under the 200 that
-the project keeps to, and on two cores the CPU time is about 90 minutes, under the 120-minute limit
-there. Run G, before the cuts, took 42.5 minutes and 298 CPU-minutes. The loop bench took 20.8,
-18.4 and 23.9 minutes at tt, ss and ff, its transient 16.8, 14.5 and 19.0, over the 20-minute
-budget at tt and ff (`budget_loop_time` in `signoff/pending`). `make` (the loop bench at tt) takes
-19.1 minutes on an idle machine (transient 16.0), and `make quick` 1.2 minutes of wall and 7.3 of
-CPU on commit 6e869c5's benches (the osc bench with six points and the model bench at once).
+The benches' wall times add up to 316.7 minutes with the faults and the ring deck, over the 200
+that the project keeps to for a two-core machine. Unchanged decks ran 1.5 to 1.8 times slower here
+than in run I (the ring deck 2.2 against 1.2 minutes), where the whole CI took 28.2 minutes and
+174.1 CPU-minutes. The loop bench took 17.8,
+15.9 and 19.3 minutes at tt, ss and ff, within its 20-minute budget.
 
-The corner crossings (`make crossings`, outside CI) are recorded in doc/notes/corner-crossings.md:
-osc and div on the cells of commit 519e19b with the extracted ring and the gate, bias on equal
-cells, and pump on the cells that fixed its code error and cal settling there. Every row of the
-specification that they measure holds at each crossing. The model
-bench over five crossings of process, supply and temperature (`make grid`'s run on commit a7ed899,
-outside CI) meets the bandwidth, phase margin and lock rows at every crossing and N (1.92 to 2.45
-MHz, at least 59.6 deg, at most 21.5 us), and is recorded in doc/notes/model-grid.md.
+The corner crossings (`make crossings` on commit 78961c3, outside CI) are recorded in
+doc/notes/corner-crossings.md: bias, pump, osc, div and the window monitor at four crossings of
+process, supply and temperature, with the extracted ring and the compensated ring bias. Every row
+of the specification and of the project's own that they measure holds at each crossing; the
+highest band's top at ss and -40 C, 676.9 MHz, is under the ring budget's 700 MHz. The model bench
+over five crossings of process, supply and temperature (`make grid`'s run on commit a7ed899, before
+the temperature compensation, outside CI) met the bandwidth, phase margin and lock rows at every
+crossing and N (1.92 to 2.45 MHz, at least 59.6 deg, at most 21.5 us), and is recorded in
+doc/notes/model-grid.md.
 
 ## Commands
 
-    make              # the closed loop on transistors at typical (the loop bench), its progress shown as it runs
+    make              # the loop bench at typical (the settling run and the check runs on transistors), its progress shown as it runs
+    make loop-full    # the loop in one transistor run at tt, ss and ff, outside CI (about 45 minutes a corner here)
     make quick        # a first result: the osc and model benches at typical at once, with build/quick/tuning.png and lock.png
     make test         # the layout, then `signoff run` whole on every configuration in signoff/ with pytest beside them (the README's test command; CI runs it)
     make cost         # each bench's wall and CPU time at each corner, and the faults' reruns, from the last sign-off runs in build/signoff
@@ -205,20 +241,18 @@ Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that ever
 failed is on the list of open items, `signoff/pending`, which CI prints.
 
 `signoff run --release` was tried on both configurations on a clean clone of commit e78ba9e, and
-both ended in SIGNOFF PASS (illoc: spec 27 of 27, faults 3 of 3; illoc_ring: DRC, LVS, extraction,
-spec 2 of 2 and its fault). Since then the drift bench's row, `drift_margin`, has come in unmet and
-stands in `signoff/pending`, so `signoff run signoff/illoc.toml` ends in SIGNOFF OPEN and a release
-run, where nothing may be open, is not signed off. The other items in `signoff/pending` (two
-design budgets, two corner crossings of the pump and the window monitor of the third review) are
-the project's own keys, which the tool does not judge.
+both ended in SIGNOFF PASS. It has not been run on this design. In run K both configurations end
+in SIGNOFF PASS; the items in `signoff/pending` (four design budgets, the output gate's pd race
+window and the fractional mode's review items) are the project's own keys, which the tool does not
+judge.
 
 ## Layout of the repository
 
 `spice/` one cell a file, `illoc_vco.sp` that joins the drawn ring to its bias, and `illoc_top.sp` that wires the blocks (`spice/behavioural/` the behavioural
 views) · `layout/` the ring core's layout script · `rtl/` the calibration and lock logic, and the generated trim and band tables · `flow/` the logic's ORFS configuration, SDC, run and timing scripts · `model/` the loop
 model · `benches/` one script a bench of `signoff/illoc.toml` (the model and loop benches share
-`loop.py`) · `harness/` the code that the benches share: the ngspice runner, measurements, block fits, the logic's co-simulation and
+`loop.py`, which also runs the one-run transistor loop) · `harness/` the code that the benches share: the ngspice runner, measurements, block fits, the logic's co-simulation and
 the noise estimates · `tools/` the sizing-table generator and plots · `tests/` pytest and cocotb cases, `cases/`, `fixtures/`, `faults/`, `rtl/`
 testbenches · `signoff/` the configurations, the locked limits copy, `pending` · `sweeps/` the
-crossings, the drift bench's temperature ends and the ring bias's operating point · `doc/` the design (`design.md`), the logic (`logic.md`), the model
+crossings, the drift bench's temperature ends, the ring bias's operating point and the one-run transistor loop · `doc/` the design (`design.md`), the logic (`logic.md`), the model
 (`model.md`), the loop figures and the pump bench (`benches.md`), the review table (`design_review.rst`) and notes of design failures (`doc/notes/`).

@@ -187,6 +187,26 @@ one core, against 4.4 for the bench without the reset cases on the same machine.
 `measure.pulses` take the figures from the case run's out, and `tests/test_gate.py` checks them on
 known waveforms, with the schedule and the windows on known cases.
 
+## Tempco bench
+
+The tempco bench (`benches/tempco.py`) runs the ring bias and the extracted ring alone, at each
+corner's process and supply, with vctrl held at 0.5 vdd through 10 kOhm, both taps loaded as in the
+loop (the divider's clock input and the output buffer's input). Each band is one deck that runs its
+transient at -40, 27 and 125 C in turn (`set temp`), whatever the corner's own temperature, so the
+models are loaded once; the four bands run at once, each ngspice on one thread. pd falls at 0.5 ns,
+and ckd's frequency is a least-squares line through its rising edges from 12 ns to 40 ns (eight
+periods of band 0 at ss and -40 C), at steps of 15 ps at most. A band with fewer than six edges
+there fails the bench.
+
+| Figure | Meaning |
+|---|---|
+| `f_b<band>_<cold, room, hot>_mhz` | each band's frequency at -40, 27 and 125 C |
+| `change_b<band>_<cold, hot>_pct` | its change from 27 C |
+| `tempco_pct` | the worst magnitude of those changes over the four bands and both ends |
+
+The bench writes `tempco.json` in its run folder, from which `tools/tempco_table.py` prints the
+temperature table of the README and the datasheet.
+
 ## Monitor bench
 
 The monitor bench (`benches/monitor.py`) runs `illoc_mon` with `illoc_bias`, pd low and cs = 4,
@@ -249,7 +269,7 @@ one row names tt ran its command at tt alone).
 
 We first find the loop that calibration leaves, as the model bench does. The block fits run on
 transistors (`harness/fits.py`), and the logic runs around the model at N = 12 in Icarus. At tt that
-gives band 1, k = 3, rt = 0, so the sampled loop of `model/smallsignal.py` is taken at that band's
+gives band 1, k = 2, rt = 1 (run K), so the sampled loop of `model/smallsignal.py` is taken at that band's
 lock level (`loop_at`). `ring_sources` in `harness/ring_noise.py` then gives the free-running ring's
 phase noise at 600 MHz in that band, by source. Four short runs give the loop's own sources beside it.
 
@@ -260,6 +280,7 @@ open loop of the sampled loop at z = exp(j 2 pi f / fref) and T = L / (1 + L):
 |---|---|---|
 | `ring_thermal`, `ring_flicker` | each stage's own devices, by the ISF from charge kicks and .noise at held points of the cycle (`harness/ring_noise.py`) | S_ring \|1 / (1 + L)\|^2 |
 | `line_a`, `line_b`, `line_aa` | each bias line's devices by .noise, through the measured df/dV of the line; one source common to all five stages | S_ring \|1 / (1 + L)\|^2 |
+| `line_tempco` | the ring bias's temperature-compensating devices (each line's rsil part, the two sinks and their divider tap), taken out of the lines they sit on and summed over them | S_ring \|1 / (1 + L)\|^2 |
 | `resistor` | .noise of `illoc_lf` at the trim code, vctrl held at its lock level through 1 TOhm | S_v (Kvco / f)^2 \|1 / (1 + L)\|^2 |
 | `pump` | .noise of the output current of `illoc_cp` with `illoc_bias`, up and dn both on, vctrl held at its lock level | S_mean (2 pi N / (g Icp))^2 \|T\|^2 |
 | `pfd`, `divider` | the timing noise of each edge on the way to the pump, from a transient that saves every driving device's noise | (2 sigma^2 / fref + K / f) (2 pi N fref)^2 \|T\|^2 |
@@ -316,31 +337,33 @@ The bench writes `phase_noise.csv` (offset, each source and the total at the out
 free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`
 draws `doc/phase_noise.png` from them.
 
-At tt in the clean-clone CI run of commit a7ed899 (run E of doc/design_review.rst, the redesigned
-ring extracted), the estimate from ISF and .noise, with each bias line one source common to every
-stage, is 6.98 ps against the 12 ps limit and the 9 ps stretch. The loop
-there is band 1, k = 3, rt = 0 (Kvco 498 MHz/V, Icp 31.9 uA, R 6.88 kOhm, bandwidth 2.27 MHz, phase
-margin 61.8 deg), and the ring runs at 600.35 MHz with vctrl at 0.575 V:
+At tt in the clean-clone CI run of commit 78961c3 (run K of doc/design_review.rst, the ring
+extracted, its bias temperature-compensated), the estimate from ISF and .noise, with each bias line
+one source common to every stage, is 8.06 ps against the 12 ps limit and the 9 ps stretch. The
+loop there is band 1, k = 2, rt = 1 (Kvco 532 MHz/V, Icp 23.6 uA, R 8.05 kOhm, bandwidth 2.09 MHz,
+phase margin 62.0 deg), and the ring runs at 600.16 MHz with vctrl at 0.596 V:
 
 | Source | rj (ps) | Share (%) |
 |---|---|---|
-| ring_thermal | 3.67 | 27.6 |
-| line_b | 3.49 | 25.1 |
-| line_aa | 2.90 | 17.2 |
-| ring_flicker | 2.55 | 13.3 |
-| line_a | 2.37 | 11.5 |
-| resistor | 1.44 | 4.2 |
-| pump | 0.64 | 0.84 |
-| reference | 0.15 | 0.05 |
-| divider | 0.11 | 0.03 |
-| pfd | 0.08 | 0.01 |
-| total | 6.98 | |
+| line_b | 4.12 | 26.1 |
+| ring_thermal | 3.96 | 24.2 |
+| line_aa | 3.25 | 16.3 |
+| ring_flicker | 2.87 | 12.7 |
+| line_a | 2.40 | 8.9 |
+| line_tempco | 2.03 | 6.4 |
+| resistor | 1.72 | 4.5 |
+| pump | 0.80 | 0.98 |
+| reference | 0.15 | 0.03 |
+| divider | 0.11 | 0.02 |
+| pfd | 0.07 | 0.01 |
+| total | 8.06 | |
 
-L(1 MHz) is -98.1 dBc/Hz at the output and -95.7 dBc/Hz for the free-running ring. The line check
-(a 5 MHz current into the AA line, its sideband against the estimate's) reads 1.002. The bench
-took 8.1 minutes and 15.8 CPU minutes under CI's load. The first cut of the ring gave 26.4 ps
-(commit e234b41), 24.3 ps of it from the bias lines; doc/notes/jitter-bias-lines.md and
-doc/notes/ring-noise.md give that run and the redesign.
+L(1 MHz) is -96.9 dBc/Hz at the output and -95.1 dBc/Hz for the free-running ring. The line check
+(a 5 MHz current into the AA line, its sideband against the estimate's) reads 0.997. The bench
+took 12.5 minutes and 25.3 CPU minutes under CI's load. Before the temperature compensation the
+same estimate gave 6.98 ps (run E). The first cut of the ring gave 26.4 ps (commit e234b41), 24.3
+ps of it from the bias lines; doc/notes/jitter-bias-lines.md and doc/notes/ring-noise.md give that
+run and the redesign.
 
 ## Drift bench
 
@@ -369,8 +392,9 @@ runs them. With no level between the rails no loop is left to hold, and the case
 and 0 deg.
 
 The excursion starts on ss at 125 C, N = 8. From 100 cycles after lock, every ring curve of the same
-set slows to three quarters over the same 2000 cycles. That is five times the 5% the ring's bias is
-to hold over the whole range, so the lock level runs past vdd whichever band calibration chose. It
+set slows to 0.6 of itself over the same 2000 cycles. That is eight times the 5% the ring's bias is
+to hold over the whole range, so the lock level runs past vdd whichever band calibration chose (at
+three quarters, band 1 still held lock). It
 runs twice. Without retrack it shows when the monitor trips and when lock is lost. With retrack
 set, the trip must come before lock falls, and the logic must relock, with lock high, lol clear and
 no cal_fail at the end and oe held to its rule throughout.

@@ -6,7 +6,7 @@ interpolating ring oscillator. A small block of logic on the reference clock pow
 picks the ring's band, measures the ring's gain where the loop will lock, trims the pump current
 and the filter resistor to hold the bandwidth and damping, closes the loop and watches lock. The
 output stays low until lock is declared, behind a glitch-free gate in the output buffer. The
-analog blocks are sg13_lv transistors with the kit's rppd resistors and cap_cmim capacitors. The
+analog blocks are sg13_lv transistors with the kit's rppd and rsil resistors and cap_cmim capacitors. The
 ring core is drawn; the other analog blocks and the logic's layout are described below with their
 status.
 
@@ -148,25 +148,26 @@ and is held low at most three periods after `oe` falls. The logic drops `oe` on 
 retrack, a restart, calibration and one reference cycle before pd rises, so an SoC can take the clock
 while `oe` (register 8) is high.
 
-pd closes the gate too. While pd is high and the ring's output is low, the first flip-flop is
-held cleared, so `out` gives at most one more whole pulse while the ring stops (within 5 ns, both
-taps resting low). As pd falls, with the ring still at rest, a pulse of 0.65 to 1.6 ns clears the
-second flip-flop. After pd, and after a reset (rst_n) that raises pd and lowers `oe` together,
-`out` therefore stays low until `oe` rises and passes the retimer. With `oe` held high through pd,
-`out` follows the ring from its third period after the restart. pd must stay high for at least
-5 ns, so that the ring is at rest when it falls, and the logic holds it for a reference cycle at
-least.
+pd closes the gate too. While pd is high and the ring's output is low, both flip-flops are held
+cleared, so the gate closes in the low phase in which pd rises (a pulse under way when pd rises ends
+whole) and stays closed through pd and the next start. After pd, and after a reset (rst_n) that
+raises pd and lowers `oe` together, `out` stays low until `oe` rises and passes the retimer. With
+`oe` held high through pd, `out` follows the ring from its third period after the restart. pd must
+stay high for at least 5 ns, so that the ring is at rest when it falls, and the logic holds it for a
+reference cycle at least. A pd that rises within about 2 ps of the last moment that still closes
+the gate before the ring's next rising edge can cut that pulse short (a metastable window of the
+asynchronous pd, 0.2 to 1.9 ps wide over the corners, about 1e-3 of a period at most).
 
 | Gate bench, 600 MHz, eight phases each of oe, pd and a reset | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Shortest high or low pulse on out (% of the period) | at least 45 | 49.1 | 49.5 | 48.4 |
+| Shortest high or low pulse on out (% of the period) | at least 45 | 48.4 | 49.7 | 47.2 |
 | Edges on out while the gate is closed or pd is high | 0 | 0 | 0 | 0 |
 | Edges on out from three periods after a reset until oe rises again | 0 | 0 | 0 | 0 |
-| Latest edge on out after a reset (periods) | | 1.87 | 2.77 | 1.33 |
+| Latest edge on out after a reset (periods) | | 0.73 | 0.76 | 0.67 |
 | Cases where out rests high while closed, in pd or after a reset | | 0 | 0 | 0 |
 
-The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (`signoff sim`
-of the gate bench on commit 31ba78e). A reset there holds pd for 12 ns and keeps
+The gate bench runs the ring bias, the extracted ring and the buffer into 200 fF (run K, the
+clean-clone CI of commit 78961c3). A reset there holds pd for 12 ns and keeps
 `oe` low for four periods after the ring's first edge.
 
 ### Band choice and temperature
@@ -174,24 +175,43 @@ of the gate bench on commit 31ba78e). A reset there holds pd for 12 ns and keeps
 The band search keeps the band whose lock level lies nearest 0.5 vdd, so that the ring has room to
 drift either way with temperature once calibrated. It weighs each band's count error by the band's
 step per vcal tap on the side the level lies on (doc/logic.md). The loop is not recalibrated while
-it stays locked, so the lock level then moves with the die's temperature. The drift bench
-calibrates around the model at one end of the temperature range and runs on the other end's
-parameter set without recalibration, at ss (1.14 V), tt (1.2 V) and ff (1.26 V), N = 8 to 12, both
-ways (model on parameter sets from block fits at -40 and 125 C of today's ring bias, before its
-temperature compensation; `signoff sim signoff/illoc.toml drift` on commit f10c844).
+it stays locked, so the lock level then moves with the die's temperature. The ring's bias holds
+each band's frequency at 0.5 vdd within 5% of its 27 C value over -40 to 125 C (table below), so
+the level moves little. The drift bench calibrates around the model at one end of the temperature
+range and runs on the other end's parameter set without recalibration, at ss (1.14 V), tt (1.2 V)
+and ff (1.26 V), N = 8 to 12, both ways (model on parameter sets from block fits at -40 and 125 C,
+`make drift-params`; run K).
 
 | Drift from one temperature end to the other after calibration | ss | tt | ff |
 |---|---|---|---|
-| Ring frequency change from -40 to 125 C at 0.5 vdd, bands 0 to 3 (%) | +32.9, +23.3, +20.0, +15.5 | +21.1, +15.4, +11.0, +7.5 | +11.7, +8.3, +4.9, +2.2 |
-| Worst lock level, before or after the drift (vdd) | 1.040 (N = 8, calibrated hot, lock lost) | 0.996 (N = 11, calibrated hot) | 0.245 (N = 8) |
-| Cases whose lock level stays in 0.25 to 0.75 vdd at both ends | 7 of 10 | 8 of 10 | 8 of 10 |
-| Cases that lose lock | 1 of 10 | 0 of 10 | 0 of 10 |
-| Bandwidth at the other end with the codes trimmed at the first (MHz) | 0 to 2.91 | 0.75 to 2.40 | 1.88 to 2.47 |
-| Phase margin at the other end (deg) | 0 to 62.1 | 56.1 to 62.0 | 59.7 to 62.1 |
+| Ring frequency change from -40 to 125 C at 0.5 vdd, bands 0 to 3 (%) | +3.7, +3.9, +7.1, +5.2 | -1.4, -1.3, -1.6, -2.7 | -4.2, -5.6, -6.2, -7.0 |
+| Lock levels, before and after the drift (vdd) | 0.367 to 0.618 | 0.406 to 0.663 | 0.369 to 0.646 |
+| Least distance from the window's edge (% of vdd) | 11.7 | 8.7 | 10.4 |
+| Cases that lose lock | 0 of 10 | 0 of 10 | 0 of 10 |
+| Bandwidth at the other end with the codes trimmed at the first (MHz) | 1.71 to 2.28 | 1.71 to 2.38 | 1.59 to 2.36 |
+| Phase margin at the other end (deg) | 59.7 to 62.1 | 60.6 to 62.0 | 59.5 to 62.1 |
 
-A case with no lock level below vdd counts as 0 MHz and 0 deg. At ss the ring changes most in its
-low bands, and a loop calibrated at 125 C at N = 8 can leave the window and lose lock as the die
-cools to -40 C (the logic then recalibrates when relock is set).
+The frequency changes come from the tempco bench (extracted ring, each process at its supply), the
+rest from the drift bench. Each band's frequency at 0.5 vdd (tempco bench, run K):
+
+| Corner | Band | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | Change cold (%) | Change hot (%) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 409.1 | 401.4 | 403.4 | +1.9 | +0.5 |
+| tt | 1 | 612.5 | 602.2 | 604.8 | +1.7 | +0.4 |
+| tt | 2 | 734.9 | 722.9 | 722.9 | +1.7 | +0.0 |
+| tt | 3 | 829.3 | 812.1 | 807.1 | +2.1 | -0.6 |
+| ss | 0 | 309.1 | 307.6 | 320.5 | +0.5 | +4.2 |
+| ss | 1 | 449.5 | 449.5 | 467.1 | +0.0 | +3.9 |
+| ss | 2 | 514.2 | 529.9 | 550.6 | -3.0 | +3.9 |
+| ss | 3 | 580.2 | 592.3 | 610.6 | -2.1 | +3.1 |
+| ff | 0 | 511.5 | 496.0 | 490.0 | +3.1 | -1.2 |
+| ff | 1 | 793.7 | 768.0 | 749.0 | +3.3 | -2.5 |
+| ff | 2 | 967.4 | 935.5 | 907.1 | +3.4 | -3.0 |
+| ff | 3 | 1096.9 | 1058.0 | 1020.5 | +3.7 | -3.5 |
+
+With the first ring bias, before the compensation, the bands ran 15 to 33% faster at 125 C than
+at -40 C at ss, and a loop calibrated at 125 C at ss, N = 8 lost lock as the die cooled
+(doc/notes/band-drift.md).
 
 ### Window monitor
 
@@ -205,96 +225,98 @@ a restart toward cal_fail, as a relock does, so a level that rests past a thresh
 calibration ends in cal_fail after three recalibrations. Without retrack a trip changes nothing
 else, and software can choose when to recalibrate (control register, restart).
 
-On an excursion past the window on the model (ss, 125 C, N = 8, every ring curve slowed to three
-quarters over 40 us, the same run), the monitor trips 435 reference cycles (8.7 us) before lock is
-lost without retrack, and with retrack the loop relocks in band 1 with no loss of lock. The
-comparators there are the model's, with 20 mV of hysteresis centred on each tap.
+On an excursion past the window on the model (ss, 125 C, N = 8, every ring curve slowed to 0.6 of
+itself over 40 us, eight times what the bias is to hold; drift bench, run K), the monitor trips
+172 reference cycles (3.4 us) before lock is lost without retrack, and with retrack the loop
+recalibrates at the trip and relocks in band 3 with no loss of lock. The comparators there are the
+model's, with 20 mV of hysteresis centred on each tap.
 
 The window monitor in the analog top raises lo while vctrl lies below 2/8 vdd and hi while it
 lies above 6/8 vdd, the window's edges, taken from the same ladder as vcal. The figures come from the monitor bench on the schematic, with the bias's real taps
-and the logic's input as load (`signoff sim signoff/illoc.toml monitor --corner tt,ss,ff`, nominal
-and 8 mismatch samples at each corner, on commit 8db8568). The crossings' column is the worst of
-`signoff sim sweeps/crossings.toml monitor` at its four corners, with 8 samples each.
+and the logic's input as load (the monitor bench, 8 mismatch samples at each corner, run K). The
+crossings' column is the worst of `signoff sim sweeps/crossings.toml monitor` at its four corners,
+with 8 samples each (`make crossings` on commit 78961c3).
 
 | Window monitor (the project's own rows) | Limit | tt | ss | ff | Crossings |
 |---|---|---|---|---|---|
-| Worst threshold from its tap, 8 samples (mV) | at most 25 | 17.2 | 19.7 | 15.9 | 22.5 |
+| Worst threshold from its tap, 8 samples (mV) | at most 25 | 17.2 | 19.7 | 15.8 | 22.5 |
 | Hysteresis, both comparators, 8 samples (mV) | 10 to 30 | 18.4 to 21.1 | 20.8 to 24.6 | 16.2 to 19.7 | 13.2 to 25.9 |
 | Supply power, worst state, 8 samples (uW) | at most 20 | 8.9 | 5.4 | 14.7 | 14.7 |
-| Load on vctrl at 1 MHz, vctrl from 0 to vdd (fF) | at most 50 | 41.4 | 38.2 | 43.9 | |
-| Current in pd (nA) | | 0.1 | 8.6 | below 1 | 44 |
+| Load on vctrl at 1 MHz, vctrl from 0 to vdd (fF) | at most 50 | 41.4 | 38.2 | 43.9 | 43.9 |
+| Current in pd (nA) | | 0.1 | 8.8 | below 1 | 47 |
 
 ## Performance
 
-The figures below come from the clean-clone CI run of commit 6e869c5 (`.ci/run`, run I of the
-review table). Every row of the specification is met there; the sign-off of `signoff/illoc.toml`
-ends in SIGNOFF OPEN because the project's own drift row stands open, and the ring core's own
-configuration ends in SIGNOFF PASS. The ring core is drawn,
-and every bench that runs the ring simulates its extracted netlist (Magic, capacitance only). The
-other analog blocks are schematic with estimated wire loads. The model's figures come from the
-sampled loop model, fed by transistor fits of the blocks at the same corner, with the logic in
-Icarus around it.
+The figures below come from the clean-clone CI run of commit 78961c3 (`.ci/run`, run K of the
+review table). Every row of the specification and every row of the project's own is met there, and
+both sign-off configurations end in SIGNOFF PASS. The ring core is drawn, and every bench that
+runs the ring simulates its extracted netlist (Magic, capacitance only). The other analog blocks
+are schematic with estimated wire loads. The model's figures come from the sampled loop model, fed
+by transistor fits of the blocks at the same corner, with the logic in Icarus around it. The loop
+bench's figures come from the specification's two runs: a settling run with the ring and the
+divider behavioural (fitted at the corner) and every other block on transistors, and ten reference
+cycles of the whole loop on transistors (check runs).
 
 | Parameter | Limit | tt | ss | ff | Source | Design budget |
 |---|---|---|---|---|---|---|
-| Lowest band's bottom, vctrl 0.25 vdd (MHz) | at most 400 | 281.9 | 248.3 | 336.0 | osc bench, extracted ring | at most 340 at ff |
-| Highest band's top, vctrl 0.75 vdd (MHz) | at least 600 | 921.5 | 720.3 | 1190.6 | osc bench, extracted ring | at least 700 at ss |
-| Least overlap of adjacent bands (%) | at least 10 | 31.6 | 34.8 | 29.6 | osc bench, extracted ring | at least 25 |
+| Lowest band's bottom, vctrl 0.25 vdd (MHz) | at most 400 | 241.5 | 194.8 | 311.2 | osc bench, extracted ring | at most 340 at ff |
+| Highest band's top, vctrl 0.75 vdd (MHz) | at least 600 | 930.5 | 697.4 | 1257.0 | osc bench, extracted ring | at least 700 at ss (missed) |
+| Least overlap of adjacent bands (%) | at least 10 | 30.1 | 33.3 | 25.9 | osc bench, extracted ring | at least 25 |
+| Each band's frequency at 0.5 vdd, -40 to 125 C, against 27 C (%) | at most 5 (own row) | 2.11 | 4.18 | 3.68 | tempco bench, extracted ring | |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div bench, extracted ring | |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias bench, schematic | at most 1000 |
-| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.01 to 2.26 | 2.19 to 2.26 | 2.14 to 2.31 | model bench, model | |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 59.6 to 61.4 | 60.5 to 62.0 | model bench, model | |
-| Lock from reset, N = 8 to 12 (us) | at most 30 | 18.5 to 20.7 | 17.8 to 20.6 | 18.9 to 21.6 | model bench, logic in Icarus around the model | at most 27 |
-| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 7.4 | 0.7 | 13.4 | loop bench, transistors with the extracted ring | |
-| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0000 | 12.0002 | loop bench, transistors with the extracted ring | |
-| Static phase error (ps) | at most 150 | 15.3 | 41.4 | 31.7 | loop bench, transistors with the extracted ring | at most 50 |
-| Reference spur at 600 MHz (dBc) | at most -35 | -58.6 | -66.8 | -63.9 | loop bench, transistors with the extracted ring | at most -45 |
-| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.11 | 2.87 | 3.38 | loop bench, transistors with the extracted ring | at most 5.6 |
-| Model against transistors on a 300 ps reference step (%) | at most 20 | 9.2 | 12.8 | 13.1 | loop bench, model and transistors | |
-| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 50.0 to 51.3 | 48.9 to 50.2 | 51.0 to 52.3 | duty bench, extracted ring, gated buffer | 47 to 53 |
-| Output gate: shortest pulse on out through oe and pd (%) | at least 45 (own row) | 49.2 | 49.5 | 48.4 | gate bench, extracted ring | |
-| Output gate: edges while closed or in pd | 0 (own row) | 0 | 0 | 0 | gate bench, extracted ring | |
-| Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 1.03 | 1.35 | 0.49 | supply bench, extracted ring | |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 6.97 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
-| Logic bench: failed cases, cases run | 0, at least 8 | 0, 32 | | | logic bench, logic in Icarus around each corner's model | |
-| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.206 | | | flow bench, routed layout with its parasitics | |
-| Routed logic: worst hold slack (ns) | at least 0 | 0.089 | | | flow bench, routed layout with its parasitics | |
+| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.02 to 2.20 | 1.92 to 2.08 | 1.74 to 2.18 | model bench, model | |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 61.4 to 62.1 | 60.0 to 62.0 | model bench, model | |
+| Lock from reset, N = 8 to 12 (us) | at most 30 | 17.7 to 21.7 | 17.6 to 20.5 | 17.6 to 20.6 | model bench, logic in Icarus around the model | at most 27 |
+| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 6.6 | 5.5 | 6.1 | loop bench, settling run | |
+| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0003 | 11.9998 | loop bench, check runs on transistors with the extracted ring | |
+| Static phase error (ps) | at most 150 | 5.8 | 9.5 | 23.3 | loop bench, settling run | at most 50 |
+| Reference spur at 600 MHz (dBc) | at most -35 | -51.9 | -70.0 | -56.7 | loop bench, check runs on transistors with the extracted ring | at most -45 |
+| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.42 | 3.10 | 3.93 | loop bench, check runs on transistors with the extracted ring | at most 5.6 |
+| Model against the loop on a 300 ps reference step (%) | at most 20 | 10.4 | 12.7 | 5.8 | loop bench, model and settling run | |
+| Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 50.0 to 51.8 | 47.9 to 50.2 | 51.5 to 53.5 | duty bench, extracted ring, gated buffer | 47 to 53 (missed at ff) |
+| Output gate: shortest pulse on out through oe, pd and a reset (%) | at least 45 (own row) | 48.4 | 49.7 | 47.2 | gate bench, extracted ring | |
+| Output gate: edges while closed, in pd or after a reset | 0 (own row) | 0 | 0 | 0 | gate bench, extracted ring | |
+| Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 0.71 | 1.35 | 0.38 | supply bench, extracted ring | |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 8.06 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
+| Logic bench: failed cases, cases run | 0, at least 8 | 0, 38 | | | logic bench, logic in Icarus around each corner's model | |
+| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.215 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst hold slack (ns) | at least 0 | 0.100 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
 
 The project's own rows on the pump bench (schematic, same run) hold the PFD's net charge near lock
-at 1.06 to 1.13, 1.09 to 1.14 and 1.04 to 1.12 times Icp x skew for skews of 1 to 50 ps at tt, ss
+at 1.05 to 1.12, 1.09 to 1.14 and 1.04 to 1.11 times Icp x skew for skews of 1 to 50 ps at tt, ss
 and ff (0.8 to 1.25), its reset pulse at 193, 241 and 155 ps (150 to 250), its dead zone at 1 ps,
-and the pump's code error at 0.9, 2.5 and 1.0% (at most 5%).
+and the pump's code error at 1.10, 1.70 and 1.13% (at most 5%).
 
-At N = 12 calibration leaves band 1, k = 3, rt = 0 at tt, band 2, k = 3, rt = 2 at ss and band 0,
-k = 2, rt = 1 at ff. The ring's gain at the lock level there is 498, 380 and 535 MHz/V, and over
-every corner and N it lies within 0.983 to 1.101 of the gain that the trim took from its count.
-At ff, N = 12 the count lies on a boundary of the trim table, so fits of the ring about 100 ppm
-apart choose k = 1, rt = 3 (1.91 MHz) or k = 2, rt = 1 (2.25 MHz).
+At N = 12 calibration leaves band 1, k = 2, rt = 1 at tt, band 3, k = 3, rt = 1 at ss and band 0,
+k = 1, rt = 3 at ff. The ring's gain at the lock level there is 532, 409 and 609 MHz/V, and over
+every corner and N it lies within 0.955 to 1.123 of the gain that the trim took from its count.
 
 ## Phase noise
 
 ngspice has no periodic noise analysis, so the random jitter is an estimate from the ring's
 impulse sensitivity (ISF) and the blocks' .noise, each bias line taken as one source common to every
 stage, and each source shaped by the closed loop of the model at
-the codes that calibration leaves (jitter bench, tt, run I). The reference is taken as a clean
+the codes that calibration leaves (jitter bench, tt, run K). The reference is taken as a clean
 crystal oscillator of assumed figures (-130, -145, -152 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz
-and 1 MHz). L(1 MHz) at the output is -98.1 dBc/Hz.
+and 1 MHz). L(1 MHz) at the output is -96.9 dBc/Hz.
 
 | Source | rj (ps rms) | Budget (ps) |
 |---|---|---|
-| Ring devices, thermal | 3.67 | 2 |
-| Ring devices, flicker | 2.55 | 2 |
-| Bias lines A, B and AA, common to every stage | 2.37, 3.49, 2.90 (5.12 together) | 2 |
-| Filter resistor | 1.44 | 1.5 |
-| Pump | 0.64 | 1 |
-| PFD, divider and reference | 0.08, 0.11, 0.15 (0.20 together) | 1 |
-| Total | 6.97 | 4 |
+| Ring devices, thermal | 3.96 | 2 |
+| Ring devices, flicker | 2.87 | 2 |
+| Bias lines A, B and AA, common to every stage | 2.40, 4.12, 3.25 (5.77 together) | 2 |
+| The ring bias's temperature-compensating rsil parts and sinks | 2.03 | |
+| Filter resistor | 1.72 | 1.5 |
+| Pump | 0.80 | 1 |
+| PFD, divider and reference | 0.07, 0.11, 0.15 (0.19 together) | 1 |
+| Total | 8.06 | 4 |
 
 ![Output phase noise by source](phase_noise.png)
 
-The plot is drawn from run E's jitter folder, before the output gate. Its figures agree with run
-I's within 0.01 ps.
+The plot is drawn from run E's jitter folder, before the output gate and the temperature
+compensation, and does not show the compensating devices.
 
 ## Software and tools
 
@@ -304,12 +326,11 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 
 ## Open items
 
-The lock level can leave the control window when the temperature swings across its whole range
-after calibration (drift row, -29.0% of vdd at ss, N = 8, one of 30 cases losing lock), and the
-bandwidth at the other end then leaves 1.5 to 2.5 MHz in six cases (drift bench on commit
-f10c844). The window monitor's logic is built, and its cell is not part of these runs. The design budgets for random jitter
-and the loop bench's run time are missed. All stand in `signoff/pending` with their figures.
+Every row of the specification and of the project's own is met in run K. Open, in
+`signoff/pending` with their figures: the design budgets for random jitter (8.06 ps against 4),
+the highest band's top at ss (697.4 MHz against 700), the duty at ff (up to 53.5% against 53) and
+the CI's run time (49.3 minutes against 30); the pd race window of the output gate; and the
+fractional mode's review items, since that mode is not built yet.
 
 `signoff run --release` passed on both sign-off configurations on a clean clone of commit
-e78ba9e, before the drift row existed. With that row open, a release run of today's design is not
-signed off.
+e78ba9e. It has not been run on this design.

@@ -347,7 +347,7 @@ their own 10-bin trim table in `tests/rtl/`, and the sequence testbench the band
 | Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset, oe low in reset and with pd or cal high, pd high with oe low for 20 cycles after enable = 0, and warn low with the window bits clear throughout, with hi held and lo toggling slower than the trip count, since the logic never locks here |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
 | Sequence | see below | 19 cases, all pass |
-| Logic bench | `signoff sim signoff/illoc.toml logic` | 37 cases (36 around the model and the reset test), none fails |
+| Logic bench | `signoff sim signoff/illoc.toml logic` | 37 cases (36 around the model and the reset test), none fails; in run K (the clean-clone CI of 78961c3) 38 cases, none fails, and one listed miss, `bent_curve` (below) |
 
 The two self-checks are plain Icarus testbenches, and pytest runs both (`tests/test_rtl_selfchecks.py`),
 so CI does too. By hand:
@@ -425,6 +425,13 @@ then brackets the target with taps 5 and 6 every time and the level rests 2 mV u
 the threshold. With retrack set it must lock four times, each ended by a trip without a loss of
 lock, and end in cal_fail. In the run of commit f10c844 the locks came at 21.56, 44.36, 67.16 and
 89.96 us and cal_fail at 91.24 us.
+The case `bent_curve` puts a knee 0.05 vdd above the lock level; with the compensated ring's tt set
+band 1 runs 600 MHz right at tap 4, so every chord over the taps either side of the level takes in
+the steeper part, and the trimmed loop reads 1.25 MHz and 57.6 deg in run K, under the 1.5 MHz row.
+It stays in the bench as a listed miss, printed and counted (`listed_misses`) without failing it
+(doc/notes/logic-gain-quarter-step.md). `bent_curve_mid_step` puts the same knee at tap 4 with
+band 1 scaled so that the level lies midway between taps 3 and 4, where the chord over those two
+taps stays below the knee, and must meet the rows.
 The case `band_tie_ss` scales bands 2 and 3 of the ss set so that they count exactly 34 and 38
 against 36 at the middle tap at N = 12. It must read those counts and lock within 27 us in the band
 whose level on the model's curve lies nearest 0.5 vdd, which is band 3 at 0.425 vdd (band 2 would

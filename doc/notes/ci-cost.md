@@ -89,3 +89,23 @@ spur -58.6, -66.8 and -63.9 dBc (-57.0, -68.0, -57.8), agreement 9.2, 12.8 and 1
 codes are the same, and the start differs only by the preset, which lands within its 30 ppm on a
 different first guess from the new fits. The transient's step count is left as it is
 (doc/notes/loop-bench-time.md), so `budget_loop_time` stays open with these figures.
+
+## Run K: over again
+
+**Failure.** The clean-clone CI of cf6bd9b failed at 63.5 minutes and 387.6 CPU-minutes: its loop
+benches reached their 50-minute time-out (doc/notes/loop-bench-time.md, "The two-run form"). With
+the loop bench in the specification's two runs, run K (`.ci/run` on 78961c3) passed in 49.3
+minutes and 327.6 CPU-minutes, against 30 and 180; the table is in the README.
+
+**Where the time went.** Unchanged decks ran slower than in run I: the ring deck 2.2 minutes
+against 1.2 under CI's load, and 39 s against 27 on an idle machine; the loop deck's 60 ns slice
+took 55 to 65 CPU-seconds in this session, with the cells of run I as well. Against run I, the
+issue added the tempco bench (15.6 CPU-minutes), the monitor bench (24 runs, 5.1), the drift
+bench's retrack and excursion runs, and the gate bench's reset cases (19.4 CPU-minutes against 6.0). The loop
+bench went from 54.6 to 60.4 CPU-minutes, with its settling run at steps of 40 ps
+(doc/benches.md, Loop bench).
+
+**Not done.** No cut was tried in this pass: each earlier cut changed a step size or window only
+after the figures were shown to move less than their own noise, and that needs a run before and
+after for each bench. The item stands in `signoff/pending` as `budget_ci_time`, with the figures
+of run K.

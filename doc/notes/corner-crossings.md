@@ -81,3 +81,25 @@ ff_wcs, and the current in pd 47 nA at ff_hot_low, where the header's own leakag
 | Worst threshold from its tap (mV) | at most 25 | 14.3 | 22.5 | 19.8 | 15.8 |
 | Hysteresis, both comparators (mV) | 10 to 30 | 13.2 to 16.5 | 21.5 to 25.9 | 20.8 to 24.6 | 16.2 to 19.7 |
 | Power (uW) | at most 20 | 6.9 | 8.0 | 5.4 | 14.7 |
+
+## With the temperature-compensated ring bias
+
+Run: `make crossings` on commit 78961c3 (bias, pump, osc, div and monitor at the four crossings,
+the extracted ring with the compensated ring bias, the output gate with both flops cleared in pd).
+The bias, pump and monitor cells are those of the runs above, and their figures came out the same
+within the last digit given: bias start 66.8, 23.8, 24.2 and 40.0 ns; code error 2.2, 2.4, 2.6 and
+1.2%; cal settling 248, 124, 162 and 159 ns; the monitor's worst trip error 22.5 mV (ff_hot_low),
+hysteresis 13.2 to 25.9 mV, power at most 14.7 uW, pd current at most 47 nA. The ring and the
+divider moved with the bias:
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| Lowest band bottom (MHz) | at most 400 | 195.7 | 303.6 | 248.7 | 208.7 |
+| Highest band top (MHz) | at least 600 | 676.9 | 1039.7 | 762.5 | 1100.3 |
+| Adjacent bands' overlap (%) | at least 10 | 32.9 | 30.2 | 38.2 | 33.6 |
+| Moduli 8 to 12 that divide wrongly | 0 | 0 | 0 | 0 | 0 |
+| Divider's clock, the ring's top (MHz) | | 676.8 | 1039.6 | 762.2 | 1100.3 |
+
+Every row holds at every crossing. With the bands held over temperature, ss at -40 C is now the
+slow end of the range: its highest band's top, 676.9 MHz, lies under the ring budget's 700 MHz, as
+does ss at 125 C in the sign-off run (697.4 MHz, `budget_ring_range`).

@@ -84,3 +84,14 @@ fmax 930.5 / 697.4 / 1257.0 MHz at tt / ss / ff, overlap 30.1 / 33.3 / 25.9%, an
 ring and its bias at tt in band 1. The range rows hold. The design budget for the highest band's
 top at ss (700 MHz) is missed by 2.6 MHz. Since the ring now keeps its frequency over temperature,
 ss at 125 C is no longer its fast end, and the crossing at ss and -40 C reads close to it.
+
+## In the sign-off run
+
+Run K (the clean-clone `.ci/run` of 78961c3) gives tempco_pct 2.11, 4.18 and 3.68% at tt, ss and
+ff (band 3 cold, band 0 hot and band 3 cold the worst cases), the range rows as above, and the
+jitter estimate 8.06 ps at tt against 6.97 before: the bias lines give 2.40, 4.12 and 3.25 ps
+(A, B, AA) and the new devices (rsil parts and the two sinks, source `line_tempco`) 2.03 ps. Two
+design budgets are missed with this bias and stand in `signoff/pending`: the highest band's top
+at ss (697.4 MHz against 700) and the output's duty at ff, 51.51 to 53.50% over the 8 mismatch
+samples against 47 to 53 (51.04 to 52.35% before, run I), since the higher line currents move the
+tap's duty at ff.
