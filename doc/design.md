@@ -526,6 +526,13 @@ worst threshold lies 22.5 mV from its tap (ff, 1.14 V, 125 C), the hysteresis sp
 25.9 mV and the power reaches 14.7 uW. The first cut and its failures are in
 doc/notes/mon-first-cut.md.
 
+The transistor loop carries the monitor on vctrl. On the loop bench at tt (`signoff sim
+signoff/illoc.toml loop --corner tt`, on the cells of commit 8db8568) the spur reads -56.6 dBc, the
+hold 9.3 ps, the static phase error 14.9 ps and the power 3.114 mW. The same run with the monitor
+left out of the top gave -57.7 dBc, 8.7 ps, 14.7 ps and 3.110 mW, so the monitor adds 4.6 uW. The
+spur figure moves far more than 1 dB with the transient's time step alone (-90 dBc at 50 steps a
+ring period against -60 dBc at 35, at tt), so the two runs do not tell a spur of the monitor's.
+
 ## Calibration and start-up
 
 The calibration logic runs at the reference rate (cycles of 20 ns) and sets the codes with this
