@@ -526,8 +526,9 @@ worst threshold lies 22.5 mV from its tap (ff, 1.14 V, 125 C), the hysteresis sp
 25.9 mV and the power reaches 14.7 uW. The first cut and its failures are in
 doc/notes/mon-first-cut.md.
 
-The transistor loop carries the monitor on vctrl. On the loop bench at tt (`signoff sim
-signoff/illoc.toml loop --corner tt`, on the cells of commit 8db8568) the spur reads -56.6 dBc, the
+The loop carries the monitor on vctrl, in the settling run and the check runs alike. In the one
+transistor run at tt (the loop bench before its two-run form, `signoff sim signoff/illoc.toml loop
+--corner tt` on the cells of commit 8db8568) the spur reads -56.6 dBc, the
 hold 9.3 ps, the static phase error 14.9 ps and the power 3.114 mW. The same run with the monitor
 left out of the top gave -57.7 dBc, 8.7 ps, 14.7 ps and 3.110 mW, so the monitor adds 4.6 uW. The
 spur figure moves far more than 1 dB with the transient's time step alone (-90 dBc at 50 steps a
