@@ -1,4 +1,5 @@
-"""The whole loop on transistors at N = 12: a settled start, then a reference phase step."""
+"""The loop at N = 12 from a settled start, then a reference phase step: in one transistor run, or in
+a settling run with the ring and divider behavioural and short check runs on transistors."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +24,7 @@ WINDOW = 20              # the held figures: the last 20 cycles
 STEPS_PER_CYCLE = 35
 PRESET_PPM = 30          # the preset's frequency error allowed
 # The two-run form: a settling run with the oscillator and divider behavioural, then CHECK_CYCLES
-# reference cycles on transistors alone from a start in lock, CHECK_OFFSET off the settled skew
+# reference cycles on transistors alone from a start in lock
 CHECK_CYCLES = 10
 CHECK_SKIP = 2           # the check runs' first cycles, left out of their count, spur and power
 # Two check runs start CHECK_OFFSET after and before the settled skew. The transistor loop's own

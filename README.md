@@ -66,8 +66,10 @@ started in lock 25 ps either side of the settled skew, whose gap closed from 47.
 to 4.0, 7.8 and 6.9 ps at tt, ss and ff. The one transistor run is `make loop-full`, outside CI;
 at tt it gave a spread of 8.0 ps, a count of 12.0001, a static phase error of 12.9 ps, a spur of
 -70.0 dBc, 3.42 mW and agree_pct 13.3% (`signoff sim signoff/illoc.toml loop --corner tt` on
-cf6bd9b, extracted ring, 44.4 minutes), and its runs at each corner are recorded in
-doc/notes/loop-bench-time.md.
+cf6bd9b, extracted ring, 44.4 minutes). `make loop-full` on commit 28d79cd, the cells of run K,
+met every loop row at tt, ss and ff in the one run (spread 12.0, 2.7 and 13.7 ps, static phase
+error 14.0, 22.8 and 27.7 ps, spur -77.0, -62.8 and -64.9 dBc, agree_pct 12.8, 14.1 and 11.3%),
+with transients of 23.6, 21.1 and 29.6 minutes (doc/notes/loop-bench-time.md).
 
 The project's own rows in the same run:
 

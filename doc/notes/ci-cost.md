@@ -105,6 +105,11 @@ bench's retrack and excursion runs, and the gate bench's reset cases (19.4 CPU-m
 bench went from 54.6 to 60.4 CPU-minutes, with its settling run at steps of 40 ps
 (doc/benches.md, Loop bench).
 
+In run K the spec check took 39.3 minutes and the faults' reruns 8.7 more, after the install,
+the tables, the lint, the layout and pytest (about 1.6 minutes). The benches' 284.6 CPU-minutes
+alone keep eight cores busy for 36 minutes, so the 30-minute aim needs the benches' CPU time cut
+by about 40%, not a better order.
+
 **Not done.** No cut was tried in this pass: each earlier cut changed a step size or window only
 after the figures were shown to move less than their own noise, and that needs a run before and
 after for each bench. The item stands in `signoff/pending` as `budget_ci_time`, with the figures

@@ -100,3 +100,23 @@ the deviation read -327 ps at ss against the model's -300, and agree_pct 16.5%. 
 deck (2.0 us, one ngspice each) gave 16.5% at 100 ps (126 CPU-s), 13.0% at 20 ps (492 CPU-s),
 12.7% at 40 ps (258 CPU-s), and 11.7% with 100 ps and a breakpoint every 10 ps within 0.4 ns of each
 reference edge (303 CPU-s). The bench takes 40 ps.
+
+**The one transistor run at each corner.** `make loop-full` on commit 28d79cd (the cells of run K,
+the three corners at once, beside `make crossings` for its first half) met every loop row in the one
+run as well:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Spread of the phase error, last 20 cycles (ps) | at most 20 | 12.0 | 2.7 | 13.7 |
+| Count in lock | 11.99 to 12.01 | 12.0003 | 12.0001 | 12.0003 |
+| Static phase error (ps) | at most 150 | 14.0 | 22.8 | 27.7 |
+| Reference spur (dBc) | at most -35 | -77.0 | -62.8 | -64.9 |
+| Power (mW) | at most 14 (tt) | 3.42 | 3.10 | 3.94 |
+| Model against the loop on the step (%) | at most 20 | 12.8 | 14.1 | 11.3 |
+| Bench (min), of which the transient | | 35.2, 23.6 | 31.7, 21.1 | 41.5, 29.6 |
+
+Against the two-run form of run K the power agrees within 0.01 mW and the count within 0.0005.
+The static phase error reads 4 to 13 ps more in the one run: the settling run's fb comes from a
+behavioural edge, and the check runs' skews, ten cycles from their start, sat 11 to 48 ps from the
+settled skew (`check_skew_*` in run K). The
+spread and the spur differ as the transient's steps differ (the one run steps at 35 a ring period).
