@@ -240,5 +240,7 @@ Runs named above:
   with the temperature-compensated ring bias, the window monitor, the output gate's pd clear and the
   loop bench in the specification's two runs: 49.3 minutes and 327.6 CPU-minutes; every row met,
   both configurations end in SIGNOFF PASS.
+- Run L: the same on a clean clone of commit ce0ce4f, every figure of run K again: 53.7 minutes and
+  359.0 CPU-minutes, both configurations in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

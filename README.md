@@ -191,7 +191,10 @@ aims at (`budget_ci_time` in `signoff/pending`, doc/notes/ci-cost.md):
 | planted faults (7) | 5.0 | 23.1 | 37.4 |
 | illoc_ring's ring deck (3) | 2.2 | 6.5 | not printed |
 
-The benches' wall times add up to 316.7 minutes with the faults and the ring deck, over the 200
+A second clean-clone `.ci/run`, of commit ce0ce4f (run L: the loop harness's skews read in one
+function, `make loop-full` mended, documents), gave every figure of run K again, with both
+configurations in SIGNOFF PASS, in 53.7 minutes and 359.0 CPU-minutes. The benches' wall times of
+run K add up to 316.7 minutes with the faults and the ring deck, over the 200
 that the project keeps to for a two-core machine. Unchanged decks ran 1.5 to 1.8 times slower here
 than in run I (the ring deck 2.2 against 1.2 minutes), where the whole CI took 28.2 minutes and
 174.1 CPU-minutes. The loop bench took 17.8,
