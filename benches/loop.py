@@ -1,5 +1,4 @@
-"""Benches model and loop: block fits, the logic around the model, then the loop in two runs (settling with
-the oscillator and divider behavioural, a check on transistors), or in one transistor run (full)."""
+"""Benches model and loop: block fits, the logic around the model, then the loop's runs."""
 
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
-"""The loop at N = 12 from a settled start, then a reference phase step: in one transistor run, or in
-a settling run with the ring and divider behavioural and short check runs on transistors."""
+"""The loop at N = 12 and its phase step: one transistor run, or a settling run and check runs."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor

@@ -1,6 +1,8 @@
 """The ring's noise estimate: ISF from kicks, noise tables and the phase noise formulas."""
 
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -210,13 +212,20 @@ def test_kick_phases():
 
 # tables
 
-def _divider_raw():
-    return rn.read_raw(CASES / "ring_noise_divider.raw")
+@pytest.fixture(scope="module")
+def divider_raw(tmp_path_factory):
+    """The ASCII raw table that ngspice writes from tests/cases/ring_noise_divider.sp."""
+    here = tmp_path_factory.mktemp("divider")
+    shutil.copy(CASES / "ring_noise_divider.sp", here)
+    run = subprocess.run(["ngspice", "-b", "ring_noise_divider.sp"], cwd=here, capture_output=True, text=True)
+    raw = here / "ring_noise_divider.raw"
+    assert run.returncode == 0 and raw.is_file(), run.stdout[-2000:] + run.stderr[-2000:]
+    return raw
 
 
-def test_raw_table_and_each_devices_share():
+def test_raw_table_and_each_devices_share(divider_raw):
     # 10 kOhm over 30 kOhm at 27 C: r1 gives 4kT 10k (3/4)^2, r2 4kT 30k (1/4)^2 at v(out)
-    f, devices = rn.device_noise(*_divider_raw())
+    f, devices = rn.device_noise(*rn.read_raw(divider_raw))
     four_kt = 4 * BOLTZMANN * 300.15
     assert f == pytest.approx([1e3, 1e4, 1e5, 1e6])
     assert set(devices) == {"r1", "r2"}
@@ -224,8 +233,8 @@ def test_raw_table_and_each_devices_share():
     assert devices["r2"] == pytest.approx(np.full(4, four_kt * 1875), rel=1e-4)
 
 
-def test_raw_names_with_spaces(tmp_path):
-    text = (CASES / "ring_noise_divider.raw").read_text().replace("onoise_r2_1overf", "onoise_r2_body 1/f noise")
+def test_raw_names_with_spaces(tmp_path, divider_raw):
+    text = (divider_raw).read_text().replace("onoise_r2_1overf", "onoise_r2_body 1/f noise")
     (tmp_path / "spaces.raw").write_text(text)
     names, _ = rn.read_raw(tmp_path / "spaces.raw")
     assert "onoise_r2_body 1/f noise" in names
@@ -237,30 +246,30 @@ def test_missing_raw_fails(tmp_path):
         rn.read_raw(tmp_path / "none.raw")
 
 
-def test_truncated_raw_fails(tmp_path):
-    text = (CASES / "ring_noise_divider.raw").read_text()
+def test_truncated_raw_fails(tmp_path, divider_raw):
+    text = (divider_raw).read_text()
     (tmp_path / "short.raw").write_text(text[:-200])
     with pytest.raises(ngspice.SimulationFailed):
         rn.read_raw(tmp_path / "short.raw")
 
 
-def test_garbled_raw_value_fails(tmp_path):
-    text = (CASES / "ring_noise_divider.raw").read_text().replace("1.114991013342259e-08", "1.11499x013342259e-08")
+def test_garbled_raw_value_fails(tmp_path, divider_raw):
+    text = (divider_raw).read_text().replace("1.114991013342259e-08", "1.11499x013342259e-08")
     (tmp_path / "garbled.raw").write_text(text)
     with pytest.raises(ngspice.SimulationFailed):
         rn.read_raw(tmp_path / "garbled.raw")
 
 
-def test_devices_that_miss_the_output_fail():
-    names, values = _divider_raw()
+def test_devices_that_miss_the_output_fail(divider_raw):
+    names, values = rn.read_raw(divider_raw)
     values = values.copy()
     values[:, names.index("onoise_r2")] *= 0.5
     with pytest.raises(ngspice.SimulationFailed):
         rn.device_noise(names, values)
 
 
-def test_table_without_its_output_fails():
-    names, values = _divider_raw()
+def test_table_without_its_output_fails(divider_raw):
+    names, values = rn.read_raw(divider_raw)
     with pytest.raises(ngspice.SimulationFailed):
         rn.device_noise(names, values, output="onoise_other")
 

@@ -89,7 +89,8 @@ ss at 125 C is no longer its fast end, and the crossing at ss and -40 C reads cl
 
 Run K (the clean-clone `.ci/run` of 78961c3) gives tempco_pct 2.11, 4.18 and 3.68% at tt, ss and
 ff (band 3 cold, band 0 hot and band 3 cold the worst cases), the range rows as above, and the
-jitter estimate 8.06 ps at tt against 6.97 before: the bias lines give 2.40, 4.12 and 3.25 ps
+jitter estimate from ISF and .noise, with each bias line one source common to every stage, 8.06 ps
+at tt against 6.97 before: the bias lines give 2.40, 4.12 and 3.25 ps
 (A, B, AA) and the new devices (rsil parts and the two sinks, source `line_tempco`) 2.03 ps. Two
 design budgets are missed with this bias and stand in `signoff/pending`: the highest band's top
 at ss (697.4 MHz against 700) and the output's duty at ff, 51.51 to 53.50% over the 8 mismatch
