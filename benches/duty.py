@@ -6,7 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from harness import measure, ngspice, tune  # noqa: E402
 
-CYCLES = 100             # whole output periods measured
+# Whole output periods measured. The duty wanders by up to 0.03 points from one 50-period half of a
+# 100-period run to the other at ff, and 20 periods read within 0.017 of 100 in every sample.
+CYCLES = 20
 SLIP = 0.005             # largest frequency error of the long run against the target
 STEP = 20e-12            # largest step of the long run, 83 a period
 

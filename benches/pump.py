@@ -136,7 +136,7 @@ def run_dc(vdd):
             sweep, f"wrdata dc_dn_{k}.txt i(vc)",
             "alter vup_s dc = 0", f"alter vupb_s dc = {vdd}", "alter vdn_s dc = 0", f"alter vdnb_s dc = {vdd}",
             sweep, f"wrdata dc_idle_{k}.txt v(xcp.vbuf)"]
-    ngspice.run("dc", "\n".join(lines + [ngspice.control(*commands)]))
+    ngspice.run("dc", "\n".join(lines + [ngspice.control(*commands)]), shared=True)
     here = ngspice.folder()
     results = {}
     for k in range(8):
@@ -392,7 +392,7 @@ def detector(vdd, icp):
     starts_fb = [t + s * 1e-12 for t, s in zip(starts, skews)]
     body = skew_deck(vdd, starts, starts_fb, FIT_CAL_OFF, FIT_PERIOD / 2,
                      ngspice.control(f"tran 10p {stop:.6e} 0 10p", "wrdata fitlock.txt v(up) i(vm)"))
-    ngspice.run("fitlock", body)
+    ngspice.run("fitlock", body, shared=True)
     d = ngspice.wrdata(ngspice.folder() / "fitlock.txt")
     t, i = d["time"], d["i(vm)"]
     charge = {}

@@ -98,7 +98,7 @@ def tune_band(vdd, band):
     """One band's deck in its own folder below the run folder; its wave."""
     here = ng.folder() / f"tune_b{band}"
     here.mkdir(exist_ok=True)
-    ng.run(f"tune_b{band}", tuning_deck(vdd, band), here=here)
+    ng.run(f"tune_b{band}", tuning_deck(vdd, band), here=here, shared=True)
     return ng.wrdata(here / f"tune_b{band}.txt")
 
 
@@ -148,7 +148,7 @@ def divider_delay(vdd):
         "xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u",
         "cw fb 0 30f",
         ng.control("tran 5p 40n 0 5p", "wrdata divdelay.txt v(ck) v(fb)")])
-    ng.run("divdelay", body)
+    ng.run("divdelay", body, shared=True)
     wave = ng.wrdata(ng.folder() / "divdelay.txt")
     ck = measure.edges(wave["time"], wave["v(ck)"], vdd / 2)
     fb = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
@@ -210,14 +210,14 @@ def vcal_taps(vdd):
     for j in range(8):
         commands += [f"alter vcs{bit} dc = {vdd * ((j >> bit) & 1):g}" for bit in range(3)]
         commands += ["op", f"let tap{j} = v(vcal)", f"print tap{j}"]
-    log = ng.run("vcal", "\n".join(lines + [ng.control(*commands)]))
+    log = ng.run("vcal", "\n".join(lines + [ng.control(*commands)]), shared=True)
     found = ng.measures(log, [f"tap{j}" for j in range(8)])
     return [found[f"tap{j}"] for j in range(8)]
 
 
 def cal_forcing(vdd):
     """Settling of C1 + C2 under the buffer's forcing, after pd and after a tap step of vdd/8."""
-    ng.run("cal", cal_deck(vdd, (4, 5)))
+    ng.run("cal", cal_deck(vdd, (4, 5)), shared=True)
     wave = ng.wrdata(ng.folder() / "cal.txt")
     time, vctrl, vcal = wave["time"], wave["v(vctrl)"], wave["v(vcal)"]
     before = (time > T_TAP_STEP - 60e-9) & (time < T_TAP_STEP - 10e-9)
@@ -243,7 +243,7 @@ def bias_start(vdd):
              "xcpd lcp lcp vdd vdd sg13_lv_pmos w=6u l=1u",
              "xbfd ib_buf ib_buf vdd vdd sg13_lv_pmos w=4u l=1u",
              ng.control("tran 0.1n 600n 0 0.5n", "wrdata biasstart.txt i(vm)")]
-    ng.run("biasstart", "\n".join(lines))
+    ng.run("biasstart", "\n".join(lines), shared=True)
     wave = ng.wrdata(ng.folder() / "biasstart.txt")
     time, current = wave["time"], wave["i(vm)"]
     final = float(np.mean(current[time > 500e-9]))
@@ -268,7 +268,7 @@ def filter_values(vdd):
             ng.control("ac lin 1 20meg 20meg", "let yre = real(i(vi))", "print yre",
                        "ac lin 1 10k 10k", "let ylow = imag(i(vi))", "print ylow",
                        "ac lin 1 2g 2g", "let yhigh = imag(i(vi))", "print yhigh")])
-        log = ng.run(f"filter_rt{rt}", body)
+        log = ng.run(f"filter_rt{rt}", body, shared=True)
         found = ng.measures(log, ["yre", "ylow", "yhigh"])
         if found["yre"] <= 0 or found["ylow"] <= 0 or found["yhigh"] <= 0:
             raise ng.SimulationFailed(f"the filter's admittance has the wrong sign at rt = {rt}")

@@ -1,7 +1,10 @@
 """ngspice runner for the benches and the sizing tables."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -128,26 +131,112 @@ def _watched(command, here, env, watch):
     return "".join(chunks), process.returncode
 
 
-def simulate(here, name, body, includes=(), title=None, env=None, watch=None):
+def _include_path(line, here):
+    match = re.match(r'(?i)^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', line)
+    if not match:
+        return None
+    path = Path(match[1])
+    return path if path.is_absolute() else Path(here) / path
+
+
+def _content(text, here):
+    """A deck's text for its key: comment lines dropped, each .include replaced by its own content."""
+    kept = []
+    for line in text.splitlines():
+        path = _include_path(line, here)
+        if path is not None:
+            kept.append(_content(path.read_text(), path.parent))
+        elif not line.lstrip().startswith("*"):
+            kept.append(line)
+    return "\n".join(kept)
+
+
+_VERSION = []
+
+
+def _deck_key(here, text, env):
+    if not _VERSION:
+        _VERSION.append(subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout)
+    init = Path((env or os.environ).get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    parts = [_VERSION[0], init.read_text() if init.is_file() else "", _content(text, here)]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
+
+
+def _shared_root():
+    """shared_decks beside the sign-off run's spec folder, or None outside a sign-off run."""
+    path = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
+    for parent in (path, *path.parents):
+        if parent.name == "spec":
+            return parent.parent / "shared_decks"
+    return None
+
+
+def _outputs(body):
+    """The files a deck's control block writes: wrdata, write and print into a file."""
+    names = re.findall(r"(?im)^\s*(?:wrdata|write)\s+(\S+)", body)
+    names += re.findall(r"(?im)^\s*print\b.*>\s*(\S+)\s*$", body)
+    return names
+
+
+def _run_shared(here, name, text, body, env, execute):
+    """Run a deck once for every bench of a sign-off run that runs the same deck.
+
+    The key holds the deck with every include's content, signoff's .spiceinit and the ngspice
+    version, so only a run that would give the same log and files is reused. The first bench to
+    reach a deck runs it under a lock and keeps its log and files; the others wait and copy them.
+    """
+    root = _shared_root()
+    if root is None:
+        return execute()
+    root.mkdir(parents=True, exist_ok=True)
+    key = _deck_key(here, text, env)
+    kept = root / key
+    with open(root / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "done").is_file():
+            origin = (kept / "done").read_text().strip()
+            for output in _outputs(body):
+                shutil.copyfile(kept / output, Path(here) / output)
+            log = (kept / "log").read_text()
+            (Path(here) / f"{name}.log").write_text(f"shared deck: run in {origin}\n" + log)
+            return log, 0
+        log, returncode = execute()
+        if returncode == 0:
+            kept.mkdir(exist_ok=True)
+            for output in _outputs(body):
+                shutil.copyfile(Path(here) / output, kept / output)
+            (kept / "log").write_text(log)
+            (kept / "done").write_text(str(Path(here) / name) + "\n")
+        return log, returncode
+
+
+def simulate(here, name, body, includes=(), title=None, env=None, watch=None, shared=False):
     """Write NAME.sp in the folder here, run ngspice on it there and return the checked log.
 
     The deck is the title line, one .include a file of includes, then body. Any ngspice error,
     a time step too small or a failed measure raises SimulationFailed. watch, if given, is called
-    with each reference value (the simulated time of a transient) as ngspice prints it.
+    with each reference value (the simulated time of a transient) as ngspice prints it. A shared
+    deck runs once in a sign-off run for all the benches that run it (_run_shared).
     """
     here = Path(here)
     lines = [title or f"* {name}"]
     lines += [f'.include "{path}"' for path in includes]
     lines += [body, ".end", ""]
     deck = here / f"{name}.sp"
-    deck.write_text("\n".join(lines))
+    text = "\n".join(lines)
+    deck.write_text(text)
     command = ["ngspice", "-b", deck.name]
-    if watch is None:
-        done = subprocess.run(command, cwd=here, env=env, capture_output=True, text=True)
-        log, returncode = done.stdout + done.stderr, done.returncode
-    else:
-        log, returncode = _watched(command, here, env, watch)
-    (here / f"{name}.log").write_text(log)
+
+    def execute():
+        if watch is None:
+            done = subprocess.run(command, cwd=here, env=env, capture_output=True, text=True)
+            log, returncode = done.stdout + done.stderr, done.returncode
+        else:
+            log, returncode = _watched(command, here, env, watch)
+        (here / f"{name}.log").write_text(log)
+        return log, returncode
+
+    log, returncode = _run_shared(here, name, text, body, env, execute) if shared else execute()
     bad = [line.strip() for line in log.splitlines() if _BAD.search(line)]
     if returncode != 0 or bad:
         raise SimulationFailed(f"ngspice run {name} failed (exit {returncode}): "
@@ -155,7 +244,7 @@ def simulate(here, name, body, includes=(), title=None, env=None, watch=None):
     return log
 
 
-def run(name, body, include_netlist=True, extra_includes=(), here=None, watch=None):
+def run(name, body, include_netlist=True, extra_includes=(), here=None, watch=None, shared=False):
     """Run the deck NAME.sp in the run folder (or here) at signoff's corner; return the log's text.
 
     The cells come from SIGNOFF_NETLIST unless include_netlist is False (behavioural decks bring
@@ -168,7 +257,7 @@ def run(name, body, include_netlist=True, extra_includes=(), here=None, watch=No
         includes.append(_need("SIGNOFF_NETLIST"))
         includes += LEVELS
     title = f"* {name}: Illoc bench deck at corner {os.environ.get('SIGNOFF_CORNER', '?')}"
-    return simulate(here or folder(), name, body, includes, title, watch=watch)
+    return simulate(here or folder(), name, body, includes, title, watch=watch, shared=shared)
 
 
 def measures(log, names):

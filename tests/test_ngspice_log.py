@@ -80,3 +80,50 @@ def test_a_watched_run_drops_only_the_silenced_reference_value(tmp_path):
     assert own.read_text() == "set num_threads=1\nset numdgt=10\n"
     assert (signoff / ".spiceinit").read_text().count("norefvalue") == 1
     assert ngspice._printing_time(tmp_path, {}) == {}
+
+
+# shared decks
+def shared_run(folder, name, include, value):
+    folder.mkdir(parents=True, exist_ok=True)
+    body = f'.include "{include}"\n' + RC.replace("1p", value) + f".control\ntran 10p 20n\nwrdata {name}.txt v(b)\n.endc"
+    return ngspice.simulate(folder, name, body, [], shared=True)
+
+
+def test_a_shared_deck_runs_once_for_two_benches(tmp_path, monkeypatch):
+    include = tmp_path / "cells.spice"
+    include.write_text("* the cells of bench one\nrx b 0 1meg\n")
+    runs = []
+    real = ngspice.subprocess.run
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda command, **kw: runs.append(command) or real(command, **kw))
+    one, two = tmp_path / "spec" / "one" / "tt", tmp_path / "spec" / "two" / "tt"
+    monkeypatch.setenv("SIGNOFF_DIR", str(one))
+    shared_run(one, "rc", include, "1p")
+    monkeypatch.setenv("SIGNOFF_DIR", str(two))
+    log = shared_run(two, "rc", include, "1p")
+    decks = [command for command in runs if command[:2] == ["ngspice", "-b"]]
+    assert len(decks) == 1
+    assert (two / "rc.txt").read_text() == (one / "rc.txt").read_text()
+    assert (two / "rc.log").read_text().startswith("shared deck: run in")
+    assert log == (one / "rc.log").read_text()
+
+
+def test_a_shared_deck_reruns_when_an_include_or_the_body_differs(tmp_path, monkeypatch):
+    include = tmp_path / "cells.spice"
+    include.write_text("rx b 0 1meg\n")
+    runs = []
+    real = ngspice.subprocess.run
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda command, **kw: runs.append(command) or real(command, **kw))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "one" / "tt"))
+    shared_run(tmp_path / "spec" / "one" / "tt", "rc", include, "1p")
+    shared_run(tmp_path / "spec" / "two" / "tt", "rc", include, "2p")
+    include.write_text("rx b 0 2meg\n")
+    shared_run(tmp_path / "spec" / "three" / "tt", "rc", include, "1p")
+    assert len([command for command in runs if command[:2] == ["ngspice", "-b"]]) == 3
+
+
+def test_a_deck_outside_a_signoff_run_is_not_shared(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    include = tmp_path / "cells.spice"
+    include.write_text("rx b 0 1meg\n")
+    shared_run(tmp_path / "bench", "rc", include, "1p")
+    assert not list(tmp_path.rglob("shared_decks"))

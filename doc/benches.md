@@ -105,8 +105,8 @@ seen two falling edges of in, about 6.5 ns after pd falls.
 
 They share the search in `harness/tune.py`, which repeats calibration's rule on transistors:
 
-1. One run steps the four bands at vctrl = 0.5 vdd, 10 ns of edges each after a 2 ns settle, and
-   the band whose frequency is nearest 600 MHz is taken.
+1. One run steps the four bands at vctrl = 0.5 vdd, 7.5 ns of edges each after a 2 ns settle, at
+   steps of 25 ps, and the band whose frequency is nearest 600 MHz is taken.
 2. Short runs (8 ns of edges) in that band move vctrl by secant steps inside 0.25 to 0.75 vdd
    until the frequency is within 0.3% of 600 MHz. A target beyond the window moves the search
    to the adjacent band, as calibration's locate step does.
@@ -117,8 +117,10 @@ deck's order, so every run of a sample sees the same devices. At tt, band 1 and 
 the header of sample 1 gave 599.8182 MHz in a 14 ns and in a 30 ns run. The header of sample 2
 gave 591.7693 MHz in the same deck (/tmp/duty/repeat).
 
-The duty bench then runs 1.1 x 101 periods at the vctrl found and measures every whole period
-after start-up, at least 100 of them. The supply bench runs 16 ns of edges at the nominal supply and at +5% and -5%,
+The duty bench then runs 21.25 periods after start-up at the vctrl found, at steps of 20 ps, and
+measures the first 20 whole periods. The duty of a sample wanders slowly at ff, by up to 0.026
+points between the two 50-period halves of a 100-period run, and 20 periods read within 0.017
+points of 100 in each of run K's 24 samples. The supply bench runs 16 ns of edges at the nominal supply and at +5% and -5%,
 with vctrl held in volts and the band bits at the stepped supply.
 
 | Figure | Meaning |
@@ -130,7 +132,7 @@ with vctrl held in volts and the band bits at the stepped supply.
 | `pushing_up_pct`, `pushing_down_pct` | \|percent change of f / percent change of vdd\| for each step |
 | `pushing_pct` | the larger of the two |
 
-A sample takes 80 to 100 s of one core, and the supply bench 50 to 60 s.
+A duty sample takes about a minute of one core, and the supply bench 50 to 60 s.
 
 ## Gate bench
 
@@ -422,6 +424,15 @@ time, and the user plus system time of its process and of every process it waite
 Icarus, ORFS). `make cost` tables them by bench from the last sign-off runs under build/signoff,
 with the planted faults' reruns apart. A deck bench (the ring configuration's) is run by signoff
 itself, so only its wall time is known, from its log's start and end.
+
+The model, loop and jitter benches at one corner make the same block fits, so the fits' decks run
+once in a sign-off run. A deck marked shared (`ngspice.run(..., shared=True)`) is keyed by its text
+with every include's content in place of the include line and comment lines dropped, signoff's
+.spiceinit and the ngspice version. The first bench to reach it runs it under a lock in
+`shared_decks/` beside the run's `spec/` folder, and a later bench copies its log and files, with a
+first line in the log that names the run folder it came from. Its CPU time is counted in the bench
+that ran it. A deck that differs in any device, corner, seed or source runs again, so a planted
+fault's copy, a mismatch sample or a bench with fewer cells shares nothing it should not.
 
 The loop bench writes its progress to `progress.log` in its run folder and to stderr: each step as
 it starts (block fits, the logic around the model, the preset and its runs, the settling run, the
