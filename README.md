@@ -91,7 +91,9 @@ The project's own rows in the same run:
 
 The PFD's dead zone is 1 ps at every corner (at most 1). The three circuit and logic faults (the
 divider's swallow decode, the pump's code legs swapped, the trim table read without N) are caught,
-each by its own row.
+each by its own row: the two circuit faults by copies of the divide and code error rows at tt
+alone (`divide_tt`, `cp_code_error_tt`), since a fault reruns its row at each of the row's corners
+and both gave the same miss at every corner in run K.
 
 The ring's bands hold their frequency over temperature: every line current of `illoc_ring_bias`
 has an rsil part of the opposite coefficient in series with its rppd, and two sinks on a divider

@@ -196,9 +196,10 @@ corner's process and supply, with vctrl held at 0.5 vdd through 10 kOhm, both ta
 loop (the divider's clock input and the output buffer's input). Each band is one deck that runs its
 transient at -40, 27 and 125 C in turn (`set temp`), whatever the corner's own temperature, so the
 models are loaded once; the four bands run at once, each ngspice on one thread. pd falls at 0.5 ns,
-and ckd's frequency is a least-squares line through its rising edges from 12 ns to 40 ns (eight
-periods of band 0 at ss and -40 C), at steps of 15 ps at most. A band with fewer than six edges
-there fails the bench.
+and ckd's frequency is a least-squares line through its rising edges from 12 ns to 34 ns (six and
+a half periods of band 0 at ss), at steps of 15 ps at most. A band with fewer than six edges there
+fails the bench. Against a window to 40 ns, the changes from 27 C read within 0.001 points in run
+M's waves at every corner.
 
 | Figure | Meaning |
 |---|---|
