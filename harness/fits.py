@@ -1,7 +1,6 @@
 """Block fits on transistors at the bench's corner: the loop model's parameter set."""
 
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -301,7 +300,7 @@ def parameter_set(pump_currents, detector):
     params = {
         "format": "illoc-params-1",
         "corner": ng.corner(), "vdd": vdd, "temp": ng.temp(), "source": ng.view(),
-        "run": f"block fits of the {os.environ.get('SIGNOFF_BENCH', 'model')} bench at {ng.corner()}",
+        "run": f"block fits of the {ng.bench_name()} bench at {ng.corner()}",
         "fref_hz": FREF,
         "vco": {"vctrl_v": vco_v, "freq_hz": vco_f},
         "cp": {"vctrl_v": [float(v) for v in cp_v], "up_a": [[float(i) for i in row] for row in up],

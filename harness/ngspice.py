@@ -54,6 +54,11 @@ def corner():
     return _need("SIGNOFF_CORNER")
 
 
+def bench_name():
+    """The bench of the run: the folder above the corner's or sample's run folder."""
+    return Path(os.environ.get("SIGNOFF_DIR", "")).resolve().parent.name
+
+
 def view():
     """The view that the run's netlist holds: schematic, or schematic with its extracted cells named."""
     drawn = re.findall(r"(?m)^\*\s*(\S+), extracted\b", Path(_need("SIGNOFF_NETLIST")).read_text())
@@ -304,11 +309,20 @@ def figure(name, value, unit=""):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# The benches with the longest runs of a sign-off run. The others run at a lower priority, so that
+# under a loaded CI these keep their own time (the loop's 20 minutes a corner) while the total
+# work stays the same.
+LONG_BENCHES = ("loop", "model", "jitter", "flow")
+SHORT_NICE = 5
+
+
 def main(function):
     """Run a bench's function; a failed simulation exits 1 with its reason on stderr."""
     from harness.cost import measured
     from harness.measure import MeasureError
 
+    if bench_name() not in LONG_BENCHES:
+        os.nice(SHORT_NICE)
     with measured():
         try:
             function()

@@ -89,36 +89,38 @@ def shared_run(folder, name, include, value):
     return ngspice.simulate(folder, name, body, [], shared=True)
 
 
-def test_a_shared_deck_runs_once_for_two_benches(tmp_path, monkeypatch):
-    include = tmp_path / "cells.spice"
-    include.write_text("* the cells of bench one\nrx b 0 1meg\n")
+@pytest.fixture
+def decks_run(monkeypatch):
+    """The ngspice batch runs that the runner starts."""
     runs = []
     real = ngspice.subprocess.run
     monkeypatch.setattr(ngspice.subprocess, "run", lambda command, **kw: runs.append(command) or real(command, **kw))
+    return lambda: [command for command in runs if command[:2] == ["ngspice", "-b"]]
+
+
+def test_a_shared_deck_runs_once_for_two_benches(tmp_path, monkeypatch, decks_run):
+    include = tmp_path / "cells.spice"
+    include.write_text("* the cells of bench one\nrx b 0 1meg\n")
     one, two = tmp_path / "spec" / "one" / "tt", tmp_path / "spec" / "two" / "tt"
     monkeypatch.setenv("SIGNOFF_DIR", str(one))
     shared_run(one, "rc", include, "1p")
     monkeypatch.setenv("SIGNOFF_DIR", str(two))
     log = shared_run(two, "rc", include, "1p")
-    decks = [command for command in runs if command[:2] == ["ngspice", "-b"]]
-    assert len(decks) == 1
+    assert len(decks_run()) == 1
     assert (two / "rc.txt").read_text() == (one / "rc.txt").read_text()
     assert (two / "rc.log").read_text().startswith("shared deck: run in")
     assert log == (one / "rc.log").read_text()
 
 
-def test_a_shared_deck_reruns_when_an_include_or_the_body_differs(tmp_path, monkeypatch):
+def test_a_shared_deck_reruns_when_an_include_or_the_body_differs(tmp_path, monkeypatch, decks_run):
     include = tmp_path / "cells.spice"
     include.write_text("rx b 0 1meg\n")
-    runs = []
-    real = ngspice.subprocess.run
-    monkeypatch.setattr(ngspice.subprocess, "run", lambda command, **kw: runs.append(command) or real(command, **kw))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "one" / "tt"))
     shared_run(tmp_path / "spec" / "one" / "tt", "rc", include, "1p")
     shared_run(tmp_path / "spec" / "two" / "tt", "rc", include, "2p")
     include.write_text("rx b 0 2meg\n")
     shared_run(tmp_path / "spec" / "three" / "tt", "rc", include, "1p")
-    assert len([command for command in runs if command[:2] == ["ngspice", "-b"]]) == 3
+    assert len(decks_run()) == 3
 
 
 def test_a_deck_outside_a_signoff_run_is_not_shared(tmp_path, monkeypatch):
@@ -127,3 +129,9 @@ def test_a_deck_outside_a_signoff_run_is_not_shared(tmp_path, monkeypatch):
     include.write_text("rx b 0 1meg\n")
     shared_run(tmp_path / "bench", "rc", include, "1p")
     assert not list(tmp_path.rglob("shared_decks"))
+
+
+def test_the_bench_is_read_from_the_run_folder(tmp_path, monkeypatch):
+    for folder, bench in (("spec/loop/tt", "loop"), ("spec/duty/ff_sample_3", "duty")):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / folder))
+        assert ngspice.bench_name() == bench

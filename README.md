@@ -24,8 +24,9 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-Figures of the sign-off runs in `.ci/run` on a clean clone of commit 78961c3 (2026-12-23), run K
-of doc/design_review.rst. Both configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
+Figures of the sign-off runs in `.ci/run` on a clean clone of commit cf0f54b (2026-12-23), run N
+of doc/design_review.rst; they equal run K's (commit 78961c3) but for the duty samples, now read
+over 20 periods, which give the same ranges. Both configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
 is met at every corner, and its three planted faults are caught; `signoff/illoc_ring.toml` passes
 DRC, LVS, extraction, its row and its fault. The ring core is drawn, and the osc, div, duty, supply,
 gate, tempco, loop and jitter benches simulate its extracted netlist (Magic, capacitance only). The
@@ -98,7 +99,7 @@ and both gave the same miss at every corner in run K.
 The ring's bands hold their frequency over temperature: every line current of `illoc_ring_bias`
 has an rsil part of the opposite coefficient in series with its rppd, and two sinks on a divider
 tap take the difference between ss and ff (doc/notes/ring-bias-tempco.md). Each band's frequency
-at vctrl = 0.5 vdd, from the tempco bench of run K (extracted ring, each corner's process and
+at vctrl = 0.5 vdd, from the tempco bench of run N (extracted ring, each corner's process and
 supply, the bench's own -40, 27 and 125 C; `tools/tempco_table.py`):
 
 | Corner | Band | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | Change cold (%) | Change hot (%) |
@@ -173,34 +174,33 @@ logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus 
 the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run K took 49.3 minutes of wall time and 327.6 minutes of CPU time on 8 cores, from the packages'
+Run N took 36.4 minutes of wall time and 248.0 minutes of CPU time on 8 cores, from the packages'
 install to the last line (`make cost` in that run), over the 30 minutes and 180 CPU-minutes that CI
 aims at (`budget_ci_time` in `signoff/pending`, doc/notes/ci-cost.md):
 
 | Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
 |---|---|---|---|
-| loop (3) | 19.3 | 52.9 | 60.4 |
-| duty (24) | 5.9 | 82.3 | 55.2 |
-| jitter (1) | 12.5 | 12.5 | 25.3 |
-| model (3) | 6.5 | 19.3 | 23.2 |
-| gate (3) | 8.0 | 21.6 | 19.4 |
-| osc (3) | 5.6 | 15.3 | 19.4 |
-| div (3) | 4.4 | 12.9 | 18.2 |
-| flow (1) | 17.7 | 17.7 | 17.1 |
-| tempco (3) | 3.2 | 9.4 | 15.6 |
-| pump (3) | 6.1 | 17.3 | 10.9 |
-| drift, monitor (24), supply, bias, logic | 5.0 | 26.0 | 19.8 |
-| planted faults (7) | 5.0 | 23.1 | 37.4 |
-| illoc_ring's ring deck (3) | 2.2 | 6.5 | not printed |
+| loop (3) | 24.9 | 65.6 | 60.6 |
+| duty (24) | 3.3 | 49.8 | 32.4 |
+| jitter (1) | 14.1 | 14.1 | 30.2 |
+| osc (3) | 4.7 | 13.2 | 22.2 |
+| flow (1) | 19.0 | 19.0 | 19.6 |
+| gate (3) | 5.9 | 16.3 | 15.0 |
+| div (3) | 3.1 | 8.8 | 11.7 |
+| tempco (3) | 2.3 | 6.7 | 11.2 |
+| pump (3) | 5.1 | 15.1 | 9.8 |
+| supply, drift, monitor (24), bias, logic, model | 5.3 | 29.2 | 20.1 |
+| planted faults (3) | 3.3 | 5.2 | 9.5 |
+| illoc_ring's ring deck (3) | 2.1 | 6.0 | not printed |
 
-A second clean-clone `.ci/run`, of commit ce0ce4f (run L: the loop harness's skews read in one
-function, `make loop-full` mended, documents), gave every figure of run K again, with both
-configurations in SIGNOFF PASS, in 53.7 minutes and 359.0 CPU-minutes. The benches' wall times of
-run K add up to 316.7 minutes with the faults and the ring deck, over the 200
-that the project keeps to for a two-core machine. Unchanged decks ran 1.5 to 1.8 times slower here
-than in run I (the ring deck 2.2 against 1.2 minutes), where the whole CI took 28.2 minutes and
-174.1 CPU-minutes. The loop bench took 17.8,
-15.9 and 19.3 minutes at tt, ss and ff, within its 20-minute budget.
+The model, loop and jitter benches share the block fits' decks, which run once at each corner and
+count in whichever bench reached them first (the loop at ss and ff, the jitter bench at tt). The
+benches' wall times add up to 246.8 minutes with the faults and the ring deck, over the 200 that
+the project keeps to for a two-core machine. Against run K (49.3 minutes, 327.6 CPU-minutes) the
+cuts are the shared fits, the duty bench's 20 periods, the div bench's three counted periods, the
+faults' rows at tt and the tempco bench's shorter window; run M, the first three, took 42.3 minutes
+and 271.2 CPU-minutes. The loop bench took 24.9 minutes at its longest (ff), over its 20-minute
+budget.
 
 The corner crossings (`make crossings` on commit 78961c3, outside CI) are recorded in
 doc/notes/corner-crossings.md: bias, pump, osc, div and the window monitor at four crossings of

@@ -435,6 +435,11 @@ first line in the log that names the run folder it came from. Its CPU time is co
 that ran it. A deck that differs in any device, corner, seed or source runs again, so a planted
 fault's copy, a mismatch sample or a bench with fewer cells shares nothing it should not.
 
+The loop, model and jitter benches and the flow have the longest runs of a sign-off run, and the
+loop's budget is 20 minutes a corner. Every other bench lowers its own priority by 5 (`os.nice`
+in `ngspice.main`), so that under CI's load these four take the cores first; the work, and so the
+CPU time, is the same. The bench is named by its run folder (`ngspice.bench_name`).
+
 The loop bench writes its progress to `progress.log` in its run folder and to stderr: each step as
 it starts (block fits, the logic around the model, the preset and its runs, the settling run, the
 check runs), then every 30 seconds each transient's simulated time against its end and the time

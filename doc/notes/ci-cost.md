@@ -114,3 +114,58 @@ by about 40%, not a better order.
 after the figures were shown to move less than their own noise, and that needs a run before and
 after for each bench. The item stands in `signoff/pending` as `budget_ci_time`, with the figures
 of run K.
+
+## Runs M and N: a cost pass against run K
+
+**Where the time went.** An idle machine runs unchanged decks as fast as in run I (the ring deck
+28 s against 27), and twelve copies of a tuning deck at once took 23.3 s of CPU each against 24.4 s
+alone, so run K's CPU is work, not load. Against run I, the per-step cost of the ring's decks rose
+about 3% with the compensated ring bias (a tuning deck with the ring bias of run I, 21.2 against
+21.9 s at idle, the same 4019 time points); most of the growth is the benches and cases that the
+temperature issue added, and the loop's two-run form. The model, loop and jitter benches each made
+the same block fits at a corner, about 7.6 CPU-minutes each (model bench at tt, idle).
+
+**Cuts.** Each keeps the row's stimulus and definition.
+
+| Bench | Cut | Work before / after | Figures |
+|---|---|---|---|
+| model, loop, jitter | the fits' decks run once in a sign-off run (shared decks, doc/benches.md, Run times) | three fits at tt and two at ss and ff, now one at each corner | every figure of the model, loop and jitter benches at tt identical (`signoff sim` of the three at once against run K) |
+| duty | 20 whole periods, not 100 | long run 177 to 44 ns a sample | within 0.017 points of 100 periods in each of run K's 24 samples, against 0.026 between the two 50-period halves of one sample at ff |
+| div | three counted fb periods a modulus, not six | 26243 to 17243 time points at tt | fck and wrong_moduli identical at every corner; the decode fault's miss repeats in every one of its seven periods at each corner |
+| faults (run N) | the div and pump faults rerun `divide_tt` and `cp_code_error_tt`, copies of their rows at tt | three corners to one | both faults gave the same miss at tt, ss and ff in run K |
+| tempco (run N) | window to 34 ns, not 40 | 25% fewer points | every change from 27 C within 0.001 points in run M's waves |
+
+Tried and not taken: OPENBLAS_NUM_THREADS=1 for the Python benches (the drift bench 7.29 against
+7.31 CPU-minutes); osc windows at three quarters, read from run M's waves (band 0 at ss then holds
+three edges at 0.25 vdd); check runs of six cycles, read from run K's check waves (spur within
+2.1 dB, the gap still closing), which the specification's ten cycles rule out. The loop's own transistor runs are
+about 14 CPU-minutes a corner: three tune runs of the preset (30 s each at idle, 4.7 Newton
+iterations a point), the settling run (52819 points at its 40 ps limit) and two check runs (5055
+points each, 462 transistors).
+
+**Run M** (`.ci/run` on a clean clone of commit 773c379, the first three cuts): exit 0 in 42.3
+minutes and 271.2 CPU-minutes, both configurations in SIGNOFF PASS, every figure of run K again
+except the duty samples (tt 50.01 to 51.83, ss 47.95 to 50.16, ff 51.50 to 53.50%). The spec check
+took 33.3 minutes and the faults 7.1. Bench CPU-minutes: loop 67.4 (it now makes the fits at ss
+and ff first), duty 29.1, osc 22.9, jitter 20.6, flow 19.1, gate 17.3, div 14.9, tempco 12.8,
+pump 10.4, drift 5.8, supply 4.9, monitor 4.5, bias 2.9, logic 2.3, model 0.9; the faults 27.6.
+
+**Run N** (`.ci/run` on a clean clone of commit cf0f54b, every cut above): exit 0 in 36.4 minutes
+and 248.0 CPU-minutes, both configurations in SIGNOFF PASS (illoc 45 of 45 rows with the two
+copies at tt, faults 3 of 3), every figure of run M again but tempco_pct (2.1119, 4.1845 and 3.6767%
+at tt, ss and ff, against 2.1120, 4.1848 and 3.6766) and the two new rows. The spec check took 31.8 minutes and the
+faults 3.3. Bench CPU-minutes: loop 60.6, duty 32.4, jitter 30.2 (it made the fits at tt first),
+osc 22.2, flow 19.6, gate 15.0, div 11.7, tempco 11.2, pump 9.8, supply 5.5, drift 5.2, monitor
+4.3, bias 2.3, logic 1.9, model 0.9; the faults 9.5; the rest of CI (install, tables, lint, layout,
+pytest, the ring configuration) 5.8. The benches' wall times add up to 246.8 minutes with the
+faults and the ring deck.
+
+**Still over.** 248 CPU-minutes is 68 over the 180 that CI aims at, and about 124 minutes of wall
+on a two-core machine, at its 120-minute limit. What is left is mostly runs that rows ask for as
+they stand: the loop's settling and ten-cycle check runs and the fits they rest on (about 66
+CPU-minutes over the three corners with the model and jitter benches' fits), the locked eight duty
+samples at each corner (32), the jitter bench's ISF, line and edge runs (about 22), the osc bands
+(22), the flow (20) and the gate's 24 cases (15). A further cut of that size means coarser steps
+or shorter runs in those benches, each of which earlier passes found to move a figure beyond its
+noise (the cuts of run I, the loop's 35 steps a ring period and its 40 ps settling step). The item
+stays in `signoff/pending` with run N's figures.
