@@ -242,5 +242,16 @@ Runs named above:
   both configurations end in SIGNOFF PASS.
 - Run L: the same on a clean clone of commit ce0ce4f, every figure of run K again: 53.7 minutes and
   359.0 CPU-minutes, both configurations in SIGNOFF PASS.
+- Run M: ``signoff run`` on both configurations in ``.ci/run`` on a clean clone of commit 773c379,
+  with the block fits' decks shared by the model, loop and jitter benches, 20 duty periods and
+  three counted divider periods: 42.3 minutes and 271.2 CPU-minutes; every figure of run K again
+  but the duty samples, both configurations in SIGNOFF PASS (doc/notes/ci-cost.md).
+- Run N: the same on a clean clone of commit cf0f54b, with the two circuit faults on copies of
+  their rows at tt and the tempco bench's window to 34 ns: 36.4 minutes and 248.0 CPU-minutes;
+  every figure of run M again but tempco_pct in its fourth decimal, both configurations in SIGNOFF
+  PASS.
+- Run O: the same on a clean clone of commit 5dd7dff, with every bench but the loop, model, jitter
+  and flow at a lower priority: 33.2 minutes and 219.4 CPU-minutes, the loop bench within 14.1
+  minutes a corner; every figure of run N again, both configurations in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

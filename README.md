@@ -25,8 +25,8 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 ## Results
 
 Figures of the sign-off runs in `.ci/run` on a clean clone of commit cf0f54b (2026-12-23), run N
-of doc/design_review.rst; they equal run K's (commit 78961c3) but for the duty samples, now read
-over 20 periods, which give the same ranges. Both configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
+of doc/design_review.rst, which run O (commit 5dd7dff) gave again; they equal run K's (commit
+78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
 is met at every corner, and its three planted faults are caught; `signoff/illoc_ring.toml` passes
 DRC, LVS, extraction, its row and its fault. The ring core is drawn, and the osc, div, duty, supply,
 gate, tempco, loop and jitter benches simulate its extracted netlist (Magic, capacitance only). The
@@ -174,33 +174,36 @@ logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus 
 the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run N took 36.4 minutes of wall time and 248.0 minutes of CPU time on 8 cores, from the packages'
-install to the last line (`make cost` in that run), over the 30 minutes and 180 CPU-minutes that CI
-aims at (`budget_ci_time` in `signoff/pending`, doc/notes/ci-cost.md):
+Run O, the clean-clone `.ci/run` of commit 5dd7dff, took 33.2 minutes of wall time and 219.4
+minutes of CPU time on 8 cores, from the packages' install to the last line (`make cost` in that
+run), over the 30 minutes and 180 CPU-minutes that CI aims at (`budget_ci_time` in
+`signoff/pending`, doc/notes/ci-cost.md). Its figures are run N's, every one:
 
 | Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
 |---|---|---|---|
-| loop (3) | 24.9 | 65.6 | 60.6 |
-| duty (24) | 3.3 | 49.8 | 32.4 |
-| jitter (1) | 14.1 | 14.1 | 30.2 |
-| osc (3) | 4.7 | 13.2 | 22.2 |
-| flow (1) | 19.0 | 19.0 | 19.6 |
-| gate (3) | 5.9 | 16.3 | 15.0 |
-| div (3) | 3.1 | 8.8 | 11.7 |
-| tempco (3) | 2.3 | 6.7 | 11.2 |
-| pump (3) | 5.1 | 15.1 | 9.8 |
-| supply, drift, monitor (24), bias, logic, model | 5.3 | 29.2 | 20.1 |
-| planted faults (3) | 3.3 | 5.2 | 9.5 |
-| illoc_ring's ring deck (3) | 2.1 | 6.0 | not printed |
+| loop (3) | 14.1 | 39.2 | 48.5 |
+| duty (24) | 4.0 | 58.3 | 27.5 |
+| jitter (1) | 9.2 | 9.2 | 23.6 |
+| osc (3) | 4.3 | 12.3 | 18.6 |
+| gate (3) | 6.9 | 19.4 | 17.9 |
+| flow (1) | 12.5 | 12.5 | 15.9 |
+| tempco (3) | 2.3 | 6.7 | 11.6 |
+| div (3) | 3.2 | 9.4 | 11.3 |
+| pump (3) | 5.2 | 15.4 | 10.1 |
+| drift, supply, monitor (24), bias, logic, model | 4.5 | 24.4 | 19.3 |
+| planted faults (3) | 3.1 | 5.3 | 9.9 |
+| illoc_ring's ring deck (3) | 1.5 | 4.3 | not printed |
 
 The model, loop and jitter benches share the block fits' decks, which run once at each corner and
-count in whichever bench reached them first (the loop at ss and ff, the jitter bench at tt). The
-benches' wall times add up to 246.8 minutes with the faults and the ring deck, over the 200 that
-the project keeps to for a two-core machine. Against run K (49.3 minutes, 327.6 CPU-minutes) the
-cuts are the shared fits, the duty bench's 20 periods, the div bench's three counted periods, the
-faults' rows at tt and the tempco bench's shorter window; run M, the first three, took 42.3 minutes
-and 271.2 CPU-minutes. The loop bench took 24.9 minutes at its longest (ff), over its 20-minute
-budget.
+count in whichever bench reached them first, and every bench but those three and the flow runs at
+a lower priority. The loop bench took 13.0, 12.1 and 14.1 minutes at tt, ss and ff, within its
+20-minute budget. The benches' wall times add up to 216.3 minutes with the faults and the ring
+deck, over the 200 that the project keeps to for a two-core machine. Against run K (49.3 minutes,
+327.6 CPU-minutes) the cuts are the shared fits, the duty bench's 20 periods, the div bench's three
+counted periods, the faults' rows at tt and the tempco bench's shorter window: run M (the first
+three) took 42.3 minutes and 271.2 CPU-minutes, and run N (all five, before the priorities) 36.4
+minutes and 248.0 CPU-minutes, with the loop bench at 22.3, 18.4 and 24.9 minutes. Runs K and L,
+of the same code, differed by 10% in CPU time.
 
 The corner crossings (`make crossings` on commit 78961c3, outside CI) are recorded in
 doc/notes/corner-crossings.md: bias, pump, osc, div and the window monitor at four crossings of

@@ -167,5 +167,20 @@ CPU-minutes over the three corners with the model and jitter benches' fits), the
 samples at each corner (32), the jitter bench's ISF, line and edge runs (about 22), the osc bands
 (22), the flow (20) and the gate's 24 cases (15). A further cut of that size means coarser steps
 or shorter runs in those benches, each of which earlier passes found to move a figure beyond its
-noise (the cuts of run I, the loop's 35 steps a ring period and its 40 ps settling step). The item
-stays in `signoff/pending` with run N's figures.
+noise (the cuts of run I, the loop's 35 steps a ring period and its 40 ps settling step).
+
+**Run N's loop.** The loop bench took 22.3, 18.4 and 24.9 minutes at tt, ss and ff in run N, over
+its 20 minutes a corner, against 17.8, 15.9 and 19.3 in run K with the same work: at ff its two
+check runs took 8.6 minutes in run N against 4.3 in run K, at a load of 12 to 19 on 8 cores, since
+the other benches now started sooner. The benches but the loop, model, jitter and flow now lower
+their priority by 5 (doc/benches.md, Run times).
+
+**Run O** (`.ci/run` on a clean clone of commit 5dd7dff, run N's benches with the priorities): exit 0
+in 33.2 minutes and 219.4 CPU-minutes, both configurations in SIGNOFF PASS, every figure of run N
+again. The loop bench took 13.0, 12.1 and 14.1 minutes. The spec check took 28.7 minutes and the
+faults 3.2. Bench CPU-minutes: loop 48.5, duty 27.5, jitter 23.6, osc 18.6, gate 17.9, flow 15.9,
+tempco 11.6, div 11.3, pump 10.1, drift 5.6, supply 4.8, monitor 4.3, bias 2.2, logic 1.6, model
+0.8; the faults 9.9. The same work took 248.0 CPU-minutes in run N, and runs K and L, of one
+commit, differed by 10%, so a CI run's CPU time moves with the machine's load and the order in
+which its processes run. The benches' wall times add up to 216.3 minutes. The item stays in
+`signoff/pending` with run O's figures.
