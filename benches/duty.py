@@ -6,8 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from harness import measure, ngspice, tune  # noqa: E402
 
-# Whole output periods measured. The duty wanders by up to 0.03 points from one 50-period half of a
-# 100-period run to the other at ff, and 20 periods read within 0.017 of 100 in every sample.
+# Whole output periods measured. At ff the duty wanders by up to 0.026 points from one 50-period
+# half of a 100-period run to the other, and 20 periods read within 0.017 of 100 in each sample
+# (run K, extracted ring).
 CYCLES = 20
 SLIP = 0.005             # largest frequency error of the long run against the target
 STEP = 20e-12            # largest step of the long run, 83 a period

@@ -15,7 +15,7 @@ VCTRL = 0.5              # of vdd
 T_PD = 0.5e-9            # pd falls here
 T_OPEN = 12e-9           # the lines settle within about 5 ns of pd falling
 # Six and a half periods of band 0 at ss (about 300 MHz) after T_OPEN. Against 40 ns, every
-# band's change read within 0.001 points in run M's waves.
+# band's change read within 0.001 points in run M's waves (extracted ring).
 STOP = 34e-9
 MAX_STEP = 15e-12        # at least 60 steps a period up to 1.1 GHz
 MIN_EDGES = 6

@@ -1,6 +1,7 @@
 """ngspice runner for the benches and the sizing tables."""
 
 import fcntl
+import functools
 import hashlib
 import os
 import re
@@ -156,14 +157,14 @@ def _content(text, here):
     return "\n".join(kept)
 
 
-_VERSION = []
+@functools.cache
+def _version():
+    return subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
 
 
 def _deck_key(here, text, env):
-    if not _VERSION:
-        _VERSION.append(subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout)
     init = Path((env or os.environ).get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    parts = [_VERSION[0], init.read_text() if init.is_file() else "", _content(text, here)]
+    parts = [_version(), init.read_text() if init.is_file() else "", _content(text, here)]
     return hashlib.sha256("\0".join(parts).encode()).hexdigest()
 
 
@@ -309,10 +310,10 @@ def figure(name, value, unit=""):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-# The benches with the longest runs of a sign-off run. The others run at a lower priority, so that
-# under a loaded CI these keep their own time (the loop's 20 minutes a corner) while the total
-# work stays the same.
-LONG_BENCHES = ("loop", "model", "jitter", "flow")
+# The benches with the longest runs of a sign-off run, beside the flow (which has a main of its own).
+# The others run at a lower priority, so that under a loaded CI these keep their own time (the
+# loop's 20 minutes a corner); the work stays the same.
+LONG_BENCHES = ("loop", "model", "jitter")
 SHORT_NICE = 5
 
 

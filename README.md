@@ -26,7 +26,8 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 Figures of the sign-off runs in `.ci/run` on a clean clone of commit cf0f54b (2026-12-23), run N
 of doc/design_review.rst, which run O (commit 5dd7dff) gave again; they equal run K's (commit
-78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
+78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both
+configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
 is met at every corner, and its three planted faults are caught; `signoff/illoc_ring.toml` passes
 DRC, LVS, extraction, its row and its fault. The ring core is drawn, and the osc, div, duty, supply,
 gate, tempco, loop and jitter benches simulate its extracted netlist (Magic, capacitance only). The
@@ -196,7 +197,7 @@ run), over the 30 minutes and 180 CPU-minutes that CI aims at (`budget_ci_time` 
 
 The model, loop and jitter benches share the block fits' decks, which run once at each corner and
 count in whichever bench reached them first, and every bench but those three and the flow runs at
-a lower priority. The loop bench took 13.0, 12.1 and 14.1 minutes at tt, ss and ff, within its
+a lower priority (doc/benches.md, Run times). The loop bench took 13.0, 12.1 and 14.1 minutes at tt, ss and ff, within its
 20-minute budget. The benches' wall times add up to 216.3 minutes with the faults and the ring
 deck, over the 200 that the project keeps to for a two-core machine. Against run K (49.3 minutes,
 327.6 CPU-minutes) the cuts are the shared fits, the duty bench's 20 periods, the div bench's three

@@ -120,7 +120,7 @@ gave 591.7693 MHz in the same deck (/tmp/duty/repeat).
 The duty bench then runs 21.25 periods after start-up at the vctrl found, at steps of 20 ps, and
 measures the first 20 whole periods. The duty of a sample wanders slowly at ff, by up to 0.026
 points between the two 50-period halves of a 100-period run, and 20 periods read within 0.017
-points of 100 in each of run K's 24 samples. The supply bench runs 16 ns of edges at the nominal supply and at +5% and -5%,
+points of 100 in each of run K's 24 samples (extracted ring). The supply bench runs 16 ns of edges at the nominal supply and at +5% and -5%,
 with vctrl held in volts and the band bits at the stepped supply.
 
 | Figure | Meaning |
@@ -199,7 +199,7 @@ models are loaded once; the four bands run at once, each ngspice on one thread. 
 and ckd's frequency is a least-squares line through its rising edges from 12 ns to 34 ns (six and
 a half periods of band 0 at ss), at steps of 15 ps at most. A band with fewer than six edges there
 fails the bench. Against a window to 40 ns, the changes from 27 C read within 0.001 points in run
-M's waves at every corner.
+M's waves at every corner (extracted ring).
 
 | Figure | Meaning |
 |---|---|
@@ -436,9 +436,11 @@ that ran it. A deck that differs in any device, corner, seed or source runs agai
 fault's copy, a mismatch sample or a bench with fewer cells shares nothing it should not.
 
 The loop, model and jitter benches and the flow have the longest runs of a sign-off run, and the
-loop's budget is 20 minutes a corner. Every other bench lowers its own priority by 5 (`os.nice`
-in `ngspice.main`), so that under CI's load these four take the cores first; the work, and so the
-CPU time, is the same. The bench is named by its run folder (`ngspice.bench_name`).
+loop's budget is 20 minutes a corner. Every bench that starts through `ngspice.main` but those
+three lowers its own priority by 5 (`os.nice`), and the flow has a main of its own at the normal
+priority, so that under CI's load these four take the cores first. The work is the same; the CPU
+time a run reads still moves with the load (doc/notes/ci-cost.md, Run O). The bench is named by
+its run folder (`ngspice.bench_name`).
 
 The loop bench writes its progress to `progress.log` in its run folder and to stderr: each step as
 it starts (block fits, the logic around the model, the preset and its runs, the settling run, the

@@ -119,7 +119,8 @@ of run K.
 
 **Where the time went.** An idle machine runs unchanged decks as fast as in run I (the ring deck
 28 s against 27), and twelve copies of a tuning deck at once took 23.3 s of CPU each against 24.4 s
-alone, so run K's CPU is work, not load. Against run I, the per-step cost of the ring's decks rose
+alone, so a lone deck's CPU time does not grow with the load by itself (run O below shows that
+CI's mix of processes still moves it). Against run I, the per-step cost of the ring's decks rose
 about 3% with the compensated ring bias (a tuning deck with the ring bias of run I, 21.2 against
 21.9 s at idle, the same 4019 time points); most of the growth is the benches and cases that the
 temperature issue added, and the loop's two-run form. The model, loop and jitter benches each made
@@ -130,10 +131,10 @@ the same block fits at a corner, about 7.6 CPU-minutes each (model bench at tt, 
 | Bench | Cut | Work before / after | Figures |
 |---|---|---|---|
 | model, loop, jitter | the fits' decks run once in a sign-off run (shared decks, doc/benches.md, Run times) | three fits at tt and two at ss and ff, now one at each corner | every figure of the model, loop and jitter benches at tt identical (`signoff sim` of the three at once against run K) |
-| duty | 20 whole periods, not 100 | long run 177 to 44 ns a sample | within 0.017 points of 100 periods in each of run K's 24 samples, against 0.026 between the two 50-period halves of one sample at ff |
-| div | three counted fb periods a modulus, not six | 26243 to 17243 time points at tt | fck and wrong_moduli identical at every corner; the decode fault's miss repeats in every one of its seven periods at each corner |
+| duty | 20 whole periods, not 100 | long run 177 to 44 ns a sample | within 0.017 points of 100 periods in each of run K's 24 samples, against 0.026 between the two 50-period halves of one sample at ff (extracted ring) |
+| div | three counted fb periods a modulus, not six | 26243 to 17243 time points at tt | fck and wrong_moduli identical at every corner (`signoff sim` at tt, ss and ff, extracted ring); the decode fault's miss repeats in every one of its seven periods at each corner |
 | faults (run N) | the div and pump faults rerun `divide_tt` and `cp_code_error_tt`, copies of their rows at tt | three corners to one | both faults gave the same miss at tt, ss and ff in run K |
-| tempco (run N) | window to 34 ns, not 40 | 25% fewer points | every change from 27 C within 0.001 points in run M's waves |
+| tempco (run N) | window to 34 ns, not 40 | 15% fewer points | every change from 27 C within 0.001 points in run M's waves (extracted ring) |
 
 Tried and not taken: OPENBLAS_NUM_THREADS=1 for the Python benches (the drift bench 7.29 against
 7.31 CPU-minutes); osc windows at three quarters, read from run M's waves (band 0 at ss then holds
