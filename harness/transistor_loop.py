@@ -165,6 +165,14 @@ def preset(vdd, band, n, vctrl, kvco, state):
     raise ng.SimulationFailed(f"the preset did not reach {PRESET_PPM} ppm: {error * 1e6:.0f} ppm")
 
 
+def start(vdd, band, k, rt, n, level, kvco):
+    """Both forms' start: the cal tap nearest the lock level, the reset state and the preset."""
+    cs = int(np.clip(round(8 * level / vdd), 2, 6))
+    ng.progress(f"the preset: band {band}, N = {n}, vctrl for {n * FREF / 1e6:.0f} MHz within {PRESET_PPM} ppm")
+    state = reset_state(vdd, band, k, rt, n, cs)
+    return (cs, state) + preset(vdd, band, n, level, kvco, state)
+
+
 def reference_edges(fb, delay, phase0=PHASE0, cycles=CYCLES_BEFORE + T_AFTER / TREF + 2, step=True):
     """Reference source edges: fb's first edges less phase0, then every TREF; the step after
     CYCLES_BEFORE cycles, or none."""
@@ -222,10 +230,7 @@ def step_skews(ref, fbe, t_step, name):
 
 def run(vdd, band, k, rt, n, vctrl_fit, kvco_fit):
     """The transistor loop from a settled start; returns its figures and per-cycle skews."""
-    cs = int(np.clip(round(8 * vctrl_fit / vdd), 2, 6))
-    ng.progress(f"the preset: band {band}, N = {n}, vctrl for {n * FREF / 1e6:.0f} MHz within {PRESET_PPM} ppm")
-    state = reset_state(vdd, band, k, rt, n, cs)
-    vctrl, fb, delay, error = preset(vdd, band, n, vctrl_fit, kvco_fit, state)
+    cs, state, vctrl, fb, delay, error = start(vdd, band, k, rt, n, vctrl_fit, kvco_fit)
     source, t_step = reference_edges(fb, delay)
     stop = t_step + T_AFTER + 0.5 * TREF
     ng.progress(f"the transistor loop: k = {k}, rt = {rt}, {stop * 1e6:.2f} us with a {STEP_PS:.0f} ps "
@@ -381,10 +386,7 @@ def two_runs(params, band, k, rt, n, level, kvco_fit):
     """The loop in two runs: settling (behavioural oscillator and divider), then the check on
     transistors. level is the fitted lock level, where both runs start."""
     vdd = params.vdd
-    cs = int(np.clip(round(8 * level / vdd), 2, 6))
-    state = reset_state(vdd, band, k, rt, n, cs)
-    ng.progress(f"the preset: band {band}, N = {n}, vctrl for {n * FREF / 1e6:.0f} MHz within {PRESET_PPM} ppm")
-    vctrl, fb, delay, error = preset(vdd, band, n, level, kvco_fit, state)
+    cs, state, vctrl, fb, delay, error = start(vdd, band, k, rt, n, level, kvco_fit)
     settled, skew, baseline, lock_skew = settle(params, vdd, band, k, rt, n, cs, level, delay, state)
     checked = checks(vdd, band, k, rt, n, cs, vctrl, fb, delay, lock_skew, state)
     figures = settled | checked | {"preset_error_ppm": error * 1e6, "vctrl_preset_v": vctrl}

@@ -234,7 +234,7 @@ def test_raw_table_and_each_devices_share(divider_raw):
 
 
 def test_raw_names_with_spaces(tmp_path, divider_raw):
-    text = (divider_raw).read_text().replace("onoise_r2_1overf", "onoise_r2_body 1/f noise")
+    text = divider_raw.read_text().replace("onoise_r2_1overf", "onoise_r2_body 1/f noise")
     (tmp_path / "spaces.raw").write_text(text)
     names, _ = rn.read_raw(tmp_path / "spaces.raw")
     assert "onoise_r2_body 1/f noise" in names
@@ -247,14 +247,15 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_truncated_raw_fails(tmp_path, divider_raw):
-    text = (divider_raw).read_text()
+    text = divider_raw.read_text()
     (tmp_path / "short.raw").write_text(text[:-200])
     with pytest.raises(ngspice.SimulationFailed):
         rn.read_raw(tmp_path / "short.raw")
 
 
 def test_garbled_raw_value_fails(tmp_path, divider_raw):
-    text = (divider_raw).read_text().replace("1.114991013342259e-08", "1.11499x013342259e-08")
+    head, values = divider_raw.read_text().split("Values:", 1)
+    text = head + "Values:" + values.replace("e-", "xe-", 1)
     (tmp_path / "garbled.raw").write_text(text)
     with pytest.raises(ngspice.SimulationFailed):
         rn.read_raw(tmp_path / "garbled.raw")
