@@ -253,5 +253,9 @@ Runs named above:
 - Run O: the same on a clean clone of commit 5dd7dff, with every bench but the loop, model, jitter
   and flow at a lower priority: 33.2 minutes and 219.4 CPU-minutes, the loop bench within 14.1
   minutes a corner; every figure of run N again, both configurations in SIGNOFF PASS.
+- Run P: the same on a clean clone of commit 0893535, with the review's mends (one start for the
+  loop's two forms, the ngspice version read once): 34.0 minutes and 227.0 CPU-minutes, the loop
+  bench within 15.0 minutes a corner; every figure of run O again, both configurations in SIGNOFF
+  PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

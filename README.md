@@ -195,6 +195,12 @@ run), over the 30 minutes and 180 CPU-minutes that CI aims at (`budget_ci_time` 
 | planted faults (3) | 3.1 | 5.3 | 9.9 |
 | illoc_ring's ring deck (3) | 1.5 | 4.3 | not printed |
 
+Run P, the clean-clone `.ci/run` of commit 0893535 (run O's benches with the review's mends: the
+loop's two forms share one start, the ngspice version is read once), gave every figure of run O
+again, both configurations in SIGNOFF PASS, in 34.0 minutes of wall and 227.0 CPU-minutes, with the
+loop bench at 13.8, 12.5 and 15.0 minutes and the benches' wall times adding up to 226.6 minutes.
+It is the last CI run; the commits after it change documents only.
+
 The model, loop and jitter benches share the block fits' decks, which run once at each corner and
 count in whichever bench reached them first, and every bench but those three and the flow runs at
 a lower priority (doc/benches.md, Run times). The loop bench took 13.0, 12.1 and 14.1 minutes at tt, ss and ff, within its

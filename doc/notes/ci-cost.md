@@ -183,5 +183,10 @@ faults 3.2. Bench CPU-minutes: loop 48.5, duty 27.5, jitter 23.6, osc 18.6, gate
 tempco 11.6, div 11.3, pump 10.1, drift 5.6, supply 4.8, monitor 4.3, bias 2.2, logic 1.6, model
 0.8; the faults 9.9. The same work took 248.0 CPU-minutes in run N, and runs K and L, of one
 commit, differed by 10%, so a CI run's CPU time moves with the machine's load and the order in
-which its processes run. The benches' wall times add up to 216.3 minutes. The item stays in
-`signoff/pending` with run O's figures.
+which its processes run. The benches' wall times add up to 216.3 minutes.
+
+**Run P** (`.ci/run` on a clean clone of commit 0893535, run O's benches with the review's mends):
+exit 0 in 34.0 minutes and 227.0 CPU-minutes, every figure of run O again, the loop bench at 13.8,
+12.5 and 15.0 minutes, the benches' wall times adding up to 226.6 minutes. Runs O and P, of the
+same work, read 219.4 and 227.0 CPU-minutes. The item stays in `signoff/pending` with run O's
+figures, the best, and run P's beside them.
