@@ -138,7 +138,8 @@ cost: venv
 
 # Logic lint, synthesis and reset test
 RTL := rtl/illoc_ctrl.sv rtl/illoc_fb_counter.sv rtl/illoc_count_window.sv \
-       rtl/illoc_lock_detect.sv rtl/illoc_trim.sv rtl/illoc_window_trip.sv
+       rtl/illoc_lock_detect.sv rtl/illoc_trim.sv rtl/illoc_window_trip.sv \
+       rtl/illoc_frac.sv rtl/illoc_mash.sv
 RTL_INCLUDE := -Irtl -Ibuild/rtl
 LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$sr t:$$_SR_*
 

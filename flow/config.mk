@@ -9,7 +9,7 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(ILLOC_ROOT)/rtl/, \
     illoc_ctrl.sv illoc_fb_counter.sv illoc_count_window.sv illoc_lock_detect.sv illoc_trim.sv \
-    illoc_window_trip.sv)
+    illoc_window_trip.sv illoc_frac.sv illoc_mash.sv)
 export VERILOG_INCLUDE_DIRS = $(ILLOC_ROOT)/rtl
 export SDC_FILE = $(ILLOC_ROOT)/flow/illoc_ctrl.sdc
 export ILLOC_SDC = $(SDC_FILE)

@@ -8,6 +8,8 @@
 // and the reference to declare lock, opens the output gate (oe) while locked, and restarts when
 // lock is lost. While locked, the window monitor's comparators (lo, hi) are watched as well, and
 // with retrack set a level held outside the window restarts calibration before lock is lost.
+// In the fractional mode calibration aims at N_int + F / 2^16, and a MASH modulator in the fb
+// domain gives the divider its modulus and phase step every fb cycle while the loop is closed.
 module illoc_ctrl #(
     parameter int unsigned STEP2           = 128,
     parameter int unsigned BAND_SETTLE     = 4,
@@ -37,7 +39,8 @@ module illoc_ctrl #(
     output logic [1:0] band,
     output logic [2:0] ic,
     output logic [1:0] rt,
-    output logic [2:0] s,
+    output logic [3:0] m,
+    output logic [3:0] ph,
     output logic       cal,
     output logic [2:0] cs,
     output logic       oe,
@@ -74,12 +77,17 @@ module illoc_ctrl #(
     localparam logic [3:0] ADDR_DC         = 4'd7;
     localparam logic [3:0] ADDR_OUTPUT     = 4'd8;
     localparam logic [3:0] ADDR_WINDOW     = 4'd9;
+    localparam logic [3:0] ADDR_FRACTIONAL = 4'd10;
+    localparam logic [3:0] ADDR_WORD_INT   = 4'd11;
+    localparam logic [3:0] ADDR_WORD_LOW   = 4'd12;
+    localparam logic [3:0] ADDR_WORD_HIGH  = 4'd13;
 
     // Codes out of reset
     localparam logic [1:0] DEFAULT_BAND = 2'd1;
     localparam logic [2:0] DEFAULT_K    = 3'd2;
     localparam logic [1:0] DEFAULT_RT   = 2'd1;
     localparam logic [2:0] MIDDLE_TAP   = 3'd4;
+    localparam logic [3:0] DEFAULT_INT  = 4'd12;
 
     typedef enum logic [3:0] {
         IDLE        = 4'd0,
@@ -132,7 +140,20 @@ module illoc_ctrl #(
     logic       lol_clear;
     logic       win_lo_clear;
     logic       win_hi_clear;
+    logic       refused_clear;
     logic       unused_wdata;
+    logic       fractional_mode;
+    logic       refused;
+    logic [3:0] word_int;
+    logic [15:0] word_fraction;
+    logic [3:0] staged_int;
+    logic [7:0] staged_low;
+    logic [15:0] written_fraction;
+    logic [19:0] written_scaled;
+    logic       word_allowed;
+    logic       word_pending;
+    logic       run;
+    logic [3:0] integer_m;
 
     // Sequencer
     state_t                 state;
@@ -141,8 +162,8 @@ module illoc_ctrl #(
     logic [2:0]             cal_k;
     logic [1:0]             cal_rt;
     logic [2:0]             tap;
-    logic [2:0]             target_s;
-    logic [3:0]             target_n;
+    logic [19:0]            target_word;
+    logic [7:0]             target_sixteenths;
     logic [3:0][11:0]       band_count;
     logic [1:0]             best_band;
     logic [17:0]            best_distance;
@@ -169,15 +190,16 @@ module illoc_ctrl #(
     logic [WINDOW_BITS-1:0] window_length;
     logic                   window_done;
     logic [11:0]            window_count;
-    logic [15:0]            band_target;
-    logic [15:0]            locate_target;
-    logic [15:0]            gain_target;
-    logic [15:0]            quarter_above_low;
-    logic [15:0]            quarter_below_high;
+    logic [31:0]            band_target;
+    logic [31:0]            locate_target;
+    logic [31:0]            gain_target;
+    logic [31:0]            quarter_above_low;
+    logic [31:0]            quarter_below_high;
     logic                   near_low;
     logic                   near_high;
-    logic [15:0]            window_scaled;
-    logic [15:0]            band_error;
+    logic [31:0]            window_scaled;
+    logic [31:0]            band_error;
+    logic [15:0]            band_error_eighths;
     logic [9:0]             band_error_capped;
     logic                   band_above;
     logic [7:0]             band_weight;
@@ -201,6 +223,8 @@ module illoc_ctrl #(
     logic [7:0]             dc_reading;
     logic [7:0]             count_low_byte;
     logic [7:0]             count_high_byte;
+    logic [7:0]             word_low_byte;
+    logic [7:0]             word_high_byte;
 
     // Divider edge count
     illoc_fb_counter fb_counter (
@@ -245,15 +269,16 @@ module illoc_ctrl #(
     );
 
     // Counts against the target
-    // A window of W reference cycles at N = 8 + S expects W N / 8 edges, so we compare
-    // 8 x count with W N and keep every target exact whatever the window lengths.
-    assign target_n      = 4'd8 + {1'b0, target_s};
-    assign band_target   = 16'(BAND_COUNT) * 16'(target_n);
-    assign locate_target = 16'(LOCATE_COUNT) * 16'(target_n);
-    assign window_scaled = {1'b0, window_count, 3'b000};
+    // A window of W reference cycles at N expects W N / 8 edges, so we compare 8 x count with
+    // W N and keep every target exact whatever the window lengths. N carries 16 fraction bits
+    // (target_word), so both sides are scaled by 2^16.
+    assign band_target   = 32'(BAND_COUNT) * 32'(target_word);
+    assign locate_target = 32'(LOCATE_COUNT) * 32'(target_word);
+    assign window_scaled = {1'b0, window_count, 19'd0};
 
-    assign band_error  = window_scaled >= band_target ? window_scaled - band_target
-                                                      : band_target - window_scaled;
+    assign band_error         = window_scaled >= band_target ? window_scaled - band_target
+                                                             : band_target - window_scaled;
+    assign band_error_eighths = band_error[31:16] + 16'(|band_error[15:0]);
 
     // Distance of the band's lock level from the middle tap
     // The error over the band's step on the side the level lies on, as the product with a weight
@@ -261,20 +286,20 @@ module illoc_ctrl #(
     // is about 8% smaller than one below, and a count tie goes to the level below the middle.
     // An error beyond 127 counts is capped, which no band that can lock comes near.
     assign band_above        = window_scaled < band_target;
-    assign band_error_capped = band_error > 16'd1023 ? 10'd1023 : band_error[9:0];
+    assign band_error_capped = band_error_eighths > 16'd1023 ? 10'd1023 : band_error_eighths[9:0];
     assign band_weight       = BAND_WEIGHT[{cal_band, band_above} * 8 +: 8];
     assign band_distance     = 18'(band_error_capped) * 18'(band_weight);
     assign band_closer       = cal_band == 2'd0 || band_distance < best_distance;
 
-    assign target_above   = {1'b0, band_count[cal_band], 3'b000} < band_target;
+    assign target_above   = {1'b0, band_count[cal_band], 19'd0} < band_target;
     assign target_reached = locate_up ? window_scaled >= locate_target
                                       : window_scaled <= locate_target;
 
     // A count within one of the target cannot tell a tap on it from one just short of it, so a
     // tap brackets the target only a whole count past it. The outer tap of the last band the
     // search may use is the exception, where reaching the target is enough.
-    assign target_passed = locate_up ? window_scaled >= locate_target + 16'd8
-                                     : window_scaled + 16'd8 <= locate_target;
+    assign target_passed = locate_up ? window_scaled >= locate_target + 32'h80000
+                                     : window_scaled + 32'h80000 <= locate_target;
     assign band_beyond   = locate_up ? cal_band != 2'd3 && !moved_down
                                      : cal_band != 2'd0 && !moved_up;
 
@@ -284,9 +309,9 @@ module illoc_ctrl #(
     // within a quarter of a step of tap j, or below it, when that exceeds GAIN_HALF N / 2. Where the
     // slope changes steadily along the curve, a quarter of a step is where the chord beside the tap
     // and the chord over the taps either side of it miss the local slope by the same amount.
-    assign gain_target        = 16'(GAIN_HALF / 2) * 16'(target_n);
-    assign quarter_above_low  = 16'(sum_low) * 16'd3 + 16'(window_count);
-    assign quarter_below_high = 16'(window_count) * 16'd3 + 16'(sum_low);
+    assign gain_target        = 32'(GAIN_HALF / 2) * 32'(target_word);
+    assign quarter_above_low  = {(16'(sum_low) * 16'd3 + 16'(window_count)), 16'd0};
+    assign quarter_below_high = {(16'(window_count) * 16'd3 + 16'(sum_low)), 16'd0};
     assign near_low           = quarter_above_low > gain_target && low_tap != 3'd2;
     assign near_high          = quarter_below_high < gain_target && low_tap != 3'd5;
 
@@ -294,9 +319,12 @@ module illoc_ctrl #(
     assign gain_dc  = $signed({1'b0, sum_high}) - $signed({1'b0, sum_low});
 
     // Trim lookup
+    // The table's bins are several percent apart, so N to the nearest sixteenth is enough.
+    assign target_sixteenths = target_word[19:12] + 8'(target_word[11]);
+
     illoc_trim trim (
         .dc       (gain_dc),
-        .divide_n (target_n),
+        .divide_n (target_sixteenths),
         .dead     (trim_dead),
         .k        (trim_k),
         .rt       (trim_rt)
@@ -345,7 +373,19 @@ module illoc_ctrl #(
     assign lol_clear    = we && addr == ADDR_STATUS && wdata[1];
     assign win_lo_clear = we && addr == ADDR_WINDOW && wdata[0];
     assign win_hi_clear = we && addr == ADDR_WINDOW && wdata[1];
+    assign refused_clear = we && addr == ADDR_FRACTIONAL && wdata[1];
     assign unused_wdata = wdata[7];
+
+    // Fractional word
+    // A write of F's high byte takes the staged N_int and low byte with it. Every cycle length
+    // the modulator can give (10 N + floor(10 F / 2^16) - 1 to + 2 tenths while 10 F mod 2^16 is
+    // not 0) must divide by 7 to 15. With N_int from 7 to 14 only N_int = 7 with F from 1 to
+    // 6553 can ask for 6, and such a word is refused as a whole.
+    assign written_fraction = {wdata, staged_low};
+    assign written_scaled   = {1'b0, written_fraction, 3'b000} + {3'b000, written_fraction, 1'b0};
+    assign word_allowed     = staged_int >= 4'd7 && staged_int <= 4'd14
+                            && !(staged_int == 4'd7 && written_scaled[19:16] == 4'd0
+                                 && written_scaled[15:0] != 16'd0);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -358,6 +398,12 @@ module illoc_ctrl #(
             override_k      <= DEFAULT_K;
             override_rt     <= DEFAULT_RT;
             lol             <= 1'b0;
+            fractional_mode <= 1'b0;
+            refused         <= 1'b0;
+            word_int        <= DEFAULT_INT;
+            word_fraction   <= '0;
+            staged_int      <= DEFAULT_INT;
+            staged_low      <= '0;
         end else begin
             if (we && addr == ADDR_CONTROL) begin
                 enable          <= wdata[0];
@@ -378,6 +424,20 @@ module illoc_ctrl #(
             // A loss in the same cycle as the clear wins, so no event goes unseen
             if (lock_lost)      lol <= 1'b1;
             else if (lol_clear) lol <= 1'b0;
+
+            if (we && addr == ADDR_FRACTIONAL) fractional_mode <= wdata[0];
+            if (we && addr == ADDR_WORD_INT)   staged_int <= wdata[3:0];
+            if (we && addr == ADDR_WORD_LOW)   staged_low <= wdata;
+
+            if (we && addr == ADDR_WORD_HIGH) begin
+                if (word_allowed) begin
+                    word_int      <= staged_int;
+                    word_fraction <= written_fraction;
+                end
+                refused <= !word_allowed;
+            end else if (refused_clear) begin
+                refused <= 1'b0;
+            end
         end
     end
 
@@ -386,6 +446,8 @@ module illoc_ctrl #(
                         dc > 13'sd255  ? 8'd255 : 8'(dc);
     assign count_low_byte  = window_count[7:0];
     assign count_high_byte = {4'b0000, window_count[11:8]};
+    assign word_low_byte   = word_fraction[7:0];
+    assign word_high_byte  = word_fraction[15:8];
 
     always_comb begin
         case (addr)
@@ -399,6 +461,10 @@ module illoc_ctrl #(
             ADDR_DC:         rdata = dc_reading;
             ADDR_OUTPUT:     rdata = {7'b0000000, oe};
             ADDR_WINDOW:     rdata = {4'b0000, hi_level, lo_level, win_hi, win_lo};
+            ADDR_FRACTIONAL: rdata = {4'b0000, run, word_pending, refused, fractional_mode};
+            ADDR_WORD_INT:   rdata = {4'b0000, word_int};
+            ADDR_WORD_LOW:   rdata = word_low_byte;
+            ADDR_WORD_HIGH:  rdata = word_high_byte;
             default:         rdata = 8'd0;
         endcase
     end
@@ -412,7 +478,7 @@ module illoc_ctrl #(
             cal_k         <= DEFAULT_K;
             cal_rt        <= DEFAULT_RT;
             tap           <= MIDDLE_TAP;
-            target_s      <= '0;
+            target_word   <= {DEFAULT_INT, 16'd0};
             band_count    <= '0;
             best_band     <= '0;
             best_distance <= '0;
@@ -452,7 +518,8 @@ module illoc_ctrl #(
                     START:
                         if (timer == 0) begin
                             state        <= BAND_SEARCH;
-                            target_s     <= divide_s;
+                            target_word  <= fractional_mode ? {word_int, word_fraction}
+                                                            : {1'b1, divide_s, 16'd0};
                             cal_band     <= 2'd0;
                             window_start <= 1'b1;
                         end else begin
@@ -652,7 +719,8 @@ module illoc_ctrl #(
             ic       <= DEFAULT_K;
             rt       <= DEFAULT_RT;
             cs       <= MIDDLE_TAP;
-            s        <= 3'd0;
+            integer_m <= 4'd8;
+            run       <= 1'b0;
             oe       <= 1'b0;
             lock     <= 1'b0;
             cal_fail <= 1'b0;
@@ -669,12 +737,32 @@ module illoc_ctrl #(
             // The gate closes on the edge that sees a loss, a retrack or a restart, a cycle ahead of lock
             oe <= state == LOCKED && !lock_lost && !retrack_trip && !restart && enable;
 
+            // In the fractional mode the loop closes at N_int until the modulator takes over
             case (state)
-                ACQUIRE:          s <= target_s;
-                LOCKED, UNLOCKED: s <= divide_s;
-                default:          s <= 3'd0;
+                ACQUIRE:          integer_m <= target_word[19:16];
+                LOCKED, UNLOCKED: integer_m <= {1'b1, divide_s};
+                default:          integer_m <= 4'd8;
             endcase
+
+            // The modulator runs while the loop is closed in the fractional mode. It starts only
+            // once the fb side holds the word in force, and keeps running through a new word.
+            run <= fractional_mode && (state == ACQUIRE || state == LOCKED || state == UNLOCKED)
+                && (run || !word_pending);
         end
     end
+
+    // Divider modulus and phase
+    illoc_frac fraction (
+        .clk_ref       (clk_ref),
+        .rst_n         (rst_n),
+        .fb            (fb),
+        .word_int      (word_int),
+        .word_fraction (word_fraction),
+        .run           (run),
+        .integer_m     (integer_m),
+        .pending       (word_pending),
+        .m             (m),
+        .ph            (ph)
+    );
 
 endmodule

@@ -1,7 +1,7 @@
 // Pump code and filter trim from the local gain count
 module illoc_trim (
     input  logic signed [12:0] dc,
-    input  logic [3:0]         divide_n,
+    input  logic [7:0]         divide_n,
     output logic               dead,
     output logic [2:0]         k,
     output logic [1:0]         rt
@@ -13,14 +13,15 @@ module illoc_trim (
         $error("illoc_trim: TRIM_BINS must lie between 4 and 64");
     end
 
-    logic signed [18:0] scaled_gain;
+    logic signed [22:0] scaled_gain;
 
-    function automatic logic signed [18:0] edge_times_n(input int bin, input logic [3:0] n);
-        return $signed({3'b000, 16'(TRIM_EDGE[bin*12 +: 12]) * 16'(n)});
+    function automatic logic signed [22:0] edge_times_n(input int bin, input logic [7:0] n);
+        return $signed({3'b000, 20'(TRIM_EDGE[bin*12 +: 12]) * 20'(n)});
     endfunction
 
-    // Bin i holds dc * 8 / N >= TRIM_EDGE[i] / 4, compared as 32 dc >= TRIM_EDGE[i] N.
-    assign scaled_gain = {dc[12], dc, 5'b00000};
+    // Bin i holds dc * 8 / N >= TRIM_EDGE[i] / 4, compared as 512 dc >= TRIM_EDGE[i] 16 N with N
+    // in sixteenths (divide_n).
+    assign scaled_gain = {dc[12], dc, 9'd0};
     assign dead        = scaled_gain < edge_times_n(0, divide_n);
 
     always_comb begin

@@ -19,7 +19,8 @@ module illoc_reset_tb;
     logic [1:0] band;
     logic [2:0] ic;
     logic [1:0] rt;
-    logic [2:0] s;
+    logic [3:0] m;
+    logic [3:0] ph;
     logic       cal;
     logic [2:0] cs;
     logic       oe;
@@ -41,9 +42,9 @@ module illoc_reset_tb;
     always #1517.3 lo = ~lo;
 
     task automatic check_known(input string when);
-        if ($isunknown({pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail, warn})) begin
-            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b s=%b cal=%b cs=%b oe=%b lock=%b lol=%b cal_fail=%b warn=%b",
-                     when, $time, pd, band, ic, rt, s, cal, cs, oe, lock, lol, cal_fail, warn);
+        if ($isunknown({pd, band, ic, rt, m, ph, cal, cs, oe, lock, lol, cal_fail, warn})) begin
+            $display("FAIL: unknown output %s at %0d ns: pd=%b band=%b ic=%b rt=%b m=%b ph=%b cal=%b cs=%b oe=%b lock=%b lol=%b cal_fail=%b warn=%b",
+                     when, $time, pd, band, ic, rt, m, ph, cal, cs, oe, lock, lol, cal_fail, warn);
             errors++;
         end
         if (warn !== 1'b0 || lock !== 1'b0) begin
@@ -58,6 +59,16 @@ module illoc_reset_tb;
             $display("FAIL: unknown rdata %s at %0d ns, addr %0d: %b", when, $time, addr, rdata);
             errors++;
         end
+    endtask
+
+    task automatic write(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk_ref);
+        addr  = address;
+        wdata = data;
+        we    = 1'b1;
+        @(negedge clk_ref);
+        we = 1'b0;
+        check_known("after a write");
     endtask
 
     task automatic expect_reset_value(input string name, input int actual, input int expected);
@@ -78,7 +89,8 @@ module illoc_reset_tb;
         expect_reset_value("ic", ic, 2);
         expect_reset_value("rt", rt, 1);
         expect_reset_value("cs", cs, 4);
-        expect_reset_value("s", s, 0);
+        expect_reset_value("m", m, 8);
+        expect_reset_value("ph", ph, 0);
         expect_reset_value("oe", oe, 0);
         expect_reset_value("lock", lock, 0);
         expect_reset_value("lol", lol, 0);
@@ -95,6 +107,13 @@ module illoc_reset_tb;
         // Release away from a reference edge
         @(negedge clk_ref);
         rst_n = 1'b1;
+
+        // The fractional mode selected with a word of 10.3, so that the modulator runs if the
+        // loop is ever closed
+        write(4'd11, 8'd10);
+        write(4'd12, 8'h4d);
+        write(4'd13, 8'h4c);
+        write(4'd10, 8'h01);
 
         // Run, reading one address a cycle
         for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin

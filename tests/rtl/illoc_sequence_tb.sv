@@ -36,6 +36,8 @@ module illoc_sequence_tb;
     logic [1:0] band;
     logic [2:0] ic;
     logic [1:0] rt;
+    logic [3:0] m;
+    logic [3:0] ph;
     logic [2:0] s;
     logic       cal;
     logic [2:0] cs;
@@ -46,6 +48,9 @@ module illoc_sequence_tb;
     logic       warn;
 
     illoc_ctrl dut (.*);
+
+    // The swallow count as it was, from the integer modulus
+    assign s = m[2:0];
 
     always #10 clk_ref = ~clk_ref;
 
@@ -252,7 +257,7 @@ module illoc_sequence_tb;
 
         // Band 2 counts 39 against 36, so the search goes down and brackets 3 and 4
         expect_lock_at(2'd2, 3'd3);
-        check(dut.target_s == 3'd4, "target S is the register's 4");
+        check(dut.target_word[18:16] == 3'd4, "target S is the register's 4");
         check(s == 3'd4, $sformatf("s %0d, expected 4", s));
         expect_dc(tap_mhz[2][3], tap_mhz[2][4]);
         expect_trim(12);
@@ -423,7 +428,7 @@ module illoc_sequence_tb;
 
         bus_write(4'd0, 8'h05);
         wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        check(s == 3'd0 && dut.target_n == 4'd8, "calibrated and locked at N = 8");
+        check(s == 3'd0 && dut.target_word[19:16] == 4'd8, "calibrated and locked at N = 8");
         $display("  locked at N = 8 in band %0d, cs %0d, dc %0d", band, cs, dut.dc);
         expect_trim(8);
 
@@ -453,7 +458,7 @@ module illoc_sequence_tb;
         wait_state(START, 100, waited);
         check(lol, "the change of N slipped the loop");
         wait_state(LOCKED, LOCK_LIMIT_CYCLES, waited);
-        check(s == 3'd2 && dut.target_n == 4'd10, "relocked at N = 10");
+        check(s == 3'd2 && dut.target_word[19:16] == 4'd10, "relocked at N = 10");
         // 500 MHz lies 0.26 of a step under tap 5, and the counts pass the quarter-step test by one
         check(band == 2'd1 && cs == 3'd5, $sformatf("band %0d cs %0d, expected band 1 cs 5", band, cs));
         expect_dc(tap_mhz[1][4], tap_mhz[1][5]);

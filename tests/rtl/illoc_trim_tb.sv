@@ -6,7 +6,7 @@ module illoc_trim_tb;
 `include "illoc_trim_table.svh"
 
     logic signed [12:0] dc;
-    logic [3:0]         divide_n;
+    logic [7:0]         divide_n;
     logic               dead;
     logic [2:0]         k;
     logic [1:0]         rt;
@@ -30,7 +30,7 @@ module illoc_trim_tb;
             for (int gain = -8; gain <= 1200; gain++) begin
                 int bin;
                 dc       = 13'(gain);
-                divide_n = 4'(n);
+                divide_n = 8'(16 * n);
                 #1;
                 bin = expected_bin(gain, n);
                 checked++;
