@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from . import mash
 from .network import Charging
 
 STEPS_PER_PERIOD = 16
@@ -60,9 +61,19 @@ class Loop:
     Every call to advance() covers one reference period with that cycle's controls. The model
     starts as from power-up: pd = 1, cal = 1, vctrl and C1 at 0 V. While pd = 1 nothing drives
     vctrl (the bias and so the pump and its buffer are off), so it holds its level.
+
+    In the fractional mode (advance's fractional, the word (N_int, F)) each fb cycle takes its
+    modulus and phase move from model.mash, and the fb edge falls where the ring has run modulus +
+    move / 10 + e[new phase] - e[old phase] periods, with phase_errors the ten phases' spacing
+    errors e in VCO periods. The modulator starts from its reset state at the first terminal
+    count in the mode, and when the mode ends the selector goes back to phase 0.
     """
 
-    def __init__(self, params):
+    def __init__(self, params, phase_errors=None):
+        errors = tuple(float(e) for e in (phase_errors if phase_errors is not None else (0.0,) * mash.PHASES))
+        if len(errors) != mash.PHASES or not all(math.isfinite(e) for e in errors):
+            raise ValueError(f"phase_errors must be {mash.PHASES} finite numbers, not {phase_errors!r}")
+        self.phase_errors = errors
         self.params = params
         self.period = 1.0 / params.fref
         self.cycles = 0
@@ -74,6 +85,9 @@ class Loop:
         self._ring_on = False
         self._phase = 0.0
         self._modulus = 8
+        self._fractional = None
+        self._modulator = None
+        self._pointer = 0
         self._fb_pending = []
         self._fb_last = None
         self._bias_at = math.inf
@@ -94,18 +108,21 @@ class Loop:
 
     # lock placement
 
-    def lock(self, band, k, rt, s, cs=None):
+    def lock(self, band, k, rt, s, cs=None, fractional=None):
         """Place the loop in lock: vctrl and C1 at the lock level, fb's next edge on the next ref edge."""
         controls = dict(self.controls, pd=0, cal=0, band=band, k=k, rt=rt, s=s)
         if cs is not None:
             controls["cs"] = cs
         _check(controls)
         p = self.params
-        level = p.lock_level(band, 8 + s)
+        self._set_fractional(fractional)
+        self._modulator = None
+        self._pointer = 0
+        level = p.lock_level(band, _ratio(fractional) if fractional else 8 + s)
         self.vctrl = self.vc1 = level
         self.controls = controls
         self._ring_on = True
-        self._modulus = 8 + s
+        self._modulus = self._next_length() if fractional else 8 + s
         self._phase = p.rings[band].value(level) * p.div_delay
         self._fb_pending = [self.time]
         self._fb_last = None
@@ -115,17 +132,19 @@ class Loop:
 
     # one reference period
 
-    def advance(self, pd, cal, cs, band, k, rt, s, ref_delay=0.0):
+    def advance(self, pd, cal, cs, band, k, rt, s, ref_delay=0.0, fractional=None):
         """Run one reference period; return fb's rising edges in it, in seconds from its nominal start.
 
         ref_delay moves this cycle's reference edge later (0 <= ref_delay < one period): a phase step
-        is a delay held on every cycle from the step on.
+        is a delay held on every cycle from the step on. fractional is the word (N_int, F) while the
+        fractional mode runs, or None.
         """
         controls = {"pd": int(pd), "cal": int(cal), "cs": int(cs), "band": int(band), "k": int(k),
                      "rt": int(rt), "s": int(s)}
         _check(controls)
         if not 0.0 <= ref_delay < self.period:
             raise ValueError(f"ref_delay {ref_delay} s lies outside one reference period")
+        self._set_fractional(fractional)
 
         start = self.time
         self._change_controls(controls, start)
@@ -156,6 +175,8 @@ class Loop:
         if new["pd"] and not old["pd"]:
             self._ring_on = False
             self._phase = 0.0
+            self._modulator = None
+            self._pointer = 0
             self._fb_pending = []
             self._fb_last = None
             self._bias_at = math.inf
@@ -303,7 +324,7 @@ class Loop:
                     crossing = (step - 1) * dt + min(max(x, 0.0), dt)
                     self.vctrl, self.vc1 = state(crossing)
                     self._phase = 0.0
-                    self._modulus = 8 + self.controls["s"]
+                    self._modulus = self._next_length()
                     self._schedule_fb(t + crossing + p.div_delay)
                     self._clamp()
                     return t + crossing
@@ -314,6 +335,33 @@ class Loop:
         self.vctrl, self.vc1 = state(span)
         self._clamp()
         return t_next
+
+    # divider
+
+    def _set_fractional(self, word):
+        if word is not None:
+            word = (int(word[0]), int(word[1]))
+            if not mash.allowed(*word):
+                raise ValueError(f"the word N_int = {word[0]}, F = {word[1]} needs a modulus outside "
+                                 f"{mash.MODULUS_MIN} to {mash.MODULUS_MAX}")
+        self._fractional = word
+
+    def _next_length(self):
+        """VCO periods from this terminal count to the next fb edge."""
+        if self._fractional is None and self._modulator is None and self._pointer == 0:
+            return 8 + self.controls["s"]
+        if self._fractional is None:
+            self._modulator = None
+            modulus, move = 8 + self.controls["s"], -self._pointer % mash.PHASES
+        else:
+            if self._modulator is None:
+                self._modulator = mash.Mash(*self._fractional)
+            self._modulator.n_int, self._modulator.fraction = self._fractional
+            modulus, move = mash.split(self._modulator.step())
+        old = self._pointer
+        self._pointer = (old + move) % mash.PHASES
+        errors = self.phase_errors
+        return modulus + move / mash.TENTHS + errors[self._pointer] - errors[old]
 
     def _clamp(self):
         # The pump cannot drive vctrl past its rails; charge beyond them is lost.
@@ -334,6 +382,10 @@ class Loop:
             return
         nearest = min(candidates, key=lambda edge: abs(edge - t_ref))
         self.skew = nearest - t_ref
+
+
+def _ratio(word):
+    return word[0] + word[1] / mash.ACCUMULATOR
 
 
 def _check(controls):

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import mash  # noqa: E402
 from model.params import load  # noqa: E402
 from model.smallsignal import loop_at  # noqa: E402
 from model.timedomain import Loop, Window  # noqa: E402
@@ -229,3 +230,49 @@ def test_the_loop_updates_its_window_from_vctrl(params):
     assert loop.window.hi == 1
     run(loop, 1, pd=1)
     assert (loop.window.lo, loop.window.hi) == (0, 0)
+
+
+def fractional_periods(params, word, cycles, phase_errors=None):
+    """fb periods at a forced 500 MHz (an fb period of 16 ns at N = 8) with the fractional mode on."""
+    loop = Loop(params, phase_errors=phase_errors)
+    run(loop, 60, cal=1, cs=4, s=0)
+    _, edges = run(loop, cycles, cal=1, cs=4, s=0, fractional=word)
+    return np.diff(edges)
+
+
+@pytest.mark.parametrize("word", [(11, 0x8000), (10, 0x5A3C), (7, 0xFFFF)])
+def test_fractional_cycles_follow_the_modulator(params, word):
+    periods = fractional_periods(params, word, 200)
+    lengths = np.rint(periods / 2e-9 * mash.TENTHS).astype(int)      # tenths of the 2 ns VCO period
+    assert np.allclose(periods, lengths * 0.2e-9, rtol=0, atol=1e-15)
+    expected = [10 * modulus + move for modulus, move, _ in mash.sequence(*word, len(lengths))]
+    # The first edge in the mode ends the last integer cycle, and the modulator's cycles follow
+    assert list(lengths) == expected
+
+
+def test_phase_spacing_errors_move_the_edges(params):
+    errors = [0.01 * i for i in range(10)]
+    word = (10, 0x5A3C)
+    plain = fractional_periods(params, word, 100)
+    skewed = fractional_periods(params, word, 100, phase_errors=errors)
+    pointers = [phase for _, _, phase in mash.sequence(*word, len(plain))]
+    for i in range(1, len(plain)):
+        shift = (errors[pointers[i]] - errors[pointers[i - 1]]) * 2e-9
+        assert skewed[i] - plain[i] == pytest.approx(shift, abs=1e-15)
+
+
+def test_fractional_mode_off_returns_to_phase_zero(params):
+    loop = Loop(params)
+    run(loop, 60, cal=1, cs=4, s=0)
+    run(loop, 3, cal=1, cs=4, s=0, fractional=(10, 0x5A3C))
+    pointer = loop._pointer
+    _, edges = run(loop, 10, cal=1, cs=4, s=0)
+    periods = np.diff(edges)
+    assert np.allclose(periods[-5:], 16e-9, rtol=1e-6)
+    assert loop._pointer == 0 and loop._modulator is None
+    assert pointer == 0 or any(abs(p - 16e-9) > 1e-12 for p in periods[:2])
+
+
+def test_refused_word(params):
+    with pytest.raises(ValueError):
+        Loop(params).advance(0, 1, 4, s=0, fractional=(7, 0x0100), **{k: v for k, v in CODES.items() if k != "s"})
