@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from harness import cosim  # noqa: E402
 from harness import ngspice as ng  # noqa: E402
+from model import mash  # noqa: E402
 from model.params import load, validate  # noqa: E402
 
 CASES = ng.ROOT / "tests" / "cases"
@@ -32,6 +33,14 @@ TRIP_COUNT = 64          # the logic's trip count (reference cycles outside the 
 QUIET_HOLD = 100         # cycles in lock after which a level outside the window would have tripped
 RETRACK = 0b10101        # control: enable, relock and retrack
 ADDR_WINDOW = 9
+
+# Fractional mode
+ADDR_FRACTIONAL, ADDR_WORD_INT, ADDR_WORD_LOW, ADDR_WORD_HIGH = 10, 11, 12, 13
+FRACTIONAL_ON = 1
+FRACTIONAL_N = (8.99, 10.5, 11.99)     # the bandwidth and phase margin rows' ratios
+SEQUENCE_CYCLES = 10000                # fb cycles compared with the model's modulator
+SEQUENCE_WORD = (10, 0x599A)           # N = 10.35
+COUNT_SLACK_TENTHS = 2                 # a modulator's sum over K cycles lies within 2 tenths of K W
 
 
 def params_path(corner):
@@ -202,6 +211,72 @@ def raised_fail(result):
     return None
 
 
+def nearest_word(n):
+    """(N_int, F) nearest N."""
+    n_int = int(n)
+    fraction = round((n - n_int) * mash.ACCUMULATOR)
+    return (n_int + 1, 0) if fraction == mash.ACCUMULATOR else (n_int, fraction)
+
+
+def ratio(word):
+    return word[0] + word[1] / mash.ACCUMULATOR
+
+
+def word_writes(word, mode=True):
+    """The register writes of a word, F's high byte last, and the mode bit."""
+    n_int, fraction = word
+    writes = [[ADDR_WORD_INT, n_int], [ADDR_WORD_LOW, fraction & 0xFF], [ADDR_WORD_HIGH, fraction >> 8]]
+    return writes + ([[ADDR_FRACTIONAL, FRACTIONAL_ON]] if mode else [])
+
+
+def script_writes(writes, delay):
+    return [{"delay": delay, "do": "write", "addr": addr, "data": data} for addr, data in writes]
+
+
+def lengths(record):
+    """Each fb cycle's length in tenths from the logic's m and ph after each fb edge, while the
+    modulator runs: m after edge k sets the cycle from edge k + 1, whose move shows in ph after it."""
+    found = []
+    for (m, ph, on, _), (_, ph_next, on_next, cycle) in zip(record, record[1:]):
+        if not (on and on_next):
+            break
+        found.append((10 * m + (ph_next - ph) % mash.PHASES, cycle))
+    return found
+
+
+def mean_count(record, word, first_cycle=0, last_cycle=None):
+    """None when the logic's cycles from first_cycle to last_cycle (reference cycles) average N
+    within COUNT_SLACK_TENTHS over their number, else the reason."""
+    found = [length for length, cycle in lengths(record)
+             if cycle >= first_cycle and (last_cycle is None or cycle < last_cycle)]
+    if len(found) < 100:
+        return f"only {len(found)} fractional fb cycles recorded"
+    whole, rest = mash.word(*word)
+    error = sum(found) * mash.ACCUMULATOR - len(found) * (whole * mash.ACCUMULATOR + rest)
+    if abs(error) > COUNT_SLACK_TENTHS * mash.ACCUMULATOR:
+        return (f"mean count {sum(found) / len(found) / 10:.6f} over {len(found)} cycles, "
+                f"expected {ratio(word):.6f}")
+    return None
+
+
+def sequence_matches(record, word, cycles):
+    """The logic's m and ph bit for bit against model.mash from the first fractional edge: m after
+    edge k is cycle k's modulus, ph after it the phase after cycle k - 1's move."""
+    if len(record) < cycles:
+        return f"{len(record)} fb edges recorded, expected {cycles}"
+    reference = mash.sequence(*word, cycles)
+    for k, ((m, ph, on, _), (modulus, _, _)) in enumerate(zip(record, reference)):
+        phase = reference[k - 1][2] if k else 0
+        if not on or (m, ph) != (modulus, phase):
+            return f"fb edge {k}: m {m}, ph {ph}, fractional {on}; the model gives m {modulus}, ph {phase}"
+    return None
+
+
+def crossing(record, moduli):
+    found = {m for m, _, on, _ in record if on}
+    return None if set(moduli) <= found else f"moduli {sorted(found)}, expected {sorted(moduli)} among them"
+
+
 def cases():
     """(case, judge) pairs; judge(result) returns None for a pass or the reason for a miss."""
     found = []
@@ -315,7 +390,119 @@ def cases():
     found.append((base("relock_exhausted", "tt", cycles=7000, after_lock=kicks, stop_at_fail=True), raised_fail))
 
     found.extend(window_cases(tt, target))
+    found.extend(fractional_cases())
     return found
+
+
+def fractional_case(corner, n, **extra):
+    word = nearest_word(n)
+    return base(f"frac_{corner}_n{n}", corner, writes=word_writes(word), stop_at_lock=True,
+                hold_after_lock=QUIET_HOLD, read_at_end=[ADDR_WINDOW], row_n=ratio(word), **extra)
+
+
+def band_for(params, n, result):
+    """Locked in the band nearest the middle at N rather than at N's integer part."""
+    nearest, levels = nearest_middle(params, n)
+    integer, _ = nearest_middle(params, int(n))
+    if nearest == integer:
+        return f"band {nearest} lies nearest the middle at both N = {n} and {int(n)}, so the case shows nothing"
+    band = result["final"]["band"]
+    if band != nearest:
+        return f"locked in band {band}, expected band {nearest} ({levels[nearest]:.3f} vdd at N = {n})"
+    return None
+
+
+def fractional_cases():
+    """The fractional mode around the model: lock, the modulator's cycles, the word's register."""
+    found = []
+
+    # The trimmed loop at fractional N; the ss case at 8.99 must take the band for 449.5 MHz
+    for corner in CORNERS:
+        params = load(params_path(corner))
+        for n in FRACTIONAL_N:
+            n_exact = ratio(nearest_word(n))
+            judge = (lambda r, c=corner, n=n_exact: locked_well(r, c, n) or quiet(r))
+            if corner == "ss" and n == 8.99:
+                judge = (lambda r, c=corner, n=n_exact, p=params: locked_well(r, c, n) or quiet(r)
+                         or band_for(p, n, r))
+            found.append((fractional_case(corner, n), judge))
+
+    # Locked at N = 12, then the mode on at 11.5
+    half = (11, 0x8000)
+    for corner in CORNERS:
+        case = base(f"frac_after_lock_{corner}", corner, cycles=cosim.CYCLES + 800,
+                    writes=[[1, 4]] + word_writes(half, mode=False),
+                    after_lock=[script_writes([[ADDR_FRACTIONAL, FRACTIONAL_ON]], 100)], record_fb=600)
+        found.append((case, lambda r, w=half: stayed_locked(r) or mean_count(r["fb_record"], w)))
+
+    # Every fb cycle of the first 10,000 in the mode against the model's modulator
+    case = base("frac_sequence_tt", "tt", cycles=cosim.CYCLES + SEQUENCE_CYCLES + 200,
+                writes=word_writes(SEQUENCE_WORD), record_fb=SEQUENCE_CYCLES, stop_at_record=True)
+    found.append((case, lambda r: sequence_matches(r["fb_record"], SEQUENCE_WORD, SEQUENCE_CYCLES)
+                  or (None if r["lock"] and not r["trace"]["lock_down"] else
+                      f"lock {r['lock']}, lock fell at {r['trace']['lock_down']} us")))
+
+    # 11.5, then 11.8 written while running, then the mode off: back to N = 12 with lock held
+    later = (11, 0xCCCD)
+    events = script_writes(word_writes(later, mode=False), 200) + \
+        script_writes([[ADDR_FRACTIONAL, 0]], 900)
+    case = base("frac_change_then_off_tt", "tt", cycles=cosim.CYCLES + 1400, writes=word_writes(half),
+                after_lock=[events], record_fb=3000)
+
+    def changed(r):
+        lock_cycle = r["fb_record"][0][3] if r["fb_record"] else 0
+        up = r["trace"]["lock_up"]
+        if not up:
+            return "no lock"
+        locked = round(up[0] * 1e3 / cosim.TREF_NS)
+        return (stayed_locked(r) or mean_count(r["fb_record"], half, lock_cycle, locked + 200)
+                or mean_count(r["fb_record"], later, locked + 240, locked + 900)
+                or (None if (r["final"]["m"], r["final"]["ph"], r["final"]["s"]) == (12, 0, 4) else
+                    f"m {r['final']['m']}, ph {r['final']['ph']} after the mode was turned off"))
+    found.append((case, changed))
+
+    # Integer N through the mode with the integer part borrowing: moduli 7 and 8, 11 and 12
+    for word, moduli in (((7, 0xFFFF), (7, 8)), ((11, 0xFFFF), (11, 12))):
+        n = ratio(word)
+        case = base(f"frac_borrow_n{word[0] + 1}_tt", "tt", writes=word_writes(word), stop_at_lock=True,
+                    hold_after_lock=QUIET_HOLD, read_at_end=[ADDR_WINDOW], record_fb=500)
+        found.append((case, lambda r, w=word, n=n, moduli=moduli: locked_well(r, "tt", n) or quiet(r)
+                      or mean_count(r["fb_record"], w) or crossing(r["fb_record"], moduli)))
+
+    # Words the divider cannot take are refused whole: the word in force reads back, with refused set
+    allowed = SEQUENCE_WORD
+    script = [{"cycle": 10, "do": "write", "addr": a, "data": d} for a, d in word_writes(allowed, mode=False)]
+    refused_words = [(7, 0x0100), (15, 0x0000), (6, 0x8000)]
+    for i, word in enumerate(refused_words):
+        cycle = 40 + 40 * i
+        script += [{"cycle": cycle, "do": "write", "addr": ADDR_FRACTIONAL, "data": 0b10}]
+        script += [{"cycle": cycle + 1, "do": "write", "addr": a, "data": d} for a, d in word_writes(word, mode=False)]
+        script += [{"cycle": cycle + 20, "do": "read", "addr": a}
+                   for a in (ADDR_FRACTIONAL, ADDR_WORD_INT, ADDR_WORD_LOW, ADDR_WORD_HIGH)]
+    assert mash.allowed(*allowed) and not any(mash.allowed(*word) for word in refused_words)
+    expected = {str(ADDR_FRACTIONAL): [0b0010] * 3, str(ADDR_WORD_INT): [allowed[0]] * 3,
+                str(ADDR_WORD_LOW): [allowed[1] & 0xFF] * 3, str(ADDR_WORD_HIGH): [allowed[1] >> 8] * 3}
+    found.append((base("frac_word_refused", "tt", cycles=200, script=script),
+                  lambda r: None if r["reads"] == expected else f"read back {r['reads']}, expected {expected}"))
+    return found
+
+
+def fractional_figures(listed, results):
+    """Least and greatest bandwidth (MHz) and least phase margin (deg) of the trimmed loops at
+    fractional N; cases without lock are left out, and counted as misses by their judges."""
+    loops = []
+    for (case, _), result in zip(listed, results):
+        if "row_n" not in case or isinstance(result, cosim.CosimFailed) or not result["lock"]:
+            continue
+        params = load(case["params"])
+        figures = cosim.trimmed(params, result, case["row_n"])["after"]
+        loops.append((figures.f3db / 1e6, figures.pm))
+        print(f"{case['name']} (N = {case['row_n']:.5f}): band {result['final']['band']} k {result['final']['k']} rt {result['final']['rt']}, "
+              f"lock {cosim.lock_time_us(result):.2f} us, {figures.f3db / 1e6:.3f} MHz, {figures.pm:.1f} deg",
+              flush=True)
+    if not loops:
+        return float("nan"), float("nan"), float("nan")
+    return min(bw for bw, _ in loops), max(bw for bw, _ in loops), min(pm for _, pm in loops)
 
 
 def window_cases(tt, target):
@@ -363,9 +550,10 @@ def run_all(built, folder, listed, workers=WORKERS):
 
 
 def run_cases(built, folder, listed, workers=WORKERS):
-    """Each (case, judge) on up to workers threads; the reasons for misses, in order."""
+    """Each (case, judge) on up to workers threads; the reasons for misses, in order, and the results."""
     misses = []
-    for (case, judge), result in zip(listed, run_all(built, folder, [case for case, _ in listed], workers)):
+    results = run_all(built, folder, [case for case, _ in listed], workers)
+    for (case, judge), result in zip(listed, results):
         try:
             if isinstance(result, cosim.CosimFailed):
                 raise result
@@ -374,7 +562,7 @@ def run_cases(built, folder, listed, workers=WORKERS):
             reason = str(error)
         if reason:
             misses.append((case["name"], reason))
-    return misses
+    return misses, results
 
 
 def reset_test():
@@ -387,7 +575,8 @@ def bench():
     folder = ng.folder() / "cosim"
     built = cosim.build(folder)
     listed = cases()
-    misses = run_cases(built, folder, listed)
+    misses, results = run_cases(built, folder, listed)
+    bw_min, bw_max, pm_min = fractional_figures(listed, results)
     reason = reset_test()
     if reason:
         misses.append(("reset_test", reason))
@@ -401,6 +590,9 @@ def bench():
     ng.figure("listed_misses", len(known))
     ng.figure("cases", len(listed) + 1)
     ng.figure("fails", len(misses))
+    ng.figure("frac_bw_min_mhz", bw_min)
+    ng.figure("frac_bw_max_mhz", bw_max)
+    ng.figure("frac_pm_min_deg", pm_min)
 
 
 if __name__ == "__main__":

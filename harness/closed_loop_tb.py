@@ -27,9 +27,20 @@ async def pause(ns):
 
 
 def controls(dut):
+    """The logic's outputs as the model's controls. The model runs its own modulator on the word in
+    force while the logic's run is high; in between, s is m - 8. While the fb side still selects the
+    modulator (the cycles after run falls), m is the logic's integer modulus instead."""
+    modulus = int(dut.integer_m.value) if int(dut.fraction.fractional.value) else int(dut.m.value)
     return {"pd": int(dut.pd.value), "cal": int(dut.cal.value), "cs": int(dut.cs.value),
             "band": int(dut.band.value), "k": int(dut.ic.value), "rt": int(dut.rt.value),
-            "s": int(dut.s.value)}
+            "s": min(max(modulus - 8, 0), 4)}
+
+
+def word(dut):
+    """The fractional word for the model while the logic's modulator runs, else None."""
+    if not int(dut.run.value):
+        return None
+    return int(dut.word_int.value), int(dut.word_fraction.value)
 
 
 def edit(params, edits):
@@ -66,6 +77,7 @@ class Bench:
         self.oe_last = 0
         self.reads = {}
         self.samples = [] if case.get("record") else None
+        self.fb_record = [] if case.get("record_fb") else None     # (m, ph, fractional, cycle) after each fb edge
 
     async def fb_driver(self):
         dut = self.dut
@@ -79,6 +91,10 @@ class Bench:
             gap = (self.edges[0] - when) if self.edges else 2 * PULSE_NS
             await pause(min(PULSE_NS, gap / 2))
             dut.fb.value = 0
+            record = self.fb_record
+            if record is not None and len(record) < self.case["record_fb"] and \
+                    (record or int(dut.fraction.fractional.value)):
+                record.append((int(dut.m.value), int(dut.ph.value), int(dut.fraction.fractional.value), self.cycle))
 
     async def write(self, addr, data):
         dut = self.dut
@@ -177,6 +193,8 @@ class Bench:
                 break
             if case.get("stop_at_fail") and self.trace["cal_fail_up"] is not None:
                 break
+            if case.get("stop_at_record") and len(self.fb_record) >= case["record_fb"]:
+                break
             drift = self.trace.get("drift", {})
             if "stop_after_drift" in case and "to_cycle" in drift and \
                     self.cycle >= drift["to_cycle"] + case["stop_after_drift"]:
@@ -190,9 +208,9 @@ class Bench:
             "lock": int(dut.lock.value), "lol": int(dut.lol.value), "cal_fail": int(dut.cal_fail.value),
             "oe": int(dut.oe.value), "gate": self.gate, "band_counts": [(counts >> (12 * b)) & 0xFFF for b in range(4)],
             "warn": int(dut.warn.value), "retries": int(dut.retries.value),
-            "final": controls(dut), "cycles": self.cycle, "trace": self.trace, "reads": self.reads,
+            "final": dict(controls(dut), m=int(dut.m.value), ph=int(dut.ph.value)), "cycles": self.cycle, "trace": self.trace, "reads": self.reads,
             "vctrl": self.loop.vctrl, "skew_ps": self.loop.skew * 1e12 if math.isfinite(self.loop.skew) else None,
-            "samples": self.samples,
+            "samples": self.samples, "fb_record": self.fb_record,
         }
 
     def watch_gate(self, now, state, oe, when):
@@ -225,7 +243,7 @@ class Bench:
             now = controls(dut)
             state = int(dut.state.value)
             self.watch_gate(now, state, int(dut.oe.value), (start - released) / 1e3)
-            edges = self.loop.advance(**now)
+            edges = self.loop.advance(**now, fractional=word(dut))
             self.cycle += 1
             # cycle's end from reset (us), state, vctrl, band, pd
             if self.samples is not None:
