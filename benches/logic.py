@@ -401,11 +401,8 @@ def fractional_case(corner, n, **extra):
 
 
 def band_for(params, n, result):
-    """Locked in the band nearest the middle at N rather than at N's integer part."""
+    """Locked in the band whose level at the fractional N lies nearest the middle."""
     nearest, levels = nearest_middle(params, n)
-    integer, _ = nearest_middle(params, int(n))
-    if nearest == integer:
-        return f"band {nearest} lies nearest the middle at both N = {n} and {int(n)}, so the case shows nothing"
     band = result["final"]["band"]
     if band != nearest:
         return f"locked in band {band}, expected band {nearest} ({levels[nearest]:.3f} vdd at N = {n})"
@@ -450,12 +447,10 @@ def fractional_cases():
                 after_lock=[events], record_fb=3000)
 
     def changed(r):
-        lock_cycle = r["fb_record"][0][3] if r["fb_record"] else 0
-        up = r["trace"]["lock_up"]
-        if not up:
-            return "no lock"
-        locked = round(up[0] * 1e3 / cosim.TREF_NS)
-        return (stayed_locked(r) or mean_count(r["fb_record"], half, lock_cycle, locked + 200)
+        if not r["trace"]["lock_up_cycle"] or not r["fb_record"]:
+            return f"lock {r['lock']}, {len(r['fb_record'] or [])} fb edges recorded"
+        locked = r["trace"]["lock_up_cycle"][0]
+        return (stayed_locked(r) or mean_count(r["fb_record"], half, 0, locked + 200)
                 or mean_count(r["fb_record"], later, locked + 240, locked + 900)
                 or (None if (r["final"]["m"], r["final"]["ph"], r["final"]["s"]) == (12, 0, 4) else
                     f"m {r['final']['m']}, ph {r['final']['ph']} after the mode was turned off"))

@@ -70,7 +70,7 @@ class Bench:
         self.dead = case.get("dead_ring", False)
         self.edges = deque()
         self.cycle = 0
-        self.trace = {"lock_up": [], "lock_down": [], "cal_fail_up": None, "restarts": 0, "warn_up": []}
+        self.trace = {"lock_up": [], "lock_up_cycle": [], "lock_down": [], "cal_fail_up": None, "restarts": 0, "warn_up": []}
         self.gate = {"up": [], "down": [], "high": 0, "wrong": 0, "first_wrong": None, "with_cal_or_pd": 0,
                      "pd_high": 0}
         self.state = None
@@ -166,6 +166,7 @@ class Bench:
             last_warn = warn
             if lock and not last_lock:
                 self.trace["lock_up"].append(now)
+                self.trace["lock_up_cycle"].append(self.cycle)
                 locked_at = self.cycle
                 if after_lock:
                     events = after_lock.pop(0)
