@@ -429,7 +429,8 @@ def fractional_cases():
     for corner in CORNERS:
         case = base(f"frac_after_lock_{corner}", corner, cycles=cosim.CYCLES + 800,
                     writes=[[1, 4]] + word_writes(half, mode=False),
-                    after_lock=[script_writes([[ADDR_FRACTIONAL, FRACTIONAL_ON]], 100)], record_fb=600)
+                    after_lock=[script_writes([[ADDR_FRACTIONAL, FRACTIONAL_ON]], 100)], record_fb=600,
+                    stop_at_record=True)
         found.append((case, lambda r, w=half: stayed_locked(r) or mean_count(r["fb_record"], w)))
 
     # Every fb cycle of the first 10,000 in the mode against the model's modulator
@@ -444,7 +445,7 @@ def fractional_cases():
     events = script_writes(word_writes(later, mode=False), 200) + \
         script_writes([[ADDR_FRACTIONAL, 0]], 900)
     case = base("frac_change_then_off_tt", "tt", cycles=cosim.CYCLES + 1400, writes=word_writes(half),
-                after_lock=[events], record_fb=3000)
+                after_lock=[events], record_fb=3000, stop_at_lock=True, hold_after_lock=1100)
 
     def changed(r):
         if not r["trace"]["lock_up_cycle"] or not r["fb_record"]:
