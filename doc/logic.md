@@ -5,29 +5,32 @@ powers the loop up, finds the band and vcal taps where the ring reaches the targ
 measures the ring's gain there to pick the pump code and filter trim, closes the loop and then
 watches for lock and its loss. While the loop is locked it opens the output buffer's gate (`oe`)
 and watches the window monitor, which tells it when vctrl leaves the control window.
+In the fractional mode it aims calibration at N_int + F / 2^16 and, while the loop is closed, a
+modulator in the fb domain gives the divider a modulus and a phase step every fb cycle.
 Software sees it through a small register port. The top is
-`rtl/illoc_ctrl.sv`, which holds the sequencer, the register block and the output registers. Five
+`rtl/illoc_ctrl.sv`, which holds the sequencer, the register block and the output registers. Seven
 helpers do one job each: `illoc_fb_counter` counts divider edges and brings the count across,
 `illoc_count_window` times one settle-and-count measurement, `illoc_trim` looks up the trim table,
-`illoc_lock_detect` tracks the slip between fb and the reference and `illoc_window_trip` brings
-the monitor's comparators across and counts a trip.
+`illoc_lock_detect` tracks the slip between fb and the reference, `illoc_window_trip` brings
+the monitor's comparators across and counts a trip, `illoc_frac` brings the fractional word into
+the fb domain and drives `m` and `ph`, and `illoc_mash` is the modulator.
 
 ## Calibration
 
 From reset the sequencer walks through the states below. The state code is what the status
 register shows in bits 7 to 4. While calibration runs, `cal` is held at 1 so that the pump's
 buffer forces vctrl to the selected vcal tap with the filter's R shorted, and the divider is kept
-at N = 8 (`s` = 0). Cycle counts are reference cycles of 20 ns with the default parameters.
+at N = 8 (`m` = 8), in the fractional mode as well. Cycle counts are reference cycles of 20 ns with the default parameters.
 
 | State | Code | What happens | Cycles |
 |---|---|---|---|
-| IDLE | 0 | Power-down with the reset codes (pd = 1, cal = 1, band 1, k = 2, rt = 1, cs = 4, s = 0). Held here while `enable` is 0 | 1 |
+| IDLE | 0 | Power-down with the reset codes (pd = 1, cal = 1, band 1, k = 2, rt = 1, cs = 4, m = 8). Held here while `enable` is 0 | 1 |
 | START | 1 | pd = 0. The bias starts and the buffer settles C1 and C2 at 0.5 vdd | 128 |
 | BAND_SEARCH | 2 | Each band in turn at cs = 4, with 4 cycles to settle and fb edges counted over 24 cycles. The band whose lock level, estimated from its count and slope, lies nearest 0.5 vdd is kept (see below) | 4 x 31 |
 | LOCATE | 3 | Counts at the middle and, if needed, the outer tap on the target's side (16 settle, 32 counted) until two adjacent taps bracket the target | 51 a tap |
 | GAIN | 4 | Half windows of 128 counted cycles after 16 of settling: taps j and j + 1, then j + 1 and j again, or, when the lock level lies within a quarter of a step of one of them, once at the tap beyond it. dc is the difference of the two sums (see below) | 4 x 147, or 3 x 147 |
 | TRIM | 5 | (k, rt) from the trim table for dc and the target N | 1 |
-| ACQUIRE | 6 | s = S, cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within a quarter of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
+| ACQUIRE | 6 | m = 8 + S (or the modulator's, in the fractional mode), cal = 0, cs = the tap nearest the lock level (j, or j + 1 when the level lies within a quarter of a step under it). The loop pulls in from that tap's level and the lock detector is armed | up to 500 |
 | LOCKED | 7 | lock = 1, cal_done = 1, oe = 1. The window monitor counts only here | |
 | UNLOCKED | 8 | Lock was lost with `relock` off. The loop stays closed and lock stays 0 | |
 | FAILED | 9 | cal_fail = 1, with pd = 1 and cal = 1, until a restart or reset | |
@@ -39,10 +42,12 @@ because the fb count reaches the rising-edge logic a cycle after it was sampled 
 first sample of a count is taken settle - 1.5 cycles after the new code, 2.5 cycles in the band
 search.
 
-The target is fixed when the band search starts, from the S then held in the divide register. A
-window of W reference cycles at N = 8 + S expects W N / 8 fb edges, since the ring runs at N x 50
-MHz and the divider at N = 8 gives N / 8 edges a reference cycle. We compare 8 x count with W x N,
-so every comparison is exact in integers.
+The target is fixed when the band search starts, from the S then held in the divide register, or
+in the fractional mode from the word N_int + F / 2^16 in force. A window of W reference cycles at
+ratio N expects W N / 8 fb edges, since the ring runs at N x 50 MHz and the divider at N = 8 gives
+N / 8 edges a reference cycle. We compare 8 x count with W x N, both scaled by 2^16 so that N keeps
+its 16 fraction bits, and every comparison is exact in integers. The trim reads N to the nearest
+sixteenth (see Trim table). With the mode off every figure is the same as with an integer N.
 
 As an example, take the sequence testbench's nominal case, a behavioural ring at N = 12 (target
 600 MHz). The 24-cycle target is 36. Band 2 counts 39 at cs = 4, so the target lies below and we
@@ -189,9 +194,102 @@ once lock has been held for 1024 cycles. A fourth loss without that hold sets ca
 of the window monitor (below) counts as one of these restarts. With `relock` clear, the sequencer
 goes to UNLOCKED and leaves the loop running.
 
-A write to S while locked goes to `s` at once. The loop then slips, and with `relock` set it
+A write to S while locked goes to `m` at once. The loop then slips, and with `relock` set it
 calibrates again at the new N. A write of S during calibration waits until the loop is locked,
 and then does the same.
+
+## Fractional mode
+
+The divider (`m`, 7 to 15) and the phase selector (`ph`, one of the ring's ten phases) together
+divide by N_int + F / 2^16. A MASH 1-1 on the ratio in tenths of a VCO period, W = 10 (N_int +
+F / 2^16), gives every fb cycle a length y in tenths, whose modulus is y div 10 and whose phase
+step is y mod 10 tenths later. The phase pointer wraps modulo 10 and a wrap adds nothing to the
+modulus, since a move to a later phase already holds its own delay. The modulator is bit for bit
+the model's (`model/mash.py`), and over K cycles its lengths add up to within a tenth of K W, so
+every fb edge lies within 0.1 of a VCO period of where an ideal divider by N would put it.
+
+For example, N = 11.5 gives W = 115 and y = 115 every cycle, so m stays 11 and ph runs 0, 5, 0,
+5. N = 10.35 (N_int = 10, F = 0x599A) gives lengths of 103 and 104 in the pattern the
+accumulators make, and N_int = 7 with F = 0xFFFF (N = 7.99998) gives lengths of 79 and 80, with
+moduli of 7 and 8.
+
+### Timing of m and ph
+
+The modulator (`illoc_mash`) runs on fb. The divider takes `m` at its terminal count, in a window
+that closes as fb rises, so the modulus written after fb edge k sets the count from edge k + 1.
+The phase selector retimes a move into the next window in which both phases are low, inside the
+cycle that has just begun. `ph` therefore trails `m` by one edge, and each cycle's modulus and its
+phase move land in the same count cycle:
+
+| After fb edge | m | ph |
+|---|---|---|
+| 1 (first with the modulator running) | modulus of cycle 1 | 0 |
+| 2 | modulus of cycle 2 | phase after cycle 1's move |
+| k | modulus of cycle k | phase after cycle k - 1's move |
+
+Each 16-bit accumulator is cut into two 8-bit slices, the high slice a cycle behind the low one,
+so no fb path holds more than an 8-bit add. A trial synthesis with whole 16-bit adds had a 7.2 ns
+path against the 5 ns fb period (doc/notes/logic-mash-fb-timing.md). While run is low the slices
+are preset to the state that the first three cycles leave, so the first edge with run high still
+gives cycle 1. The word must reach the modulator two fb edges before run, and a new word reaches
+`m` on the fifth fb edge after it.
+
+### The word's crossing
+
+The word in force (N_int, F) is a register of the clk_ref domain. `illoc_frac` takes it to fb by
+a double buffer: a shadow copy is loaded while no transfer is in flight, a request toggles and
+crosses two fb flops, the fb side loads the shadow into its own word and toggles an acknowledge
+back through two clk_ref flops, and only then may the shadow take the next word. The shadow is
+therefore still whenever the fb side reads it. A word written while another is in flight waits in
+the register and follows it, so the last word written always arrives. Bit 2 of the fractional
+register shows a transfer in flight. The modulator's `run` crosses on its own two-flop
+synchroniser, and the sequencer raises it only when no transfer is in flight, so the fb side
+always holds the word before the modulator starts.
+
+While the modulator is stopped, `m` is 8 + S from a clk_ref register, as `s` reached the divider
+before, so the integer mode keeps its timing exactly. The fb side switches `m` to the modulator on
+the same fb edge on which the modulator gives its first cycle, and back on the edge on which it
+stops.
+
+### Start and stop
+
+With the mode selected when calibration starts, the band search, locate and gain targets and the
+trim's index are all taken at N_int + F / 2^16, with the divider at N = 8 as usual. The modulator
+then starts with ACQUIRE, when the loop closes, rather than after an integer lock. We do it this
+way because the tap that calibration leaves the loop at is the one nearest the lock level at the
+fractional ratio. Closing at N_int first would pull the ring up to 11% away (8 against 8.99) and
+the mode's start would then be a second step of the same size back. On the way the level would
+also leave the point calibration chose: at ss, band 1 locks at 0.46 vdd at N = 8.99 but at 0.37 vdd
+at N = 8 (committed ss parameter set). For the one or two reference cycles before run reaches fb,
+`m` is N_int.
+
+The mode can also be switched on while locked, as software does after an integer lock. The
+modulator then starts at once and the loop sees a frequency step from 8 + S to the new ratio. The
+calibration targets stay those of the integer N until the next calibration. The logic bench holds
+lock through a step from 12 to 11.5 at tt, ss and ff. The same holds
+for a new word written while running, which the modulator takes from its accumulators' current
+state, and for the mode switched off, after which `m` returns to 8 + S and `ph` to 0 (a single
+move of up to 0.9 of a VCO period). A loss of lock, a restart or pd stops the modulator, and a
+relock calibrates again at the word in force.
+
+### Lock detector in the fractional mode
+
+The detector is unchanged: it counts whole fb cycles against reference cycles, lock takes 128
+cycles within a slip of 1, and a slip of 2 since lock is a loss. In lock the modulator moves each
+fb edge by at most 0.1 of a VCO period from the ideal divider's (at most 0.25 ns, about 1% of a
+reference cycle), and the spacing errors of the phases add a few ps, so the fractional count
+needs no more allowance than the integer one.
+
+### Refused words
+
+The word is written as N_int (address 11), F's low byte (12) and F's high byte (13). The first two
+are staged, and the write of the high byte checks the whole word and takes it. A word is taken
+only when every length the modulator can give, from 10 N_int + floor(10 F / 2^16) - 1 to that + 2
+tenths while 10 F mod 2^16 is not 0, splits into a modulus of 7 to 15 (`mash.allowed`). N_int must
+lie from 7 to 14, and with that the only words that could ask for 6 are N_int = 7 with F from 1 to
+6553. A refused word leaves the word in force as it was and sets the sticky bit `refused`.
+Addresses 11 to 13 always read the word in force, so reading them back after a write shows whether
+it was taken.
 
 ## Output gate
 
@@ -249,7 +347,7 @@ locked in band 1, with vctrl at 0.79 vdd, warn high and the window register at 0
 
 ## Ports
 
-Every output except `rdata` is a register on the rising edge of `clk_ref`. The output registers
+Every output except `rdata`, `m` and `ph` is a register on the rising edge of `clk_ref`. The output registers
 follow the sequencer's state one cycle later, except that `oe` falls on the same edge as the
 state leaves LOCKED.
 
@@ -268,7 +366,8 @@ state leaves LOCKED.
 | band | out | 2 | Ring band |
 | ic | out | 3 | Pump code k, current 8 (k + 1) uA |
 | rt | out | 2 | Filter R trim |
-| s | out | 3 | Swallow count, N = 8 + s |
+| m | out | 4 | Divider modulus, 7 to 15: 8 + S in the integer mode, the modulator's in the fractional mode. Timed against fb |
+| ph | out | 4 | Phase selection, 0 to 9, 0 in the integer mode. An fb-domain register |
 | cal | out | 1 | Buffer forces vctrl to vcal, R shorted, PFD held reset |
 | cs | out | 3 | vcal tap j, vcal = j / 8 vdd |
 | oe | out | 1 | Output gate enable, high while locked |
@@ -303,7 +402,15 @@ state leaves LOCKED.
 | | | [2] lo | R | 0 | lo after the synchroniser |
 | | | [3] hi | R | 0 | hi after the synchroniser |
 
-Unused bits and addresses 10 to 15 read 0.
+| 10 | fractional | [0] mode | RW | 0 | 1 selects the fractional mode: calibration aims at the word, and the modulator runs while the loop is closed |
+| | | [1] refused | R, W1C | 0 | Sticky: the last word written was refused. Writing 1 clears it |
+| | | [2] pending | R | 0 | A word is on its way to the fb domain |
+| | | [3] run | R | 0 | The modulator is asked to run |
+| 11 | word N_int | [3:0] | RW | 12 | N_int, 7 to 14. A write is staged, a read gives the word in force |
+| 12 | word F low | [7:0] | RW | 0 | F bits 7 to 0. A write is staged, a read gives the word in force |
+| 13 | word F high | [7:0] | RW | 0 | F bits 15 to 8. A write takes the staged N_int and low byte with it, or refuses all three |
+
+Unused bits and addresses 14 and 15 read 0.
 
 ## Parameters
 
@@ -328,7 +435,8 @@ defaults are the design values and should be kept.
 holds TRIM_BINS (4 to 64) and the packed vectors TRIM_EDGE (12 bits a bin, four times the bin's
 lowest x = dc x 8 / N), TRIM_K and TRIM_RT, bin 0 in the low bits. The Makefile takes the one in
 `rtl/` first and falls back to a local stand-in under `build/rtl/`, and stops with a message when
-neither is there. The self-checks below use their own table, `tests/rtl/illoc_trim_table.svh`.
+neither is there. The trim compares 512 dc with TRIM_EDGE[i] x 16 N, with N rounded to the nearest
+sixteenth (0.4% at N = 8 at worst), which gives exactly the integer rule at integer N. The self-checks below use their own table, `tests/rtl/illoc_trim_table.svh`.
 
 `illoc_ctrl` includes `illoc_band_table.svh` in the same way. It holds BAND_WEIGHT, eight weights
 of 8 bits, entry 2 x band + side with side 1 for a level above the middle, entry 0 in the low
@@ -501,7 +609,12 @@ The SDC has two clocks, asynchronous to each other:
 The Gray count crosses from fb into clk_ref under a `set_max_delay -ignore_clock_latency` of one fb
 period and no hold check, so that a sample is never more than one count from a value the counter
 held. rst_n reaches the fb domain only at its two-flop reset synchroniser and gets a bound of the
-input budget plus one fb period. lo and hi enter only at their two-flop synchronisers, at any phase
+input budget plus one fb period. The fractional word's shadow and the modulator's run cross the other way
+under the same `set_max_delay` of one fb period, with no hold check, since the shadow is held
+while its request crosses two fb flops. `m` and `ph` are timed against fb with a budget of 2.5 ns,
+half the fb period, for the divider's latch and the wire. `m` also keeps the clk_ref budget for
+its integer path from a clk_ref register, and the paths from either clock to `m` timed against the
+other clock are cut. lo and hi enter only at their two-flop synchronisers, at any phase
 of clk_ref. They keep the input budget, which bounds the wire to the first flop, and their hold
 check is cut, since it means nothing for an asynchronous level. Inputs and outputs have 4 ns budgets (min 0) that count from the
 mean clock arrival at the registers (`at_mean_arrival` from the sign-off tool's `sdc.tcl`), inputs
