@@ -401,8 +401,12 @@ def fractional_case(corner, n, **extra):
 
 
 def band_for(params, n, result):
-    """Locked in the band whose level at the fractional N lies nearest the middle."""
+    """Locked in the band whose level at the fractional N lies nearest the middle, where another
+    band lies nearest at N's integer part."""
     nearest, levels = nearest_middle(params, n)
+    integer, _ = nearest_middle(params, int(n))
+    if nearest == integer:
+        return f"band {nearest} lies nearest the middle at both N = {n:.4f} and {int(n)}, so the case shows nothing"
     band = result["final"]["band"]
     if band != nearest:
         return f"locked in band {band}, expected band {nearest} ({levels[nearest]:.3f} vdd at N = {n})"
@@ -419,10 +423,19 @@ def fractional_cases():
         for n in FRACTIONAL_N:
             n_exact = ratio(nearest_word(n))
             judge = (lambda r, c=corner, n=n_exact: locked_well(r, c, n) or quiet(r))
-            if corner == "ss" and n == 8.99:
-                judge = (lambda r, c=corner, n=n_exact, p=params: locked_well(r, c, n) or quiet(r)
-                         or band_for(p, n, r))
             found.append((fractional_case(corner, n), judge))
+
+    # ss with band 0 scaled so that it runs 400 MHz at 0.568 vdd, as the model bench's own ss fits
+    # had it when calibration aimed at N = 8: band 0 lies nearest the middle for 400 MHz and band 1
+    # for 449.5 MHz, so calibration must aim at 8.99 to pick band 1
+    ss = load(params_path("ss"))
+    scale = 8 * ss.fref / float(ss.frequency(0.568 * ss.vdd, 0))
+    data = json.loads(params_path("ss").read_text())
+    data["vco"]["freq_hz"][0] = [f * scale for f in data["vco"]["freq_hz"][0]]
+    word = nearest_word(8.99)
+    case = base("frac_band_ss_n8.99", "ss", writes=word_writes(word), edits={"band_scale": {"0": scale}},
+                stop_at_lock=True)
+    found.append((case, lambda r, p=validate(data), n=ratio(word): locked_well(r, "ss", n, p) or band_for(p, n, r)))
 
     # Locked at N = 12, then the mode on at 11.5
     half = (11, 0x8000)

@@ -451,11 +451,13 @@ their own 10-bin trim table in `tests/rtl/`, and the sequence testbench the band
 
 | Check | Command | Result |
 |---|---|---|
-| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 352 flops, 3106 generic cells (337 and 3016 before the window monitor) |
+| Lint and synthesis | `make lint` | Verilator `-Wall` clean, Yosys with no warning and no latch: 558 flops, 6263 generic cells with the fractional mode (352 and 3106 before it, 337 and 3016 before the window monitor) |
 | Reset test | `make reset-test` | No unknown output or rdata at any address over 600 cycles after reset, oe low in reset and with pd or cal high, pd high with oe low for 20 cycles after enable = 0, and warn low with the window bits clear throughout, with hi held and lo toggling slower than the trip count, since the logic never locks here |
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
 | Sequence | see below | 19 cases, all pass |
-| Logic bench | `signoff sim signoff/illoc.toml logic` | 37 cases (36 around the model and the reset test), none fails; in run K (the clean-clone CI of 78961c3) 38 cases, none fails, and one listed miss, `bent_curve` (below) |
+| Modulator and word register | `pytest tests/test_mash_rtl.py` | `illoc_mash` against `model.mash` bit for bit, ten words of 3000 cycles each, and the word register's refusals against `mash.allowed` for N_int 0 to 15 with twelve fractions each |
+| Logic bench | `signoff sim signoff/illoc.toml logic --out build/logic` on commit COMMIT | 56 cases (55 around the model and the reset test), none fails, one listed miss (`bent_curve`); frac_bw_min_mhz 1.889, frac_bw_max_mhz 2.179, frac_pm_min_deg 60.6 |
+| Logic bench before the fractional mode | `signoff sim signoff/illoc.toml logic` | 37 cases (36 around the model and the reset test), none fails; in run K (the clean-clone CI of 78961c3) 38 cases, none fails, and one listed miss, `bent_curve` (below) |
 
 The two self-checks are plain Icarus testbenches, and pytest runs both (`tests/test_rtl_selfchecks.py`),
 so CI does too. By hand:
@@ -546,6 +548,50 @@ whose level on the model's curve lies nearest 0.5 vdd, which is band 3 at 0.425 
 lock at 0.579 vdd). It locks in band 3 at tap 3 in 20.52 us, with k = 4 and rt = 0. On the logic
 before the band rule (commit f6a4787) every case the two benches share gave the same band, codes
 and lock time, except `lock_ss_n12`, which locked in band 2 with k = 4 and rt = 1 then.
+
+### Fractional cases
+
+The fractional cases close the same model around the logic, with the model's divider in its
+fractional mode (`model/timedomain.py`, Loop's `fractional`) on the word the logic holds while its
+`run` is high. Each fb cycle's length comes from the logic's own `m` and `ph`, sampled after every
+fb edge: m after edge k and the change of ph from edge k to k + 1 give the cycle from edge k + 1, in
+tenths. A mean count is right when the lengths of K cycles add up to within 2 tenths of K W, which
+any stretch of the modulator's output meets. Figures from `signoff sim signoff/illoc.toml logic
+--out build/logic` on commit COMMIT, model around the logic in Icarus, committed parameter sets:
+
+| Case | What it does | Result |
+|---|---|---|
+| `frac_{tt,ss,ff}_n{8.99,10.5,11.99}` | Mode on from reset, lock, 100 cycles held | Every one locks within 20.46 us with no trip |
+| `frac_band_ss_n8.99` | ss with band 0 scaled by 1.131, so that it runs 400 MHz at 0.568 vdd as the model bench's ss fits had it, mode on at 8.99 | Locks in band 1, whose level at 449.5 MHz (0.464 vdd) lies nearest the middle, where band 0 would need 0.680 vdd. The same set calibrated at N = 8 takes band 0 (a run by hand on the same commit) |
+| `frac_after_lock_{tt,ss,ff}` | Lock at N = 12, then the mode on at 11.5, 600 fb cycles recorded | Lock held at every corner, mean count 11.5 exactly |
+| `frac_sequence_tt` | N = 10.35 (F = 0x599A) from reset, 10,000 fb cycles from the first fractional one | m and ph equal `model.mash` at every edge, with ph one edge behind m; lock held |
+| `frac_change_then_off_tt` | 11.5 from reset, 11.8 written 200 cycles after lock, mode off 900 cycles after lock | Lock held throughout, mean counts 11.5 and 11.8 in the two stretches, m = 12 and ph = 0 at the end |
+| `frac_borrow_n8_tt`, `frac_borrow_n12_tt` | N_int 7 and 11 with F = 0xFFFF | Lock, moduli 7 and 8 (11 and 12) both used, mean count right |
+| `frac_word_refused` | 7 + 0x0100, 15 + 0 and 6 + 0x8000 written after 10.35 | Each refused, `refused` set, 10.35 read back each time |
+
+The trimmed loops at fractional N (small signal at the logic's band and codes, as the model bench
+computes it):
+
+| Corner | N | Band (k, rt) | Lock (us) | Bandwidth (MHz) | PM (deg) |
+|---|---|---|---|---|---|
+| tt | 8.99 | 0 (1, 2) | 20.46 | 2.031 | 62.0 |
+| tt | 10.5 | 1 (1, 2) | 18.76 | 1.889 | 62.1 |
+| tt | 11.99 | 1 (2, 1) | 17.74 | 2.094 | 62.0 |
+| ss | 8.99 | 1 (2, 0) | 20.46 | 1.924 | 62.1 |
+| ss | 10.5 | 2 (3, 0) | 20.46 | 2.133 | 62.0 |
+| ss | 11.99 | 3 (3, 1) | 17.64 | 2.087 | 61.7 |
+| ff | 8.99 | 0 (1, 0) | 20.46 | 2.179 | 60.6 |
+| ff | 10.5 | 0 (1, 1) | 17.84 | 2.152 | 61.5 |
+| ff | 11.99 | 0 (1, 3) | 17.62 | 2.167 | 62.0 |
+
+With the mode off the logic behaves as before. On the same commit the drift bench (`signoff sim
+signoff/illoc.toml drift --out build/drift`) gave every figure of run N again (margin 8.74% of vdd,
+none unlocked, 1.59 to 2.38 MHz, 59.5 deg, trip 172 cycles ahead, no retrack miss), and the model
+bench at tt (`signoff sim signoff/illoc.toml model --corner tt --out build/model`) gave 2.02 to 2.20
+MHz, 61.2 to 62.0 deg and lock in 17.7 to 21.7 us, as in run N. The logic bench took 2.31 minutes
+of wall time and 6.82 CPU-minutes on a machine shared with two other workers; its 38 integer cases
+alone took 1.91 minutes and 5.7 CPU-minutes in the same state of the machine, so the fractional
+cases add about a fifth, most of it in `frac_sequence_tt` (10,800 reference cycles).
 
 The model bench at tt, ss and ff (`signoff sim signoff/illoc.toml model --corner tt,ss,ff -j 3`,
 logic of commit b8f9374) locks at every corner and N in the same band and with the same codes and
@@ -644,8 +690,29 @@ plus the antenna check's net and pin violations. It fails on a missing report, o
 read, on a check_setup or slew, capacitance and fanout report that is not empty, and on a loaded net
 without parasitics.
 
-Figures of the flow bench (`signoff sim signoff/illoc.toml flow`) on commit f10c844, the logic
-with the window monitor, routed layout with extracted parasitics:
+Figures of the flow bench (`signoff sim signoff/illoc.toml flow --out build/flow_bench`) on
+commit a145f68, the logic with the fractional mode, routed layout with extracted parasitics:
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Worst setup slack (ns) | 0.375 | 2.040 | setup_slack: 0.375, at least 0 |
+| Worst hold slack (ns) | 0.315 | 0.106 | hold_slack: 0.106, at least 0 |
+| Routing DRC and antenna violations | | | route_violations: 0 + 0, exactly 0 |
+
+The worst setup path at slow is now the fb side's word into the modulator's word register, through
+the 20-bit add of 10 F (`fraction.fb_word[4]` to `fraction.mash.word_tenth[0]`), and at fast the
+path from the modulator's modulus register to the `m` port. The worst hold path is the `ph[0]`
+port from its register (0.106 ns at fast). The fractional mode roughly doubles the block: the
+routed design covers 106534 um2 at 41% of the core, against 54581 um2 before. About 15000 um2 of
+that is the trim's 33 comparisons, which multiply each bin's edge by N in sixteenths where they
+took N in whole numbers before, about 11000 um2 the modulator and the word's crossing, and the
+rest the 32-bit targets, the word registers and the hold buffers (trial synthesis with Yosys and
+ABC on the slow Liberty: 74197 against 40197 um2). The bench's flow took 1713 s of wall time and
+3124 s of CPU time with two cores, of which detailed routing took 1174 s, within the bench's
+40 minutes.
+
+Before the fractional mode, the flow bench on commit f10c844, the logic with the window monitor,
+gave:
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
@@ -660,9 +727,9 @@ routing adjustment at 0.3 on Metal2 as well, that logic gave 2.205 and 3.768 ns 
 ns of setup slack and 0.322 and 0.105 ns of hold slack, from `make flow` timed by the same
 OpenSTA step.
 
-The worst setup path at both corners is still the fb counter's carry into the Gray register at 200
-MHz (`fb_binary[0]` to `fb_gray[10]` at slow). The worst hold path is now the `warn` output port
-from its register (0.105 ns at fast), beside the other output ports at 0.106 ns. On commit 91bd21a
+On commit f10c844 the worst setup path at both corners was the fb counter's carry into the Gray
+register at 200 MHz (`fb_binary[0]` to `fb_gray[10]` at slow), and the worst hold path the `warn`
+output port from its register (0.105 ns at fast), beside the other output ports at 0.106 ns. On commit 91bd21a
 synthesis gave 3950 cells (52279 um2), about 330 of them in the band search's multiply by a plain
 Yosys and ABC mapping to the kit's typical Liberty. The routed block
 covers 54581 um2, 44% of the core (54320 um2 and 42% before the monitor). The bench's flow took 897
