@@ -456,7 +456,7 @@ their own 10-bin trim table in `tests/rtl/`, and the sequence testbench the band
 | Trim rule | see below | 6045 points, N = 8 to 12, dc from -8 to 1200, all matching |
 | Sequence | see below | 19 cases, all pass |
 | Modulator and word register | `pytest tests/test_mash_rtl.py` | `illoc_mash` against `model.mash` bit for bit, ten words of 3000 cycles each, and the word register's refusals against `mash.allowed` for N_int 0 to 15 with twelve fractions each |
-| Logic bench | `signoff sim signoff/illoc.toml logic --out build/logic` on commit COMMIT | 56 cases (55 around the model and the reset test), none fails, one listed miss (`bent_curve`); frac_bw_min_mhz 1.889, frac_bw_max_mhz 2.179, frac_pm_min_deg 60.6 |
+| Logic bench | `signoff sim signoff/illoc.toml logic --out build/logic` on commit f32494b | 56 cases (55 around the model and the reset test), none fails, one listed miss (`bent_curve`); frac_bw_min_mhz 1.889, frac_bw_max_mhz 2.179, frac_pm_min_deg 60.6 |
 | Logic bench before the fractional mode | `signoff sim signoff/illoc.toml logic` | 37 cases (36 around the model and the reset test), none fails; in run K (the clean-clone CI of 78961c3) 38 cases, none fails, and one listed miss, `bent_curve` (below) |
 
 The two self-checks are plain Icarus testbenches, and pytest runs both (`tests/test_rtl_selfchecks.py`),
@@ -557,7 +557,7 @@ fractional mode (`model/timedomain.py`, Loop's `fractional`) on the word the log
 fb edge: m after edge k and the change of ph from edge k to k + 1 give the cycle from edge k + 1, in
 tenths. A mean count is right when the lengths of K cycles add up to within 2 tenths of K W, which
 any stretch of the modulator's output meets. Figures from `signoff sim signoff/illoc.toml logic
---out build/logic` on commit COMMIT, model around the logic in Icarus, committed parameter sets:
+--out build/logic` on commit f32494b, model around the logic in Icarus, committed parameter sets:
 
 | Case | What it does | Result |
 |---|---|---|
@@ -588,10 +588,12 @@ With the mode off the logic behaves as before. On the same commit the drift benc
 signoff/illoc.toml drift --out build/drift`) gave every figure of run N again (margin 8.74% of vdd,
 none unlocked, 1.59 to 2.38 MHz, 59.5 deg, trip 172 cycles ahead, no retrack miss), and the model
 bench at tt (`signoff sim signoff/illoc.toml model --corner tt --out build/model`) gave 2.02 to 2.20
-MHz, 61.2 to 62.0 deg and lock in 17.7 to 21.7 us, as in run N. The logic bench took 2.31 minutes
-of wall time and 6.82 CPU-minutes on a machine shared with two other workers; its 38 integer cases
-alone took 1.91 minutes and 5.7 CPU-minutes in the same state of the machine, so the fractional
-cases add about a fifth, most of it in `frac_sequence_tt` (10,800 reference cycles).
+MHz, 61.2 to 62.0 deg and lock in 17.7 to 21.7 us, as in run N. The logic bench took 2.54 minutes
+of wall time and 7.49 CPU-minutes on a machine shared with other runs. Its 38 integer cases alone,
+run by hand in the same way, took 1.91 minutes and 5.7 CPU-minutes in the same state of the
+machine, so the 18 fractional cases add about a quarter, most of it in `frac_sequence_tt` (10,800
+reference cycles). The drift and model figures above come from commit a145f68, whose logic is
+the same.
 
 The model bench at tt, ss and ff (`signoff sim signoff/illoc.toml model --corner tt,ss,ff -j 3`,
 logic of commit b8f9374) locks at every corner and N in the same band and with the same codes and
