@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import pump  # noqa: E402
 from harness import cosim, fits, loop_noise  # noqa: E402
 from harness import ngspice as ng  # noqa: E402
-from model import noise, smallsignal  # noqa: E402
+from model import frac, noise, smallsignal, trim  # noqa: E402
 
 N = 12
 TARGET = 600e6
@@ -21,6 +21,7 @@ RING_SOURCES = ("ring_thermal", "ring_flicker", "line_a", "line_b", "line_aa", "
 LOOP_SOURCES = ("pump", "resistor", "pfd", "divider", "reference")
 SOURCES = RING_SOURCES + LOOP_SOURCES
 PLOT_LOW = 1e3           # the spectra start a decade below the band, for the plot
+FRACTIONAL_N = 11.5      # 575 MHz
 
 # Reference phase noise in dBc/Hz, held flat past the last offset. These are assumed figures for a
 # clean 50 MHz crystal oscillator, not a datasheet's: change them here for the reference in use.
@@ -29,6 +30,15 @@ REFERENCE_DBC = ((1e3, -130.0), (1e4, -145.0), (1e5, -152.0), (1e6, -155.0))
 ESTIMATE = ("rj_ps is an estimate from ISF and .noise, since ngspice has no periodic noise analysis. "
             "Each ring bias line (A, B, AA) is one source common to every stage, through its measured "
             "frequency sensitivity; each stage's own devices go through the ISF.")
+FRACTIONAL_ESTIMATE = (
+    "rj_frac_ps is the same estimate at 575 MHz (N = 11.5) with the modulator's quantisation added. No source is "
+    "simulated again at 575 MHz: the ring's spectra at 600 MHz are scaled by (575/600)^2 (the same timing noise "
+    "over time), the pump's current noise by its current at the 575 MHz lock level over the one at 600 MHz, and "
+    "the filter's by 4kTR at vctrl of the two R, and every source goes through the model's sampled loop at "
+    "N = 11.5, at the lock level for 575 MHz with the band and codes that calibration aims at there (the band "
+    "whose level lies nearest 0.5 vdd, the trim table's codes for the chord over the taps either side). The "
+    "quantisation is a white MASH 1-1 quantiser in tenths of a VCO period through the same loop; "
+    "rj_frac_whole_ps takes whole-period steps instead.")
 
 
 def operating_point():
@@ -75,6 +85,26 @@ def ring_spectra(loop, f, sources):
             raise ng.SimulationFailed(f"the ring's {name} is not a finite spectrum on the offsets")
         shaped[name] = noise.vco_gain(loop, f) * s
     return shaped
+
+
+def fractional_spectra(params, f, ring_sources, loop, pump_table, filter_table, pfd_nodes, divider_nodes):
+    """Output phase spectra at N = 11.5 (rad^2/Hz at 575 MHz) of the sources simulated at 600 MHz,
+    and the loop there."""
+    try:
+        cal = frac.calibrated(params, FRACTIONAL_N, trim.read(frac.TRIM_TABLE))
+    except ValueError as error:
+        raise ng.SimulationFailed(f"N = {FRACTIONAL_N}: {error}") from error
+    carrier = (FRACTIONAL_N / N) ** 2
+    spectra = ring_spectra(cal.loop, f, {name: carrier * np.asarray(ring_sources[name], float)
+                                         for name in RING_SOURCES})
+    pump_f, pump_density = pump_table
+    filter_f, filter_density = filter_table
+    pump_scale = math.sqrt(cal.loop.icp / loop.icp)
+    filter_scale = np.sqrt(noise.resistor_at_vctrl(cal.loop.r, params.c1, params.c2, params.temp, filter_f)
+                           / noise.resistor_at_vctrl(loop.r, params.c1, params.c2, params.temp, filter_f))
+    spectra.update(loop_spectra(cal.loop, f, params, (pump_f, pump_scale * pump_density),
+                                (filter_f, filter_scale * filter_density), pfd_nodes, divider_nodes))
+    return cal, spectra
 
 
 def write_spectra(path, f, spectra, free):
@@ -152,13 +182,36 @@ def bench():
               / float(noise.resistor_at_vctrl(loop.r, loop.c1, loop.c2, params.temp, 1e3)))
     for name, value in ring.figures.items():
         ng.figure(name, value)
+
+    cal, fractional = fractional_spectra(params, f, ring.sources, loop, pump_table, filter_table, pfd_nodes,
+                                         divider_nodes)
+    carrier = FRACTIONAL_N * params.fref
+    sources = sum(noise.integrate(f[band_only], fractional[name][band_only]) for name in SOURCES)
+    steps = {name: noise.integrate(f[band_only], frac.quantisation_phase(cal.loop, f[band_only], step))
+             for name, step in (("tenth", frac.TENTH), ("whole", frac.WHOLE))}
+    fractional_figures = cal.loop.figures()
+    print(FRACTIONAL_ESTIMATE, flush=True)
+    if cal.band != band:
+        print(f"Note: at N = 11.5 the loop runs in band {cal.band}, while the ring's noise was simulated in band {band}.",
+              flush=True)
+    ng.figure("rj_frac_ps", math.sqrt(sources + steps["tenth"]) / (2 * math.pi * carrier) * 1e12)
+    ng.figure("rj_frac_whole_ps", math.sqrt(sources + steps["whole"]) / (2 * math.pi * carrier) * 1e12)
+    ng.figure("rj_575_ps", math.sqrt(sources) / (2 * math.pi * carrier) * 1e12)
+    ng.figure("rj_frac_quantisation_ps", math.sqrt(steps["tenth"]) / (2 * math.pi * carrier) * 1e12)
+    ng.figure("rj_frac_quantisation_whole_ps", math.sqrt(steps["whole"]) / (2 * math.pi * carrier) * 1e12)
+    ng.figure("codes_575", 100 * cal.band + 10 * cal.k + cal.rt)
+    ng.figure("vctrl_575_v", cal.level)
+    ng.figure("bw_575_mhz", fractional_figures.f3db / 1e6)
+    ng.figure("pm_575_deg", fractional_figures.pm)
+
     for source, largest in getattr(ring, "devices", {}).items():
         print(f"{source}, largest parts: " + "; ".join(f"{device} {share}%" for device, share in largest), flush=True)
 
     (here / "jitter.json").write_text(json.dumps({
         "corner": ng.corner(), "view": ng.view(), "band": band, "k": k, "rt": rt, "f0_hz": ring.f0,
         "reference_dbc": REFERENCE_DBC, "rj_ps": math.sqrt(total) / (2 * math.pi * f0) * 1e12,
-        "band_hz": noise.BAND, "per_decade": noise.PER_DECADE}, indent=1))
+        "band_hz": noise.BAND, "per_decade": noise.PER_DECADE,
+        "rj_frac_ps": math.sqrt(sources + steps["tenth"]) / (2 * math.pi * carrier) * 1e12}, indent=1))
 
 
 def checked():
