@@ -56,7 +56,7 @@ def parse(text):
     return parsed
 
 
-def records(records, edges):
+def check_records(records, edges):
     """The first `edges` records as an int array, checked: moduli 7 to 15, phases 0 to 9."""
     records = np.asarray(records)
     if records.ndim != 2 or records.shape[1] != 2:
@@ -81,7 +81,7 @@ def cycles(pairs, count):
 
     After edge k the modulus is cycle k's and the phase is the one after cycle k - 1's move, so
     cycle k lasts 10 modulus_k + (phase_k+1 - phase_k) mod 10 tenths."""
-    pairs = records(pairs, count + 1)
+    pairs = check_records(pairs, count + 1)
     moves = np.mod(np.diff(pairs[:, 1]), mash.PHASES)
     return mash.TENTHS * pairs[:count, 0] + moves, pairs[1:, 1]
 
@@ -95,7 +95,7 @@ def expected(n_int, fraction, count):
 
 def mismatches(pairs, n_int, fraction, count):
     """Edges of the first count at which the records differ from model.mash's."""
-    return int(np.count_nonzero(np.any(records(pairs, count) != expected(n_int, fraction, count), axis=1)))
+    return int(np.count_nonzero(np.any(check_records(pairs, count) != expected(n_int, fraction, count), axis=1)))
 
 
 # mean count

@@ -418,6 +418,53 @@ end values, so a case that holds lock with vctrl near a rail would likely lose i
 The note "Band drift: lock calibrated at one temperature end and run at the other" gives the cases
 and figures of a run.
 
+## Fractional bench
+
+The fractional bench (`benches/frac.py`) holds the modulator in the logic, `rtl/illoc_mash.sv`, to
+the model's `model/mash.py`, measures its mean count, and gives the fractional spur of the model
+(doc/model.md, Fractional mode). It has no corners: the modulator is logic clocked by fb, and the
+spur comes from the committed tt parameter set.
+
+Icarus runs the modulator in a testbench of its own (`tests/rtl/illoc_mash_frac_tb.sv`) at five
+words, N = 8.00002, 9.33333, 11.01, 11.5 and 11.99998, each from reset with the word held four edges
+before run rises. The testbench writes the modulus and the phase after every edge with run high, in
+hex, and the bench reads 2^17 + 1 edges a word. After edge k the modulus is cycle k's and the phase
+is the one after cycle k - 1's move, so cycle k lasts 10 modulus_k + (phase_k+1 - phase_k) mod 10
+tenths. The mean count is taken over the first 2^16 cycles against W exactly, in whole units of
+2^-16 tenths, and the records are compared with the model's, edge by edge, over the whole period of
+2^17 cycles. The bench fails when the modulator's file is missing or does not build, when Icarus
+stops early, or when a line of its record does not parse.
+
+The spur runs on the model's sequences of the 64 words, not on Icarus's: the five words in Icarus
+take 8 seconds, and all 64 over a whole period would take about two CPU-minutes. The modulator is
+held to the same sequence bit for bit at the five words instead, and the bench says so in its output.
+The 64 words run on two processes, one thread each.
+
+| Figure | Meaning |
+|---|---|
+| `mean_error_ppm` | the worst \|mean count error\| over 2^16 cycles at the five words, from the modulator in Icarus |
+| `rtl_model_mismatches` | edges, over the five words and 2^17 + 1 edges each, at which the modulator's modulus or phase differs from the model's |
+| `rtl_cycles` | cycles compared at each word |
+| `spur_dbc`, `spur_worst_n` | the spur at the 99th percentile of 400 draws of the spacing errors at 3 sigma = 0.4% of a period, worst of the 64 words, and its N |
+| `spur_1pct_dbc`, `spur_1pct_worst_n` | the same at 3 sigma = 1% |
+| `spur_offset_khz` | the offset of the worst word's largest draw |
+| `spur_fractions` | the words of the spur figure |
+| `quantisation_tenth_ps`, `quantisation_whole_ps` | the white quantiser's jitter at N = 11.5, steps of a tenth and of a whole period |
+
+Each word prints a line: its mean count error and mismatches, or its band, codes and spur at both
+spreads. The rows hold mean_error_ppm at most 1 ppm and spur_dbc at most -40 dBc.
+
+The running sum of y - W never leaves one tenth of a period, so over 2^16 cycles a correct
+modulator's count is off by less than 0.22 ppm even at N = 7, and after exactly 2^16 cycles from
+reset its first accumulator is back at zero as well.
+`signoff sim signoff/illoc.toml frac` on commit d7ae6c6, with the modulator of commit 8681283 of
+the logic, gave 0 ppm at all five words and no mismatch, a spur of -42.95 dBc at 0.4% and -34.97 dBc
+at 1% (both at N = 8.009995, a tone at 499.7 kHz), and 4.19 and 41.9 ps of quantisation jitter, in
+0.54 minutes and 0.86 CPU-minutes. The planted fault `tests/faults/mash_second_carry_dropped.patch`
+leaves the second carry out of y while its copy from the cycle before is still subtracted. It gave
+-6250, -5357, -4541 and -4167 ppm at the four words with a fraction of a tenth (0 at N = 11.5, whose
+first accumulator never moves), so mean_error_ppm read 6249.8 ppm.
+
 ## Run times
 
 Every bench prints `bench_wall_min` and `bench_cpu_min` when it ends, failed or not: its own wall

@@ -16,6 +16,8 @@ the design values and never on a corner's fits.
 | `model/timedomain.py` | `Loop`, the cycle-by-cycle loop |
 | `model/trim.py` | the trim table generator, `read` and `apply` for the benches |
 | `model/noise.py` | each noise source's transfer to the output phase, the pump's reset window, the integral to rms jitter, noise tables |
+| `model/mash.py` | the fractional modulator, MASH 1-1 in tenths of a VCO period, bit for bit as the logic has it, and the words it allows |
+| `model/frac.py` | the modulator's quantisation noise and the phases' spacing spur through the sampled loop |
 
 ## Parameter set
 
@@ -201,6 +203,91 @@ only 1.53 times, so no code lies between them. The table therefore holds f3db wi
 than the +-9% that the architecture's "Loop design point" section gives, and still within the
 bandwidth row's +-25%.
 
+## Fractional mode
+
+In the fractional mode the divider's input steps through the ring's ten phases, a tenth of a VCO
+period apart. The modulator (`model/mash.py`) runs a MASH 1-1 on the word W = 10 (N_int + F / 2^16)
+in tenths, once an fb cycle, and each output y is that cycle's length: the modulus is y div 10 and
+the phase pointer moves y mod 10 tenths later. The mean of y is exactly W.
+
+The fb edge after cycle k lands after the sum of the cycle lengths, and each move also carries the
+spacing errors e[p] of the ten phases (in VCO periods). Against k N periods the edge is off by
+
+    x_k = (sum over j <= k of y_j - k W) / 10 + e[p_k] - e[p_0]
+
+VCO periods, where p_k is the phase after cycle k. The loop takes an error on fb's edge as it takes
+one on the reference's, so the output phase moves by 2 pi T(z) x radians, with T the sampled
+closed loop of `model/smallsignal.py`.
+
+### Quantisation
+
+With a1 and a2 the two accumulators, y = W - (1 - z^-1)^2 a2 / 2^16, so the running sum in x is
+-(1 - z^-1) a2 / 2^16 tenths. It never leaves one tenth, and over the modulator's whole period of
+2^17 cycles it is exactly zero. Taking a2 / 2^16 as a white quantiser, uniform over one step D (a
+tenth, or a whole period for comparison), gives the one-sided spectra
+
+    S_x(f)   = (D^2 / 12) (2 / fref) |1 - exp(-j 2 pi f / fref)|^2
+    S_phi(f) = (2 pi)^2 |T(f)|^2 S_x(f)
+
+which are integrated from 10 kHz to 25 MHz as the other sources are (`model/noise.py`). The loop is
+the one calibration aims at: the band whose lock level lies nearest 0.5 vdd, and the trim table's
+codes for the count difference over the two taps either side of that level, rounded to a whole
+count and taken at the fractional N. The logic's band search weighs its counts and its gain step
+may centre the chord on a nearby tap, so this is an assumption about the logic, not a run of it.
+On the committed tt set at N = 11.5 it gives band 1, k = 1, rt = 3, dc = 52, vctrl 0.550 V,
+f3db 1.911 MHz and 61.9 deg, and these figures (model, `python -m model.frac` on commit d7ae6c6,
+and the frac bench's `quantisation_tenth_ps` and `quantisation_whole_ps`):
+
+| Steps | rms jitter, 10 kHz to 25 MHz (ps) |
+|---|---|
+| a tenth of a period | 4.19 |
+| a whole period | 41.9 |
+
+The white quantiser holds for this modulator. Its own sequences at N = 11.01, 9.188 and 8.00002,
+over a whole period through the same loop, give 4.19 to 4.21 ps, and the tests hold them within 2%
+of the white figure. At exactly N = 11.5 the word has no fraction of a tenth (W = 115), the
+modulator gives 115 every cycle and there is no quantisation noise at all. Words near it give the
+white figure. The jitter bench adds this noise to its own sources at 575 MHz (doc/benches.md,
+Jitter bench).
+
+### Spur of the phases' spacing
+
+Each phase's spacing error e[p] is drawn from a normal distribution with 3 sigma = 0.4% of a VCO
+period (the selector's budget) and, beside it, 1%, with 400 draws from a fixed seed (the same draws,
+scaled, for both). The edge error is linear in e, so its transform is Q + sum over p of e[p] I_p,
+with Q the transform of the quantisation part and I_p that of phase p's indicator. Eleven
+transforms of one word serve every draw.
+
+The record is one whole period of 2^17 cycles, after which the modulator is back in its reset
+state, so the transform has no leakage and no noise floor. Every bin is a line of the periodic
+sequence and is taken as a tone. A line of amplitude a (VCO periods) at offset f gives a peak
+output phase beta = 2 pi |T(f)| a and a spur of 20 log10(beta / 2) dBc. The largest over all bins
+is the draw's spur. To save time, a bin is left out when its Cauchy-Schwarz bound,
+|T| (|Q| + ||I|| max ||e||), lies below every draw's best over the 256 highest bounds, which cannot
+change any draw's largest. The tests check the result against every bin and against the
+measurement of `harness/fractional.py` on the explicit sequence.
+
+The figure is the 99th percentile of the 400 draws, at the worst of 64 words from N = 8 to 12
+(`frac.fractions`): for each N_int from 8 to 11, fractions of 1/2^16, 0.01, 0.02, 0.03, 0.05, 0.1,
+0.5 - 1/2^16, 0.97, 0.99 and 1 - 1/2^16, then 11.5, and 23 words drawn with a fixed seed. Each word
+runs on its own calibrated loop on the committed tt set, as above. The words whose pointer turns
+about once in 100 cycles are the worst, since their tone (500 kHz) lies inside the loop's band.
+Figures (model, frac bench on commit d7ae6c6):
+
+| N | Band, k, rt | At 0.4%, 99th percentile (dBc) | At 1% (dBc) | Worst draw's tone |
+|---|---|---|---|---|
+| 8.009995 | 0, 1, 0 | -42.95 | -34.97 | 499.7 kHz |
+| 11.009995 | 1, 2, 0 | -43.09 | -35.10 | 499.7 kHz |
+| 11.990005 | 1, 1, 3 | -43.31 | -35.33 | 499.7 kHz |
+| 8.020004 | 0, 1, 0 | -43.97 | -35.99 | 1.0 MHz |
+| 8.000015 | 0, 1, 0 | -44.73 | -36.77 | 0.8 kHz |
+| 11.5 | 1, 1, 3 | -76.72 | -68.76 | 25 MHz |
+| worst of 64 | | -42.95 (N = 8.009995) | -34.97 (N = 8.009995) | |
+
+At 0.4% the worst word meets the -40 dBc row by 2.9 dB, and at 1% it misses by 5 dB, which is why
+the selector's budget is 0.4%. With no spacing error, the modulator's own lines stay at or below
+-60.1 dBc over the 64 words (N = 8.4535).
+
 ## Tests
 
 `.venv/bin/python -m pytest -q tests` runs them. The synthetic parameter set in `tests/cases/` was
@@ -213,4 +300,5 @@ its `run` field.
 | `tests/test_model_network.py` | vctrl = I t / Ct + I R (C1/Ct)^2 (1 - exp(-t / tp)) from rest; relaxation of an unbalanced state |
 | `tests/test_model_timedomain.py` | one late edge sinks gain Icp skew; the dead zone; a 20 ps phase step against the sampled loop's step response; a 2.8% frequency error pulled in; start-up and tap settling times; C1 and C2 sharing their charge when cal shorts R; fb counts at a tap; N taken at the terminal count |
 | `tests/test_model_params.py` | the synthetic set loads; missing, garbled and wrong-shaped sets and the two fault case files fail, naming the key |
+| `tests/test_fractional.py` | mean count and spur of known sequences in both orders, garbled records refused; the quantisation spectrum's variance; the white quantiser against the modulator's own sequence; the bounded spur against every bin; a pointer turning once in 100 cycles |
 | `tests/test_model_trim.py` | the committed table equals what `make trim` writes; the design point gets k = 2, rt = 1; the dead-ring edge at exact counts |
