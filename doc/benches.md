@@ -368,6 +368,34 @@ same estimate gave 6.98 ps (run E). The first cut of the ring gave 26.4 ps (comm
 ps of it from the bias lines; doc/notes/jitter-bias-lines.md and doc/notes/ring-noise.md give that
 run and the redesign.
 
+### At 575 MHz with the modulator
+
+The bench also gives the random jitter at 575 MHz (N = 11.5) in the fractional mode, `rj_frac_ps`,
+and says in its output how the figure is made. No source runs again at 575 MHz. The free-running
+ring's spectra of the 600 MHz run are scaled by (575/600)^2, which holds the ring's timing noise
+over time, the pump's current noise by the pump's current at the 575 MHz lock level over the one
+at 600 MHz, and the filter's by 4kTR at vctrl of the two resistors. Every source then goes through
+the sampled loop at N = 11.5, at the lock level for 575 MHz, in the band and with the codes that
+calibration aims at there (doc/model.md, Fractional mode). The modulator's quantisation, a white
+MASH 1-1 quantiser in tenths of a VCO period through the same loop, is added in power. When the
+band at N = 11.5 differs from the one whose ring was simulated, the bench prints a note.
+
+| Figure | Meaning |
+|---|---|
+| `rj_frac_ps` | random jitter at 575 MHz, the sources and the quantisation in tenths |
+| `rj_frac_whole_ps` | the same with whole-period steps |
+| `rj_575_ps` | the sources alone at 575 MHz |
+| `rj_frac_quantisation_ps`, `rj_frac_quantisation_whole_ps` | the quantisation alone, in tenths and in whole periods |
+| `codes_575`, `vctrl_575_v`, `bw_575_mhz`, `pm_575_deg` | the loop at N = 11.5 |
+
+`signoff sim signoff/illoc.toml jitter --corner tt` on commit b50cbdd (extracted ring, 8.75
+minutes, 29.2 CPU-minutes on a loaded machine) gave rj_ps 8.06 ps as before and, at 575 MHz, band
+1, k = 1, rt = 3 (vctrl 0.550 V, 1.91 MHz, 61.9 deg): 8.96 ps from the sources, 4.19 ps from the
+quantisation in tenths and 9.89 ps together, against the 12 ps row. With whole-period steps the
+quantisation gives 41.9 ps and the total 42.9 ps. The sources rise from 8.06 to 8.96 ps mostly
+because the trim leaves a narrower loop at N = 11.5 (1.91 against 2.09 MHz), which lets more of
+the ring's noise through.
+
 ## Drift bench
 
 The drift bench (`benches/drift.py`) asks how much room the lock keeps when the temperature moves
