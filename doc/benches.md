@@ -485,10 +485,11 @@ spreads. The rows hold mean_error_ppm at most 1 ppm and spur_dbc at most -40 dBc
 The running sum of y - W never leaves one tenth of a period, so over 2^16 cycles a correct
 modulator's count is off by less than 0.22 ppm even at N = 7, and after exactly 2^16 cycles from
 reset its first accumulator is back at zero as well.
-`signoff sim signoff/illoc.toml frac` on commit d7ae6c6, with the modulator of commit 8681283 of
-the logic, gave 0 ppm at all five words and no mismatch, a spur of -42.95 dBc at 0.4% and -34.97 dBc
-at 1% (both at N = 8.009995, a tone at 499.7 kHz), and 4.19 and 41.9 ps of quantisation jitter, in
-0.54 minutes and 0.86 CPU-minutes. The planted fault `tests/faults/mash_second_carry_dropped.patch`
+`signoff sim signoff/illoc.toml frac` on commit 2ba7ea9, with the modulator of commit a145f68 of
+the logic (its accumulators in 8-bit slices), gave 0 ppm at all five words and no mismatch, a spur
+of -42.95 dBc at 0.4% and -34.97 dBc at 1% (both at N = 8.009995, a tone at 499.7 kHz), and 4.19
+and 41.9 ps of quantisation jitter, in 0.64 minutes and 1.00 CPU-minutes. The modulator of commit
+8681283, before the slices, gave the same figures. The planted fault `tests/faults/mash_second_carry_dropped.patch`
 leaves the second carry out of y while its copy from the cycle before is still subtracted. It gave
 -6250, -5357, -4541 and -4167 ppm at the four words with a fraction of a tenth (0 at N = 11.5, whose
 first accumulator never moves), so mean_error_ppm read 6249.8 ppm.

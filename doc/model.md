@@ -235,7 +235,7 @@ codes for the count difference over the two taps either side of that level, roun
 count and taken at the fractional N. The logic's band search weighs its counts and its gain step
 may centre the chord on a nearby tap, so this is an assumption about the logic, not a run of it.
 On the committed tt set at N = 11.5 it gives band 1, k = 1, rt = 3, dc = 52, vctrl 0.550 V,
-f3db 1.911 MHz and 61.9 deg, and these figures (model, `python -m model.frac` on commit d7ae6c6,
+f3db 1.911 MHz and 61.9 deg, and these figures (model, `python -m model.frac` on commit 2ba7ea9,
 and the frac bench's `quantisation_tenth_ps` and `quantisation_whole_ps`):
 
 | Steps | rms jitter, 10 kHz to 25 MHz (ps) |
@@ -272,7 +272,7 @@ The figure is the 99th percentile of the 400 draws, at the worst of 64 words fro
 0.5 - 1/2^16, 0.97, 0.99 and 1 - 1/2^16, then 11.5, and 23 words drawn with a fixed seed. Each word
 runs on its own calibrated loop on the committed tt set, as above. The words whose pointer turns
 about once in 100 cycles are the worst, since their tone (500 kHz) lies inside the loop's band.
-Figures (model, frac bench on commit d7ae6c6):
+Figures (model, the frac bench and `python -m model.frac` on commit 2ba7ea9):
 
 | N | Band, k, rt | At 0.4%, 99th percentile (dBc) | At 1% (dBc) | Worst draw's tone |
 |---|---|---|---|---|
