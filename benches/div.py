@@ -9,11 +9,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from harness import measure, ngspice  # noqa: E402
 
-# fb periods counted after start-up. The divider reloads its count at each fb edge, so every period
-# after the first repeats the same count (the swallow decode fault gave the same wrong count in all
-# seven of its periods at each corner).
-MIN_PERIODS = 3
-SKIP_PERIODS = 1         # fb periods after power-down release that are not counted
+# The moduli that m writes, one a fb cycle, in two runs that go at once. m is held through
+# power-down at each sequence's first value, which sets the first count. Every modulus is held for
+# HOLD cycles somewhere, and its last HOLD - 1 cycles there repeat the cycle before: those are the
+# static counts. The other cycles jump, 7 to 15 and 15 to 7 among them.
+HOLD = 4
+SEQUENCES = (
+    [7] * HOLD + [15] * HOLD + [7, 15, 7] + [9] * HOLD + [14] * HOLD + [7],
+    [12] * HOLD + [8] * HOLD + [13] * HOLD + [10] * HOLD + [11] * HOLD,
+)
+MODULI = range(7, 16)
+NARROW = range(8, 13)    # the moduli of the integer mode, the locked row's
 STEPS_PER_CK = 60        # time steps a ck period (house rule: at least 50)
 T_RING_ON = 0.2e-9       # the ring's pd falls here
 T_DIV_ON = 5.0e-9        # the divider's pd falls here, with the ring running
@@ -23,12 +29,35 @@ PRE_STEP = 15e-12        # its time step: 51 steps a period up to 1.3 GHz
 R_CTRL = 10e3            # source resistance of vctrl (ohm)
 R_LOGIC = 1e3            # source resistance of every 0/vdd control (ohm)
 T_EDGE = 50e-12          # edge time of the control sources
+# The register's delay from fb's crossing of its threshold. With the bridge's 40 ps edge and R_LOGIC
+# into the pin, m crosses vdd/2 about 0.28 ns after fb does.
+REGISTER_DELAY = 0.25e-9
 
 
-def circuit(s, pd_div_fall):
-    """The ring and the divider with their loads; S = s; pd of the divider falls at pd_div_fall."""
+def register(sequence, v):
+    """m from an ideal register clocked on fb's rising edge: a ring of d_dff a bit, each flop preset
+    to its place in the sequence, shifting once a fb edge; flop 0 drives the pin."""
+    lines = [
+        f".model reg_adc adc_bridge(in_low={0.45 * v:.4g} in_high={0.55 * v:.4g} rise_delay=1p fall_delay=1p)",
+        f".model reg_dac dac_bridge(out_low=0 out_high={v:g} out_undef={v / 2:g} t_rise=40p t_fall=40p)",
+        "aregck [fb] [fbreg] reg_adc",
+    ]
+    for bit in range(4):
+        for place, modulus in enumerate(sequence):
+            after = (place + 1) % len(sequence)
+            lines.append(f".model reg{bit}_{place} d_dff(clk_delay={REGISTER_DELAY:g} rise_delay=1p "
+                         f"fall_delay=1p ic={(modulus >> bit) & 1})")
+            lines.append(f"areg{bit}_{place} q{bit}_{after} fbreg reg_null reg_null q{bit}_{place} "
+                         f"qn{bit}_{place} reg{bit}_{place}")
+        lines.append(f"aregm{bit} [q{bit}_0] [m{bit}s] reg_dac")
+        lines.append(f"rm{bit} m{bit}s m{bit} {R_LOGIC}")
+    return "\n".join(lines)
+
+
+def circuit(sequence, pd_div_fall):
+    """The ring and the divider with their loads, m from the register; the divider's pd falls at
+    pd_div_fall (never, for the frequency run, whose sequence is a constant)."""
     v = ngspice.vdd()
-    bits = [(s >> k) & 1 for k in range(3)]
     ring_on, ring_edge = T_RING_ON, T_RING_ON + T_EDGE
     div_on, div_edge = pd_div_fall, pd_div_fall + T_EDGE
     return f"""
@@ -47,15 +76,10 @@ vpdv pdvs 0 pwl(0 {v} {ring_on} {v} {ring_edge} 0)
 rpdv pdvs pdv {R_LOGIC}
 vpdd pdds 0 pwl(0 {v} {div_on} {v} {div_edge} 0)
 rpdd pdds pdd {R_LOGIC}
-* S = {s} (s2 s1 s0 = {bits[2]} {bits[1]} {bits[0]})
-vs0 s0s 0 {bits[0] * v}
-rs0 s0s s0 {R_LOGIC}
-vs1 s1s 0 {bits[1] * v}
-rs1 s1s s1 {R_LOGIC}
-vs2 s2s 0 {bits[2] * v}
-rs2 s2s s2 {R_LOGIC}
+* m: {' '.join(map(str, sequence))}
+{register(sequence, v)}
 xvco vdd vss vctrl b0 b1 pdv ckd ckb illoc_vco
-xdiv vdd vss ckd s0 s1 s2 pdd fb illoc_div
+xdiv vdd vss ckd m0 m1 m2 m3 pdd fb illoc_div
 * fb's load in the loop: the PFD's input inverter and the wire estimate of spice/illoc_top.sp
 xlfn fbl fb vss vss sg13_lv_nmos w=1u l=0.13u
 xlfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -73,29 +97,58 @@ def counts_per_period(ck_edges, fb_edges):
             for a, b in zip(fb_edges[:-1], fb_edges[1:])]
 
 
-def transient(name, s, step, stop, pd_div_fall, here=None):
-    """Run one deck (in the folder here, else the run folder); return (ck, fb) rising edge times."""
+def transient(name, sequence, step, stop, pd_div_fall, here=None):
+    """Run one deck (in the folder here, else the run folder); return (ck, fb, m0) rising edge times."""
     here = here or ngspice.folder()
-    body = circuit(s, pd_div_fall) + ngspice.control(
-        "save v(ckd) v(fb)",
+    body = circuit(sequence, pd_div_fall) + ngspice.control(
+        "save v(ckd) v(fb) v(m0)",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        f"wrdata {name}.txt v(ckd) v(fb)",
+        f"wrdata {name}.txt v(ckd) v(fb) v(m0)",
     )
     ngspice.run(name, "\n".join([".options method=trap", body]), here=here)
     wave = ngspice.wrdata(here / f"{name}.txt")
     half = 0.5 * ngspice.vdd()
-    return (measure.edges(wave["time"], wave["v(ckd)"], half),
-            measure.edges(wave["time"], wave["v(fb)"], half))
+    return tuple(measure.edges(wave["time"], wave[f"v({node})"], half) for node in ("ckd", "fb", "m0"))
 
 
 def ring_frequency():
     """A short run of the ring with the divider in power-down: the ck frequency (Hz)."""
-    ck, _ = transient("div_fck", 0, PRE_STEP, PRE_STOP, PRE_STOP)
+    ck, _, _ = transient("div_fck", [12], PRE_STEP, PRE_STOP, PRE_STOP)
     late = ck[ck > PRE_SETTLE]
     if len(late) < 5:
         raise ngspice.SimulationFailed(
             f"the ring gave {len(ck)} ck edges in {PRE_STOP * 1e9:.0f} ns: it does not oscillate")
     return measure.frequency(late)
+
+
+def run_cycles(sequence):
+    """ck periods a run lasts after the divider leaves power-down."""
+    # a few ck periods from reset to the first fb edge, then the counted periods, and two ck
+    # periods of margin for a ring slower here than in the first run
+    return 6 + sum(sequence) + 2
+
+
+def sequence_run(index, f0):
+    """One sequence in its own folder below the run folder; (ck, fb, m0) edges after pd."""
+    sequence = SEQUENCES[index]
+    here = ngspice.folder() / f"div_seq{index + 1}"
+    here.mkdir(exist_ok=True)
+    stop = T_DIV_ON + run_cycles(sequence) / f0
+    ck, fb, m0 = transient(f"div_seq{index + 1}", sequence, 1.0 / (f0 * STEPS_PER_CK), stop, T_DIV_ON, here)
+    return ck, fb[fb > T_DIV_ON], m0[m0 > T_DIV_ON]
+
+
+def judge(sequence, counts):
+    """Each cycle's modulus, written one fb edge before (the first: held through pd), and whether it
+    repeats the cycle before; returns (wrong cycles, {modulus: counts of its repeated cycles})."""
+    wrong, repeats = [], {}
+    for cycle, count in enumerate(counts):
+        modulus = sequence[cycle]
+        if count != modulus:
+            wrong.append(cycle + 1)
+        if cycle > 0 and sequence[cycle - 1] == modulus:
+            repeats.setdefault(modulus, []).append(count)
+    return wrong, repeats
 
 
 def bench():
@@ -105,54 +158,50 @@ def bench():
         raise ngspice.SimulationFailed(str(error)) from error
 
 
-def run_cycles(n):
-    """ck periods a run of modulus n lasts after the divider leaves power-down."""
-    # a few ck periods from reset to the first fb edge, then the skipped and the counted
-    # periods, and two ck periods of margin for a ring slower here than in the first run
-    return 6 + (SKIP_PERIODS + MIN_PERIODS) * n + 2
-
-
-def modulus_run(s, f0):
-    """The divider at N = 8 + s in its own folder below the run folder; (ck, fb after pd) edges."""
-    n = 8 + s
-    cycles = run_cycles(n)
-    here = ngspice.folder() / f"div_n{n}"
-    here.mkdir(exist_ok=True)
-    ck, fb = transient(f"div_n{n}", s, 1.0 / (f0 * STEPS_PER_CK), T_DIV_ON + cycles / f0, T_DIV_ON, here)
-    return ck, fb[fb > T_DIV_ON]
-
-
 def measured():
     f0 = ring_frequency()
-    # The five moduli run at once, each ngspice on one thread.
-    with ThreadPoolExecutor(max_workers=5) as pool:
-        runs = list(pool.map(lambda s: modulus_run(s, f0), range(5)))
-    wrong, short, fcks = 0, [], []
-    for s, (ck, fb) in enumerate(runs):
-        n = 8 + s
-        usable = fb[SKIP_PERIODS:]
-        periods = len(usable) - 1
+    # The sequences run at once, each ngspice on one thread.
+    with ThreadPoolExecutor(max_workers=len(SEQUENCES)) as pool:
+        runs = list(pool.map(lambda index: sequence_run(index, f0), range(len(SEQUENCES))))
+    switched, cycles, repeats, fcks, short, lags = 0, 0, {}, [], [], []
+    for index, (sequence, (ck, fb, m0)) in enumerate(zip(SEQUENCES, runs), start=1):
         if len(ck) < 10:
-            raise ngspice.SimulationFailed(f"modulus {n}: the ring gave only {len(ck)} ck edges")
-        if periods < MIN_PERIODS:
-            wrong += 1
-            short.append((n, len(fb)))
+            raise ngspice.SimulationFailed(f"sequence {index}: the ring gave only {len(ck)} ck edges")
+        if len(fb) < len(sequence) + 1:
+            short.append(f"sequence {index} gave {len(fb)} fb edges of {len(sequence) + 1}")
             continue
-        counts = counts_per_period(ck, usable)
-        if any(c != n for c in counts):
-            wrong += 1
-            print(f"modulus {n}: ck edges per fb period: {' '.join(map(str, counts))}", file=sys.stderr)
-        window = ck[(ck > usable[0]) & (ck <= usable[-1])]
-        fcks.append(measure.frequency(window))
-        ngspice.figure(f"ratio_n{n}", float(np.mean(counts)))
-    if fcks:
-        ngspice.figure("fck_mhz", float(np.mean(fcks)) / 1e6)
-    ngspice.figure("wrong_moduli", wrong)
+        fb = fb[:len(sequence) + 1]
+        counts = counts_per_period(ck, fb)
+        wrong, held = judge(sequence, counts)
+        switched += len(wrong)
+        cycles += len(counts)
+        for modulus, found in held.items():
+            repeats.setdefault(modulus, []).extend(found)
+        print(f"sequence {index}: m written {' '.join(map(str, sequence))}", file=sys.stderr)
+        print(f"sequence {index}: ck edges   {' '.join(map(str, counts))}", file=sys.stderr)
+        if wrong:
+            print(f"sequence {index}: wrong in fb cycles {' '.join(map(str, wrong))}", file=sys.stderr)
+        fcks.append(measure.frequency(ck[(ck > fb[0]) & (ck <= fb[-1])]))
+        lags += [t - fb[fb < t][-1] for t in m0 if np.any(fb < t)]
     if short:
-        raise ngspice.SimulationFailed(
-            "fb gave too few edges to count: "
-            + ", ".join(f"modulus {n} gave {k} fb edges" for n, k in short)
-            + f" (need {SKIP_PERIODS + MIN_PERIODS + 1})")
+        raise ngspice.SimulationFailed("fb gave too few edges to count: " + ", ".join(short))
+
+    wrong_moduli = []
+    for modulus in MODULI:
+        found = repeats.get(modulus, [])
+        if len(found) < HOLD - 1:
+            raise ngspice.SimulationFailed(f"modulus {modulus} was held for {len(found)} cycles, not {HOLD - 1}")
+        if any(count != modulus for count in found):
+            wrong_moduli.append(modulus)
+            print(f"modulus {modulus}: ck edges per held fb period: {' '.join(map(str, found))}", file=sys.stderr)
+        ngspice.figure(f"ratio_n{modulus}", float(np.mean(found)))
+    ngspice.figure("fck_mhz", float(np.mean(fcks)) / 1e6)
+    if lags:
+        ngspice.figure("m_delay_ns", float(np.mean(lags)) * 1e9)
+    ngspice.figure("wrong_moduli", sum(modulus in NARROW for modulus in wrong_moduli))
+    ngspice.figure("wrong_moduli_wide", len(wrong_moduli))
+    ngspice.figure("switched_cycles", cycles)
+    ngspice.figure("wrong_switched", switched)
 
 
 if __name__ == "__main__":

@@ -86,13 +86,14 @@ vpd pds 0 pwl(0 {v} {T_PD} {v} {T_PD + T_EDGE} 0)
 rpd pds pd {R_LOGIC}
 voe oes 0 {v}
 roe oes oe {R_LOGIC}
-* S = 4: s2 = 1, the divider toggles
-vs2 s2s 0 {v}
-rs2 s2s s2 {R_LOGIC}
-rs0 s0 0 {R_LOGIC}
-rs1 s1 0 {R_LOGIC}
+* N = 12: m = 1100, the divider toggles
+vm3 m3s 0 {v}
+rm3 m3s m3 {R_LOGIC}
+rm2 m3s m2 {R_LOGIC}
+rm0 m0 0 {R_LOGIC}
+rm1 m1 0 {R_LOGIC}
 xvco vddv 0 vctrl b0 b1 pd ckd ckb illoc_vco
-xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
+xdiv vdd 0 ckd m0 m1 m2 m3 pd fb illoc_div
 xobuf vdd 0 ckb oe pd out illoc_obuf
 cout out 0 {C_OUT}
 * fb's load in the loop: the PFD's input inverter and the wire estimate of spice/illoc_top.sp

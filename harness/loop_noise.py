@@ -240,7 +240,7 @@ def pfd_edges(vdd, netlist):
 
 def divider_edges(vdd, netlist):
     """The divider clocked at 600 MHz through a kit driver, N = 12: fb's timing noise."""
-    found = devices(netlist, "illoc_div", "xdiv", ["vdd", "0", "ck", "s0", "s1", "s2", "pd", "fb"])
+    found = devices(netlist, "illoc_div", "xdiv", ["vdd", "0", "ck", "m0", "m1", "m2", "m3", "pd", "fb"])
     nodes = [node for node, _ in DIV_PATH]
     used = {d for node in nodes for d in on_node(found, node)}
     vectors = ["v(ck)"] + saves(sorted(used, key=lambda d: d.name), nodes)
@@ -254,8 +254,9 @@ def divider_edges(vdd, netlist):
         f"vsup vdd 0 {vdd:g}",
         f"vck ck_s 0 {fits.pwl(points)}",
         "xdrv ck_s ck vdd 0 fitdrv",
-        fits.logic("s0", 0, vdd), fits.logic("s1", 0, vdd), fits.logic("s2", 1, vdd), fits.logic("pd", 0, vdd),
-        "xdiv vdd 0 ck s0 s1 s2 pd fb illoc_div",
+        fits.logic("m0", 0, vdd), fits.logic("m1", 0, vdd), fits.logic("m2", 1, vdd), fits.logic("m3", 1, vdd),
+        fits.logic("pd", 0, vdd),
+        "xdiv vdd 0 ck m0 m1 m2 m3 pd fb illoc_div",
         "xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u",
         "xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u",
         "cw fb 0 30f",

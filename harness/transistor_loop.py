@@ -54,10 +54,10 @@ def bits(value, names):
     return {name: (value >> i) & 1 for i, name in enumerate(names)}
 
 
-def controls(vdd, band, k, rt, s, cs, reset=False):
+def controls(vdd, band, k, rt, n, cs, reset=False):
     """Static controls from 0/vdd sources through the logic's output resistance; oe is open unless reset."""
     levels = bits(band, ["b0", "b1"]) | bits(k, ["ic0", "ic1", "ic2"]) | bits(rt, ["rt0", "rt1"])
-    levels |= bits(s, ["s0", "s1", "s2"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": int(reset), "oe": int(not reset)}
+    levels |= bits(n, ["m0", "m1", "m2", "m3"]) | bits(cs, ["cs0", "cs1", "cs2"]) | {"pd": int(reset), "oe": int(not reset)}
     return "\n".join(f"v_{name} d_{name} 0 {vdd * level:g}\nr_{name} d_{name} {name} {R_LOGIC:g}"
                      for name, level in levels.items())
 
@@ -82,10 +82,10 @@ def reset_state(vdd, band, k, rt, n, cs):
 .include "{ng.ROOT / 'spice' / 'illoc_top.sp'}"
 vdda vdda 0 {vdd}
 vrs ref 0 0
-{controls(vdd, band, k, rt, n - 8, cs, reset=True)}
+{controls(vdd, band, k, rt, n, cs, reset=True)}
 v_cal d_cal 0 {vdd}
 r_cal d_cal cal {R_LOGIC:g}
-xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl lo hi illoc_top
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 m0 m1 m2 m3 cs0 cs1 cs2 oe out fb vctrl lo hi illoc_top
 cload out 0 200f
 """ + ng.control("op", "print all > state.txt")
     ng.run("state", body)
@@ -118,12 +118,12 @@ vdda vdd 0 {vdd}
 vctl dctl 0 {vctrl:.6f}
 rctl dctl vctrl {R_CTRL:g}
 cctl vctrl 0 1p
-{controls(vdd, band, 0, 0, n - 8, 0)}
+{controls(vdd, band, 0, 0, n, 0)}
 vrs rs 0 pwl({clock_pwl(vdd, [2e-9], stop)})
 xrd rs ref vdd 0 refdrv
 xrl 0 ref 0 0 sg13_lv_nmos w=1u l=0.13u
 xvco vdd 0 vctrl b0 b1 pd ckd ckb illoc_vco
-xdiv vdd 0 ckd s0 s1 s2 pd fb illoc_div
+xdiv vdd 0 ckd m0 m1 m2 m3 pd fb illoc_div
 xobuf vdd 0 ckb oe pd out illoc_obuf
 cload out 0 200f
 xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -199,10 +199,10 @@ vdda vdda 0 {vdd}
 vddx vddx 0 {vdd}
 vrs rs 0 pwl({clock_pwl(vdd, source_edges, stop)})
 xrd rs ref vddx 0 refdrv
-{controls(vdd, band, k, rt, n - 8, cs)}
+{controls(vdd, band, k, rt, n, cs)}
 v_cal d_cal 0 0
 r_cal d_cal cal {R_LOGIC:g}
-xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl lo hi illoc_top
+xtop vdda 0 ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 m0 m1 m2 m3 cs0 cs1 cs2 oe out fb vctrl lo hi illoc_top
 cload out 0 200f
 {ic}
 {initial(state, top=True)}
@@ -278,7 +278,7 @@ cph ckd vss 1p
 rph ckd vss 1e15
 vckb ckb vss 0
 .ends illoc_vco
-.subckt illoc_div vdd vss ck s0 s1 s2 pd fb
+.subckt illoc_div vdd vss ck m0 m1 m2 m3 pd fb
 bfb nfb vss v={vdd / 2:g}*(1+tanh({EDGE_GAIN}*sin(6.283185307179586*({FREF:g}*(time-{t0:.9g})+v(ck,vss)))))
 rfb nfb fb 100
 .ends illoc_div

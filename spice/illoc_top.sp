@@ -1,6 +1,6 @@
 * Illoc loop
 
-.subckt illoc_top vdd vss ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 s0 s1 s2 cs0 cs1 cs2 oe out fb vctrl lo hi
+.subckt illoc_top vdd vss ref pd cal b0 b1 ic0 ic1 ic2 rt0 rt1 m0 m1 m2 m3 cs0 cs1 cs2 oe out fb vctrl lo hi
 
 * cells
 * The PFD's rst is driven by cal. The logic holds cal high whenever pd is high, so the PFD stays
@@ -10,7 +10,7 @@ xpfd  vdd vss ref fb cal up upb dn dnb illoc_pfd
 xcp   vdd vss up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vctrl illoc_cp
 xlf   vdd vss vctrl cal rt0 rt1 illoc_lf
 xvco  vdd vss vctrl b0 b1 pd ckd ckb illoc_vco
-xdiv  vdd vss ckd s0 s1 s2 pd fb illoc_div
+xdiv  vdd vss ckd m0 m1 m2 m3 pd fb illoc_div
 xobuf vdd vss ckb oe pd out illoc_obuf
 xmon  vdd vss pd vctrl vlo vhi lo hi illoc_mon
 

@@ -30,17 +30,49 @@ def test_edge_on_the_boundary_counts_once():
     assert div.counts_per_period(ck, fb) == [2, 1]
 
 
-@pytest.mark.parametrize("modulus", [8, 12])
+def fb_for(sequence, ck, latency):
+    """fb edges a little after the ck edges that end each count, the first after `latency` ck edges."""
+    ends = latency - 1 + np.concatenate([[0], np.cumsum(sequence)])
+    ends = ends[ends < len(ck)]
+    return ck[ends] + 0.1
+
+
+@pytest.mark.parametrize("index", range(len(div.SEQUENCES)))
 @pytest.mark.parametrize("latency", [1, 6])
-def test_run_holds_the_counted_periods(modulus, latency):
-    ck = np.arange(1, div.run_cycles(modulus) + 1, dtype=float)   # ck edges of one run, in ck periods
-    fb = ck[latency - 1::modulus] + 0.1                            # first fb edge after `latency` ck edges
-    fb = fb[fb <= ck[-1]]
-    assert len(fb) >= div.SKIP_PERIODS + div.MIN_PERIODS + 1
-    assert div.counts_per_period(ck, fb[div.SKIP_PERIODS:]) == [modulus] * (len(fb) - 1 - div.SKIP_PERIODS)
+def test_run_holds_every_cycle_of_its_sequence(index, latency):
+    sequence = div.SEQUENCES[index]
+    ck = np.arange(1, div.run_cycles(sequence) + 1, dtype=float)   # ck edges of one run, in ck periods
+    fb = fb_for(sequence, ck, latency)
+    assert len(fb) >= len(sequence) + 1
+    assert div.counts_per_period(ck, fb[:len(sequence) + 1]) == list(sequence)
 
 
-def test_run_is_short_for_a_modulus_one_too_long():
-    ck = np.arange(1, div.run_cycles(8) + 1, dtype=float)
-    fb = ck[5::9] + 0.1
-    assert len(fb[fb <= ck[-1]]) < div.SKIP_PERIODS + div.MIN_PERIODS + 1
+def test_run_is_short_for_counts_one_too_long():
+    sequence = div.SEQUENCES[0]
+    ck = np.arange(1, div.run_cycles(sequence) + 1, dtype=float)
+    fb = fb_for([n + 1 for n in sequence], ck, 6)
+    assert len(fb) < len(sequence) + 1
+
+
+def test_sequences_hold_every_modulus_and_jump_both_ways():
+    repeats = {}
+    for sequence in div.SEQUENCES:
+        assert len(sequence) >= 20
+        _, held = div.judge(sequence, list(sequence))
+        for modulus, found in held.items():
+            repeats.setdefault(modulus, []).extend(found)
+    assert all(len(repeats.get(n, [])) >= div.HOLD - 1 for n in div.MODULI)
+    pairs = {(a, b) for sequence in div.SEQUENCES for a, b in zip(sequence, sequence[1:])}
+    assert (7, 15) in pairs and (15, 7) in pairs
+
+
+def test_judge_names_the_wrong_cycle_and_its_held_count():
+    sequence = [9, 9, 9, 12, 7]
+    wrong, held = div.judge(sequence, [9, 9, 8, 12, 7])
+    assert wrong == [3]
+    assert held == {9: [9, 8]}
+
+
+def test_judge_reads_the_first_count_against_the_value_held_through_power_down():
+    wrong, held = div.judge([15, 7], [7, 7])
+    assert wrong == [1] and held == {}
