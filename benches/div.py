@@ -10,17 +10,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from harness import measure, ngspice  # noqa: E402
 
 # The moduli that m writes, one a fb cycle, in two runs that go at once. m is held through
-# power-down at each sequence's first value, which sets the first count. Every modulus is held for
-# HOLD cycles somewhere, and its last HOLD - 1 cycles there repeat the cycle before: those are the
-# static counts. The other cycles jump, 7 to 15 and 15 to 7 among them.
+# power-down at each sequence's first value, which sets the first count. A cycle whose modulus
+# repeats the cycle before is a static count, and every modulus has HOLD - 1 of them; the others
+# jump, 7 to 15 and 15 to 7 among them. The first sequence is the switched run of 21 cycles.
 HOLD = 4
 SEQUENCES = (
-    [7] * HOLD + [15] * HOLD + [7, 15, 7] + [9] * HOLD + [14] * HOLD + [7],
-    [12] * HOLD + [8] * HOLD + [13] * HOLD + [10] * HOLD + [11] * HOLD,
+    [7, 7] + [15] * HOLD + [7, 7, 7] + [8] * HOLD + [13] * HOLD + [10] * HOLD,
+    [12] * HOLD + [9] * HOLD + [14] * HOLD + [11] * HOLD,
 )
 MODULI = range(7, 16)
 NARROW = range(8, 13)    # the moduli of the integer mode, the locked row's
-STEPS_PER_CK = 60        # time steps a ck period (house rule: at least 50)
+STEPS_PER_CK = 50        # time steps a ck period (house rule: at least 50)
 T_RING_ON = 0.2e-9       # the ring's pd falls here
 T_DIV_ON = 5.0e-9        # the divider's pd falls here, with the ring running
 PRE_STOP = 20e-9         # length of the frequency run
@@ -163,38 +163,37 @@ def measured():
     # The sequences run at once, each ngspice on one thread.
     with ThreadPoolExecutor(max_workers=len(SEQUENCES)) as pool:
         runs = list(pool.map(lambda index: sequence_run(index, f0), range(len(SEQUENCES))))
-    switched, cycles, repeats, fcks, short, lags = 0, 0, {}, [], [], []
+    switched, cycles, repeats, fcks, lags = 0, 0, {}, [], []
     for index, (sequence, (ck, fb, m0)) in enumerate(zip(SEQUENCES, runs), start=1):
-        if len(ck) < 10:
-            raise ngspice.SimulationFailed(f"sequence {index}: the ring gave only {len(ck)} ck edges")
-        if len(fb) < len(sequence) + 1:
-            short.append(f"sequence {index} gave {len(fb)} fb edges of {len(sequence) + 1}")
-            continue
+        if len(ck) < 10 or len(fb) < 2:
+            raise ngspice.SimulationFailed(f"sequence {index}: the run gave {len(ck)} ck and {len(fb)} fb edges")
+        # A count too long for the run leaves its later cycles unreached, and each of those is wrong.
         fb = fb[:len(sequence) + 1]
         counts = counts_per_period(ck, fb)
         wrong, held = judge(sequence, counts)
-        switched += len(wrong)
-        cycles += len(counts)
+        unreached = len(sequence) - len(counts)
+        switched += len(wrong) + unreached
+        cycles += len(sequence)
         for modulus, found in held.items():
             repeats.setdefault(modulus, []).extend(found)
         print(f"sequence {index}: m written {' '.join(map(str, sequence))}", file=sys.stderr)
         print(f"sequence {index}: ck edges   {' '.join(map(str, counts))}", file=sys.stderr)
         if wrong:
             print(f"sequence {index}: wrong in fb cycles {' '.join(map(str, wrong))}", file=sys.stderr)
+        if unreached:
+            print(f"sequence {index}: the run ended {unreached} fb cycles short", file=sys.stderr)
         fcks.append(measure.frequency(ck[(ck > fb[0]) & (ck <= fb[-1])]))
         lags += [t - fb[fb < t][-1] for t in m0 if np.any(fb < t)]
-    if short:
-        raise ngspice.SimulationFailed("fb gave too few edges to count: " + ", ".join(short))
 
     wrong_moduli = []
     for modulus in MODULI:
         found = repeats.get(modulus, [])
-        if len(found) < HOLD - 1:
-            raise ngspice.SimulationFailed(f"modulus {modulus} was held for {len(found)} cycles, not {HOLD - 1}")
-        if any(count != modulus for count in found):
+        if len(found) < HOLD - 1 or any(count != modulus for count in found):
             wrong_moduli.append(modulus)
-            print(f"modulus {modulus}: ck edges per held fb period: {' '.join(map(str, found))}", file=sys.stderr)
-        ngspice.figure(f"ratio_n{modulus}", float(np.mean(found)))
+            print(f"modulus {modulus}: ck edges per held fb period: {' '.join(map(str, found))} "
+                  f"({HOLD - 1} wanted)", file=sys.stderr)
+        if found:
+            ngspice.figure(f"ratio_n{modulus}", float(np.mean(found)))
     ngspice.figure("fck_mhz", float(np.mean(fcks)) / 1e6)
     if lags:
         ngspice.figure("m_delay_ns", float(np.mean(lags)) * 1e9)

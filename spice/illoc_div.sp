@@ -19,7 +19,7 @@ xbck   ckn cki vdd vss illoc_div_inv wn=2u wp=4u       ; 12 clocked TSPC gates o
 * 2/3 prescaler
 xff1   cki u w u vdd vss illoc_div_tspc_nand           ; Q1 = not u, u+ = NAND(u, w)
 xff2   cki u v vdd vss illoc_div_tspc                  ; Q2 = v
-xmc    v tc sw w vdd vss illoc_div_nand3 wn=1.5u wp=1u ; w = NOT(v & mc), mc = tc & sw; v, the late input, next to w; three in series at 1.5 um fall as the old 1 um pair
+xmc    v tc sw w vdd vss illoc_div_nand3 wn=1.5u wp=1u ; w = NOT(v & mc), mc = tc & sw; v, the late input, next to w; three in series at 1.5 um pull down as a pair at 1 um
 xrpu   u pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u       ; holds u only while cki is stopped
 xrnv   v pd vss vss sg13_lv_nmos w=0.3u l=0.13u        ; holds v only while cki is stopped
 
