@@ -132,7 +132,7 @@ def tuning(vdd):
 def divider_delay(vdd):
     """ck rising at the divider's pin to fb rising, the divider clocked at 600 MHz, N = 12."""
     period = 1 / DIV_CLOCK
-    starts = 0.5e-9 + period * np.arange(int(40e-9 / period))
+    starts = 0.5e-9 + period * np.arange(int(60e-9 / period))
     points = [(0.0, 0.0)]
     for t in starts:
         points += [(t, 0.0), (t + EDGE, vdd), (t + period / 2, vdd), (t + period / 2 + EDGE, 0.0)]
@@ -146,14 +146,14 @@ def divider_delay(vdd):
         "xfn fbl fb 0 0 sg13_lv_nmos w=1u l=0.13u",
         "xfp fbl fb vdd vdd sg13_lv_pmos w=2u l=0.13u",
         "cw fb 0 30f",
-        ng.control("tran 5p 40n 0 5p", "wrdata divdelay.txt v(ck) v(fb)")])
+        ng.control("tran 5p 60n 0 5p", "wrdata divdelay.txt v(ck) v(fb)")])
     ng.run("divdelay", body, shared=True)
     wave = ng.wrdata(ng.folder() / "divdelay.txt")
     ck = measure.edges(wave["time"], wave["v(ck)"], vdd / 2)
     fb = measure.edges(wave["time"], wave["v(fb)"], vdd / 2)
     fb = fb[fb > 5e-9]
     if len(fb) < 2:
-        raise ng.SimulationFailed(f"the divider gave {len(fb)} fb edges in 40 ns at 600 MHz")
+        raise ng.SimulationFailed(f"the divider gave {len(fb)} fb edges in 60 ns at 600 MHz")
     delays = [t - ck[ck < t][-1] for t in fb]
     return float(np.mean(delays))
 

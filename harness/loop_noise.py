@@ -25,7 +25,7 @@ EDGE_STEP = 2e-12
 
 # the divider at 600 MHz, N = 12
 DIV_CLOCK = 600e6
-DIV_STOP = 60e-9         # three fb edges after DIV_SETTLE, the fewest the bench takes
+DIV_STOP = 70e-9         # three fb edges after DIV_SETTLE, the fewest the bench takes, wherever the first falls
 DIV_SETTLE = 10e-9
 
 # Each path lists the nodes that carry one edge to the pump, in order, with the direction of the

@@ -2,10 +2,9 @@
 
 * N = 2P + S: P = m3 m2 m1 prescaler cycles, the last of them by 3 when S = m0 is set.
 * m is sampled once a count, on pc's rising edge at the end of the terminal count (c = 1),
-* and that count's fb edge follows one cki period later. So m must be stable from one ck
-* period plus 0.9 ns before fb rises until 0.3 ns before fb rises (the sampling edge lies
-* T + 0.45 to 0.65 ns before fb at the three corners), and may change from fb's rising edge
-* on. m written by logic on fb's edge k then sets the count from edge k + 1 to edge k + 2.
+* one ck period T before the fb edge that starts the count it sets. m must be stable from
+* T + 0.3 ns before fb rises until T before fb rises; it may change at any other time. So the
+* m that logic writes 0.2 ns after fb's edge k sets the count from edge k + 1 to edge k + 2.
 * Codes 4 to 6 divide by their value too. Codes 0 to 3 load c = 0, which counts eight
 * prescaler cycles, so they divide by 16 + m0. No code stops fb.
 
