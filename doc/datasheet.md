@@ -13,7 +13,7 @@ status.
 ```
             +-------+  up/upb   +---------+ vctrl  +----------------+ ckd  +-----------------+
  ref ----->-|  PFD  |---------->|   CP    |---+--->|  VCO: 5-stage  |----->| DIV: TSPC 2/3,  |--+--> fb
- (50 MHz)   |       |  dn/dnb   | +buffer |   |    |  A/B/AA/BB ring|      | P = 4, S = 0..4 |  |
+ (50 MHz)   |       |  dn/dnb   | +buffer |   |    |  A/B/AA/BB ring|      | N = m, 7 to 15  |  |
        +-->-|       |---------->| ic[2:0] |   |    |  b[1:0] bands  | ckb  +-----------------+  |
        |    +-------+           +---------+   |    +----------------+----> OBUF --> out (200 fF)
        |                                      |         oe (from the logic) --^ gate, retimed by ckb
@@ -53,7 +53,7 @@ are 0/vdd levels from `illoc_ctrl`.
 | b0, b1 | in | Ring band, 0 to 3, higher is faster |
 | ic0, ic1, ic2 | in | Pump code k, Icp = 8 (k + 1) uA |
 | rt0, rt1 | in | Filter resistor trim, R = R0 x (0.85, 1, 1.15, 1.3) |
-| s0, s1, s2 | in | Swallow count S = 0 to 4, N = 8 + S |
+| m0, m1, m2, m3 | in | Divider modulus N = m, 7 to 15, m0 the LSB. Sampled once a count: stable from T + 0.3 ns until T before fb rises (T the ck period) |
 | cs0, cs1, cs2 | in | vcal tap j, vcal = j/8 vdd, j = 2 to 6 |
 | oe | in | Output gate enable. Retimed by two flip-flops on the ring's falling edges, so the gate opens and closes only while the ring's output is low |
 | out | out | Clock output into 200 fF, low while the gate is closed and while pd is high |
@@ -292,6 +292,25 @@ and the pump's code error at 1.10, 1.70 and 1.13% (at most 5%).
 At N = 12 calibration leaves band 1, k = 2, rt = 1 at tt, band 3, k = 3, rt = 1 at ss and band 0,
 k = 1, rt = 3 at ff. The ring's gain at the lock level there is 532, 409 and 609 MHz/V, and over
 every corner and N it lies within 0.955 to 1.123 of the gain that the trim took from its count.
+
+## Divider
+
+`illoc_div` divides by N = m from 7 to 15 and takes m once a count, so the fractional logic can
+write a new modulus on each fb edge: the value written on fb's edge k sets the count from edge
+k + 1 to edge k + 2. Codes 4 to 6 divide by their value and codes 0 to 3 by 16 + m0. The first
+count after pd falls uses m. The figures come from the schematic divider (div bench with the
+extracted ring at the top of band 3, build/div_tt, div_ss and div_ff on the cells of commit
+130a22e; fb's delay, power and pd current from scratch runs with a pulse clock).
+
+| Parameter | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 |
+| Moduli 7 to 15 that divide wrongly, ring at its top | 0 (own row) | 0 | 0 | 0 |
+| fb cycles counted wrongly with m switched on fb, of 37 | 0 (own row) | 0 | 0 | 0 |
+| ck at the ring's top in the bench (MHz) | | 930.1 | 696.9 | 1257 |
+| fb's rising edge after ck's, 600 MHz (ps) | | 269 | 379 | 206 |
+| Power at 600 MHz (uW) | at most 1000 | 82 to 84 | 71 to 72 | 113 to 114 |
+| Supply current in pd (nA) | | 2.6 | 16 | 530 at 125 C |
 
 ## Phase noise
 

@@ -12,7 +12,7 @@ The PFD compares ref with the divider's output fb and drives up or dn pulses int
 pump. The pump sources or sinks Icp = 8(k+1) uA into the loop filter for the length of each pulse,
 where k is the 3-bit code on ic2 ic1 ic0. The filter's voltage vctrl sets the ring's frequency,
 the ring drives the divider from one tap (ckd) and the output buffer from another (ckb), and the
-divider closes the loop at N = 8 + S.
+divider closes the loop at N = m.
 
 We designed the loop for a closed-loop -3 dB bandwidth of 2.0 MHz at the middle of the gain range
 (Kvco/N = 46 MHz/V). That takes Icp = 24 uA (k = 2), R0 = 8.0 kOhm, C1 = 60 pF and C2 = 3.75 pF,
@@ -44,7 +44,7 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `illoc_vco` | `vdd vss vctrl b0 b1 pd ckd ckb` | interpolating ring oscillator, a wrapper of the two cells below that decks include |
 | `illoc_ring_bias` | `vdd vss vctrl b0 b1 pd pdb pA nA pB nB pF nF` | band references, V-to-I converters and clamps (schematic) |
 | `illoc_ring` | `vdd vss pd pdb pA nA pB nB pF nF ckd ckb` | the five stages, tap buffers, dummy loads and pd holders (drawn) |
-| `illoc_div` | `vdd vss ck s0 s1 s2 pd fb` | divider by 8 to 12 |
+| `illoc_div` | `vdd vss ck m0 m1 m2 m3 pd fb` | divider by 7 to 15, m taken once a count |
 | `illoc_obuf` | `vdd vss in oe pd out` | output gate retimed by in and cleared by pd, and buffer into 200 fF |
 | `illoc_mon` | `vdd vss pd vctrl vlo vhi lo hi` | window monitor: lo while vctrl < vlo, hi while vctrl > vhi |
 
@@ -55,7 +55,7 @@ Digital controls are 0/vdd levels, and each bus is a set of single ports, LSB fi
 | `ic2 ic1 ic0` | pump | k, for Icp = 8(k+1) uA |
 | `rt1 rt0` | filter | R = R0 x (0.85, 1, 1.15, 1.3) for rt = 0 to 3 |
 | `b1 b0` | ring | band 0 to 3, higher is faster |
-| `s2 s1 s0` | divider | S = 0 to 4, N = 8 + S |
+| `m3 m2 m1 m0` | divider | N = m, 7 to 15 |
 | `cs2 cs1 cs0` | bias | vcal = j/8 vdd for j = cs, used for j = 2 to 6 |
 | `oe` | output buffer | 1 opens the output gate, three periods of the ring after it rises at most; 0 holds out low |
 
@@ -385,22 +385,68 @@ Its planted fault leaves out the via from one leg's gate line to its stage track
 
 ## Divider
 
-ck is gated by pd in a NAND2 and buffered into cki, the only fast clock. A TSPC 2/3 prescaler
-divides cki by 2, or by 3 while its modulus control mc is high, and its output pc clocks a
-two-bit Johnson program counter of TSPC flip-flops. A retiming flip-flop on cki closes the
-counter's loop, and fb is its inverted output, so fb follows a ck edge by a fixed delay and needs
-no flip-flop of its own. One count is four prescaler cycles.
+The divider takes its modulus N from the 4-bit input m (m0 the LSB), from 7 to 15, and the
+logic can change it every fb cycle. ck is gated by pd in a NAND2 and buffered into cki, the only
+fast clock. A TSPC 2/3 prescaler divides cki by 2, or by 3 while its modulus control mc is high,
+and its output pc clocks a 3-bit down counter c of TSPC flip-flops. A count runs c = P, P - 1,
+..., 1 with P = m3 m2 m1, and the prescaler swallows one extra ck pulse in the last of those
+cycles (c = 1, the terminal count tc) when the stored bit sw is set, so a count takes
+N = 2P + sw periods of ck. For example, m = 1011 loads P = 5 and sw = 1, and the count is
+2 + 2 + 2 + 2 + 3 = 11.
 
-S is binary weighted over those four cycles: s2 makes the prescaler divide by 3 in every cycle,
-s1 in two of them and s0 in one, so a count takes 8 + S periods of ck. The swallow decode reads
-only the counter's two bits, which settle two cki periods before the prescaler reads mc. A
-three-bit latch of transmission gates takes S once a count, at the counter's terminal count, so a
-change of S never reaches the decode mid-count. pd holds the latch open and the flip-flops in a
-fixed state with fb low, and stops cki.
+On the pc edge that ends the terminal count, the counter loads P from m and sw from m0, through
+a multiplexer at each flip-flop's input. So m is sampled once a count, on one edge, and a change
+of m at any other time does nothing. A retiming flip-flop on cki takes tc, and fb is its inverted
+output, so fb rises at the first cki edge after the terminal count ends. fb's rising edge
+therefore follows a ck edge by a fixed delay for every modulus (269, 379 and 206 ps at tt, ss
+and ff at 600 MHz), and it needs no flip-flop of its own.
 
-The divider has 98 devices, all at L = 0.13 um, where the FO4 table shows the delay nearly flat
-in width, so widths are set by the load each node drives. It divides correctly at 1.1 times the
-ring's top frequency at every corner (div bench, schematic, run A of the review table).
+| m | N | Note |
+|---|---|---|
+| 7 to 15 | m | the working range |
+| 4 to 6 | m | not used by the logic |
+| 0 to 3 | 16 + m0 | the counter loads 0 and counts eight cycles, so fb never stops |
+
+The sampling edge lies one ck period T before the fb edge that starts the count it sets. m must
+be stable from T + 0.3 ns before fb rises until T before fb rises. The logic's flip-flops on fb
+change m from about 0.2 ns after fb's edge k, so that value sets the count from edge k + 1 to
+edge k + 2, which is the one-cycle-ahead step of the fractional modulator. The window was
+found by stepping m from 7 to 8 at a swept time before an fb edge, with a pulse clock at 1.1 times
+the ring's top (scratch runs, schematic): at ss the new value was taken with the change 0.21 ns
+before T and missed at 0.16 ns, where the count came out mixed, and at ff 0.11 and 0.06 ns.
+A change at T - 0.02 ns before fb was left for the next count and did not disturb the count in
+progress at either corner.
+
+The counter's flip-flops drive only inverter gates, because a TSPC output floats while pc is low
+and a floating gate in the middle of a stack is kicked by its neighbours. The static copies c, cb
+and sw feed the decode: tcb = NAND(c0, c1b, c2b) goes straight to the retiming flip-flop, which
+must see it one cki period after pc rises (about seven FO4, 0.7 ns at ss), and each next state is
+an AOI22 multiplexer between the load value and the decrement (two XNORs). mc = tc & sw joins
+the prescaler's own gate as w = NAND3(v, tc, sw). Codes 2 and 3 would load c = 1 and keep the
+counter loading every cycle with fb stuck low, so the load value of c0 is m1 & (m2 | m3), which
+turns them into c = 0.
+
+pd stops cki and holds u = 1, v = 0, c = 1, sw = 0 and fb = 0 through small reset devices. With
+c = 1 the first pc edge after pd falls loads m, so the first count already uses m, and the first
+fb edge comes on the second ck edge. With pd high the divider draws 2.6 nA at tt, 16 nA at ss and
+0.53 uA at ff and 125 C (DC operating point, ck at either level), and only inner nodes of stacks
+that are off sit between the rails.
+
+The divider has 174 devices, all at L = 0.13 um, where the FO4 table shows the delay nearly flat
+in width, so widths are set by the load each node drives. It draws 82 to 84 uW at tt, 71 to 72 uW
+at ss and 113 to 114 uW at ff at 600 MHz (pulse clock, m = 7, 12 and 15, its own supply, scratch
+runs, schematic). In scratch runs with a pulse clock, every count of a 24-cycle sequence of every
+modulus from an ideal register was exact at 1.1 times the ring's top (1024, 775 and 1383 MHz at
+tt, ss and ff), at 1.6 GHz at ss and 2.4 GHz at ff, and at 190 MHz at ss and at the ff models at
+125 C (the slowest band's bottom at ss is 195 MHz). Every code from 0 to 15 gave the counts of the
+table above at tt and 1024 MHz.
+
+In the div bench the extracted ring at the top of band 3 clocks the divider, and an ideal
+register on fb's rising edge (d_dff flip-flops, about 0.29 ns from fb to m) writes two fixed
+sequences, 37 fb cycles in all. Every modulus from 7 to 15 repeats in three cycles, and the
+sequences jump both ways between 7 and 15. Every cycle counted exactly at tt, ss and ff
+(`wrong_moduli`, `wrong_moduli_wide` and `wrong_switched` 0, ck at 930.1, 696.9 and 1257 MHz;
+build/div_tt, div_ss and div_ff, the cells of commit 130a22e, schematic divider, extracted ring).
 
 ## Output buffer
 
