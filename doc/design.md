@@ -448,6 +448,12 @@ sequences jump both ways between 7 and 15. Every cycle counted exactly at tt, ss
 (`wrong_moduli`, `wrong_moduli_wide` and `wrong_switched` 0, ck at 930.1, 696.9 and 1257 MHz;
 build/div_tt, div_ss and div_ff, the cells of commit 130a22e, schematic divider, extracted ring).
 
+With this divider at tt, on the cells of commit 2114bc9, the loop bench gave a spread of 6.59 ps,
+a count of 11.9997, a static phase error of 5.79 ps, a spur of -54.8 dBc, 3.44 mW and agree_pct
+10.4% (build/loop_tt), the jitter bench 8.06 ps with the divider's part 0.09 ps
+(build/jitter_tt), the model bench 2.02 to 2.20 MHz and 61.2 to 62.1 deg on a fitted divider
+delay of 266 ps (build/model_tt), and the osc bench 241.5 to 930.5 MHz (build/osc_tt).
+
 ## Output buffer
 
 The buffer passes ckb to the 200 fF load through a gate, so that out stays low while the logic
