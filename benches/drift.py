@@ -15,6 +15,8 @@ from model.params import ParameterError, load  # noqa: E402
 
 PROCESSES = ("ss", "tt", "ff")
 MODULI = range(8, 13)
+# Fractional ratios, calibrated in the fractional mode: ss at 8.99 (449.5 MHz) both ways
+FRACTIONAL = (("ss", 8.99),)
 WAYS = (("cold", "hot"), ("hot", "cold"))
 WINDOW = (0.25, 0.75)
 
@@ -113,8 +115,15 @@ def drift_case(process, n, start, end):
     name = f"drift_{process}_n{n}_{start}_to_{end}"
     event = {"delay": HOLD_CYCLES, "do": "drift", "cycles": DRIFT_CYCLES,
              "params": str(logic.params_path(f"{process}_{end}"))}
-    return logic.base(name, f"{process}_{start}", n, cycles=cosim.CYCLES + HOLD_CYCLES + DRIFT_CYCLES + SETTLE_CYCLES,
-                      after_lock=[event], record=True, stop_after_drift=SETTLE_CYCLES)
+    extra = {}
+    if n != int(n):
+        extra["writes"] = [[1, int(n) - 8]] + logic.word_writes(logic.nearest_word(n))
+    return logic.base(name, f"{process}_{start}", int(n), cycles=cosim.CYCLES + HOLD_CYCLES + DRIFT_CYCLES + SETTLE_CYCLES,
+                      after_lock=[event], record=True, stop_after_drift=SETTLE_CYCLES, **extra)
+
+
+def exact_ratio(n):
+    return n if n == int(n) else logic.ratio(logic.nearest_word(n))
 
 
 def outcome(case, result, before, after, n):
@@ -172,6 +181,7 @@ def bench():
     folder = ng.folder() / "cosim"
     built = cosim.build(folder)
     drifts = [(process, n, start, end) for process in PROCESSES for n in MODULI for start, end in WAYS]
+    drifts += [(process, n, start, end) for process, n in FRACTIONAL for start, end in WAYS]
     listed = [drift_case(*drift) for drift in drifts] + [excursion_case(False), excursion_case(True)]
     results = logic.run_all(built, folder, listed)
     for case, result in zip(listed, results):
@@ -180,7 +190,7 @@ def bench():
 
     found = []
     for (process, n, start, end), case, result in zip(drifts, listed, results):
-        found.append(outcome(case, result, chosen[process][start], chosen[process][end], n))
+        found.append(outcome(case, result, chosen[process][start], chosen[process][end], exact_ratio(n)))
         print(line(found[-1]), flush=True)
 
     plain, retracked = results[-2:]

@@ -153,13 +153,23 @@ def tune(vdd, band, n, vctrl, state, stop=80e-9):
 def preset(vdd, band, n, vctrl, kvco, state):
     """vctrl for N fref at this band by Newton steps on tune runs, from the fitted level and gain."""
     target = n * FREF
+    last = None
     for _ in range(5):
         freq, fb, delay = tune(vdd, band, n, vctrl, state)
         error = freq / target - 1
-        ng.progress(f"preset run at vctrl {vctrl:.4f} V: {error * 1e6:+.0f} ppm")
+        ng.progress(f"preset run at vctrl {vctrl:.6f} V: {error * 1e6:+.0f} ppm")
         if abs(error) * 1e6 <= PRESET_PPM:
             return vctrl, fb, delay, error
-        vctrl -= (freq - target) / kvco
+        gain = kvco
+        # Near the level the ring's gain over a few uV can be twice the fitted one (ff, clean-clone
+        # CI of e1f2ac1), and Newton steps on the fit then overshoot for ever: take the last two
+        # runs' chord where it is plausible.
+        if last is not None and abs(vctrl - last[0]) > 1e-7:
+            chord = (freq - last[1]) / (vctrl - last[0])
+            if 0.3 * kvco < chord < 5 * kvco:
+                gain = chord
+        last = (vctrl, freq)
+        vctrl -= (freq - target) / gain
         if not 0.2 * vdd < vctrl < 0.8 * vdd:
             raise ng.SimulationFailed(f"the preset left the control window: {vctrl:.3f} V")
     raise ng.SimulationFailed(f"the preset did not reach {PRESET_PPM} ppm: {error * 1e6:.0f} ppm")

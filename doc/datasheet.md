@@ -1,7 +1,7 @@
 # Illoc clock generator
 
 Illoc makes a 400 to 600 MHz clock from a 50 MHz reference for SoCs in IHP SG13G2 1.2 V CMOS. It is
-an integer-N charge-pump PLL (N = 8 to 12 in unit steps) around a five-stage current-steering
+an integer-N charge-pump PLL (N = 8 to 12 in unit steps, with a fractional mode in the logic and the model) around a five-stage current-steering
 interpolating ring oscillator. A small block of logic on the reference clock powers the loop up,
 picks the ring's band, measures the ring's gain where the loop will lock, trims the pump current
 and the filter resistor to hold the bandwidth and damping, closes the loop and watches lock. The
@@ -79,7 +79,8 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | band | out | 2 | To b1, b0 |
 | ic | out | 3 | To ic2 to ic0 |
 | rt | out | 2 | To rt1, rt0 |
-| s | out | 3 | To s2 to s0 |
+| m | out | 4 | To m3 to m0: the divider's modulus, 8 + S in the integer mode and the modulator's in the fractional mode, in the fb domain |
+| ph | out | 4 | Phase selection, 0 to 9, for the ring's ten phases (0 in the integer mode; the selector is a later block) |
 | cs | out | 3 | To cs2 to cs0 |
 | oe | out | 1 | To oe. High while locked; low out of reset, through calibration, on a loss of lock, a retrack, a restart and while pd is high |
 | lock | out | 1 | Loop locked |
@@ -111,8 +112,15 @@ The logic, `illoc_ctrl` (rtl/illoc_ctrl.sv), is a synchronous block on `clk_ref`
 | 9 | window | [0] win_lo | R, W1C | 0 | Sticky: vctrl held below 2/8 vdd for 64 cycles while locked. Writing 1 clears it once lo is low |
 | | | [1] win_hi | R, W1C | 0 | Sticky: vctrl held above 6/8 vdd for 64 cycles while locked. Writing 1 clears it once hi is low |
 | | | [2] lo, [3] hi | R | 0 | The monitor's levels after the synchroniser |
+| 10 | fractional | [0] mode | RW | 0 | Fractional mode: calibration aims at the word, and the modulator runs while the loop is closed |
+| | | [1] refused | R, W1C | 0 | Sticky: the last word written was refused. Writing 1 clears it |
+| | | [2] pending | R | 0 | A word is on its way to the fb domain |
+| | | [3] run | R | 0 | The modulator is asked to run |
+| 11 | word N_int | [3:0] | RW | 12 | N_int, 7 to 14. A write is staged, a read gives the word in force |
+| 12 | word F low | [7:0] | RW | 0 | F bits 7 to 0. A write is staged, a read gives the word in force |
+| 13 | word F high | [7:0] | RW | 0 | F bits 15 to 8. A write takes the staged N_int and low byte with it, or refuses all three |
 
-Unused bits and addresses 10 to 15 read 0.
+Unused bits and addresses 14 and 15 read 0.
 
 ## Start-up and calibration
 
@@ -311,6 +319,45 @@ extracted ring at the top of band 3, build/div_tt, div_ss and div_ff on the cell
 | fb's rising edge after ck's, 600 MHz (ps) | | 269 | 379 | 206 |
 | Power at 600 MHz (uW) | at most 1000 | 82 to 84 | 71 to 72 | 113 to 114 |
 | Supply current in pd (nA) | | 2.6 | 16 | 530 at 125 C |
+
+## Fractional mode
+
+The fractional mode divides by N_int + F / 2^16 (N_int 7 to 14, F 16 bits) on the same ring and
+filter. A MASH 1-1 in the logic, clocked by fb, works on the ratio in tenths of a VCO period. Each
+fb cycle it gives a length y in tenths, which the divider takes as its modulus (y div 10, 7 to 15)
+and the phase selector as a move of y mod 10 tenths to a later phase of the ring. A move to a later
+phase holds its own delay, so the pointer's wrap from phase 9 to 0 adds nothing to the count. For
+example, N = 11.5 gives y = 115 in every cycle, so m stays 11 and ph runs 0, 5, 0, 5. Steps of a
+tenth rather than a whole period cut the modulator's quantisation noise tenfold.
+
+The logic, the divider and the model hold the mode today. The ring's ten phases and the phase
+selector are not built yet, so `ph` has no block to drive and the mode cannot yet be used on the
+analog top. The figures below come from the model and from the logic in Icarus around it.
+
+Software writes the word (addresses 11, 12 and 13, F's high byte last) and sets `mode` (address 10)
+before enable or a restart. Calibration then runs in the integer mode with the divider at 8, its
+band, locate and gain targets and the trim's index at the fractional ratio, and the modulator
+starts when the loop closes. A word that would need a modulus outside 7 to 15 (N_int = 7 with F of
+1 to 6553) is refused and sets `refused`. A new word can be written while the mode runs. It
+crosses to the fb domain by a double buffer with a handshake, and `pending` shows it in flight.
+Switching the mode on while locked in the integer mode steps the loop to the new ratio with lock
+held, but calibration's targets then stay those of 8 + S until the next calibration.
+
+| Parameter | Limit | Figure | Source |
+|---|---|---|---|
+| Mean count error over 2^16 fb cycles, five words (ppm) | at most 1 (own row) | 0 | frac bench, rtl/illoc_mash.sv in Icarus |
+| fb cycles in which the RTL's modulus or phase differs from the model's, 2^17 cycles at each of five words | 0 (own row) | 0 | frac bench |
+| Fractional spur, 99th percentile of 400 spacing-error draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 (own row) | -42.95 (N = 8.01, 500 kHz) | frac bench, model on the tt set |
+| The same at 1% of a period 3 sigma (dBc) | | -34.97 | frac bench, model on the tt set |
+| Random jitter at 575 MHz with the quantisation in tenths (ps rms) | at most 12 at tt (own row) | 9.89 | jitter bench, estimate from ISF and .noise plus a white MASH 1-1 quantiser through the model's loop |
+| The same with whole-period steps (ps rms) | | 42.88 | jitter bench, same estimate |
+| Bandwidth after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff (MHz) | 1.5 to 2.5 (own rows) | 1.89 to 2.18 | logic bench, model |
+| Phase margin after trim, the same cases (deg) | at least 55 (own row) | 60.6 | logic bench, model |
+
+The figures are those of run Q, the clean-clone CI of the fractional mode. The spur and jitter are
+model figures. The spur takes the loop that calibration aims at on the committed tt parameter set
+(band nearest the window's middle, the trim table's codes), and the jitter bench takes its own
+sources through the loop at N = 11.5 with the ring's spectra scaled to 575 MHz, not simulated there.
 
 ## Phase noise
 

@@ -401,7 +401,6 @@ state leaves LOCKED.
 | | | [1] win_hi | R, W1C | 0 | Sticky: vctrl held above vhi for 64 cycles while locked. Writing 1 clears it once hi is low |
 | | | [2] lo | R | 0 | lo after the synchroniser |
 | | | [3] hi | R | 0 | hi after the synchroniser |
-
 | 10 | fractional | [0] mode | RW | 0 | 1 selects the fractional mode: calibration aims at the word, and the modulator runs while the loop is closed |
 | | | [1] refused | R, W1C | 0 | Sticky: the last word written was refused. Writing 1 clears it |
 | | | [2] pending | R | 0 | A word is on its way to the fb domain |
