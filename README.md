@@ -24,7 +24,10 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-Figures of the sign-off runs in `.ci/run` on a clean clone of commit cf0f54b (2026-12-23), run N
+The fractional mode's rows, the divider's new rows and the logic's figures come from run Q, the
+clean-clone `.ci/run` of commit e1f2ac1 (2026-12-23), and run R of commit b6d19dc, whose results
+are below. The other figures are those of the sign-off runs in `.ci/run` on a clean clone of
+commit cf0f54b (2026-12-23), run N
 of doc/design_review.rst, which run O (commit 5dd7dff) gave again; they equal run K's (commit
 78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both
 configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
@@ -55,9 +58,9 @@ registers and calibration sequence.
 | Model against the loop on a 300 ps step (%) | at most 20 | 10.4 | 12.7 | 5.8 | loop's settling run and model |
 | Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 50.0-51.8 | 47.9-50.2 | 51.5-53.5 | duty, extracted ring |
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 0.71 | 1.35 | 0.38 | supply, extracted ring |
-| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 38 | | | logic, model and Icarus |
+| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 56 (run Q) | | | logic, model and Icarus |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 8.06 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
-| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.215 / 0.100 | | | flow, routed layout with its parasitics |
+| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.375 / 0.106 (run Q) | | | flow, routed layout with its parasitics |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout |
 
 The loop rows come from the specification's two runs, since one transistor run of the whole loop
@@ -90,10 +93,15 @@ The project's own rows in the same run:
 | PFD net charge near lock over Icp x skew, 1 to 50 ps | 0.8 to 1.25 | 1.05-1.12 | 1.09-1.14 | 1.04-1.11 | pump, schematic |
 | PFD reset pulse (ps) | 150 to 250 | 193 | 241 | 155 | pump, schematic |
 | Pump code error (%) | at most 5 | 1.10 | 1.70 | 1.13 | pump, schematic |
+| Moduli 7 to 15 that divide wrongly, ring at its top; fb cycles counted wrongly with m switched on fb, of 37 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div, extracted ring (run Q) |
+| Fractional mode: mean count error over 2^16 cycles at five words (ppm); cycles where the RTL's modulator differs from the model's | at most 1, 0 | 0, 0 | | | frac, rtl/illoc_mash.sv in Icarus (run Q) |
+| Fractional spur, 99th percentile of 400 draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 | -42.95 (-34.97 at 1%) | | | frac, model on the tt set (run Q) |
+| Random jitter at 575 MHz with the modulator's quantisation in tenths (ps rms) | at most 12 | 9.89 (42.88 with whole-period steps) | | | jitter, estimate from ISF and .noise plus a white quantiser through the model's loop (run Q) |
+| Bandwidth and phase margin after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff | 1.5 to 2.5 MHz, at least 55 deg | 1.89-2.18, 60.6 | | | logic, model (run Q) |
 
-The PFD's dead zone is 1 ps at every corner (at most 1). The three circuit and logic faults (the
-divider's swallow decode, the pump's code legs swapped, the trim table read without N) are caught,
-each by its own row: the two circuit faults by copies of the divide and code error rows at tt
+The PFD's dead zone is 1 ps at every corner (at most 1). The four circuit and logic faults (the
+divider's swallow gate reading the counter's lowest bit, the pump's code legs swapped, the trim
+table read without N, the modulator's second carry dropped) are caught, each by its own row: the two circuit faults by copies of the divide and code error rows at tt
 alone (`divide_tt`, `cp_code_error_tt`), since a fault reruns its row at each of the row's corners
 and both gave the same miss at every corner in run K.
 
@@ -167,8 +175,10 @@ E's jitter folder, before the temperature compensation (tools/plot_phase_noise.p
 loop bench, plotted by tools/plot_step.py, before the output gate).
 
 The logic routes in ORFS on ihp-sg13g2 with no DRC or antenna violation, and OpenSTA on the routed
-layout with its parasitics gives a worst setup slack of 2.215 ns (slow Liberty) and a worst hold
-slack of 0.100 ns (fast Liberty) in run K. Metal2 is derated to 0.6 in global routing, which halved
+layout with its parasitics gives a worst setup slack of 0.375 ns (slow Liberty) and a worst hold
+slack of 0.106 ns (fast Liberty) in run Q, with the fractional mode's logic (2.215 and 0.100 ns in
+run K, before it). The fractional mode doubled the routed logic, and its detailed routing took
+19.8 of the flow bench's 33.7 minutes in run Q (doc/notes/flow-route-time.md). Metal2 is derated to 0.6 in global routing, which halved
 the detailed routing's time (doc/notes/flow-route-time.md). `doc/flow.png` is its routing picture
 (`make flow` on the logic with the band rule and the derated Metal2, before the window monitor's
 logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus around the model on

@@ -28,3 +28,14 @@ The serial multiply was tried and dropped. Bands 0 to 2 can be multiplied in the
 window, but band 3 is decided on the edge of its own count, so the same decisions on the same
 cycles need band 3's two divisions by its weights during its window. That logic matched the
 combinational one in simulation, but synthesis gave 4073 cells against 3950 (404 flops against 337).
+
+## The fractional mode
+
+The fractional mode's modulator, its word's crossing and the calibration targets and trim at a
+fractional ratio doubled the routed logic (106,534 against 54,581 um2), and in the clean-clone CI of
+e1f2ac1 (run Q) detailed routing started from 2044 violations and took five passes, 19.8 minutes of
+wall and 38 minutes of CPU time. The flow bench took 33.7 minutes against its 40-minute time-out, so
+the flow is now the longest bench in CI. Two cheaper routes were started on that commit, with the
+core utilisation at 30% and with Metal2 derated to 0.8, and were stopped before they finished
+routing, so neither has a figure yet. The trim's 33 comparisons on N in sixteenths (about 15,000
+um2) and the 32-bit targets are the places to shrink the logic.
