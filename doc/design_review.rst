@@ -262,7 +262,7 @@ Runs named above:
   but the loop bench's rows at ff, whose preset did not reach 30 ppm (doc/notes/loop-preset-chord.md),
   so illoc ended in SIGNOFF FAIL; illoc_ring in SIGNOFF PASS.
 - Run R: the same on a clean clone of commit b6d19dc, with the preset's chord and the drift bench's
-  fractional cases. It was still running when these lines were written, and its figures are not
-  recorded here yet.
+  fractional cases: 54.0 minutes and 348.9 CPU-minutes; 54 of 54 rows met, faults 4 of 4, both
+  configurations in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).
