@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from harness import cosim  # noqa: E402
 from harness import ngspice as ng  # noqa: E402
 from model import mash  # noqa: E402
+from model.bands import nearest_middle  # noqa: E402
 from model.params import load, validate  # noqa: E402
 
 CASES = ng.ROOT / "tests" / "cases"
@@ -111,19 +112,6 @@ def relocked(result, locks):
     if len(ups) != locks or len(downs) != locks - 1:
         return f"oe rose {len(ups)} times and fell {len(downs)} times over {locks} locks"
     return None
-
-
-def nearest_middle(params, n):
-    """The band whose lock level on the model's curve lies nearest 0.5 vdd, and each band's level."""
-    levels = {}
-    for band in range(len(params.vco_freq)):
-        try:
-            levels[band] = params.lock_level(band, n) / params.vdd
-        except ValueError:
-            continue
-    if not levels:
-        raise ValueError(f"no band holds N = {n}")
-    return min(levels, key=lambda b: abs(levels[b] - 0.5)), levels
 
 
 def band_tie(result, params, n, counts):

@@ -26,6 +26,19 @@ class Table:
     above: tuple         # and above it (count under the target)
 
 
+def nearest_middle(params, n):
+    """The band whose lock level on the model's curve lies nearest 0.5 vdd, and each band's level."""
+    levels = {}
+    for band in range(len(params.vco_freq)):
+        try:
+            levels[band] = params.lock_level(band, n) / params.vdd
+        except ValueError:
+            continue
+    if not levels:
+        raise ValueError(f"no band holds N = {n}")
+    return min(levels, key=lambda b: abs(levels[b] - 0.5)), levels
+
+
 def steps(params):
     """Each band's frequency step (Hz) from the middle tap to the tap below and to the tap above."""
     middle = params.vcal[MIDDLE_TAP]

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import mash, noise, trim
+from .bands import nearest_middle
 from .params import load
 from .smallsignal import SampledLoop, loop_at
 
@@ -17,7 +18,6 @@ TRIM_TABLE = ROOT / "rtl" / "illoc_trim_table.svh"
 
 TENTH = 0.1              # the pointer's step (VCO periods)
 WHOLE = 1.0
-WINDOW_MIDDLE = 0.5      # the control window's middle (vdd)
 COUNT_CYCLES = 32        # fb counts over 256 reference cycles at N = 8, per Hz over fref
 
 # The 16-bit MASH 1-1 is back in its reset state after 2^17 cycles, whatever the word.
@@ -73,16 +73,8 @@ def calibrated(params, n, table):
 
     The logic's band search weighs its counts and its gain step may centre the chord on a tap near
     the level, so this is the loop it aims at rather than a replay of its steps."""
-    levels = {}
-    for band in range(len(params.vco_freq)):
-        try:
-            levels[band] = params.lock_level(band, n)
-        except ValueError:
-            continue
-    if not levels:
-        raise ValueError(f"no band holds N = {n:.5f} on the {params.corner} set")
-    band = min(levels, key=lambda b: abs(levels[b] / params.vdd - WINDOW_MIDDLE))
-    level = levels[band]
+    band, _ = nearest_middle(params, n)
+    level = params.lock_level(band, n)
 
     taps = params.vcal
     below = int(np.searchsorted(taps, level)) - 1

@@ -1,9 +1,10 @@
 """The modulator in Icarus against model.mash, bit for bit, phase one edge behind the modulus."""
 
-import shutil
 import subprocess
 from pathlib import Path
 
+from benches import frac as frac_bench
+from harness import fractional
 from model import mash
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,34 +14,11 @@ WORDS = [(11, 0x8000), (7, 0xFFFF), (11, 0xFFFF), (8, 0x0001), (12, 0x1999), (8,
 CYCLES = 3000
 
 
-def run_words(tmp_path, words, cycles):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    image = tmp_path / "mash.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "illoc_mash_tb", "-o", str(image),
-                    str(ROOT / "tests" / "rtl" / "illoc_mash_tb.sv"), str(ROOT / "rtl" / "illoc_mash.sv")],
-                   check=True, cwd=tmp_path, timeout=120)
-    args = [f"+words={len(words)}", f"+cycles={cycles}"]
-    for i, (n_int, fraction) in enumerate(words):
-        args += [f"+n{i}={n_int}", f"+f{i}={fraction}"]
-    done = subprocess.run(["vvp", "-n", str(image), *args], capture_output=True, text=True,
-                          cwd=tmp_path, timeout=300, check=True)
-    assert "mash test: done" in done.stdout, done.stdout[-2000:]
-    return done.stdout
-
-
 def test_words_match_model(tmp_path):
     assert all(mash.allowed(*word) for word in WORDS)
-    log = run_words(tmp_path, WORDS, CYCLES)
-    assert "idle" not in log, log
-    blocks = log.split("word ")[1:]
-    assert len(blocks) == len(WORDS)
-    for (n_int, fraction), block in zip(WORDS, blocks):
-        lines = block.strip().splitlines()[1:CYCLES + 1]
-        got = [tuple(map(int, line.split())) for line in lines]
-        reference = mash.sequence(n_int, fraction, CYCLES)
-        want = [(modulus, reference[k - 1][2] if k else 0) for k, (modulus, _, _) in enumerate(reference)]
-        assert got == want, (n_int, fraction)
+    found = frac_bench.rtl_records(tmp_path, WORDS, CYCLES)
+    for n_int, fraction, pairs in found:
+        assert fractional.mismatches(pairs, n_int, fraction, CYCLES) == 0, (n_int, fraction)
 
 
 def test_register_refuses_what_the_model_refuses(tmp_path):

@@ -22,8 +22,8 @@ module illoc_mash_frac_tb;
 
     always #2 clk = ~clk;
 
-    // Each word starts from reset and is held four edges before run rises. A line holds 64 edges
-    // of two hex digits, the modulus and then the phase.
+    // Each word starts from reset and is held four edges before run rises, by which time the
+    // modulus must follow n_int. A line holds 64 edges of two hex digits, the modulus and then the phase.
     initial begin
         if (!$value$plusargs("words=%d", words)) words = 0;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 0;
@@ -40,6 +40,8 @@ module illoc_mash_frac_tb;
             @(negedge clk) rst_n = 1'b0;
             @(negedge clk) rst_n = 1'b1;
             repeat (4) @(negedge clk);
+            if (modulus !== n_int || phase !== 4'd0)
+                $fatal(1, "idle: modulus %0d, phase %0d with run low", modulus, phase);
             run = 1'b1;
             $fwrite(out, "word %0d %0d\n", n_int, fraction);
             for (int k = 0; k < cycles; k++) begin

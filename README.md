@@ -96,7 +96,7 @@ The project's own rows in the same run:
 | Moduli 7 to 15 that divide wrongly, ring at its top; fb cycles counted wrongly with m switched on fb, of 37 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div, extracted ring (run Q) |
 | Fractional mode: mean count error over 2^16 cycles at five words (ppm); cycles where the RTL's modulator differs from the model's | at most 1, 0 | 0, 0 | | | frac, rtl/illoc_mash.sv in Icarus (run Q) |
 | Fractional spur, 99th percentile of 400 draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 | -42.95 (-34.97 at 1%) | | | frac, model on the tt set (run Q) |
-| Random jitter at 575 MHz with the modulator's quantisation in tenths (ps rms) | at most 12 | 9.89 (42.88 with whole-period steps) | | | jitter, estimate from ISF and .noise plus a white quantiser through the model's loop (run Q) |
+| Random jitter at 575 MHz with the modulator's quantisation in tenths (ps rms) | at most 12 | 9.89 (42.88 with whole-period steps) | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white quantiser through the model's loop (run Q) |
 | Bandwidth and phase margin after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff | 1.5 to 2.5 MHz, at least 55 deg | 1.89-2.18, 60.6 | | | logic, model (run Q) |
 
 The PFD's dead zone is 1 ps at every corner (at most 1). The four circuit and logic faults (the
@@ -185,31 +185,37 @@ logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus 
 the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run O, the clean-clone `.ci/run` of commit 5dd7dff, took 33.2 minutes of wall time and 219.4
-minutes of CPU time on 8 cores, from the packages' install to the last line (`make cost` in that
-run), over the 30 minutes and 180 CPU-minutes that CI aims at (`budget_ci_time` in
-`signoff/pending`, doc/notes/ci-cost.md). Its figures are run N's, every one:
+Run R, the clean-clone `.ci/run` of commit b6d19dc (the fractional mode), took 54.0 minutes of
+wall time and 348.9 minutes of CPU time on 8 cores, from the packages' install to the last line
+(`make cost` in that run). That is within the 60-minute bound but over the 30 minutes and 180
+CPU-minutes that CI aims at (`budget_ci_time` in `signoff/pending`, doc/notes/ci-cost.md). The
+loop bench took 23.2 minutes at its slowest corner, over its 20-minute budget, and the flow bench
+31.0 minutes with the fractional logic (doc/notes/flow-route-time.md). The benches' wall times
+add up to 345.6 minutes with the faults and the ring deck, over the 200 that the project keeps to
+for a two-core machine:
 
 | Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
 |---|---|---|---|
-| loop (3) | 14.1 | 39.2 | 48.5 |
-| duty (24) | 4.0 | 58.3 | 27.5 |
-| jitter (1) | 9.2 | 9.2 | 23.6 |
-| osc (3) | 4.3 | 12.3 | 18.6 |
-| gate (3) | 6.9 | 19.4 | 17.9 |
-| flow (1) | 12.5 | 12.5 | 15.9 |
-| tempco (3) | 2.3 | 6.7 | 11.6 |
-| div (3) | 3.2 | 9.4 | 11.3 |
-| pump (3) | 5.2 | 15.4 | 10.1 |
-| drift, supply, monitor (24), bias, logic, model | 4.5 | 24.4 | 19.3 |
-| planted faults (3) | 3.1 | 5.3 | 9.9 |
-| illoc_ring's ring deck (3) | 1.5 | 4.3 | not printed |
+| loop (3) | 23.2 | 61.4 | 84.1 |
+| flow (1) | 31.0 | 31.0 | 47.0 |
+| duty (24) | 5.6 | 84.5 | 34.6 |
+| div (3) | 12.1 | 35.0 | 28.6 |
+| jitter (1) | 13.8 | 13.8 | 26.9 |
+| gate (3) | 9.2 | 25.8 | 25.1 |
+| osc (3) | 6.2 | 17.9 | 25.0 |
+| tempco (3) | 2.6 | 6.8 | 14.3 |
+| pump (3) | 7.5 | 22.1 | 12.9 |
+| drift, monitor (24), supply, logic, bias, frac, model | 4.9 | 29.3 | 24.4 |
+| planted faults (4) | 6.2 | 12.2 | 19.3 |
+| illoc_ring's ring deck (3) | 2.1 | 5.7 | not printed |
+
+Run O, the clean-clone `.ci/run` of commit 5dd7dff, before the fractional mode, took 33.2 minutes
+of wall time and 219.4 CPU-minutes.
 
 Run P, the clean-clone `.ci/run` of commit 0893535 (run O's benches with the review's mends: the
 loop's two forms share one start, the ngspice version is read once), gave every figure of run O
 again, both configurations in SIGNOFF PASS, in 34.0 minutes of wall and 227.0 CPU-minutes, with the
 loop bench at 13.8, 12.5 and 15.0 minutes and the benches' wall times adding up to 226.6 minutes.
-It is the last CI run; the commits after it change documents only.
 
 The model, loop and jitter benches share the block fits' decks, which run once at each corner and
 count in whichever bench reached them first, and every bench but those three and the flow runs at

@@ -389,7 +389,8 @@ band at N = 11.5 differs from the one whose ring was simulated, the bench prints
 | `codes_575`, `vctrl_575_v`, `bw_575_mhz`, `pm_575_deg` | the loop at N = 11.5 |
 
 `signoff sim signoff/illoc.toml jitter --corner tt` on commit b50cbdd (extracted ring, 8.75
-minutes, 29.2 CPU-minutes on a loaded machine) gave rj_ps 8.06 ps as before and, at 575 MHz, band
+minutes, 29.2 CPU-minutes on a loaded machine), an estimate from ISF and .noise with each bias line
+one source common to every stage, gave rj_ps 8.06 ps as before and, at 575 MHz, band
 1, k = 1, rt = 3 (vctrl 0.550 V, 1.91 MHz, 61.9 deg): 8.96 ps from the sources, 4.19 ps from the
 quantisation in tenths and 9.89 ps together, against the 12 ps row. With whole-period steps the
 quantisation gives 41.9 ps and the total 42.9 ps. The sources rise from 8.06 to 8.96 ps mostly

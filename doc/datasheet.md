@@ -349,8 +349,8 @@ held, but calibration's targets then stay those of 8 + S until the next calibrat
 | fb cycles in which the RTL's modulus or phase differs from the model's, 2^17 cycles at each of five words | 0 (own row) | 0 | frac bench |
 | Fractional spur, 99th percentile of 400 spacing-error draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 (own row) | -42.95 (N = 8.01, 500 kHz) | frac bench, model on the tt set |
 | The same at 1% of a period 3 sigma (dBc) | | -34.97 | frac bench, model on the tt set |
-| Random jitter at 575 MHz with the quantisation in tenths (ps rms) | at most 12 at tt (own row) | 9.89 | jitter bench, estimate from ISF and .noise plus a white MASH 1-1 quantiser through the model's loop |
-| The same with whole-period steps (ps rms) | | 42.88 | jitter bench, same estimate |
+| Random jitter at 575 MHz with the quantisation in tenths (ps rms) | at most 12 at tt (own row) | 9.89 | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white MASH 1-1 quantiser through the model's loop |
+| The same with whole-period steps (ps rms) | | 42.88 | jitter bench, the same estimate from ISF and .noise, each bias line one source common to every stage, extracted ring |
 | Bandwidth after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff (MHz) | 1.5 to 2.5 (own rows) | 1.89 to 2.18 | logic bench, model |
 | Phase margin after trim, the same cases (deg) | at least 55 (own row) | 60.6 | logic bench, model |
 
