@@ -264,5 +264,8 @@ Runs named above:
 - Run R: the same on a clean clone of commit b6d19dc, with the preset's chord and the drift bench's
   fractional cases: 54.0 minutes and 348.9 CPU-minutes; 54 of 54 rows met, faults 4 of 4, both
   configurations in SIGNOFF PASS.
+- Run S: the same on a clean clone of commit 49864b1, with the review's mends (one modulator
+  testbench, the band nearest the middle in the model): 53.9 minutes and 363.8 CPU-minutes; 54 of
+  54 rows met, faults 4 of 4, both configurations in SIGNOFF PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

@@ -209,6 +209,11 @@ for a two-core machine:
 | planted faults (4) | 6.2 | 12.2 | 19.3 |
 | illoc_ring's ring deck (3) | 2.1 | 5.7 | not printed |
 
+Run S, the clean-clone `.ci/run` of commit 49864b1 (run R's benches with the review's mends),
+was green in 53.9 minutes of wall and 363.8 CPU-minutes, with every figure of run R, the loop bench
+at 22.8 minutes at its slowest corner and the flow bench at 34.8 minutes. It is the last CI run;
+the commits after it change documents only.
+
 Run O, the clean-clone `.ci/run` of commit 5dd7dff, before the fractional mode, took 33.2 minutes
 of wall time and 219.4 CPU-minutes.
 
