@@ -1,6 +1,7 @@
 """Bench pump: the PFD, the charge pump with its buffer, the bias and the filter."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +24,21 @@ CAL_STEP = 100e-12
 T_CAL_OFF = 40e-9       # cal falls here in the lock run
 T_FIRST = 60e-9         # first ref cycle of the lock run
 EDGE = 50e-12           # source edge time
+TOP = Path(__file__).resolve().parent.parent / "spice" / "illoc_top.sp"
+WIRED = ("up", "upb", "dn", "dnb")
+
+
+def top_wires(nodes=WIRED):
+    """The top's wire estimates on the given nodes, as capacitors to ground."""
+    found = {}
+    for line in TOP.read_text().splitlines():
+        match = re.match(r"^\s*(cw_\w+)\s+(\S+)\s+vss\s+(\S+)\s*$", line)
+        if match and match[2] in nodes:
+            found[match[2]] = f"{match[1]} {match[2]} 0 {match[3]}"
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise ngspice.SimulationFailed(f"{TOP} has no wire estimate on {', '.join(missing)}")
+    return [found[node] for node in nodes]
 
 
 def drivers(vdd):
@@ -66,13 +82,14 @@ def step_points(t, vdd, rising=True):
 
 
 def cells(vdd, k=2, rt=1):
-    """The four cells wired as in the loop."""
+    """The four cells wired as in the loop, with the top's wire estimates between the PFD and the pump."""
     lines = [
         "xbias vddb 0 pd cs0 cs1 cs2 vcal ib_cp ib_buf vlo vhi illoc_bias",
         "xpfd vddp 0 ref fb rst up upb dn dnb illoc_pfd",
         "xcp vddc 0 up upb dn dnb ic0 ic1 ic2 cal vcal ib_cp ib_buf vcp illoc_cp",
         "vm vcp vctrl 0",
         "xlf vddl 0 vctrl cal rt0 rt1 illoc_lf",
+        *top_wires(),
     ]
     for bit in range(3):
         lines.append(level(f"ic{bit}", (k >> bit) & 1, vdd))
