@@ -30,8 +30,8 @@ DIV_SETTLE = 10e-9
 
 # Each path lists the nodes that carry one edge to the pump, in order, with the direction of the
 # node's own edge. The reset that ends both pulses together moves no charge, so it is left out.
-PFD_REF_PATH = (("xpfd.yup", False), ("xpfd.qup", True), ("upb", False))
-PFD_FB_PATH = (("xpfd.ydn", False), ("xpfd.td", False), ("dn", True))
+PFD_REF_PATH = (("xpfd.yup", False), ("xpfd.qup", True), ("upb", False), ("xcp.nupb", True), ("xcp.gsup", False))
+PFD_FB_PATH = (("xpfd.ydn", False), ("xpfd.td", False), ("dn", True), ("xcp.ndn", False), ("xcp.gsdn", True))
 DIV_PATH = (("xdiv.ckn", False), ("xdiv.cki", True), ("xdiv.rq", False), ("fb", True))
 
 
@@ -213,8 +213,10 @@ def saves(found, nodes):
 # PFD
 
 def pfd_edges(vdd, netlist):
-    """The PFD driving the pump near lock: its two paths' timing noise."""
+    """The PFD driving the pump near lock: the timing noise of its two paths to the switches' gates."""
     found = devices(netlist, "illoc_pfd", "xpfd", ["vddp", "0", "ref", "fb", "rst", "up", "upb", "dn", "dnb"])
+    found += devices(netlist, "illoc_cp", "xcp", ["vddc", "0", "up", "upb", "dn", "dnb", "ic0", "ic1", "ic2", "cal",
+                                                  "vcal", "ib_cp", "ib_buf", "vcp"])
     nodes = [node for node, _ in PFD_REF_PATH + PFD_FB_PATH]
     used = {d for node in nodes for d in on_node(found, node)}
     vectors = ["v(ref)", "v(fb)"] + saves(sorted(used, key=lambda d: d.name), nodes)

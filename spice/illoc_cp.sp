@@ -43,13 +43,40 @@ xsourcc sp    pcas  srcm  vdd sg13_lv_pmos w=128u l=0.5u ng=16
 xpcasn pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2
 xpcas  pcas pcas  vdd vdd sg13_lv_pmos w=4u l=0.5u
 
-* ---- Steering switches and dummies (the PFD's load)
-xsup  vctrl upb sp vdd sg13_lv_pmos w=8u l=0.13u      ; up = 1: source into vctrl
-xsupi vbuf  up  sp vdd sg13_lv_pmos w=8u l=0.13u      ; up = 0: source into vbuf
-xsdn  vctrl dn  sn vss sg13_lv_nmos w=4u l=0.13u      ; dn = 1: sink from vctrl
-xsdni vbuf  dnb sn vss sg13_lv_nmos w=4u l=0.13u      ; dn = 0: sink from vbuf
-xdup  vctrl up  vctrl vdd sg13_lv_pmos w=4u l=0.13u   ; dummy, half of xsup, opposite phase: cancels its channel charge on vctrl
-xddn  vctrl dnb vctrl vss sg13_lv_nmos w=2u l=0.13u   ; dummy, half of xsdn
+* ---- Local drivers
+* The switches' gates are driven here, beside them, so their edges do not follow the wire from the
+* PFD: with 10 fF on each of up, upb, dn and dnb and the switches on the PFD's own outputs, the
+* net charge near lock was 1.3 to 1.5 x Icp x skew (edges too slow for the pulse, so sp and sn
+* moved with its width). Two inverters a line: the first loads the PFD's output with 2.65 um, the
+* second drives the gates. Each PMOS gate line carries 12 um and each NMOS line 6 um, so the
+* drivers come in equal pairs; their ratios make the switch widths equal and every handover
+* make-before-break.
+xdap nupb  upb  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xdan nupb  upb  vss vss sg13_lv_nmos w=1.05u l=0.13u
+xdbp nup   up   vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xdbn nup   up   vss vss sg13_lv_nmos w=1.05u l=0.13u
+xdcp ndn   dn   vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xdcn ndn   dn   vss vss sg13_lv_nmos w=1.05u l=0.13u
+xddp ndnb  dnb  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xddn ndnb  dnb  vss vss sg13_lv_nmos w=1.05u l=0.13u
+xgap gsup  nupb vdd vdd sg13_lv_pmos w=3.4u l=0.13u    ; gsup low while up is high
+xgan gsup  nupb vss vss sg13_lv_nmos w=2.7u l=0.13u
+xgbp gsupi nup  vdd vdd sg13_lv_pmos w=3.4u l=0.13u
+xgbn gsupi nup  vss vss sg13_lv_nmos w=2.7u l=0.13u
+xgcp gsdn  ndn  vdd vdd sg13_lv_pmos w=2.5u l=0.13u    ; gsdn high while dn is high
+xgcn gsdn  ndn  vss vss sg13_lv_nmos w=1.4u l=0.13u
+xgdp gsdni ndnb vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xgdn gsdni ndnb vss vss sg13_lv_nmos w=1.4u l=0.13u
+
+* ---- Steering switches and dummies
+xsup  vctrl gsup  sp vdd sg13_lv_pmos w=8u l=0.13u    ; up: source into vctrl
+xsupi vbuf  gsupi sp vdd sg13_lv_pmos w=8u l=0.13u    ; idle: source into vbuf
+xsdn  vctrl gsdn  sn vss sg13_lv_nmos w=4u l=0.13u    ; dn: sink from vctrl
+xsdni vbuf  gsdni sn vss sg13_lv_nmos w=4u l=0.13u    ; idle: sink from vbuf
+xdup  vctrl gsupi vctrl vdd sg13_lv_pmos w=4u l=0.13u ; dummy, half of xsup, opposite phase: cancels its channel charge on vctrl
+xdsn  vctrl gsdni vctrl vss sg13_lv_nmos w=2u l=0.13u ; dummy, half of xsdn
+xlup  vdd   gsup  vdd vdd sg13_lv_pmos w=4u l=0.13u   ; gate load only: gsup carries what gsupi does
+xldn  vss   gsdn  vss vss sg13_lv_nmos w=2u l=0.13u   ; gate load only: gsdn carries what gsdni does
 
 * ---- Buffer bias
 * cal = 1 opens xboost and leaves xbiasa alone on ib_buf, so every buffer current rises twelvefold.
