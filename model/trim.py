@@ -17,7 +17,8 @@ R0 = 8.0e3
 R_TRIM = (0.85, 1.0, 1.15, 1.3)
 C1 = 60e-12
 C2 = 3.75e-12
-# the PFD's net charge over Icp x skew near lock, 1.06 to 1.13 at the three corners (pump bench)
+# the PFD's net charge over Icp x skew near lock with the top's wire loads, 1.04 to 1.15 at the
+# three corners (pump bench)
 PFD_GAIN = 1.09
 TARGET_HZ = 2.0e6
 PM_LEAST_DEG = 60.0
