@@ -63,7 +63,7 @@ crossings: venv layout
 # The model bench over five crossings of process, supply and temperature, outside CI:
 # build/grid/table.md. The table fails on a run that failed or left a figure out, and exits 3
 # when a figure misses its row.
-GRID := tt,ss_cold,ss_hot,ff_cold,ff_hot_low
+GRID := tt,ss_cold,ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_low,tt_cold_high,tt_hot_high,ss_cold_high,ss_hot_high,ff_hot,ff_cold_low
 grid: venv layout
 	-$(SIGNOFF) sim sweeps/grid.toml model --corner $(GRID) -j 2 --out build/grid
 	$(PY) tools/grid_table.py build/grid sweeps/grid.toml signoff/illoc.limits.toml > build/grid/table.md; \
