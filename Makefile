@@ -60,7 +60,7 @@ crossings: venv layout
 	        > build/crossings/$$bench.log 2>&1 || echo "$$bench failed" >> build/crossings/failed.txt; \
 	done
 
-# The model bench over five crossings of process, supply and temperature, outside CI:
+# The model bench over thirteen crossings of process, supply and temperature, outside CI:
 # build/grid/table.md. The table fails on a run that failed or left a figure out, and exits 3
 # when a figure misses its row.
 GRID := tt,ss_cold,ss_hot,ff_cold,ff_hot_low,tt_cold_low,tt_hot_low,tt_cold_high,tt_hot_high,ss_cold_high,ss_hot_high,ff_hot,ff_cold_low
