@@ -45,9 +45,8 @@ xpcas  pcas pcas  vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * ---- Local drivers
 * The switches' gates are driven here, beside them, so their edges do not follow the wire from the
-* PFD: with 10 fF on each of up, upb, dn and dnb and the switches on the PFD's own outputs, the
-* net charge near lock was 1.3 to 1.5 x Icp x skew (edges too slow for the pulse, so sp and sn
-* moved with its width). Two inverters a line: the first loads the PFD's output with 2.65 um, the
+* PFD and the switches are fully on before the reset pulse ends; slow edges let sp and sn move with
+* the pulse's width. Two inverters a line: the first loads the PFD's output with 2.65 um, the
 * second drives the gates. Each PMOS gate line carries 12 um and each NMOS line 6 um, so the
 * drivers come in equal pairs; their ratios make the switch widths equal and every handover
 * make-before-break.
