@@ -7,7 +7,7 @@ nothing was simulated. The first, before any circuit existed, gave the findings 
 second, before the logic and the model existed, gave the cases SR-1 to SR-6. The third read the
 landed cells, logic, benches and parameter sets, with short ngspice runs of the ring and its bias,
 and gave TR-1 to TR-5. The fourth read the plan's sections on temperature, the fractional mode
-and drawn blocks, and gave FR-1 to FR-7. Each fix of a built part is now part of the design
+and drawn blocks, and gave FR-1 to FR-7. WL-1 is a fault found later in the landed cells. Each fix of a built part is now part of the design
 (``doc/design.md``). A finding whose part is not built yet stands in ``signoff/pending`` until that
 part covers it.
 
@@ -201,6 +201,12 @@ part covers it.
      - The band search, locate and gain targets scaled to the fractional ratio less half the spread depth.
      - drift bench with fractional ratios (8.99 at ss, both directions); the model's bandwidth rows at fractional N
      - Met without spread: with the mode selected, the band search, locate and gain targets and the trim's index are taken at N_int + F / 2^16. The logic bench's ``frac_band_ss_n8.99`` picks band 1 for 449.5 MHz on an ss set whose band 0 lies nearest the middle at 400 MHz, the drift bench's ss cases at N = 8.99 keep band 1 with 21.4% of vdd of margin both ways, and the bandwidth after trim at N = 8.99, 10.5 and 11.99 is 1.89 to 2.18 MHz with at least 60.6 degrees at tt, ss and ff (runs Q and R). The targets less half the spread depth wait for the spread (``review_fr7_fractional_targets``).
+   * - WL-1
+     - With the top's 10 fF on the PFD's outputs: gain 1.2-1.6, bandwidth to 2.84 MHz.
+     - serious
+     - The pump drives its switch gates locally.
+     - pump, model benches with those loads; ``make grid``
+     - Met: 1.04-1.15; 1.75-2.39 MHz (run T).
 
 The open items that these cases stood as in ``signoff/pending`` are answered as follows:
 ``case_trim_index_by_n`` by SR-1, ``case_band_search_adjacent`` by SR-2, ``case_relock_unlatched`` by

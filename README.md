@@ -24,12 +24,13 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-The fractional mode's rows, the divider's new rows and the logic's figures come from run Q, the
-clean-clone `.ci/run` of commit e1f2ac1 (2026-12-23), and run R of commit b6d19dc, whose results
-are below. The other figures are those of the sign-off runs in `.ci/run` on a clean clone of
-commit cf0f54b (2026-12-23), run N
-of doc/design_review.rst, which run O (commit 5dd7dff) gave again; they equal run K's (commit
-78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both
+The rows of the PFD, the pump, the model, the loop, the jitter, the drift and the fractional mode,
+and the logic bench's, come from run T of doc/design_review.rst, the clean-clone `.ci/run` of the
+pump's local drivers (2026-12-24). The divider's moduli 7 to 15 come from run Q, the clean-clone
+`.ci/run` of commit e1f2ac1 (2026-12-23), and the routed logic's from run Q and run R of commit
+b6d19dc. The other figures are those of the sign-off runs in `.ci/run` on a clean clone of
+commit cf0f54b (2026-12-23), run N, which run O (commit 5dd7dff) gave again; they equal run K's
+(commit 78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both
 configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
 is met at every corner, and its three planted faults are caught; `signoff/illoc_ring.toml` passes
 DRC, LVS, extraction, its row and its fault. The ring core is drawn, and the osc, div, duty, supply,
@@ -47,19 +48,19 @@ registers and calibration sequence.
 | Adjacent bands' overlap (%) | at least 10 | 30.1 | 33.3 | 25.9 | osc, extracted ring |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div, extracted ring |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias, schematic |
-| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.02-2.20 | 1.92-2.08 | 1.74-2.18 | model |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2-62.0 | 61.4-62.1 | 60.0-62.0 | model |
+| Bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 1.97-2.15 | 1.90-2.06 | 1.75-2.20 | model |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.4-62.1 | 61.5-62.1 | 60.0-62.0 | model |
 | Lock from reset, N = 8 to 12 (us) | at most 30 | 17.7-21.7 | 17.6-20.5 | 17.6-20.6 | model, logic in Icarus |
-| Lock: spread of the phase error, last 20 cycles (ps) | at most 20 | 6.6 | 5.5 | 6.1 | loop, settling run |
-| Count in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0003 | 11.9998 | loop, check runs on transistors, extracted ring |
-| Static phase error (ps) | at most 150 | 5.8 | 9.5 | 23.3 | loop, settling run |
-| Reference spur at 600 MHz (dBc) | at most -35 | -51.9 | -70.0 | -56.7 | loop, check runs on transistors, extracted ring |
-| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 3.42 | 3.10 | 3.93 | loop, check runs on transistors, extracted ring |
-| Model against the loop on a 300 ps step (%) | at most 20 | 10.4 | 12.7 | 5.8 | loop's settling run and model |
+| Lock: spread of the phase error, last 20 cycles (ps) | at most 20 | 1.4 | 0.6 | 5.1 | loop, settling run |
+| Count in lock, N = 12 | 11.99 to 12.01 | 12.0003 | 12.0012 | 12.0003 | loop, check runs on transistors, extracted ring |
+| Static phase error (ps) | at most 150 | 12.4 | 26.3 | 7.6 | loop, settling run |
+| Reference spur at 600 MHz (dBc) | at most -35 | -64.0 | -62.7 | -55.4 | loop, check runs on transistors, extracted ring |
+| Power at 600 MHz, output into 200 fF (mW) | at most 14 (tt) | 3.45 | 3.13 | 3.97 | loop, check runs on transistors, extracted ring |
+| Model against the loop on a 300 ps step (%) | at most 20 | 6.4 | 10.7 | 10.2 | loop's settling run and model |
 | Output duty cycle, 8 mismatch samples (%) | 45 to 55 | 50.0-51.8 | 47.9-50.2 | 51.5-53.5 | duty, extracted ring |
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 0.71 | 1.35 | 0.38 | supply, extracted ring |
-| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 56 (run Q) | | | logic, model and Icarus |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 8.06 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
+| Logic bench: cases that fail, cases | 0, at least 8 | 0 of 56 | | | logic, model and Icarus |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 8.18 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
 | Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.375 / 0.106 (run Q) | | | flow, routed layout with its parasitics |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout |
 
@@ -67,8 +68,8 @@ The loop rows come from the specification's two runs, since one transistor run o
 takes over its 30 minutes a corner on this machine (doc/benches.md, Loop bench): the settling run
 has every block on transistors but the ring and the divider, which a behavioural view fitted at
 the corner replaces; the check runs are ten reference cycles of the whole loop on transistors,
-started in lock 25 ps either side of the settled skew, whose gap closed from 47.1, 46.8 and 36.9 ps
-to 4.0, 7.8 and 6.9 ps at tt, ss and ff. The one transistor run is `make loop-full`, outside CI;
+started in lock 25 ps either side of the settled skew, whose gap closed from 43.7, 46.8 and 37.9 ps
+to 14.3, 1.8 and 0.1 ps at tt, ss and ff. The one transistor run is `make loop-full`, outside CI;
 at tt it gave a spread of 8.0 ps, a count of 12.0001, a static phase error of 12.9 ps, a spur of
 -70.0 dBc, 3.42 mW and agree_pct 13.3% (`signoff sim signoff/illoc.toml loop --corner tt` on
 cf6bd9b, extracted ring, 44.4 minutes). `make loop-full` on commit 28d79cd, the cells of run K,
@@ -88,16 +89,16 @@ The project's own rows in the same run:
 | Window monitor: hysteresis (mV) | 10 to 30 | 18.4-21.1 | 20.8-24.6 | 16.2-19.7 | monitor, schematic |
 | Window monitor: power (uW), gate load on vctrl (fF) | at most 20, at most 50 | 8.9, 41.4 | 5.4, 38.2 | 14.7, 43.9 | monitor, schematic |
 | Lock level's least distance from the window's edge after drifting between -40 and 125 C, N = 8 to 12 both ways (% of vdd) | at least 0 | 8.74, none unlocked | | | drift, model on parameter sets at -40 and 125 C |
-| Bandwidth and phase margin after that drift, codes trimmed at the first end | 1.5 to 2.5 MHz, at least 55 deg | 1.59-2.38, 59.5 | | | drift, model |
+| Bandwidth and phase margin after that drift, codes trimmed at the first end | 1.5 to 2.5 MHz, at least 55 deg | 1.59-2.40, 59.6 | | | drift, model |
 | Monitor's trip ahead of the lock loss in a forced excursion (reference cycles), retrack cases that miss | at least 1, 0 | 172, 0 | | | drift, model and Icarus |
-| PFD net charge near lock over Icp x skew, 1 to 50 ps | 0.8 to 1.25 | 1.05-1.12 | 1.09-1.14 | 1.04-1.11 | pump, schematic |
-| PFD reset pulse (ps) | 150 to 250 | 193 | 241 | 155 | pump, schematic |
+| PFD net charge near lock over Icp x skew, 1 to 50 ps, with the top's wire loads | 0.8 to 1.25 | 1.06-1.12 | 1.08-1.15 | 1.04-1.10 | pump, schematic |
+| PFD reset pulse (ps) | 150 to 250 | 191 | 238 | 153 | pump, schematic |
 | Pump code error (%) | at most 5 | 1.10 | 1.70 | 1.13 | pump, schematic |
 | Moduli 7 to 15 that divide wrongly, ring at its top; fb cycles counted wrongly with m switched on fb, of 37 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div, extracted ring (run Q) |
-| Fractional mode: mean count error over 2^16 cycles at five words (ppm); cycles where the RTL's modulator differs from the model's | at most 1, 0 | 0, 0 | | | frac, rtl/illoc_mash.sv in Icarus (run Q) |
-| Fractional spur, 99th percentile of 400 draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 | -42.95 (-34.97 at 1%) | | | frac, model on the tt set (run Q) |
-| Random jitter at 575 MHz with the modulator's quantisation in tenths (ps rms) | at most 12 | 9.89 (42.88 with whole-period steps) | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white quantiser through the model's loop (run Q) |
-| Bandwidth and phase margin after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff | 1.5 to 2.5 MHz, at least 55 deg | 1.89-2.18, 60.6 | | | logic, model (run Q) |
+| Fractional mode: mean count error over 2^16 cycles at five words (ppm); cycles where the RTL's modulator differs from the model's | at most 1, 0 | 0, 0 | | | frac, rtl/illoc_mash.sv in Icarus |
+| Fractional spur, 99th percentile of 400 draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 | -42.91 (-34.93 at 1%) | | | frac, model on the tt set |
+| Random jitter at 575 MHz with the modulator's quantisation in tenths (ps rms) | at most 12 | 9.97 (41.93 with whole-period steps) | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white quantiser through the model's loop |
+| Bandwidth and phase margin after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff | 1.5 to 2.5 MHz, at least 55 deg | 1.84-2.20, 60.7 | | | logic, model |
 
 The PFD's dead zone is 1 ps at every corner (at most 1). The four circuit and logic faults (the
 divider's swallow gate reading the counter's lowest bit, the pump's code legs swapped, the trim
@@ -160,14 +161,14 @@ budget's 47 to 53 by 0.5 points (`budget_duty`).
 At N = 12 the logic picks band 1, k = 2, rt = 1 at tt, band 3, k = 3, rt = 1 at ss and band 0,
 k = 1, rt = 3 at ff, and the loop bench runs on those codes. The ring's local Kvco at the lock
 level there is 532, 409 and 609 MHz/V, and over every corner and N it is 0.955 to 1.123 times the
-one the trim table took from the measured gain (model benches, run K).
+one the trim table took from the measured gain (model benches, run T).
 
 The random jitter is an estimate from ISF and .noise through the model's loop at tt (ngspice has
-no periodic noise analysis): 8.06 ps rms, of which the ring's own devices give 3.96 ps (thermal)
-and 2.87 ps (flicker), its three bias lines, each taken as one source common to every stage,
-2.40, 4.12 and 3.25 ps, the ring bias's temperature-compensating devices 2.03 ps, the filter
-resistor 1.72 ps, the pump 0.80 ps and the PFD, divider and reference together 0.19 ps (jitter
-bench, run K; the reference's phase noise is assumed, doc/benches.md). The first cut of the ring
+no periodic noise analysis): 8.18 ps rms, of which the ring's own devices give 4.00 ps (thermal)
+and 2.92 ps (flicker), its three bias lines, each taken as one source common to every stage,
+2.44, 4.19 and 3.31 ps, the ring bias's temperature-compensating devices 2.06 ps, the filter
+resistor 1.74 ps, the pump 0.81 ps and the PFD, divider and reference together 0.18 ps (jitter
+bench, run T; the reference's phase noise is assumed, doc/benches.md). The first cut of the ring
 gave 26.4 ps, and the ring was redesigned for it (doc/notes/jitter-bias-lines.md,
 doc/notes/ring-noise.md). `doc/phase_noise.png` shows the output phase noise by source, from run
 E's jitter folder, before the temperature compensation (tools/plot_phase_noise.py).
@@ -237,11 +238,12 @@ The corner crossings (`make crossings` on commit 78961c3, outside CI) are record
 doc/notes/corner-crossings.md: bias, pump, osc, div and the window monitor at four crossings of
 process, supply and temperature, with the extracted ring and the compensated ring bias. Every row
 of the specification and of the project's own that they measure holds at each crossing; the
-highest band's top at ss and -40 C, 676.9 MHz, is under the ring budget's 700 MHz. The model bench
-over five crossings of process, supply and temperature (`make grid`'s run on commit a7ed899, before
-the temperature compensation, outside CI) met the bandwidth, phase margin and lock rows at every
-crossing and N (1.92 to 2.45 MHz, at least 59.6 deg, at most 21.5 us), and is recorded in
-doc/notes/model-grid.md.
+highest band's top at ss and -40 C, 676.9 MHz, is under the ring budget's 700 MHz. The pump bench
+at those crossings with the pump's local drivers keeps the PFD's gain within 1.01 to 1.17 and its
+reset pulse within 162.6 to 248.6 ps. The model bench over all thirteen crossings of tt, ss and ff
+with 1.14 and 1.26 V and -40 and 125 C (`make grid` on commit 0952d65, outside CI) met the
+bandwidth, phase margin and lock rows at every crossing and N (1.75 to 2.39 MHz, at least 59.5
+deg, at most 21.7 us), and is recorded in doc/notes/model-grid.md.
 
 ## Commands
 
@@ -260,7 +262,7 @@ doc/notes/model-grid.md.
     make cases        # each corner's parameter set for the logic bench, from the model bench's block fits
     make drift-params # the parameter sets at -40 and 125 C of ss, tt and ff for the drift bench, from block fits
     make crossings    # each block's shortest bench at four corner crossings, outside CI
-    make grid         # the model bench at N = 8 to 12 over five crossings of process, supply and temperature, outside CI: build/grid/table.md
+    make grid         # the model bench at N = 8 to 12 over thirteen crossings of process, supply and temperature, outside CI: build/grid/table.md
     make lock-plot    # doc/lock.png, the logic from reset around the model at tt, N = 12
     make tables       # the sizing tables (build/tables/summary.md, fo4.md) that the cells' comments cite
 

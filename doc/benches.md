@@ -59,7 +59,8 @@ ss and ff (sweeps/loop_full.toml), and its figures are recorded in doc/notes/loo
 ## Pump bench
 
 The pump bench (`benches/pump.py`) runs the bias, the PFD, the pump with its buffer and the
-filter, wired as in the loop. ref and fb come from PWL sources with 50 ps edges through two kit
+filter, wired as in the loop, with the top's wire estimates on up, upb, dn and dnb (read from
+`spice/illoc_top.sp`; the model's PFD fit takes the same cells). ref and fb come from PWL sources with 50 ps edges through two kit
 inverters each, and so does every digital control. Each cell has its own supply source, so that
 its power can be read.
 
@@ -340,31 +341,31 @@ The bench writes `phase_noise.csv` (offset, each source and the total at the out
 free-running ring, in rad^2/Hz) and `jitter.json` into its run folder. `tools/plot_phase_noise.py`
 draws `doc/phase_noise.png` from them.
 
-At tt in the clean-clone CI run of commit 78961c3 (run K of doc/design_review.rst, the ring
-extracted, its bias temperature-compensated), the estimate from ISF and .noise, with each bias line
-one source common to every stage, is 8.06 ps against the 12 ps limit and the 9 ps stretch. The
-loop there is band 1, k = 2, rt = 1 (Kvco 532 MHz/V, Icp 23.6 uA, R 8.05 kOhm, bandwidth 2.09 MHz,
-phase margin 62.0 deg), and the ring runs at 600.16 MHz with vctrl at 0.596 V:
+At tt in run T of doc/design_review.rst (the clean-clone CI run of the pump's local drivers, the
+ring extracted, its bias temperature-compensated), the estimate from ISF and .noise, with each bias
+line one source common to every stage, is 8.18 ps against the 12 ps limit and the 9 ps stretch.
+The loop there is band 1, k = 2, rt = 1 (Kvco 532 MHz/V, Icp 23.6 uA, R 8.05 kOhm, bandwidth 2.04
+MHz, phase margin 62.1 deg), and the ring runs at 600.16 MHz with vctrl at 0.596 V:
 
 | Source | rj (ps) | Share (%) |
 |---|---|---|
-| line_b | 4.12 | 26.1 |
-| ring_thermal | 3.96 | 24.2 |
-| line_aa | 3.25 | 16.3 |
-| ring_flicker | 2.87 | 12.7 |
-| line_a | 2.40 | 8.9 |
-| line_tempco | 2.03 | 6.4 |
-| resistor | 1.72 | 4.5 |
-| pump | 0.80 | 0.98 |
+| line_b | 4.19 | 26.2 |
+| ring_thermal | 4.00 | 23.9 |
+| line_aa | 3.31 | 16.3 |
+| ring_flicker | 2.92 | 12.8 |
+| line_a | 2.44 | 8.9 |
+| line_tempco | 2.06 | 6.3 |
+| resistor | 1.74 | 4.5 |
+| pump | 0.81 | 0.98 |
 | reference | 0.15 | 0.03 |
-| divider | 0.11 | 0.02 |
-| pfd | 0.07 | 0.01 |
-| total | 8.06 | |
+| divider | 0.09 | 0.01 |
+| pfd | 0.06 | 0.01 |
+| total | 8.18 | |
 
-L(1 MHz) is -96.9 dBc/Hz at the output and -95.1 dBc/Hz for the free-running ring. The line check
-(a 5 MHz current into the AA line, its sideband against the estimate's) reads 0.997. The bench
-took 12.5 minutes and 25.3 CPU minutes under CI's load. Before the temperature compensation the
-same estimate gave 6.98 ps (run E). The first cut of the ring gave 26.4 ps (commit e234b41), 24.3
+L(1 MHz) is -96.7 dBc/Hz at the output and -95.1 dBc/Hz for the free-running ring. The line check
+(a 5 MHz current into the AA line, its sideband against the estimate's) reads 0.997. In run K,
+before the pump's local drivers, the same estimate gave 8.06 ps; before the temperature
+compensation, 6.98 ps (run E). The first cut of the ring gave 26.4 ps (commit e234b41), 24.3
 ps of it from the bias lines; doc/notes/jitter-bias-lines.md and doc/notes/ring-noise.md give that
 run and the redesign.
 
@@ -388,14 +389,11 @@ band at N = 11.5 differs from the one whose ring was simulated, the bench prints
 | `rj_frac_quantisation_ps`, `rj_frac_quantisation_whole_ps` | the quantisation alone, in tenths and in whole periods |
 | `codes_575`, `vctrl_575_v`, `bw_575_mhz`, `pm_575_deg` | the loop at N = 11.5 |
 
-`signoff sim signoff/illoc.toml jitter --corner tt` on commit b50cbdd (extracted ring, 8.75
-minutes, 29.2 CPU-minutes on a loaded machine), an estimate from ISF and .noise with each bias line
-one source common to every stage, gave rj_ps 8.06 ps as before and, at 575 MHz, band
-1, k = 1, rt = 3 (vctrl 0.550 V, 1.91 MHz, 61.9 deg): 8.96 ps from the sources, 4.19 ps from the
-quantisation in tenths and 9.89 ps together, against the 12 ps row. With whole-period steps the
-quantisation gives 41.9 ps and the total 42.9 ps. The sources rise from 8.06 to 8.96 ps mostly
-because the trim leaves a narrower loop at N = 11.5 (1.91 against 2.09 MHz), which lets more of
-the ring's noise through.
+In run T the bench gives, at 575 MHz, band 1, k = 1, rt = 3 (vctrl 0.550 V, 1.86 MHz, 62.0 deg):
+9.10 ps from the sources, 4.09 ps from the quantisation in tenths and 9.97 ps together, against
+the 12 ps row. With whole-period steps the quantisation gives 40.9 ps and the total 41.9 ps. The
+sources rise from 8.18 to 9.10 ps mostly because the trim leaves a narrower loop at N = 11.5 (1.86
+against 2.04 MHz), which lets more of the ring's noise through.
 
 ## Drift bench
 

@@ -256,7 +256,8 @@ with 8 samples each (`make crossings` on commit 78961c3).
 ## Performance
 
 The figures below come from the clean-clone CI run of commit 78961c3 (`.ci/run`, run K of the
-review table). Every row of the specification and every row of the project's own is met there, and
+review table), and those of the model, the loop, the jitter, the logic bench, the PFD and the pump
+from run T, the clean-clone CI run of the pump's local drivers. Every row of the specification and every row of the project's own is met there, and
 both sign-off configurations end in SIGNOFF PASS. The ring core is drawn, and every bench that
 runs the ring simulates its extracted netlist (Magic, capacitance only). The other analog blocks
 are schematic with estimated wire loads. The model's figures come from the sampled loop model, fed
@@ -273,29 +274,30 @@ cycles of the whole loop on transistors (check runs).
 | Each band's frequency at 0.5 vdd, -40 to 125 C, against 27 C (%) | at most 5 (own row) | 2.11 | 4.18 | 3.68 | tempco bench, extracted ring | |
 | Moduli 8 to 12 that divide wrongly, ring at its top | 0 | 0 | 0 | 0 | div bench, extracted ring | |
 | Bias start-up (ns) | at most 2000 | 41.4 | 46.2 | 31.0 | bias bench, schematic | at most 1000 |
-| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 2.02 to 2.20 | 1.92 to 2.08 | 1.74 to 2.18 | model bench, model | |
-| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.2 to 62.0 | 61.4 to 62.1 | 60.0 to 62.0 | model bench, model | |
+| Closed-loop bandwidth after trim, N = 8 to 12 (MHz) | 1.5 to 2.5 | 1.97 to 2.15 | 1.90 to 2.06 | 1.75 to 2.20 | model bench, model | |
+| Phase margin after trim, N = 8 to 12 (deg) | at least 55 | 61.4 to 62.1 | 61.5 to 62.1 | 60.0 to 62.0 | model bench, model | |
 | Lock from reset, N = 8 to 12 (us) | at most 30 | 17.7 to 21.7 | 17.6 to 20.5 | 17.6 to 20.6 | model bench, logic in Icarus around the model | at most 27 |
-| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 6.6 | 5.5 | 6.1 | loop bench, settling run | |
-| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0002 | 12.0003 | 11.9998 | loop bench, check runs on transistors with the extracted ring | |
-| Static phase error (ps) | at most 150 | 5.8 | 9.5 | 23.3 | loop bench, settling run | at most 50 |
-| Reference spur at 600 MHz (dBc) | at most -35 | -51.9 | -70.0 | -56.7 | loop bench, check runs on transistors with the extracted ring | at most -45 |
-| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.42 | 3.10 | 3.93 | loop bench, check runs on transistors with the extracted ring | at most 5.6 |
-| Model against the loop on a 300 ps reference step (%) | at most 20 | 10.4 | 12.7 | 5.8 | loop bench, model and settling run | |
+| Lock: spread of the settled phase error over 20 cycles (ps) | at most 20 | 1.4 | 0.6 | 5.1 | loop bench, settling run | |
+| Output over reference frequency in lock, N = 12 | 11.99 to 12.01 | 12.0003 | 12.0012 | 12.0003 | loop bench, check runs on transistors with the extracted ring | |
+| Static phase error (ps) | at most 150 | 12.4 | 26.3 | 7.6 | loop bench, settling run | at most 50 |
+| Reference spur at 600 MHz (dBc) | at most -35 | -64.0 | -62.7 | -55.4 | loop bench, check runs on transistors with the extracted ring | at most -45 |
+| Power at 600 MHz, out into 200 fF (mW) | at most 14 at tt | 3.45 | 3.13 | 3.97 | loop bench, check runs on transistors with the extracted ring | at most 5.6 |
+| Model against the loop on a 300 ps reference step (%) | at most 20 | 6.4 | 10.7 | 10.2 | loop bench, model and settling run | |
 | Output duty cycle with mismatch, 8 samples (%) | 45 to 55 | 50.0 to 51.8 | 47.9 to 50.2 | 51.5 to 53.5 | duty bench, extracted ring, gated buffer | 47 to 53 (missed at ff) |
 | Output gate: shortest pulse on out through oe, pd and a reset (%) | at least 45 (own row) | 48.4 | 49.7 | 47.2 | gate bench, extracted ring | |
 | Output gate: edges while closed, in pd or after a reset | 0 (own row) | 0 | 0 | 0 | gate bench, extracted ring | |
 | Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 0.71 | 1.35 | 0.38 | supply bench, extracted ring | |
-| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 8.06 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
-| Logic bench: failed cases, cases run | 0, at least 8 | 0, 38 | | | logic bench, logic in Icarus around each corner's model | |
+| Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 8.18 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
+| Logic bench: failed cases, cases run | 0, at least 8 | 0, 56 | | | logic bench, logic in Icarus around each corner's model | |
 | Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.215 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: worst hold slack (ns) | at least 0 | 0.100 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
 
-The project's own rows on the pump bench (schematic, same run) hold the PFD's net charge near lock
-at 1.05 to 1.12, 1.09 to 1.14 and 1.04 to 1.11 times Icp x skew for skews of 1 to 50 ps at tt, ss
-and ff (0.8 to 1.25), its reset pulse at 193, 241 and 155 ps (150 to 250), its dead zone at 1 ps,
-and the pump's code error at 1.10, 1.70 and 1.13% (at most 5%).
+The project's own rows on the pump bench (schematic, run T, with the top's wire estimates on up,
+upb, dn and dnb) hold the PFD's net charge near lock at 1.06 to 1.12, 1.08 to 1.15 and 1.04 to
+1.10 times Icp x skew for skews of 1 to 50 ps at tt, ss and ff (0.8 to 1.25), its reset pulse at
+191, 238 and 153 ps (150 to 250), its dead zone at 1 ps, and the pump's code error at 1.10, 1.70
+and 1.13% (at most 5%).
 
 At N = 12 calibration leaves band 1, k = 2, rt = 1 at tt, band 3, k = 3, rt = 1 at ss and band 0,
 k = 1, rt = 3 at ff. The ring's gain at the lock level there is 532, 409 and 609 MHz/V, and over
@@ -347,14 +349,14 @@ held, but calibration's targets then stay those of 8 + S until the next calibrat
 |---|---|---|---|
 | Mean count error over 2^16 fb cycles, five words (ppm) | at most 1 (own row) | 0 | frac bench, rtl/illoc_mash.sv in Icarus |
 | fb cycles in which the RTL's modulus or phase differs from the model's, 2^17 cycles at each of five words | 0 (own row) | 0 | frac bench |
-| Fractional spur, 99th percentile of 400 spacing-error draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 (own row) | -42.95 (N = 8.01, 500 kHz) | frac bench, model on the tt set |
-| The same at 1% of a period 3 sigma (dBc) | | -34.97 | frac bench, model on the tt set |
-| Random jitter at 575 MHz with the quantisation in tenths (ps rms) | at most 12 at tt (own row) | 9.89 | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white MASH 1-1 quantiser through the model's loop |
-| The same with whole-period steps (ps rms) | | 42.88 | jitter bench, the same estimate from ISF and .noise, each bias line one source common to every stage, extracted ring |
-| Bandwidth after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff (MHz) | 1.5 to 2.5 (own rows) | 1.89 to 2.18 | logic bench, model |
-| Phase margin after trim, the same cases (deg) | at least 55 (own row) | 60.6 | logic bench, model |
+| Fractional spur, 99th percentile of 400 spacing-error draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 (own row) | -42.91 (N = 8.01, 500 kHz) | frac bench, model on the tt set |
+| The same at 1% of a period 3 sigma (dBc) | | -34.93 | `python -m model.frac`, model on the tt set |
+| Random jitter at 575 MHz with the quantisation in tenths (ps rms) | at most 12 at tt (own row) | 9.97 | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white MASH 1-1 quantiser through the model's loop |
+| The same with whole-period steps (ps rms) | | 41.93 | jitter bench, the same estimate from ISF and .noise, each bias line one source common to every stage, extracted ring |
+| Bandwidth after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff (MHz) | 1.5 to 2.5 (own rows) | 1.84 to 2.20 | logic bench, model |
+| Phase margin after trim, the same cases (deg) | at least 55 (own row) | 60.7 | logic bench, model |
 
-The figures are those of run Q, the clean-clone CI of the fractional mode. The spur and jitter are
+The figures are those of run T, the clean-clone CI of the pump's local drivers. The spur and jitter are
 model figures. The spur takes the loop that calibration aims at on the committed tt parameter set
 (band nearest the window's middle, the trim table's codes), and the jitter bench takes its own
 sources through the loop at N = 11.5 with the ring's spectra scaled to 575 MHz, not simulated there.
@@ -364,20 +366,20 @@ sources through the loop at N = 11.5 with the ring's spectra scaled to 575 MHz, 
 ngspice has no periodic noise analysis, so the random jitter is an estimate from the ring's
 impulse sensitivity (ISF) and the blocks' .noise, each bias line taken as one source common to every
 stage, and each source shaped by the closed loop of the model at
-the codes that calibration leaves (jitter bench, tt, run K). The reference is taken as a clean
+the codes that calibration leaves (jitter bench, tt, run T). The reference is taken as a clean
 crystal oscillator of assumed figures (-130, -145, -152 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz
-and 1 MHz). L(1 MHz) at the output is -96.9 dBc/Hz.
+and 1 MHz). L(1 MHz) at the output is -96.7 dBc/Hz.
 
 | Source | rj (ps rms) | Budget (ps) |
 |---|---|---|
-| Ring devices, thermal | 3.96 | 2 |
-| Ring devices, flicker | 2.87 | 2 |
-| Bias lines A, B and AA, common to every stage | 2.40, 4.12, 3.25 (5.77 together) | 2 |
-| The ring bias's temperature-compensating rsil parts and sinks | 2.03 | |
-| Filter resistor | 1.72 | 1.5 |
-| Pump | 0.80 | 1 |
-| PFD, divider and reference | 0.07, 0.11, 0.15 (0.19 together) | 1 |
-| Total | 8.06 | 4 |
+| Ring devices, thermal | 4.00 | 2 |
+| Ring devices, flicker | 2.92 | 2 |
+| Bias lines A, B and AA, common to every stage | 2.44, 4.19, 3.31 (5.87 together) | 2 |
+| The ring bias's temperature-compensating rsil parts and sinks | 2.06 | |
+| Filter resistor | 1.74 | 1.5 |
+| Pump | 0.81 | 1 |
+| PFD, divider and reference | 0.06, 0.09, 0.15 (0.18 together) | 1 |
+| Total | 8.18 | 4 |
 
 ![Output phase noise by source](phase_noise.png)
 
@@ -392,11 +394,12 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 
 ## Open items
 
-Every row of the specification and of the project's own is met in run K. Open, in
-`signoff/pending` with their figures: the design budgets for random jitter (8.06 ps against 4),
-the highest band's top at ss (697.4 MHz against 700), the duty at ff (up to 53.5% against 53) and
-the CI's run time (49.3 minutes against 30); the pd race window of the output gate; and the
-fractional mode's review items, since that mode is not built yet.
+Every row of the specification and of the project's own is met in run T. Open, in
+`signoff/pending` with their figures: the design budgets for random jitter (8.18 ps against 4),
+the highest band's top at ss (697.4 MHz against 700), the duty at ff (up to 53.5% against 53), the
+pump's power at ss, 1.14 V, 125 C with bcs passives (0.309 mW against 0.3) and the CI's run time
+(CITIME minutes against 30); the pd race window of the output gate; and the fractional mode's
+review items, since its phase selector and spread are not built yet.
 
 `signoff run --release` passed on both sign-off configurations on a clean clone of commit
 e78ba9e. It has not been run on this design.

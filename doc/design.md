@@ -105,18 +105,20 @@ pump's code multiplies it by k+1. The heads' own temperature coefficient moves t
 
 Two flip-flops with D = vdd take ref and fb directly; each has 5 devices. While its clock is
 low, a weak PMOS precharges x. The clock's rising edge pulls y low through a stacked pair, and
-y low is the side's active state. When both y are low, two series PMOS drive an rppd of 3.4 kOhm
+y low is the side's active state. When both y are low, two series PMOS drive an rppd of 3.7 kOhm
 into about 25 fF of gates on late. A detector with a strong NMOS against a weak PMOS trips near
 Vtn and drops resetb, which pulls both y high. late also clears x, so y cannot fall again before
-the clock has been low. rst pulls late high and holds the PFD reset. The reset pulse is 193 ps at
-tt, 241 ps at ss and 155 ps at ff (pump bench, schematic, run A of the review table).
+the clock has been low. rst pulls late high and holds the PFD reset. The reset pulse is 191 ps at
+tt, 238 ps at ss and 153 ps at ff (pump bench, schematic, run T of the review table).
 
 Each side splits y into a pulse and its complement: the pulse goes through a transmission gate
-and an inverter, the complement through two inverters, so each pair switches together. Each
-side's output devices are sized for its own pump load, 12 um of PMOS gates on up and 4 um of NMOS
-gates on dn, so that up and dn have equal widths at zero skew. The pump bench measures a net
-charge (same run) of 1.04 to 1.14 x Icp x skew from 1 to 50 ps at every corner, with a dead zone of 1 ps and
-up/dn skews of 2 to 3 ps. The cell has 30 devices.
+and an inverter, the complement through two inverters, so each pair switches together. Every
+output drives the same load, its 10 fF wire estimate in the top and one of the pump's local
+drivers (2.65 um of gate), so both sides take one set of sizes and up and dn have equal widths at
+zero skew. The weak pull-ups on up and dn delay the pulse's start more at slow corners than at
+fast ones, which narrows the reset pulse's spread. With the top's wire loads the pump bench
+measures a net charge (same run) of 1.04 to 1.15 x Icp x skew from 1 to 50 ps at every corner,
+with a dead zone of 1 ps and up/dn skews of 0.7 to 2.4 ps. The cell has 30 devices.
 
 ## Charge pump
 
@@ -130,12 +132,18 @@ cascode gate comes from a quarter of the code current in a narrow diode, so it f
 
 The steering switches always carry the current, into vctrl while up or dn is high and otherwise
 into vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the opposite phase
-cancel the switches' channel charge on vctrl. The buffer is a folded cascode with an NMOS and a
+cancel the switches' channel charge on vctrl. The pump drives the switches' gates itself, two
+inverters a line beside them, so their edges do not follow the wire from the PFD: the first
+inverter loads each of up, upb, dn and dnb with 2.65 um of gate, the second drives 12 um of PMOS
+or 6 um of NMOS gate (the switch, its dummy or a gate-load dummy) with edges of 31 to 43 ps (20 to
+80%) at ss, within 1 ps of that with twice the top's wire estimate. The switches are fully on
+well before the reset pulse ends, so the net charge near lock stays near Icp x skew
+(doc/notes/pfd-wire-load.md). The buffer is a folded cascode with an NMOS and a
 PMOS input pair, because the window reaches beyond either pair alone. With cal = 1 its input
 switches from vctrl to vcal, every buffer current rises twelvefold, and its output is switched
 onto vctrl, so it settles C1 and C2 quickly. The output switch is 64 um a side, because near the
 upper taps at ss, -40 C its NMOS half is nearly off, and its Ron is in series with C1 + C2. The
-cell has 55 device instances.
+cell has 73 device instances.
 
 The code switches have the least headroom. Their gates are at vdd and their sources at the bank
 node, two NMOS Vgs above vss, which reaches 0.73 V at ss, 1.14 V, -40 C and k = 7. They are drawn
@@ -160,11 +168,11 @@ corner crossings).
 | Cal settling to 1 mV (ns) | 154 | 213 | 112 | 248 | 124 |
 
 The figures come from the pump bench on the schematic (`signoff sim signoff/illoc.toml pump` at
-tt, ss and ff, and `signoff sim sweeps/crossings.toml pump` at ss_cold and ff_hot_low), on the
-cells of the commit that added the note CP: code error and cal settling at the corner crossings.
+tt, ss and ff, and `signoff sim sweeps/crossings.toml pump` at ss_cold and ff_hot_low), on commit
+086231c, with the local drivers; the cells before the drivers gave the same figures.
 The worst code error is dn at k = 3 or 4 and 0.32 to 0.35 vdd at tt, ss and ff, dn at k = 7 and 0.25 vdd at ss, -40 C, and up at k = 7 and
 0.75 vdd at ff, 125 C, where the source runs short of room. Pump power in the lock run is 0.24 to
-0.25 mW at tt, ss and ff.
+0.26 mW at tt, ss and ff.
 
 ## Loop filter
 

@@ -169,7 +169,8 @@ With Icp = (k + 1) (vdd/8) / Rb, the loop gain is
 so x and the codes alone set the loop, at every vdd. `make trim` writes `rtl/illoc_trim_table.svh`
 from the design values: Rb = 47 rppd units of 400 ohm, R = 8.0 kohm x (0.85, 1, 1.15, 1.3),
 C1 = 60 pF, C2 = 3.75 pF, a PFD gain of 1.09, no divider delay. The pump bench measures the PFD's
-net charge near lock at 1.06 to 1.13 times Icp x skew at the three corners, and a table made for a
+net charge near lock, with the top's wire loads, at 1.04 to 1.15 times Icp x skew at the three
+corners (run T), and a table made for a
 gain of 1 put every trimmed loop about 10% fast (doc/notes/logic-gain-quarter-step.md). For each quarter step of x it takes the
 (k, rt) whose f3db is nearest 2.0 MHz with PM >= 60 deg, and merges equal neighbours into bins.
 Bin i holds TRIM_EDGE = 4 x its least x, and the logic takes the highest bin with
@@ -235,17 +236,17 @@ codes for the count difference over the two taps either side of that level, roun
 count and taken at the fractional N. The logic's band search weighs its counts and its gain step
 may centre the chord on a nearby tap, so this is an assumption about the logic, not a run of it.
 On the committed tt set at N = 11.5 it gives band 1, k = 1, rt = 3, dc = 52, vctrl 0.550 V,
-f3db 1.911 MHz and 61.9 deg, and these figures (model, `python -m model.frac` on commit 2ba7ea9,
+f3db 1.863 MHz and 62.0 deg, and these figures (model, `python -m model.frac` on commit 0fe0d48,
 and the frac bench's `quantisation_tenth_ps` and `quantisation_whole_ps`):
 
 | Steps | rms jitter, 10 kHz to 25 MHz (ps) |
 |---|---|
-| a tenth of a period | 4.19 |
-| a whole period | 41.9 |
+| a tenth of a period | 4.09 |
+| a whole period | 40.9 |
 
 The white quantiser holds for this modulator. Its own sequences at N = 11.01, 9.188 and 8.00002,
-over a whole period through the same loop, give 4.19 to 4.21 ps, and the tests hold them within 2%
-of the white figure. At exactly N = 11.5 the word has no fraction of a tenth (W = 115), the
+over a whole period through the same loop, gave 4.19 to 4.21 ps against a white figure of 4.19 ps
+on the parameter set of commit 2ba7ea9, and the tests hold them within 2% of the white figure. At exactly N = 11.5 the word has no fraction of a tenth (W = 115), the
 modulator gives 115 every cycle and there is no quantisation noise at all. Words near it give the
 white figure. The jitter bench adds this noise to its own sources at 575 MHz (doc/benches.md,
 Jitter bench).
@@ -272,21 +273,22 @@ The figure is the 99th percentile of the 400 draws, at the worst of 64 words fro
 0.5 - 1/2^16, 0.97, 0.99 and 1 - 1/2^16, then 11.5, and 23 words drawn with a fixed seed. Each word
 runs on its own calibrated loop on the committed tt set, as above. The words whose pointer turns
 about once in 100 cycles are the worst, since their tone (500 kHz) lies inside the loop's band.
-Figures (model, the frac bench and `python -m model.frac` on commit 2ba7ea9):
+Figures (model, `python -m model.frac` on commit 0fe0d48, the parameter sets with the pump's local
+drivers):
 
 | N | Band, k, rt | At 0.4%, 99th percentile (dBc) | At 1% (dBc) | Worst draw's tone |
 |---|---|---|---|---|
-| 8.009995 | 0, 1, 0 | -42.95 | -34.97 | 499.7 kHz |
-| 11.009995 | 1, 2, 0 | -43.09 | -35.10 | 499.7 kHz |
-| 11.990005 | 1, 1, 3 | -43.31 | -35.33 | 499.7 kHz |
-| 8.020004 | 0, 1, 0 | -43.97 | -35.99 | 1.0 MHz |
+| 8.009995 | 0, 1, 0 | -42.91 | -34.93 | 499.7 kHz |
+| 11.009995 | 1, 2, 0 | -43.05 | -35.07 | 499.7 kHz |
+| 11.990005 | 1, 1, 3 | -43.29 | -35.31 | 499.7 kHz |
+| 8.020004 | 0, 1, 0 | -44.03 | -36.05 | 1.0 MHz |
 | 8.000015 | 0, 1, 0 | -44.73 | -36.77 | 0.8 kHz |
-| 11.5 | 1, 1, 3 | -76.72 | -68.76 | 25 MHz |
-| worst of 64 | | -42.95 (N = 8.009995) | -34.97 (N = 8.009995) | |
+| 11.5 | 1, 1, 3 | -76.91 | -68.96 | 25 MHz |
+| worst of 64 | | -42.91 (N = 8.009995) | -34.93 (N = 8.009995) | |
 
 At 0.4% the worst word meets the -40 dBc row by 2.9 dB, and at 1% it misses by 5 dB, which is why
-the selector's budget is 0.4%. With no spacing error, the modulator's own lines stay at or below
--60.1 dBc over the 64 words (N = 8.4535).
+the selector's budget is 0.4%. With no spacing error, the modulator's own lines stayed at or below
+-60.1 dBc over the 64 words (N = 8.4535) on the parameter sets of commit 2ba7ea9.
 
 ## Tests
 

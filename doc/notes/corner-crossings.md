@@ -33,9 +33,9 @@ settling 248 ns at ss_cold.
 Runs: the crossings' bias, pump, div and osc benches (`signoff sim sweeps/crossings.toml BENCH
 --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs`, as `make crossings` runs them) on commit 519e19b for
 osc and div, with the extracted ring, the output gate and the ring's pd holders of that commit.
-bias ran on commit f6a4787, whose bias cell is that of 519e19b. pump ran on the cells of the commit
-that adds the note "CP: code error and cal settling at the corner crossings", with the bias, PFD
-and filter cells of 519e19b.
+bias ran on commit f6a4787, whose bias cell is that of 519e19b. pump ran on commit 086231c, with
+the pump's local drivers and the top's wire estimates on the PFD's outputs
+(doc/notes/pfd-wire-load.md).
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -47,19 +47,19 @@ and filter cells of 519e19b.
 | Bias start (ns) | at most 2000 | 66.8 | 23.8 | 24.2 | 40.0 |
 | ib_cp Rb / vdd against 1/8 (%) | | -0.24 | -0.24 | -0.22 | -0.11 |
 | vcal error (mV) | | 0.31 | 0.40 | 0.52 | 0.29 |
-| PFD reset pulse (ps) | 150 to 250 | 249.1 | 170.6 | 225.8 | 170.3 |
-| PFD gain, least and largest | 0.8 to 1.25 | 1.04, 1.16 | 1.06, 1.14 | 1.09, 1.16 | 1.04, 1.12 |
+| PFD reset pulse (ps) | 150 to 250 | 248.6 | 162.6 | 221.1 | 169.6 |
+| PFD gain, least and largest | 0.8 to 1.25 | 1.01, 1.10 | 1.07, 1.13 | 1.09, 1.17 | 1.04, 1.13 |
 | PFD dead zone (ps) | at most 1 | 1 | 1 | 1 | 1 |
 | Pump code error (%) | at most 5 | 2.2 | 2.4 | 2.6 | 1.2 |
 | Pump mismatch (%) | budget 5 | 3.5 | 4.1 | 3.8 | 1.5 |
 | Buffer offset (mV) | budget 10 | 7.7 | 6.2 | 6.0 | 1.7 |
 | cal settling of C1 + C2 (ns) | budget 320 | 248 | 124 | 162 | 159 |
-| Up/dn skew (ps) | budget 10 | 5.7 | 6.8 | 3.0 | 3.0 |
+| Up/dn skew (ps) | budget 10 | 2.3 | 0.9 | 2.4 | 0.8 |
 
 Every row of the specification that these benches measure holds at every crossing, and so does
-every budget of the table. The figure closest to its bound is the reset pulse at ss_cold, 0.9 ps
-inside its 250 ps limit. The pump's power in the lock run is 0.301 mW at ss_bcs (0.302 mW before
-the fix), just over its 0.3 mW budget, and 0.18 to 0.28 mW at the other crossings.
+every budget of the table. The figure closest to its bound is the reset pulse at ss_cold, 1.4 ps
+inside its 250 ps limit. The pump's power in the lock run is 0.309 mW at ss_bcs, over its 0.3 mW
+budget (`budget_cp_power` in `signoff/pending`), and 0.18 to 0.29 mW at the other crossings.
 
 On the drawn ring the two coverage rows come closest at the temperature ends. The lowest band's
 bottom at ff_hot_low is 378.9 MHz, 21 MHz inside its row, and the highest band's top at ss_cold is
@@ -86,8 +86,8 @@ ff_wcs, and the current in pd 47 nA at ff_hot_low, where the header's own leakag
 
 Run: `make crossings` on commit 78961c3 (bias, pump, osc, div and monitor at the four crossings,
 the extracted ring with the compensated ring bias, the output gate with both flops cleared in pd).
-The bias, pump and monitor cells are those of the runs above, and their figures came out the same
-within the last digit given: bias start 66.8, 23.8, 24.2 and 40.0 ns; code error 2.2, 2.4, 2.6 and
+The bias and monitor cells are those of the runs above and the pump cell the one before its local
+drivers, and their figures came out the same within the last digit given: bias start 66.8, 23.8, 24.2 and 40.0 ns; code error 2.2, 2.4, 2.6 and
 1.2%; cal settling 248, 124, 162 and 159 ns; the monitor's worst trip error 22.5 mV (ff_hot_low),
 hysteresis 13.2 to 25.9 mV, power at most 14.7 uW, pd current at most 47 nA. The ring and the
 divider moved with the bias:
