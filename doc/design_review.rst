@@ -273,5 +273,9 @@ Runs named above:
 - Run S: the same on a clean clone of commit 49864b1, with the review's mends (one modulator
   testbench, the band nearest the middle in the model): 53.9 minutes and 363.8 CPU-minutes; 54 of
   54 rows met, faults 4 of 4, both configurations in SIGNOFF PASS.
+- Run T: the same on a clean clone of commit 5940cb3, with the pump's local drivers and the top's
+  wire estimates in the pump bench and the model's PFD fit: 31.2 minutes and 205.0 CPU-minutes on
+  a machine running nothing else; 54 of 54 rows met, faults 4 of 4, both configurations in SIGNOFF
+  PASS.
 - Run D: ``make grid`` on commit b10f0c6, the model bench at five crossings of process, supply and
   temperature (``doc/notes/model-grid.md``).

@@ -186,34 +186,35 @@ logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus 
 the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run R, the clean-clone `.ci/run` of commit b6d19dc (the fractional mode), took 54.0 minutes of
-wall time and 348.9 minutes of CPU time on 8 cores, from the packages' install to the last line
-(`make cost` in that run). That is within the 60-minute bound but over the 30 minutes and 180
-CPU-minutes that CI aims at (`budget_ci_time` in `signoff/pending`, doc/notes/ci-cost.md). The
-loop bench took 23.2 minutes at its slowest corner, over its 20-minute budget, and the flow bench
-31.0 minutes with the fractional logic (doc/notes/flow-route-time.md). The benches' wall times
-add up to 345.6 minutes with the faults and the ring deck, over the 200 that the project keeps to
-for a two-core machine:
+Run T, the clean-clone `.ci/run` of commit 5940cb3 (the pump's local drivers, 2026-12-24), took
+31.2 minutes of wall time and 205.0 CPU-minutes on 8 cores, from the packages' install to the
+last line (`make cost` in that run), with nothing else on the machine. Both configurations end in
+SIGNOFF PASS: 54 of 54 rows met and 4 of 4 faults caught. That is within the 60-minute bound but
+over the 30 minutes and 180 CPU-minutes that CI aims at (`budget_ci_time` in `signoff/pending`,
+doc/notes/ci-cost.md). The loop bench took 12.6 minutes at its slowest corner, within its
+20-minute budget. The benches' wall times add up to 201.8 minutes with the faults and the ring
+deck, against the 200 that the project keeps to for a two-core machine. It is the last CI run; the
+commits after it change documents only.
 
 | Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
 |---|---|---|---|
-| loop (3) | 23.2 | 61.4 | 84.1 |
-| flow (1) | 31.0 | 31.0 | 47.0 |
-| duty (24) | 5.6 | 84.5 | 34.6 |
-| div (3) | 12.1 | 35.0 | 28.6 |
-| jitter (1) | 13.8 | 13.8 | 26.9 |
-| gate (3) | 9.2 | 25.8 | 25.1 |
-| osc (3) | 6.2 | 17.9 | 25.0 |
-| tempco (3) | 2.6 | 6.8 | 14.3 |
-| pump (3) | 7.5 | 22.1 | 12.9 |
-| drift, monitor (24), supply, logic, bias, frac, model | 4.9 | 29.3 | 24.4 |
-| planted faults (4) | 6.2 | 12.2 | 19.3 |
-| illoc_ring's ring deck (3) | 2.1 | 5.7 | not printed |
+| loop (3) | 12.6 | 33.4 | 41.2 |
+| flow (1) | 16.7 | 16.7 | 24.9 |
+| duty (24) | 3.2 | 49.5 | 20.7 |
+| jitter (1) | 7.6 | 7.6 | 20.4 |
+| div (3) | 7.5 | 21.4 | 19.0 |
+| osc (3) | 3.5 | 10.5 | 16.1 |
+| gate (3) | 4.5 | 12.4 | 12.1 |
+| pump (3) | 5.3 | 15.4 | 9.3 |
+| tempco (3) | 1.5 | 4.2 | 9.0 |
+| drift, monitor (24), supply, logic, bias, frac, model | 3.4 | 19.3 | 15.9 |
+| planted faults (4) | 3.8 | 7.6 | 12.2 |
+| illoc_ring's ring deck (3) | 1.3 | 3.7 | not printed |
 
-Run S, the clean-clone `.ci/run` of commit 49864b1 (run R's benches with the review's mends),
-was green in 53.9 minutes of wall and 363.8 CPU-minutes, with every figure of run R, the loop bench
-at 22.8 minutes at its slowest corner and the flow bench at 34.8 minutes. It is the last CI run;
-the commits after it change documents only.
+Run S, the clean-clone `.ci/run` of commit 49864b1, before the pump's local drivers, was green in
+53.9 minutes of wall and 363.8 CPU-minutes, and run R (commit b6d19dc, the fractional mode) in
+54.0 minutes and 348.9 CPU-minutes, with the benches' wall times adding up to 345.6 minutes; the
+flow bench took 31.0 and 34.8 minutes there.
 
 Run O, the clean-clone `.ci/run` of commit 5dd7dff, before the fractional mode, took 33.2 minutes
 of wall time and 219.4 CPU-minutes.

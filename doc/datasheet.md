@@ -398,7 +398,7 @@ Every row of the specification and of the project's own is met in run T. Open, i
 `signoff/pending` with their figures: the design budgets for random jitter (8.18 ps against 4),
 the highest band's top at ss (697.4 MHz against 700), the duty at ff (up to 53.5% against 53), the
 pump's power at ss, 1.14 V, 125 C with bcs passives (0.309 mW against 0.3) and the CI's run time
-(CITIME minutes against 30); the pd race window of the output gate; and the fractional mode's
+(31.2 minutes against 30 in run T); the pd race window of the output gate; and the fractional mode's
 review items, since its phase selector and spread are not built yet.
 
 `signoff run --release` passed on both sign-off configurations on a clean clone of commit

@@ -190,3 +190,11 @@ exit 0 in 34.0 minutes and 227.0 CPU-minutes, every figure of run O again, the l
 12.5 and 15.0 minutes, the benches' wall times adding up to 226.6 minutes. Runs O and P, of the
 same work, read 219.4 and 227.0 CPU-minutes. The item stays in `signoff/pending` with run O's
 figures, the best, and run P's beside them.
+
+**Run T** (`.ci/run` on a clean clone of commit 5940cb3, the pump's local drivers, with nothing
+else on the machine): exit 0 in 31.2 minutes and 205.0 CPU-minutes, both configurations in SIGNOFF
+PASS. Bench CPU-minutes: loop 41.2, flow 24.9, duty 20.7, jitter 20.4, div 19.0, osc 16.1, gate
+12.1, pump 9.3, tempco 9.0, drift 4.2, monitor 3.7, supply 3.2, logic 2.1, bias 1.8, frac 0.5,
+model 0.4; the faults 12.2. The benches' wall times add up to 201.8 minutes. Runs R and S, of
+much the same benches, read 348.9 and 363.8 CPU-minutes; the machines and their loads differed,
+so the fall is not taken as a cut. The item stays in `signoff/pending` with run T's figures.
