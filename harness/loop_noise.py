@@ -212,11 +212,18 @@ def saves(found, nodes):
 
 # PFD
 
+def placed(netlist, vdd, instance):
+    """The kit transistors of one of the pump bench's cells, on the nets that its deck gives them."""
+    for line in pump.cells(vdd).splitlines():
+        words = line.split()
+        if words[0] == instance:
+            return devices(netlist, words[-1], instance, words[1:-1])
+    raise ng.SimulationFailed(f"the pump bench places no {instance}")
+
+
 def pfd_edges(vdd, netlist):
     """The PFD driving the pump near lock: the timing noise of its two paths to the switches' gates."""
-    found = devices(netlist, "illoc_pfd", "xpfd", ["vddp", "0", "ref", "fb", "rst", "up", "upb", "dn", "dnb"])
-    found += devices(netlist, "illoc_cp", "xcp", ["vddc", "0", "up", "upb", "dn", "dnb", "ic0", "ic1", "ic2", "cal",
-                                                  "vcal", "ib_cp", "ib_buf", "vcp"])
+    found = placed(netlist, vdd, "xpfd") + placed(netlist, vdd, "xcp")
     nodes = [node for node, _ in PFD_REF_PATH + PFD_FB_PATH]
     used = {d for node in nodes for d in on_node(found, node)}
     vectors = ["v(ref)", "v(fb)"] + saves(sorted(used, key=lambda d: d.name), nodes)

@@ -44,13 +44,9 @@ xpcasn pcas ngate vss vss sg13_lv_nmos w=12u l=2u ng=2
 xpcas  pcas pcas  vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * ---- Local drivers
-* The switches' gates are driven here, beside them, so their edges do not follow the wire from the
-* PFD and the switches are fully on before the reset pulse ends; slow edges let sp and sn move with
-* the pulse's width. Two inverters a line: the first loads the PFD's output with 2.65 um, the
-* second drives the gates. Each PMOS gate line carries 12 um and each NMOS line 6 um, so the
-* drivers come in equal pairs; their ratios make the switch widths equal and every handover
-* make-before-break.
-xdap nupb  upb  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+* We drive the switch gates here so their edges do not depend on the wire from the PFD. With slow
+* edges the switches are still turning on at reset, and sp and sn move with the pulse width.
+xdap nupb  upb  vdd vdd sg13_lv_pmos w=1.6u l=0.13u     ; 2.65 um on each PFD output
 xdan nupb  upb  vss vss sg13_lv_nmos w=1.05u l=0.13u
 xdbp nup   up   vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xdbn nup   up   vss vss sg13_lv_nmos w=1.05u l=0.13u
@@ -58,7 +54,7 @@ xdcp ndn   dn   vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xdcn ndn   dn   vss vss sg13_lv_nmos w=1.05u l=0.13u
 xddp ndnb  dnb  vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xddn ndnb  dnb  vss vss sg13_lv_nmos w=1.05u l=0.13u
-xgap gsup  nupb vdd vdd sg13_lv_pmos w=3.4u l=0.13u    ; gsup low while up is high
+xgap gsup  nupb vdd vdd sg13_lv_pmos w=3.4u l=0.13u    ; gsup low while up is high; ratio keeps the handover make-before-break
 xgan gsup  nupb vss vss sg13_lv_nmos w=2.7u l=0.13u
 xgbp gsupi nup  vdd vdd sg13_lv_pmos w=3.4u l=0.13u
 xgbn gsupi nup  vss vss sg13_lv_nmos w=2.7u l=0.13u
@@ -74,8 +70,8 @@ xsdn  vctrl gsdn  sn vss sg13_lv_nmos w=4u l=0.13u    ; dn: sink from vctrl
 xsdni vbuf  gsdni sn vss sg13_lv_nmos w=4u l=0.13u    ; idle: sink from vbuf
 xdup  vctrl gsupi vctrl vdd sg13_lv_pmos w=4u l=0.13u ; dummy, half of xsup, opposite phase: cancels its channel charge on vctrl
 xdsn  vctrl gsdni vctrl vss sg13_lv_nmos w=2u l=0.13u ; dummy, half of xsdn
-xlup  vdd   gsup  vdd vdd sg13_lv_pmos w=4u l=0.13u   ; gate load only: gsup carries what gsupi does
-xldn  vss   gsdn  vss vss sg13_lv_nmos w=2u l=0.13u   ; gate load only: gsdn carries what gsdni does
+xlup  vdd   gsup  vdd vdd sg13_lv_pmos w=4u l=0.13u   ; gate load only: 12 um on gsup, as on gsupi
+xldn  vss   gsdn  vss vss sg13_lv_nmos w=2u l=0.13u   ; gate load only: 6 um on gsdn, as on gsdni
 
 * ---- Buffer bias
 * cal = 1 opens xboost and leaves xbiasa alone on ib_buf, so every buffer current rises twelvefold.

@@ -16,15 +16,13 @@ xfup vdd vss ref late resetb yup illoc_pfd_ff
 xfdn vdd vss fb  late resetb ydn illoc_pfd_ff
 
 * ---- Output split
-* Each output drives its wire to the pump and one of the pump's local drivers, the same load on all
-* four, so the up and dn sides are alike. up is a transmission gate and an inverter from y, upb two
-* inverters, so each pair switches together. The weak pull-ups on up and dn delay the pulse's start
-* by more at slow corners than at fast ones, which narrows the reset pulse's spread.
+* The weak pull-ups on up and dn delay the pulse start more at slow corners than at fast ones,
+* which narrows the reset pulse's spread over corners.
 xtnu tu  vdd yup vss sg13_lv_nmos w=1.14u l=0.13u
 xtpu tu  vss yup vdd sg13_lv_pmos w=1.93u l=0.13u
 xnup up  tu  vss vss sg13_lv_nmos w=1.48u l=0.13u   ; up: 10 fF of wire and 2.65 um of the pump's driver gate
 xpup up  tu  vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnqu qup yup vss vss sg13_lv_nmos w=2u l=0.13u      ; q and upb keep upb within 3 ps of up at every corner
+xnqu qup yup vss vss sg13_lv_nmos w=2u l=0.13u      ; q and upb sized so upb switches with up
 xpqu qup yup vdd vdd sg13_lv_pmos w=3.15u l=0.13u
 xnub upb qup vss vss sg13_lv_nmos w=1.2u l=0.13u
 xpub upb qup vdd vdd sg13_lv_pmos w=2.3u l=0.13u
