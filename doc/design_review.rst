@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed twice before the design, and the landed design once. The first two were
-readings of the plan against the requirements, with each failure shown by a worked case, and
-nothing was simulated. The first, before any circuit existed, gave the findings DR-1 to DR-12. The
-second, before the logic and the model existed, gave the cases SR-1 to SR-6. The third read the
-landed cells, logic, benches and parameter sets, with short ngspice runs of the ring and its bias,
-and gave TR-1 to TR-5. The fourth read the plan's sections on temperature, the fractional mode
-and drawn blocks, and gave FR-1 to FR-7. WL-1 is a fault found later in the landed cells. Each fix of a built part is now part of the design
-(``doc/design.md``). A finding whose part is not built yet stands in ``signoff/pending`` until that
-part covers it.
+The plan and the landed design were reviewed five times. The first two were readings of the plan
+against the requirements, with each failure shown by a worked case, and nothing was simulated. The
+first, before any circuit existed, gave the findings DR-1 to DR-12. The second, before the logic and
+the model existed, gave the cases SR-1 to SR-6. The third read the landed cells, logic, benches and
+parameter sets, with short ngspice runs of the ring and its bias, and gave TR-1 to TR-5. The fourth
+read the plan's sections on temperature, the fractional mode and drawn blocks, and gave FR-1 to
+FR-7. The fifth read the landed temperature and fractional work and the plan's mends, and gave F5-1
+to F5-10. WL-1 is a fault found later in the landed cells. Each fix of a built part is now part of
+the design (``doc/design.md``). A finding whose part is not built yet stands in ``signoff/pending``
+until that part covers it.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +202,66 @@ part covers it.
      - The band search, locate and gain targets scaled to the fractional ratio less half the spread depth.
      - drift bench with fractional ratios (8.99 at ss, both directions); the model's bandwidth rows at fractional N
      - Met without spread: with the mode selected, the band search, locate and gain targets and the trim's index are taken at N_int + F / 2^16. The logic bench's ``frac_band_ss_n8.99`` picks band 1 for 449.5 MHz on an ss set whose band 0 lies nearest the middle at 400 MHz, the drift bench's ss cases at N = 8.99 keep band 1 with 21.4% of vdd of margin both ways, and the bandwidth after trim at N = 8.99, 10.5 and 11.99 is 1.89 to 2.18 MHz with at least 60.6 degrees at tt, ss and ff (runs Q and R). The targets less half the spread depth wait for the spread (``review_fr7_fractional_targets``).
+   * - F5-1
+     - At ff, a reset at phase 5/8 with ``in`` low: the ring bias takes pd at once, ``in`` stops high and ``out`` rests high while oe is low.
+     - high
+     - Every pd device of ``illoc_vco`` takes the retimed pd, and the second flop is cleared by it.
+     - gate bench pd sweep across the old race window; reset cases at eight phases
+     - Open: at the gate bench's eight reset phases ``rest_high`` and ``reset_edges`` are 0 at tt, ss and ff (run T); the retimed pd is not built (``review_f5_1_retimed_pd``).
+   * - F5-2
+     - The CPU budget looked below the rows' own runs, from cost figures taken with other work on the machine.
+     - not a fault
+     - CI is timed with nothing else running.
+     - the README's CI time from such a run
+     - Met: run T ran alone, 31.2 minutes and 205.0 CPU-minutes; both stay over 30 and 180 (``budget_ci_time``).
+   * - F5-3
+     - A serial trim cannot bring the logic back to its old area.
+     - medium
+     - The plan's area target and serial targets are dropped.
+     - the flow bench's time in the README's cost table
+     - Met: the logic is unchanged, and the flow bench took 16.7 minutes in run T.
+   * - F5-4
+     - Filtering the sinks' gate cannot remove the compensating devices' noise.
+     - medium
+     - No filter; the jitter bench prints the source split by device.
+     - the jitter bench's split
+     - Open: the jitter bench prints the compensating devices as one source, 2.06 ps (run T), not split by device (``review_f5_4_tempco_split``).
+   * - F5-5
+     - ``harness/ngspice.py`` hands a deck's results to any later bench that runs the same deck.
+     - medium
+     - Each bench makes its own fits, and the fits are made cheap.
+     - the model bench run alone at tt gives the whole run's figures
+     - Open: the fits are still shared (``review_f5_5_shared_fits``).
+   * - F5-6
+     - The divider loads P from the modulus and swallows at most once, not the specified program and swallow counters.
+     - medium
+     - A program counter of P and a swallow counter of S, N = 2P + S with S <= P.
+     - div bench at every corner with the modulus switched each fb cycle
+     - Open: the divider is unchanged (``review_f5_6_divider_counters``).
+   * - F5-7
+     - The README's results table mixed runs.
+     - low
+     - The table from one clean-clone run of the landed commit.
+     - the README names that run
+     - Met: every figure of the README's two results tables comes from run T.
+   * - F5-8
+     - The transistor fractional run at N = 11.5 does not exercise the modulator's varying output.
+     - medium
+     - The run takes N = 11.53.
+     - the transistor fractional run's mean count and skew spread
+     - Open: the fractional mode on transistors is not built (``review_f5_8_frac_word``).
+   * - F5-9
+     - At vdd/2 the ring's falling phases come 1.1 to 1.4% of a period late and the rising ones as early, and the core's mismatch adds 0.41% at 3 sigma.
+     - high
+     - Each tap senses its node at the level of 50% duty, with small threshold mismatch; a background calibration of each phase's offset as fallback.
+     - the phase selector bench's spacing row with its systematic part, at every corner
+     - Open: the taps and the phase selector are not built (``review_f5_9_tap_levels``).
+   * - F5-10
+     - The sinks' gate divider feeds the A and AA lines together, but the jitter bench adds its shares in power.
+     - low
+     - A device that feeds more than one line is taken with every line in one output.
+     - the jitter bench's split
+     - Open: the jitter bench still runs each line alone (``review_f5_10_correlated_lines``).
    * - WL-1
      - With the top's 10 fF on the PFD's outputs: gain 1.2-1.6, bandwidth to 2.84 MHz.
      - serious

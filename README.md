@@ -24,15 +24,10 @@ that logic from reset in cocotb and is held against the transistor loop on a pha
 
 ## Results
 
-The rows of the PFD, the pump, the model, the loop, the jitter, the drift and the fractional mode,
-and the logic bench's, come from run T of doc/design_review.rst, the clean-clone `.ci/run` of the
-pump's local drivers (2026-12-24). The divider's moduli 7 to 15 come from run Q, the clean-clone
-`.ci/run` of commit e1f2ac1 (2026-12-23), and the routed logic's from run Q and run R of commit
-b6d19dc. The other figures are those of the sign-off runs in `.ci/run` on a clean clone of
-commit cf0f54b (2026-12-23), run N, which run O (commit 5dd7dff) gave again; they equal run K's
-(commit 78961c3) but for the duty samples, now read over 20 periods, which give the same ranges. Both
+Every figure in the two tables below comes from run T of doc/design_review.rst, the clean-clone
+`.ci/run` of commit 5940cb3 (2026-12-24). Both
 configurations end in SIGNOFF PASS: every row of `signoff/illoc.toml`
-is met at every corner, and its three planted faults are caught; `signoff/illoc_ring.toml` passes
+is met at every corner, and its four planted faults are caught; `signoff/illoc_ring.toml` passes
 DRC, LVS, extraction, its row and its fault. The ring core is drawn, and the osc, div, duty, supply,
 gate, tempco, loop and jitter benches simulate its extracted netlist (Magic, capacitance only). The
 other blocks are schematic: sg13_lv transistors and the kit's rppd, rsil and cap_cmim, with
@@ -61,7 +56,7 @@ registers and calibration sequence.
 | Supply pushing at 600 MHz, stretch row (%/%) | at most 1.5 | 0.71 | 1.35 | 0.38 | supply, extracted ring |
 | Logic bench: cases that fail, cases | 0, at least 8 | 0 of 56 | | | logic, model and Icarus |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms), row and stretch row | at most 12, stretch 9 (tt) | 8.18 | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring |
-| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.375 / 0.106 (run Q) | | | flow, routed layout with its parasitics |
+| Routed logic: worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.375 / 0.106 | | | flow, routed layout with its parasitics |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow, routed layout |
 
 The loop rows come from the specification's two runs, since one transistor run of the whole loop
@@ -94,7 +89,7 @@ The project's own rows in the same run:
 | PFD net charge near lock over Icp x skew, 1 to 50 ps, with the top's wire loads | 0.8 to 1.25 | 1.06-1.12 | 1.08-1.15 | 1.04-1.10 | pump, schematic |
 | PFD reset pulse (ps) | 150 to 250 | 191 | 238 | 153 | pump, schematic |
 | Pump code error (%) | at most 5 | 1.10 | 1.70 | 1.13 | pump, schematic |
-| Moduli 7 to 15 that divide wrongly, ring at its top; fb cycles counted wrongly with m switched on fb, of 37 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div, extracted ring (run Q) |
+| Moduli 7 to 15 that divide wrongly, ring at its top; fb cycles counted wrongly with m switched on fb, of 37 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div, extracted ring |
 | Fractional mode: mean count error over 2^16 cycles at five words (ppm); cycles where the RTL's modulator differs from the model's | at most 1, 0 | 0, 0 | | | frac, rtl/illoc_mash.sv in Icarus |
 | Fractional spur, 99th percentile of 400 draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 | -42.91 (-34.93 at 1%) | | | frac, model on the tt set |
 | Random jitter at 575 MHz with the modulator's quantisation in tenths (ps rms) | at most 12 | 9.97 (41.93 with whole-period steps) | | | jitter, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white quantiser through the model's loop |
@@ -177,7 +172,7 @@ loop bench, plotted by tools/plot_step.py, before the output gate).
 
 The logic routes in ORFS on ihp-sg13g2 with no DRC or antenna violation, and OpenSTA on the routed
 layout with its parasitics gives a worst setup slack of 0.375 ns (slow Liberty) and a worst hold
-slack of 0.106 ns (fast Liberty) in run Q, with the fractional mode's logic (2.215 and 0.100 ns in
+slack of 0.106 ns (fast Liberty) in run T, as in run Q, with the fractional mode's logic (2.215 and 0.100 ns in
 run K, before it). The fractional mode doubled the routed logic, and its detailed routing took
 19.8 of the flow bench's 33.7 minutes in run Q (doc/notes/flow-route-time.md). Metal2 is derated to 0.6 in global routing, which halved
 the detailed routing's time (doc/notes/flow-route-time.md). `doc/flow.png` is its routing picture

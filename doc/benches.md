@@ -389,7 +389,7 @@ band at N = 11.5 differs from the one whose ring was simulated, the bench prints
 | `rj_frac_quantisation_ps`, `rj_frac_quantisation_whole_ps` | the quantisation alone, in tenths and in whole periods |
 | `codes_575`, `vctrl_575_v`, `bw_575_mhz`, `pm_575_deg` | the loop at N = 11.5 |
 
-In run T the bench gives, at 575 MHz, band 1, k = 1, rt = 3 (vctrl 0.550 V, 1.86 MHz, 62.0 deg):
+In run T the same estimate gives, at 575 MHz, band 1, k = 1, rt = 3 (vctrl 0.550 V, 1.86 MHz, 62.0 deg):
 9.10 ps from the sources, 4.09 ps from the quantisation in tenths and 9.97 ps together, against
 the 12 ps row. With whole-period steps the quantisation gives 40.9 ps and the total 41.9 ps. The
 sources rise from 8.18 to 9.10 ps mostly because the trim leaves a narrower loop at N = 11.5 (1.86

@@ -255,9 +255,8 @@ with 8 samples each (`make crossings` on commit 78961c3).
 
 ## Performance
 
-The figures below come from the clean-clone CI run of commit 78961c3 (`.ci/run`, run K of the
-review table), and those of the model, the loop, the jitter, the logic bench, the PFD and the pump
-from run T, the clean-clone CI run of the pump's local drivers. Every row of the specification and every row of the project's own is met there, and
+The figures below come from the clean-clone CI run of commit 5940cb3 (`.ci/run`, run T of the
+review table). Every row of the specification and every row of the project's own is met there, and
 both sign-off configurations end in SIGNOFF PASS. The ring core is drawn, and every bench that
 runs the ring simulates its extracted netlist (Magic, capacitance only). The other analog blocks
 are schematic with estimated wire loads. The model's figures come from the sampled loop model, fed
@@ -289,8 +288,8 @@ cycles of the whole loop on transistors (check runs).
 | Supply pushing at 600 MHz (%/%) | at most 1.5 (stretch) | 0.71 | 1.35 | 0.38 | supply bench, extracted ring | |
 | Random jitter, 10 kHz to 25 MHz at 600 MHz (ps rms) | at most 12, stretch 9, at tt | 8.18 | | | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring | at most 4 (missed) |
 | Logic bench: failed cases, cases run | 0, at least 8 | 0, 56 | | | logic bench, logic in Icarus around each corner's model | |
-| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 2.215 | | | flow bench, routed layout with its parasitics | |
-| Routed logic: worst hold slack (ns) | at least 0 | 0.100 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.375 | | | flow bench, routed layout with its parasitics | |
+| Routed logic: worst hold slack (ns) | at least 0 | 0.106 | | | flow bench, routed layout with its parasitics | |
 | Routed logic: routing DRC and antenna violations | 0 | 0 | | | flow bench, routed layout | |
 
 The project's own rows on the pump bench (schematic, run T, with the top's wire estimates on up,
@@ -395,11 +394,14 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 ## Open items
 
 Every row of the specification and of the project's own is met in run T. Open, in
-`signoff/pending` with their figures: the design budgets for random jitter (8.18 ps against 4),
+`signoff/pending` with their figures: the design budgets for random jitter (8.18 ps against 4, an
+estimate from ISF and .noise with each bias line one source common to every stage),
 the highest band's top at ss (697.4 MHz against 700), the duty at ff (up to 53.5% against 53), the
 pump's power at ss, 1.14 V, 125 C with bcs passives (0.309 mW against 0.3) and the CI's run time
-(31.2 minutes against 30 in run T); the pd race window of the output gate; and the fractional mode's
-review items, since its phase selector and spread are not built yet.
+(31.2 minutes against 30 in run T); the pd race window of the output gate; the fractional mode's
+review items, since its phase selector and spread are not built yet; and the fifth review's open
+items (the ring's retimed pd, the divider's program and swallow counters, the benches' shared
+fits and the jitter bench's split of the compensating devices).
 
 `signoff run --release` passed on both sign-off configurations on a clean clone of commit
 e78ba9e. It has not been run on this design.

@@ -130,20 +130,19 @@ the mirror diode), which the sink and an NMOS copy mirror 1:1. The copy feeds a 
 diode that the source mirrors 1:1, so the source's reference is a replica of the sink's. The PMOS
 cascode gate comes from a quarter of the code current in a narrow diode, so it follows the code.
 
-The steering switches always carry the current, into vctrl while up or dn is high and otherwise
-into vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the opposite phase
-cancel the switches' channel charge on vctrl. The pump drives the switches' gates itself, two
-inverters a line beside them, so their edges do not follow the wire from the PFD: the first
-inverter loads each of up, upb, dn and dnb with 2.65 um of gate, the second drives 12 um of PMOS
-or 6 um of NMOS gate (the switch, its dummy or a gate-load dummy) with edges of 31 to 43 ps (20 to
-80%) at ss, within 1 ps of that with twice the top's wire estimate. The switches are fully on
-well before the reset pulse ends, so the net charge near lock stays near Icp x skew
-(doc/notes/pfd-wire-load.md). The buffer is a folded cascode with an NMOS and a
-PMOS input pair, because the window reaches beyond either pair alone. With cal = 1 its input
-switches from vctrl to vcal, every buffer current rises twelvefold, and its output is switched
-onto vctrl, so it settles C1 and C2 quickly. The output switch is 64 um a side, because near the
-upper taps at ss, -40 C its NMOS half is nearly off, and its Ron is in series with C1 + C2. The
-cell has 73 device instances.
+The steering switches always carry the current, into vctrl while up or dn is high and otherwise into
+vbuf, which a unity-gain buffer holds at vctrl. Half-size dummies in the opposite phase cancel the
+switches' channel charge on vctrl. The pump drives the switches' gates itself, two inverters a line
+beside them, so their edges do not follow the wire from the PFD: the first inverter loads each of
+up, upb, dn and dnb with 2.65 um of gate, the second drives 12 um of PMOS or 6 um of NMOS gate (the
+switch, its dummy or a gate-load dummy) with edges of 31 to 43 ps (20 to 80%) at ss, within 1 ps of
+that with twice the top's wire estimate (a scratch tuning deck on the schematic). The switches are
+fully on well before the reset pulse ends, so the net charge near lock stays near Icp x skew
+(doc/notes/pfd-wire-load.md). The buffer is a folded cascode with an NMOS and a PMOS input pair,
+because the window reaches beyond either pair alone. With cal = 1 its input switches from vctrl to
+vcal, every buffer current rises twelvefold, and its output is switched onto vctrl, so it settles C1
+and C2 quickly. The output switch is 64 um a side, because near the upper taps at ss, -40 C its NMOS
+half is nearly off, and its Ron is in series with C1 + C2. The cell has 73 device instances.
 
 The code switches have the least headroom. Their gates are at vdd and their sources at the bank
 node, two NMOS Vgs above vss, which reaches 0.73 V at ss, 1.14 V, -40 C and k = 7. They are drawn
