@@ -349,7 +349,7 @@ held, but calibration's targets then stay those of 8 + S until the next calibrat
 | Mean count error over 2^16 fb cycles, five words (ppm) | at most 1 (own row) | 0 | frac bench, rtl/illoc_mash.sv in Icarus |
 | fb cycles in which the RTL's modulus or phase differs from the model's, 2^17 cycles at each of five words | 0 (own row) | 0 | frac bench |
 | Fractional spur, 99th percentile of 400 spacing-error draws at 0.4% of a period 3 sigma, worst of 64 fractions (dBc) | at most -40 (own row) | -42.91 (N = 8.01, 500 kHz) | frac bench, model on the tt set |
-| The same at 1% of a period 3 sigma (dBc) | | -34.93 | `python -m model.frac`, model on the tt set |
+| The same at 1% of a period 3 sigma (dBc) | | -34.93 | frac bench, model on the tt set |
 | Random jitter at 575 MHz with the quantisation in tenths (ps rms) | at most 12 at tt (own row) | 9.97 | jitter bench, estimate from ISF and .noise with each bias line one source common to every stage, extracted ring, plus a white MASH 1-1 quantiser through the model's loop |
 | The same with whole-period steps (ps rms) | | 41.93 | jitter bench, the same estimate from ISF and .noise, each bias line one source common to every stage, extracted ring |
 | Bandwidth after trim at N = 8.99, 10.5 and 11.99, tt, ss and ff (MHz) | 1.5 to 2.5 (own rows) | 1.84 to 2.20 | logic bench, model |
