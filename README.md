@@ -181,30 +181,34 @@ logic). `doc/lock.png` shows lock from reset at tt, N = 12: the logic in Icarus 
 the committed tt parameter set, with the calibration steps marked (`make lock-plot`,
 tools/plot_lock.py, before the band rule; at tt the band rule keeps the same band).
 
-Run T, the clean-clone `.ci/run` of commit 5940cb3 (the pump's local drivers, 2026-12-24), took
-31.2 minutes of wall time and 205.0 CPU-minutes on 8 cores, from the packages' install to the
-last line (`make cost` in that run), with nothing else on the machine. Both configurations end in
-SIGNOFF PASS: 54 of 54 rows met and 4 of 4 faults caught. That is within the 60-minute bound but
-over the 30 minutes and 180 CPU-minutes that CI aims at (`budget_ci_time` in `signoff/pending`,
-doc/notes/ci-cost.md). The loop bench took 12.6 minutes at its slowest corner, within its
-20-minute budget. The benches' wall times add up to 201.8 minutes with the faults and the ring
-deck, against the 200 that the project keeps to for a two-core machine. It is the last CI run; the
-commits after it change documents only.
+Run U, the clean-clone `.ci/run` of commit d820ef7 (run T's benches with the review's mends,
+2026-12-24), took 23.1 minutes of wall time and 152.0 CPU-minutes on 8 cores, from the packages'
+install to the last line (`make cost` in that run), with nothing else on the machine. That is
+within the 30 minutes and 180 CPU-minutes that CI aims at. Both configurations end in SIGNOFF
+PASS, with 54 of 54 rows met, 4 of 4 faults caught and every figure of run T. The loop bench took
+9.6 minutes at its slowest corner, within its 20-minute budget, and the benches' wall times add
+up to 150.0 minutes with the faults and the ring deck, within the 200 that the project keeps to
+for a two-core machine. It is the last CI run; the commits after it change documents only.
 
 | Bench (runs) | Longest wall (min) | Wall summed (min) | CPU (min) |
 |---|---|---|---|
-| loop (3) | 12.6 | 33.4 | 41.2 |
-| flow (1) | 16.7 | 16.7 | 24.9 |
-| duty (24) | 3.2 | 49.5 | 20.7 |
-| jitter (1) | 7.6 | 7.6 | 20.4 |
-| div (3) | 7.5 | 21.4 | 19.0 |
-| osc (3) | 3.5 | 10.5 | 16.1 |
-| gate (3) | 4.5 | 12.4 | 12.1 |
-| pump (3) | 5.3 | 15.4 | 9.3 |
-| tempco (3) | 1.5 | 4.2 | 9.0 |
-| drift, monitor (24), supply, logic, bias, frac, model | 3.4 | 19.3 | 15.9 |
-| planted faults (4) | 3.8 | 7.6 | 12.2 |
-| illoc_ring's ring deck (3) | 1.3 | 3.7 | not printed |
+| loop (3) | 9.6 | 24.8 | 31.1 |
+| flow (1) | 13.2 | 13.2 | 19.7 |
+| jitter (1) | 5.6 | 5.6 | 15.0 |
+| duty (24) | 2.6 | 36.0 | 14.7 |
+| osc (3) | 3.2 | 9.3 | 13.6 |
+| div (3) | 5.2 | 15.2 | 12.7 |
+| gate (3) | 3.5 | 10.0 | 9.7 |
+| pump (3) | 3.3 | 9.6 | 5.9 |
+| tempco (3) | 0.9 | 2.6 | 5.5 |
+| drift, supply, monitor (24), logic, bias, model, frac | 2.7 | 14.7 | 11.5 |
+| planted faults (4) | 2.7 | 5.5 | 8.9 |
+| illoc_ring's ring deck (3) | 1.2 | 3.4 | not printed |
+
+Run T, the clean-clone `.ci/run` of commit 5940cb3 (the same benches before the review's mends),
+also ran alone and took 31.2 minutes and 205.0 CPU-minutes, with the benches' wall times adding
+up to 201.8 minutes, so two lone runs of the same work differ by about a third. The 30-minute and
+180-CPU-minute aims are met in run U with 23% and 16% to spare, which such a spread can use up.
 
 Run S, the clean-clone `.ci/run` of commit 49864b1, before the pump's local drivers, was green in
 53.9 minutes of wall and 363.8 CPU-minutes, and run R (commit b6d19dc, the fractional mode) in

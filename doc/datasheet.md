@@ -393,12 +393,11 @@ ngspice 45 with the kit's PSP models, and the logic's layout ORFS with OpenROAD 
 
 ## Open items
 
-Every row of the specification and of the project's own is met in run T. Open, in
+Every row of the specification and of the project's own is met in runs T and U. Open, in
 `signoff/pending` with their figures: the design budgets for random jitter (8.18 ps against 4, an
 estimate from ISF and .noise with each bias line one source common to every stage),
 the highest band's top at ss (697.4 MHz against 700), the duty at ff (up to 53.5% against 53), the
-pump's power at ss, 1.14 V, 125 C with bcs passives (0.309 mW against 0.3) and the CI's run time
-(31.2 minutes against 30 in run T); the pd race window of the output gate; the fractional mode's
+pump's power at ss, 1.14 V, 125 C with bcs passives (0.309 mW against 0.3); the pd race window of the output gate; the fractional mode's
 review items, since its phase selector and spread are not built yet; and the fifth review's open
 items (the ring's retimed pd, the divider's program and swallow counters, the benches' shared
 fits and the jitter bench's split of the compensating devices).

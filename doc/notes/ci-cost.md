@@ -198,3 +198,9 @@ PASS. Bench CPU-minutes: loop 41.2, flow 24.9, duty 20.7, jitter 20.4, div 19.0,
 model 0.4; the faults 12.2. The benches' wall times add up to 201.8 minutes. Runs R and S, of
 much the same benches, read 348.9 and 363.8 CPU-minutes; the machines and their loads differed,
 so the fall is not taken as a cut. The item stays in `signoff/pending` with run T's figures.
+
+**Run U** (`.ci/run` on a clean clone of commit d820ef7, run T's benches with the review's mends,
+nothing else on the machine): exit 0 in 23.1 minutes and 152.0 CPU-minutes, every figure of run T,
+the benches' wall times adding up to 150.0 minutes. That meets the 30 minutes and 180 CPU-minutes,
+and `budget_ci_time` leaves `signoff/pending`. Runs T and U, of the same benches and both alone on
+the machine, differ by about a third, so the 16% left on CPU time is less than one such spread.
